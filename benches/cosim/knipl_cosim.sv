@@ -1,0 +1,116 @@
+// ============================================================================
+//  knipl_cosim.sv         Loop logic wrapper for ngspice d_cosim
+// ============================================================================
+
+`timescale 1ps/1fs
+
+// d_cosim takes ports of at most 32 bits, most significant bit first
+module knipl_cosim (
+    input  logic        ckr,
+    input  logic [23:0] q_hi,           // q87..q64
+    input  logic [31:0] q_mid,          // q63..q32
+    input  logic [31:0] q_lo,           // q31..q0
+    input  logic [5:0]  count_rise,
+    input  logic [5:0]  count_fall,
+    output logic [4:0]  pvt,
+    output logic [5:0]  acq,
+    output logic [15:0] trk,
+    output logic        arm,
+    output logic        en,
+    output logic [1:0]  gear,
+    output logic [15:0] phase_error
+);
+
+    // ------------------------------------------------------------------------
+    //  Settings
+    // ------------------------------------------------------------------------
+
+    // plusargs and their defaults, preset_trk in cells
+    real         fcw_value        = 20.25;
+    real         preset_trk_value = 8.0;
+    int          preset_en_value  = 0;
+    int          preset_pvt_value = 16;
+    int          preset_acq_value = 32;
+    int          reset_cycles     = 4;
+    string       log_name         = "knipl_cosim.log";
+
+    logic [20:0] fcw;
+    logic        preset_en;
+    logic [4:0]  preset_pvt;
+    logic [5:0]  preset_acq;
+    logic [15:0] preset_trk;
+    logic        rst_n = 1'b0;
+    int          log_file;
+    int          edges = 0;
+
+    initial begin
+        void'($value$plusargs("fcw=%f", fcw_value));
+        void'($value$plusargs("preset_en=%d", preset_en_value));
+        void'($value$plusargs("preset_pvt=%d", preset_pvt_value));
+        void'($value$plusargs("preset_acq=%d", preset_acq_value));
+        void'($value$plusargs("preset_trk=%f", preset_trk_value));
+        void'($value$plusargs("reset_cycles=%d", reset_cycles));
+        // ngspice fails to parse '=' before a file name inside sim_args, so
+        // +log:FILE is accepted beside +log=FILE.
+        if ($value$plusargs("log%s", log_name) && log_name.len() > 1
+                && (log_name[0] == "=" || log_name[0] == ":"))
+            log_name = log_name.substr(1, log_name.len() - 1);
+        fcw        = 21'($rtoi(fcw_value * 65536.0 + 0.5));
+        preset_en  = (preset_en_value != 0);
+        preset_pvt = 5'(preset_pvt_value);
+        preset_acq = 6'(preset_acq_value);
+        preset_trk = 16'($rtoi(preset_trk_value * 4096.0 + 0.5));
+        log_file   = $fopen(log_name, "w");
+        if (log_file == 0)
+            $fatal(1, "knipl_cosim: cannot open %s", log_name);
+        $fdisplay(log_file, "time_ps gear phase_error phv phr pvt acq integrator trk check_fail");
+        $display("knipl_cosim: FCW %.6f, preset %0d (%0d %0d %.3f), log %s",
+                 fcw / 65536.0, preset_en, preset_pvt, preset_acq, preset_trk / 4096.0, log_name);
+    end
+
+    // reset for the first CKR cycles
+    always @(posedge ckr) begin
+        edges <= edges + 1;
+        if (edges == reset_cycles - 1)
+            rst_n <= 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    //  Logic
+    // ------------------------------------------------------------------------
+
+    knipl_logic dut (
+        .ckr         (ckr),
+        .rst_n       (rst_n),
+        .fcw         (fcw),
+        .q           ({q_hi, q_mid, q_lo}),
+        .count_rise  (count_rise),
+        .count_fall  (count_fall),
+        .preset_en   (preset_en),
+        .preset_pvt  (preset_pvt),
+        .preset_acq  (preset_acq),
+        .preset_trk  (preset_trk),
+        .pvt         (pvt),
+        .acq         (acq),
+        .trk         (trk),
+        .arm         (arm),
+        .en          (en),
+        .gear        (gear),
+        .phase_error (phase_error)
+    );
+
+    // ------------------------------------------------------------------------
+    //  Log, one line per CKR cycle
+    // ------------------------------------------------------------------------
+    // Units: phase_error 2^-10 periods, phv and phr 2^-16 periods, integrator
+    // 2^-16 cells, trk cells switched in.
+
+    always @(posedge ckr) begin
+        #1;
+        $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                  $time, gear, $signed(phase_error), dut.phv_q, dut.phr_q, pvt, acq,
+                  dut.integrator, $countones(trk), dut.check_fail_q);
+        $fflush(log_file);
+    end
+
+endmodule
