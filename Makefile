@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath $(BUILD))/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: all env rtl tb test loop behavioural signoff clean
+.PHONY: all env rtl tb test loop behavioural blocks phase signoff clean
 
 all: rtl
 
@@ -62,6 +62,30 @@ tb: $(RTL)
 
 loop: env rtl
 	signoff sim signoff/knipl.toml loop --corner $(CORNER)
+
+# The loop from reset on behavioural stand-ins, about 40 minutes single-core.
+behavioural: env rtl
+	mkdir -p $(BUILD)/behavioural
+	ngspice -b behavioural/loop.sp > $(BUILD)/behavioural/loop.out
+	$(PYTHON) behavioural/plot_lock.py $(BUILD)/behavioural/lock_behavioural.log doc/plots/lock_behavioural.png
+
+# Each block's own bench at one corner, as signoff sim runs it
+BLOCK_BENCHES := ckv_buf div_cml div_out counter retimer enable_sweep dco tdc
+
+blocks: env
+	@set -e; for bench in $(BLOCK_BENCHES); do \
+	    signoff sim signoff/knipl.toml $$bench --corner $(CORNER); \
+	done
+
+# The phase sweep at each corner, about 1 to 2 hours of one core each, so it
+# stays out of CI. Each corner's figures are kept in build/phase.
+phase: env
+	mkdir -p $(BUILD)/phase
+	@set -e; for corner in tt ss ff; do \
+	    rm -rf $(BUILD)/phase/$$corner; \
+	    signoff sim benches/sweeps.toml phase --corner $$corner --out $(BUILD)/phase/$$corner \
+	        | tee $(BUILD)/phase/$$corner.txt; \
+	done
 
 signoff: env rtl
 	signoff run signoff/knipl.toml -j $(JOBS)

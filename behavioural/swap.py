@@ -38,6 +38,7 @@ def main():
     parser.add_argument("folder")
     parser.add_argument("--stand-ins", default="", help="blocks taken from behavioural/, with commas between them")
     parser.add_argument("--corner", default="tt", choices=["tt"])
+    parser.add_argument("--cycles", type=int, default=loop.TRACK_CYCLES, help="tracking cycles after the phase step")
     arguments = parser.parse_args()
     stand_ins = [name for name in arguments.stand_ins.split(",") if name]
     if unknown := [name for name in stand_ins if name not in CELLS or name == "coil"]:
@@ -46,6 +47,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     setup = prepare(folder, arguments.corner, stand_ins)
     os.environ["SIGNOFF_DIR"] = str(folder)
+    loop.TRACK_CYCLES = arguments.cycles
     started = time.time()
     loop.run(setup)
     print(f"swap run with stand-ins {stand_ins or 'none'}: {time.time() - started:.0f} s")

@@ -14,6 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError, crossings, frequency, print_figure, read_wrdata  # noqa: E402
+from phase import high_low  # noqa: E402
 
 FREF_HZ       = 100e6
 FCW           = 20 + 6554 / 65536     # 2.010 GHz, a fractional channel
@@ -24,8 +25,10 @@ STEP_S        = 50e-12                # reference phase step that starts the run
 FIRST_EDGE_S  = 3e-9
 MAX_STEP_S    = 10e-12                # 50 steps a period; the preset search uses the same
 TRACK_CENTRE  = 8.0
-CHECK_STOP_S  = 25e-9                 # whole-deck preset check, codes held
+CHECK_STOP_S  = 27e-9                 # whole-deck preset check, codes held
+TDC_READ_S    = 3.5e-9                # TDC codes are read this long after their FREF edge
 CHECK_FROM_S  = 15e-9                 # the bias networks settle within about 15 ns of start-up
+SWEEP_LEAD_S  = 20e-9                 # the first setting of a sweep is held this much longer
 
 RTL = ["tdc_decode", "phase_detect", "loop_filter", "dsm2", "sequencer", "knipl_logic"]
 KIT_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_4"]
@@ -112,10 +115,10 @@ def sweep_deck(setup, settings, window_s):
     for name in names:
         points = []
         for index, bit in enumerate(levels[name]):
-            start = index * window_s
-            points += [f"{start + (20e-12 if index else 0):.6g} {{{bit}*vdd}}", f"{start + window_s:.6g} {{{bit}*vdd}}"]
+            start = SWEEP_LEAD_S + index * window_s
+            points += [f"{start + 20e-12 if index else 0:.6g} {{{bit}*vdd}}", f"{start + window_s:.6g} {{{bit}*vdd}}"]
         lines.append(f"v{name} {name} 0 pwl({' '.join(points)})")
-    stop = len(settings) * window_s
+    stop = SWEEP_LEAD_S + len(settings) * window_s
     lines += [".ic v(outp)={vdd+0.3} v(outn)={vdd-0.3}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {MAX_STEP_S:.4g} {stop:.6g}", "wrdata sweep.txt v(outp) v(outn)", ".endc", ".end"]
@@ -128,7 +131,7 @@ def sweep(setup, settings, window_s, name):
     edges = crossings(wave["time"], wave["v(outp)"] - wave["v(outn)"], 0.0, "rise")
     found = []
     for index in range(len(settings)):
-        start, stop = index * window_s, (index + 1) * window_s
+        start, stop = SWEEP_LEAD_S + index * window_s, SWEEP_LEAD_S + (index + 1) * window_s
         # the first 40% of each window lets the amplitude settle after the step
         window = edges[(edges > start + 0.4 * (stop - start)) & (edges < stop)]
         found.append(frequency(window))
@@ -150,16 +153,32 @@ def find_presets(setup, target_hz):
     pvt = int(np.clip(np.round((goal - base - 32 * per_acq) / per_pvt), 0, 31))
     estimate = int(np.clip(np.round((goal - base - pvt * per_pvt) / per_acq), 1, 62))
 
-    # the tracking step at the estimate, and the band centres of its neighbours
+    presets = fine_presets(setup, pvt, estimate)
+    return choose(recentred(setup, presets, target_hz), target_hz)
+
+
+def fine_presets(setup, pvt, estimate):
+    """The tracking step at an acquisition code, and the band centres of its neighbours."""
     others = [code for code in range(estimate - 2, estimate + 3) if 0 <= code <= 63 and code != estimate]
     fine = [(pvt, estimate, 4), (pvt, estimate, 12)] + [(pvt, code, 8) for code in others]
     fine_hz = sweep(setup, fine, 10e-9, "sweep_fine")
     trk_hz = (fine_hz[0] - fine_hz[1]) / 8
     if trk_hz <= 0:
         raise LoopError(f"the tracking bank moves the wrong way: {fine_hz[0]:.6g} Hz at 4 cells, {fine_hz[1]:.6g} at 12")
-    presets = {"pvt": pvt, "choices": [estimate, *others], "centre_hz": np.array([fine_hz[:2].mean(), *fine_hz[2:]]),
-               "trk_hz": trk_hz, "deck_shift_hz": 0.0}
-    return choose(presets, target_hz)
+    return {"pvt": pvt, "choices": [estimate, *others], "centre_hz": np.array([fine_hz[:2].mean(), *fine_hz[2:]]),
+            "trk_hz": trk_hz, "deck_shift_hz": setup.get("deck_shift_hz", 0.0)}
+
+
+def recentred(setup, presets, target_hz):
+    """Sweeps again around a better estimate once, where the target lies beyond the swept band centres."""
+    centre_hz = presets["centre_hz"] + presets["deck_shift_hz"]
+    if centre_hz.min() < target_hz < centre_hz.max():
+        return presets
+    slope_hz = np.polyfit(presets["choices"], centre_hz, 1)[0]
+    if slope_hz >= 0:
+        raise LoopError("the acquisition bank moves the wrong way in the preset search")
+    estimate = presets["choices"][0] + (target_hz - centre_hz[0]) / slope_hz
+    return fine_presets(setup, presets["pvt"], int(np.clip(np.round(estimate), 1, 62)))
 
 
 def choose(presets, target_hz):
@@ -238,16 +257,22 @@ def loop_deck(setup, edges, stop_s, cosim_args=None, held=None):
                   + " ".join(f"l_{code}" for code in codes) + " l_arm l_en] from_logic"]
     else:
         lines += [f"vl_{name} l_{name} 0 {{{1 - held[name]}*vdd}}" for name in [*codes, "arm", "en"]]
+    saved = "v(fref) v(xtop.outp) v(xtop.outn) v(ckr) " + " ".join(f"v{domain}#branch" for domain in DOMAINS)
+    if held:
+        saved += " " + " ".join(f"v({word})" for word in bus("q", 88))
     lines += ["",
               ".ic v(xtop.outp)={vdd+0.3} v(xtop.outn)={vdd-0.3}",
               ".options bypass=1 klu",
               ".control",
               "set num_threads=1",
+              # ngspice cuts trtol to 1 once an XSPICE device is present, which nearly triples the time points,
+              # while the preset decks have none and keep the default of 7
+              "set xtrtol=7",
               "set wr_singlescale",
               "set wr_vecnames",
-              "save v(fref) v(xtop.outp) v(xtop.outn) v(ckr) " + " ".join(f"v{domain}#branch" for domain in DOMAINS),
+              f"save {saved}",
               f"tran {MAX_STEP_S:.4g} {stop_s:.6g}",
-              "wrdata loop.txt v(fref) v(xtop.outp) v(xtop.outn) v(ckr) " + " ".join(f"v{domain}#branch" for domain in DOMAINS),
+              f"wrdata loop.txt {saved}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -259,15 +284,35 @@ def check_preset(setup, presets, target_hz):
     cells = int(round(presets["cells"]))
     held = dict(zip(bus("pvt", 5) + bus("acq", 6) + bus("trk", 16),
                     code_bits(presets["pvt"], 5) + code_bits(presets["acq"], 6) + thermometer(cells)))
-    held |= {"arm": 1, "en": 0}
+    # the core clock runs as in the loop, since its edges also move the time steps and so the tank
+    held |= {"arm": 1, "en": 1}
     edges = FIRST_EDGE_S + np.arange(3) / FREF_HZ
     ngspice(loop_deck(setup, edges, CHECK_STOP_S, held=held), setup["folder"], "check")
     wave = read_wrdata(setup["folder"] / "loop.txt")
     ckv = crossings(wave["time"], wave["v(xtop.outp)"] - wave["v(xtop.outn)"], 0.0, "rise")
     found_hz = frequency(ckv[ckv > CHECK_FROM_S])
     alone_hz = target_hz + presets["trk_hz"] * (presets["cells"] - cells)
-    presets["deck_shift_hz"] = found_hz - alone_hz
-    return choose(presets, target_hz)
+    presets["deck_shift_hz"] = setup["deck_shift_hz"] = found_hz - alone_hz
+    times = tdc_times(wave, edges, setup["vdd"])
+    presets = choose(recentred(setup, presets, target_hz), target_hz)
+    presets["tdc_high"], presets["tdc_low"] = times
+    return presets
+
+
+def tdc_times(wave, edges, vdd):
+    """Mean TDC high and low times in steps, from the codes of the conversions after the first. The CKV duty is
+    50%, so a time that no code shows is taken equal to the other."""
+    high, low = [], []
+    for edge in edges[1:]:
+        row = int(np.searchsorted(wave["time"], edge + TDC_READ_S))
+        if row >= wave["time"].size:
+            continue
+        high_steps, low_steps = high_low([int(wave[f"v(q{k})"][row] > vdd / 2) for k in range(88)])
+        high += [] if high_steps is None else [high_steps]
+        low += [] if low_steps is None else [low_steps]
+    if not high and not low:
+        raise LoopError("the TDC codes of the preset check show no complete high or low time")
+    return float(np.mean(high or low)), float(np.mean(low or high))
 
 
 # ----------------------------------------------------------------------------
@@ -279,6 +324,8 @@ def read_cosim_log(path):
     if not path.is_file():
         raise LoopError(f"{path}: the logic wrote no log")
     lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) < 2:
+        raise LoopError(f"{path}: the logic logged no cycle")
     names = lines[0]
     for column in ("time_ps", "gear", "phase_error", "trk", "check_fail"):
         if column not in names:
@@ -294,6 +341,8 @@ def read_cosim_log(path):
 
 def waveform_phase(fref_edges, ckv_edges):
     """Oscillator phase in periods at each reference edge, counted from the first oscillator edge."""
+    if np.any(np.diff(ckv_edges) <= 0) or np.any(np.diff(fref_edges) <= 0):
+        raise LoopError("edges are not in time order")
     index = np.searchsorted(ckv_edges, fref_edges) - 1
     if np.any(index < 0) or np.any(index + 1 >= ckv_edges.size):
         raise LoopError("a reference edge lies outside the oscillator's edges")
@@ -311,6 +360,14 @@ def aligned_lag(logic_error, wave_error):
         if best is None or spread < best[1]:
             best = (lag, spread, np.median(difference))
     return best
+
+
+def largest_error(phase_error, first, count):
+    """Largest magnitude of the phase error over count cycles from first."""
+    window = np.asarray(phase_error)[first:first + count]
+    if window.size != count:
+        raise LoopError(f"only {window.size} of {count} cycles were logged")
+    return float(np.max(np.abs(window)))
 
 
 def correction_gain(phase_error, frequency_hz, lag):
@@ -383,10 +440,7 @@ def analyse(setup, presets, edges, step_at):
     gain = correction_gain(wave_error[after:-4], frequency_hz[first + after:], 3)
 
     # figures of the last ten tracking cycles after the step
-    window = logic_error[after + TRACK_CYCLES - 10 + lag:after + TRACK_CYCLES + lag]
-    if window.size != 10:
-        raise LoopError(f"only {window.size} of the last ten tracking cycles were logged")
-    phase_error_ps = np.max(np.abs(window)) * period_s * 1e12
+    phase_error_ps = largest_error(logic_error, after + TRACK_CYCLES - 10 + lag, 10) * period_s * 1e12
 
     start_error_ps = np.max(np.abs(logic_error[after + lag:after + lag + 3])) * period_s * 1e12
     start_hz = np.mean(frequency_hz[first:first + SETTLE_CYCLES]) - FCW * FREF_HZ
@@ -428,7 +482,9 @@ def run(setup):
     args = ", ".join(f'"{word}"' for word in ["knipl_cosim.vvp", f"+fcw={FCW:.8f}", "+preset_en=1",
                                                f"+preset_pvt={presets['pvt']}", f"+preset_acq={presets['acq']}",
                                                f"+preset_trk={presets['cells']:.4f}",
-                                               f"+reset_cycles={RESET_CYCLES}", "+log:cosim.log"])
+                                               f"+reset_cycles={RESET_CYCLES}",
+                                               f"+preset_high={presets['tdc_high']:.3f}",
+                                               f"+preset_low={presets['tdc_low']:.3f}", "+log:cosim.log"])
     ngspice(loop_deck(setup, edges, edges[-1] + 2e-9, cosim_args=args), setup["folder"], "loop")
     analyse(setup, presets, edges, step_at)
 

@@ -82,15 +82,10 @@ def fraction(code, steps):
 # ----------------------------------------------------------------------------
 
 def variable_phase(eps, count_rise, count_fall):
-    """PHV = N - eps modulo 64, N taken from the capture that lies at least a quarter period from FREF."""
+    """PHV = N - eps modulo 64, N from the falling-edge capture below half a period and the rising-edge one above."""
     if not 0.0 <= eps < 2.0:
         raise MeasureError(f"fraction {eps:.3f} is outside the range of the logic")
-    if eps < 0.25:
-        count = count_fall - 1
-    elif eps < 0.75:
-        count = count_rise
-    else:
-        count = count_fall
+    count = count_fall - 1 if eps < 0.5 else count_rise
     return (count - eps) % MODULUS
 
 
@@ -111,8 +106,12 @@ def reversals(step_sizes, tolerance=1e-6):
 def sweep(codes, counts_rise, counts_fall, advance):
     """PHV of every position, its steps and the TDC period in steps."""
     steps = period_steps(codes)
-    phv = [variable_phase(fraction(code, steps), rise, fall)
-           for code, rise, fall in zip(codes, counts_rise, counts_fall)]
+    phv = []
+    for position, (code, rise, fall) in enumerate(zip(codes, counts_rise, counts_fall)):
+        try:
+            phv.append(variable_phase(fraction(code, steps), rise, fall))
+        except MeasureError as error:
+            raise MeasureError(f"position {position}: {error}") from None
     return np.array(phv), phase_steps(phv, advance, steps), steps
 
 

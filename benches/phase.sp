@@ -11,16 +11,25 @@ phase: counter, retimer and TDC with FREF swept across two CKV periods
 .include ../spice/tdc.sp
 .option klu interp
 
-* FREF runs at four CKV periods plus 5 ps, which is two CKV2 periods plus
+* FREF runs at eight CKV periods plus 5 ps, which is four CKV2 periods plus
 * 5 ps, so each FREF edge lands 5 ps later against both clocks. 200 positions
 * cover two CKV periods, and every CKV phase is captured once with each value
 * of the CML bit. The blocks settle over the first three positions, which
-* the post script drops. The 2 ns FREF period keeps the run short: the counts
-* hold until the next strobe and every TDC level until the next FREF edge
-* reaches it, so the post script reads them 200 ps before the next FREF edge
-* rather than at the CKR falling edge.
+* the post script drops.
+
+* The TDC stops its CKV line once FREF has been high at the end of its FREF
+* line for 0.5 ns (ff) to 1.2 ns (ss), and restarts it when FREF falls
+* there. FREF is held high for 1.3 ns so that the stop fires after every
+* conversion at every corner, as it does at 100 MHz, and the 2.7 ns low time
+* lets the line restart before the next FREF edge. A 2 ns period left the
+* line stopped through the start of the next conversion.
+
+* The counts hold until the next strobe and every TDC level until the next
+* FREF edge reaches it, so the post script reads them 200 ps before the next
+* FREF edge rather than at the CKR falling edge.
 .param period      = 500p
-.param fref_period = {4 * period + 5p}
+.param fref_period = {8 * period + 5p}
+.param fref_high   = 1.3n
 .param positions   = 204
 .csparam stop_time = {1.2n + positions * fref_period}
 
@@ -56,7 +65,7 @@ cwckv  ckv    0      25f                                    $ div_out input and 
 cwck2  ckv2   0      5f                                     $ route to the counter
 
 * FREF with 100 ps edges through a standard-cell buffer
-vfs    fsrc   0      pulse(0 {vdd} 1.2n 100p 100p {fref_period / 2 - 100p} {fref_period})
+vfs    fsrc   0      pulse(0 {vdd} 1.2n 100p 100p {fref_high - 100p} {fref_period})
 xbf    fsrc   0 0 vdd vdd fref sky130_fd_sc_hd__buf_4
 cwfref fref   0      10f                                    $ route to the retimer and TDC
 

@@ -40,10 +40,11 @@ part of the work brings it, and the row or case stands in signoff/pending.
        so the variable phase jumps by one period for some FREF positions.
      - serious
      - TSPC capture registers beside the counter take the count on two CKV
-       edges half a period apart; the TDC fraction selects the capture whose
-       decision edge lies at least a quarter period from FREF.
+       edges half a period apart. The retimer decides 0.29 (tt) to 0.38 (ss)
+       of a period after the TDC's zero, so the falling-edge capture serves
+       below half a period of the fraction and the rising-edge capture above.
      - Row phase_monotonic (phase bench), FREF swept across two CKV periods
-       in 5 ps steps (case C5).
+       in 5 ps steps (case C5). The sweep runs outside CI (make phase).
    * - R3
      - alpha = 2^-4 with rho = 2^-11 gives 1.34 MHz of bandwidth once two
        cycles of latency are counted.
@@ -87,10 +88,81 @@ part of the work brings it, and the row or case stands in signoff/pending.
      - The benches add up to about 64 minutes of CI on 8 cores.
      - major
      - Each temperature's bank-edge codes in one transient, short block
-       measurements, the transistor loop kept short.
+       measurements, the transistor loop kept short with trtol kept at 7
+       beside the logic's XSPICE bridges, and the phase sweep moved out of
+       CI to a make target.
      - The single-core bench times in the datasheet.
    * - R9
      - 20 mV of 10 MHz ripple at 20 MHz/V of pushing gives -40.0 dBc.
      - minor
      - Pushing is held to 15 MHz/V.
      - Stretch row ripple_spur, with the model.
+
+2 Second review of the plan
+---------------------------
+
+A second reading of the plan and the specification, with nothing simulated,
+raised six cases. Each was checked against the design with the shortest run
+that shows it. The table gives the outcome of each case and where it is
+covered.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Case
+     - Outcome
+     - Change
+     - Covered by
+   * - C1
+     - The high and low times that normalise the TDC fraction were averaged
+       only in the PVT and acquisition gears, so a temperature drift after
+       lock scales every fraction and the phase jumps at each wrap.
+     - fixed
+     - rtl/tdc_decode.sv averages both times in every gear. When only one
+       is visible, the period is rebuilt from it and the last measured
+       share of the high time.
+     - tb/tdc_decode_tb.sv drifts the period from 74 to 78 steps with only
+       the high time visible, then to 72 steps with only the low time. The model case with a temperature ramp after
+       lock stands in signoff/pending.
+   * - C2
+     - A new FCW written after lock can need more than the acquisition
+       bank, and nothing returned the sequencer to the PVT gear.
+     - not built yet
+     - Loading an FCW will restart the sequencer at the PVT gear with the
+       gate left open, so the output stage must pass gear changes without a
+       runt.
+     - The registers and the output-stage bench with the logic and one
+       relock across the FCW span stand in signoff/pending.
+   * - C3
+     - A count check of one period blocks the PVT gear when the oscillator
+       starts more than 100 MHz off.
+     - fixed
+     - rtl/phase_detect.sv allows five periods in the PVT gear and one in
+       the later gears.
+     - tb/phase_detect_tb.sv checks both widths. The lock-time case at FCW
+       19.5 and 20.5 at every corner comes with the model.
+   * - C4
+     - The watchdog's integer override moved the tracking code up to 5.4
+       periods after the last reference edge.
+     - not built yet
+     - The watchdog will hold the last modulator output, which lies within
+       two tracking steps of the mean, and force no integer.
+     - The watchdog and rows freeze_latency and holdover stand in
+       signoff/pending.
+   * - C5
+     - A sweep across one CKV period captures each FREF position with only
+       one value of the CML bit.
+     - fixed
+     - The phase bench sweeps two CKV periods, so every position is
+       captured with CKV2 at 0 and at 1.
+     - Row phase_monotonic, from make phase.
+   * - C6
+     - An acquisition step wider than the tracking window of 5 to 11 lets
+       the banks cycle for ever.
+     - fixed
+     - The dco bench reports the largest acquisition step, binary carries
+       included, in tracking steps at both temperature ends of each corner.
+       It is 3.99 to 4.74 steps.
+     - Project row acq_step_window (at most 6 steps).

@@ -31,20 +31,15 @@ module phase_detect (
     // ------------------------------------------------------------------------
     //  Variable phase
     // ------------------------------------------------------------------------
-    // The capture whose strobe lies at least a quarter period from FREF gives
-    // the integer. Near eps = 0 the falling-edge capture has counted one edge
-    // more than the next rising edge after FREF.
+    // Below half a period the falling-edge capture has counted one edge more
+    // than the next rising edge after FREF.
 
     logic [5:0] count_q;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             count_q <= '0;
         else if (captured)
-            case (quadrant)
-                2'b00:   count_q <= count_fall - 6'd1;
-                2'b11:   count_q <= count_fall;
-                default: count_q <= count_rise;
-            endcase
+            count_q <= (quadrant == 2'b00) ? count_fall - 6'd1 : count_rise;
     end
 
     assign phv = {count_q, 16'b0} - 22'(eps);

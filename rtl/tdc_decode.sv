@@ -269,38 +269,28 @@ module tdc_decode #(
     // ------------------------------------------------------------------------
     //  Quadrant and fraction of a period
     // ------------------------------------------------------------------------
-    // The quadrant picks the count capture in this half cycle, from
-    // thresholds at a quarter and three quarters of the averaged period.
-    // Either capture is right within a quarter period of each threshold, so
-    // the thresholds need not track the reciprocal exactly.
+    // The quadrant picks the count capture. The retimer decides 0.29 (tt) to
+    // 0.38 (ss) of a period after the TDC's zero, so the falling-edge capture
+    // serves below half a period and the rising-edge capture above it, each
+    // at least 0.1 period from the point where its word steps.
 
     logic [7:0]  rise_half_steps;       // the edge lies between levels rise-1 and rise
     logic [15:0] rise_scaled;
-    logic [16:0] quarter, three_quarters;
+    logic [16:0] half;
     logic [7:0]  rise_q;
     logic        edges_ok_q;
 
     assign rise_half_steps = {rise, 1'b0} - 8'd1;
     assign rise_scaled     = {rise_half_steps, 8'b0};
-
-    always_comb begin
-        if ({1'b0, rise_scaled} < quarter)
-            quadrant = 2'b00;
-        else if ({1'b0, rise_scaled} >= three_quarters)
-            quadrant = 2'b11;
-        else
-            quadrant = 2'b01;
-    end
+    assign quadrant        = ({1'b0, rise_scaled} < half) ? 2'b00 : 2'b01;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            quarter        <= 17'(NOMINAL_HALF * 256);
-            three_quarters <= 17'(3 * NOMINAL_HALF * 256);
-            rise_q         <= '0;
-            edges_ok_q     <= 1'b0;
+            half       <= 17'(2 * NOMINAL_HALF * 256);
+            rise_q     <= '0;
+            edges_ok_q <= 1'b0;
         end else begin
-            quarter        <= period >> 1;
-            three_quarters <= 17'((18'(period) * 3) >> 1);
+            half <= period;
             if (captured) begin
                 rise_q     <= rise_half_steps;
                 edges_ok_q <= rise_ok & fall_ok;

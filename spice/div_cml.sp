@@ -56,8 +56,23 @@ xcc   bp       ca            sky130_fd_pr__cap_mim_m3_1       w=7 l=7   $ 100 fF
 xrf   cb       ca     vss    sky130_fd_pr__res_xhigh_po_0p35  l=13.6    $ 100 k self-bias at the trip point
 xi1   cb       ca     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15 nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16
 xi2   cb       ca     vdd    vdd  sky130_fd_pr__pfet_01v8      w=14   l=0.15 nf=4  ad=2.03  as=3.04  pd=15.2  ps=22.8  $ strong pull-up evens the duty
-xo1   ckv2     cb     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.15 nf=2  ad=0.87  as=1.74  pd=6.58  ps=13.2  $ 30 fF of counter input
-xo2   ckv2     cb     vdd    vdd  sky130_fd_pr__pfet_01v8      w=12   l=0.15 nf=4  ad=1.74  as=2.61  pd=13.2  ps=19.7
+
+* delay to the CKV rising edge
+* ckv_buf is slower from the tank than this path, so without the chain ckv2
+* led CKV by about 120 ps and the count word moved under the capture strobes.
+* The chain adds about 155 ps at tt and puts ckv2 15 to 85 ps after CKV.
+xd1   d1       cb     vss    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xd2   d1       cb     vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 2.4x the NMOS, even edges
+xd3   d2       d1     vss    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xd4   d2       d1     vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xd5   d3       d2     vss    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xd6   d3       d2     vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xd7   d4       d3     vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ fanout 5 into the driver
+xd8   d4       d3     vdd    vdd  sky130_fd_pr__pfet_01v8      w=2.5  l=0.15 nf=1  ad=0.73  as=0.73  pd=5.58  ps=5.58
+
+* driver
+xo1   ckv2     d4     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.15 nf=2  ad=0.87  as=1.74  pd=6.58  ps=13.2  $ 40 fF of counter input
+xo2   ckv2     d4     vdd    vdd  sky130_fd_pr__pfet_01v8      w=12   l=0.15 nf=4  ad=1.74  as=2.61  pd=13.2  ps=19.7
 
 * ----------------------------------------------------------------------------
 *  Wire load estimates, removed once drawn
@@ -72,5 +87,9 @@ cw2   an       vss    2f
 cw3   bp       vss    2f
 cw4   bn       vss    2f
 cw5   ckv2     vss    0.5f
+cw6   d1       vss    0.3f                                              $ delay chain, 2 um a stage
+cw7   d2       vss    0.3f
+cw8   d3       vss    0.3f
+cw9   d4       vss    0.3f
 
 .ends div_cml

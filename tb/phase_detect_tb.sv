@@ -51,9 +51,10 @@ module phase_detect_tb;
         if (next_edge < 0)
             next_edge += 64;
         eps_next   = 17'($rtoi(fraction * 65536.0 + 0.5));
-        quadrant   = (fraction < 0.25) ? 2'b00 : (fraction >= 0.75) ? 2'b11 : 2'b01;
+        quadrant   = (fraction < 0.5) ? 2'b00 : 2'b01;
         count_rise = 6'(next_edge);
-        count_fall = (fraction < 0.5) ? 6'(next_edge + 1) : 6'(next_edge);
+        // the falling-edge capture steps 0.69 of a period after the TDC zero, as at tt
+        count_fall = (fraction < 0.69) ? 6'(next_edge + 1) : 6'(next_edge);
     endtask
 
     // the phase error as registered, zero on a restart

@@ -89,9 +89,8 @@ module tdc_decode_tb;
         end
 
         // quadrant, away from its thresholds by two steps
-        if ((want < 0.25 - 2.0 / p && quadrant_seen != 2'b00)
-                || (want > 0.25 + 2.0 / p && want < 0.75 - 2.0 / p && quadrant_seen != 2'b01)
-                || (want > 0.75 + 2.0 / p && want < 1.0 - 2.0 / p && quadrant_seen != 2'b11)) begin
+        if ((want < 0.5 - 2.0 / p && quadrant_seen != 2'b00)
+                || (want > 0.5 + 2.0 / p && want < 1.0 - 2.0 / p && quadrant_seen != 2'b01)) begin
             $display("FAIL %s: quadrant %b for eps %f", what, quadrant_seen, want);
             failures++;
         end

@@ -32,10 +32,11 @@ def code(phi, high=HIGH, low=LOW, invert=False):
     return 1 - level if invert else level
 
 
-def counts(phi):
-    """Captured words: R strobe after the first rising edge, F one period after the first falling edge."""
-    rise = math.ceil(phi) % phase.MODULUS
-    fall = (math.ceil(phi - 0.5) + 1) % phase.MODULUS
+def counts(phi, rise_step=0.29, fall_step=0.69):
+    """Captured words, each stepping where the transistor retimer decides at tt: the rising-edge capture 0.29 and
+    the falling-edge capture 0.69 of a period after the TDC's zero."""
+    rise = math.ceil(phi + rise_step) % phase.MODULUS
+    fall = (math.ceil(phi - (1 - fall_step)) + 1) % phase.MODULUS
     return rise, fall
 
 
@@ -60,6 +61,21 @@ def test_sweep_is_monotonic_and_matches_the_phase():
     assert np.mean(steps) == pytest.approx(STEP * period, rel=0.1)
 
 
+@pytest.mark.parametrize("rise_step, fall_step", [(0.384, 0.78), (0.29, 0.69), (0.2, 0.6)])
+def test_captures_late_against_the_tdc_zero(rise_step, fall_step):
+    phis, codes, _, _ = captures(10.013)
+    rise, fall = zip(*(counts(phi, rise_step, fall_step) for phi in phis))
+    _, steps, _ = phase.sweep(codes, list(rise), list(fall), ADVANCE)
+    assert phase.reversals(steps) == 0
+
+
+def test_a_capture_stepping_inside_its_window():
+    phis, codes, _, _ = captures(10.013)
+    rise, fall = zip(*(counts(phi, 0.6, 0.69) for phi in phis))
+    _, steps, _ = phase.sweep(codes, list(rise), list(fall), ADVANCE)
+    assert phase.reversals(steps) > 0
+
+
 def test_wrap_at_64():
     phis, codes, rise, fall = captures(62.5, positions=40)
     assert max(rise) == 63 and min(rise) < 10
@@ -73,7 +89,7 @@ def test_fraction_and_count_choice():
     rise, fall = counts(phi)
     eps = phase.fraction(code(phi), HIGH + LOW)
     assert eps == pytest.approx(0.1, abs=1.0 / (HIGH + LOW))
-    assert fall == rise + 1
+    assert fall == math.ceil(phi) + 1
     assert phase.variable_phase(eps, rise, fall) == pytest.approx(phi, abs=1.0 / (HIGH + LOW))
     # a factor of two in the period moves the phase by a fifth of a period
     assert phase.variable_phase(phase.fraction(code(phi), 2 * (HIGH + LOW)), rise, fall) \
@@ -129,23 +145,24 @@ def test_period_from_unequal_high_and_low_times():
 #  Waveform reading
 # ----------------------------------------------------------------------------
 
-def synthetic_wave(positions, vdd=1.8):
+def synthetic_wave(positions, vdd=1.8, advance=ADVANCE, fref_high=None):
     """Waveform columns on a 50 ps grid: FREF, CKV and the levels held between FREF edges."""
     period = 500e-12
-    fref_period = ADVANCE * period + STEP * period
+    fref_period = advance * period + STEP * period
+    fref_high = fref_period / 2 if fref_high is None else fref_high
     grid = 50e-12
     first = 1.0e-9
     total = phase.SETTLE + positions + 1
     time = np.arange(0, first + total * fref_period + 1e-9, grid)
     wave = {"time": time}
     wave["v(ckv)"] = vdd * (np.mod(time, period) < period / 2)
-    wave["v(fref)"] = vdd * (np.mod(time - first, fref_period) < fref_period / 2) * (time >= first)
+    wave["v(fref)"] = vdd * (np.mod(time - first, fref_period) < fref_high) * (time >= first)
     index = np.floor((time - first) / fref_period).astype(int)
     columns = {f"v(q{k})": np.zeros_like(time) for k in range(phase.LEVELS)}
     columns.update({f"v({s}{k})": np.zeros_like(time) for s in "rf" for k in range(phase.COUNT_BITS)})
     for n in range(total):
         rows = index == n
-        phi = 7.3 + n * (ADVANCE + STEP)
+        phi = 7.3 + n * (advance + STEP)
         levels = code(phi)
         rise, fall = counts(phi)
         for k in range(phase.LEVELS):
@@ -163,6 +180,14 @@ def test_analyse_synthetic_wave(monkeypatch):
     assert result["reversals"] == 0
     assert result["positions"] == 30
     assert result["sweep_step_ps"] == pytest.approx(5.0, abs=1.0)   # FREF edges on a 50 ps grid
+    assert result["tdc_period_steps"] == pytest.approx(HIGH + LOW)
+
+
+def test_analyse_with_the_bench_timing(monkeypatch):
+    monkeypatch.setattr(phase, "POSITIONS", 30)
+    result = phase.analyse(synthetic_wave(30, advance=8, fref_high=1.3e-9))
+    assert result["reversals"] == 0
+    assert result["sweep_step_ps"] == pytest.approx(5.0, abs=1.0)
     assert result["tdc_period_steps"] == pytest.approx(HIGH + LOW)
 
 
@@ -186,6 +211,15 @@ def test_code_without_rising_edge_fails():
 def test_garbled_code_fails():
     with pytest.raises(MeasureError):
         phase.clean([0, 1, 2, 1, 0, 1])
+
+
+def test_stopped_line_fails_at_its_position():
+    phis, codes, rise, fall = captures(5.4, positions=20)
+    frozen = np.zeros(phase.LEVELS, int)
+    frozen[64:] = 1                  # a stopped line leaves one static edge
+    codes[12:] = [frozen] * 8
+    with pytest.raises(MeasureError, match="position 12:"):
+        phase.sweep(codes, rise, fall, ADVANCE)
 
 
 def test_fraction_outside_range_fails():

@@ -32,6 +32,8 @@ module knipl_cosim (
     int          preset_pvt_value = 16;
     int          preset_acq_value = 32;
     int          reset_cycles     = 4;
+    real         preset_high      = 0.0;   // TDC high and low times in steps, 0 to keep the reset values
+    real         preset_low       = 0.0;
     string       log_name         = "knipl_cosim.log";
 
     logic [20:0] fcw;
@@ -50,6 +52,8 @@ module knipl_cosim (
         void'($value$plusargs("preset_acq=%d", preset_acq_value));
         void'($value$plusargs("preset_trk=%f", preset_trk_value));
         void'($value$plusargs("reset_cycles=%d", reset_cycles));
+        void'($value$plusargs("preset_high=%f", preset_high));
+        void'($value$plusargs("preset_low=%f", preset_low));
         // ngspice fails to parse '=' before a file name inside sim_args, so
         // +log:FILE is accepted beside +log=FILE.
         if ($value$plusargs("log%s", log_name) && log_name.len() > 1
@@ -73,6 +77,20 @@ module knipl_cosim (
         edges <= edges + 1;
         if (edges == reset_cycles - 1)
             rst_n <= 1'b1;
+    end
+
+    // A run that starts in tracking skips the gears in which the TDC decoder
+    // learns the period, so its averages and their quotients are loaded with
+    // the times that the bench measured, as reset ends.
+    always @(posedge rst_n) begin
+        if (preset_high > 0.0 && preset_low > 0.0) begin
+            #1;
+            dut.u_decode.high_avg = 16'($rtoi(preset_high * 256.0 + 0.5));
+            dut.u_decode.low_avg  = 16'($rtoi(preset_low * 256.0 + 0.5));
+            dut.u_decode.share    = 16'($rtoi(preset_high / (preset_high + preset_low) * 65536.0 + 0.5));
+            dut.u_decode.recip    = 20'($rtoi(4294967296.0 / ((preset_high + preset_low) * 256.0) + 0.5));
+            $display("knipl_cosim: TDC high %.2f and low %.2f steps preset", preset_high, preset_low);
+        end
     end
 
     // ------------------------------------------------------------------------

@@ -1,0 +1,20 @@
+Loop: closed transistor loop too slow for CI
+============================================
+
+The first closed transistor loop at tt took 86 minutes of one core, and the
+first CI run, with the loop at every corner, took 101 minutes. The whole deck
+with the codes held ran about 100 time points a nanosecond, set by the 10 ps
+maximum step, while the closed loop ran 180 a nanosecond with a third of
+them rejected.
+
+Runs of 25 to 60 ns of the whole deck at tt found the cause. ngspice cuts
+trtol from 7 to 1 once any XSPICE device is present, and a single adc_bridge
+on a static node raised a 30 ns run from 2064 to 5762 time points. The loop
+deck now sets `xtrtol=7` before the transient, which restores the default
+that the preset decks use.
+
+A 20 ps maximum step (25 steps a period) took a third fewer time points
+again, but the tank then ran 6.7 MHz faster than at 10 ps, and the error
+moved with the activity of the other blocks. The core clock alone shifted it
+by 606 kHz, so the loop started 366 kHz off, and at the end of 40 cycles the
+phase error was 50 ps. The step stays at 10 ps.

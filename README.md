@@ -28,7 +28,25 @@ Verilog.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice on schematics (no block is drawn
+yet), in the run named beside it. The datasheet (doc/datasheet.rst) has the
+details, and signoff/pending lists every row not met and every part not yet
+built.
+
+| Row | Figure | Limit | Run | Source |
+|---|---|---|---|---|
+| range_low | 1.930 GHz (ff, -40 C) | at most 1.95 GHz | bench dco, tt, ss, ff at -40 and 125 C | schematic |
+| range_high | 2.073 GHz (ss, 125 C) | at least 2.05 GHz | bench dco, as above | schematic |
+| pvt_overlap | 334 % | at least 1 % | bench dco, as above | schematic |
+| acq_overlap | 238 % | at least 1 % | bench dco, as above | schematic |
+| acq_step_window | 4.74 tracking steps | at most 6 | bench dco, as above | schematic |
+| dco_stress | 1.954 V | at most 1.98 V | bench dco, as above | schematic |
+| tdc_step | 14 ps (ss) | at most 15 ps | bench tdc, tt, ss, ff | schematic |
+| tdc_span | 620 ps (ff) | at least 513 ps | bench tdc, tt, ss, ff | schematic |
+| tdc_step_mismatch | 20 ps, not met | at most 15 ps | bench tdc, 8 mismatch samples at tt | schematic |
+PHASE_ROW
+| enable_pulse | 0.479 ns | at least 0.4 ns | bench enable_sweep, tt, ss, ff | schematic |
+LOOP_ROWS
 
 ## Tools
 
@@ -46,8 +64,12 @@ On a fresh machine, from a clone:
     make loop        # the closed transistor loop at tt (sets up .venv first)
     make test        # unit tests of the measurement code and the logic benches
 
-`make signoff` runs the whole sign-off, `make behavioural` the loop from reset
-on behavioural stand-ins, and `CORNER=ss make loop` another corner.
+`make signoff` runs the whole sign-off, `CORNER=ss make loop` the loop at
+another corner, and `make blocks` each block's own bench at one corner. Two
+runs are too long for CI and are kept as make targets with their results in
+the datasheet: `make behavioural` (the loop from reset on behavioural
+stand-ins, about 40 minutes) and `make phase` (the variable-phase sweep at
+tt, ss and ff, one to two hours of one core each).
 
 ## Layout
 
