@@ -200,7 +200,7 @@ def choose(presets, target_hz):
 def fref_edges():
     """Rising FREF edge times: reset, the preset start, a few settled cycles, then the phase step and 40 cycles."""
     step_at = RESET_CYCLES + 1 + SETTLE_CYCLES
-    count = step_at + TRACK_CYCLES + 2
+    count = step_at + TRACK_CYCLES + 4           # the logic trails by up to three cycles
     return np.array([FIRST_EDGE_S + n / FREF_HZ + (STEP_S if n >= step_at else 0.0) for n in range(count)]), step_at
 
 
