@@ -117,9 +117,9 @@ plots/dco_tuning.png (bench dco, schematic).
 4 Results
 ---------
 
-The table gives each row of the specification that a bench of this issue
-measures, the worst figure over the corners it was run at, and the run that
-made it. All figures come from schematics.
+The table gives each row that the present benches measure, the worst figure
+over the corners it was run at, and the run that made it. All figures come
+from schematics.
 
 .. list-table:: Measured rows
    :header-rows: 1
