@@ -63,7 +63,7 @@ tb: $(RTL)
 loop: env rtl
 	signoff sim signoff/knipl.toml loop --corner $(CORNER)
 
-# The loop from reset on behavioural stand-ins, about 40 minutes single-core.
+# The loop from reset on behavioural stand-ins, 20 to 40 minutes of one core.
 behavioural: env rtl
 	mkdir -p $(BUILD)/behavioural
 	ngspice -b behavioural/loop.sp > $(BUILD)/behavioural/loop.out

@@ -130,15 +130,84 @@ from schematics.
      - Limit
      - Status
      - Run
-RESULTS_ROWS
+   * - range_low
+     - 1.930 GHz (ff temp=-40)
+     - at most 1.95 GHz
+     - met
+     - bench dco, tt, ss, ff at -40 and 125 C, CI sign-off of d0cc8aa
+   * - range_high
+     - 2.073 GHz (ss temp=125)
+     - at least 2.05 GHz
+     - met
+     - bench dco, as above, CI sign-off of d0cc8aa
+   * - pvt_overlap
+     - 334 % (ff temp=-40)
+     - at least 1 %
+     - met
+     - bench dco, as above, CI sign-off of d0cc8aa
+   * - acq_overlap
+     - 238 % (ss temp=125)
+     - at least 1 %
+     - met
+     - bench dco, as above, CI sign-off of d0cc8aa
+   * - acq_step_window
+     - 4.74 steps (ss temp=125)
+     - at most 6
+     - met
+     - bench dco, as above, CI sign-off of d0cc8aa
+   * - dco_stress
+     - 1.954 V (ff temp=125)
+     - at most 1.98 V
+     - met
+     - bench dco, as above, CI sign-off of d0cc8aa
+   * - tdc_step
+     - 14.0 ps (ss)
+     - at most 15 ps
+     - met
+     - bench tdc, tt, ss, ff, CI sign-off of d0cc8aa
+   * - tdc_span
+     - 620 ps (ff)
+     - at least 513 ps
+     - met
+     - bench tdc, tt, ss, ff, CI sign-off of d0cc8aa
+   * - tdc_step_mismatch
+     - 20.0 ps (tt sample 1)
+     - at most 15 ps
+     - not met
+     - bench tdc, 8 mismatch samples at tt, CI sign-off of d0cc8aa
+   * - phase_monotonic
+     - 0 reversals (tt, ss)
+     - 0
+     - not run in CI
+     - phase sweep at tt and ss by hand, as make phase runs it, ff not finished
+   * - enable_pulse
+     - 0.479 ns (ss)
+     - at least 0.4 ns
+     - met
+     - bench enable_sweep, tt, ss, ff, CI sign-off of d0cc8aa
+   * - loop_lock_typical
+     - 8.7 ps (tt)
+     - at most 20 ps
+     - met
+     - bench loop at tt, CI sign-off of d0cc8aa
+   * - loop_lock
+     - 8.7 ps (tt), 6.8 ps (ss), no value at ff
+     - at most 20 ps
+     - not met at ff
+     - bench loop at tt, ss, ff, CI sign-off of d0cc8aa
+   * - power
+     - 18.4 mW (tt)
+     - at most 50 mW
+     - met
+     - bench loop at tt, CI sign-off of d0cc8aa
 
 5 Lock from reset
 -----------------
 
 The loop was first closed on behavioural stand-ins of the analog blocks, with
-the logic co-simulated (make behavioural, tt, FCW 20.25). The stand-ins are
-fitted to the transistor benches at tt, including the retimer's decision
-150 ps after the TDC's zero. The run passes the PVT gear, enters the
+the logic co-simulated (make behavioural, tt, FCW 20.25). The stand-ins
+model the blocks' timing at tt, and the retimer's decision lies 150 ps after
+the TDC's zero, as measured on the transistors. The run passes the PVT gear, enters the
 acquisition gear at 0.69 us and the tracking gear at 1.97 us, and holds the
 phase error under 20 ps from 3.30 us. Over the last cycles of the 10 us run
 the phase error is 3.0 ps rms and 4.8 ps at most. These figures come from
@@ -153,7 +222,7 @@ the behavioural run, not from transistors.
 
 The device counts and the power of each block are listed below. Power is the
 supply power of each block's own domain in the closed transistor loop at tt,
-LOOP_RUN.
+CI sign-off of d0cc8aa (start -8.6 kHz and 60.2 ps off).
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -163,7 +232,34 @@ LOOP_RUN.
      - Transistors
      - Power
      - Notes
-BLOCK_ROWS
+   * - coil
+     - 0
+     - 
+     - pi model, 3 nH, Q of 10 at 2 GHz, the only ideal RLC
+   * - dco
+     - 159
+     - 6.84 mW
+     - tail 3.6 mA, three MIM banks with their drivers
+   * - ckv_buf
+     - 14
+     - 1.37 mW
+     - 49.9 % duty, 38 and 34 ps edges at tt
+   * - div_cml
+     - 25
+     - 2.57 mW
+     - CKV2 follows the CKV rising edge through a four-inverter delay
+   * - counter, retimer
+     - 225, 58
+     - 0.61 mW
+     - counts settle in 89 ps (tt) and 118 ps (ss)
+   * - tdc
+     - 2237
+     - 3.85 mW
+     - 88 levels
+   * - div_out, outstage
+     - 11, 54
+     - 3.12 mW
+     - core clock into 0.5 pF, gate open
 
 7 Loop logic
 ------------
@@ -184,8 +280,8 @@ runt pulse.
 8 Bench times
 -------------
 
-Each bench was timed once on one core at tt. The loop bench was timed in the
-runs named in section 4.
+Each bench was timed once on one core at tt, with other runs sharing the
+machine, so the times are upper figures.
 
 .. list-table:: Single-core bench times at tt
    :header-rows: 1
@@ -194,4 +290,36 @@ runs named in section 4.
    * - Bench
      - Time
      - Contents
-BENCH_ROWS
+   * - ckv_buf
+     - 55 s
+     - tank source into the buffer and its loads
+   * - div_cml
+     - 6 s
+     - divider on the tank with the counter load
+   * - div_out
+     - 9 s
+     - TSPC divider on CKV
+   * - counter
+     - 22 s
+     - count and captures from CKV2
+   * - retimer
+     - 81 s
+     - strobes and CKR
+   * - enable_sweep
+     - 34 s
+     - enable stepped across one clk1g period
+   * - dco
+     - 4 to 5 min a temperature
+     - bank-edge codes, 200 steps a cycle
+   * - tdc
+     - 13 min
+     - slow FREF ramp across one CKV period
+   * - phase
+     - 78 min (tt), 62 min (ss)
+     - 200 FREF positions across two CKV periods, outside CI
+   * - loop
+     - 55 min
+     - preset search, whole-deck check and 49 reference cycles
+   * - behavioural
+     - 22 min
+     - loop from reset on behavioural stand-ins, outside CI

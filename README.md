@@ -33,20 +33,22 @@ yet), in the run named beside it. The datasheet (doc/datasheet.rst) has the
 details, and signoff/pending lists every row not met and every part not yet
 built.
 
-| Row | Figure | Limit | Run | Source |
-|---|---|---|---|---|
-| range_low | 1.930 GHz (ff, -40 C) | at most 1.95 GHz | bench dco, tt, ss, ff at -40 and 125 C | schematic |
-| range_high | 2.073 GHz (ss, 125 C) | at least 2.05 GHz | bench dco, as above | schematic |
-| pvt_overlap | 334 % | at least 1 % | bench dco, as above | schematic |
-| acq_overlap | 238 % | at least 1 % | bench dco, as above | schematic |
-| acq_step_window | 4.74 tracking steps | at most 6 | bench dco, as above | schematic |
-| dco_stress | 1.954 V | at most 1.98 V | bench dco, as above | schematic |
-| tdc_step | 14 ps (ss) | at most 15 ps | bench tdc, tt, ss, ff | schematic |
-| tdc_span | 620 ps (ff) | at least 513 ps | bench tdc, tt, ss, ff | schematic |
-| tdc_step_mismatch | 20 ps, not met | at most 15 ps | bench tdc, 8 mismatch samples at tt | schematic |
-PHASE_ROW
-| enable_pulse | 0.479 ns | at least 0.4 ns | bench enable_sweep, tt, ss, ff | schematic |
-LOOP_ROWS
+| Row | Figure | Limit | Status | Run | Source |
+|---|---|---|---|---|---|
+| range_low | 1.930 GHz (ff temp=-40) | at most 1.95 GHz | met | bench dco, tt, ss, ff at -40 and 125 C, CI sign-off of d0cc8aa | schematic |
+| range_high | 2.073 GHz (ss temp=125) | at least 2.05 GHz | met | bench dco, as above, CI sign-off of d0cc8aa | schematic |
+| pvt_overlap | 334 % (ff temp=-40) | at least 1 % | met | bench dco, as above, CI sign-off of d0cc8aa | schematic |
+| acq_overlap | 238 % (ss temp=125) | at least 1 % | met | bench dco, as above, CI sign-off of d0cc8aa | schematic |
+| acq_step_window | 4.74 steps (ss temp=125) | at most 6 | met | bench dco, as above, CI sign-off of d0cc8aa | schematic |
+| dco_stress | 1.954 V (ff temp=125) | at most 1.98 V | met | bench dco, as above, CI sign-off of d0cc8aa | schematic |
+| tdc_step | 14.0 ps (ss) | at most 15 ps | met | bench tdc, tt, ss, ff, CI sign-off of d0cc8aa | schematic |
+| tdc_span | 620 ps (ff) | at least 513 ps | met | bench tdc, tt, ss, ff, CI sign-off of d0cc8aa | schematic |
+| tdc_step_mismatch | 20.0 ps (tt sample 1) | at most 15 ps | not met | bench tdc, 8 mismatch samples at tt, CI sign-off of d0cc8aa | schematic |
+| phase_monotonic | 0 reversals (tt, ss) | 0 | not run in CI | phase sweep at tt and ss by hand, as make phase runs it, ff not finished | schematic |
+| enable_pulse | 0.479 ns (ss) | at least 0.4 ns | met | bench enable_sweep, tt, ss, ff, CI sign-off of d0cc8aa | schematic |
+| loop_lock_typical | 8.7 ps (tt) | at most 20 ps | met | bench loop at tt, CI sign-off of d0cc8aa | schematic |
+| loop_lock | 8.7 ps (tt), 6.8 ps (ss), no value at ff | at most 20 ps | not met at ff | bench loop at tt, ss, ff, CI sign-off of d0cc8aa | schematic |
+| power | 18.4 mW (tt) | at most 50 mW | met | bench loop at tt, CI sign-off of d0cc8aa | schematic |
 
 ## Tools
 
@@ -68,7 +70,7 @@ On a fresh machine, from a clone:
 another corner, and `make blocks` each block's own bench at one corner. Two
 runs are too long for CI and are kept as make targets with their results in
 the datasheet: `make behavioural` (the loop from reset on behavioural
-stand-ins, about 40 minutes) and `make phase` (the variable-phase sweep at
+stand-ins, 20 to 40 minutes) and `make phase` (the variable-phase sweep at
 tt, ss and ff, one to two hours of one core each).
 
 ## Layout
