@@ -239,11 +239,11 @@ CI sign-off of d0cc8aa (start -8.6 kHz and 60.2 ps off).
    * - dco
      - 159
      - 6.84 mW
-     - tail 3.6 mA, three MIM banks with their drivers
+     - tail 3.6 mA (bench dco at tt), three MIM banks with their drivers
    * - ckv_buf
      - 14
      - 1.37 mW
-     - 49.9 % duty, 38 and 34 ps edges at tt
+     - 49.9 % duty, 38 and 34 ps edges (bench ckv_buf at tt, signoff sim)
    * - div_cml
      - 25
      - 2.57 mW
@@ -251,7 +251,7 @@ CI sign-off of d0cc8aa (start -8.6 kHz and 60.2 ps off).
    * - counter, retimer
      - 225, 58
      - 0.61 mW
-     - counts settle in 89 ps (tt) and 118 ps (ss)
+     - counts settle in 89 ps (tt) and 118 ps (ss) (bench counter, signoff sim)
    * - tdc
      - 2237
      - 3.85 mW
