@@ -6,7 +6,7 @@
 """Usage: plot_dco.py OUT.png VIEW CORNER LABEL=RUN_FOLDER [LABEL=RUN_FOLDER ...]
 
 Each RUN_FOLDER holds the wave.txt of one run of the dco bench, for example
-python3 benches/plot_dco.py doc/plots/dco_tuning.png schematic tt "-40 C=run_cold" "125 C=run_hot"
+python3 benches/plot_dco.py doc/plots/dco_tuning.png schematic "tt, ss, ff" "ff -40 C=run_ff" "tt -40 C=run_cold" "tt 125 C=run_hot" "ss 125 C=run_ss"
 """
 
 import pathlib
@@ -22,6 +22,7 @@ import dco  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
 
 RANGE_GHZ = (1.95, 2.05)
+TOP_GHZ = 2.3
 COLOURS = ("tab:blue", "tab:red", "tab:green", "tab:purple")
 
 
@@ -55,6 +56,7 @@ def main(argv):
         for acq in sorted(code[1] for code in frequencies if code[0] == dco.PVT_MIDDLE and code[2] == dco.TRK_FULL):
             ends = [frequencies[dco.high(dco.PVT_MIDDLE, acq)], frequencies[dco.low(dco.PVT_MIDDLE, acq)]]
             acq_axis.plot([acq, acq], [ends[0] / 1e9, ends[1] / 1e9], color=colour, linewidth=1)
+    pvt_axis.axhline(TOP_GHZ, color="grey", linewidth=0.6, linestyle=":")
     for axis in (pvt_axis, acq_axis):
         for edge in RANGE_GHZ:
             axis.axhline(edge, color="grey", linewidth=0.6, linestyle="--")
