@@ -6,28 +6,39 @@
 *  PVT cell, one binary weight (mul = 2^k)
 * ----------------------------------------------------------------------------
 
-.subckt dco_pvt_cell p n code vdd vss mul=1
+* The switch nodes sit at vb in both states, so a code change moves no DC
+* level and no junction of the NMOS switch is forward-biased by the swing.
 
-* switch driver
-* The weak pull-down lets the on-state gate follow the common-mode ripple of
-* the switch nodes, which keeps the switch under 1.98 V at 1.89 V supply.
-xm2    gate   code   vss    vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.3  nf=1   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m={mul}
-xm3    gate   code   vdd    vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58   m={mul}
+.subckt dco_pvt_cell p n code vb vdd vss mul=1
+
+* switch driver, code high turns the switch on
+* Both stages scale with the cell. A fast code edge couples through xm2 and
+* xm3 onto codeb and on through xm4 and xm5 onto the gate, so xc5 loads codeb
+* to keep those bumps, and the stress on the switch, under 1.98 V at 1.89 V.
+* The gate falls over about 1 ns through a weak xm4, so the turn-off kick on
+* the switch nodes recovers while it happens and the nodes stay above ground
+* at 125 C. xc6 holds the off gate against the ripple that xm4 cannot.
+xm2    codeb  code   vss    vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m={mul}
+xm3    codeb  code   vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1   ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m={mul}
+xm4    gate   codeb  vss    vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  nf=1   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m={mul}  $ slow turn-off
+xc6    gate   vss    sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m={mul}                                               $ 30 fF, holds the off gate
+xm5    gate   codeb  vdd    vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58   m={mul}
+xc5    codeb  vss    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={mul}                                                   $ absorbs the code edge feedthrough
 
 * capacitors and switch
 xc1    p      a      sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 m={mul}                                             $ 56 fF a side
 xc2    n      b      sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 m={mul}
-xm1    a      gate   b      vdd   sky130_fd_pr__pfet_01v8      w=32    l=0.15 nf=15  ad=4.949  as=4.949  pd=38.77  ps=38.77  m={mul}  $ Q near 35 when on
+xm1    a      gate   b      vss   sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15 nf=15  ad=4.949  as=4.949  pd=38.77  ps=38.77  m={mul}  $ 50 ohm at vb, Q near 55 when on
 
-* Switch nodes are held at vdd in both states, so a code change moves no DC
-* level and the bank settles in about 10 ns.
-xr1    a      vdd    vss    sky130_fd_pr__res_high_po w={0.35*mul} l=29                                         $ 30 k a unit
-xr2    b      vdd    vss    sky130_fd_pr__res_high_po w={0.35*mul} l=29
+* bias
+xr1    a      vb     vss    sky130_fd_pr__res_high_po w={0.35*mul} l=19                                         $ 20 k a unit, 1.5 ns
+xr2    b      vb     vss    sky130_fd_pr__res_high_po w={0.35*mul} l=19
 
 * wire load estimates, removed once drawn
 cw1    a      vss    {1.5f*mul}
 cw2    b      vss    {1.5f*mul}
 cw3    gate   vss    {1.5f*mul}
+cw4    codeb  vss    {0.5f*mul}
 
 .ends dco_pvt_cell
 
@@ -36,30 +47,34 @@ cw3    gate   vss    {1.5f*mul}
 * ----------------------------------------------------------------------------
 
 * Each side is a series divider of two 2 by 2 um plates, worth about four
-* tracking cells, so the step ratio holds over the capacitor corners.
+* tracking cells, so the step ratio holds over the capacitor corners. The
+* switch joins the two divider nodes, which sit at vb in both states.
 
-.subckt dco_acq_cell p n code vdd vss mul=1
+.subckt dco_acq_cell p n code vb vdd vss mul=1
 
-* switch driver
-xm2    gate   code   vss    vss   sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 nf=1   ad=0.145  as=0.145  pd=1.58   ps=1.58   m={mul}
-xm3    gate   code   vdd    vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58   m={mul}
+* switch driver, code high turns the switch on
+xm2    codeb  code   vss    vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m={mul}
+xm3    codeb  code   vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1   ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m={mul}
+xm4    gate   codeb  vss    vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58   m={mul}
+xm5    gate   codeb  vdd    vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58   m={mul}
+xc5    codeb  vss    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={mul}                                                   $ absorbs the code edge feedthrough
 
-* dividers and switches
+* dividers and switch
 xc1    p      a      sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={mul}
-xc2    a      vdd    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={mul}
-xm1    a      gate   vdd    vdd   sky130_fd_pr__pfet_01v8      w=12    l=0.15 nf=4   ad=1.74   as=2.61   pd=13.16  ps=19.74  m={mul}
+xc2    a      vss    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={mul}
 xc3    n      b      sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={mul}
-xc4    b      vdd    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={mul}
-xm4    b      gate   vdd    vdd   sky130_fd_pr__pfet_01v8      w=12    l=0.15 nf=4   ad=1.74   as=2.61   pd=13.16  ps=19.74  m={mul}
+xc4    b      vss    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={mul}
+xm1    a      gate   b      vss   sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15 nf=2   ad=1.305  as=1.305  pd=10.16  ps=10.16  m={mul}  $ 270 ohm at vb, Q near 65 when on
 
 * divider bias
-xr1    a      vdd    vss    sky130_fd_pr__res_high_po w={0.35*mul} l=59                                         $ 60 k a unit
-xr2    b      vdd    vss    sky130_fd_pr__res_high_po w={0.35*mul} l=59
+xr1    a      vb     vss    sky130_fd_pr__res_high_po w={0.35*mul} l=39                                         $ 40 k a unit, 0.9 ns
+xr2    b      vb     vss    sky130_fd_pr__res_high_po w={0.35*mul} l=39
 
 * wire load estimates, removed once drawn
 cw1    a      vss    {0.8f*mul}
 cw2    b      vss    {0.8f*mul}
 cw3    gate   vss    {1f*mul}
+cw4    codeb  vss    {0.5f*mul}
 
 .ends dco_acq_cell
 
@@ -104,7 +119,7 @@ xc2    outp   outn   sky130_fd_pr__cap_mim_m3_1 w=19.86 l=19.86
 * tail mirror, 1:64 from a diode outside the reference loop
 xm3    tail   tg     vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=10    l=1    nf=2   ad=1.45   as=2.9    pd=10.58  ps=21.16  m=64      $ 3.6 mA at tt
 xm9    tg     tg     vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=10    l=1    nf=2   ad=1.45   as=2.9    pd=10.58  ps=21.16
-xm8    tg     mir    vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=120   l=2    nf=12  ad=17.4   as=20.3   pd=123.5  ps=144.1
+xm8    tg     mir    vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=120   l=4    nf=12  ad=17.4   as=20.3   pd=123.5  ps=144.1  m=2       $ long, for supply rejection
 
 * threshold-referenced current, Vgs of xm4 across xr2
 * The negative temperature coefficient of xhigh_po cancels that of Vgs.
@@ -120,20 +135,34 @@ cw1    outp   vss    45f
 cw2    outn   vss    45f
 cw3    tail   vss    8f
 
+* bank switch bias
+* vb sits one follower Vgs below vr, a mirrored reference current in a poly
+* resistor. The switch has the same device and body bias as the follower, so
+* its on-state overdrive stays near vdd - vr over process and temperature,
+* and vb moves by only 4 mV for 50 mV of supply.
+xm10   vr     mir    vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=60    l=2    nf=6   ad=8.7    as=10.15  pd=63.8   ps=74.4      $ 28 uA at tt
+xr4    vr     vss    vss    sky130_fd_pr__res_high_po w=0.35 l=42                                            $ 43 k, vr 1.15 V at tt
+xc3    vr     vss    sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                              $ 2 pF, holds vr against kicks through xm11
+xm11   vdd    vr     vb     vss   sky130_fd_pr__nfet_01v8_lvt  w=120   l=0.5  nf=24  ad=17.4   as=17.4   pd=139.2  ps=139.2     $ 3 mS against the bank's 10 pF
+xm12   vb     tg     vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=10    l=1    nf=2   ad=1.45   as=2.9    pd=10.58  ps=21.16  m=3 $ 170 uA, three copies of xm9
+xc4    vb     vss    sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                              $ 2 pF against switching kicks
+cw4    vb     vss    5f
+cw5    vr     vss    2f
+
 * PVT bank
-xpvt4  outp outn pvt4 vdd vss dco_pvt_cell mul=16
-xpvt3  outp outn pvt3 vdd vss dco_pvt_cell mul=8
-xpvt2  outp outn pvt2 vdd vss dco_pvt_cell mul=4
-xpvt1  outp outn pvt1 vdd vss dco_pvt_cell mul=2
-xpvt0  outp outn pvt0 vdd vss dco_pvt_cell mul=1
+xpvt4  outp outn pvt4 vb vdd vss dco_pvt_cell mul=16
+xpvt3  outp outn pvt3 vb vdd vss dco_pvt_cell mul=8
+xpvt2  outp outn pvt2 vb vdd vss dco_pvt_cell mul=4
+xpvt1  outp outn pvt1 vb vdd vss dco_pvt_cell mul=2
+xpvt0  outp outn pvt0 vb vdd vss dco_pvt_cell mul=1
 
 * acquisition bank
-xacq5  outp outn acq5 vdd vss dco_acq_cell mul=32
-xacq4  outp outn acq4 vdd vss dco_acq_cell mul=16
-xacq3  outp outn acq3 vdd vss dco_acq_cell mul=8
-xacq2  outp outn acq2 vdd vss dco_acq_cell mul=4
-xacq1  outp outn acq1 vdd vss dco_acq_cell mul=2
-xacq0  outp outn acq0 vdd vss dco_acq_cell mul=1
+xacq5  outp outn acq5 vb vdd vss dco_acq_cell mul=32
+xacq4  outp outn acq4 vb vdd vss dco_acq_cell mul=16
+xacq3  outp outn acq3 vb vdd vss dco_acq_cell mul=8
+xacq2  outp outn acq2 vb vdd vss dco_acq_cell mul=4
+xacq1  outp outn acq1 vb vdd vss dco_acq_cell mul=2
+xacq0  outp outn acq0 vb vdd vss dco_acq_cell mul=1
 
 * tracking bank, alternate sides
 xtrk15 outn trk15 vdd vss dco_trk_cell

@@ -11,3 +11,7 @@ acquisition code 32 read 0.9 MHz (one acquisition step) lower after a visit to
 Every switch node now has a kit resistor to vdd (60 kOhm per acquisition unit,
 20 kOhm per tracking cell), so each node returns to vdd within 1 to 2 ns of a
 code change. The resistors cost under 3 % of the tank's parallel conductance.
+
+With the NMOS switches of dco-switch-junctions, the PVT and acquisition
+resistors return their nodes to vb instead of vdd (40 kOhm per acquisition
+unit). The tracking cells keep their PMOS switches and the return to vdd.

@@ -11,3 +11,7 @@ The switch nodes are now held at vdd in both states through 30 kOhm per unit.
 The off-state swing of about 0.6 V above vdd forward-biases the drain junctions
 only briefly at each peak, and no switch terminal pair exceeds the stress limit.
 A PVT carry now settles to within 0.1 MHz in about 10 ns.
+
+The PMOS switches and their vdd bias were later replaced by NMOS switches
+whose nodes sit at vb (see dco-switch-junctions), and the settling of that
+bias is described in dco-bias-settling.

@@ -11,3 +11,7 @@ The PVT gate drivers now pull down through a weak NMOS (0.42/0.3 um), so the
 on-state gate follows most of the ripple. The largest voltage on any thin-oxide
 device in the dco bench is now 1.949 V at ff, -40 C and 1.954 V at ff, 125 C,
 set by the overshoot of the tracking drivers at their code edges.
+
+With the NMOS switches of dco-switch-junctions the on-state gate sits at vdd.
+The weak PVT pull-down was kept in a two-stage driver, where it now sets the
+turn-off slope (see dco-driver-feedthrough).
