@@ -12,6 +12,6 @@ Both driver stages now scale with the cell, and an 8 fF MIM capacitor a
 unit on codeb absorbs the feedthrough. In the PVT cells a weak pull-down
 lets the gate fall over about 1 ns, so that the turn-off kick on the switch
 nodes recovers while it happens, and a 30 fF MIM capacitor a unit holds the
-off gate against the tank ripple. A 77 ns run of the worst PVT steps gave
-1.942 V at ff, 125 C and 1.945 V at ff, -40 C, with no junction forward
-current.
+off gate against the tank ripple. The full dco bench on the schematic now
+gives 1.970 V at ff, -40 C and 1.963 V at ff, 125 C, with at most 0.5 nA of
+junction forward current at any corner.

@@ -20,3 +20,6 @@ on hard at 1.71 V and high enough that the off-state swing stays above
 ground. The plan's alternative, nodes pulled to ground when on and biased at
 vdd/2 when off, was not used because every code change would then move the
 node bias.
+
+The dco bench now reads at most 0.5 nA of forward junction current at tt,
+ss and ff at both -40 and 125 C (0.46 nA at tt, 125 C), against 1 uA.
