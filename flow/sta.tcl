@@ -1,0 +1,100 @@
+# ============================================================================
+#  sta.tcl                Timing and power of the synthesised logic
+# ============================================================================
+# Run as: sta -no_splash -exit flow/sta.tcl > REPORT, with
+#   TIMING_LIBERTY  the corner's Liberty
+#   TIMING_NETLIST  the synthesised netlist
+#   TIMING_DERATE   late derate, the early one is its mirror (1.05 gives 0.95)
+#   TIMING_VCD      activity for report_power, with TIMING_VCD_SCOPE
+#   TIMING_PATHS    worst endpoints to report in full
+
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+set liberty $::env(TIMING_LIBERTY)
+set netlist $::env(TIMING_NETLIST)
+set derate  [setting TIMING_DERATE 1.05]
+set paths   [setting TIMING_PATHS 5]
+set vcd     [setting TIMING_VCD ""]
+set flow    [file dirname [file normalize [info script]]]
+
+# ----------------------------------------------------------------------------
+#  Design and constraints
+# ----------------------------------------------------------------------------
+
+read_liberty $liberty
+read_liberty $flow/wire_load.lib
+read_verilog $netlist
+link_design knipl_logic
+
+set_wire_load_model -name knipl_met1 -library knipl_wire_load
+source $flow/knipl_logic.sdc
+
+set_timing_derate -late  $derate
+set_timing_derate -early [expr {2.0 - $derate}]
+set sta_recovery_removal_checks_enabled 1
+
+# ----------------------------------------------------------------------------
+#  Reports
+# ----------------------------------------------------------------------------
+
+proc section {name} {
+    puts ""
+    puts "==== $name"
+}
+
+section "corner"
+puts "liberty $liberty"
+puts "netlist $netlist"
+puts "derate late $derate early [expr {2.0 - $derate}]"
+
+section "cells"
+set cells 0
+set area 0.0
+foreach instance [get_cells -hierarchical *] {
+    if {![get_property $instance is_hierarchical]} {
+        incr cells
+        set area [expr {$area + [get_property [get_property $instance liberty_cell] area]}]
+    }
+}
+puts [format "cells %d" $cells]
+puts [format "area_um2 %.2f" $area]
+
+# worst slack of each path group, in ns (asynchronous holds recovery and removal)
+section "slack"
+foreach group [concat [lmap clock [all_clocks] {get_full_name $clock}] asynchronous] {
+    foreach {check delay} {setup max hold min} {
+        foreach path_end [find_timing_paths -path_group $group -path_delay $delay -group_path_count 1] {
+            puts [format "slack %s %s %.3f" $check $group [expr {[$path_end slack] * 1e9}]]
+        }
+    }
+}
+
+section "setup paths"
+report_checks -path_delay max -group_path_count $paths -endpoint_path_count 1 \
+    -sort_by_slack -format full -digits 3
+
+section "half-cycle paths"
+report_checks -path_delay max -fall_from [get_clocks ckr] -group_path_count $paths \
+    -endpoint_path_count 1 -sort_by_slack -format full -digits 3
+
+section "hold paths"
+report_checks -path_delay min -group_path_count $paths -endpoint_path_count 1 \
+    -sort_by_slack -format full -digits 3
+
+section "setup checks"
+check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops
+
+if {$vcd ne ""} {
+    read_vcd -scope $::env(TIMING_VCD_SCOPE) $vcd
+    section "activity"
+    report_activity_annotation
+    section "power"
+    report_power -digits 6
+}
+
+section "end"
