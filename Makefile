@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath $(BUILD))/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: all env rtl tb test loop behavioural blocks phase signoff clean
+.PHONY: all env rtl tb test loop behavioural blocks phase timing signoff clean
 
 all: rtl
 
@@ -86,6 +86,12 @@ phase: env
 	    signoff sim benches/sweeps.toml phase --corner $$corner --out $(BUILD)/phase/$$corner \
 	        | tee $(BUILD)/phase/$$corner.txt; \
 	done
+
+# Logic synthesis and timing at ss with the 5% derate, and power at tt with
+# the tracking gear's activity, about 3 minutes of one core
+timing: env
+	mkdir -p $(BUILD)/timing
+	set -o pipefail; $(PYTHON) flow/timing.py --out $(BUILD)/timing | tee $(BUILD)/timing/timing.txt
 
 signoff: env rtl
 	signoff run signoff/knipl.toml -j $(JOBS)
