@@ -1,10 +1,8 @@
 # ============================================================================
 #  place_estimate.tcl     Timing after a global placement, no routing
 # ============================================================================
-# Run from the project's root as:
-#   openroad -exit -no_splash -threads 1 flow/place_estimate.tcl
-# with TIMING_NETLIST. It checks the wire load of sta.tcl against the
-# parasitics that the flow estimates from a placement.
+# Checks the wire load of sta.tcl against the parasitics that the flow
+# estimates from a placement of the netlist in TIMING_NETLIST.
 
 set platform $::env(FLOW_HOME)/platforms/sky130hd
 set flow     [file dirname [file normalize [info script]]]

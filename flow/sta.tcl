@@ -1,13 +1,8 @@
 # ============================================================================
 #  sta.tcl                Timing and power of the synthesised logic
 # ============================================================================
-# Run as: sta -no_splash -exit flow/sta.tcl > REPORT, with
-#   TIMING_LIBERTY  the corner's Liberty
-#   TIMING_NETLIST  the synthesised netlist
-#   TIMING_DERATE   late derate, the early one is its mirror (1.05 gives 0.95)
-#   TIMING_VCD      activity for report_power, with TIMING_VCD_SCOPE
-#   TIMING_PATHS    worst endpoints to report in full
 
+# settings from the environment, as flow/timing.py passes them
 proc setting {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
         return $::env($name)
@@ -17,9 +12,9 @@ proc setting {name default} {
 
 set liberty $::env(TIMING_LIBERTY)
 set netlist $::env(TIMING_NETLIST)
-set derate  [setting TIMING_DERATE 1.05]
-set paths   [setting TIMING_PATHS 5]
-set vcd     [setting TIMING_VCD ""]
+set derate  [setting TIMING_DERATE 1.05]    ;# late, the early derate mirrors it
+set paths   [setting TIMING_PATHS  5]       ;# endpoints reported in full
+set vcd     [setting TIMING_VCD    ""]      ;# activity for report_power
 set flow    [file dirname [file normalize [info script]]]
 
 # ----------------------------------------------------------------------------

@@ -1,16 +1,10 @@
 # ============================================================================
 #  synth.tcl              Loop logic synthesis onto sky130_fd_sc_hd
 # ============================================================================
-# Run from the project's root as: yosys -c flow/synth.tcl, with
-#   TIMING_LIBERTY  Liberty for mapping and ABC's delays
-#   TIMING_OUT      folder for the netlist and its reports
-#   TIMING_PERIOD   ABC's delay target in ns
-#   TIMING_ARITH    kogge_stone (default), booth or ripple
-#   TIMING_ABC      flow (default, the stock flow's speed script) or yosys
-#   TIMING_KEEP     1 keeps the submodules, to place each cell of a path
 
 yosys -import
 
+# settings from the environment, as flow/timing.py passes them
 proc setting {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
         return $::env($name)
@@ -19,11 +13,11 @@ proc setting {name default} {
 }
 
 set liberty [setting TIMING_LIBERTY ""]
-set out     [setting TIMING_OUT build/timing]
-set period  [setting TIMING_PERIOD 10.0]
-set arith   [setting TIMING_ARITH kogge_stone]
-set mapper  [setting TIMING_ABC flow]
-set keep    [setting TIMING_KEEP 0]
+set out     [setting TIMING_OUT    build/timing]
+set period  [setting TIMING_PERIOD 10.0]           ;# ABC's delay target, ns
+set arith   [setting TIMING_ARITH  kogge_stone]    ;# kogge_stone, booth or ripple
+set mapper  [setting TIMING_ABC    flow]           ;# flow (stock speed script) or yosys
+set keep    [setting TIMING_KEEP   0]              ;# 1 keeps the submodules apart
 set top     knipl_logic
 
 if {$liberty eq ""} {
