@@ -1,0 +1,99 @@
+# ============================================================================
+#  cases.py               Model cases: reference, supply and temperature
+# ============================================================================
+
+import numpy as np
+
+FREF_HZ = 100e6
+FIRST_EDGE_S = 5e-9
+RESET_CYCLES = 4
+
+
+def profile(points, time):
+    """Piecewise-linear value of [[time, value], ...] at a time, held beyond both ends."""
+    points = np.asarray(points, float)
+    return float(np.interp(time, points[:, 0], points[:, 1]))
+
+
+class Environment:
+    """Supply and temperature of a case against time."""
+
+    def __init__(self, case):
+        self.vdd = case["vdd"]
+        self.temp = case["temp"]
+
+    def __call__(self, time):
+        return profile(self.vdd, time), profile(self.temp, time)
+
+    def breakpoints(self):
+        return sorted({float(point[0]) for point in self.vdd + self.temp})
+
+
+class Reference:
+    """FREF edge times of a case: present or missing, and displaced by phase modulation."""
+
+    def __init__(self, case):
+        self.missing = case.get("missing", [])
+        self.tones = case.get("tones", [])
+        self.modulate_from = case.get("modulate_from", 0)
+        self.records = case.get("record_cycles", 0)
+
+    def nominal(self, n):
+        return FIRST_EDGE_S + n / FREF_HZ
+
+    def present(self, n):
+        return not any(start <= n < stop for start, stop in self.missing)
+
+    def displacement(self, n):
+        """Reference edge displacement in seconds, later positive."""
+        if n < self.modulate_from:
+            return 0.0
+        m = n - self.modulate_from
+        return sum(amplitude * np.sin(2 * np.pi * bin_ * m / self.records + phase)
+                   for amplitude, bin_, phase in self.tones)
+
+    def edge(self, n):
+        return self.nominal(n) + self.displacement(n)
+
+
+# ----------------------------------------------------------------------------
+#  The bench's cases
+# ----------------------------------------------------------------------------
+
+LOCK_CYCLES = 1500
+SETTLED_CYCLES = 1000        # tracking has settled well before this at every corner
+TONE_RECORD = 2048
+TONE_SKIP = 512             # the loop's response to the tones' start has died out
+TONE_BINS = (1, 2, 3, 4, 6, 8, 10, 12, 14, 16, 18, 20, 22, 25, 28, 32, 40, 52, 66, 84)
+TONE_AMPLITUDE_S = 3e-12
+OUTAGE_START = SETTLED_CYCLES
+OUTAGE_CYCLES = 200
+RAMP_CYCLES = 10000
+STEP_CYCLES = 600
+
+
+def tones(seed=7):
+    """Phase-modulation tones: (amplitude, bin, phase), fixed phases from a seeded generator."""
+    phases = np.random.default_rng(seed).uniform(0, 2 * np.pi, len(TONE_BINS))
+    return [(TONE_AMPLITUDE_S, bin_, float(phase)) for bin_, phase in zip(TONE_BINS, phases)]
+
+
+def plan(vdd, temp, fcw_low=19.5, fcw_high=20.5, fcw_mid=20.01):
+    """Cases run by the model bench at a corner's supply and temperature."""
+    flat_vdd = [[0.0, vdd]]
+    flat_temp = [[0.0, temp]]
+    settle_s = FIRST_EDGE_S + SETTLED_CYCLES / FREF_HZ
+    step_s = settle_s + 0.25 / FREF_HZ
+    ramp_end_s = settle_s + RAMP_CYCLES / FREF_HZ
+    return [
+        {"name": "lock_low", "fcw": fcw_low, "cycles": LOCK_CYCLES, "vdd": flat_vdd, "temp": flat_temp},
+        {"name": "lock_high", "fcw": fcw_high, "cycles": LOCK_CYCLES, "vdd": flat_vdd, "temp": flat_temp},
+        {"name": "tones", "fcw": fcw_mid, "cycles": SETTLED_CYCLES + TONE_SKIP + 2 * TONE_RECORD, "vdd": flat_vdd,
+         "temp": flat_temp, "tones": tones(), "modulate_from": SETTLED_CYCLES, "record_cycles": TONE_RECORD},
+        {"name": "outage", "fcw": fcw_mid, "cycles": OUTAGE_START + OUTAGE_CYCLES + 300, "vdd": flat_vdd,
+         "temp": flat_temp, "missing": [[OUTAGE_START, OUTAGE_START + OUTAGE_CYCLES]]},
+        {"name": "supply_step", "fcw": fcw_mid, "cycles": SETTLED_CYCLES + STEP_CYCLES, "temp": flat_temp,
+         "vdd": [[0.0, vdd], [step_s, vdd], [step_s + 1e-10, vdd + 0.05]], "event_s": step_s},
+        {"name": "temperature_ramp", "fcw": fcw_mid, "cycles": SETTLED_CYCLES + RAMP_CYCLES + 300, "vdd": flat_vdd,
+         "temp": [[0.0, -40.0], [settle_s, -40.0], [ramp_end_s, 125.0]], "event_s": settle_s},
+    ]

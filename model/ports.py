@@ -1,0 +1,65 @@
+# ============================================================================
+#  ports.py               Model to RTL port map
+# ============================================================================
+
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+TOPLEVEL = "knipl_logic"
+SOURCES = [ROOT / "rtl" / f"{name}.sv"
+           for name in ("tdc_decode", "phase_detect", "loop_filter", "dsm2", "sequencer", "knipl_logic")]
+FCW_FRACTION_BITS = 16
+CELLS = 16
+
+
+def unsigned(handle):
+    value = handle.value
+    return int(value.to_unsigned()) if hasattr(value, "to_unsigned") else int(value)
+
+
+class LogicPorts:
+    """The only place that names the logic's ports.
+
+    The model calls these methods at the times of its own edges: start and
+    release around reset, ckr on every CKR edge, words once the TDC code and
+    both count captures are stable, and codes after each rising CKR edge."""
+
+    def __init__(self, dut):
+        self.dut = dut
+
+    def start(self, fcw):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.ckr.value = 0
+        dut.fcw.value = round(fcw * (1 << FCW_FRACTION_BITS))
+        dut.q.value = 0
+        dut.count_rise.value = 0
+        dut.count_fall.value = 0
+        dut.preset_en.value = 0
+        dut.preset_pvt.value = 0
+        dut.preset_acq.value = 0
+        dut.preset_trk.value = 0
+
+    def release(self):
+        self.dut.rst_n.value = 1
+
+    def ckr(self, level):
+        self.dut.ckr.value = level
+
+    def words(self, code, count_rise, count_fall):
+        value = 0
+        for level, bit in enumerate(code):
+            value |= int(bit) << level
+        self.dut.q.value = value
+        self.dut.count_rise.value = int(count_rise)
+        self.dut.count_fall.value = int(count_fall)
+
+    def codes(self):
+        """PVT code, acquisition code and the number of tracking cells switched in."""
+        dut = self.dut
+        return {"pvt": unsigned(dut.pvt), "acq": unsigned(dut.acq), "cells": bin(unsigned(dut.trk)).count("1")}
+
+    def status(self):
+        """Gear and enable, for the log only; no figure is read from the logic."""
+        return {"gear": unsigned(self.dut.gear), "en": unsigned(self.dut.en)}
