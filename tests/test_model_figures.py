@@ -1,0 +1,184 @@
+# ============================================================================
+#  test_model_figures.py  Loop figures of the model
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from model import figures, run
+from model.waveform import ModelError
+
+FREF = 100e6
+
+
+def times(count):
+    return 5e-9 + np.arange(count) / FREF
+
+
+# ----------------------------------------------------------------------------
+#  Phase error and lock time
+# ----------------------------------------------------------------------------
+
+def test_phase_error_is_positive_when_ckv_leads():
+    cycles = np.arange(400)
+    lead = np.where(cycles == 100, 0.01, 0.0)           # one cycle 0.01 period ahead
+    phase = 0.37 + 20.25 * cycles + lead
+    error = figures.phase_error(phase, cycles, 20.25, FREF, slice(-200, None))
+    period = 1 / (20.25 * FREF)
+    assert error[100] == pytest.approx(0.01 * period, rel=1e-6)
+    assert np.max(np.abs(np.delete(error, 100))) < 1e-18
+
+
+def test_lock_time_of_a_known_trace():
+    count = 1000
+    error = np.zeros(count)
+    error[:600] = 50e-12 * (600 - np.arange(600)) / 300   # under 20 ps from cycle 481
+    error[450] = 0.0                                      # a dip that does not count as lock
+    t = times(count)
+    assert figures.lock_time(t, error) == pytest.approx(t[481])
+
+
+def test_lock_time_sees_a_late_excursion():
+    error = np.zeros(1000)
+    error[700] = -25e-12
+    t = times(1000)
+    assert figures.lock_time(t, error) == pytest.approx(t[701])
+
+
+def test_lock_time_fails_without_lock():
+    t = times(1000)
+    with pytest.raises(ModelError):
+        figures.lock_time(t, np.full(1000, 30e-12))
+    error = np.zeros(1000)
+    error[-50] = 30e-12                                   # locked for fewer than 200 cycles at the end
+    with pytest.raises(ModelError):
+        figures.lock_time(t, error)
+
+
+@pytest.mark.parametrize("bad", [np.array([0.0, np.nan, 0.0]), np.zeros(2)])
+def test_lock_time_refuses_garbled_input(bad):
+    with pytest.raises(ModelError):
+        figures.lock_time(times(3), bad)
+
+
+def lock_record(lock_cycle, fcw):
+    cycles = np.arange(1500)
+    phase = fcw * cycles + np.where(cycles < lock_cycle, 0.1, 0.0)
+    return {"n": cycles, "nominal": times(1500), "phase_nominal": phase, "fcw": np.asarray(fcw),
+            "release_s": np.asarray(times(1500)[4])}
+
+
+@pytest.mark.parametrize("low, high", [(300, 700), (700, 300)])
+def test_lock_figures_take_the_worse_fcw(low, high):
+    found = run.lock_figures({"lock_low": lock_record(low, 19.5), "lock_high": lock_record(high, 20.5)})
+    assert found["lock_time_us"] == pytest.approx((700 - 4) / FREF * 1e6)
+    assert found["lock_time_us_low"] == pytest.approx((low - 4) / FREF * 1e6)
+    assert found["lock_time_us_high"] == pytest.approx((high - 4) / FREF * 1e6)
+
+
+def test_lock_figures_need_both_cases():
+    with pytest.raises(ModelError):
+        run.lock_figures({"lock_low": lock_record(300, 19.5)})
+
+
+def test_largest_after_ignores_the_past():
+    error = np.zeros(100)
+    error[10], error[60] = 90e-12, -7e-12
+    t = times(100)
+    assert figures.largest_after(t, error, t[50]) == pytest.approx(7e-12)
+    with pytest.raises(ModelError):
+        figures.largest_after(t, error, t[-1] + 1e-9)
+
+
+# ----------------------------------------------------------------------------
+#  Closed-loop response
+# ----------------------------------------------------------------------------
+
+def second_order(frequency, natural_hz, damping):
+    """Type-II PLL response from reference phase to output phase."""
+    s = 2j * np.pi * frequency
+    wn = 2 * np.pi * natural_hz
+    return (2 * damping * wn * s + wn ** 2) / (s ** 2 + 2 * damping * wn * s + wn ** 2)
+
+
+def exact_bandwidth_peaking(natural_hz, damping):
+    grid = np.logspace(4, 8, 400001)
+    level = 20 * np.log10(np.abs(second_order(grid, natural_hz, damping)))
+    return grid[np.nonzero(level < -3)[0][0]], level.max()
+
+
+@pytest.mark.parametrize("natural_hz, damping", [(0.45e6, 0.8), (0.9e6, 0.8), (0.45e6, 0.5)])
+def test_bandwidth_and_peaking_of_a_known_response(natural_hz, damping):
+    record, bins = 2048, np.array([1, 2, 3, 4, 6, 8, 10, 12, 14, 16, 18, 20, 22, 25, 28, 32, 40, 52, 66, 84])
+    rng = np.random.default_rng(3)
+    phases = rng.uniform(0, 2 * np.pi, bins.size)
+    n = np.arange(2 * record)
+    stimulus = np.zeros(n.size)
+    response = np.zeros(n.size)
+    for bin_, phase in zip(bins, phases):
+        h = second_order(bin_ * FREF / record, natural_hz, damping)
+        stimulus += 3e-12 * np.sin(2 * np.pi * bin_ * n / record + phase)
+        response += 3e-12 * np.abs(h) * np.sin(2 * np.pi * bin_ * n / record + phase + np.angle(h))
+    measured = figures.tone_response(stimulus, response, bins, record)
+    bandwidth, peaking = figures.bandwidth_peaking(bins * FREF / record, measured)
+    exact_bandwidth, exact_peaking = exact_bandwidth_peaking(natural_hz, damping)
+    assert bandwidth == pytest.approx(exact_bandwidth, rel=0.03)
+    assert peaking == pytest.approx(exact_peaking, abs=0.25)
+
+
+def test_response_of_a_delay_is_flat():
+    record, bins = 1024, np.array([3, 9, 27])
+    n = np.arange(record)
+    stimulus = sum(np.sin(2 * np.pi * b * n / record) for b in bins)
+    measured = figures.tone_response(stimulus, -stimulus, bins, record)
+    assert np.allclose(measured, -1)
+
+
+def test_response_fails_without_a_crossing_or_stimulus():
+    with pytest.raises(ModelError):
+        figures.bandwidth_peaking([1e5, 1e6], [1.0, 0.9])
+    with pytest.raises(ModelError):
+        figures.bandwidth_peaking([1e6, 1e5], [1.0, 0.1])
+    record = 256
+    n = np.arange(record)
+    with pytest.raises(ModelError):
+        figures.tone_response(np.sin(2 * np.pi * 3 * n / record), n * 0.0, [3, 5], record)
+    with pytest.raises(ModelError):
+        figures.tone_response(np.zeros(10), np.zeros(10), [1], record)
+
+
+# ----------------------------------------------------------------------------
+#  Lost reference
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("changes", [[1e-6, 1.0235e-6], [1.0235e-6, 1e-6]])
+def test_freeze_counts_periods_to_the_last_change(changes):
+    assert figures.freeze_periods(changes, 1.0e-6, 1e-8) == pytest.approx(2.35)
+
+
+def test_freeze_is_none_once_the_codes_stopped():
+    assert figures.freeze_periods([0.5e-6], 1.0e-6, 1e-8) == 0.0
+
+
+def test_freeze_refuses_missing_input():
+    with pytest.raises(ModelError):
+        figures.freeze_periods([], 1e-6, 1e-8)
+    with pytest.raises(ModelError):
+        figures.freeze_periods([1e-6], np.nan, 1e-8)
+
+
+@pytest.mark.parametrize("held", [2.0002e9, 1.9998e9])
+def test_holdover_ppm(held):
+    assert figures.holdover_ppm(2.0e9, held) == pytest.approx(100.0)
+
+
+def test_holdover_refuses_missing_frequency():
+    with pytest.raises(ModelError):
+        figures.holdover_ppm(2e9, np.nan)
+    with pytest.raises(ModelError):
+        figures.holdover_ppm(0.0, 2e9)
+
+
+def test_mean_frequency_from_phase():
+    t = times(11)
+    assert figures.mean_frequency(3.0 + 2.01e9 * (t - t[0]), t) == pytest.approx(2.01e9)
