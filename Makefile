@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath $(BUILD))/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: all env rtl tb test loop behavioural blocks phase signoff clean
+.PHONY: all env rtl tb test loop model behavioural blocks phase signoff clean
 
 all: rtl
 
@@ -62,6 +62,14 @@ tb: $(RTL)
 
 loop: env rtl
 	signoff sim signoff/knipl.toml loop --corner $(CORNER)
+
+# The model from reset at one corner (block measurements, then the cases
+# with cocotb driving the RTL), about 9 minutes of one core, and its lock plot.
+MODEL_RUN := $(BUILD)/signoff/knipl.sim.model/spec/model/$(CORNER)
+
+model: env
+	signoff sim signoff/knipl.toml model --corner $(CORNER)
+	$(PYTHON) -m model.plot $(MODEL_RUN)/model_results.npz doc/plots/lock_model.png
 
 # The loop from reset on behavioural stand-ins, 20 to 40 minutes of one core.
 behavioural: env rtl

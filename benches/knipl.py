@@ -192,10 +192,13 @@ def measure(setup):
                        "vdd": setup["vdd"], "temp": setup["temp"],
                        "frequency_base_hz": oscillator["frequency_base_hz"]},
         "clocks": clocks,
-        "code_delays": {"pvt": oscillator["pvt_code_delay_s"], "acq": oscillator["acq_code_delay_s"],
-                        "cells": oscillator["trk_code_delay_s"]},
+        # A bank whose frequency overshoots as it settles reads an effective delay below zero, which a delay
+        # can't carry, so such a change is applied at the driver's edge.
+        "code_delays": {bank: max(0.0, oscillator[f"{name}_code_delay_s"])
+                        for bank, name in (("pvt", "pvt"), ("acq", "acq"), ("cells", "trk"))},
         "tdc": tdc, "retimer": retimer, "counter": counter,
-        "measured": {"frequencies_hz": oscillator["frequencies_hz"], "temperature": warm},
+        "measured": {"frequencies_hz": oscillator["frequencies_hz"], "temperature": warm,
+                     "code_delays_s": [oscillator[f"{bank}_code_delay_s"] for bank in ("pvt", "acq", "trk")]},
     }
     return parameters, seconds
 
@@ -204,8 +207,8 @@ def print_measurements(parameters, seconds):
     osc, tdc, retimer = parameters["oscillator"], parameters["tdc"], parameters["retimer"]
     bits = osc["inverse_square_bits"]
     base = osc["frequency_base_hz"]
-    # frequency steps at the base codes: d f = -f^3 / 2 * d(1/f^2)
-    step = lambda coefficient: -0.5 * base ** 3 * coefficient  # noqa: E731
+    # frequency drop of one code at the base codes, from d f = -f^3 / 2 * d(1/f^2)
+    step = lambda coefficient: 0.5 * base ** 3 * coefficient  # noqa: E731
     report.figure("f_base_ghz", base / 1e9)
     report.figure("pvt_step_mhz", step(bits[0]) / 1e6)
     report.figure("acq_step_mhz", step(bits[5]) / 1e6)
@@ -217,7 +220,9 @@ def print_measurements(parameters, seconds):
     report.figure("retimer_decision_ps", retimer["decision_rise_s"] * 1e12)
     report.figure("retimer_decision_after_tdc_zero", (retimer["decision_rise_s"] - tdc["offset_rise_s"])
                   / retimer["period_s"])
-    report.figure("trk_code_delay_ns", parameters["code_delays"]["cells"] * 1e9)
+    for bank, value in zip(("pvt", "acq", "trk"), parameters["measured"]["code_delays_s"]):
+        report.figure(f"{bank}_code_delay_ns", value * 1e9)
+    report.figure("count_delay_ps", parameters["counter"]["count_delay_s"] * 1e12)
     for name, value in seconds.items():
         report.figure(f"cpu_{name}_s", value)
 

@@ -11,7 +11,7 @@ model_tdc: TDC offset and step from one conversion
 
 .include model_setup.sp
 
-.csparam stop_time = {first + read_after + 0.1n}
+.csparam stop_time = {first + read_after + 0.4n}
 
 * ----------------------------------------------------------------------------
 *  Tank stand-in and clock buffer
