@@ -5,8 +5,8 @@ model_dco: oscillator frequency, pushing and clock delays for the loop model
 * ============================================================================
 
 * One transient steps the codes through the settings in model_codes.sp, each
-* held for hold after a first hold of lead, with a supply step of dvdd at
-* push_time. The codes come
+* held for hold after a first hold of lead, with the supply dvdd higher for
+* the hold from push_time. The codes come
 * from the logic's standard-cell drivers, as in the loop, so the frequency
 * steps carry the drivers' delay and the banks' settling. The next stages'
 * clock inputs load CKV and CKV2 as lumped capacitors, because the counter
@@ -21,7 +21,8 @@ model_dco: oscillator frequency, pushing and clock delays for the loop model
 *  Supply
 * ----------------------------------------------------------------------------
 
-vsup   vdd    0      pwl(0 {vdd} {push_time} {vdd} {push_time + 100p} {vdd + dvdd})
+vsup   vdd    0      pwl(0 {vdd} {push_time} {vdd} {push_time + 100p} {vdd + dvdd}
++                        {push_time + hold} {vdd + dvdd} {push_time + hold + 100p} {vdd})
 
 * ----------------------------------------------------------------------------
 *  Oscillator, clock buffer and dividers

@@ -62,10 +62,11 @@ class Reference:
 
 LOCK_CYCLES = 1500
 SETTLED_CYCLES = 1000        # tracking has settled well before this at every corner
-TONE_RECORD = 2048
+TONE_RECORD = 4096
 TONE_SKIP = 512             # the loop's response to the tones' start has died out
-TONE_BINS = (1, 2, 3, 4, 6, 8, 10, 12, 14, 16, 18, 20, 22, 25, 28, 32, 40, 52, 66, 84)
-TONE_AMPLITUDE_S = 3e-12
+TONE_BINS = (4, 6, 8, 10, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 52, 58, 66, 80, 104)
+TONE_AMPLITUDE_S = 6e-12
+TONE_CORNER_HZ = 0.5e6      # above it the amplitudes fall as 1/f, so that the frequency deviation stays small
 OUTAGE_START = SETTLED_CYCLES
 OUTAGE_CYCLES = 200
 RAMP_CYCLES = 6000
@@ -73,9 +74,14 @@ STEP_CYCLES = 600
 
 
 def tones(seed=7):
-    """Phase-modulation tones: (amplitude, bin, phase), fixed phases from a seeded generator."""
+    """Phase-modulation tones: (amplitude, bin, phase), fixed phases from a seeded generator, from 98 kHz
+    to 2.5 MHz in one record of 4096 cycles."""
     phases = np.random.default_rng(seed).uniform(0, 2 * np.pi, len(TONE_BINS))
-    return [(TONE_AMPLITUDE_S, bin_, float(phase)) for bin_, phase in zip(TONE_BINS, phases)]
+    found = []
+    for bin_, phase in zip(TONE_BINS, phases):
+        frequency = bin_ * FREF_HZ / TONE_RECORD
+        found.append((TONE_AMPLITUDE_S * min(1.0, TONE_CORNER_HZ / frequency), bin_, float(phase)))
+    return found
 
 
 def plan(vdd, temp, fcw_low=19.5, fcw_high=20.5, fcw_mid=20.01):
@@ -88,7 +94,7 @@ def plan(vdd, temp, fcw_low=19.5, fcw_high=20.5, fcw_mid=20.01):
     return [
         {"name": "lock_low", "fcw": fcw_low, "cycles": LOCK_CYCLES, "vdd": flat_vdd, "temp": flat_temp},
         {"name": "lock_high", "fcw": fcw_high, "cycles": LOCK_CYCLES, "vdd": flat_vdd, "temp": flat_temp},
-        {"name": "tones", "fcw": fcw_mid, "cycles": SETTLED_CYCLES + TONE_SKIP + 2 * TONE_RECORD, "vdd": flat_vdd,
+        {"name": "tones", "fcw": fcw_mid, "cycles": SETTLED_CYCLES + TONE_SKIP + TONE_RECORD, "vdd": flat_vdd,
          "temp": flat_temp, "tones": tones(), "modulate_from": SETTLED_CYCLES, "record_cycles": TONE_RECORD},
         {"name": "outage", "fcw": fcw_mid, "cycles": OUTAGE_START + OUTAGE_CYCLES + 300, "vdd": flat_vdd,
          "temp": flat_temp, "missing": [[OUTAGE_START, OUTAGE_START + OUTAGE_CYCLES]]},

@@ -173,13 +173,17 @@ def code_bits(pvt, acq):
 
 
 def settings_schedule():
-    """Code settings of the oscillator run: (pvt, acq, cells, supply raised)."""
+    """Code settings of the oscillator run: (pvt, acq, cells, supply raised).
+
+    The acquisition bits and the tracking cells come first, while the banks
+    are settled. The PVT bank leaves a slow tail of some 100 kHz after each
+    change, so its bits come last, after the supply step and its return."""
     pvt, acq, cells = BASE
     steps = [(pvt, acq, cells, False)]
-    steps += [(pvt ^ (1 << bit), acq, cells, False) for bit in range(5)]
-    steps += [(pvt, acq, cells, False)]
     steps += [(pvt, acq ^ (1 << bit), cells, False) for bit in range(6)]
-    steps += [(pvt, acq, cells, False), (pvt, acq, 16, False), (pvt, acq, 0, False), (pvt, acq, cells, True)]
+    steps += [(pvt, acq, cells, False), (pvt, acq, 16, False), (pvt, acq, 0, False), (pvt, acq, cells, False)]
+    steps += [(pvt, acq, cells, True), (pvt, acq, cells, False)]
+    steps += [(pvt ^ (1 << bit), acq, cells, False) for bit in range(5)]
     return steps
 
 
@@ -224,40 +228,56 @@ def delays(later, earlier, limit):
 
 
 def oscillator(wave, schedule, lead, hold, measure, dvdd, driver_edge):
-    """Bank coefficients of 1/f^2, supply pushing, clock delays and effective code delays from one run."""
+    """Bank coefficients of 1/f^2, supply pushing, clock delays and effective code delays from one run.
+
+    Each setting is compared with the last setting at the base codes and the
+    nominal supply before it."""
     time = wave["time"]
     tank = wave["v(outp)"] - wave["v(outn)"]
     rise = crossings(time, tank, 0.0, "rise")
     fall = crossings(time, tank, 0.0, "fall")
     starts = lead - hold + hold * np.arange(len(schedule))
-    starts[0] = 0.0
-    frequency_hz = window_frequencies(rise, lead - hold + hold * np.arange(len(schedule)), hold, measure)
+    frequency_hz = window_frequencies(rise, starts, hold, measure)
     inverse = 1 / frequency_hz ** 2
 
-    # bank coefficients against the nearest base setting
     pvt0, acq0, cells0 = BASE
-    base_index = [index for index, step in enumerate(schedule) if step[:3] == BASE and not step[3]]
+    is_base = [step[:3] == BASE and not step[3] for step in schedule]
+    if not is_base[0]:
+        raise ModelError("the oscillator run must start at the base codes")
+    base_before = [max(b for b in range(index) if is_base[b]) if index else 0 for index in range(len(schedule))]
+
+    # bank bits, tracking cell and pushing against the base before each setting
     coefficients = np.zeros(11)
+    per_cell = None
+    cells_seen = {}
+    pushing = None
+    switches = {}
     for index, (pvt, acq, cells, raised) in enumerate(schedule):
-        changed = code_bits(pvt, acq) - code_bits(pvt0, acq0)
-        if raised or cells != cells0 or not np.any(changed):
+        if is_base[index]:
             continue
-        base = max(b for b in base_index if b < index)
-        bit = int(np.nonzero(changed)[0][0])
-        coefficients[bit] = (inverse[index] - inverse[base]) / changed[bit]
-    full = [i for i, step in enumerate(schedule) if step[:3] == (pvt0, acq0, 16)]
-    empty = [i for i, step in enumerate(schedule) if step[:3] == (pvt0, acq0, 0)]
-    if not full or not empty:
-        raise ModelError("the oscillator run lacks the tracking settings")
-    per_cell = (inverse[full[0]] - inverse[empty[0]]) / 16
-    last_base = max(base_index)
-    constant = inverse[last_base] - code_bits(pvt0, acq0) @ coefficients - cells0 * per_cell
+        base = base_before[index]
+        changed = code_bits(pvt, acq) - code_bits(pvt0, acq0)
+        if raised:
+            pushing = (frequency_hz[index] / frequency_hz[base] - 1) / dvdd
+            continue
+        if cells != cells0:
+            cells_seen[cells] = inverse[index]
+        else:
+            bit = int(np.nonzero(changed)[0][0])
+            coefficients[bit] = (inverse[index] - inverse[base]) / changed[bit]
+        bank = "trk" if cells != cells0 else ("pvt" if bit < 5 else "acq")
+        if base == index - 1 and bank not in switches:
+            switches[bank] = index
+    if 0 not in cells_seen or 16 not in cells_seen or pushing is None:
+        raise ModelError("the oscillator run lacks the tracking settings or the supply step")
+    if np.any(coefficients <= 0):
+        raise ModelError("a bank bit does not lower the frequency")
+    per_cell = (cells_seen[16] - cells_seen[0]) / 16
+    raised_index = [i for i, step in enumerate(schedule) if step[3]][0]
+    reference = base_before[raised_index]
+    constant = inverse[reference] - code_bits(pvt0, acq0) @ coefficients - cells0 * per_cell
 
-    # supply pushing, relative to the frequency
-    raised = [i for i, step in enumerate(schedule) if step[3]]
-    pushing = (frequency_hz[raised[0]] / frequency_hz[last_base] - 1) / dvdd
-
-    # clock paths in the last base window and at the raised supply
+    # clock paths at the base codes, at the nominal and at the raised supply
     half = wave["v(vdd)"] / 2
     ckv_rise = crossings(time, wave["v(ckv)"] - half, 0.0, "rise")
     ckv_fall = crossings(time, wave["v(ckv)"] - half, 0.0, "fall")
@@ -265,7 +285,7 @@ def oscillator(wave, schedule, lead, hold, measure, dvdd, driver_edge):
                                    crossings(time, wave["v(ckv2)"] - half, 0.0, "fall")]))
     clk1g = np.sort(np.concatenate([crossings(time, wave["v(clk1g)"] - half, 0.0, "rise"),
                                     crossings(time, wave["v(clk1g)"] - half, 0.0, "fall")]))
-    period = 1 / frequency_hz[last_base]
+    period = 1 / frequency_hz[reference]
 
     def path(later, earlier, index):
         start = starts[index] + hold - measure
@@ -277,18 +297,21 @@ def oscillator(wave, schedule, lead, hold, measure, dvdd, driver_edge):
 
     result = {"inverse_square_constant": float(constant), "inverse_square_bits": coefficients.tolist(),
               "inverse_square_cell": float(per_cell), "pushing_per_v": float(pushing),
-              "frequency_base_hz": float(frequency_hz[last_base]), "frequencies_hz": frequency_hz.tolist()}
+              "frequency_base_hz": float(frequency_hz[reference]), "frequencies_hz": frequency_hz.tolist()}
     for name, later, earlier in (("ckv_rise", ckv_rise, rise), ("ckv_fall", ckv_fall, fall),
                                  ("ckv2", ckv2, rise), ("clk1g", clk1g, ckv_rise)):
-        nominal = path(later, earlier, last_base)
+        nominal = path(later, earlier, reference)
         result[f"{name}_delay_s"] = nominal
-        result[f"{name}_delay_per_v"] = (path(later, earlier, raised[0]) - nominal) / dvdd
+        result[f"{name}_delay_per_v"] = (path(later, earlier, raised_index) - nominal) / dvdd
 
     # effective code delays, from the driver input edge to the meeting of the phase lines
-    for name, bank_start in (("pvt", 1), ("acq", base_index[1] + 1), ("trk", base_index[2] + 1)):
-        before = (starts[bank_start - 1] + hold - measure, starts[bank_start - 1] + hold)
-        after = (starts[bank_start] + hold - measure, starts[bank_start] + hold)
-        result[f"{name}_code_delay_s"] = float(switch_time(rise, before, after) - starts[bank_start] - driver_edge)
+    for bank in ("pvt", "acq", "trk"):
+        if bank not in switches:
+            raise ModelError(f"no setting of the oscillator run changes the {bank} bank alone from the base")
+        index = switches[bank]
+        before = (starts[index - 1] + hold - measure, starts[index - 1] + hold)
+        after = (starts[index] + hold - measure, starts[index] + hold)
+        result[f"{bank}_code_delay_s"] = float(switch_time(rise, before, after) - starts[index] - driver_edge)
     return result
 
 

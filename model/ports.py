@@ -61,5 +61,8 @@ class LogicPorts:
         return {"pvt": unsigned(dut.pvt), "acq": unsigned(dut.acq), "cells": bin(unsigned(dut.trk)).count("1")}
 
     def status(self):
-        """Gear and enable, for the log only; no figure is read from the logic."""
-        return {"gear": unsigned(self.dut.gear), "en": unsigned(self.dut.en)}
+        """Gear, enable and the logic's own phase error word (2^-10 periods), for the log and diagnosis only;
+        no figure is read from the logic."""
+        word = unsigned(self.dut.phase_error)
+        return {"gear": unsigned(self.dut.gear), "en": unsigned(self.dut.en),
+                "logic_error": word - (1 << 16) if word >= 1 << 15 else word}

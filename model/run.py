@@ -29,10 +29,14 @@ def simulate(folder, parameters, plan):
     runner.build(sources=ports.SOURCES, hdl_toplevel=ports.TOPLEVEL, build_dir=folder / "sim_build",
                  timescale=("1ps", "1fs"), always=True, log_file=folder / "build.log")
     path = os.pathsep.join([str(ports.ROOT), os.environ.get("PYTHONPATH", "")])
-    xml = runner.test(test_module="model.testbench", hdl_toplevel=ports.TOPLEVEL, build_dir=folder / "sim_build",
-                      test_dir=folder, extra_env={"KNIPL_MODEL_PLAN": str(plan_path),
-                                                  "KNIPL_MODEL_RESULTS": str(results_path), "PYTHONPATH": path},
-                      log_file=folder / "cocotb.log")
+    # The runner exits the process when a test fails, so that exit is turned back into an error here.
+    try:
+        xml = runner.test(test_module="model.testbench", hdl_toplevel=ports.TOPLEVEL, build_dir=folder / "sim_build",
+                          test_dir=folder, extra_env={"KNIPL_MODEL_PLAN": str(plan_path),
+                                                      "KNIPL_MODEL_RESULTS": str(results_path), "PYTHONPATH": path},
+                          log_file=folder / "cocotb.log")
+    except SystemExit as failure:
+        raise ModelError(f"the cocotb run failed (exit {failure.code}), see {folder / 'cocotb.log'}") from None
     total, failed = get_results(xml)
     if failed or total == 0 or not results_path.exists():
         raise ModelError(f"the cocotb run failed ({failed} of {total} tests), see {folder / 'cocotb.log'}")
@@ -81,14 +85,15 @@ def lock_figures(results):
 def tone_figures(results):
     record = case(results, "tones")
     start = cases.SETTLED_CYCLES + cases.TONE_SKIP
-    window = slice(start, start + 2 * cases.TONE_RECORD)
+    window = slice(start, start + cases.TONE_RECORD)
     error = locked_error(record, slice(cases.SETTLED_CYCLES - OFFSET, cases.SETTLED_CYCLES))
     stimulus = (record["fref"] - record["nominal"])[window]
     response = -error[window]
     bins = np.array(cases.TONE_BINS)
     response_at = figures.tone_response(stimulus, response, bins, cases.TONE_RECORD)
     bandwidth, peaking = figures.bandwidth_peaking(bins * cases.FREF_HZ / cases.TONE_RECORD, response_at)
-    return {"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking}
+    shift = float(np.mean(response - stimulus))
+    return {"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking, "tones_offset_shift_ps": shift * 1e12}
 
 
 def outage_figures(results, parameters):
@@ -131,7 +136,10 @@ def event_figures(results, name):
     error = locked_error(record, slice(start - OFFSET, start))
     largest = figures.largest_after(record["nominal"], error, event)
     shift = float(np.median(error[-OFFSET:]))
-    return {f"{name}_error_ps": largest * 1e12, f"{name}_shift_ps": shift * 1e12}
+    acq = record["acq"][start:][record["present"][start:].astype(bool)]
+    margin = int(min(np.min(acq), np.min(63 - acq)))
+    return {f"{name}_error_ps": largest * 1e12, f"{name}_shift_ps": shift * 1e12,
+            f"{name}_acq_margin": margin}
 
 
 def all_figures(results, parameters):

@@ -47,7 +47,8 @@ async def run_case(dut, parameters, case):
             oscillator.add(time, "env")
 
     log = {key: [] for key in ("n", "nominal", "fref", "ckr", "present", "phase_nominal", "phase_fref",
-                               "pvt", "acq", "cells", "gear", "en", "cap_rise", "cap_fall", "tdc_first")}
+                               "pvt", "acq", "cells", "gear", "en", "logic_error", "cap_rise", "cap_fall",
+                               "tdc_first")}
     release_s = None
     for n in range(case["cycles"]):
         nominal = reference.nominal(n)
@@ -82,7 +83,7 @@ async def run_case(dut, parameters, case):
             await clock.until(blocks.ckr_fall(fref + 0.5 / FREF_HZ))
             ports.ckr(0)
         else:
-            status = {"gear": -1, "en": -1}
+            status = {"gear": -1, "en": -1, "logic_error": 0}
             codes = oscillator.codes(nominal)
 
         log["n"].append(n)
@@ -96,6 +97,7 @@ async def run_case(dut, parameters, case):
             log[bank].append(codes[bank])
         log["gear"].append(status["gear"])
         log["en"].append(status["en"])
+        log["logic_error"].append(status["logic_error"])
         log["cap_rise"].append(count_rise)
         log["cap_fall"].append(count_fall)
         log["tdc_first"].append(first)

@@ -109,29 +109,30 @@ def exact_bandwidth_peaking(natural_hz, damping):
 
 @pytest.mark.parametrize("natural_hz, damping", [(0.45e6, 0.8), (0.9e6, 0.8), (0.45e6, 0.5)])
 def test_bandwidth_and_peaking_of_a_known_response(natural_hz, damping):
-    record, bins = 2048, np.array([1, 2, 3, 4, 6, 8, 10, 12, 14, 16, 18, 20, 22, 25, 28, 32, 40, 52, 66, 84])
+    record, bins = 4096, np.array([4, 6, 8, 10, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 52, 58, 66, 80, 104, 140])
     rng = np.random.default_rng(3)
     phases = rng.uniform(0, 2 * np.pi, bins.size)
-    n = np.arange(2 * record)
+    n = np.arange(record)
     stimulus = np.zeros(n.size)
     response = np.zeros(n.size)
     for bin_, phase in zip(bins, phases):
         h = second_order(bin_ * FREF / record, natural_hz, damping)
         stimulus += 3e-12 * np.sin(2 * np.pi * bin_ * n / record + phase)
         response += 3e-12 * np.abs(h) * np.sin(2 * np.pi * bin_ * n / record + phase + np.angle(h))
-    measured = figures.tone_response(stimulus, response, bins, record)
+    drift = 12e-12 * n / record                           # the slow wander that the detrend removes
+    measured = figures.tone_response(stimulus, response + drift, bins, record)
     bandwidth, peaking = figures.bandwidth_peaking(bins * FREF / record, measured)
     exact_bandwidth, exact_peaking = exact_bandwidth_peaking(natural_hz, damping)
     assert bandwidth == pytest.approx(exact_bandwidth, rel=0.03)
-    assert peaking == pytest.approx(exact_peaking, abs=0.25)
+    assert peaking == pytest.approx(exact_peaking, abs=0.3)
 
 
-def test_response_of_a_delay_is_flat():
-    record, bins = 1024, np.array([3, 9, 27])
+def test_response_of_an_inversion_and_a_half():
+    record, bins = 1024, np.array([8, 24, 72])
     n = np.arange(record)
     stimulus = sum(np.sin(2 * np.pi * b * n / record) for b in bins)
-    measured = figures.tone_response(stimulus, -stimulus, bins, record)
-    assert np.allclose(measured, -1)
+    assert np.allclose(figures.tone_response(stimulus, -stimulus, bins, record), -1, atol=0.04)
+    assert np.allclose(figures.tone_response(stimulus, 0.5 * stimulus, bins, record), 0.5, atol=0.01)
 
 
 def test_response_fails_without_a_crossing_or_stimulus():

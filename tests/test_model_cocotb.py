@@ -1,0 +1,57 @@
+# ============================================================================
+#  test_model_cocotb.py   The RTL on the model's edges, short runs
+# ============================================================================
+
+import shutil
+
+import numpy as np
+import pytest
+
+from model import run
+from model.waveform import ModelError
+from test_model_edges import oscillator_parameters
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+
+
+def parameters():
+    clocks = {f"{name}_{kind}": value for name in ("ckv_rise", "ckv_fall", "ckv2", "clk1g")
+              for kind, value in (("delay_s", 100e-12), ("delay_per_v", 0.0))}
+    return {"oscillator": oscillator_parameters(2.02e9), "clocks": clocks,
+            "code_delays": {"pvt": 0.2e-9, "acq": 0.2e-9, "cells": 0.2e-9},
+            "tdc": {"step_s": 8.3e-12, "offset_rise_s": -85e-12, "offset_fall_s": -85e-12, "levels": 88},
+            "retimer": {"decision_rise_s": 75e-12, "decision_fall_s": 30e-12, "cap_rise_delay_s": 147e-12,
+                        "cap_fall_delay_s": 131e-12, "ckr_delay_s": 185e-12, "ckr_fall_delay_s": 275e-12},
+            "counter": {"count_delay_s": 83e-12}}
+
+
+def short_case(cycles=40, missing=()):
+    return {"name": "short", "fcw": 20.0, "cycles": cycles, "vdd": [[0.0, 1.8]], "temp": [[0.0, 27.0]],
+            "missing": list(missing)}
+
+
+def test_logic_leaves_reset_and_moves_the_codes(tmp_path):
+    results = run.simulate(tmp_path, parameters(), [short_case()])
+    record = results["short"]
+    assert record["n"].size == 40
+    assert np.all(record["gear"][:4] == 0)
+    assert record["gear"][-1] == 1                     # the PVT gear follows reset
+    assert np.ptp(record["pvt"]) > 0                   # and moves the PVT code
+    # every capture pair differs by at most one count, as the two strobes lie half a period apart
+    rise, fall = record["cap_rise"].astype(int), record["cap_fall"].astype(int)
+    assert np.all(np.isin((fall - rise) % 64, [0, 1]))
+
+
+def test_a_missing_reference_stops_ckr(tmp_path):
+    results = run.simulate(tmp_path, parameters(), [short_case(30, missing=[[20, 25]])])
+    record = results["short"]
+    assert np.all(np.isnan(record["ckr"][20:25]))
+    assert np.all(record["present"][20:25] == 0)
+    assert np.all(np.isfinite(record["ckr"][25:]))
+
+
+def test_a_broken_plan_fails(tmp_path):
+    broken = parameters()
+    del broken["tdc"]
+    with pytest.raises(ModelError):
+        run.simulate(tmp_path, broken, [short_case()])
