@@ -41,18 +41,19 @@ def retimer(wave, settle=2):
     strobes = {name: crossings(time, wave[f"v({name})"], half, "rise") for name in ("cap_rise", "cap_fall", "ckr")}
     ckr_fall = crossings(time, wave["v(ckr)"], half, "fall")
 
-    def following(edges, after):
+    def following(edges, after, name):
         index = np.searchsorted(edges, after)
-        if np.any(index >= edges.size):
-            raise ModelError("a strobe is missing after a FREF edge")
-        found = edges[index]
-        if np.any(found - after > 4 * period):
-            raise ModelError("a strobe came more than four CKV periods after FREF")
-        return found
+        late = (index >= edges.size) | (edges[np.minimum(index, edges.size - 1)] - after > 4 * period) \
+            if edges.size else np.ones(after.size, bool)
+        if np.any(late):
+            first = float(after[np.argmax(late)])
+            raise ModelError(f"the retimer gave no {name} edge within four CKV periods of the FREF edge at "
+                             f"{first * 1e9:.3f} ns ({np.count_nonzero(late)} of {after.size} edges)")
+        return edges[index]
 
-    cap_rise = following(strobes["cap_rise"], fref)
-    cap_fall = following(strobes["cap_fall"], fref)
-    ckr = following(strobes["ckr"], fref)
+    cap_rise = following(strobes["cap_rise"], fref, "cap_rise")
+    cap_fall = following(strobes["cap_fall"], fref, "cap_fall")
+    ckr = following(strobes["ckr"], fref, "CKR")
 
     # pipeline R: sampled on a rising edge, launched on the falling edge after it
     launch_r = ckv_fall[last_before(ckv_fall, cap_rise)]
@@ -69,7 +70,7 @@ def retimer(wave, settle=2):
     falls = fref_fall[fref_fall > fref[0]]
     falls = falls[falls < time[-1] - 4 * period]
     sample_low = ckv_rise[np.searchsorted(ckv_rise, falls + decision_rise)]
-    ckr_low = following(ckr_fall, falls)
+    ckr_low = following(ckr_fall, falls, "falling CKR")
 
     return {"period_s": period,
             "decision_rise_s": decision_rise, "decision_rise_bracket_s": bracket_rise,
@@ -248,7 +249,6 @@ def oscillator(wave, schedule, lead, hold, measure, dvdd, driver_edge):
 
     # bank bits, tracking cell and pushing against the base before each setting
     coefficients = np.zeros(11)
-    per_cell = None
     cells_seen = {}
     pushing = None
     switches = {}
