@@ -67,30 +67,19 @@ def largest_after(times, error, event):
 
 
 def tone_response(stimulus, response, bins, record):
-    """Response over stimulus at each tone bin, from the discrete Fourier transform of whole records.
-
-    The tracking error (response less stimulus) loses its straight-line trend
-    over each record first, because the logic's phase measurement wanders
-    slowly while the reference is modulated. That moves a tone at bin k by
-    about 0.6 / k^2 of its own tracking error, so the lowest bins should be
-    some 4 or more."""
+    """Response over stimulus at each tone bin, from the discrete Fourier transform of whole records."""
     stimulus, response = _series(stimulus, response)
     if record < 8 or stimulus.size < record:
         raise ModelError(f"{stimulus.size} samples hold no record of {record}")
     count = stimulus.size // record
-    x = stimulus[:count * record].reshape(count, record)
-    error = response[:count * record].reshape(count, record) - x
-    n = np.arange(record)
-    for row in error:
-        row -= np.polyval(np.polyfit(n, row, 1), n)
     bins = np.asarray(bins, int)
     if np.any(bins <= 0) or np.any(bins >= record // 2):
         raise ModelError("a tone bin lies outside the record's band")
-    spectrum_x = np.fft.rfft(x, axis=1).mean(axis=0)[bins]
-    spectrum_error = np.fft.rfft(error, axis=1).mean(axis=0)[bins]
-    if np.any(np.abs(spectrum_x) < 1e-6 * np.max(np.abs(spectrum_x))):
+    x = np.fft.rfft(stimulus[:count * record].reshape(count, record), axis=1).mean(axis=0)[bins]
+    y = np.fft.rfft(response[:count * record].reshape(count, record), axis=1).mean(axis=0)[bins]
+    if np.any(np.abs(x) < 1e-6 * np.max(np.abs(x))):
         raise ModelError("a tone bin holds no stimulus")
-    return 1 + spectrum_error / spectrum_x
+    return y / x
 
 
 def bandwidth_peaking(frequencies, response):

@@ -18,6 +18,16 @@ def unsigned(handle):
     return int(value.to_unsigned()) if hasattr(value, "to_unsigned") else int(value)
 
 
+def fcw_word(fcw):
+    """The FCW register word for a frequency command word, 16 fraction bits."""
+    return round(fcw * (1 << FCW_FRACTION_BITS))
+
+
+def fcw_value(fcw):
+    """The frequency command word that the logic really holds, after its word's rounding."""
+    return fcw_word(fcw) / (1 << FCW_FRACTION_BITS)
+
+
 class LogicPorts:
     """The only place that names the logic's ports.
 
@@ -32,7 +42,7 @@ class LogicPorts:
         dut = self.dut
         dut.rst_n.value = 0
         dut.ckr.value = 0
-        dut.fcw.value = round(fcw * (1 << FCW_FRACTION_BITS))
+        dut.fcw.value = fcw_word(fcw)
         dut.q.value = 0
         dut.count_rise.value = 0
         dut.count_fall.value = 0

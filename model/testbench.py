@@ -12,7 +12,7 @@ from cocotb.utils import get_sim_time
 
 from .cases import FREF_HZ, RESET_CYCLES, Environment, Reference
 from .edges import BANKS, Blocks, Oscillator
-from .ports import LogicPorts
+from .ports import LogicPorts, fcw_value
 
 WORDS_AFTER_CKR_S = 1e-9
 
@@ -107,7 +107,9 @@ async def run_case(dut, parameters, case):
         raise RuntimeError(f"case {case['name']} ended before reset was released")
     result = {key: np.asarray(value) for key, value in log.items()}
     result["release_s"] = np.asarray(release_s)
-    result["fcw"] = np.asarray(case["fcw"])
+    # The logic holds the FCW to 16 fraction bits, and the edges' ideal phase must use that same value:
+    # 20.01 is 20.0099945 there, which drifts 17 ps from the ideal line in 6000 cycles.
+    result["fcw"] = np.asarray(fcw_value(case["fcw"]))
     result["event_s"] = np.asarray(case.get("event_s", np.nan))
     return result
 

@@ -119,8 +119,7 @@ def test_bandwidth_and_peaking_of_a_known_response(natural_hz, damping):
         h = second_order(bin_ * FREF / record, natural_hz, damping)
         stimulus += 3e-12 * np.sin(2 * np.pi * bin_ * n / record + phase)
         response += 3e-12 * np.abs(h) * np.sin(2 * np.pi * bin_ * n / record + phase + np.angle(h))
-    drift = 12e-12 * n / record                           # the slow wander that the detrend removes
-    measured = figures.tone_response(stimulus, response + drift, bins, record)
+    measured = figures.tone_response(stimulus, response, bins, record)
     bandwidth, peaking = figures.bandwidth_peaking(bins * FREF / record, measured)
     exact_bandwidth, exact_peaking = exact_bandwidth_peaking(natural_hz, damping)
     assert bandwidth == pytest.approx(exact_bandwidth, rel=0.03)
@@ -131,7 +130,7 @@ def test_response_of_an_inversion_and_a_half():
     record, bins = 1024, np.array([8, 24, 72])
     n = np.arange(record)
     stimulus = sum(np.sin(2 * np.pi * b * n / record) for b in bins)
-    assert np.allclose(figures.tone_response(stimulus, -stimulus, bins, record), -1, atol=0.04)
+    assert np.allclose(figures.tone_response(stimulus, -stimulus, bins, record), -1)
     assert np.allclose(figures.tone_response(stimulus, 0.5 * stimulus, bins, record), 0.5, atol=0.01)
 
 
