@@ -4,10 +4,10 @@ model_tdc: TDC offset and step from one conversion
 *  model_tdc.sp           TDC offset and step for the loop model
 * ============================================================================
 
-* One conversion, read read_after the FREF edge. Its code shows two rising
-* and one falling CKV edge, which give the step and both offsets. Conversions
-* 4.2 ns apart lost the second code (the CKV line had not restarted), and
-* each conversion costs about a minute, so the bench takes just one.
+* One conversion, read read_after the FREF edge. Its code shows two like CKV
+* edges a period apart and one of the other kind, which give the step and
+* both offsets. Each conversion costs about a minute of one core, so the
+* bench takes just one.
 
 .include model_setup.sp
 

@@ -113,7 +113,8 @@ def tdc_thresholds(conversions, period):
         raise ModelError("no TDC code shows two like CKV edges, so the step can't be found")
     spans = np.asarray(spans, float)
     if np.ptp(spans) > 2:
-        raise ModelError(f"like CKV edges lie {spans.min():.0f} to {spans.max():.0f} levels apart, so a code has bubbles")
+        raise ModelError(f"like CKV edges lie {spans.min():.0f} to {spans.max():.0f} levels apart, "
+                         "so a code has bubbles")
     step = period / float(np.mean(spans))
 
     design, times = [], []
@@ -134,6 +135,9 @@ def tdc_thresholds(conversions, period):
             "residual_s": float(np.max(np.abs(residual)))}
 
 
+SETTLED_FOR_S = 300e-12
+
+
 def tdc(wave, levels, read_after):
     """TDC thresholds from conversions against a steady CKV."""
     time = wave["time"]
@@ -150,7 +154,10 @@ def tdc(wave, levels, read_after):
         if when > time[-1]:
             raise ModelError("the run ends before the last TDC code is read")
         row = int(np.searchsorted(time, when))
+        earlier = int(np.searchsorted(time, when - SETTLED_FOR_S))
         code = np.array([int(wave[f"v(q{k})"][row] > half) for k in range(levels)])
+        if any((wave[f"v(q{k})"][earlier] > half) != code[k] for k in range(levels)):
+            raise ModelError(f"the TDC code still moved within {SETTLED_FOR_S * 1e12:.0f} ps of its read")
         rises, falls = transitions(code)
         rise_phase = float(ckv_rise[np.searchsorted(ckv_rise, start)] - start)
         fall_phase = float(ckv_fall[np.searchsorted(ckv_fall, start)] - start)
