@@ -2,6 +2,8 @@
 #  run.py                 Model cases through cocotb, and their figures
 # ============================================================================
 
+import importlib
+import importlib.util
 import json
 import os
 import pathlib
@@ -155,10 +157,9 @@ def all_figures(results, parameters):
 def noise_figures(folder, parameters, results):
     """Call point for the jitter and spur estimates (jitter_rms_ps, ref_spur_dbc, ripple_spur_dbc) of
     model/noise.py. Until that module exists none are printed, so their rows fail as unmeasured."""
-    try:
-        from . import noise
-    except ModuleNotFoundError:
+    if importlib.util.find_spec(f"{__package__}.noise") is None:
         return {}
+    noise = importlib.import_module(f"{__package__}.noise")
     return noise.figures(folder, parameters, results)
 
 

@@ -182,3 +182,9 @@ def test_holdover_refuses_missing_frequency():
 def test_mean_frequency_from_phase():
     t = times(11)
     assert figures.mean_frequency(3.0 + 2.01e9 * (t - t[0]), t) == pytest.approx(2.01e9)
+
+
+def test_noise_figures_wait_for_their_module(tmp_path):
+    import importlib.util
+    if importlib.util.find_spec("model.noise") is None:
+        assert run.noise_figures(tmp_path, {}, {}) == {}
