@@ -30,9 +30,9 @@ HOLD_S = 10e-9
 MEASURE_S = 3e-9
 DRIVER_EDGE_S = 25e-12
 
-# TDC run: the tank stand-in settles before the conversion, and every level has moved well before the read
-TDC_FIRST_S = 4e-9
-TDC_READ_AFTER_S = 3e-9
+# TDC run: the tank stand-in settles before the conversion, and every level has moved by 1.9 ns (ss)
+TDC_FIRST_S = 3e-9
+TDC_READ_AFTER_S = 2.5e-9
 
 RETIMER_FIRST_S = 4e-9
 RETIMER_CONVERSIONS = 125
