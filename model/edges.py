@@ -199,6 +199,13 @@ class Blocks:
         falling = self.osc.phase(when + t["offset_fall_s"] - self.delay("ckv_fall", fref)) - 0.5
         return (np.floor(rising) > np.floor(falling)).astype(int)
 
+    def ckv32_edges(self, start, stop):
+        """Edges of the counter's bit that divides CKV by 32, which moves on every sixteenth CKV2 toggle."""
+        delay = self.delay("ckv2", start) + self.p["counter"]["count_delay_s"]
+        first = math.ceil(float(self.osc.phase(start - delay)) / 16)
+        last = math.floor(float(self.osc.phase(stop - delay)) / 16)
+        return self.osc.time_of(16.0 * np.arange(first, last + 1)) + delay
+
     def clk1g_edges(self, start, stop):
         """Core clock edges, one for every CKV rising edge, a divider delay later."""
         first = self.first_ckv_rise_after(start)

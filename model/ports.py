@@ -33,7 +33,9 @@ class LogicPorts:
 
     The model calls these methods at the times of its own edges: start and
     release around reset, ckr on every CKR edge, words once the TDC code and
-    both count captures are stable, and codes after each rising CKR edge."""
+    both count captures are stable, and codes after each rising CKR edge.
+    A register port on FREF or the watchdog's CKV/32 clock gets a method here
+    that the testbench calls at the FREF edges or at Blocks.ckv32_edges."""
 
     def __init__(self, dut):
         self.dut = dut

@@ -99,3 +99,12 @@ def test_retimer_takes_the_next_edge_past_its_decision_point(shift, expected):
     strobes = blocks.retime(fref)
     assert strobes["sample_rise"] == 40 + expected
     assert strobes["ckr"] == pytest.approx(float(blocks.ckv_fall(40 + expected)) + 185e-12)
+
+
+def test_ckv32_moves_every_sixteen_cycles():
+    osc = Oscillator(oscillator_parameters(), flat, [16, 32, 8])
+    blocks = Blocks(parameters(), osc, flat)
+    edges = blocks.ckv32_edges(10e-9, 50e-9)
+    assert np.allclose(np.diff(edges), 16 / F0)
+    assert edges[0] >= 10e-9 and edges[-1] <= 50e-9
+    assert edges.size == 5

@@ -188,3 +188,41 @@ def test_noise_figures_wait_for_their_module(tmp_path):
     import importlib.util
     if importlib.util.find_spec("model.noise") is None:
         assert run.noise_figures(tmp_path, {}, {}) == {}
+
+
+# ----------------------------------------------------------------------------
+#  Outage case
+# ----------------------------------------------------------------------------
+
+def outage_record(changes_at, held_hz, locked_hz=2.001e9, first=300, last=399):
+    """A record whose codes change at the given cycles before an outage from first to last, and whose CKV runs
+    at the locked frequency, then at the held one while the reference is missing."""
+    count = 600
+    nominal = times(count)
+    present = np.ones(count, int)
+    present[first:last + 1] = 0
+    frequency = np.where((np.arange(count) > first) & (np.arange(count) <= last + 1), held_hz, locked_hz)
+    phase = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(nominal))])
+    cells = np.full(count, 8)
+    for cycle in changes_at:
+        cells[cycle:] += 1
+    ckr = np.where(present == 1, nominal + 0.6e-9, np.nan)
+    return {"n": np.arange(count), "nominal": nominal, "fref": np.where(present == 1, nominal, np.nan), "ckr": ckr,
+            "present": present, "phase_nominal": phase, "fcw": np.asarray(20.01), "pvt": np.full(count, 16),
+            "acq": np.full(count, 32), "cells": cells}
+
+
+@pytest.mark.parametrize("changes", [[100, 299], [299, 100]])
+def test_outage_figures_from_a_known_record(changes):
+    record = outage_record(changes, held_hz=2.001e9 * (1 + 150e-6))
+    found = run.outage_figures({"outage": record}, {"code_delays": {"pvt": 0.3e-9, "acq": 0.3e-9, "cells": 0.4e-9}})
+    # the last change is at CKR 299, 0.6 ns after its edge, and lands 0.4 ns later: 0.1 periods
+    assert found["freeze_periods"] == pytest.approx(0.1, abs=1e-6)
+    assert found["holdover_ppm"] == pytest.approx(150, rel=0.02)
+
+
+def test_outage_figures_need_a_lost_reference():
+    record = outage_record([100], held_hz=2.001e9)
+    record["present"][:] = 1
+    with pytest.raises(ModelError):
+        run.outage_figures({"outage": record}, {"code_delays": {"pvt": 0.3e-9, "acq": 0.3e-9, "cells": 0.4e-9}})
