@@ -75,6 +75,10 @@ class LogicPorts:
     def status(self):
         """Gear, enable and the logic's own phase error word (2^-10 periods), for the log and diagnosis only;
         no figure is read from the logic."""
-        word = unsigned(self.dut.phase_error)
-        return {"gear": unsigned(self.dut.gear), "en": unsigned(self.dut.en),
-                "logic_error": word - (1 << 16) if word >= 1 << 15 else word}
+        found = {}
+        for key, name in (("gear", "gear"), ("en", "en"), ("logic_error", "phase_error")):
+            handle = getattr(self.dut, name, None)
+            found[key] = -1 if handle is None else unsigned(handle)
+        if found["logic_error"] >= 1 << 15:
+            found["logic_error"] -= 1 << 16
+        return found
