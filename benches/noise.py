@@ -14,7 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import noise_decks  # noqa: E402
 from model.isf import NoiseError  # noqa: E402
 from model.noise import estimate, print_figures  # noqa: E402
-from model.noise_loop import TRACKING  # noqa: E402
+from model.noise_loop import FIRST_CUT, TRACKING  # noqa: E402
 
 
 def main():
@@ -23,6 +23,7 @@ def main():
         corner, vdd, temp = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
         measured = noise_decks.measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner, vdd, temp)
         figures, curves = estimate(measured, TRACKING)
+        first_cut, _ = estimate(measured, FIRST_CUT)
     except KeyError as missing:
         raise SystemExit(f"noise: the environment names no {missing}")
     except NoiseError as error:
@@ -34,6 +35,7 @@ def main():
         "tdc_step_ps": measured["tdc_step_s"] * 1e12,
         "isf_linearity_pct": 100 * measured["isf_linearity"],
         "reference_current_ma": measured["reference_current_a"] * 1e3,
+        "jitter_first_cut_loop_ps": first_cut["jitter_rms_ps"],
         **{f"cpu_{name}_s": seconds for name, seconds in measured["cpu_s"].items()},
     }
     print_figures({**figures, **measured_figures})

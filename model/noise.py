@@ -9,6 +9,7 @@ import numpy as np
 
 from . import isf
 from .isf import NoiseError
+from .noise_decks import measure  # noqa: F401  (the model bench calls measure and estimate from here)
 from .noise_loop import FREF_HZ, transfer
 
 # ----------------------------------------------------------------------------
@@ -154,7 +155,12 @@ def isf_pair(entry):
 
 
 def estimate(measured, loop):
-    """Jitter and spur figures of the core clock from the block measurements and the closed loop."""
+    """Jitter and spur figures of the core clock from measure()'s dict and the closed loop.
+
+    loop is either {"frequency_hz": array, "transfer": complex H, reference to output} covering 10 kHz to
+    50 MHz, or the analytic form {"alpha", "rho", "latency", optionally "land" and "gain"}. Returns the
+    figures and, for the plot, each source's L(f) on the core clock.
+    """
     check_measured(measured)
     f0 = measured["frequency_hz"]
     core_hz = f0 / CORE_DIVIDE

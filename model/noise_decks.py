@@ -53,10 +53,10 @@ LINEARITY_MAX  = 0.15
 NOISE_LOW_HZ   = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 
 FREF_AT_S      = 5e-9
-KICKBACK_STOP_S = 17e-9
-KICKBACK_FIT_FROM_S = 2.5e-9
-KICKBACK_SETTLE_S = 2.0e-9
-CODE_READ_S    = 1.5e-9            # after the FREF edge
+KICKBACK_STOP_S = 18.2e-9
+KICKBACK_FIT_FROM_S = 3e-9
+KICKBACK_SETTLE_S = 1.5e-9
+CODE_READ_S    = (2.5e-9, 3.0e-9)  # after the FREF edge, the code must be the same at both
 
 
 # ----------------------------------------------------------------------------
@@ -297,8 +297,13 @@ def checked_total(plot):
     bad = [name for name, values in sources.items() if not np.all(np.isfinite(values)) or np.any(values < 0)]
     if bad:
         raise NoiseError(f"the kit model gives a negative noise PSD for {bad[0]} (and {len(bad) - 1} more)")
-    devices = [name for name in sources
-               if any(other != name and other.startswith((name + ".", name + "_")) for other in sources)]
+    # a device's total stands beside its generators, which carry a suffix after a dot or an underscore
+    devices = set()
+    for name in sources:
+        for mark in (".", "_"):
+            parent = name.rsplit(mark, 1)[0]
+            if parent != name and parent in sources:
+                devices.add(parent)
     total = plot["onoise_spectrum"] ** 2
     parts = sum(sources[name] ** 2 for name in devices)
     if np.any(np.abs(parts - total) > 0.02 * total):
@@ -380,8 +385,9 @@ def tdc_step(levels, period_s):
 def analyse_kickback(wave, code, outputs, vdd):
     crossing, rising = isf.corrected_crossings(wave["time"], wave["v(outp)"], wave["v(outn)"])
     events = [FREF_AT_S, FREF_AT_S + 0.5 / FREF_HZ, FREF_AT_S + 1 / FREF_HZ]
+    # the oscillator is still settling, so the drift takes a fifth-order polynomial
     fit = isf.fit_steps(crossing, rising, KICKBACK_FIT_FROM_S, KICKBACK_STOP_S, events, KICKBACK_SETTLE_S,
-                        drift_order=4)
+                        drift_order=5)
     bound = np.abs(fit["step_s"]) + 3 * fit["step_sigma_s"]
     # the first conversion meets a TDC just out of reset, so the larger of the two rising steps is kept
     rise = max(bound[0], bound[2])
@@ -390,11 +396,14 @@ def analyse_kickback(wave, code, outputs, vdd):
 
     current = sum(-wave[f"i(v{rail})"] for rail in ("tdc", "ret", "out", "buf"))
     middle, average = cycle_averages(wave["time"], current, up)
-    moment = FREF_AT_S + 1 / FREF_HZ + CODE_READ_S
     missing = [name for name in outputs if name not in code]
     if missing:
         raise NoiseError(f"the kickback run wrote no {missing[0]}")
-    levels = [int(np.interp(moment, code["time"], code[name]) > vdd / 2) for name in outputs]
+    early, late = ([int(np.interp(FREF_AT_S + 1 / FREF_HZ + delay, code["time"], code[name]) > vdd / 2)
+                    for name in outputs] for delay in CODE_READ_S)
+    if early != late or code["time"][-1] < FREF_AT_S + 1 / FREF_HZ + CODE_READ_S[1]:
+        raise NoiseError("the TDC code of the second conversion has not settled by the end of the run")
+    levels = late
     return {"kickback_steps_s": [float(rise), float(bound[1])],
             "kickback_fit": {"steps_s": [float(s) for s in fit["step_s"]],
                              "sigma_s": [float(s) for s in fit["step_sigma_s"]], "residual_s": fit["residual_s"]},
