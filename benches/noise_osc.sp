@@ -1,14 +1,9 @@
 * ============================================================================
 *  noise_osc.sp           Oscillator and tank loads for the noise decks
 * ============================================================================
-* Included by isf.sp, dco_steps.sp, dco_noise.sp and kickback.sp. The including
-* deck supplies vdd (coil and core), vdd_buf, vdd_div and the CKV and CKV2
-* loads, and sets the parameters below.
-*
-*   pvt, acq       bank codes held during the run
-*   trk            tracking cells on (0 to 12)
-*   trk_on         cells trk to trk+3 switch on (a time beyond the run: never)
-*   trk_off        and off again
+* The including deck supplies vdd, vdd_buf and vdd_div and the CKV and CKV2
+* loads. Its parameters hold the codes (pvt, acq, and trk cells on), and cells
+* trk to trk+3 switch on at trk_on and off at trk_off.
 
 xcoil  outp outn vdd coil
 xdco   outp outn pvt4 pvt3 pvt2 pvt1 pvt0 acq5 acq4 acq3 acq2 acq1 acq0

@@ -30,34 +30,33 @@ NEVER = {"trk_on": NEVER_S, "trk_off": 2 * NEVER_S}
 #  Run plans
 # ----------------------------------------------------------------------------
 
-STEP_MAX_S     = 2.5e-12           # 200 steps a period
+STEP_MAX_S          = 2.5e-12        # 200 steps a period
 
-TRK_ON_S       = 14e-9
-TRK_OFF_S      = 19e-9
-TRK_CELLS      = 4
-PUSH_AT_S      = 25e-9
-PUSH_DV        = 50e-3
-STEPS_STOP_S   = 47e-9          # the late pushing window ends 21 ns after the step
-HELD_POINTS    = 16
+TRK_ON_S            = 14e-9
+TRK_OFF_S           = 19e-9
+TRK_CELLS           = 4
+PUSH_AT_S           = 25e-9
+PUSH_DV             = 50e-3
+STEPS_STOP_S        = 47e-9          # the late pushing window ends 21 ns after the step
+HELD_POINTS         = 16
 
-KICK_FIRST_S   = 8e-9
-KICK_SPACING_S = 2.5e-9
-KICK_SETTLE_S  = 1.0e-9
-KICK_HALF_S    = 5e-12             # a triangle of 10 ps
-KICK_CHARGE_C  = 25e-15
-KICKS_PER_NODE = 12
+KICK_FIRST_S        = 8e-9
+KICK_SPACING_S      = 2.5e-9
+KICK_SETTLE_S       = 1.0e-9
+KICK_HALF_S         = 5e-12          # a triangle of 10 ps
+KICK_CHARGE_C       = 25e-15
+KICKS_PER_NODE      = 12
 # (node, phase in periods, charge in units of KICK_CHARGE_C) of the linearity check
-DOUBLED        = (("outp", 0.30, 2), ("outn", 0.10, -2), ("outp", 0.80, -2), ("outn", 0.60, 2))
-LINEARITY_MAX  = 0.15
+DOUBLED             = (("outp", 0.30, 2), ("outn", 0.10, -2), ("outp", 0.80, -2), ("outn", 0.60, 2))
+LINEARITY_MAX       = 0.15
 
-NOISE_LOW_HZ   = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
+NOISE_LOW_HZ        = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 
-FREF_AT_S      = 5e-9
-KICKBACK_STOP_S = 18.2e-9
+FREF_AT_S           = 5e-9
+KICKBACK_STOP_S     = 18.2e-9
 KICKBACK_FIT_FROM_S = 3e-9
-KICKBACK_SETTLE_S = 1.5e-9
-CODE_READ_S    = (2.5e-9, 3.0e-9)  # after the FREF edge, the code must be the same at both
-
+KICKBACK_SETTLE_S   = 1.5e-9
+CODE_READ_S         = (2.5e-9, 3.0e-9)  # after FREF; the code must read the same at both
 
 # ----------------------------------------------------------------------------
 #  Running ngspice
@@ -371,7 +370,11 @@ def reference_harmonic(middle, average, start):
 
 
 def tdc_step(levels, period_s):
-    """Mean TDC step from one conversion: the oscillator's half period over the levels between its edges."""
+    """Mean TDC step from one conversion: the oscillator's period over the levels that one period spans.
+
+    Two adjacent runs of the code make one period whatever CKV's duty cycle. A code that shows a single
+    run between two edges gives the half period over its length.
+    """
     levels = np.asarray(levels, int)
     changes = np.nonzero(levels[1:] != levels[:-1])[0] + 1
     if changes.size < 2:
@@ -379,7 +382,9 @@ def tdc_step(levels, period_s):
     gaps = np.diff(changes)
     if gaps.min() < 0.5 * gaps.max():
         raise NoiseError(f"the TDC code has bubbles (edges {changes.tolist()})")
-    return period_s / 2 * gaps.size / gaps.sum()
+    if gaps.size == 1:
+        return period_s / 2 / gaps[0]
+    return period_s / float(np.mean(gaps[1:] + gaps[:-1]))
 
 
 def analyse_kickback(wave, code, outputs, vdd):

@@ -60,11 +60,14 @@ def test_a_noise_run_with_too_few_plots_fails():
 #  TDC code and instance
 # ----------------------------------------------------------------------------
 
-def test_tdc_step_is_the_half_period_over_the_levels_between_edges():
-    code = [0] * 8 + [1] * 30 + [0] * 30 + [1] * 20
-    assert noise_decks.tdc_step(code, 510e-12) == pytest.approx(255e-12 / 30)
+def test_tdc_step_is_the_period_over_the_levels_of_one_period():
     uneven = [0] * 8 + [1] * 28 + [0] * 32 + [1] * 20
     assert noise_decks.tdc_step(uneven, 510e-12) == pytest.approx(510e-12 / 60)
+    # high runs of 23 and low runs of 31: each adjacent pair is one period of 54 levels
+    three = [0] * 4 + [1] * 23 + [0] * 31 + [1] * 23 + [0] * 7
+    assert noise_decks.tdc_step(three, 540e-12) == pytest.approx(10e-12)
+    single = [0] * 20 + [1] * 30 + [0] * 38
+    assert noise_decks.tdc_step(single, 510e-12) == pytest.approx(255e-12 / 30)
 
 
 def test_tdc_code_with_bubbles_or_one_edge_fails():
