@@ -62,7 +62,7 @@ mode expands the kit's device subcircuits about ten times faster.
    * - isf.sp
      - 28 kicks at 200 steps a period, 12 into each tank node with
        alternating signs, 25 fC, and four of 50 fC that check linearity
-     - ISF of outp and of outn, five harmonics each
+     - ISF of outp and of outn, dc and four harmonics each
    * - dco_noise.sp
      - .noise with the tank held at each of the 16 points, on the current
        into outp, into outn and on their difference, at six frequencies
@@ -83,8 +83,15 @@ which would read as a phase step. The crossings are corrected for the lag
 that the run's own time points build up. Without this, a kick deck at 100
 steps a period read the ISF up to 20% off (doc/failures/noise-isf-time-step.rst).
 
-The TDC step is the oscillator's half period over the levels between the
-CKV edges that one conversion shows, so it is the mean step over a period,
+Every source of every .noise run is checked: a negative PSD, which ngspice
+writes as NaN, fails the run, and so do sources that do not add up to the
+output within 2%. The kit's nfet_g5v0d10v5 gives negative channel noise when
+fully on; in a test of the device alone that happened at Vgs of 2.5 V and
+more with Vds of 0.1 V or less, which the cross-coupled pair does not reach,
+and no run at tt, ss or ff met it.
+
+The TDC step is the oscillator's period over the levels of one period of
+CKV that one conversion shows, so it is the mean step over a period,
 which is what quantisation noise depends on. The TDC's code settles about
 2 ns after FREF, so it is read 2.5 and 3 ns after the edge and must agree.
 
@@ -126,54 +133,141 @@ reference spur are added in amplitude as if they lined up.
 ---------
 
 The figures below come from bench noise (`signoff sim signoff/knipl.toml
-noise --corner tt`) on the schematics of the present blocks, with the
-analytic tracking loop. They are model estimates. The oscillator's bank
-switches and the TDC are being redesigned, so these figures will move.
+noise --corner CORNER`) on the schematics of the present blocks, with the
+analytic tracking loop. They are model estimates. The tt and ff runs came
+before the TDC step was read over whole periods of its code, which gives
+the same step at those two corners. The oscillator's bank switches and the
+TDC are being redesigned, so these figures will move.
 
-.. list-table:: Jitter and spur estimates at tt (1.8 V, 27 C)
+.. list-table:: Jitter and spur estimates by corner
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 46 14 14 14 12
 
    * - Figure
-     - Estimate
+     - tt
+     - ss
+     - ff
      - Limit
-   * - Integrated random jitter, 10 kHz to 50 MHz
-     - 0.56 ps rms
-     - 2.0 ps rms
-   * - Share of the oscillator
-     - 0.14 ps
+   * - Integrated random jitter, 10 kHz to 50 MHz (ps rms)
+     - 0.56
+     - 0.64
+     - 0.41
+     - 2.0
+   * - Share of the oscillator (ps)
+     - 0.14
+     - 0.19
+     - 0.10
      -
-   * - Share of the TDC's quantisation (8.62 ps mean step)
-     - 0.43 ps
+   * - Share of the TDC's quantisation (ps)
+     - 0.43
+     - 0.53
+     - 0.35
      -
-   * - Share of the delta-sigma modulator (194 kHz tracking step)
-     - 0.27 ps
+   * - Share of the delta-sigma modulator (ps)
+     - 0.27
+     - 0.27
+     - 0.18
      -
-   * - Share of the reference (assumed)
-     - 0.03 ps
+   * - Share of the reference, assumed (ps)
+     - 0.03
+     - 0.03
+     - 0.03
      -
-   * - Share of the supply (assumed noise, 14.6 MHz/V)
-     - 0.20 ps
+   * - Share of the supply, assumed noise (ps)
+     - 0.20
+     - 0.14
+     - 0.05
      -
-   * - Reference spur on the core clock
-     - -68.8 dBc
-     - -40 dBc
-   * - Of which TDC kickback (bound), supply, bank switching (bound)
-     - -80.1, -75.6, -80.1 dBc
+   * - Reference spur on the core clock (dBc)
+     - -68.8
+     - -70.5
+     - -68.7
+     - -40
+   * - TDC kickback, bound (dBc)
+     - -80.1
+     - -80.1
+     - -73.0
      -
-   * - Spur from 20 mV of 10 MHz supply ripple (stretch)
-     - -42.7 dBc
-     - -40 dBc
+   * - Supply ripple from the TDC and the logic (dBc)
+     - -75.6
+     - -79.9
+     - -86.4
+     -
+   * - Bank switching, bound (dBc)
+     - -80.1
+     - -80.0
+     - -80.4
+     -
+   * - Spur from 20 mV of 10 MHz supply ripple, stretch (dBc)
+     - -42.7
+     - -46.5
+     - -53.7
+     - -40
 
-The free-running oscillator at 1.967 GHz gives -123.0 dBc/Hz at 1 MHz and
--143.1 dBc/Hz at 10 MHz, with its 1/f^3 corner near 0.2 kHz. The supply
-step moves it by -14.6 MHz/V 2 to 5 ns after the step and -12.7 MHz/V 15 to
-21 ns after. With the first cut's loop (alpha = 3 * 2^-6, rho = 2^-11, two
-cycles) the same measurements give 0.57 ps. The phase-noise plot
-(doc/plots/phase_noise.png) shows each source on the core clock at tt.
+The measurements behind them are below. The oscillator's phase noise is
+that of the free-running oscillator at the held codes.
 
-The four decks took 103, 183, 10 and 257 s of one core at tt, 9.3 minutes
-with the analysis, on a machine running eight simulations at once.
+.. list-table:: Measured inputs of the estimate by corner
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Oscillator frequency at PVT 16, acquisition 32, 8 cells (GHz)
+     - 1.967
+     - 1.853
+     - 2.081
+   * - L(f) at 1 MHz, free running (dBc/Hz)
+     - -123.0
+     - -120.5
+     - -125.2
+   * - L(f) at 10 MHz, free running (dBc/Hz)
+     - -143.1
+     - -140.6
+     - -145.3
+   * - 1/f^3 corner (kHz)
+     - 0.2
+     - 0.2
+     - 2.2
+   * - TDC mean step (ps)
+     - 8.62
+     - 10.68
+     - 6.97
+   * - Tracking step (kHz)
+     - 194
+     - 188
+     - 136
+   * - Pushing 2 to 5 ns and 15 to 21 ns after the step (MHz/V)
+     - 14.6, 12.7
+     - 9.4, 7.5
+     - 0.3, 4.1
+   * - Reference-rate supply current of the TDC, retimer, div_out and
+       ckv_buf (mA, amplitude at 100 MHz)
+     - 1.92
+     - 1.43
+     - 2.17
+   * - Kicks of twice the charge against the ISF (% of its rms)
+     - 6.8
+     - 7.5
+     - 8.5
+
+With the first cut's loop (alpha = 3 * 2^-6, rho = 2^-11, two cycles) the
+same measurements give 0.57 ps at tt, 0.66 ps at ss and 0.42 ps at ff.
+The phase-noise plot (doc/plots/phase_noise.png) shows each source on the
+core clock at tt.
+
+The ISF deck was run once more at tt with 400 steps a period. Its
+coefficients moved by at most 5% of the ISF's rms, L(f) at 1 MHz by 0.2 dB,
+the kicks of twice the charge came within 2.5% of the ISF, and the 1/f^3
+corner moved from 0.23 to 0.14 kHz. 200 steps a period is kept.
+
+The four decks took 103, 183, 10 and 257 s of one core at tt, 119, 242, 8 and
+278 s at ss, and 106, 254, 96 and 435 s at ff, 9 to 15 minutes a corner with the
+analysis, while the machine ran eight simulations at once. That is over the
+4 minutes a corner planned for them, mostly in the kickback deck, whose TDC
+costs about 140 ms a time point.
 
 5 Limits of the estimate
 ------------------------
