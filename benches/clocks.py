@@ -61,7 +61,7 @@ def cycle_counts(input_rises, output_rises):
     if input_rises.size == 0:
         raise MeasureError("the input has no edge")
     output_rises = output_rises[output_rises > input_rises[0]]
-    if output_rises.size < 3:
+    if output_rises.size < 2:
         raise MeasureError(f"{output_rises.size} output edges are too few to count cycles")
     upper = np.searchsorted(input_rises, output_rises, side="right")
     return np.diff(upper)

@@ -4,35 +4,15 @@ div_out on a buffered CKV at the top of the range and at 1.9 GHz, into outstage
 *  div_out.sp             Output divider at both ends of the range
 * ============================================================================
 
-.include ../spice/coil.sp
-.include ../spice/dco.sp
-.include ../spice/ckv_buf.sp
-.include ../spice/div_cml.sp
 .include ../spice/div_out.sp
 .include ../spice/outstage.sp
 
-* The first run measures the oscillator with every code at 0, the highest
-* frequency that the PVT gear can reach at this corner and temperature,
-* while the divider runs at 1.9 GHz. The second run powers the oscillator
-* down and drives CKV at the frequency found. ngspice's .if breaks the kit's
-* model parameters, so the oscillator stays in the deck.
-.param oscillator = 1
+* benches/top_bench.py sets f_top, the oscillator's frequency with every
+* code at 0 at this corner and temperature, the highest that the PVT gear
+* can reach. CKV runs at 1.9 GHz and then at f_top.
 .param fin        = 1.9e9
 .param tedge      = 40p
-
-* ----------------------------------------------------------------------------
-*  Oscillator with every bank off
-* ----------------------------------------------------------------------------
-
-vosc   vosc   0      {vdd*oscillator}
-xcoil  outp outn vosc coil
-xdco   outp outn 0 0 0 0 0 0 0 0 0 0 0
-+      0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vosc 0 dco
-xobuf  outp outn ockv vosc 0 ckv_buf
-xodiv  outp outn ock2 vosc 0 div_cml
-cock2  ock2   0      30f
-cockv  ockv   0      60f
-.ic v(outp)={oscillator*(vdd+0.05)} v(outn)={oscillator*(vdd-0.05)}
+.csparam top_hz   = {f_top}
 
 * ----------------------------------------------------------------------------
 *  CKV through a standard-cell buffer
@@ -61,36 +41,10 @@ set wr_vecnames
 foreach tag 1g9 top
   strcmp other $tag top
   if $other = 0
-    if $settled = 0
-      echo "the oscillator had not settled, so the clock runs at the top are left out"
-      break
-    end
-    alterparam oscillator = 0
-    alterparam fin = $f_top
+    alterparam fin = $&top_hz
     reset
-    tran 1p 18n 6n 4p
-  else
-    tran 2.5p 20n 6n 2.5p
-
-    * Highest frequency, from two windows of ten periods after 8 ns. A drift
-    * under 0.1% moves a CKV half period by less than 0.3 ps, and a larger
-    * one stops the bench.
-    let tank = v(outp) - v(outn)
-    meas tran osc1 when tank=0 rise=1  td=8n
-    meas tran osc2 when tank=0 rise=11 td=8n
-    meas tran osc3 when tank=0 rise=21 td=8n
-    let f_early = 10/(osc2 - osc1)
-    let f_late = 10/(osc3 - osc2)
-    let drift_ppm = 1e6*abs(f_late - f_early)/f_late
-    let f_top_ghz = 1e-9*f_late
-    echo "f_top_ghz = $&f_top_ghz"
-    echo "top_drift_ppm = $&drift_ppm"
-    set f_top = "$&f_late"
-    set settled = 1
-    if drift_ppm > 1000
-      set settled = 0
-    end
   end
+  tran 1p 18n 6n 4p
 
   let clock_in = v(ckv)
   let clock_out = v(clk1g)

@@ -2,6 +2,7 @@
 #  outstage.py            Core clock pulse widths under a swept enable
 # ============================================================================
 
+import argparse
 import os
 import pathlib
 import sys
@@ -10,8 +11,6 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import MeasureError, crossings, print_figure, pulse_widths, read_wrdata  # noqa: E402
-
-WAVE_FILE = "outstage_wave.txt"
 
 # The enable passes two flops and a latch, so it reaches clk_core at most
 # two and a half clk1g periods after it changes. Three periods are allowed.
@@ -102,12 +101,24 @@ def figures(waves):
     }
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="pulse widths from outstage_TAG.txt in $SIGNOFF_DIR")
+    parser.add_argument("tags", nargs="+", help="one run for each tag")
+    options = parser.parse_args(arguments)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
-    for name, value in figures(read_wrdata(pathlib.Path(folder) / WAVE_FILE)).items():
-        print_figure(name, value)
+
+    every = {tag: figures(read_wrdata(pathlib.Path(folder) / f"outstage_{tag}.txt")) for tag in options.tags}
+    for tag, result in every.items():
+        for name, value in result.items():
+            print_figure(f"{name}_{tag}", value)
+
+    # worst of every run
+    for name in ("min_pulse_ns", "min_high_ns", "min_low_ns"):
+        print_figure(name, min(result[name] for result in every.values()))
+    for name in ("runt_pulses", "silent_windows", "stray_pulses"):
+        print_figure(name, sum(result[name] for result in every.values()))
 
 
 if __name__ == "__main__":

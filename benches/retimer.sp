@@ -1,4 +1,4 @@
-retimer: strobe delays and first-stage resolution into the counter
+retimer: strobe timing at the top of the range and at 1.9 GHz, and first-stage resolution
 
 * ============================================================================
 *  retimer.sp             Retimer testbench with counter load
@@ -9,6 +9,19 @@ retimer: strobe delays and first-stage resolution into the counter
 
 .csparam supply={vdd}
 
+* benches/top_bench.py sets f_top, the oscillator's frequency with every
+* code at 0 at this corner and temperature, the highest that the PVT gear
+* can reach. The clocks run at 1.9 GHz and then at f_top.
+.csparam top_hz   = {f_top}
+.param fin        = 1.9e9
+
+* FREF steps a quarter of a CKV period against CKV at each edge, so its
+* first four edges meet CKV at four phases. It is high for about 5 ns, as
+* at 100 MHz, because the strobe stages hold their outputs dynamically.
+.param fref_period = {20.25/fin}
+.param fref_start  = 4n
+.csparam stop_time = {fref_start + 4*fref_period + 2n}
+
 * ----------------------------------------------------------------------------
 *  Supply and clocks
 * ----------------------------------------------------------------------------
@@ -16,20 +29,20 @@ retimer: strobe delays and first-stage resolution into the counter
 vsup   vdd  0  {vdd}
 vss    vss  0  0
 
-* CKV rises at 0.25 ns + k * 0.5 ns at the source. The clkbuf_16 stands in
+* CKV rises at 0.25 ns + k / fin at the source. The clkbuf_16 stands in
 * for the output stage of ckv_buf, which is as strong.
-vckv   ckv_src  0  pulse(0 {vdd} 0.23n 40p 40p 210p 500p)
+vckv   ckv_src  0  pulse(0 {vdd} 0.23n 40p 40p {0.5/fin-40p} {1/fin})
 xbckv  ckv_src vss vss vdd vdd ckv_pre sky130_fd_sc_hd__buf_4
 xdckv  ckv_pre vss vss vdd vdd ckv sky130_fd_sc_hd__clkbuf_16
 cwckv  ckv vss 30f                                          $ tdc and div_out inputs with 20 fF of route
 
 * CKV2 edges on the CKV rising edges
-vck2   ck2_src  0  pulse(0 {vdd} 0.23n 40p 40p 460p 1n)
+vck2   ck2_src  0  pulse(0 {vdd} 0.23n 40p 40p {1/fin-40p} {2/fin})
 xbck2  ck2_src vss vss vdd vdd ckv2 sky130_fd_sc_hd__buf_4
 cwck2  ckv2 vss 10f                                         $ route from the divider
 
-* FREF with 100 ps edges, its two rising edges at unlike CKV phases
-vfref  fref_src  0  pulse(0 {vdd} 1.1n 100p 100p 4.965n 10.13n)
+* FREF with 100 ps edges
+vfref  fref_src  0  pulse(0 {vdd} {fref_start} 100p 100p {fref_period/2} {fref_period})
 xbfref fref_src vss vss vdd vdd fref sky130_fd_sc_hd__buf_4
 cwfref fref vss 20f                                         $ tdc start input and route
 
@@ -60,50 +73,33 @@ cw32   ckv32  vss    5f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let half = $&supply / 2
 
 * ----------------------------------------------------------------------------
-*  Strobe delays from the CKV falling edge that launches them
+*  Strobes from four FREF phases
 * ----------------------------------------------------------------------------
 
-save v(ckv) v(cap_rise) v(cap_fall) v(ckr)
-tran 1p 22n 0 10p
-meas tran ckv_fall_first when v(ckv)=$&half fall=1
-let worst_rise = 0
-let worst_fall = 0
-let worst_ckr = 0
-foreach edge 1 2
-  meas tran t_rise when v(cap_rise)=$&half rise=$edge
-  meas tran t_fall when v(cap_fall)=$&half rise=$edge
-  meas tran t_ckr when v(ckr)=$&half rise=$edge
-  let launch = ckv_fall_first + 500p * floor((t_rise - ckv_fall_first) / 500p)
-  let worst_rise = max(worst_rise, t_rise - launch)
-  let launch = ckv_fall_first + 500p * floor((t_ckr - ckv_fall_first) / 500p)
-  let worst_ckr = max(worst_ckr, t_ckr - launch)
-  let launch = ckv_fall_first + 500p * floor((t_fall - ckv_fall_first) / 500p)
-  let worst_fall = max(worst_fall, t_fall - launch)
+foreach tag 1g9 top
+  strcmp other $tag top
+  if $other = 0
+    alterparam fin = $&top_hz
+    reset
+  end
+  delete all
+  save v(ckv) v(xdut.ckvb) v(xdut.ckvd) v(fref) v(xdut.sr) v(xdut.yf) v(cap_rise) v(cap_fall) v(ckr) v(vdd)
+  tran 1p $&stop_time 3n 10p
+  let ckvb = v(xdut.ckvb)
+  let ckvd = v(xdut.ckvd)
+  let sr = v(xdut.sr)
+  let yf = v(xdut.yf)
+  let supply = v(vdd)
+  wrdata retimer_{$tag}.txt v(ckv) ckvb ckvd v(fref) sr yf v(cap_rise) v(cap_fall) v(ckr) supply
 end
-
-* Two FREF periods give two rising edges on each strobe. Edges before the
-* first FREF edge are power-up settling and are not counted.
-let extra = -6
-foreach strobe cap_rise cap_fall ckr
-  let above = v($strobe) gt half
-  let rises = (above[1, length(above) - 1] gt above[0, length(above) - 2]) * (time[1, length(time) - 1] gt 1.2n)
-  let extra = extra + mean(rises) * length(rises)
-end
-
-let value = worst_rise * 1e12
-set cap_rise_ps = "$&value"
-let value = worst_fall * 1e12
-set cap_fall_ps = "$&value"
-let value = worst_ckr * 1e12
-set ckr_ps = "$&value"
-set extra_edges = "$&extra"
-destroy all
 
 * ----------------------------------------------------------------------------
-*  First-stage resolution near the decision point
+*  First-stage resolution near the decision point, at the top
 * ----------------------------------------------------------------------------
 
 * The FREF delay is bisected to each first stage's decision point with the
@@ -118,17 +114,16 @@ save v(ckv) v(xdut.sr) v(xdut.sf)
 foreach stage 1 2
   if $stage eq 1
     let sample = 0.25n
-    let stop = 0.87n
-    let budget = 250p
+    let budget = 0.5 / top_hz
     set node = xdut.sr
     set ckvcross = 1
   else
-    let sample = 0.5n
-    let stop = 1.22n
-    let budget = 500p
+    let sample = 0.25n + 0.5 / top_hz
+    let budget = 1 / top_hz
     set node = xdut.sf
     set ckvcross = 2
   end
+  let stop = sample + 0.75n
   let early = sample - 0.2n
   let late = sample + 0.05n
   let step = 0
@@ -175,30 +170,20 @@ foreach stage 1 2
   let near_ps = near * 1e12
   let tau_ps = tau * 1e12
   let window_ps = window * 1e12
+  let margin_ps = (budget - far) * 1e12
   if $stage eq 1
-    set r_far = "$&far_ps"
-    set r_near = "$&near_ps"
-    set r_tau = "$&tau_ps"
-    set r_window = "$&window_ps"
+    echo "r_resolve_1ps_ps = $&far_ps"
+    echo "r_resolve_10fs_ps = $&near_ps"
+    echo "r_tau_ps = $&tau_ps"
+    echo "r_window_ps = $&window_ps"
+    echo "r_resolve_margin_ps = $&margin_ps"
   else
-    set f_far = "$&far_ps"
-    set f_near = "$&near_ps"
-    set f_tau = "$&tau_ps"
-    set f_window = "$&window_ps"
+    echo "f_resolve_1ps_ps = $&far_ps"
+    echo "f_resolve_10fs_ps = $&near_ps"
+    echo "f_tau_ps = $&tau_ps"
+    echo "f_window_ps = $&window_ps"
+    echo "f_resolve_margin_ps = $&margin_ps"
   end
 end
-
-echo "cap_rise_delay_ps = $cap_rise_ps"
-echo "cap_fall_delay_ps = $cap_fall_ps"
-echo "ckr_delay_ps = $ckr_ps"
-echo "strobe_extra_edges = $extra_edges"
-echo "r_resolve_1ps_ps = $r_far"
-echo "r_resolve_10fs_ps = $r_near"
-echo "r_tau_ps = $r_tau"
-echo "r_window_ps = $r_window"
-echo "f_resolve_1ps_ps = $f_far"
-echo "f_resolve_10fs_ps = $f_near"
-echo "f_tau_ps = $f_tau"
-echo "f_window_ps = $f_window"
 .endc
 .end

@@ -110,7 +110,7 @@ def test_worst_count_in_both_orders():
 
 def test_too_few_output_edges_fail():
     with pytest.raises(MeasureError):
-        cycle_counts([1e-9, 2e-9, 3e-9], [1.5e-9, 2.5e-9])
+        cycle_counts([1e-9, 2e-9, 3e-9], [1.5e-9])
     with pytest.raises(MeasureError):
         worst_count([], 2)
 
@@ -119,7 +119,7 @@ def test_output_edges_before_the_first_input_edge_are_left_out():
     counts = cycle_counts([2e-9, 3e-9, 4e-9, 5e-9], [1e-9, 2.5e-9, 3.5e-9, 5.5e-9])
     assert list(counts) == [1, 2]
     with pytest.raises(MeasureError):
-        cycle_counts([2e-9, 3e-9], [1e-9, 2.5e-9, 3.5e-9])
+        cycle_counts([2e-9, 3e-9], [1e-9, 2.5e-9])
     with pytest.raises(MeasureError):
         cycle_counts([], [1e-9, 2.5e-9, 3.5e-9])
 

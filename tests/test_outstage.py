@@ -118,31 +118,56 @@ def test_enable_that_never_moves_fails():
 def test_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
-        outstage.main()
+        outstage.main(["top"])
 
 
 def test_garbled_file_fails(tmp_path, monkeypatch):
-    (tmp_path / outstage.WAVE_FILE).write_text("time v(clk_core)\n0 0\n1e-9 zero\n")
+    (tmp_path / "outstage_top.txt").write_text("time v(clk_core)\n0 0\n1e-9 zero\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
-        outstage.main()
+        outstage.main(["top"])
 
 
 def test_unset_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError):
-        outstage.main()
+        outstage.main(["top"])
+
+
+def write_run(folder, name, columns):
+    names = list(columns)
+    table = np.column_stack([columns[column] for column in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in table)
+    (folder / name).write_text(text + "\n")
 
 
 def test_file_round_trip(tmp_path, monkeypatch, capsys):
     starts, widths = gated(high=0.45e-9)
-    columns = waves(pulses(starts, widths))
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in table)
-    (tmp_path / outstage.WAVE_FILE).write_text(text + "\n")
+    write_run(tmp_path, "outstage_top.txt", waves(pulses(starts, widths)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    outstage.main()
+    outstage.main(["top"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["min_pulse_ns"]) == pytest.approx(0.45, abs=0.005)
-    assert int(float(printed["en_changes"])) == 4
+    assert float(printed["min_pulse_ns_top"]) == pytest.approx(0.45, abs=0.005)
+    assert int(float(printed["en_changes_top"])) == 4
+
+
+def test_worst_of_two_runs_in_both_orders(tmp_path, monkeypatch, capsys):
+    starts, widths = gated(high=0.45e-9)
+    write_run(tmp_path, "outstage_a.txt", waves(pulses(starts, widths)))
+    starts, widths = gated(high=0.42e-9)
+    write_run(tmp_path, "outstage_b.txt", waves(pulses(starts, widths)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for order in (["a", "b"], ["b", "a"]):
+        outstage.main(order)
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["min_pulse_ns"]) == pytest.approx(0.42, abs=0.005)
+        assert float(printed["min_high_ns"]) == pytest.approx(0.42, abs=0.005)
+
+
+def test_one_missing_run_fails(tmp_path, monkeypatch):
+    starts, widths = gated(high=0.45e-9)
+    write_run(tmp_path, "outstage_top.txt", waves(pulses(starts, widths)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        outstage.main(["1g9", "top"])
