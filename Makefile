@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath $(BUILD))/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: all env rtl tb test loop behavioural blocks phase signoff clean
+.PHONY: all env rtl tb test loop behavioural blocks phase crossings signoff clean
 
 all: rtl
 
@@ -86,6 +86,15 @@ phase: env
 	    signoff sim benches/sweeps.toml phase --corner $$corner --out $(BUILD)/phase/$$corner \
 	        | tee $(BUILD)/phase/$$corner.txt; \
 	done
+
+# Each block's bench at the crossings of the specification's ranges (slow
+# and cold, fast and hot at low supply, typical with high and low
+# passives), about an hour of one core, so it stays out of CI. The report is
+# kept in build/crossings.
+crossings: env
+	mkdir -p $(BUILD)/crossings
+	signoff run benches/crossings.toml -j $(JOBS) --out $(BUILD)/crossings/signoff \
+	    | tee $(BUILD)/crossings/report.txt
 
 signoff: env rtl
 	signoff run signoff/knipl.toml -j $(JOBS)

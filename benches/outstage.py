@@ -28,17 +28,20 @@ def runt_pulses(time, value, vdd):
     low, high = 0.1 * vdd, 0.9 * vdd
     count = 0
     rises, falls = crossings(time, value, low, "rise"), crossings(time, value, low, "fall")
+    # An excursion that the end of the record cuts short is not judged.
     for start in rises:
         later = falls[falls > start]
-        stop = later[0] if later.size else time[-1]
-        inside = (time > start) & (time < stop)
+        if not later.size:
+            continue
+        inside = (time > start) & (time < later[0])
         if np.count_nonzero(inside) and value[inside].max() < high:
             count += 1
     falls, rises = crossings(time, value, high, "fall"), crossings(time, value, high, "rise")
     for start in falls:
         later = rises[rises > start]
-        stop = later[0] if later.size else time[-1]
-        inside = (time > start) & (time < stop)
+        if not later.size:
+            continue
+        inside = (time > start) & (time < later[0])
         if np.count_nonzero(inside) and value[inside].min() > low:
             count += 1
     return count

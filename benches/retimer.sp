@@ -7,7 +7,7 @@ retimer: strobe timing at the top of the range and at 1.9 GHz, and first-stage r
 .include ../spice/retimer.sp
 .include ../spice/counter.sp
 
-.csparam supply={vdd}
+.csparam rail={vdd}
 
 * benches/top_bench.py sets f_top, the oscillator's frequency with every
 * code at 0 at this corner and temperature, the highest that the PVT gear
@@ -75,7 +75,7 @@ cw32   ckv32  vss    5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let half = $&supply / 2
+let half = $&rail / 2
 
 * ----------------------------------------------------------------------------
 *  Strobes from four FREF phases
@@ -107,7 +107,9 @@ end
 * output is then taken 1 ps and 10 fs from that point, which gives the
 * regeneration time constant and the window of FREF arrivals that resolve
 * later than half a period (R) or one period (F). A window under 20 fs is
-* printed as 0.02 ps.
+* printed as 0.02 ps. Each run stops 50 ps after the next edge of its clock,
+* before a missed FREF edge taken one period later could reach the node.
+destroy all
 alter @vck2[pulse] = [ 0 0 0 40p 40p 460p 1n ]
 delete all
 save v(ckv) v(xdut.sr) v(xdut.sf)
@@ -123,13 +125,13 @@ foreach stage 1 2
     set node = xdut.sf
     set ckvcross = 2
   end
-  let stop = sample + 0.75n
+  let stop = sample + 1 / top_hz + 50p
   let early = sample - 0.2n
   let late = sample + 0.05n
   let step = 0
   while step < 18
     let delay = (early + late) / 2
-    alter @vfref[pulse] = [ 0 $&supply $&delay 100p 100p 4.9n 10n ]
+    alter @vfref[pulse] = [ 0 $&rail $&delay 100p 100p 4.9n 10n ]
     tran 0.1p $&stop 0 5p
     if v($node)[length(time) - 1] gt half
       let early = delay
@@ -144,7 +146,7 @@ foreach stage 1 2
   let near = 0
   foreach offset -1p 1p -10f 10f
     let delay = edge + $offset
-    alter @vfref[pulse] = [ 0 $&supply $&delay 100p 100p 4.9n 10n ]
+    alter @vfref[pulse] = [ 0 $&rail $&delay 100p 100p 4.9n 10n ]
     tran 0.1p $&stop 0 5p
     meas tran t_clock when v(ckv)=$&half cross=$ckvcross
     let high = (v($node) gt half) * (time gt t_clock)

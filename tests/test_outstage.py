@@ -80,6 +80,16 @@ def test_runt_is_counted():
     assert outstage.figures(waves(clock))["runt_pulses"] == 1
 
 
+def test_pulse_cut_by_the_end_of_the_record_is_no_runt():
+    starts, widths = gated()
+    clock = pulses(starts, widths)
+    clock[-30:] = np.linspace(0.0, 0.7 * VDD, 30)
+    assert outstage.figures(waves(clock))["runt_pulses"] == 0
+    clock[-60:-30] = np.linspace(0.0, 0.7 * VDD, 30)
+    clock[-30:] = np.linspace(0.7 * VDD, 0.0, 30)
+    assert outstage.figures(waves(clock))["runt_pulses"] == 1
+
+
 def test_stray_and_silent_windows():
     starts, widths = gated()
     starts, widths = starts[:7] + [16e-9], widths[:7] + [0.5e-9]
