@@ -4,15 +4,19 @@ retimer: strobe timing at the top of the range and at 1.9 GHz, and first-stage r
 *  retimer.sp             Retimer testbench with counter load
 * ============================================================================
 
+.include ../spice/ckv_buf.sp
 .include ../spice/retimer.sp
 .include ../spice/counter.sp
 
 .csparam rail={vdd}
 
-* benches/top_bench.py sets f_top, the oscillator's frequency with every
-* code at 0 at this corner and temperature, the highest that the PVT gear
-* can reach. The clocks run at 1.9 GHz and then at f_top.
+* benches/top_bench.py sets f_top and amp_top, the oscillator's frequency
+* and swing on each side with every code at 0 at this corner and
+* temperature, the highest frequency that the PVT gear can reach. The clocks
+* run at 1.9 GHz with the smallest swing that the oscillator gives (0.35 V),
+* and then at f_top with the oscillator's own swing.
 .csparam top_hz   = {f_top}
+.csparam top_amp  = {amp_top}
 .param fin        = 1.9e9
 
 * FREF steps a quarter of a CKV period against CKV at each edge, so its
@@ -29,11 +33,17 @@ retimer: strobe timing at the top of the range and at 1.9 GHz, and first-stage r
 vsup   vdd  0  {vdd}
 vss    vss  0  0
 
-* CKV rises at 0.25 ns + k / fin at the source. The clkbuf_16 stands in
-* for the output stage of ckv_buf, which is as strong.
-vckv   ckv_src  0  pulse(0 {vdd} 0.23n 40p 40p {0.5/fin-40p} {1/fin})
-xbckv  ckv_src vss vss vdd vdd ckv_pre sky130_fd_sc_hd__buf_4
-xdckv  ckv_pre vss vss vdd vdd ckv sky130_fd_sc_hd__clkbuf_16
+* CKV comes from ckv_buf, driven from each side of the tank by a sine of the
+* oscillator's swing through the tank's parallel resistance at resonance
+* (190 ohm a side, 3 nH, Q 10). Standard-cell buffers in its place moved
+* the CKV duty to 57 to 77% at 2.1 GHz.
+.param amp        = 0.35
+.param rtank      = 190
+vtkp   tkp    0      sin({vdd}  {amp} {fin} 0 0 0)
+vtkn   tkn    0      sin({vdd} {-amp} {fin} 0 0 0)
+rtkp   tkp    tankp  {rtank}
+rtkn   tkn    tankn  {rtank}
+xckv   tankp tankn ckv vdd vss ckv_buf
 cwckv  ckv vss 30f                                          $ tdc and div_out inputs with 20 fF of route
 
 * CKV2 edges on the CKV rising edges
@@ -85,6 +95,7 @@ foreach tag 1g9 top
   strcmp other $tag top
   if $other = 0
     alterparam fin = $&top_hz
+    alterparam amp = $&top_amp
     reset
   end
   delete all
@@ -102,8 +113,11 @@ end
 *  First-stage resolution near the decision point, at the top
 * ----------------------------------------------------------------------------
 
-* The FREF delay is bisected to each first stage's decision point with the
-* counter clock stopped. The last mid-supply crossing of the first stage's
+* The FREF delay is bisected to each first stage's decision point, near the
+* first CKV rising (R) or falling (F) edge after 1 ns, with the counter
+* clock stopped. FREF reaches the retimer 120 to 250 ps after its source
+* and must arrive about 80 ps before the CKV edge, so the search spans
+* 0.5 ns before that edge to 50 ps after it. The last mid-supply crossing of the first stage's
 * output is then taken 1 ps and 10 fs from that point, which gives the
 * regeneration time constant and the window of FREF arrivals that resolve
 * later than half a period (R) or one period (F). A window under 20 fs is
@@ -112,21 +126,29 @@ end
 destroy all
 alter @vck2[pulse] = [ 0 0 0 40p 40p 460p 1n ]
 delete all
+save v(ckv)
+tran 1p 2.5n 0 5p
+meas tran ckv_rise when v(ckv)=$&half rise=1 td=1n
+meas tran ckv_fall when v(ckv)=$&half fall=1 td=ckv_rise
+set ckv_rise = "$&ckv_rise"
+set ckv_fall = "$&ckv_fall"
+destroy all
+
 save v(ckv) v(xdut.sr) v(xdut.sf)
 foreach stage 1 2
   if $stage eq 1
-    let sample = 0.25n
+    let sample = $ckv_rise
     let budget = 0.5 / top_hz
     set node = xdut.sr
-    set ckvcross = 1
+    set ckvedge = rise
   else
-    let sample = 0.25n + 0.5 / top_hz
+    let sample = $ckv_fall
     let budget = 1 / top_hz
     set node = xdut.sf
-    set ckvcross = 2
+    set ckvedge = fall
   end
   let stop = sample + 1 / top_hz + 50p
-  let early = sample - 0.2n
+  let early = sample - 0.5n
   let late = sample + 0.05n
   let step = 0
   while step < 18
@@ -148,7 +170,8 @@ foreach stage 1 2
     let delay = edge + $offset
     alter @vfref[pulse] = [ 0 $&rail $&delay 100p 100p 4.9n 10n ]
     tran 0.1p $&stop 0 5p
-    meas tran t_clock when v(ckv)=$&half cross=$ckvcross
+    let search = sample - 0.1n
+    meas tran t_clock when v(ckv)=$&half $ckvedge=1 td=$&search
     let high = (v($node) gt half) * (time gt t_clock)
     let low = (v($node) lt half) * (time gt t_clock)
     if v($node)[length(time) - 1] gt half

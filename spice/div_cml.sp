@@ -10,15 +10,18 @@
 
 * The tank swings up to about vdd + 0.9 V, so the clock gates are AC-coupled
 * and biased from vck to keep every thin-oxide device under 1.98 V.
-xcp   inp      ckp           sky130_fd_pr__cap_mim_m3_1       w=7 l=7   $ 100 fF, 6x the clock gates
-xcn   inn      ckn           sky130_fd_pr__cap_mim_m3_1       w=7 l=7
+xcp   inp      ckp           sky130_fd_pr__cap_mim_m3_1       w=10 l=10 $ 200 fF, 6x the clock gates
+xcn   inn      ckn           sky130_fd_pr__cap_mim_m3_1       w=10 l=10
 xrp   ckp      vck    vss    sky130_fd_pr__res_xhigh_po_0p35  l=5.5     $ 40 k, corner near 30 MHz
 xrn   ckn      vck    vss    sky130_fd_pr__res_xhigh_po_0p35  l=5.5
 
 * The latches have no tail. Each clock device is mirrored from xbias and
 * steers its own current, because a tail costs 0.4 V that 1.71 V can't spare.
+* A clock device turns off only while the swing exceeds its own overdrive,
+* so the diode runs at a low current density (7 uA/um). At 40 uA/um the
+* overdrive passed 0.35 V at ff and 125 C, and the divider followed the tank.
 xrr   vdd      vck    vss    sky130_fd_pr__res_xhigh_po_0p35  l=3.6     $ 26 k, 40 uA
-xbias vck      vck    vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xbias vck      vck    vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.15 nf=2  ad=0.87  as=1.74  pd=6.58  ps=13.2
 
 * ----------------------------------------------------------------------------
 *  Latch A, transparent while inn is high
@@ -30,8 +33,8 @@ xa1   an       bn     sa     vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15 nf=
 xa2   ap       bp     sa     vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15 nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 xa3   an       ap     ha     vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15 nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 xa4   ap       an     ha     vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15 nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xa5   sa       ckn    vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15 nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16
-xa6   ha       ckp    vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15 nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16
+xa5   sa       ckn    vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ 1.3x the diode, 55 uA at rest
+xa6   ha       ckp    vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
 
 * ----------------------------------------------------------------------------
 *  Latch B, transparent while inp is high
@@ -43,8 +46,8 @@ xb1   bn       ap     sb     vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15 nf=
 xb2   bp       an     sb     vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15 nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 xb3   bn       bp     hb     vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15 nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 xb4   bp       bn     hb     vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15 nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xb5   sb       ckp    vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15 nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16
-xb6   hb       ckn    vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15 nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16
+xb5   sb       ckp    vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
+xb6   hb       ckn    vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
 
 * ----------------------------------------------------------------------------
 *  CML to CMOS
@@ -80,8 +83,8 @@ xo2   ckv2     d4     vdd    vdd  sky130_fd_pr__pfet_01v8      w=12   l=0.15 nf=
 
 cwp   inp      vss    3f                                                $ 25 um from the tank
 cwn   inn      vss    3f
-cwa   ckp      vss    1f
-cwb   ckn      vss    1f
+cwa   ckp      vss    1.5f
+cwb   ckn      vss    1.5f
 cw1   ap       vss    2f                                                $ latch to latch, 15 um
 cw2   an       vss    2f
 cw3   bp       vss    2f
