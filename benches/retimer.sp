@@ -123,6 +123,9 @@ end
 * later than half a period (R) or one period (F). A window under 20 fs is
 * printed as 0.02 ps. Each run stops 50 ps after the next edge of its clock,
 * before a missed FREF edge taken one period later could reach the node.
+* When the R stage has not decided by the CKV falling edge, its slave
+* decides there, just as the strobe stage opens, so the largest CKR
+* excursion after a missed FREF edge is printed too.
 destroy all
 alter @vck2[pulse] = [ 0 0 0 40p 40p 460p 1n ]
 delete all
@@ -134,7 +137,8 @@ set ckv_rise = "$&ckv_rise"
 set ckv_fall = "$&ckv_fall"
 destroy all
 
-save v(ckv) v(xdut.sr) v(xdut.sf)
+save v(ckv) v(xdut.sr) v(xdut.sf) v(ckr)
+let glitch = 0
 foreach stage 1 2
   if $stage eq 1
     let sample = $ckv_rise
@@ -184,6 +188,14 @@ foreach stage 1 2
     else
       let near = max(near, settle)
     end
+
+    * CKR must stay low after an R decision that missed FREF
+    if $stage eq 1
+      if v($node)[length(time) - 1] lt half
+        meas tran ckr_peak max v(ckr) from=$&t_clock
+        let glitch = max(glitch, ckr_peak)
+      end
+    end
     destroy all
   end
   let tau = (near - far) / log(100)
@@ -202,6 +214,7 @@ foreach stage 1 2
     echo "r_tau_ps = $&tau_ps"
     echo "r_window_ps = $&window_ps"
     echo "r_resolve_margin_ps = $&margin_ps"
+    echo "r_ckr_glitch_v = $&glitch"
   else
     echo "f_resolve_1ps_ps = $&far_ps"
     echo "f_resolve_10fs_ps = $&near_ps"
