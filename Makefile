@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath $(BUILD))/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: all env rtl tb test loop model behavioural blocks phase timing signoff clean
+.PHONY: all env rtl tb test loop model behavioural blocks phase timing crossings signoff clean
 
 all: rtl
 
@@ -104,6 +104,15 @@ phase: env
 timing: env
 	mkdir -p $(BUILD)/timing
 	set -o pipefail; $(PYTHON) flow/timing.py --out $(BUILD)/timing | tee $(BUILD)/timing/timing.txt
+
+# Each block's bench at the crossings of the specification's ranges (slow
+# and cold, fast and hot at low supply, typical with high and low
+# passives), about an hour of one core, so it stays out of CI. The report is
+# kept in build/crossings.
+crossings: env
+	mkdir -p $(BUILD)/crossings
+	signoff run benches/crossings.toml -j $(JOBS) --out $(BUILD)/crossings/signoff \
+	    | tee $(BUILD)/crossings/report.txt
 
 signoff: env rtl
 	signoff run signoff/knipl.toml -j $(JOBS)
