@@ -1,68 +1,162 @@
+#!/usr/bin/env python3
 # ============================================================================
-#  loop.py                Closed transistor loop in tracking
+#  loop.py                Closed transistor loop with a phase step
 # ============================================================================
 
+import argparse
 import os
 import pathlib
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import loopwave  # noqa: E402
 from measure import MeasureError, crossings, frequency, print_figure, read_wrdata  # noqa: E402
 from phase import high_low  # noqa: E402
 
-FREF_HZ       = 100e6
-FCW           = 20 + 6554 / 65536     # 2.010 GHz, a fractional channel
-RESET_CYCLES  = 2
-SETTLE_CYCLES = 2                     # tracking cycles before the phase step
-TRACK_CYCLES  = 40
-STEP_S        = 50e-12                # reference phase step that starts the run
-FIRST_EDGE_S  = 3e-9
-MAX_STEP_S    = 10e-12                # 50 steps a period; the preset search uses the same
-TRACK_CENTRE  = 8.0
-CHECK_STOP_S  = 27e-9                 # whole-deck preset check, codes held
-TDC_READ_S    = 3.5e-9                # TDC codes are read this long after their FREF edge
-CHECK_FROM_S  = 15e-9                 # the bias networks settle within about 15 ns of start-up
-SWEEP_LEAD_S  = 20e-9                 # the first setting of a sweep is held this much longer
+# ----------------------------------------------------------------------------
+#  Run plan
+# ----------------------------------------------------------------------------
 
-RTL = ["tdc_decode", "phase_detect", "loop_filter", "dsm2", "sequencer", "knipl_logic"]
+FREF_HZ          = 100e6
+FCW              = 20 + 6554 / 65536      # 2.010 GHz, a fractional channel
+FIRST_EDGE_S     = 3e-9
+RESET_CYCLES     = 2                      # CKR edges with the logic in reset
+LOCK_CYCLES      = 2                      # cycles from the restart to the phase step
+RUN_CYCLES       = 10                     # cycles from the restart that the figures cover
+TAIL_CYCLES      = 1                      # cycles run past the window for the logic's late words
+STEP_TDC_STEPS   = 6                      # the phase step, in TDC steps at the corner
+MAX_STEP_S       = 10e-12
+TRACK_CENTRE     = 8.0
+START_WINDOW_HZ  = 50e3
+PRESET_CHECKS    = 3
+CHECK_STOP_S     = 27e-9
+CHECK_FROM_S     = 15e-9                  # bias networks settle within about 15 ns of start-up
+TDC_READ_S       = 3.5e-9                 # a TDC code is read this long after its FREF edge
+SWEEP_LEAD_S     = 20e-9
+WORD_LAGS        = range(1, 6)
+
+# Bank codes for FREF edge n change at CKR edge n + CODE_LATENCY (rtl/loop_filter.sv).
+CODE_LATENCY     = 2
+
 KIT_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_4"]
-DOMAINS = ["dco", "buf", "div", "tdc", "cnt", "out"]
+DOMAINS   = ["dco", "buf", "div", "tdc", "cnt", "out", "frefb", "code"]
+CODE_BANKS = {"pvt": 5, "acq": 6, "trk": 16}
 
 
 class LoopError(RuntimeError):
     pass
 
 
+# ----------------------------------------------------------------------------
+#  Netlist and logic ports
+# ----------------------------------------------------------------------------
+
+def subckt_ports(path, name):
+    """Ports of a subcircuit, continuation lines included."""
+    lines = pathlib.Path(path).read_text().split("\n")
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise LoopError(f"{path} has no subcircuit {name}")
+
+
+def logic_ports(path):
+    """(direction, name, width) of each port of the co-simulation wrapper, in order."""
+    text = pathlib.Path(path).read_text()
+    start = text.find("module knipl_cosim")
+    end = text.find(");", start)
+    if start < 0 or end < 0:
+        raise LoopError(f"{path} has no module knipl_cosim")
+    ports = []
+    for match in re.finditer(r"\b(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", text[start:end]):
+        direction, high, low, name = match.groups()
+        ports.append((direction, name, 1 if high is None else int(high) - int(low) + 1))
+    if not ports:
+        raise LoopError(f"{path}: no ports found in knipl_cosim")
+    return ports
+
+
+def levels_of(ports):
+    return sum(1 for port in ports if re.fullmatch(r"q\d+", port))
+
+
 def bus(name, width):
     return [f"{name}{bit}" for bit in range(width - 1, -1, -1)]
 
 
+def logic_nodes(ports, top_ports):
+    """Analog nodes behind each bit of the wrapper's ports, most significant first. The TDC word is split
+    over ports q_* of at most 32 bits, which together hold q(N-1) down to q0."""
+    levels = levels_of(top_ports)
+    inputs, outputs = [], []
+    q_bits = bus("q", levels)
+    for direction, name, width in ports:
+        if direction == "input" and name.startswith("q_"):
+            nodes, q_bits = q_bits[:width], q_bits[width:]
+        else:
+            nodes = [name] if width == 1 else bus(name, width)
+        (inputs if direction == "input" else outputs).append(nodes)
+    if q_bits:
+        raise LoopError(f"the logic takes {levels - len(q_bits)} TDC levels and the TDC has {levels}")
+    missing = [node for nodes in inputs for node in nodes if node not in top_ports]
+    if missing:
+        raise LoopError(f"the logic's inputs {missing[:4]} have no node in knipl_top")
+    return [node for nodes in inputs for node in nodes], [node for nodes in outputs for node in nodes]
+
+
+def driven_lines(top_ports):
+    """Code and control lines that the logic drives through the code drivers."""
+    names = [node for bank, width in CODE_BANKS.items() for node in bus(bank, width)] + ["arm", "en"]
+    missing = [name for name in names if name not in top_ports]
+    if missing:
+        raise LoopError(f"knipl_top lacks the code lines {missing[:4]}")
+    return names
+
+
+def design_coefficients(path=ROOT / "rtl/knipl_logic.sv"):
+    """Tracking alpha and rho from the logic's parameters."""
+    text = pathlib.Path(path).read_text()
+    values = {}
+    for name in ["ALPHA_TRK_TIMES", "ALPHA_TRK_SHIFT", "RHO_SHIFT"]:
+        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if not match:
+            raise LoopError(f"{path} has no parameter {name}, so the designed gain is unknown")
+        values[name] = int(match[1])
+    return values["ALPHA_TRK_TIMES"] * 2.0 ** -values["ALPHA_TRK_SHIFT"], 2.0 ** -values["RHO_SHIFT"]
+
+
 # ----------------------------------------------------------------------------
-#  Running ngspice
+#  Deck files
 # ----------------------------------------------------------------------------
 
-def ngspice(deck, folder, name):
-    """Run one deck in folder, return its log. Any error line voids the run."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+def ngspice(folder, deck, name):
+    """Run a deck in folder; any error line voids the run."""
+    wall = time.time()
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.split("\n")
            if re.match(r"\s*(Error|ERROR|Fatal|error:)", line) or "Timestep too small" in line or "aborted" in line]
     if done.returncode != 0 or bad:
         raise LoopError(f"ngspice run {name} failed (exit {done.returncode}): {bad[:2]}")
+    print(f"{name}: {(time.time() - wall) / 60:.1f} minutes", file=sys.stderr)
     return log
 
 
 def kit_cells(folder):
-    """The standard cells that the bench's drivers use, copied out of the kit's netlist."""
     text = pathlib.Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
     parts = []
     for cell in KIT_CELLS:
@@ -71,243 +165,112 @@ def kit_cells(folder):
             raise LoopError(f"the kit has no {cell}")
         parts.append(match[0])
     (folder / "kit_cells.sp").write_text("\n\n".join(parts) + "\n")
-    return "kit_cells.sp"
 
 
-# ----------------------------------------------------------------------------
-#  Preset search: tank frequency against the codes
-# ----------------------------------------------------------------------------
-
-def code_bits(value, width):
-    if not 0 <= value < 1 << width:
-        raise LoopError(f"code {value} does not fit {width} bits")
-    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+def write_corner(setup, prefix, extra=()):
+    """Models, cells, kit cells and the top level, in the order that the deck needs them."""
+    kit_cells(setup["folder"])
+    lines = [f".include {setup['header']}", *(f".include {path}" for path in extra),
+             f".include {setup['netlist']}", f".include {ROOT / 'spice/knipl_top.sp'}", ".include kit_cells.sp"]
+    (setup["folder"] / f"{prefix}_corner.sp").write_text("\n".join(lines) + "\n")
 
 
-def thermometer(cells):
-    return [int(bit < cells) for bit in range(15, -1, -1)]
+def write_params(folder, prefix, values):
+    lines = [f".param {name:<10} = {value:.6g}" for name, value in values.items()]
+    (folder / f"{prefix}_param.sp").write_text("\n".join(lines) + "\n")
 
 
-def includes(setup):
-    """The corner's models and the cells. A stand-in, where a development run names one, comes first, because
-    ngspice keeps the first definition of a subcircuit."""
-    return [f".include {setup['header']}", *(f".include {path}" for path in setup.get("stand_ins", [])),
-            f".include {setup['netlist']}"]
-
-
-def sweep_deck(setup, settings, window_s):
-    """One transient stepping through (pvt, acq, trk cells) settings, each held for window_s."""
-    lines = [f"* preset search, {len(settings)} settings", *includes(setup),
-             "vdd vdd 0 {vdd}",
-             "xcoil outp outn vdd coil",
-             "xdco outp outn " + " ".join(bus("pvt", 5) + bus("acq", 6) + bus("trk", 16)) + " vdd 0 dco",
-             "xbuf outp outn ckv vdd 0 ckv_buf",
-             "xcml outp outn ckv2 vdd 0 div_cml",
-             "* retimer, tdc and div_out clock inputs plus wire, lumped",
-             "cl_ckv ckv 0 60f",
-             "* counter clock and lsb inputs plus wire, lumped",
-             "cl_ckv2 ckv2 0 30f"]
-    names = bus("pvt", 5) + bus("acq", 6) + bus("trk", 16)
-    levels = {name: [] for name in names}
-    for pvt, acq, cells in settings:
-        for name, bit in zip(names, code_bits(pvt, 5) + code_bits(acq, 6) + thermometer(cells)):
-            levels[name].append(bit)
-    for name in names:
-        points = []
-        for index, bit in enumerate(levels[name]):
-            start = SWEEP_LEAD_S + index * window_s
-            points += [f"{start + 20e-12 if index else 0:.6g} {{{bit}*vdd}}", f"{start + window_s:.6g} {{{bit}*vdd}}"]
-        lines.append(f"v{name} {name} 0 pwl({' '.join(points)})")
-    stop = SWEEP_LEAD_S + len(settings) * window_s
-    lines += [".ic v(outp)={vdd+0.3} v(outn)={vdd-0.3}",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {MAX_STEP_S:.4g} {stop:.6g}", "wrdata sweep.txt v(outp) v(outn)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def sweep(setup, settings, window_s, name):
-    ngspice(sweep_deck(setup, settings, window_s), setup["folder"], name)
-    wave = read_wrdata(setup["folder"] / "sweep.txt")
-    edges = crossings(wave["time"], wave["v(outp)"] - wave["v(outn)"], 0.0, "rise")
-    found = []
-    for index in range(len(settings)):
-        start, stop = SWEEP_LEAD_S + index * window_s, SWEEP_LEAD_S + (index + 1) * window_s
-        # the first 40% of each window lets the amplitude settle after the step
-        window = edges[(edges > start + 0.4 * (stop - start)) & (edges < stop)]
-        found.append(frequency(window))
-    return np.array(found)
-
-
-def inverse_square_fit(settings, found_hz):
-    """1/f^2 is linear in the switched capacitance, so fit it to the codes: coefficients for (1, pvt, acq)."""
-    design = np.array([[1.0, pvt, acq] for pvt, acq, _ in settings])
-    return np.linalg.lstsq(design, 1 / np.asarray(found_hz) ** 2, rcond=None)[0]
-
-
-def find_presets(setup, target_hz):
-    """PVT and acquisition codes near the target, and the tracking integrator that meets it."""
-    corners = [(0, 32, 8), (31, 32, 8), (16, 0, 8), (16, 63, 8), (16, 32, 8)]
-    coarse_hz = sweep(setup, corners, 4e-9, "sweep_coarse")
-    base, per_pvt, per_acq = inverse_square_fit(corners, coarse_hz)
-    goal = 1 / target_hz ** 2
-    pvt = int(np.clip(np.round((goal - base - 32 * per_acq) / per_pvt), 0, 31))
-    estimate = int(np.clip(np.round((goal - base - pvt * per_pvt) / per_acq), 1, 62))
-
-    presets = fine_presets(setup, pvt, estimate)
-    return choose(recentred(setup, presets, target_hz), target_hz)
-
-
-def fine_presets(setup, pvt, estimate):
-    """The tracking step at an acquisition code, and the band centres of its neighbours."""
-    others = [code for code in range(estimate - 2, estimate + 3) if 0 <= code <= 63 and code != estimate]
-    fine = [(pvt, estimate, 4), (pvt, estimate, 12)] + [(pvt, code, 8) for code in others]
-    fine_hz = sweep(setup, fine, 10e-9, "sweep_fine")
-    trk_hz = (fine_hz[0] - fine_hz[1]) / 8
-    if trk_hz <= 0:
-        raise LoopError(f"the tracking bank moves the wrong way: {fine_hz[0]:.6g} Hz at 4 cells, {fine_hz[1]:.6g} at 12")
-    return {"pvt": pvt, "choices": [estimate, *others], "centre_hz": np.array([fine_hz[:2].mean(), *fine_hz[2:]]),
-            "trk_hz": trk_hz, "deck_shift_hz": setup.get("deck_shift_hz", 0.0)}
-
-
-def recentred(setup, presets, target_hz):
-    """Sweeps again around a better estimate once, where the target lies beyond the swept band centres."""
-    centre_hz = presets["centre_hz"] + presets["deck_shift_hz"]
-    if centre_hz.min() < target_hz < centre_hz.max():
-        return presets
-    slope_hz = np.polyfit(presets["choices"], centre_hz, 1)[0]
-    if slope_hz >= 0:
-        raise LoopError("the acquisition bank moves the wrong way in the preset search")
-    estimate = presets["choices"][0] + (target_hz - centre_hz[0]) / slope_hz
-    return fine_presets(setup, presets["pvt"], int(np.clip(np.round(estimate), 1, 62)))
-
-
-def choose(presets, target_hz):
-    """The acquisition code whose band centre, moved by the whole deck's shift, lies nearest the target."""
-    centre_hz = presets["centre_hz"] + presets["deck_shift_hz"]
-    best = int(np.argmin(np.abs(centre_hz - target_hz)))
-    presets["acq"] = presets["choices"][best]
-    presets["cells"] = TRACK_CENTRE + (centre_hz[best] - target_hz) / presets["trk_hz"]
-    if not 2.0 <= presets["cells"] <= 14.0:
-        raise LoopError(f"the preset search left {presets['cells']:.2f} tracking cells "
-                        f"(PVT {presets['pvt']}, acquisition {presets['acq']})")
-    return presets
-
-
-# ----------------------------------------------------------------------------
-#  The closed loop
-# ----------------------------------------------------------------------------
-
-def fref_edges():
-    """Rising FREF edge times: reset, the preset start, a few settled cycles, then the phase step and 40 cycles."""
-    step_at = RESET_CYCLES + 1 + SETTLE_CYCLES
-    count = step_at + TRACK_CYCLES + 4           # the logic trails by up to three cycles
-    return np.array([FIRST_EDGE_S + n / FREF_HZ + (STEP_S if n >= step_at else 0.0) for n in range(count)]), step_at
-
-
-def fref_source(edges):
-    """FREF as a PWL with 100 ps edges and 50% duty, into the bench's standard-cell buffer."""
+def fref_source(edges, node="fref_pad"):
+    """FREF as a PWL with 100 ps edges and 50% duty."""
     points = ["0 0"]
     for edge in edges:
         points += [f"{edge - 50e-12:.6e} 0", f"{edge + 50e-12:.6e} {{vdd}}",
                    f"{edge + 0.5 / FREF_HZ - 50e-12:.6e} {{vdd}}", f"{edge + 0.5 / FREF_HZ + 50e-12:.6e} 0"]
-    return "vfref fref_pad 0 pwl(" + " ".join(points) + ")"
+    return f"vfref {node} 0 pwl(" + "\n+ ".join(" ".join(points[k:k + 8]) for k in range(0, len(points), 8)) + ")\n"
 
 
-def loop_deck(setup, edges, stop_s, cosim_args=None, held=None):
-    """The corner's whole transistor deck. The logic runs in the cosimulation, or, for the preset check, the codes
-    are held at the levels in held."""
-    vdd = setup["vdd"]
-    codes = bus("pvt", 5) + bus("acq", 6) + bus("trk", 16)
-    words = bus("q", 88) + bus("count_rise", 6) + bus("count_fall", 6)
-    top_ports = ["fref", *codes, "arm", "en", *bus("q", 88), *bus("count_rise", 6), *bus("count_fall", 6),
-                 "ckr", "ckv32", "clk_core", *(f"vdd_{domain}" for domain in DOMAINS), "0"]
-    lines = [f"* closed transistor loop at {setup['corner']}",
-             *includes(setup),
-             f".include {ROOT / 'spice/knipl_top.sp'}", f".include {kit_cells(setup['folder'])}",
-             "",
-             "* block supplies, split to read each block's power",
-             *(f"v{domain} vdd_{domain} 0 {{vdd}}" for domain in DOMAINS),
-             "* bench supply for the reference and code drivers",
-             "vbench vbench 0 {vdd}",
-             "",
-             "xtop " + " ".join(top_ports) + " knipl_top",
-             "",
-             "* reference through a standard-cell buffer",
-             fref_source(edges),
-             "xfref fref_pad 0 0 vbench vbench fref sky130_fd_sc_hd__buf_4",
-             "",
-             "* logic inputs, standard-cell gate loads",
-             *(f"cg_{word} {word} 0 2f" for word in words),
-             "cg_ckr ckr 0 50f",
-             "cg_ckv32 ckv32 0 5f",
-             "* on-chip clock net",
-             "cl_core clk_core 0 0.5p",
-             "",
-             "* the logic's output cells, driven with the complement of the logic's level",
-             *(f"xdrv_{name} l_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1" for name in [*codes, "arm", "en"])]
-    if cosim_args:
-        lines += [f".model to_logic adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f}",
-                  f".model from_logic dac_bridge out_low={vdd:.4f} out_high=0 t_rise=40p t_fall=40p",
-                  "aword [ckr " + " ".join(words) + "] [d_ckr " + " ".join(f"d_{word}" for word in words) + "] to_logic",
-                  f".model logic d_cosim simulation=\"ivlng\" sim_args=[{cosim_args}]",
-                  "alogic [d_ckr " + " ".join(f"d_{word}" for word in words) + "] ["
-                  + " ".join(f"d_{code}" for code in codes) + " d_arm d_en d_gear1 d_gear0 "
-                  + " ".join(f"d_{name}" for name in bus("phase_error", 16)) + "] logic",
-                  "acode [" + " ".join(f"d_{code}" for code in codes) + " d_arm d_en] ["
-                  + " ".join(f"l_{code}" for code in codes) + " l_arm l_en] from_logic"]
-    else:
-        lines += [f"vl_{name} l_{name} 0 {{{1 - held[name]}*vdd}}" for name in [*codes, "arm", "en"]]
-    saved = "v(fref) v(xtop.outp) v(xtop.outn) v(ckr) " + " ".join(f"v{domain}#branch" for domain in DOMAINS)
-    if held:
-        saved += " " + " ".join(f"v({word})" for word in bus("q", 88))
-    lines += ["",
-              ".ic v(xtop.outp)={vdd+0.3} v(xtop.outn)={vdd-0.3}",
-              ".options bypass=1 klu",
-              ".control",
-              "set num_threads=1",
-              # ngspice cuts trtol to 1 once an XSPICE device is present, which nearly triples the time points,
-              # while the preset decks have none and keep the default of 7
-              "set xtrtol=7",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"save {saved}",
-              f"tran {MAX_STEP_S:.4g} {stop_s:.6g}",
-              f"wrdata loop.txt {saved}",
-              ".endc",
-              ".end"]
+def top_instance(top_ports):
+    """knipl_top with every port on the node of its own name, and the loads of the logic's inputs."""
+    nodes = ["0" if port == "vss" else port for port in top_ports]
+    lines = ["xtop " + " ".join(nodes) + " knipl_top", "", "* logic inputs, standard-cell gate loads"]
+    lines += [f"cg_{port} {port} 0 2f" for port in top_ports if re.fullmatch(r"q\d+|count_(rise|fall)\d+", port)]
+    lines += ["cg_ckr ckr 0 50f", "cg_ckv32 ckv32 0 5f"]
     return "\n".join(lines) + "\n"
 
 
-def check_preset(setup, presets, target_hz):
-    """The whole deck with the codes held at the presets, because ngspice's integration error depends on the
-    time steps that the other blocks' edges force, so the tank runs faster here than alone."""
-    cells = int(round(presets["cells"]))
-    held = dict(zip(bus("pvt", 5) + bus("acq", 6) + bus("trk", 16),
-                    code_bits(presets["pvt"], 5) + code_bits(presets["acq"], 6) + thermometer(cells)))
-    # the core clock runs as in the loop, since its edges also move the time steps and so the tank
-    held |= {"arm": 1, "en": 1}
-    edges = FIRST_EDGE_S + np.arange(3) / FREF_HZ
-    ngspice(loop_deck(setup, edges, CHECK_STOP_S, held=held), setup["folder"], "check")
-    wave = read_wrdata(setup["folder"] / "loop.txt")
-    ckv = crossings(wave["time"], wave["v(xtop.outp)"] - wave["v(xtop.outn)"], 0.0, "rise")
-    found_hz = frequency(ckv[ckv > CHECK_FROM_S])
-    alone_hz = target_hz + presets["trk_hz"] * (presets["cells"] - cells)
-    presets["deck_shift_hz"] = setup["deck_shift_hz"] = found_hz - alone_hz
-    times = tdc_times(wave, edges, setup["vdd"])
-    presets = choose(recentred(setup, presets, target_hz), target_hz)
-    presets["tdc_high"], presets["tdc_low"] = times
-    return presets
+def code_drivers(lines):
+    return [f"xdrv_{name} l_{name} 0 0 vdd_code vdd_code {name} sky130_fd_sc_hd__inv_1" for name in lines]
 
 
-def tdc_times(wave, edges, vdd):
-    """Mean TDC high and low times in steps, from the codes of the conversions after the first. The CKV duty is
-    50%, so a time that no code shows is taken equal to the other."""
+def logic_cosim(top_ports, ports, vdd, sim_args):
+    """d_cosim with the logic, bridged from and to the analog nodes."""
+    inputs, outputs = logic_nodes(ports, top_ports)
+    lines = driven_lines(top_ports)
+    missing = [line for line in lines if line not in outputs]
+    if missing:
+        raise LoopError(f"the logic drives none of {missing[:4]}")
+    text = code_drivers(lines) + [
+        f".model to_logic adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f}",
+        f".model from_logic dac_bridge out_low={vdd:.4f} out_high=0 t_rise=40p t_fall=40p",
+        "alogic_in [" + " ".join(inputs) + "] [" + " ".join(f"d_{node}" for node in inputs) + "] to_logic",
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[{sim_args}]",
+        "alogic [" + " ".join(f"d_{node}" for node in inputs) + "] [" + " ".join(f"d_{node}" for node in outputs)
+        + "] logic",
+        "alogic_out [" + " ".join(f"d_{line}" for line in lines) + "] [" + " ".join(f"l_{line}" for line in lines)
+        + "] from_logic"]
+    return "\n".join(text) + "\n"
+
+
+def logic_held(top_ports, levels):
+    """The code drivers with their inputs held, for a check without the logic."""
+    lines = driven_lines(top_ports)
+    text = code_drivers(lines) + [f"vl_{line} l_{line} 0 {{{1 - levels[line]}*vdd}}" for line in lines]
+    return "\n".join(text) + "\n"
+
+
+def code_levels(pvt, acq, cells):
+    levels = {}
+    for bank, value in (("pvt", pvt), ("acq", acq)):
+        width = CODE_BANKS[bank]
+        if not 0 <= value < 1 << width:
+            raise LoopError(f"{bank} code {value} does not fit {width} bits")
+        levels |= {f"{bank}{bit}": (value >> bit) & 1 for bit in range(width)}
+    if not 0 <= cells <= CODE_BANKS["trk"]:
+        raise LoopError(f"{cells} tracking cells do not fit the bank")
+    levels |= {f"trk{bit}": int(bit < cells) for bit in range(CODE_BANKS["trk"])}
+    return levels
+
+
+# ----------------------------------------------------------------------------
+#  Edges from the waveform
+# ----------------------------------------------------------------------------
+
+def tank_edges(wave, prefix="xtop."):
+    """Rising zero crossings of the tank's differential voltage."""
+    return crossings(wave["time"], wave[f"v({prefix}outp)"] - wave[f"v({prefix}outn)"], 0.0, "rise")
+
+
+def fref_edges(wave, vdd):
+    return crossings(wave["time"], wave["v(fref)"], vdd / 2, "rise")
+
+
+def fitted_frequency(edges):
+    """Frequency from a least-squares line through the edge times."""
+    edges = np.asarray(edges, float)
+    if edges.size < 8:
+        raise LoopError(f"{edges.size} edges are too few for a frequency")
+    return 1.0 / np.polyfit(np.arange(edges.size), edges, 1)[0]
+
+
+def tdc_times(wave, edges, vdd, levels):
+    """Mean TDC high and low times in steps, from the codes read after each FREF edge but the first. CKV has
+    a 50% duty, so a time that no code shows is taken equal to the other."""
     high, low = [], []
     for edge in edges[1:]:
         row = int(np.searchsorted(wave["time"], edge + TDC_READ_S))
         if row >= wave["time"].size:
             continue
-        high_steps, low_steps = high_low([int(wave[f"v(q{k})"][row] > vdd / 2) for k in range(88)])
+        high_steps, low_steps = high_low([int(wave[f"v(q{k})"][row] > vdd / 2) for k in range(levels)])
         high += [] if high_steps is None else [high_steps]
         low += [] if low_steps is None else [low_steps]
     if not high and not low:
@@ -316,8 +279,172 @@ def tdc_times(wave, edges, vdd):
 
 
 # ----------------------------------------------------------------------------
-#  What the run shows
+#  Preset search
 # ----------------------------------------------------------------------------
+
+def sweep(setup, settings, window_s, name, push_v=0.0):
+    """Tank frequency at each (pvt, acq, cells) setting, each held for window_s in one run of the
+    oscillator deck, with the code drivers and block loads of the loop. With push_v, the supply of the
+    last setting is raised by that much."""
+    folder = setup["folder"]
+    top_ports = setup["top_ports"]
+    lines = driven_lines(top_ports)
+    sources = []
+    for line in lines:
+        points = []
+        for index, setting in enumerate(settings):
+            bit = code_levels(*setting)[line] if line not in ("arm", "en") else 1
+            start = SWEEP_LEAD_S + index * window_s
+            points += [f"{start + 20e-12 if index else 0:.6g} {{{1 - bit}*vdd}}", f"{start + window_s:.6g} {{{1 - bit}*vdd}}"]
+        sources.append(f"vl_{line} l_{line} 0 pwl({' '.join(points)})")
+    text = code_drivers([line for line in lines if line not in ("arm", "en")]) + [
+        source for source, line in zip(sources, lines) if line not in ("arm", "en")]
+    (folder / "sweep_codes.sp").write_text("\n".join(text) + "\n")
+    stop = SWEEP_LEAD_S + len(settings) * window_s
+    push_at = stop - window_s if push_v else stop
+    write_params(folder, "sweep", {"max_step": MAX_STEP_S, "stop": stop, "push_at": push_at, "push_step": push_v})
+    (folder / "sweep_fref.sp").write_text(fref_source(FIRST_EDGE_S + np.arange(int(stop * FREF_HZ) + 1) / FREF_HZ))
+    ngspice(folder, ROOT / "benches/loop_sweep.sp", name)
+    wave = read_wrdata(folder / "sweep.txt")
+    edges = tank_edges(wave, "")
+    found = []
+    for index in range(len(settings)):
+        start, stop = SWEEP_LEAD_S + index * window_s, SWEEP_LEAD_S + (index + 1) * window_s
+        # the first 40% of each window lets the amplitude settle after the step
+        found.append(fitted_frequency(edges[(edges > start + 0.4 * (stop - start)) & (edges < stop)]))
+    return np.array(found), wave
+
+
+def inverse_square_fit(settings, found_hz):
+    """1/f^2 is linear in the switched capacitance: coefficients for (1, pvt, acq)."""
+    design = np.array([[1.0, pvt, acq] for pvt, acq, _ in settings])
+    return np.linalg.lstsq(design, 1 / np.asarray(found_hz) ** 2, rcond=None)[0]
+
+
+def coarse_codes(setup, target_hz):
+    settings = [(0, 32, 8), (31, 32, 8), (16, 0, 8), (16, 63, 8), (16, 32, 8)]
+    found_hz, _ = sweep(setup, settings, 4e-9, "sweep_coarse")
+    return coarse_codes_from(settings, found_hz, target_hz)
+
+
+def coarse_codes_from(settings, found_hz, target_hz):
+    """PVT code nearest the target with the acquisition bank centred, and the acquisition code there."""
+    base, per_pvt, per_acq = inverse_square_fit(settings, found_hz)
+    goal = 1 / target_hz ** 2
+    pvt = int(np.clip(np.round((goal - base - 32 * per_acq) / per_pvt), 0, 31))
+    acq = int(np.clip(np.round((goal - base - pvt * per_pvt) / per_acq), 2, 61))
+    return pvt, acq
+
+
+def fine_sweep(setup, pvt, acq):
+    """Tracking step at one acquisition code, and the band centres of its neighbours."""
+    others = [code for code in (acq - 2, acq - 1, acq + 1, acq + 2) if 0 <= code <= 63]
+    settings = [(pvt, acq, 4), (pvt, acq, 12)] + [(pvt, code, 8) for code in others]
+    found_hz, wave = sweep(setup, settings, 10e-9, "sweep_fine")
+    step_hz = (found_hz[0] - found_hz[1]) / 8
+    if step_hz <= 0:
+        raise LoopError(f"the tracking bank moves the wrong way: {found_hz[0]:.6g} Hz at 4 cells, {found_hz[1]:.6g} at 12")
+    centres = dict(zip([acq, *others], [found_hz[:2].mean(), *found_hz[2:]]))
+    return {"pvt": pvt, "centres_hz": centres, "trk_hz": step_hz, "sweep": (settings, found_hz, wave)}
+
+
+def choose(search, target_hz, shift_hz):
+    """Acquisition code whose band centre, moved by the whole deck's shift, lies nearest the target, and the
+    fractional tracking cells that meet it."""
+    codes = sorted(search["centres_hz"])
+    centres = np.array([search["centres_hz"][code] for code in codes]) + shift_hz
+    best = int(np.argmin(np.abs(centres - target_hz)))
+    cells = TRACK_CENTRE + (centres[best] - target_hz) / search["trk_hz"]
+    return codes[best], cells
+
+
+def check_deck(setup, pvt, acq, cells):
+    """The whole loop deck for CHECK_STOP_S with the codes held, the core clock running as in the loop."""
+    folder = setup["folder"]
+    held = code_levels(pvt, acq, cells) | {"arm": 1, "en": 1}
+    (folder / "loop_logic.sp").write_text(logic_held(setup["top_ports"], held))
+    edges = FIRST_EDGE_S + np.arange(3) / FREF_HZ
+    (folder / "loop_fref.sp").write_text(fref_source(edges))
+    write_params(folder, "loop", {"max_step": MAX_STEP_S, "stop": CHECK_STOP_S})
+    deck = (ROOT / "benches/loop.sp").read_text()
+    levels = levels_of(setup["top_ports"])
+    codes = " ".join(f"v(q{k})" for k in range(levels))
+    deck = deck.replace("wrdata loop.txt", f"wrdata loop.txt {codes}").replace("\nsave ", f"\nsave {codes} ")
+    (folder / "check.sp").write_text(deck)
+    ngspice(folder, folder / "check.sp", "check")
+    wave = read_wrdata(folder / "loop.txt")
+    edges_tank = tank_edges(wave)
+    found_hz = fitted_frequency(edges_tank[edges_tank > CHECK_FROM_S])
+    high, low = tdc_times(wave, fref_edges(wave, setup["vdd"]), setup["vdd"], levels)
+    return found_hz, high, low
+
+
+def find_presets(setup, target_hz):
+    """Codes from the oscillator deck, then whole-deck checks until the deck's frequency at the chosen codes
+    is the one predicted within START_WINDOW_HZ."""
+    pvt, acq = coarse_codes(setup, target_hz)
+    search = fine_sweep(setup, pvt, acq)
+    if not min(search["centres_hz"].values()) < target_hz < max(search["centres_hz"].values()):
+        search = fine_sweep(setup, pvt, int(np.clip(choose(search, target_hz, 0.0)[0], 2, 61)))
+
+    shift_hz, history = 0.0, []
+    for attempt in range(PRESET_CHECKS):
+        acq, cells = choose(search, target_hz, shift_hz)
+        if not 2.0 <= cells <= 14.0:
+            raise LoopError(f"the preset search left {cells:.2f} tracking cells (PVT {pvt}, acquisition {acq})")
+        held = int(round(cells))
+        predicted_hz = target_hz + (cells - held) * search["trk_hz"]
+        found_hz, high, low = check_deck(setup, pvt, acq, held)
+        miss_hz = found_hz - predicted_hz
+        history.append((acq, held, miss_hz))
+        if abs(miss_hz) <= START_WINDOW_HZ:
+            return {"pvt": pvt, "acq": acq, "cells": cells, "trk_hz": search["trk_hz"], "tdc_high": high,
+                    "tdc_low": low, "start_error_hz": miss_hz, "deck_shift_hz": shift_hz + miss_hz,
+                    "checks": attempt + 1, "check_hz": found_hz}
+        shift_hz += miss_hz
+    raise LoopError("the whole deck missed the preset's frequency after "
+                    + ", ".join(f"acq {a} cells {c}: {m / 1e3:+.0f} kHz" for a, c, m in history)
+                    + f"; the window is {START_WINDOW_HZ / 1e3:.0f} kHz")
+
+
+# ----------------------------------------------------------------------------
+#  The closed loop
+# ----------------------------------------------------------------------------
+
+def reference_edges(step_s, cycles=RUN_CYCLES):
+    """FREF edge times with the phase step, and the index of the first late edge. The logic restarts on
+    about edge RESET_CYCLES, which the analysis finds again from the logic's log."""
+    restart = RESET_CYCLES
+    step_at = restart + LOCK_CYCLES
+    count = restart + cycles + TAIL_CYCLES + 2
+    edges = FIRST_EDGE_S + np.arange(count) / FREF_HZ + np.where(np.arange(count) >= step_at, step_s, 0.0)
+    return edges, step_at
+
+
+def compile_logic(folder):
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/cosim/knipl_cosim.sv")]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "knipl_cosim.vvp"), *sources],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise LoopError(f"iverilog failed: {done.stderr.strip()[:300]}")
+
+
+def cosim_args(presets, log):
+    words = ["knipl_cosim.vvp", f"+fcw={FCW:.8f}", "+preset_en=1", f"+preset_pvt={presets['pvt']}",
+             f"+preset_acq={presets['acq']}", f"+preset_trk={presets['cells']:.4f}", f"+reset_cycles={RESET_CYCLES}",
+             f"+preset_high={presets['tdc_high']:.3f}", f"+preset_low={presets['tdc_low']:.3f}", f"+log:{log}"]
+    return ", ".join(f'"{word}"' for word in words)
+
+
+def run_loop(setup, presets, edges, deck=ROOT / "benches/loop.sp", prefix="loop"):
+    folder = setup["folder"]
+    (folder / f"{prefix}_logic.sp").write_text(
+        logic_cosim(setup["top_ports"], setup["logic_ports"], setup["vdd"], cosim_args(presets, "cosim.log")))
+    (folder / f"{prefix}_fref.sp").write_text(fref_source(edges))
+    write_params(folder, prefix, {"max_step": setup.get("max_step", MAX_STEP_S), "stop": edges[-1] + 2e-9})
+    ngspice(folder, deck, prefix)
+    return read_wrdata(folder / f"{prefix}.txt")
+
 
 def read_cosim_log(path):
     path = pathlib.Path(path)
@@ -327,7 +454,7 @@ def read_cosim_log(path):
     if len(lines) < 2:
         raise LoopError(f"{path}: the logic logged no cycle")
     names = lines[0]
-    for column in ("time_ps", "gear", "phase_error", "trk", "check_fail"):
+    for column in ("time_ps", "gear", "phase_error", "check_fail"):
         if column not in names:
             raise LoopError(f"{path}: no column {column}")
     try:
@@ -339,45 +466,91 @@ def read_cosim_log(path):
     return {name: rows[:, column] for column, name in enumerate(names)}
 
 
-def waveform_phase(fref_edges, ckv_edges):
-    """Oscillator phase in periods at each reference edge, counted from the first oscillator edge."""
-    if np.any(np.diff(ckv_edges) <= 0) or np.any(np.diff(fref_edges) <= 0):
-        raise LoopError("edges are not in time order")
-    index = np.searchsorted(ckv_edges, fref_edges) - 1
-    if np.any(index < 0) or np.any(index + 1 >= ckv_edges.size):
-        raise LoopError("a reference edge lies outside the oscillator's edges")
-    fraction = (fref_edges - ckv_edges[index]) / (ckv_edges[index + 1] - ckv_edges[index])
-    return index + fraction
+def tracking_words(log, fref):
+    """The logic's phase-error words in periods from its first tracking row on, the FREF edge that each row
+    follows, and its count-check flags."""
+    tracking = np.nonzero(log["gear"] == 3)[0]
+    if tracking.size < 3 or np.any(np.diff(tracking) != 1):
+        raise LoopError("the logic did not stay in tracking from its start")
+    first = tracking[0]
+    edge = int(np.searchsorted(fref, log["time_ps"][first] * 1e-12)) - 1
+    if edge < 0:
+        raise LoopError("the logic's first tracking row lies before the first FREF edge")
+    rows = slice(first, None)
+    return log["phase_error"][rows] / 1024.0, edge, log["check_fail"][rows].astype(bool)
 
 
-def aligned_lag(logic_error, wave_error):
-    """Cycles by which the logic's word trails the waveform, and the mismatch at that lag."""
-    best = None
-    for lag in range(0, 4):
-        size = min(logic_error.size - lag, wave_error.size)
-        difference = logic_error[lag:lag + size] - wave_error[:size]
-        spread = np.max(np.abs(difference - np.median(difference)))
-        if best is None or spread < best[1]:
-            best = (lag, spread, np.median(difference))
-    return best
+def loop_figures(wave, log, vdd, step_at, cycles, alpha, rho, code_latency, tank_prefix="xtop."):
+    """Figures of a closed run: phase error, counts, word agreement and correction."""
+    fref = fref_edges(wave, vdd)
+    tank = tank_edges(wave, tank_prefix)
+    words, first_edge, failed = tracking_words(log, fref)
+
+    # the lag of the logic's word, found against the waveform's error from any start
+    word = np.full(fref.size, np.nan)
+    shown = min(words.size, fref.size - first_edge)
+    word[first_edge:first_edge + shown] = words[:shown]
+    error = loopwave.phase_error(fref, tank, FCW, 0)
+    lag, _, _ = loopwave.word_agreement(word, error, WORD_LAGS)
+    restart = first_edge - lag
+    if step_at - restart < 2:
+        raise LoopError(f"the logic restarted on edge {restart}, fewer than two cycles before the step on {step_at}")
+    if restart + cycles >= fref.size:
+        raise LoopError(f"{fref.size} FREF edges, the window needs {restart + cycles + 1}")
+    window = slice(restart, restart + cycles + 1)
+
+    # error from the restart, as the logic's reference phase runs, and the word over the window
+    error = loopwave.phase_error(fref, tank, FCW, restart)
+    period_s = 1 / (FCW * FREF_HZ)
+    inside = np.full(fref.size, np.nan)
+    last = min(first_edge + shown, window.stop + lag)
+    inside[first_edge:last] = word[first_edge:last]
+    _, spread, offset = loopwave.word_agreement(inside, error, [lag])
+    shared = last - first_edge
+
+    counts = loopwave.cycle_counts(fref[window], tank)
+    # row j checks the cycle that ends on edge restart + j
+    flags = failed[1:cycles + 1]
+    flags = np.concatenate([flags, np.zeros(cycles - flags.size, bool)])
+    frequency_hz = loopwave.cycle_frequency(fref[window], tank)
+    return {
+        "fref": fref, "tank": tank, "error": error, "restart": restart, "window": window, "lag": lag,
+        "period_s": period_s, "word_spread_s": spread * period_s, "word_offset_s": offset * period_s,
+        "word_cycles": shared,
+        "count_errors": loopwave.count_errors(counts, FCW, flags),
+        "check_failures": int(np.count_nonzero(flags)),
+        "correction_gain": loopwave.correction_gain(error[restart:restart + cycles], frequency_hz, alpha, rho,
+                                                    code_latency, FREF_HZ),
+        "start_frequency_hz": float(np.mean(frequency_hz[:step_at - restart])) - FCW * FREF_HZ,
+    }
 
 
-def largest_error(phase_error, first, count):
-    """Largest magnitude of the phase error over count cycles from first."""
-    window = np.asarray(phase_error)[first:first + count]
-    if window.size != count:
-        raise LoopError(f"only {window.size} of {count} cycles were logged")
-    return float(np.max(np.abs(window)))
+def supply_power(wave, vdd, start_s, stop_s):
+    """Mean supply power of each domain in mW between two times."""
+    inside = (wave["time"] >= start_s) & (wave["time"] <= stop_s)
+    if np.count_nonzero(inside) < 10:
+        raise LoopError("too few samples in the power window")
+    power = {}
+    for domain in DOMAINS:
+        current = wave[f"v{domain}#branch"]
+        # time-weighted mean, since the steps are uneven
+        time = wave["time"][inside]
+        power[domain] = -np.trapezoid(current[inside], time) / (time[-1] - time[0]) * vdd * 1e3
+    return power
 
 
-def correction_gain(phase_error, frequency_hz, lag):
-    """Slope of the oscillator's frequency against the phase error lag cycles before, in units of alpha * fref."""
-    error = phase_error[:phase_error.size - lag]
-    change = frequency_hz[lag:lag + error.size] - np.mean(frequency_hz[lag:lag + error.size])
-    if np.ptp(error) == 0:
-        raise LoopError("the phase error never moved, so the correction's sign can't be seen")
-    slope = np.polyfit(error, change, 1)[0]
-    return slope / (3 / 64 * FREF_HZ)
+def logic_power_mw(folder):
+    """The logic's power at typical activity from its synthesised netlist (flow/timing.py)."""
+    script = ROOT / "flow/timing.py"
+    if not script.is_file():
+        raise LoopError("flow/timing.py is not in this tree, so the logic's power is unknown")
+    done = subprocess.run([sys.executable, str(script), "--out", str(folder / "timing")], cwd=ROOT,
+                          capture_output=True, text=True)
+    (folder / "timing.log").write_text(done.stdout + done.stderr)
+    match = re.search(r"^timing\.power_mw = (\S+)", done.stdout, re.M)
+    if done.returncode != 0 or not match:
+        raise LoopError(f"flow/timing.py printed no power (exit {done.returncode})")
+    return float(match[1])
 
 
 # ----------------------------------------------------------------------------
@@ -392,110 +565,108 @@ def setup_from_environment():
     except KeyError as missing:
         raise LoopError(f"run under signoff: {missing} is not set") from None
     folder.mkdir(parents=True, exist_ok=True)
+    setup["top_ports"] = subckt_ports(ROOT / "spice/knipl_top.sp", "knipl_top")
+    setup["logic_ports"] = logic_ports(ROOT / "benches/cosim/knipl_cosim.sv")
     return setup
 
 
-def compile_logic(folder):
-    sources = [ROOT / "rtl" / f"{name}.sv" for name in RTL] + [ROOT / "benches/cosim/knipl_cosim.sv"]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "knipl_cosim.vvp"), *map(str, sources)],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise LoopError(f"iverilog failed: {done.stderr.strip()[:300]}")
-
-
-def analyse(setup, presets, edges, step_at):
-    vdd, period_s = setup["vdd"], 1 / (FCW * FREF_HZ)
-    wave = read_wrdata(setup["folder"] / "loop.txt")
-    log = read_cosim_log(setup["folder"] / "cosim.log")
-    time = wave["time"]
-
-    fref = crossings(time, wave["v(fref)"], vdd / 2, "rise")
-    ckv = crossings(time, wave["v(xtop.outp)"] - wave["v(xtop.outn)"], 0.0, "rise")
-    if fref.size != edges.size:
-        raise LoopError(f"{fref.size} reference edges reached the blocks, {edges.size} were sent")
-    phase = waveform_phase(fref, ckv)
-
-    # tracking rows of the logic's log, each tied to the reference edge before it
-    tracking = np.nonzero(log["gear"] == 3)[0]
-    if tracking.size < TRACK_CYCLES + SETTLE_CYCLES:
-        raise LoopError(f"the logic spent {tracking.size} cycles in tracking, fewer than {TRACK_CYCLES + SETTLE_CYCLES}")
-    row_edge = np.searchsorted(fref, log["time_ps"][tracking] * 1e-12) - 1
-    first = row_edge[0]
-    logic_error = log["phase_error"][tracking] / 1024.0
-
-    # the waveform's own phase error, with the reference phase advancing by FCW from the restart
-    wave_error = phase[first] + (np.arange(fref.size) - first) * FCW - phase
-    wave_error = wave_error[first:]
-    lag, spread, offset = aligned_lag(logic_error, wave_error)
-    wave_error = wave_error + offset
-
-    # count: the oscillator advances by FCW every reference cycle
-    counts = np.diff(np.searchsorted(ckv, fref))[first:]
-    count_errors = int(np.count_nonzero((counts != int(FCW)) & (counts != int(FCW) + 1)))
-    count_errors += int(np.count_nonzero(np.abs(wave_error - np.median(wave_error)) > 0.25))
-
-    # correction sign, end to end: the frequency that follows a phase error
-    frequency_hz = np.diff(phase) / np.diff(fref)
-    after = step_at - first
-    gain = correction_gain(wave_error[after:-4], frequency_hz[first + after:], 3)
-
-    # figures of the last ten tracking cycles after the step
-    phase_error_ps = largest_error(logic_error, after + TRACK_CYCLES - 10 + lag, 10) * period_s * 1e12
-
-    start_error_ps = np.max(np.abs(logic_error[after + lag:after + lag + 3])) * period_s * 1e12
-    start_hz = np.mean(frequency_hz[first:first + SETTLE_CYCLES]) - FCW * FREF_HZ
-    stop_s, start_s = fref[after + first + TRACK_CYCLES], fref[step_at]
-    inside = (time >= start_s) & (time <= stop_s)
-    power = {domain: -np.mean(wave[f"v{domain}#branch"][inside]) * vdd * 1e3 for domain in DOMAINS}
-
-    print_figure("phase_error_ps", phase_error_ps)
-    print_figure("power_mw", sum(power.values()))
-    for domain, value in power.items():
-        print_figure(f"power_{domain}_mw", value)
-    print_figure("start_phase_error_ps", start_error_ps)
-    print_figure("start_frequency_error_khz", start_hz / 1e3)
-    print_figure("word_mismatch_ps", spread * period_s * 1e12)
-    print_figure("word_lag_cycles", lag)
-    print_figure("correction_gain", gain)
-    print_figure("count_errors", count_errors)
+def print_presets(presets):
     print_figure("preset_pvt", presets["pvt"])
     print_figure("preset_acq", presets["acq"])
     print_figure("preset_cells", presets["cells"])
-    print_figure("trk_step_khz", presets["trk_hz"] / 1e3)
+    print_figure("preset_checks", presets["checks"])
+    print_figure("start_check_error_khz", presets["start_error_hz"] / 1e3)
     print_figure("deck_shift_khz", presets["deck_shift_hz"] / 1e3)
+    print_figure("trk_step_khz", presets["trk_hz"] / 1e3)
+    print_figure("tdc_period_steps", presets["tdc_high"] + presets["tdc_low"])
+
+
+def run(setup, cycles=RUN_CYCLES, step_steps=STEP_TDC_STEPS, step_ps=None, model=None):
+    """Presets, the closed run and its figures. model, where given, takes the run's reference edges and
+    returns the model's phase error at each of them, in periods, from the same restart."""
+    started = time.time()
+    alpha, rho = design_coefficients()
+    compile_logic(setup["folder"])
+    write_corner(setup, "loop")
+    (setup["folder"] / "loop_top.sp").write_text(top_instance(setup["top_ports"]))
+
+    presets = find_presets(setup, FCW * FREF_HZ)
+    print_presets(presets)
+    tdc_step_s = 1 / (FCW * FREF_HZ) / (presets["tdc_high"] + presets["tdc_low"])
+    step_s = step_ps * 1e-12 if step_ps else np.ceil(step_steps * tdc_step_s * 1e12) * 1e-12
+    print_figure("tdc_step_ps", tdc_step_s * 1e12)
+    print_figure("phase_step_ps", step_s * 1e12)
+    print(f"presets: {(time.time() - started) / 60:.1f} minutes", file=sys.stderr)
+
+    edges, step_at = reference_edges(step_s, cycles)
+    wave = run_loop(setup, presets, edges)
+    log = read_cosim_log(setup["folder"] / "cosim.log")
+    figures = loop_figures(wave, log, setup["vdd"], step_at, cycles, alpha, rho, CODE_LATENCY)
+    return presets, step_s, step_at, wave, figures
+
+
+def report_figures(setup, step_at, figures, settle_cycles, model=None):
+    """Print a closed run's figures; return the failures that void it."""
+    period_s = figures["period_s"]
+    error_s = figures["error"] * period_s
+    restart, window = figures["restart"], figures["window"]
+    response = loopwave.step_response(figures["error"][window], step_at - restart) * period_s
+    print_figure("count_errors", figures["count_errors"])
+    print_figure("check_failures", figures["check_failures"])
+    print_figure("correction_gain", figures["correction_gain"])
+    print_figure("word_mismatch_ps", figures["word_spread_s"] * 1e12)
+    print_figure("word_lag_cycles", figures["lag"])
+    print_figure("word_cycles", figures["word_cycles"])
+    print_figure("start_frequency_error_khz", figures["start_frequency_hz"] / 1e3)
+    print_figure("step_response_max_ps", float(np.max(np.abs(response))) * 1e12)
+    print_figure("phase_error_ps", loopwave.largest_error(error_s, window.stop - settle_cycles, settle_cycles) * 1e12)
+    for index in range(window.start, window.stop):
+        print(f"edge {index:3d}  phase error {error_s[index] * 1e12:8.2f} ps", file=sys.stderr)
+
+    if model is not None:
+        model_error = model(figures["fref"][window], step_at - restart)
+        print_figure("step_mismatch_pct",
+                     loopwave.step_mismatch_pct(model_error, figures["error"][window], step_at - restart))
 
     failures = []
-    if count_errors:
-        failures.append(f"the oscillator count missed FCW in {count_errors} cycles")
-    if gain < 0.25:
-        failures.append(f"the correction has the wrong sign or no effect (gain {gain:.2f} of alpha fref)")
-    if spread * period_s > 30e-12:
-        failures.append(f"the logic's phase word strays {spread * period_s * 1e12:.1f} ps from the waveform's")
-    if failures:
-        raise LoopError("; ".join(failures))
-
-
-def run(setup):
-    compile_logic(setup["folder"])
-    presets = check_preset(setup, find_presets(setup, FCW * FREF_HZ), FCW * FREF_HZ)
-    edges, step_at = fref_edges()
-    args = ", ".join(f'"{word}"' for word in ["knipl_cosim.vvp", f"+fcw={FCW:.8f}", "+preset_en=1",
-                                               f"+preset_pvt={presets['pvt']}", f"+preset_acq={presets['acq']}",
-                                               f"+preset_trk={presets['cells']:.4f}",
-                                               f"+reset_cycles={RESET_CYCLES}",
-                                               f"+preset_high={presets['tdc_high']:.3f}",
-                                               f"+preset_low={presets['tdc_low']:.3f}", "+log:cosim.log"])
-    ngspice(loop_deck(setup, edges, edges[-1] + 2e-9, cosim_args=args), setup["folder"], "loop")
-    analyse(setup, presets, edges, step_at)
+    step_s = period_s / setup["tdc_period_steps"]
+    if figures["word_spread_s"] > step_s:
+        failures.append(f"the logic's word strays {figures['word_spread_s'] * 1e12:.1f} ps from the waveform, "
+                        f"more than one TDC step ({step_s * 1e12:.1f} ps)")
+    return failures
 
 
 def main():
-    run(setup_from_environment())
+    parser = argparse.ArgumentParser(description="Closed transistor loop with a phase step.")
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles from the restart")
+    parser.add_argument("--step-ps", type=float, help="phase step in ps, in place of the TDC steps")
+    args = parser.parse_args()
+
+    setup = setup_from_environment()
+    presets, step_s, step_at, wave, figures = run(setup, args.cycles, step_ps=args.step_ps)
+    setup["tdc_period_steps"] = presets["tdc_high"] + presets["tdc_low"]
+    failures = report_figures(setup, step_at, figures, min(10, args.cycles))
+    print("loop: step_mismatch_pct is not printed: the model's response comes from the model bench's loop mode",
+          file=sys.stderr)
+
+    window = figures["window"]
+    power = supply_power(wave, setup["vdd"], figures["fref"][window.start], figures["fref"][window.stop - 1])
+    for domain, value in power.items():
+        print_figure(f"power_{domain}_mw", value)
+    if setup["corner"] == "tt":
+        try:
+            logic_mw = logic_power_mw(setup["folder"])
+            print_figure("power_logic_mw", logic_mw)
+            print_figure("power_mw", sum(power.values()) + logic_mw)
+        except LoopError as error:
+            print(f"loop: power_mw is not printed: {error}", file=sys.stderr)
+    if failures:
+        raise LoopError("; ".join(failures))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (LoopError, MeasureError) as error:
+    except (LoopError, MeasureError, loopwave.WaveError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

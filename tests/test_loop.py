@@ -1,5 +1,5 @@
 # ============================================================================
-#  test_loop.py           Phase error and correction measurements
+#  test_loop.py           Loop bench ports, decks and figures
 # ============================================================================
 
 import pathlib
@@ -8,138 +8,215 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
-from loop import (FREF_HZ, TDC_READ_S, LoopError, aligned_lag, correction_gain, largest_error, read_cosim_log,  # noqa: E402
-                  waveform_phase, tdc_times)
+import loop  # noqa: E402
+from loop import LoopError  # noqa: E402
+from test_loopwave import ALPHA, FCW, FREF_HZ, RHO, closed_loop  # noqa: E402
+
+VDD = 1.8
 
 
 # ----------------------------------------------------------------------------
-#  Oscillator phase at the reference edges
+#  Ports
 # ----------------------------------------------------------------------------
 
-def test_phase_of_a_known_oscillator():
-    ckv = np.arange(200) * 0.5e-9 + 0.1e-9
-    fref = np.array([1.35e-9, 11.35e-9, 21.1e-9])
-    assert waveform_phase(fref, ckv) == pytest.approx([2.5, 22.5, 42.0])
+def test_top_ports_of_the_present_netlist():
+    ports = loop.subckt_ports(ROOT / "spice/knipl_top.sp", "knipl_top")
+    assert ports[0] == "fref" and ports[-1] == "vss"
+    assert loop.levels_of(ports) == 88
 
 
-def test_phase_follows_a_slower_oscillator():
-    ckv = np.arange(100) / 1.95e9
-    fref = np.array([10e-9, 20e-9])
-    assert np.diff(waveform_phase(fref, ckv))[0] == pytest.approx(19.5, abs=1e-9)
+def test_ninety_six_levels_drop_in():
+    top = loop.subckt_ports(CASES / "loop_top96.sp", "knipl_top")
+    inputs, outputs = loop.logic_nodes(loop.logic_ports(CASES / "loop_cosim96.sv"), top)
+    assert loop.levels_of(top) == 96
+    assert inputs[:4] == ["ckr", "ckv32", "q95", "q94"]
+    assert inputs[-13:-12] == ["q0"] and inputs[-1] == "count_fall0"
+    assert "locked" in outputs and outputs[:2] == ["pvt4", "pvt3"]
 
 
-def test_phase_refuses_edges_out_of_order_or_outside():
-    ckv = np.arange(20) * 0.5e-9
+def test_a_tdc_wider_than_the_logic_fails():
+    top = loop.subckt_ports(CASES / "loop_top96.sp", "knipl_top")
     with pytest.raises(LoopError):
-        waveform_phase(np.array([2e-9]), ckv[::-1])
+        loop.logic_nodes(loop.logic_ports(ROOT / "benches/cosim/knipl_cosim.sv"), top)
+
+
+def test_a_missing_subcircuit_or_module_fails(tmp_path):
     with pytest.raises(LoopError):
-        waveform_phase(np.array([3e-9, 2e-9]), ckv)
+        loop.subckt_ports(ROOT / "spice/knipl_top.sp", "knipl_bottom")
+    empty = tmp_path / "empty.sv"
+    empty.write_text("module other (input logic a);\nendmodule\n")
     with pytest.raises(LoopError):
-        waveform_phase(np.array([20e-9]), ckv)
+        loop.logic_ports(empty)
+
+
+def test_code_levels_and_their_limits():
+    levels = loop.code_levels(11, 40, 3)
+    assert [levels[f"pvt{bit}"] for bit in range(5)] == [1, 1, 0, 1, 0]
+    assert [levels[f"acq{bit}"] for bit in range(6)] == [0, 0, 0, 1, 0, 1]
+    assert sum(levels[f"trk{bit}"] for bit in range(16)) == 3
+    with pytest.raises(LoopError):
+        loop.code_levels(32, 40, 3)
+    with pytest.raises(LoopError):
+        loop.code_levels(11, 40, 17)
+
+
+def test_design_coefficients_of_the_logic(tmp_path):
+    assert loop.design_coefficients() == (ALPHA, RHO)
+    renamed = tmp_path / "knipl_logic.sv"
+    renamed.write_text("parameter int ALPHA_TRK = 3,\n")
+    with pytest.raises(LoopError):
+        loop.design_coefficients(renamed)
 
 
 # ----------------------------------------------------------------------------
-#  Logic word against waveform
+#  Waveform edges
 # ----------------------------------------------------------------------------
 
-def test_lag_and_offset_of_the_logic_word():
-    wave = np.sin(np.arange(40) * 0.7) * 0.1
-    logic = np.concatenate([[0.0, 0.0], wave + 0.02])
-    lag, spread, offset = aligned_lag(logic, wave)
-    assert lag == 2
-    assert spread == pytest.approx(0.0, abs=1e-12)
-    assert offset == pytest.approx(0.02)
+def test_tank_edges_are_the_rising_difference():
+    time = np.arange(0, 5e-9, 1e-12)
+    wave = {"time": time, "v(xtop.outp)": 1.8 + 0.4 * np.sin(2 * np.pi * 2e9 * time - 0.5),
+            "v(xtop.outn)": 1.8 - 0.4 * np.sin(2 * np.pi * 2e9 * time - 0.5)}
+    edges = loop.tank_edges(wave)
+    assert edges[0] == pytest.approx(0.5 / (2 * np.pi * 2e9), abs=1e-14)
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 0.5e-9), abs=1e-14)
 
 
-def test_largest_error_takes_the_magnitude_in_both_orders():
-    assert largest_error([0.0, 0.01, -0.03, 0.02, 0.5], 1, 3) == pytest.approx(0.03)
-    assert largest_error([0.0, -0.01, 0.03, -0.02, 0.5], 1, 3) == pytest.approx(0.03)
+def test_fitted_frequency_needs_edges():
+    assert loop.fitted_frequency(np.arange(20) / 2.01e9) == pytest.approx(2.01e9)
     with pytest.raises(LoopError):
-        largest_error([0.0, 0.01], 1, 3)
+        loop.fitted_frequency(np.arange(5) / 2e9)
 
 
-# ----------------------------------------------------------------------------
-#  Correction sign
-# ----------------------------------------------------------------------------
-
-def test_correction_gain_of_a_known_loop():
-    rng = np.random.default_rng(1)
-    error = rng.normal(0, 0.05, 60)
-    frequency = 2.01e9 + np.concatenate([[0.0] * 3, 3 / 64 * FREF_HZ * error[:-3]])
-    assert correction_gain(error, frequency, 3) == pytest.approx(1.0, rel=1e-6)
-    assert correction_gain(error, 2 * frequency - 2.01e9, 3) == pytest.approx(2.0, rel=1e-6)
-    assert correction_gain(error, 2 * 2.01e9 - frequency, 3) == pytest.approx(-1.0, rel=1e-6)
+def tdc_wave(codes, edges, levels=88):
+    times = np.sort(np.concatenate([edges + loop.TDC_READ_S - 1e-10, edges + loop.TDC_READ_S + 1e-10]))
+    wave = {"time": times}
+    for k in range(levels):
+        wave[f"v(q{k})"] = np.array([
+            VDD * codes[min(int(np.searchsorted(edges + loop.TDC_READ_S, time)) - 1, len(codes) - 1)][k]
+            if time > edges[0] + loop.TDC_READ_S else 0.0 for time in times])
+    return wave
 
 
-def test_correction_gain_needs_a_moving_error():
+def ckv_code(first_rise, high, low, levels=88):
+    return [int((k - first_rise) % (high + low) < high) for k in range(levels)]
+
+
+def test_tdc_times_of_known_codes_in_both_orders():
+    edges = np.array([3e-9, 13e-9, 23e-9])
+    wave = tdc_wave([ckv_code(5, 30, 28), ckv_code(5, 30, 28), ckv_code(12, 32, 26)], edges)
+    assert loop.tdc_times(wave, edges, VDD, 88) == pytest.approx((31.0, 27.0))
+    wave = tdc_wave([ckv_code(5, 30, 28), ckv_code(12, 32, 26), ckv_code(5, 30, 28)], edges)
+    assert loop.tdc_times(wave, edges, VDD, 88) == pytest.approx((31.0, 27.0))
+
+
+def test_tdc_times_need_an_edge_pair():
+    edges = np.array([3e-9, 13e-9])
     with pytest.raises(LoopError):
-        correction_gain(np.zeros(20), np.full(20, 2e9), 3)
+        loop.tdc_times(tdc_wave([[1] * 88, [1] * 88], edges), edges, VDD, 88)
 
 
 # ----------------------------------------------------------------------------
 #  The logic's log
 # ----------------------------------------------------------------------------
 
-HEADER = "time_ps gear phase_error phv phr pvt acq integrator trk check_fail\n"
-
-
-def test_reading_the_log(tmp_path):
-    path = tmp_path / "cosim.log"
-    path.write_text(HEADER + "25000 3 -12 5 6 11 41 600000 9 0\n35000 3 7 5 6 11 41 600100 10 1\n")
-    log = read_cosim_log(path)
+def test_reading_the_log():
+    log = loop.read_cosim_log(CASES / "loop_cosim_good.log")
     assert list(log["phase_error"]) == [-12, 7]
     assert list(log["check_fail"]) == [0, 1]
 
 
-@pytest.mark.parametrize("text", ["", HEADER, HEADER.replace("gear ", "") + "1 2 3 4 5 6 7 8 9\n",
-                                  HEADER + "25000 3 x 5 6 11 41 600000 9 0\n", HEADER + "25000 3 -12 5\n"])
-def test_garbled_logs_fail(tmp_path, text):
-    path = tmp_path / "cosim.log"
-    path.write_text(text)
+@pytest.mark.parametrize("name", ["loop_cosim_garbled.log", "loop_cosim_no_word.log", "absent.log"])
+def test_bad_logs_fail(name):
     with pytest.raises(LoopError):
-        read_cosim_log(path)
+        loop.read_cosim_log(CASES / name)
 
 
-def test_a_missing_log_fails(tmp_path):
+# ----------------------------------------------------------------------------
+#  A closed run with a known answer
+# ----------------------------------------------------------------------------
+
+RESTART = 2
+STEP_AT = 4
+
+
+def synthetic_run(gain=1.0, lag=2, word_error=None, failed_row=None):
+    """Waveforms and log of a loop that follows the designed filter from a restart on edge 2, with the
+    logic's word lag cycles late."""
+    fref, ckv, error, _ = closed_loop(gain=gain, cycles=14, step_at=STEP_AT, step_s=60e-12)
+    time = np.arange(fref[0] - 2.5e-9, fref[-1] + 0.5e-9, 2e-12)
+    phase = np.interp(time, ckv, np.arange(ckv.size))
+    level = np.clip(((time[:, None] - fref[None, :]) / 100e-12 + 0.5), 0, 1)
+    fall = np.clip(((time[:, None] - fref[None, :] - 5e-9) / 100e-12 + 0.5), 0, 1)
+    wave = {"time": time, "v(fref)": VDD * np.clip(np.sum(level - fall, axis=1), 0, 1),
+            "v(xtop.outp)": VDD + 0.4 * np.sin(2 * np.pi * phase), "v(xtop.outn)": VDD - 0.4 * np.sin(2 * np.pi * phase)}
+
+    words = error if word_error is None else error + word_error
+    rows = fref.size
+    first = RESTART + lag
+    log = {"time_ps": np.round((fref + 0.5e-9) * 1e12).astype(int), "gear": np.where(np.arange(rows) >= first, 3, 0),
+           "phase_error": np.array([int(round((words[m - lag] - error[RESTART]) * 1024)) if m >= first else 0
+                                    for m in range(rows)]),
+           "check_fail": np.zeros(rows, int)}
+    if failed_row is not None:
+        log["check_fail"][failed_row] = 1
+    return wave, log
+
+
+def test_figures_of_a_known_closed_run():
+    wave, log = synthetic_run()
+    figures = loop.loop_figures(wave, log, VDD, STEP_AT, 10, ALPHA, RHO, 2)
+    assert figures["restart"] == RESTART and figures["lag"] == 2
+    assert figures["count_errors"] == 0
+    assert figures["word_spread_s"] < 1e-12
+    assert figures["correction_gain"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_a_weak_loop_shows_its_gain():
+    wave, log = synthetic_run(gain=0.4)
+    assert loop.loop_figures(wave, log, VDD, STEP_AT, 10, ALPHA, RHO, 2)["correction_gain"] == pytest.approx(0.4, rel=0.05)
+
+
+def test_a_later_word_is_found_at_its_lag():
+    wave, log = synthetic_run(lag=3)
+    figures = loop.loop_figures(wave, log, VDD, STEP_AT, 9, ALPHA, RHO, 2)
+    assert figures["lag"] == 3 and figures["restart"] == RESTART
+
+
+def test_a_straying_word_shows_its_spread():
+    stray = np.zeros(15)
+    stray[8] = 0.03
+    wave, log = synthetic_run(word_error=stray)
+    spread_s = loop.loop_figures(wave, log, VDD, STEP_AT, 10, ALPHA, RHO, 2)["word_spread_s"]
+    assert spread_s == pytest.approx(0.03 / (FCW * FREF_HZ), rel=0.05)
+
+
+def test_a_failed_count_check_is_a_count_error():
+    wave, log = synthetic_run(failed_row=8)
+    assert loop.loop_figures(wave, log, VDD, STEP_AT, 10, ALPHA, RHO, 2)["count_errors"] == 1
+
+
+def test_a_step_too_early_or_a_short_run_fails():
+    wave, log = synthetic_run()
     with pytest.raises(LoopError):
-        read_cosim_log(tmp_path / "absent.log")
-
-
-def tdc_wave(codes, edges):
-    """Codes held from each FREF edge plus the read delay until the next edge."""
-    times = np.sort(np.concatenate([edges + TDC_READ_S - 1e-10, edges + TDC_READ_S + 1e-10]))
-    wave = {"time": times}
-    for k in range(88):
-        wave[f"v(q{k})"] = np.array([1.8 * codes[min(int(np.searchsorted(edges + TDC_READ_S, time)) - 1, len(codes) - 1)][k]
-                                     if time > edges[0] + TDC_READ_S else 0.0 for time in times])
-    return wave
-
-
-def ckv_code(first_rise, high, low):
-    period = high + low
-    return [int((k - first_rise) % period < high) for k in range(88)]
-
-
-def test_tdc_times_of_known_codes_in_both_orders():
-    edges = np.array([3e-9, 13e-9, 23e-9])
-    wave = tdc_wave([ckv_code(5, 30, 28), ckv_code(5, 30, 28), ckv_code(12, 32, 26)], edges)
-    assert tdc_times(wave, edges, 1.8) == pytest.approx((31.0, 27.0))
-    wave = tdc_wave([ckv_code(5, 30, 28), ckv_code(12, 32, 26), ckv_code(5, 30, 28)], edges)
-    assert tdc_times(wave, edges, 1.8) == pytest.approx((31.0, 27.0))
-
-
-def test_tdc_times_take_one_time_for_a_missing_other():
-    edges = np.array([3e-9, 13e-9])
-    # a falling edge, then a rising edge and no second fall: only the low time shows
-    code = [1] * 10 + [0] * 40 + [1] * 38
-    wave = tdc_wave([code, code], edges)
-    assert tdc_times(wave, edges, 1.8) == pytest.approx((40.0, 40.0))
-
-
-def test_tdc_times_need_an_edge_pair():
-    edges = np.array([3e-9, 13e-9])
-    wave = tdc_wave([[1] * 88, [1] * 88], edges)
+        loop.loop_figures(wave, log, VDD, 1, 10, ALPHA, RHO, 2)
     with pytest.raises(LoopError):
-        tdc_times(wave, edges, 1.8)
+        loop.loop_figures(wave, log, VDD, STEP_AT, 13, ALPHA, RHO, 2)
+
+
+# ----------------------------------------------------------------------------
+#  Power
+# ----------------------------------------------------------------------------
+
+def test_supply_power_of_known_currents():
+    time = np.linspace(0, 20e-9, 2001)
+    wave = {"time": time}
+    for index, domain in enumerate(loop.DOMAINS):
+        wave[f"v{domain}#branch"] = -1e-3 * (index + 1) * (1 + 0.5 * np.sin(2 * np.pi * time / 10e-9))
+    power = loop.supply_power(wave, VDD, 0.0, 20e-9)
+    assert power["dco"] == pytest.approx(1.8, rel=1e-3)
+    assert power["code"] == pytest.approx(1.8 * len(loop.DOMAINS), rel=1e-3)
