@@ -60,8 +60,12 @@ tb: $(RTL)
 #  Runs
 # ----------------------------------------------------------------------------
 
+# The 40-cycle transistor loop from a 50 ps step, over an hour of one core,
+# so it stays out of CI. Each corner's figures are kept in build/loop.
 loop: env rtl
-	signoff sim signoff/knipl.toml loop --corner $(CORNER)
+	mkdir -p $(BUILD)/loop
+	signoff sim benches/loop_long.toml loop40 --corner $(CORNER) --out $(BUILD)/loop/$(CORNER) \
+	    | tee $(BUILD)/loop/$(CORNER).txt
 
 # The loop from reset on behavioural stand-ins, 20 to 40 minutes of one core.
 behavioural: env rtl

@@ -436,12 +436,13 @@ def cosim_args(presets, log):
     return ", ".join(f'"{word}"' for word in words)
 
 
-def run_loop(setup, presets, edges, deck=ROOT / "benches/loop.sp", prefix="loop"):
+def run_loop(setup, presets, edges, deck=ROOT / "benches/loop.sp", prefix="loop", params=None):
+    """The closed run of a deck, with the logic co-simulated; params adds to the deck's .param lines."""
     folder = setup["folder"]
     (folder / f"{prefix}_logic.sp").write_text(
         logic_cosim(setup["top_ports"], setup["logic_ports"], setup["vdd"], cosim_args(presets, "cosim.log")))
     (folder / f"{prefix}_fref.sp").write_text(fref_source(edges))
-    write_params(folder, prefix, {"max_step": setup.get("max_step", MAX_STEP_S), "stop": edges[-1] + 2e-9})
+    write_params(folder, prefix, {"max_step": MAX_STEP_S} | (params or {}) | {"stop": edges[-1] + 2e-9})
     ngspice(folder, deck, prefix)
     return read_wrdata(folder / f"{prefix}.txt")
 

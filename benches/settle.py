@@ -243,9 +243,8 @@ def run(setup, fitted=None, cycles=TRACK_CYCLES, max_step_s=25e-12):
     print_figure("tdc_period_steps", high + low)
     print(f"settle: measurements and check, {(time.time() - started) / 60:.1f} minutes", file=sys.stderr)
 
-    loop.write_params(setup["folder"], "settle", params)
-    setup["max_step"] = max_step_s
-    wave = loop.run_loop(setup, presets, edges, deck=ROOT / "benches/settle.sp", prefix="settle")
+    wave = loop.run_loop(setup, presets, edges, deck=ROOT / "benches/settle.sp", prefix="settle",
+                         params=params | {"max_step": max_step_s})
     log = loop.read_cosim_log(setup["folder"] / "cosim.log")
     figures = loop.loop_figures(wave, log, setup["vdd"], step_at, cycles, alpha, rho, loop.CODE_LATENCY,
                                 tank_prefix="")
