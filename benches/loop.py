@@ -7,6 +7,7 @@ import argparse
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -27,7 +28,7 @@ from phase import high_low  # noqa: E402
 FREF_HZ          = 100e6
 FCW              = 20 + 6554 / 65536      # 2.010 GHz, a fractional channel
 FIRST_EDGE_S     = 3e-9
-RESET_CYCLES     = 2                      # CKR edges with the logic in reset
+RESET_CYCLES     = 3                      # CKR edges with the logic in reset, past the bias settling
 LOCK_CYCLES      = 2                      # cycles from the restart to the phase step
 RUN_CYCLES       = 10                     # cycles from the restart that the figures cover
 TAIL_CYCLES      = 1                      # cycles run past the window for the logic's late words
@@ -144,7 +145,7 @@ def design_coefficients(path=ROOT / "rtl/knipl_logic.sv"):
 
 def ngspice(folder, deck, name):
     """Run a deck in folder; any error line voids the run."""
-    wall = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
@@ -152,7 +153,9 @@ def ngspice(folder, deck, name):
            if re.match(r"\s*(Error|ERROR|Fatal|error:)", line) or "Timestep too small" in line or "aborted" in line]
     if done.returncode != 0 or bad:
         raise LoopError(f"ngspice run {name} failed (exit {done.returncode}): {bad[:2]}")
-    print(f"{name}: {(time.time() - wall) / 60:.1f} minutes", file=sys.stderr)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    print(f"{name}: {cpu_minutes:.1f} CPU minutes", file=sys.stderr)
     return log
 
 
@@ -620,7 +623,9 @@ def report_figures(setup, step_at, figures, settle_cycles, model=None):
     print_figure("word_cycles", figures["word_cycles"])
     print_figure("start_frequency_error_khz", figures["start_frequency_hz"] / 1e3)
     print_figure("step_response_max_ps", float(np.max(np.abs(response))) * 1e12)
-    print_figure("phase_error_ps", loopwave.largest_error(error_s, window.stop - settle_cycles, settle_cycles) * 1e12)
+    if window.stop - window.start > settle_cycles + 1:
+        print_figure("phase_error_ps",
+                     loopwave.largest_error(error_s, window.stop - settle_cycles, settle_cycles) * 1e12)
     for index in range(window.start, window.stop):
         print(f"edge {index:3d}  phase error {error_s[index] * 1e12:8.2f} ps", file=sys.stderr)
 
@@ -646,7 +651,7 @@ def main():
     setup = setup_from_environment()
     presets, step_s, step_at, wave, figures = run(setup, args.cycles, step_ps=args.step_ps)
     setup["tdc_period_steps"] = presets["tdc_high"] + presets["tdc_low"]
-    failures = report_figures(setup, step_at, figures, min(10, args.cycles))
+    failures = report_figures(setup, step_at, figures, 10)
     print("loop: step_mismatch_pct is not printed: the model's response comes from the model bench's loop mode",
           file=sys.stderr)
 
