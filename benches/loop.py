@@ -31,7 +31,7 @@ FIRST_EDGE_S     = 3e-9
 RESET_CYCLES     = 3                      # CKR edges with the logic in reset, past the bias settling
 LOCK_CYCLES      = 2                      # cycles from the restart to the phase step
 RUN_CYCLES       = 10                     # cycles from the restart that the figures cover
-TAIL_CYCLES      = 1                      # cycles run past the window for the logic's late words
+TAIL_CYCLES      = 2                      # cycles run past the window for the logic's late words
 STEP_TDC_STEPS   = 6                      # the phase step, in TDC steps at the corner
 MAX_STEP_S       = 10e-12
 TRACK_CENTRE     = 8.0
@@ -154,8 +154,8 @@ def ngspice(folder, deck, name):
     if done.returncode != 0 or bad:
         raise LoopError(f"ngspice run {name} failed (exit {done.returncode}): {bad[:2]}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-    print(f"{name}: {cpu_minutes:.1f} CPU minutes", file=sys.stderr)
+    minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    print(f"{name}: {minutes:.1f} CPU minutes", file=sys.stderr)
     return log
 
 
@@ -445,7 +445,7 @@ def run_loop(setup, presets, edges, deck=ROOT / "benches/loop.sp", prefix="loop"
     (folder / f"{prefix}_logic.sp").write_text(
         logic_cosim(setup["top_ports"], setup["logic_ports"], setup["vdd"], cosim_args(presets, "cosim.log")))
     (folder / f"{prefix}_fref.sp").write_text(fref_source(edges))
-    write_params(folder, prefix, {"max_step": MAX_STEP_S} | (params or {}) | {"stop": edges[-1] + 2e-9})
+    write_params(folder, prefix, {"max_step": MAX_STEP_S} | (params or {}) | {"stop": edges[-1] + 3e-9})
     ngspice(folder, deck, prefix)
     return read_wrdata(folder / f"{prefix}.txt")
 
@@ -515,7 +515,8 @@ def loop_figures(wave, log, vdd, step_at, cycles, alpha, rho, code_latency, tank
     counts = loopwave.cycle_counts(fref[window], tank)
     # row j checks the cycle that ends on edge restart + j
     flags = failed[1:cycles + 1]
-    flags = np.concatenate([flags, np.zeros(cycles - flags.size, bool)])
+    if flags.size < cycles:
+        raise LoopError(f"the logic logged the count check of {flags.size} of the {cycles} cycles")
     frequency_hz = loopwave.cycle_frequency(fref[window], tank)
     return {
         "fref": fref, "tank": tank, "error": error, "restart": restart, "window": window, "lag": lag,
@@ -572,6 +573,12 @@ def setup_from_environment():
     setup["top_ports"] = subckt_ports(ROOT / "spice/knipl_top.sp", "knipl_top")
     setup["logic_ports"] = logic_ports(ROOT / "benches/cosim/knipl_cosim.sv")
     return setup
+
+
+def cpu_minutes():
+    """CPU time of this script and every run that it started."""
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60
 
 
 def print_presets(presets):
@@ -666,6 +673,7 @@ def main():
             print_figure("power_mw", sum(power.values()) + logic_mw)
         except LoopError as error:
             print(f"loop: power_mw is not printed: {error}", file=sys.stderr)
+    print_figure("cpu_minutes", cpu_minutes())
     if failures:
         raise LoopError("; ".join(failures))
 

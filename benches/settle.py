@@ -260,6 +260,7 @@ def main():
     setup["tdc_netlist"] = ROOT / "spice/tdc.sp"
     figures, step_at = run(setup, cycles=args.cycles)
     failures = loop.report_figures(setup, step_at, figures, SETTLE_WINDOW)
+    print_figure("cpu_minutes", loop.cpu_minutes())
     if failures:
         raise loop.LoopError("; ".join(failures))
 

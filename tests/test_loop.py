@@ -206,6 +206,10 @@ def test_a_step_too_early_or_a_short_run_fails():
         loop.loop_figures(wave, log, VDD, 1, 10, ALPHA, RHO, 2)
     with pytest.raises(LoopError):
         loop.loop_figures(wave, log, VDD, STEP_AT, 13, ALPHA, RHO, 2)
+    # the words of the last cycles are cut off
+    short = {name: values[:-2] for name, values in log.items()}
+    with pytest.raises(LoopError):
+        loop.loop_figures(wave, short, VDD, STEP_AT, 10, ALPHA, RHO, 2)
 
 
 # ----------------------------------------------------------------------------
