@@ -390,20 +390,23 @@ def find_presets(setup, target_hz):
     if not min(search["centres_hz"].values()) < target_hz < max(search["centres_hz"].values()):
         search = fine_sweep(setup, pvt, int(np.clip(choose(search, target_hz, 0.0)[0], 2, 61)))
 
-    shift_hz, history = 0.0, []
+    # A check of codes already checked would repeat the same deck, so its result is taken again.
+    shift_hz, history, checked = 0.0, [], {}
     for attempt in range(PRESET_CHECKS):
         acq, cells = choose(search, target_hz, shift_hz)
         if not 2.0 <= cells <= 14.0:
             raise LoopError(f"the preset search left {cells:.2f} tracking cells (PVT {pvt}, acquisition {acq})")
         held = int(round(cells))
         predicted_hz = target_hz + (cells - held) * search["trk_hz"]
-        found_hz, high, low = check_deck(setup, pvt, acq, held)
+        if (acq, held) not in checked:
+            checked[(acq, held)] = check_deck(setup, pvt, acq, held)
+        found_hz, high, low = checked[(acq, held)]
         miss_hz = found_hz - predicted_hz
         history.append((acq, held, miss_hz))
         if abs(miss_hz) <= START_WINDOW_HZ:
             return {"pvt": pvt, "acq": acq, "cells": cells, "trk_hz": search["trk_hz"], "tdc_high": high,
                     "tdc_low": low, "start_error_hz": miss_hz, "deck_shift_hz": shift_hz + miss_hz,
-                    "checks": attempt + 1, "check_hz": found_hz}
+                    "checks": len(checked), "check_hz": found_hz}
         shift_hz += miss_hz
     raise LoopError("the whole deck missed the preset's frequency after "
                     + ", ".join(f"acq {a} cells {c}: {m / 1e3:+.0f} kHz" for a, c, m in history)

@@ -224,3 +224,41 @@ def test_supply_power_of_known_currents():
     power = loop.supply_power(wave, VDD, 0.0, 20e-9)
     assert power["dco"] == pytest.approx(1.8, rel=1e-3)
     assert power["code"] == pytest.approx(1.8 * len(loop.DOMAINS), rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+#  Preset search
+# ----------------------------------------------------------------------------
+
+def fake_oscillator(monkeypatch, shift_hz, wobble_hz=0.0):
+    """The oscillator deck's bands 1 MHz apart and 180 kHz a cell; the whole deck shifted by shift_hz, and by
+    wobble_hz more at each further setting checked."""
+    def deck_hz(acq, cells):
+        return 2.0e9 + (32 - acq) * 1e6 - (cells - 8) * 180e3
+    checks = []
+
+    def check(setup, pvt, acq, cells):
+        checks.append((acq, cells))
+        return deck_hz(acq, cells) + shift_hz + wobble_hz * len(checks), 20.0, 26.0
+    monkeypatch.setattr(loop, "coarse_codes", lambda setup, target: (11, 30))
+    monkeypatch.setattr(loop, "fine_sweep", lambda setup, pvt, acq: {
+        "pvt": pvt, "trk_hz": 180e3, "centres_hz": {code: deck_hz(code, 8) for code in range(acq - 2, acq + 3)}})
+    monkeypatch.setattr(loop, "check_deck", check)
+    return checks
+
+
+def test_presets_follow_the_whole_deck(monkeypatch):
+    checks = fake_oscillator(monkeypatch, shift_hz=1.07e6)
+    target = 2.0021e9
+    presets = loop.find_presets({}, target)
+    assert len(checks) == 2 and checks[0] != checks[1]
+    assert presets["deck_shift_hz"] == pytest.approx(1.07e6)
+    found = 2.0e9 + (32 - presets["acq"]) * 1e6 - (presets["cells"] - 8) * 180e3 + 1.07e6
+    assert found == pytest.approx(target, abs=1.0)
+
+
+def test_presets_fail_when_the_deck_keeps_missing(monkeypatch):
+    checks = fake_oscillator(monkeypatch, shift_hz=1.07e6, wobble_hz=400e3)
+    with pytest.raises(LoopError):
+        loop.find_presets({}, 2.0014e9)
+    assert len(checks) <= loop.PRESET_CHECKS
