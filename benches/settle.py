@@ -53,13 +53,16 @@ def mean_delay(name, causes, effects, longest):
     return float(np.mean(delay))
 
 
-def edge_time(time, value, vdd):
-    """Mean 10% to 90% time of the rising edges of a logic signal."""
-    low = crossings(time, value, 0.1 * vdd, "rise")
-    high = crossings(time, value, 0.9 * vdd, "rise")
-    times = delays_after(low, high, 200e-12)
-    if times.size < 4:
-        raise loop.LoopError("too few clean rising edges for an edge time")
+def edge_time(time, values, vdd, least=4):
+    """Mean 10% to 90% time of the rising edges of one or more logic signals."""
+    times = []
+    for value in values:
+        low = crossings(time, value, 0.1 * vdd, "rise")
+        high = crossings(time, value, 0.9 * vdd, "rise")
+        times.append(delays_after(low, high, 200e-12))
+    times = np.concatenate(times)
+    if times.size < least:
+        raise loop.LoopError(f"{times.size} clean rising edges are too few for an edge time")
     return float(np.mean(times))
 
 
@@ -67,9 +70,25 @@ def transitions(time, value, vdd):
     return np.sort(np.concatenate([crossings(time, value, vdd / 2, "rise"), crossings(time, value, vdd / 2, "fall")]))
 
 
-def fit_dividers(wave, vdd, start_s, period_s):
-    """Divider and counter delays from the oscillator deck's waveform after start_s."""
-    inside = wave["time"] >= start_s
+def capture_delay(wave, vdd, period_s):
+    """Strobe to captured word, over every bit that changed at a strobe."""
+    time = wave["time"]
+    delays = []
+    for strobe, bits in (("cap_rise", ["count_rise0", "count_rise1"]), ("cap_fall", ["count_fall0"])):
+        edges = crossings(time, wave[f"v({strobe})"], vdd / 2, "rise")
+        for bit in bits:
+            delays.append(delays_after(edges, transitions(time, wave[f"v({bit})"], vdd), 2 * period_s))
+    delay = np.concatenate(delays)
+    if delay.size < 4 or np.ptp(delay) > 0.5 * period_s:
+        raise loop.LoopError(f"counter capture: {delay.size} captured bits changed, delays not in agreement")
+    return float(np.mean(delay))
+
+
+def fit_dividers(wave, vdd, start_s, stop_s, period_s):
+    """Divider and counter delays from the oscillator deck's waveform between two times; the capture delay
+    from every strobe of the run."""
+    capture_s = capture_delay(wave, vdd, period_s)
+    inside = (wave["time"] >= start_s) & (wave["time"] <= stop_s)
     part = {name: values[inside] for name, values in wave.items()}
     time = part["time"]
     tank = crossings(time, part["v(outp)"] - part["v(outn)"], 0.0, "rise")
@@ -78,20 +97,18 @@ def fit_dividers(wave, vdd, start_s, period_s):
     ckv2_fall = crossings(time, part["v(ckv2)"], vdd / 2, "fall")
     clk1g_rise = crossings(time, part["v(clk1g)"], vdd / 2, "rise")
     clk1g_fall = crossings(time, part["v(clk1g)"], vdd / 2, "fall")
-    strobe = np.sort(np.concatenate([crossings(time, part["v(cap_rise)"], vdd / 2, "rise"),
-                                     crossings(time, part["v(cap_fall)"], vdd / 2, "rise")]))
     return {
         "div_cml": {"rise_s": mean_delay("div_cml rise", tank, ckv2_rise, period_s),
                     "fall_s": mean_delay("div_cml fall", tank, ckv2_fall, period_s),
-                    "edge_s": edge_time(time, part["v(ckv2)"], vdd)},
+                    "edge_s": edge_time(time, [part["v(ckv2)"]], vdd)},
         "div_out": {"rise_s": mean_delay("div_out rise", ckv, clk1g_rise, period_s),
                     "fall_s": mean_delay("div_out fall", ckv, clk1g_fall, period_s),
-                    "edge_s": edge_time(time, part["v(clk1g)"], vdd)},
+                    "edge_s": edge_time(time, [part["v(clk1g)"]], vdd)},
         "counter": {"count_s": mean_delay("counter bit", ckv2_rise, transitions(time, part["v(xcnt.cnt0)"], vdd),
                                           period_s),
-                    "capture_s": mean_delay("counter capture", strobe,
-                                            transitions(time, part["v(count_rise0)"], vdd), 2 * period_s),
-                    "edge_s": edge_time(time, part["v(count_rise0)"], vdd)},
+                    "capture_s": capture_s,
+                    "edge_s": edge_time(wave["time"], [wave[f"v({bit})"] for bit in
+                                                       ("count_rise0", "count_rise1", "count_fall0")], vdd, 2)},
     }
 
 
@@ -132,8 +149,7 @@ def measure_blocks(setup, target_hz):
     swing = 0.5 * np.ptp((wave["v(outp)"] - wave["v(outn)"])[inside]) / 2
     dco = fit_oscillator(fine[:-1], found_hz[:-1], push, swing, per_pvt)
     fitted = {"dco": dco}
-    window = {name: values[inside] for name, values in wave.items()}
-    fitted |= fit_dividers(window, setup["vdd"], 0.0, 1 / found_hz[2])
+    fitted |= fit_dividers(wave, setup["vdd"], start + 0.4 * window_s, start + window_s, 1 / found_hz[2])
     return fitted, pvt
 
 

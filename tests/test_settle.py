@@ -52,7 +52,9 @@ def test_edge_time_of_a_known_ramp():
     phase = (time % 1e-9) / 1e-9
     # rises linearly over 50 ps, so 10% to 90% takes 40 ps
     value = VDD * np.clip(phase / 0.05, 0, 1) * (phase < 0.5)
-    assert settle.edge_time(time, value, VDD) == pytest.approx(40e-12, rel=0.05)
+    assert settle.edge_time(time, [value], VDD) == pytest.approx(40e-12, rel=0.05)
+    with pytest.raises(LoopError):
+        settle.edge_time(time[:1500], [value[:1500]], VDD)
 
 
 # ----------------------------------------------------------------------------
@@ -108,3 +110,57 @@ def test_bridge_delays_leave_out_half_the_edge():
     assert params["div_rise"] == pytest.approx(49e-12)
     assert params["capture_delay"] == pytest.approx(79e-12)
     assert params["per_cell"] == DCO["per_cell"]
+
+
+# ----------------------------------------------------------------------------
+#  Divider delays from a waveform
+# ----------------------------------------------------------------------------
+
+def logic_wave(time, edges_up, edges_down):
+    """A 0 to VDD signal with 20 ps ramps centred on the given edges."""
+    value = np.zeros_like(time)
+    for up in edges_up:
+        value += VDD * np.clip((time - up) / 20e-12 + 0.5, 0, 1)
+    for down in edges_down:
+        value -= VDD * np.clip((time - down) / 20e-12 + 0.5, 0, 1)
+    return value
+
+
+def divider_wave():
+    period = 0.5e-9
+    time = np.arange(0, 12e-9, 1e-12)
+    tank = np.sin(2 * np.pi * time / period)
+    ckv_up = np.arange(24) * period + 0.33e-9
+    ckv2_up, ckv2_down = np.arange(0, 24, 2) * period + 0.38e-9, np.arange(1, 24, 2) * period + 0.39e-9
+    cnt_edges = ckv2_up + 0.12e-9
+    clk1g_up, clk1g_down = ckv_up[::2] + 0.07e-9, ckv_up[1::2] + 0.08e-9
+    strobes = np.array([1.3e-9, 4.3e-9, 7.3e-9, 10.3e-9])
+    wave = {"time": time, "v(outp)": 1.8 + 0.4 * tank, "v(outn)": 1.8 - 0.4 * tank,
+            "v(ckv)": logic_wave(time, ckv_up, ckv_up + period / 2),
+            "v(ckv2)": logic_wave(time, ckv2_up, ckv2_down),
+            "v(clk1g)": logic_wave(time, clk1g_up, clk1g_down),
+            "v(xcnt.cnt0)": logic_wave(time, cnt_edges[::2], cnt_edges[1::2]),
+            "v(cap_rise)": logic_wave(time, strobes, strobes + 1e-9),
+            "v(cap_fall)": logic_wave(time, strobes + 0.25e-9, strobes + 1.25e-9),
+            "v(count_rise0)": logic_wave(time, strobes[::2] + 0.09e-9, strobes[1::2] + 0.09e-9),
+            "v(count_rise1)": logic_wave(time, strobes[1:2] + 0.09e-9, strobes[2:3] + 0.09e-9),
+            "v(count_fall0)": logic_wave(time, strobes[::2] + 0.34e-9, strobes[1::2] + 0.34e-9)}
+    return wave
+
+
+def test_divider_delays_of_a_known_waveform():
+    fitted = settle.fit_dividers(divider_wave(), VDD, 0.0, 12e-9, 0.5e-9)
+    assert fitted["div_cml"]["rise_s"] == pytest.approx(0.38e-9, abs=2e-12)
+    assert fitted["div_cml"]["fall_s"] == pytest.approx(0.39e-9, abs=2e-12)
+    assert fitted["div_out"]["rise_s"] == pytest.approx(0.07e-9, abs=2e-12)
+    assert fitted["div_out"]["fall_s"] == pytest.approx(0.08e-9, abs=2e-12)
+    assert fitted["counter"]["count_s"] == pytest.approx(0.12e-9, abs=2e-12)
+    assert fitted["counter"]["capture_s"] == pytest.approx(0.09e-9, abs=2e-12)
+
+
+def test_a_counter_that_never_captures_fails():
+    wave = divider_wave()
+    for bit in ("v(count_rise0)", "v(count_rise1)", "v(count_fall0)"):
+        wave[bit] = np.zeros_like(wave["time"])
+    with pytest.raises(LoopError):
+        settle.fit_dividers(wave, VDD, 0.0, 12e-9, 0.5e-9)
