@@ -652,18 +652,14 @@ def report_figures(setup, step_at, figures, settle_cycles, model=None):
     return failures
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Closed transistor loop with a phase step.")
-    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles from the restart")
-    parser.add_argument("--step-ps", type=float, help="phase step in ps, in place of the TDC steps")
-    args = parser.parse_args()
-
-    setup = setup_from_environment()
-    presets, step_s, step_at, wave, figures = run(setup, args.cycles, step_ps=args.step_ps)
+def bench(setup, cycles=RUN_CYCLES, step_ps=None, model=None):
+    """The whole bench on a setup: presets, the closed run, its figures and power. model, where given, is
+    the callable of report_figures; without it step_mismatch_pct is not printed, and its row fails."""
+    presets, step_s, step_at, wave, figures = run(setup, cycles, step_ps=step_ps)
     setup["tdc_period_steps"] = presets["tdc_high"] + presets["tdc_low"]
-    failures = report_figures(setup, step_at, figures, 10)
-    print("loop: step_mismatch_pct is not printed: the model's response comes from the model bench's loop mode",
-          file=sys.stderr)
+    failures = report_figures(setup, step_at, figures, 10, model)
+    if model is None:
+        print("loop: step_mismatch_pct is not printed, since no model response was given", file=sys.stderr)
 
     window = figures["window"]
     power = supply_power(wave, setup["vdd"], figures["fref"][window.start], figures["fref"][window.stop - 1])
@@ -679,6 +675,14 @@ def main():
     print_figure("cpu_minutes", cpu_minutes())
     if failures:
         raise LoopError("; ".join(failures))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Closed transistor loop with a phase step.")
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles from the restart")
+    parser.add_argument("--step-ps", type=float, help="phase step in ps, in place of the TDC steps")
+    args = parser.parse_args()
+    bench(setup_from_environment(), args.cycles, args.step_ps)
 
 
 if __name__ == "__main__":

@@ -268,17 +268,21 @@ def run(setup, fitted=None, cycles=TRACK_CYCLES, max_step_s=25e-12):
     return figures, step_at
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Settling run on fitted stand-ins.")
-    parser.add_argument("--cycles", type=int, default=TRACK_CYCLES)
-    args = parser.parse_args()
-    setup = loop.setup_from_environment()
-    setup["tdc_netlist"] = ROOT / "spice/tdc.sp"
-    figures, step_at = run(setup, cycles=args.cycles)
+def bench(setup, fitted=None, cycles=TRACK_CYCLES):
+    """The whole bench on a setup; fitted as in run."""
+    setup.setdefault("tdc_netlist", ROOT / "spice/tdc.sp")
+    figures, step_at = run(setup, fitted, cycles)
     failures = loop.report_figures(setup, step_at, figures, SETTLE_WINDOW)
     print_figure("cpu_minutes", loop.cpu_minutes())
     if failures:
         raise loop.LoopError("; ".join(failures))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Settling run on fitted stand-ins.")
+    parser.add_argument("--cycles", type=int, default=TRACK_CYCLES)
+    args = parser.parse_args()
+    bench(loop.setup_from_environment(), cycles=args.cycles)
 
 
 if __name__ == "__main__":
