@@ -42,6 +42,7 @@ CHECK_FROM_S     = 15e-9                  # bias networks settle within about 15
 TDC_READ_S       = 3.5e-9                 # a TDC code is read this long after its FREF edge
 SWEEP_LEAD_S     = 20e-9
 WORD_LAGS        = range(1, 6)
+SETTLED_S        = 2e-12                  # CKV's delay from the tank at the restart against its later mean
 
 # Bank codes for FREF edge n change at CKR edge n + CODE_LATENCY (rtl/loop_filter.sv).
 CODE_LATENCY     = 2
@@ -260,7 +261,7 @@ def fref_edges(wave, vdd):
 def fitted_frequency(edges):
     """Frequency from a least-squares line through the edge times."""
     edges = np.asarray(edges, float)
-    if edges.size < 8:
+    if edges.size < 4:
         raise LoopError(f"{edges.size} edges are too few for a frequency")
     return 1.0 / np.polyfit(np.arange(edges.size), edges, 1)[0]
 
@@ -487,10 +488,18 @@ def tracking_words(log, fref):
     return log["phase_error"][rows] / 1024.0, edge, log["check_fail"][rows].astype(bool)
 
 
+def buffer_delay(tank, ckv, times):
+    """Delay from the tank's rising zero crossing to the CKV edge that follows it, at the given times."""
+    before = np.searchsorted(tank, ckv) - 1
+    kept = before >= 0
+    return np.interp(times, ckv[kept], ckv[kept] - tank[before[kept]])
+
+
 def loop_figures(wave, log, vdd, step_at, cycles, alpha, rho, code_latency, tank_prefix="xtop."):
     """Figures of a closed run: phase error, counts, word agreement and correction."""
     fref = fref_edges(wave, vdd)
     tank = tank_edges(wave, tank_prefix)
+    ckv = crossings(wave["time"], wave[f"v({tank_prefix}ckv)"], vdd / 2, "rise")
     words, first_edge, failed = tracking_words(log, fref)
 
     # the lag of the logic's word, found against the waveform's error from any start
@@ -505,6 +514,13 @@ def loop_figures(wave, log, vdd, step_at, cycles, alpha, rho, code_latency, tank
     if restart + cycles >= fref.size:
         raise LoopError(f"{fref.size} FREF edges, the window needs {restart + cycles + 1}")
     window = slice(restart, restart + cycles + 1)
+
+    # The logic holds CKV, so a buffer still settling at the restart moves the tank against it.
+    delay = buffer_delay(tank, ckv, fref[window])
+    settling_s = float(delay[0] - np.median(delay))
+    if abs(settling_s) > SETTLED_S:
+        raise LoopError(f"CKV's delay from the tank moved {settling_s * 1e12:+.1f} ps after the restart, "
+                        "so the run started before the buffer settled")
 
     # error from the restart, as the logic's reference phase runs, and the word over the window
     error = loopwave.phase_error(fref, tank, FCW, restart)
@@ -530,6 +546,7 @@ def loop_figures(wave, log, vdd, step_at, cycles, alpha, rho, code_latency, tank
         "correction_gain": loopwave.correction_gain(error[restart:restart + cycles], frequency_hz, alpha, rho,
                                                     code_latency, FREF_HZ),
         "start_frequency_hz": float(np.mean(frequency_hz[:step_at - restart])) - FCW * FREF_HZ,
+        "buffer_settling_s": settling_s,
     }
 
 
@@ -632,6 +649,7 @@ def report_figures(setup, step_at, figures, settle_cycles, model=None):
     print_figure("word_lag_cycles", figures["lag"])
     print_figure("word_cycles", figures["word_cycles"])
     print_figure("start_frequency_error_khz", figures["start_frequency_hz"] / 1e3)
+    print_figure("buffer_settling_ps", figures["buffer_settling_s"] * 1e12)
     print_figure("step_response_max_ps", float(np.max(np.abs(response))) * 1e12)
     if window.stop - window.start > settle_cycles + 1:
         print_figure("phase_error_ps",

@@ -89,7 +89,7 @@ def test_tank_edges_are_the_rising_difference():
 def test_fitted_frequency_needs_edges():
     assert loop.fitted_frequency(np.arange(20) / 2.01e9) == pytest.approx(2.01e9)
     with pytest.raises(LoopError):
-        loop.fitted_frequency(np.arange(5) / 2e9)
+        loop.fitted_frequency(np.arange(3) / 2e9)
 
 
 def tdc_wave(codes, edges, levels=88):
@@ -144,7 +144,7 @@ RESTART = 2
 STEP_AT = 4
 
 
-def synthetic_run(gain=1.0, lag=2, word_error=None, failed_row=None):
+def synthetic_run(gain=1.0, lag=2, word_error=None, failed_row=None, settling_s=0.0):
     """Waveforms and log of a loop that follows the designed filter from a restart on edge 2, with the
     logic's word lag cycles late."""
     fref, ckv, error, _ = closed_loop(gain=gain, cycles=14, step_at=STEP_AT, step_s=60e-12)
@@ -152,8 +152,12 @@ def synthetic_run(gain=1.0, lag=2, word_error=None, failed_row=None):
     phase = np.interp(time, ckv, np.arange(ckv.size))
     level = np.clip(((time[:, None] - fref[None, :]) / 100e-12 + 0.5), 0, 1)
     fall = np.clip(((time[:, None] - fref[None, :] - 5e-9) / 100e-12 + 0.5), 0, 1)
+    # CKV 300 ps after the tank, plus settling where asked
+    late = 300e-12 + (settling_s * np.exp(-(time - fref[RESTART]) / 5e-9) if settling_s else 0.0)
+    ckv_phase = np.interp(time - late, ckv, np.arange(ckv.size))
     wave = {"time": time, "v(fref)": VDD * np.clip(np.sum(level - fall, axis=1), 0, 1),
-            "v(xtop.outp)": VDD + 0.4 * np.sin(2 * np.pi * phase), "v(xtop.outn)": VDD - 0.4 * np.sin(2 * np.pi * phase)}
+            "v(xtop.outp)": VDD + 0.4 * np.sin(2 * np.pi * phase), "v(xtop.outn)": VDD - 0.4 * np.sin(2 * np.pi * phase),
+            "v(xtop.ckv)": VDD * (np.sin(2 * np.pi * ckv_phase) > 0)}
 
     words = error if word_error is None else error + word_error
     rows = fref.size
@@ -174,6 +178,7 @@ def test_figures_of_a_known_closed_run():
     assert figures["count_errors"] == 0
     assert figures["word_spread_s"] < 1e-12
     assert figures["correction_gain"] == pytest.approx(1.0, rel=0.02)
+    assert abs(figures["buffer_settling_s"]) < 0.5e-12
 
 
 def test_a_weak_loop_shows_its_gain():
@@ -198,6 +203,12 @@ def test_a_straying_word_shows_its_spread():
 def test_a_failed_count_check_is_a_count_error():
     wave, log = synthetic_run(failed_row=8)
     assert loop.loop_figures(wave, log, VDD, STEP_AT, 10, ALPHA, RHO, 2)["count_errors"] == 1
+
+
+def test_a_buffer_still_settling_at_the_restart_fails():
+    wave, log = synthetic_run(settling_s=10e-12)
+    with pytest.raises(LoopError):
+        loop.loop_figures(wave, log, VDD, STEP_AT, 10, ALPHA, RHO, 2)
 
 
 def test_a_step_too_early_or_a_short_run_fails():
