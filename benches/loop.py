@@ -31,7 +31,7 @@ FIRST_EDGE_S     = 3e-9
 RESET_CYCLES     = 3                      # CKR edges with the logic in reset, past the bias settling
 LOCK_CYCLES      = 2                      # cycles from the restart to the phase step
 RUN_CYCLES       = 10                     # cycles from the restart that the figures cover
-TAIL_CYCLES      = 2                      # cycles run past the window for the logic's late words
+TAIL_CYCLES      = 1                      # cycles run past the window for the logic's late words
 STEP_TDC_STEPS   = 6                      # the phase step, in TDC steps at the corner
 MAX_STEP_S       = 10e-12
 TRACK_CENTRE     = 8.0
@@ -40,7 +40,7 @@ PRESET_CHECKS    = 3
 CHECK_STOP_S     = 27e-9
 CHECK_FROM_S     = 15e-9                  # bias networks settle within about 15 ns of start-up
 TDC_READ_S       = 3.5e-9                 # a TDC code is read this long after its FREF edge
-SWEEP_LEAD_S     = 20e-9
+SWEEP_LEAD_S     = 15e-9
 WORD_LAGS        = range(1, 6)
 SETTLED_S        = 2e-12                  # CKV's delay from the tank at the restart against its later mean
 
@@ -342,9 +342,9 @@ def coarse_codes_from(settings, found_hz, target_hz):
 
 def fine_sweep(setup, pvt, acq):
     """Tracking step at one acquisition code, and the band centres of its neighbours."""
-    others = [code for code in (acq - 2, acq - 1, acq + 1, acq + 2) if 0 <= code <= 63]
+    others = [code for code in (acq - 1, acq + 1) if 0 <= code <= 63]
     settings = [(pvt, acq, 4), (pvt, acq, 12)] + [(pvt, code, 8) for code in others]
-    found_hz, wave = sweep(setup, settings, 10e-9, "sweep_fine")
+    found_hz, wave = sweep(setup, settings, 8e-9, "sweep_fine")
     step_hz = (found_hz[0] - found_hz[1]) / 8
     if step_hz <= 0:
         raise LoopError(f"the tracking bank moves the wrong way: {found_hz[0]:.6g} Hz at 4 cells, {found_hz[1]:.6g} at 12")

@@ -139,7 +139,7 @@ def measure_blocks(setup, target_hz):
     pvt, acq = loop.coarse_codes_from(settings, coarse_hz, target_hz)
 
     fine = [(pvt, acq, 4), (pvt, acq, 12), (pvt, acq, 8), (pvt, acq - 2, 8), (pvt, acq + 2, 8), (pvt, acq, 8)]
-    window_s = 10e-9
+    window_s = 8e-9
     found_hz, wave = loop.sweep(setup, fine, window_s, "sweep_fine", push_v=PUSH_V)
     push = (found_hz[-1] - found_hz[2]) / PUSH_V
 
