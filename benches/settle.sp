@@ -1,4 +1,4 @@
-KNIPL settling run, fitted oscillator and dividers, ckv_buf retimer TDC and outstage on transistors
+KNIPL settling run, fitted oscillator and dividers, ckv_buf retimer and TDC on transistors
 
 * ============================================================================
 *  settle.sp              Settling run on fitted stand-ins
@@ -31,7 +31,7 @@ xdco   outp outn pvt4 pvt3 pvt2 pvt1 pvt0 acq5 acq4 acq3 acq2 acq1 acq0
 +      base={base} per_pvt={per_pvt} per_acq={per_acq} per_cell={per_cell} push={push} vdd_fit={vdd}
 +      swing={swing}
 xcml   outp outn ckv2 vdd 0  div_cml_fit  rise_delay={cml_rise} fall_delay={cml_fall} edge={cml_edge}
-xdiv   ckv clk1g vdd 0  div_out_fit  rise_delay={div_rise} fall_delay={div_fall} edge={div_edge}
+xdiv   ckv clk1g vdd 0  div_out_fit  rise_delay={div_rise} fall_delay={div_fall}
 xcnt   ckv2 ckv2 cap_rise cap_fall count_rise5 count_rise4 count_rise3 count_rise2 count_rise1 count_rise0
 +      count_fall5 count_fall4 count_fall3 count_fall2 count_fall1 count_fall0 ckv32 vdd 0  counter_fit
 +      count_delay={count_delay} capture_delay={capture_delay} edge={count_edge}
@@ -42,7 +42,6 @@ xcnt   ckv2 ckv2 cap_rise cap_fall count_rise5 count_rise4 count_rise3 count_ris
 
 xbuf   outp outn ckv vdd 0  ckv_buf
 xret   fref ckv cap_rise cap_fall ckr vdd 0  retimer
-xout   clk1g en clk_core vdd 0  outstage
 .include settle_tdc.sp
 
 * wire load estimates of knipl_top
@@ -50,10 +49,10 @@ cw_ckv  ckv   0  20f
 cw_ckv2 ckv2  0  10f
 cw_fref fref  0  15f
 
-* logic clocks and the core clock net
+* logic clocks and the enable's input gate
 cg_ckr   ckr   0  50f
 cg_ckv32 ckv32 0  5f
-cl_core  clk_core 0 0.5p
+cg_en    en    0  2f
 
 * ----------------------------------------------------------------------------
 *  Reference, logic and code drivers
@@ -66,7 +65,9 @@ xfref  fref_pad 0 0 vdd_fref vdd_fref fref  sky130_fd_sc_hd__buf_4
 * ----------------------------------------------------------------------------
 *  Run
 * ----------------------------------------------------------------------------
-* No LC tank, so the step is set by the blocks' own edges.
+* No LC tank, so the step is set by the blocks' own edges. The output stage
+* is left out, since nothing of the loop depends on it, and clk1g stays a
+* digital node inside the div_out stand-in.
 
 .options bypass=1 klu
 
