@@ -18,7 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loopwave  # noqa: E402
-from measure import MeasureError, crossings, frequency, print_figure, read_wrdata  # noqa: E402
+from measure import MeasureError, crossings, print_figure, read_wrdata  # noqa: E402
 from phase import high_low  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -42,7 +42,7 @@ CHECK_FROM_S     = 15e-9                  # bias networks settle within about 15
 TDC_READ_S       = 3.5e-9                 # a TDC code is read this long after its FREF edge
 SWEEP_LEAD_S     = 15e-9
 WORD_LAGS        = range(1, 6)
-SETTLED_S        = 2e-12                  # CKV's delay from the tank at the restart against its later mean
+SETTLED_S        = 2e-12                  # CKV's delay from the tank at the restart against its later median
 
 # Bank codes for FREF edge n change at CKR edge n + CODE_LATENCY (rtl/loop_filter.sv).
 CODE_LATENCY     = 2
@@ -506,8 +506,9 @@ def loop_figures(wave, log, vdd, step_at, cycles, alpha, rho, code_latency, tank
     word = np.full(fref.size, np.nan)
     shown = min(words.size, fref.size - first_edge)
     word[first_edge:first_edge + shown] = words[:shown]
-    error = loopwave.phase_error(fref, tank, FCW, 0)
-    lag, _, _ = loopwave.word_agreement(word, error, WORD_LAGS)
+    # The word is held to CKV's edges, which the TDC measures, and the figures come from the tank's.
+    measured = loopwave.phase_error(fref, ckv, FCW, 0)
+    lag, _, _ = loopwave.word_agreement(word, measured, WORD_LAGS)
     restart = first_edge - lag
     if step_at - restart < 2:
         raise LoopError(f"the logic restarted on edge {restart}, fewer than two cycles before the step on {step_at}")
@@ -515,12 +516,15 @@ def loop_figures(wave, log, vdd, step_at, cycles, alpha, rho, code_latency, tank
         raise LoopError(f"{fref.size} FREF edges, the window needs {restart + cycles + 1}")
     window = slice(restart, restart + cycles + 1)
 
-    # The logic holds CKV, so a buffer still settling at the restart moves the tank against it.
+    # The logic holds CKV, so a buffer still settling at the restart moves the tank against it. A restart
+    # whose delay lies further from the later ones' median than 2 ps and twice their scatter fails.
     delay = buffer_delay(tank, ckv, fref[window])
     settling_s = float(delay[0] - np.median(delay))
-    if abs(settling_s) > SETTLED_S:
+    scatter_s = float(np.max(np.abs(delay[1:] - np.median(delay))))
+    if abs(settling_s) > max(SETTLED_S, 2 * scatter_s):
         raise LoopError(f"CKV's delay from the tank moved {settling_s * 1e12:+.1f} ps after the restart, "
-                        "so the run started before the buffer settled")
+                        f"over twice its later scatter of {scatter_s * 1e12:.1f} ps, so the run started before "
+                        "the buffer settled")
 
     # error from the restart, as the logic's reference phase runs, and the word over the window
     error = loopwave.phase_error(fref, tank, FCW, restart)
@@ -528,7 +532,7 @@ def loop_figures(wave, log, vdd, step_at, cycles, alpha, rho, code_latency, tank
     inside = np.full(fref.size, np.nan)
     last = min(first_edge + shown, window.stop + lag)
     inside[first_edge:last] = word[first_edge:last]
-    _, spread, offset = loopwave.word_agreement(inside, error, [lag])
+    _, spread, offset = loopwave.word_agreement(inside, loopwave.phase_error(fref, ckv, FCW, restart), [lag])
     shared = last - first_edge
 
     counts = loopwave.cycle_counts(fref[window], tank)
@@ -547,6 +551,7 @@ def loop_figures(wave, log, vdd, step_at, cycles, alpha, rho, code_latency, tank
                                                     code_latency, FREF_HZ),
         "start_frequency_hz": float(np.mean(frequency_hz[:step_at - restart])) - FCW * FREF_HZ,
         "buffer_settling_s": settling_s,
+        "buffer_scatter_s": scatter_s,
     }
 
 
@@ -650,6 +655,7 @@ def report_figures(setup, step_at, figures, settle_cycles, model=None):
     print_figure("word_cycles", figures["word_cycles"])
     print_figure("start_frequency_error_khz", figures["start_frequency_hz"] / 1e3)
     print_figure("buffer_settling_ps", figures["buffer_settling_s"] * 1e12)
+    print_figure("buffer_scatter_ps", figures["buffer_scatter_s"] * 1e12)
     print_figure("step_response_max_ps", float(np.max(np.abs(response))) * 1e12)
     if window.stop - window.start > settle_cycles + 1:
         print_figure("phase_error_ps",

@@ -223,7 +223,7 @@ def check_tdc(setup, params, pvt, acq, cells):
 #  Main
 # ----------------------------------------------------------------------------
 
-def run(setup, fitted=None, cycles=TRACK_CYCLES, max_step_s=50e-12):
+def run(setup, fitted=None, cycles=TRACK_CYCLES, max_step_s=25e-12):
     """The settling run. fitted, where given, is the dict of stand-in parameters from another bench's
     block measurements; else the blocks are measured here."""
     started = time.time()

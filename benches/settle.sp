@@ -65,7 +65,8 @@ xfref  fref_pad 0 0 vdd_fref vdd_fref fref  sky130_fd_sc_hd__buf_4
 * ----------------------------------------------------------------------------
 *  Run
 * ----------------------------------------------------------------------------
-* No LC tank, so the step is set by the blocks' own edges. The output stage
+* The step is held to 25 ps, because at 50 ps the transistor ckv_buf timed
+* its sine input with 2.4 ps of scatter. The output stage
 * is left out, since nothing of the loop depends on it, and clk1g stays a
 * digital node inside the div_out stand-in.
 

@@ -157,7 +157,7 @@ def synthetic_run(gain=1.0, lag=2, word_error=None, failed_row=None, settling_s=
     ckv_phase = np.interp(time - late, ckv, np.arange(ckv.size))
     wave = {"time": time, "v(fref)": VDD * np.clip(np.sum(level - fall, axis=1), 0, 1),
             "v(xtop.outp)": VDD + 0.4 * np.sin(2 * np.pi * phase), "v(xtop.outn)": VDD - 0.4 * np.sin(2 * np.pi * phase),
-            "v(xtop.ckv)": VDD * (np.sin(2 * np.pi * ckv_phase) > 0)}
+            "v(xtop.ckv)": VDD * np.clip(0.5 + 4 * np.sin(2 * np.pi * ckv_phase), 0, 1)}
 
     words = error if word_error is None else error + word_error
     rows = fref.size
@@ -209,6 +209,15 @@ def test_a_buffer_still_settling_at_the_restart_fails():
     wave, log = synthetic_run(settling_s=10e-12)
     with pytest.raises(LoopError):
         loop.loop_figures(wave, log, VDD, STEP_AT, 10, ALPHA, RHO, 2)
+
+
+def test_a_noisy_buffer_delay_does_not_read_as_settling():
+    wave, log = synthetic_run()
+    # 3 ps of scatter on every CKV edge, the restart's among them
+    time = wave["time"]
+    jitter = 3e-12 * np.sin(np.arange(time.size) * 0.37)
+    wave["v(xtop.ckv)"] = np.interp(time - jitter, time, wave["v(xtop.ckv)"])
+    loop.loop_figures(wave, log, VDD, STEP_AT, 10, ALPHA, RHO, 2)
 
 
 def test_a_step_too_early_or_a_short_run_fails():
