@@ -66,9 +66,9 @@ xfref  fref_pad 0 0 vdd_fref vdd_fref fref  sky130_fd_sc_hd__buf_4
 *  Run
 * ----------------------------------------------------------------------------
 * The step is held to 25 ps, because at 50 ps the transistor ckv_buf timed
-* its sine input with 2.4 ps of scatter. The output stage
-* is left out, since nothing of the loop depends on it, and clk1g stays a
-* digital node inside the div_out stand-in.
+* its sine input with 2.4 ps of scatter. The output stage is left out, since
+* nothing of the loop depends on it, and clk1g stays a digital node inside
+* the div_out stand-in.
 
 .options bypass=1 klu
 
