@@ -37,8 +37,8 @@ MAX_STEP_S       = 10e-12
 TRACK_CENTRE     = 8.0
 START_WINDOW_HZ  = 50e3
 PRESET_CHECKS    = 3
-CHECK_STOP_S     = 27e-9
-CHECK_FROM_S     = 15e-9                  # bias networks settle within about 15 ns of start-up
+CHECK_STOP_S     = 31e-9
+CHECK_FROM_S     = 19e-9                  # the tank settles within about 100 kHz by 15 ns (ss), 50 kHz by 19 ns
 TDC_READ_S       = 3.5e-9                 # a TDC code is read this long after its FREF edge
 SWEEP_LEAD_S     = 15e-9
 WORD_LAGS        = range(1, 6)
@@ -378,9 +378,22 @@ def check_deck(setup, pvt, acq, cells):
     ngspice(folder, folder / "check.sp", "check")
     wave = read_wrdata(folder / "loop.txt")
     edges_tank = tank_edges(wave)
-    found_hz = fitted_frequency(edges_tank[edges_tank > CHECK_FROM_S])
+    found_hz = settled_frequency(edges_tank, CHECK_FROM_S, CHECK_STOP_S)
     high, low = tdc_times(wave, fref_edges(wave, setup["vdd"]), setup["vdd"], levels)
     return found_hz, high, low
+
+
+def settled_frequency(edges, start_s, stop_s):
+    """Frequency of the edges between two times, where both halves of that window agree within the start
+    window; else the oscillator was still starting up."""
+    edges = np.asarray(edges, float)
+    middle = (start_s + stop_s) / 2
+    first = fitted_frequency(edges[(edges > start_s) & (edges < middle)])
+    second = fitted_frequency(edges[(edges > middle) & (edges < stop_s)])
+    if abs(second - first) > START_WINDOW_HZ:
+        raise LoopError(f"the oscillator still moved {(second - first) / 1e3:+.0f} kHz between {start_s * 1e9:.0f} "
+                        f"and {stop_s * 1e9:.0f} ns after start-up, so its preset can't be checked")
+    return fitted_frequency(edges[(edges > start_s) & (edges < stop_s)])
 
 
 def find_presets(setup, target_hz):

@@ -214,7 +214,7 @@ def check_tdc(setup, params, pvt, acq, cells):
     loop.ngspice(folder, folder / "settle_check.sp", "settle_check")
     wave = read_wrdata(folder / "settle.txt")
     tank = loop.tank_edges(wave, "")
-    found_hz = loop.fitted_frequency(tank[tank > loop.CHECK_FROM_S])
+    found_hz = loop.settled_frequency(tank, loop.CHECK_FROM_S, loop.CHECK_STOP_S)
     high, low = loop.tdc_times(wave, loop.fref_edges(wave, setup["vdd"]), setup["vdd"], levels)
     return found_hz, high, low
 

@@ -92,6 +92,15 @@ def test_fitted_frequency_needs_edges():
         loop.fitted_frequency(np.arange(3) / 2e9)
 
 
+def test_settled_frequency_of_a_steady_and_a_starting_oscillator():
+    edges = np.arange(60) / 2.01e9
+    assert loop.settled_frequency(edges, 2e-9, 27e-9) == pytest.approx(2.01e9)
+    # the period shrinks by 0.2% over the window, as at ff in the first 40 ns
+    starting = np.cumsum(np.linspace(1.001, 0.999, 60)) / 2.01e9
+    with pytest.raises(LoopError):
+        loop.settled_frequency(starting, 2e-9, 27e-9)
+
+
 def tdc_wave(codes, edges, levels=88):
     times = np.sort(np.concatenate([edges + loop.TDC_READ_S - 1e-10, edges + loop.TDC_READ_S + 1e-10]))
     wave = {"time": times}
