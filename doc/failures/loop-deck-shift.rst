@@ -43,5 +43,7 @@ The preset check now measures from 19 to 31 ns and stops the bench when the
 two halves of that window differ by more than 50 kHz, so an oscillator still
 starting up can't set the presets, and the checks repeat until the whole
 deck's frequency at the chosen codes is the predicted one within 50 kHz.
-At ff the bench stops there until the start-up settles within 19 ns. The
-slow start-up belongs to the oscillator and was not traced further here.
+In the probe's sweep the two halves differ by about 3 MHz at ff, so the
+bench will stop there until the start-up settles within 19 ns. The loop
+bench itself was not run at ff, and the slow start-up, which belongs to the
+oscillator, was not traced further here.
