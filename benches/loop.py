@@ -630,9 +630,8 @@ def print_presets(presets):
     print_figure("tdc_period_steps", presets["tdc_high"] + presets["tdc_low"])
 
 
-def run(setup, cycles=RUN_CYCLES, step_steps=STEP_TDC_STEPS, step_ps=None, model=None):
-    """Presets, the closed run and its figures. model, where given, takes the run's reference edges and
-    returns the model's phase error at each of them, in periods, from the same restart."""
+def run(setup, cycles=RUN_CYCLES, step_steps=STEP_TDC_STEPS, step_ps=None):
+    """Presets, the closed run and its figures."""
     started = time.time()
     alpha, rho = design_coefficients()
     compile_logic(setup["folder"])
@@ -655,7 +654,9 @@ def run(setup, cycles=RUN_CYCLES, step_steps=STEP_TDC_STEPS, step_ps=None, model
 
 
 def report_figures(setup, step_at, figures, settle_cycles, model=None):
-    """Print a closed run's figures; return the failures that void it."""
+    """Print a closed run's figures; return the failures that void it. model, where given, takes the
+    window's FREF edge times and the index of the step among them, and returns the model's phase error at
+    each of those edges in periods, counted from the same restart."""
     period_s = figures["period_s"]
     error_s = figures["error"] * period_s
     restart, window = figures["restart"], figures["window"]
