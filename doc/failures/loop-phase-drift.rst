@@ -54,8 +54,11 @@ choice and the retimer-TDC offset stayed constant over the run.
 The loop and settle benches now release the logic from reset on the third
 CKR edge, so that it restarts on the FREF edge at 23 ns, after ckv_buf has
 settled. They read the phase error from the tank's edges against the
-reference phase from that restart, hold the logic's word to the waveform
-within one TDC step, and fail a run in which CKV's delay from the tank moves
-by more than 2 ps after the restart. The 11.5 ps reading came from a CKV edge
+reference phase from that restart, hold the logic's word to CKV's phase,
+which the TDC measures, within one TDC step, and fail a run in which CKV's
+delay from the tank at the restart lies more than 2 ps, and more than twice
+its later scatter, from its later median. In the new loop bench at tt that
+delay moved 0.3 ps after the restart, and the tank's and CKV's errors agreed
+within 0.4 ps. The 11.5 ps reading came from a CKV edge
 one step before the TDC's level 0 that the line read at level 1. It exceeds
 the 10.8 ps step at ss, so the word check fails on it until the TDC is mended.
