@@ -18,3 +18,16 @@ again, but the tank then ran 6.7 MHz faster than at 10 ps, and the error
 moved with the activity of the other blocks. The core clock alone shifted it
 by 606 kHz, so the loop started 366 kHz off, and at the end of 40 cycles the
 phase error was 50 ps. The step stays at 10 ps.
+
+The two benches that replace the 40-cycle loop in CI were timed at tt. The
+loop bench (preset sweeps, one whole-deck check and 16 reference cycles)
+took 27.6 CPU minutes: 1.0 and 2.3 for the sweeps, 3.5 for the check and
+20.9 for the closed run. Its sweeps were then cut to 4 fine settings of 8 ns
+and its tail to one cycle, which should bring it to about 25 minutes; that
+was not timed again. The settling run (sweeps, a 31 ns check for the TDC's
+times and 46 reference cycles on the fitted stand-ins) took 37.6 CPU
+minutes, 32.6 of them in the closed run. The TDC is still most of each time
+point, so neither bench reaches its 25-minute budget until the TDC's device
+count falls. A 50 ps maximum step in the settling run saved little, because
+the blocks' own edges set the steps, and it let the transistor ckv_buf time
+its sine input with 2.4 ps of scatter, so the step stays at 25 ps.
