@@ -28,6 +28,6 @@ was not timed again. The settling run (sweeps, a 31 ns check for the TDC's
 times and 46 reference cycles on the fitted stand-ins) took 37.6 CPU
 minutes, 32.6 of them in the closed run. The TDC is still most of each time
 point, so neither bench reaches its 25-minute budget until the TDC's device
-count falls. A 50 ps maximum step in the settling run saved little, because
+count falls. A settling run at a 50 ps maximum step took as long, because
 the blocks' own edges set the steps, and it let the transistor ckv_buf time
 its sine input with 2.4 ps of scatter, so the step stays at 25 ps.
