@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath $(BUILD))/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: all env rtl tb test loop behavioural blocks phase signoff clean
+.PHONY: all env rtl tb test loop model behavioural blocks phase timing crossings signoff clean
 
 all: rtl
 
@@ -60,8 +60,24 @@ tb: $(RTL)
 #  Runs
 # ----------------------------------------------------------------------------
 
+# The 40-cycle transistor loop from a 50 ps step, over an hour of one core,
+# so it stays out of CI. Each corner's figures are kept in build/loop.
 loop: env rtl
-	signoff sim signoff/knipl.toml loop --corner $(CORNER)
+	mkdir -p $(BUILD)/loop
+	signoff sim benches/loop_long.toml loop40 --corner $(CORNER) --out $(BUILD)/loop/$(CORNER) \
+	    | tee $(BUILD)/loop/$(CORNER).txt
+
+# The model from reset at one corner (block measurements, then the cases
+# with cocotb driving the RTL), about 8 minutes of one core, and its lock plot.
+# signoff sim exits with an error while any row of the bench is unmet or not
+# printed (the noise rows, until model/noise.py exists), so the plot is drawn
+# from whatever results the run left, and fails if it left none.
+MODEL_RUN := $(BUILD)/signoff/knipl.sim.model/spec/model/$(CORNER)
+
+model: env
+	-signoff sim signoff/knipl.toml model --corner $(CORNER)
+	$(PYTHON) -m model.plot $(MODEL_RUN)/model_results.npz doc/plots/lock_model.png \
+	    --title "Lock from reset at $(CORNER), edge-by-edge model with the RTL in cocotb"
 
 # The loop from reset on behavioural stand-ins, 20 to 40 minutes of one core.
 behavioural: env rtl
@@ -86,6 +102,21 @@ phase: env
 	    signoff sim benches/sweeps.toml phase --corner $$corner --out $(BUILD)/phase/$$corner \
 	        | tee $(BUILD)/phase/$$corner.txt; \
 	done
+
+# Logic synthesis and timing at ss with the 5% derate, and power at tt with
+# the tracking gear's activity, about 3 minutes of one core
+timing: env
+	mkdir -p $(BUILD)/timing
+	set -o pipefail; $(PYTHON) flow/timing.py --out $(BUILD)/timing | tee $(BUILD)/timing/timing.txt
+
+# Each block's bench at the crossings of the specification's ranges (slow
+# and cold, fast and hot at low supply, typical with high and low
+# passives), about an hour of one core, so it stays out of CI. The report is
+# kept in build/crossings.
+crossings: env
+	mkdir -p $(BUILD)/crossings
+	signoff run benches/crossings.toml -j $(JOBS) --out $(BUILD)/crossings/signoff \
+	    | tee $(BUILD)/crossings/report.txt
 
 signoff: env rtl
 	signoff run signoff/knipl.toml -j $(JOBS)
