@@ -63,17 +63,19 @@ tb: $(RTL)
 loop: env rtl
 	signoff sim signoff/knipl.toml loop --corner $(CORNER)
 
-# The model from reset at one corner (block measurements, then the cases
-# with cocotb driving the RTL), about 8 minutes of one core, and its lock plot.
-# signoff sim exits with an error while any row of the bench is unmet or not
-# printed (the noise rows, until model/noise.py exists), so the plot is drawn
-# from whatever results the run left, and fails if it left none.
+# The model at one corner (block and noise runs, then the cases with cocotb
+# driving the RTL in Verilator, then the jitter and spur estimate), about 10
+# minutes of one core, with its lock and phase-noise plots. signoff sim exits
+# with an error while any row of the bench is unmet, so the plots are drawn
+# from whatever results the run left, and fail if it left none.
 MODEL_RUN := $(BUILD)/signoff/knipl.sim.model/spec/model/$(CORNER)
 
 model: env
 	-signoff sim signoff/knipl.toml model --corner $(CORNER)
 	$(PYTHON) -m model.plot $(MODEL_RUN)/model_results.npz doc/plots/lock_model.png \
 	    --title "Lock from reset at $(CORNER), edge-by-edge model with the RTL in cocotb"
+	$(PYTHON) -m model.noise_plot $(MODEL_RUN)/noise.json doc/plots/phase_noise.png \
+	    "Core clock at $(CORNER), estimate on the model's fitted loop (schematic)"
 
 # The loop from reset on behavioural stand-ins, 20 to 40 minutes of one core.
 behavioural: env rtl

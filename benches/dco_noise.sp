@@ -6,19 +6,21 @@ oscillator noise currents with the tank held at points of its cycle
 * vhp and vhn hold the tank nodes. dco_noise_runs.sp sets them to each point
 * of the cycle in turn and runs .noise on the current into outp, into outn and
 * on their difference, each read through a 1 ohm current-controlled source.
-* The default sparse solver is kept, because KLU breaks .noise.
+* The default sparse solver is kept, because KLU breaks .noise. Supplies and
+* loads are those of model_dco.sp.
 
-.include noise_setup.sp
+.include model_setup.sp
 .include noise_osc.sp
 
 vdd    vdd     0    {vdd}
 vbuf   vdd_buf vdd  0
 vdiv   vdd_div vdd  0
+vbench vbench  0    {vdd}
 
-* retimer, tdc and div_out clock inputs with 20 fF of wire
-cckv   ckv     0    60f
-* counter clock and lsb inputs with their wire
-cckv2  ckv2    0    30f
+xdiv   ckv clk1g vdd 0 div_out
+cwckv  ckv    0      45f                                    $ retimer and TDC clock inputs with 20 fF of route
+cwck2  ckv2   0      40f                                    $ counter clock and lsb inputs with 10 fF of route
+cwclk  clk1g  0      8f                                     $ outstage input and route
 
 * held tank
 vhp    outp    0    dc {vdd} ac 1

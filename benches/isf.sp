@@ -5,20 +5,21 @@ oscillator impulse sensitivity from charge kicks
 * ============================================================================
 * isf_kicks.sp holds one current source a kick, each a 10 ps triangle into
 * outp or outn. Kicks are spaced so that each phase shift settles before the
-* next kick.
+* next kick. Supplies and loads are those of model_dco.sp.
 
-.include noise_setup.sp
+.include model_setup.sp
 .include noise_osc.sp
 .include isf_kicks.sp
 
 vdd    vdd     0    {vdd}
 vbuf   vdd_buf vdd  0
 vdiv   vdd_div vdd  0
+vbench vbench  0    {vdd}
 
-* retimer, tdc and div_out clock inputs with 20 fF of wire
-cckv   ckv     0    60f
-* counter clock and lsb inputs with their wire
-cckv2  ckv2    0    30f
+xdiv   ckv clk1g vdd 0 div_out
+cwckv  ckv    0      45f                                    $ retimer and TDC clock inputs with 20 fF of route
+cwck2  ckv2   0      40f                                    $ counter clock and lsb inputs with 10 fF of route
+cwclk  clk1g  0      8f                                     $ outstage input and route
 
 .ic v(outp)={vdd+0.04} v(outn)={vdd-0.04}
 

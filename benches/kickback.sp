@@ -1,13 +1,15 @@
-TDC kickback on the tank with FREF firing every 10 ns
+TDC conversion and its kickback on the tank, FREF firing once
 
 * ============================================================================
-*  kickback.sp            Oscillator with its whole CKV load, FREF firing
+*  kickback.sp            Oscillator with its whole CKV load, one conversion
 * ============================================================================
-* FREF rises at fref_at and every 10 ns after it, through a standard-cell
-* buffer. Each block has its own supply, so that the current drawn at the
-* reference rate can be read apart from the oscillator's.
+* FREF rises at fref_at and falls 5 ns later, through a standard-cell buffer.
+* The TDC's code gives the model its step and offsets, the tank's zero
+* crossings give the phase steps at FREF's edges, and each block has its own
+* supply, so that the current drawn at the reference rate can be read apart
+* from the oscillator's.
 
-.include noise_setup.sp
+.include model_setup.sp
 .include noise_osc.sp
 .include kickback_tdc.sp
 
@@ -17,6 +19,7 @@ vdiv   vdd_div 0    {vdd}
 vtdc   vdd_tdc 0    {vdd}
 vret   vdd_ret 0    {vdd}
 vout   vdd_out 0    {vdd}
+vbench vbench  0    {vdd}
 
 * reference and arm, through standard cells
 vfref  fref_pad 0   pulse(0 {vdd} {fref_at} 100p 100p 4.9n 10n)
@@ -39,18 +42,21 @@ cl_capf cap_fall 0  25f
 * the logic's clock tree
 cl_ckr  ckr      0  50f
 * counter clock and lsb inputs with their wire
-cckv2   ckv2     0  30f
+cckv2   ckv2     0  40f
 
 .ic v(outp)={vdd+0.04} v(outn)={vdd-0.04}
 
+* The TDC's many devices make the matrix large, where KLU solves about twice
+* as fast as the default solver.
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 tran $&tmax $&stop 0 $&tmax
 wrdata kickback.txt v(outp) v(outn) v(ckv) i(vtdc) i(vret) i(vout) i(vbuf)
 * qnodes comes with the TDC instance in kickback_tdc.sp
-wrdata kickback_q.txt $qnodes
+wrdata kickback_q.txt v(fref) v(ckv) $qnodes
 .endc
 
 .end

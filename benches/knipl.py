@@ -1,28 +1,26 @@
 #!/usr/bin/env python3
 # ============================================================================
-#  knipl.py               Block measurements, then the loop model
+#  knipl.py               Block measurements, loop model and noise estimate
 # ============================================================================
 
 import json
+import math
 import os
 import pathlib
-import re
 import resource
-import shutil
-import subprocess
 import sys
 import time
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import cases, fit, report  # noqa: E402
+from model import cases, decks, fit, noise, noise_decks, noise_loop, report  # noqa: E402
 from model.waveform import ModelError, read_wrdata  # noqa: E402
 
-KIT_CELLS = ["sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__inv_1"]
 CKV_PERIOD_S = 1 / (20 * cases.FREF_HZ)
 DVDD = 0.05
-TDC_LEVELS = 88
 
 # oscillator run: a lead for start-up, then one hold a setting, frequencies from the last part of each hold
 LEAD_S = 20e-9
@@ -30,20 +28,32 @@ HOLD_S = 10e-9
 MEASURE_S = 3e-9
 DRIVER_EDGE_S = 25e-12
 
-# TDC run: the tank stand-in settles before the conversion, and every level has moved by 1.9 ns (ss)
-TDC_FIRST_S = 3e-9
-TDC_READ_AFTER_S = 2.5e-9
-
 RETIMER_FIRST_S = 4e-9
 RETIMER_CONVERSIONS = 125
 RETIMER_RAMP_S = 4e-12
 
 COUNTER_FIRST_S = 1e-9
 
+# jitter is integrated on this grid, on which the fitted loop is evaluated
+LOOP_GRID_HZ = np.logspace(math.log10(noise.JITTER_FROM_HZ), math.log10(noise.JITTER_TO_HZ), noise.GRID_POINTS)
+# the fitted loop must follow every measured tone within this much of |H| = 1
+LOOP_FIT_MAX = 0.1
 
-# ----------------------------------------------------------------------------
-#  Running ngspice
-# ----------------------------------------------------------------------------
+
+class Clock:
+    """CPU seconds of this process and its children, by part."""
+
+    def __init__(self):
+        self.parts = {}
+
+    @staticmethod
+    def now():
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return time.process_time() + children.ru_utime + children.ru_stime
+
+    def part(self, name, started):
+        self.parts[name] = self.parts.get(name, 0.0) + self.now() - started
+
 
 def setup_from_environment():
     try:
@@ -56,83 +66,31 @@ def setup_from_environment():
     return setup
 
 
-def kit_cells():
-    library = pathlib.Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    text = library.read_text()
-    parts = []
-    for cell in KIT_CELLS:
-        match = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", text)
-        if not match:
-            raise ModelError(f"the kit has no {cell}")
-        parts.append(match[0])
-    return "\n\n".join(parts) + "\n"
-
-
-def ngspice(setup, deck, name, parameters, files=None, temp=None):
-    """Run a deck of benches/ in its own folder, with the corner's models and cells and the given parameters."""
-    folder = setup["folder"] / name
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(ROOT / "benches" / deck, folder / deck)
-    lines = [f".include {setup['header']}"]
-    if temp is not None:
-        lines.append(f".temp {temp:g}")
-    lines += [f".include {setup['netlist']}", ".include kit_cells.sp"]
-    lines += [f".param {key} = {value:.9g}" for key, value in parameters.items()]
-    (folder / "model_setup.sp").write_text("\n".join(lines) + "\n")
-    (folder / "kit_cells.sp").write_text(kit_cells())
-    for file_name, text in (files or {}).items():
-        (folder / file_name).write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    bad = [line for line in log.split("\n")
-           if re.match(r"\s*(Error|ERROR|Fatal|error:)", line) or "Timestep too small" in line or "aborted" in line]
-    if done.returncode != 0 or bad:
-        raise ModelError(f"ngspice run {name} failed (exit {done.returncode}): {bad[:2]}")
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    return folder, seconds
-
-
 # ----------------------------------------------------------------------------
 #  Block measurements
 # ----------------------------------------------------------------------------
 
-def code_sources(schedule):
-    """Driver inputs for each setting of the oscillator run, the complement of the code bit, 50 ps edges."""
-    names = [f"pvt{bit}" for bit in range(5)] + [f"acq{bit}" for bit in range(6)] + [f"trk{bit}" for bit in range(16)]
-
-    def level(setting, name):
-        pvt, acq, cells, _ = setting
-        if name.startswith("pvt"):
-            bit = (pvt >> int(name[3:])) & 1
-        elif name.startswith("acq"):
-            bit = (acq >> int(name[3:])) & 1
-        else:
-            bit = int(int(name[3:]) < cells)
-        return 1 - bit
-
-    lines = []
-    for name in names:
-        points = [f"0 {{{level(schedule[0], name)}*vdd}}"]
-        for index in range(1, len(schedule)):
-            start = LEAD_S + (index - 1) * HOLD_S
-            points += [f"{start:.6g} {{{level(schedule[index - 1], name)}*vdd}}",
-                       f"{start + 2 * DRIVER_EDGE_S:.6g} {{{level(schedule[index], name)}*vdd}}"]
-        lines.append(f"vl_{name} l_{name} 0 pwl({' '.join(points)})")
-    return "\n".join(lines) + "\n"
+def setting_starts(schedule):
+    return [0.0] + [LEAD_S + (index - 1) * HOLD_S for index in range(1, len(schedule))]
 
 
-def measure_oscillator(setup):
+def measure_oscillator(runner):
     schedule = fit.settings_schedule()
+    starts = setting_starts(schedule)
     raised = [index for index, step in enumerate(schedule) if step[3]]
     parameters = {"lead": LEAD_S, "hold": HOLD_S, "settings": len(schedule), "dvdd": DVDD,
-                  "push_time": LEAD_S + (raised[0] - 1) * HOLD_S}
-    folder, seconds = ngspice(setup, "model_dco.sp", "dco", parameters, {"model_codes.sp": code_sources(schedule)})
-    result = fit.oscillator(read_wrdata(folder / "dco.txt"), schedule, LEAD_S, HOLD_S, MEASURE_S, DVDD,
-                            DRIVER_EDGE_S)
-    return result, seconds
+                  "push_time": starts[raised[0]], "push_hold": len(raised) * HOLD_S}
+    folder = runner.run("model_dco.sp", "dco", parameters,
+                        files={"model_codes.sp": decks.stepped_codes(schedule, starts, DRIVER_EDGE_S)})
+    wave = read_wrdata(folder / "dco.txt")
+    result = fit.oscillator(wave, schedule, LEAD_S, HOLD_S, MEASURE_S, DVDD, DRIVER_EDGE_S)
+
+    # tracking-cell changes alone, each from the settled setting before it
+    changes = [(starts[index], schedule[index][2] - schedule[index - 1][2]) for index in range(1, len(schedule))
+               if schedule[index][:2] == schedule[index - 1][:2] and schedule[index][2] != schedule[index - 1][2]
+               and not (schedule[index][3] or schedule[index - 1][3])]
+    tank = noise_decks.analyse_oscillator(wave, LEAD_S, changes)
+    return result, tank
 
 
 def other_temperature(temp):
@@ -140,44 +98,59 @@ def other_temperature(temp):
     return 125.0 if temp < 40 else -40.0
 
 
-def measure_temperature(setup):
+def measure_temperature(runner, temp):
     schedule = fit.temperature_schedule()
-    temp = other_temperature(setup["temp"])
-    parameters = {"lead": LEAD_S, "hold": HOLD_S, "settings": len(schedule), "dvdd": 0.0, "push_time": 1.0}
-    folder, seconds = ngspice(setup, "model_dco.sp", "dco_temperature", parameters,
-                              {"model_codes.sp": code_sources(schedule)}, temp=temp)
+    other = other_temperature(temp)
+    parameters = {"lead": LEAD_S, "hold": HOLD_S, "settings": len(schedule), "dvdd": 0.0, "push_time": 1.0,
+                  "push_hold": HOLD_S}
+    files = {"model_codes.sp": decks.stepped_codes(schedule, setting_starts(schedule), DRIVER_EDGE_S)}
+    folder = runner.run("model_dco.sp", "dco_temperature", parameters, files=files, temp=other)
     result = fit.temperature(read_wrdata(folder / "dco.txt"), schedule, LEAD_S, HOLD_S, MEASURE_S)
-    result["temp"] = temp
-    return result, seconds
+    result["temp"] = other
+    return result
 
 
-def measure_tdc(setup):
-    parameters = {"period": CKV_PERIOD_S, "first": TDC_FIRST_S, "read_after": TDC_READ_AFTER_S}
-    folder, seconds = ngspice(setup, "model_tdc.sp", "tdc", parameters)
-    return fit.tdc(read_wrdata(folder / "tdc.txt"), TDC_LEVELS, TDC_READ_AFTER_S), seconds
+def measure_tdc(runner, setup):
+    """One TDC conversion on the running oscillator, which gives both the model's TDC thresholds and the
+    kickback, the TDC's reference-rate current and the estimate's TDC step."""
+    instance, outputs = noise_decks.tdc_instance(setup["netlist"])
+    files = {"kickback_tdc.sp": instance, "model_codes.sp": decks.held_codes(fit.BASE)}
+    folder = runner.run("kickback.sp", "kickback", {"fref_at": noise_decks.FREF_AT_S},
+                        {"tmax": noise_decks.KICKBACK_STEP_S, "stop": noise_decks.KICKBACK_STOP_S}, files)
+    code = noise_decks.code_wave(read_wrdata(folder / "kickback_q.txt"), outputs)
+    tdc = fit.tdc(code, len(outputs), noise_decks.TDC_READ_AFTER_S, setup["vdd"])
+    kickback = noise_decks.analyse_kickback(noise_decks.read_wrdata(folder / "kickback.txt"))
+    return tdc, kickback
 
 
-def measure_retimer(setup):
+def measure_retimer(runner):
     parameters = {"period": CKV_PERIOD_S, "first": RETIMER_FIRST_S, "conversions": RETIMER_CONVERSIONS,
                   "fref_period": 4 * CKV_PERIOD_S + RETIMER_RAMP_S}
-    folder, seconds = ngspice(setup, "model_retimer.sp", "retimer", parameters)
-    return fit.retimer(read_wrdata(folder / "retimer.txt")), seconds
+    folder = runner.run("model_retimer.sp", "retimer", parameters)
+    return fit.retimer(read_wrdata(folder / "retimer.txt"))
 
 
-def measure_counter(setup):
+def measure_counter(runner):
     parameters = {"period": CKV_PERIOD_S, "first": COUNTER_FIRST_S}
-    folder, seconds = ngspice(setup, "model_counter.sp", "counter", parameters)
-    return fit.counter(read_wrdata(folder / "counter.txt")), seconds
+    folder = runner.run("model_counter.sp", "counter", parameters)
+    return fit.counter(read_wrdata(folder / "counter.txt"))
 
 
-def measure(setup):
-    """Every block measurement at the corner, fitted into the model's parameters."""
-    seconds = {}
-    oscillator, seconds["dco"] = measure_oscillator(setup)
-    warm, seconds["dco_temperature"] = measure_temperature(setup)
-    tdc, seconds["tdc"] = measure_tdc(setup)
-    retimer, seconds["retimer"] = measure_retimer(setup)
-    counter, seconds["counter"] = measure_counter(setup)
+def cell_step_hz(oscillator):
+    """Frequency step of one tracking cell at the base codes, from d f = -f^3 / 2 * d(1/f^2)."""
+    return 0.5 * oscillator["frequency_base_hz"] ** 3 * oscillator["inverse_square_cell"]
+
+
+def measure(setup, runner):
+    """Every block measurement at the corner, fitted into the model's parameters, and the noise
+    estimate's own runs on the same oscillator."""
+    oscillator, tank = measure_oscillator(runner)
+    warm = measure_temperature(runner, setup["temp"])
+    tdc, kickback = measure_tdc(runner, setup)
+    retimer = measure_retimer(runner)
+    counter = measure_counter(runner)
+    measured = noise.measure(runner.run, decks.held_codes(fit.BASE), tank, kickback, tdc["step_s"],
+                             cell_step_hz(oscillator), oscillator["pushing"], setup["vdd"])
 
     temperature_per_c = (warm["frequency_base_hz"] / oscillator["frequency_base_hz"] - 1) \
         / (warm["temp"] - setup["temp"])
@@ -197,22 +170,24 @@ def measure(setup):
                         for bank, name in (("pvt", "pvt"), ("acq", "acq"), ("cells", "trk"))},
         "tdc": tdc, "retimer": retimer, "counter": counter,
         "measured": {"frequencies_hz": oscillator["frequencies_hz"], "temperature": warm,
+                     "pushing": oscillator["pushing"],
                      "code_delays_s": [oscillator[f"{bank}_code_delay_s"] for bank in ("pvt", "acq", "trk")]},
     }
-    return parameters, seconds
+    return parameters, measured
 
 
-def print_measurements(parameters, seconds):
+def print_measurements(parameters):
     osc, tdc, retimer = parameters["oscillator"], parameters["tdc"], parameters["retimer"]
     bits = osc["inverse_square_bits"]
     base = osc["frequency_base_hz"]
-    # frequency drop of one code at the base codes, from d f = -f^3 / 2 * d(1/f^2)
     step = lambda coefficient: 0.5 * base ** 3 * coefficient  # noqa: E731
+    pushing = parameters["measured"]["pushing"]
     report.figure("f_base_ghz", base / 1e9)
     report.figure("pvt_step_mhz", step(bits[0]) / 1e6)
     report.figure("acq_step_mhz", step(bits[5]) / 1e6)
     report.figure("trk_step_khz", step(osc["inverse_square_cell"]) / 1e3)
     report.figure("pushing_mhz_per_v", osc["pushing_per_v"] * base / 1e6)
+    report.figure("pushing_fast_mhz_per_v", pushing["fast_hz_per_v"] / 1e6)
     report.figure("temperature_ppm_per_c", osc["temperature_per_c"] * 1e6)
     report.figure("tdc_step_ps", tdc["step_s"] * 1e12)
     report.figure("tdc_offset_ps", tdc["offset_rise_s"] * 1e12)
@@ -222,37 +197,75 @@ def print_measurements(parameters, seconds):
     for bank, value in zip(("pvt", "acq", "trk"), parameters["measured"]["code_delays_s"]):
         report.figure(f"{bank}_code_delay_ns", value * 1e9)
     report.figure("count_delay_ps", parameters["counter"]["count_delay_s"] * 1e12)
-    for name, value in seconds.items():
-        report.figure(f"cpu_{name}_s", value)
 
 
 # ----------------------------------------------------------------------------
-#  Modes
+#  Noise estimate on the model's own loop
 # ----------------------------------------------------------------------------
 
-def run_model(setup, parameters):
-    from model import run
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    clock = time.process_time()
-    figures = run.run(setup["folder"], parameters, cases.plan(setup["vdd"], setup["temp"]))
-    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for name, value in figures.items():
-        report.figure(name, value)
-    report.figure("cpu_model_s", ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime
-                  + time.process_time() - clock)
+def loop_figures(loop):
+    h = loop["transfer"]
+    fitted = loop["fitted"]
+    return {"loop_fit_alpha": fitted["alpha"], "loop_fit_rho": fitted["rho"], "loop_fit_latency": fitted["latency"],
+            "loop_fit_land": fitted["land"], "loop_fit_deviation": loop["deviation"],
+            "loop_fit_bandwidth_mhz": noise_loop.bandwidth_hz(loop["frequency_hz"], h) / 1e6,
+            "loop_fit_peaking_db": noise_loop.peaking_db(h)}
 
 
-MODES = {"model": run_model}
+def ramp_lag_ps(parameters, loop):
+    """The fitted loop's steady lag behind the frequency ramp of the temperature ramp."""
+    osc = parameters["oscillator"]
+    per_cycle_c = (cases.RAMP_TO_C - cases.RAMP_FROM_C) / cases.SLOW_RAMP_CYCLES
+    ramp = osc["temperature_per_c"] * osc["frequency_base_hz"] * per_cycle_c / cases.FREF_HZ
+    return noise_loop.ramp_lag_periods(ramp, loop["fitted"]["rho"]) / osc["frequency_base_hz"] * 1e12
 
+
+# ----------------------------------------------------------------------------
+#  Run
+# ----------------------------------------------------------------------------
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in MODES:
-        raise ModelError(f"usage: knipl.py {{{'|'.join(MODES)}}}")
+    from model import run
+
+    if sys.argv[1:] != ["model"]:
+        raise ModelError("usage: knipl.py model")
+    clock = Clock()
     setup = setup_from_environment()
-    parameters, seconds = measure(setup)
+    runner = decks.Runner(setup["folder"], setup["header"], setup["netlist"], setup["vdd"], setup["temp"])
+    started = clock.now()
+    parameters, measured = measure(setup, runner)
     (setup["folder"] / "parameters.json").write_text(json.dumps(parameters, indent=1))
-    print_measurements(parameters, seconds)
-    MODES[sys.argv[1]](setup, parameters)
+    print_measurements(parameters)
+    for name, seconds in runner.cpu_s.items():
+        clock.parts[f"deck_{name}"] = seconds
+    clock.part("deck_analysis", started + sum(runner.cpu_s.values()))
+
+    started = clock.now()
+    logic = run.build(setup["folder"])
+    clock.part("logic_build", started)
+    started = clock.now()
+    found, results = run.run(setup["folder"], parameters, cases.plan(setup["vdd"], setup["temp"]), logic)
+    clock.part("cases", started)
+    for name, value in found.items():
+        report.figure(name, value)
+
+    started = clock.now()
+    frequency_hz, response, _ = run.tone_transfer(results)
+    loop = noise_loop.fitted_loop(frequency_hz, response, LOOP_GRID_HZ, LOOP_FIT_MAX)
+    estimate, curves = noise.estimate(measured, loop)
+    (setup["folder"] / "noise.json").write_text(json.dumps(
+        {"measured": measured, "figures": estimate, "loop": loop["fitted"],
+         "curves": {name: np.asarray(value).tolist() for name, value in curves.items()}}, indent=1))
+    report.figure("temperature_ramp_lag_ps", ramp_lag_ps(parameters, loop))
+    for name, value in {**loop_figures(loop), **estimate}.items():
+        report.figure(name, value)
+    report.figure("isf_linearity_pct", 100 * measured["isf_linearity"])
+    report.figure("reference_current_ma", measured["reference_current_a"] * 1e3)
+    clock.part("estimate", started)
+
+    for name, seconds in clock.parts.items():
+        report.figure(f"cpu_{name}_s", seconds)
+    report.figure("cpu_total_s", sum(clock.parts.values()))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 #  cases.py               Model cases: reference, supply and temperature
 # ============================================================================
 
+import bisect
+
 import numpy as np
 
 FREF_HZ = 100e6
@@ -21,9 +23,31 @@ class Environment:
     def __init__(self, case):
         self.vdd = case["vdd"]
         self.temp = case["temp"]
+        self.lines = [self._line(self.vdd), self._line(self.temp)]
+
+    @staticmethod
+    def _line(points):
+        points = sorted((float(time), float(value)) for time, value in points)
+        if not points:
+            raise ValueError("a profile needs at least one point")
+        return [time for time, _ in points], [value for _, value in points]
+
+    @staticmethod
+    def _at(line, time):
+        times, values = line
+        if len(times) == 1 or time <= times[0]:
+            return values[0]
+        if time >= times[-1]:
+            return values[-1]
+        index = bisect.bisect_right(times, time) - 1
+        slope = (values[index + 1] - values[index]) / (times[index + 1] - times[index])
+        return slope * (time - times[index]) + values[index]
 
     def __call__(self, time):
-        return profile(self.vdd, time), profile(self.temp, time)
+        return self._at(self.lines[0], time), self._at(self.lines[1], time)
+
+    def supply(self, time):
+        return self._at(self.lines[0], time)
 
     def breakpoints(self):
         return sorted({float(point[0]) for point in self.vdd + self.temp})
@@ -69,8 +93,13 @@ TONE_AMPLITUDE_S = 6e-12
 TONE_CORNER_HZ = 0.5e6      # above it the amplitudes fall as 1/f, so that the frequency deviation stays small
 OUTAGE_START = SETTLED_CYCLES
 OUTAGE_CYCLES = 200
-RAMP_CYCLES = 6000
 STEP_CYCLES = 600
+# A die warms over milliseconds. Over 80000 cycles (0.21 C/us) the loop's lag behind the ramp stays a few
+# picoseconds, which the bench prints beside the ramp's largest error.
+RAMP_FROM_C = -40.0
+RAMP_TO_C = 125.0
+SLOW_RAMP_CYCLES = 80000
+RAMP_TAIL_CYCLES = 300
 
 
 def tones(seed=7):
@@ -90,7 +119,7 @@ def plan(vdd, temp, fcw_low=19.5, fcw_high=20.5, fcw_mid=20.01):
     flat_temp = [[0.0, temp]]
     settle_s = FIRST_EDGE_S + SETTLED_CYCLES / FREF_HZ
     step_s = settle_s + 0.25 / FREF_HZ
-    ramp_end_s = settle_s + RAMP_CYCLES / FREF_HZ
+    ramp_end_s = settle_s + SLOW_RAMP_CYCLES / FREF_HZ
     return [
         {"name": "lock_low", "fcw": fcw_low, "cycles": LOCK_CYCLES, "vdd": flat_vdd, "temp": flat_temp},
         {"name": "lock_high", "fcw": fcw_high, "cycles": LOCK_CYCLES, "vdd": flat_vdd, "temp": flat_temp},
@@ -100,6 +129,7 @@ def plan(vdd, temp, fcw_low=19.5, fcw_high=20.5, fcw_mid=20.01):
          "temp": flat_temp, "missing": [[OUTAGE_START, OUTAGE_START + OUTAGE_CYCLES]]},
         {"name": "supply_step", "fcw": fcw_mid, "cycles": SETTLED_CYCLES + STEP_CYCLES, "temp": flat_temp,
          "vdd": [[0.0, vdd], [step_s, vdd], [step_s + 1e-10, vdd + 0.05]], "event_s": step_s},
-        {"name": "temperature_ramp", "fcw": fcw_mid, "cycles": SETTLED_CYCLES + RAMP_CYCLES + 300, "vdd": flat_vdd,
-         "temp": [[0.0, -40.0], [settle_s, -40.0], [ramp_end_s, 125.0]], "event_s": settle_s},
+        {"name": "temperature_ramp", "fcw": fcw_mid, "cycles": SETTLED_CYCLES + SLOW_RAMP_CYCLES + RAMP_TAIL_CYCLES,
+         "vdd": flat_vdd, "temp": [[0.0, RAMP_FROM_C], [settle_s, RAMP_FROM_C], [ramp_end_s, RAMP_TO_C]],
+         "event_s": settle_s},
     ]

@@ -28,7 +28,7 @@ class Oscillator:
 
     def __init__(self, oscillator, environment, codes):
         self.constant = oscillator["inverse_square_constant"]
-        self.bits = np.asarray(oscillator["inverse_square_bits"], float)
+        self.bits = [float(value) for value in oscillator["inverse_square_bits"]]
         self.cell = oscillator["inverse_square_cell"]
         self.pushing = oscillator["pushing_per_v"]
         self.temperature_coefficient = oscillator["temperature_per_c"]
@@ -36,18 +36,23 @@ class Oscillator:
         self.temp0 = oscillator["temp"]
         self.environment = environment
         self.events = []
+        self.keys = []
         self.start = (0.0, 0.0, dict(zip(BANKS, codes)))
         self.valid = 0
-        self.times = np.zeros(0)
-        self.phases = np.zeros(0)
-        self.rates = np.zeros(0)
-        self.states = []
+        self.times, self.phases, self.rates, self.states = [], [], [], []
+        self.arrays = None
         self.sequence = 0
         self._update()
 
     def frequency(self, codes, time):
-        bits = [(codes["pvt"] >> bit) & 1 for bit in range(5)] + [(codes["acq"] >> bit) & 1 for bit in range(6)]
-        inverse = self.constant + float(self.bits @ np.array(bits, float)) + self.cell * codes["cells"]
+        pvt, acq = codes["pvt"], codes["acq"]
+        inverse = self.constant + self.cell * codes["cells"]
+        for bit in range(5):
+            if (pvt >> bit) & 1:
+                inverse += self.bits[bit]
+        for bit in range(6):
+            if (acq >> bit) & 1:
+                inverse += self.bits[5 + bit]
         if inverse <= 0:
             raise ModelError(f"codes {codes} give no oscillator frequency")
         vdd, temp = self.environment(time)
@@ -59,7 +64,9 @@ class Oscillator:
         if time < self.start[0]:
             raise ModelError("an event lands before the oscillator's kept history")
         self.sequence += 1
-        index = bisect.bisect_right([event[:2] for event in self.events], (time, self.sequence))
+        key = (time, self.sequence)
+        index = bisect.bisect_right(self.keys, key)
+        self.keys.insert(index, key)
         self.events.insert(index, (time, self.sequence, bank, value))
         self.valid = min(self.valid, index)
 
@@ -68,11 +75,12 @@ class Oscillator:
             return
         if self.valid == 0:
             time, phase, codes = self.start
-            times, phases, rates, states = [time], [phase], [self.frequency(codes, time)], [dict(codes)]
+            self.times, self.phases = [time], [phase]
+            self.rates, self.states = [self.frequency(codes, time)], [dict(codes)]
         else:
             keep = self.valid + 1
-            times, phases = list(self.times[:keep]), list(self.phases[:keep])
-            rates, states = list(self.rates[:keep]), self.states[:keep]
+            del self.times[keep:], self.phases[keep:], self.rates[keep:], self.states[keep:]
+        times, phases, rates, states = self.times, self.phases, self.rates, self.states
         for time, _, bank, value in self.events[self.valid:]:
             codes = dict(states[-1])
             if bank != "env":
@@ -81,40 +89,53 @@ class Oscillator:
             times.append(time)
             rates.append(self.frequency(codes, time))
             states.append(codes)
-        self.times, self.phases, self.rates, self.states = np.array(times), np.array(phases), np.array(rates), states
         self.valid = len(self.events)
+        self.arrays = None
+
+    def _as_arrays(self):
+        if self.arrays is None:
+            self.arrays = (np.array(self.times), np.array(self.phases), np.array(self.rates))
+        return self.arrays
 
     def phase(self, time):
         """Tank phase in cycles at a time or an array of times."""
         self._update()
-        index = np.maximum(np.searchsorted(self.times, time, side="right") - 1, 0)
-        return self.phases[index] + self.rates[index] * (np.asarray(time) - self.times[index])
+        if isinstance(time, (float, int)):
+            index = max(bisect.bisect_right(self.times, time) - 1, 0)
+            return self.phases[index] + self.rates[index] * (time - self.times[index])
+        times, phases, rates = self._as_arrays()
+        index = np.maximum(np.searchsorted(times, time, side="right") - 1, 0)
+        return phases[index] + rates[index] * (np.asarray(time) - times[index])
 
     def time_of(self, phase):
         """Time at which the tank reaches a phase, for a phase or an array of phases."""
         self._update()
-        index = np.maximum(np.searchsorted(self.phases, phase, side="right") - 1, 0)
-        return self.times[index] + (np.asarray(phase) - self.phases[index]) / self.rates[index]
+        if isinstance(phase, (float, int)):
+            index = max(bisect.bisect_right(self.phases, phase) - 1, 0)
+            return self.times[index] + (phase - self.phases[index]) / self.rates[index]
+        times, phases, rates = self._as_arrays()
+        index = np.maximum(np.searchsorted(phases, phase, side="right") - 1, 0)
+        return times[index] + (np.asarray(phase) - phases[index]) / rates[index]
 
     def rate(self, time):
         self._update()
-        return float(self.rates[max(int(np.searchsorted(self.times, time, side="right")) - 1, 0)])
+        return self.rates[max(bisect.bisect_right(self.times, time) - 1, 0)]
 
     def codes(self, time):
         self._update()
-        return dict(self.states[max(int(np.searchsorted(self.times, time, side="right")) - 1, 0)])
+        return dict(self.states[max(bisect.bisect_right(self.times, time) - 1, 0)])
 
     def forget(self, before):
         """Drop events before a time, keeping the state there, so that the searches stay short."""
         self._update()
-        count = bisect.bisect_left([event[0] for event in self.events], before)
+        count = bisect.bisect_left(self.keys, (before, -1))
         if count < 64:
             return
-        self.start = (float(self.times[count]), float(self.phases[count]), dict(self.states[count]))
-        del self.events[:count]
-        self.times, self.phases, self.rates = self.times[count:], self.phases[count:], self.rates[count:]
-        self.states = self.states[count:]
+        self.start = (self.times[count], self.phases[count], dict(self.states[count]))
+        del self.events[:count], self.keys[:count]
+        del self.times[:count], self.phases[:count], self.rates[:count], self.states[:count]
         self.valid = len(self.events)
+        self.arrays = None
 
 
 # ----------------------------------------------------------------------------
@@ -129,21 +150,28 @@ class Blocks:
         self.p = parameters
         self.osc = oscillator
         self.environment = environment
+        self.supply = getattr(environment, "supply", lambda time: environment(time)[0])
         self.levels = int(parameters["tdc"]["levels"])
+        self.vdd0 = parameters["oscillator"]["vdd"]
+        clocks = parameters["clocks"]
+        self.paths = {name: (clocks[f"{name}_delay_s"], clocks[f"{name}_delay_per_v"])
+                      for name in ("ckv_rise", "ckv_fall", "ckv2", "clk1g")}
 
     def delay(self, name, time):
-        vdd = self.environment(time)[0]
-        clocks = self.p["clocks"]
-        return clocks[f"{name}_delay_s"] + clocks[f"{name}_delay_per_v"] * (vdd - self.p["oscillator"]["vdd"])
+        nominal, per_v = self.paths[name]
+        if isinstance(time, (float, int)):
+            return nominal + per_v * (self.supply(time) - self.vdd0)
+        vdd = np.array([self.supply(float(moment)) for moment in np.ravel(time)]).reshape(np.shape(time))
+        return nominal + per_v * (vdd - self.vdd0)
 
     # CKV edge k follows tank crossing k (rising) or k + 1/2 (falling)
 
     def ckv_rise(self, k):
-        tank = self.osc.time_of(np.asarray(k, float))
+        tank = self.osc.time_of(float(k) if np.isscalar(k) else np.asarray(k, float))
         return tank + self.delay("ckv_rise", tank)
 
     def ckv_fall(self, k):
-        tank = self.osc.time_of(np.asarray(k, float) + 0.5)
+        tank = self.osc.time_of(float(k) + 0.5 if np.isscalar(k) else np.asarray(k, float) + 0.5)
         return tank + self.delay("ckv_fall", tank)
 
     def first_ckv_rise_after(self, time):

@@ -138,10 +138,13 @@ def tdc_thresholds(conversions, period):
 SETTLED_FOR_S = 300e-12
 
 
-def tdc(wave, levels, read_after):
-    """TDC thresholds from conversions against a steady CKV."""
+def tdc(wave, levels, read_after, vdd):
+    """TDC thresholds from the conversions of one run, each read read_after its FREF edge."""
     time = wave["time"]
-    half = 0.5 * float(np.median(wave["v(vdd)"]))
+    half = 0.5 * vdd
+    missing = [f"v(q{k})" for k in range(levels) if f"v(q{k})" not in wave]
+    if missing or "v(fref)" not in wave or "v(ckv)" not in wave:
+        raise ModelError(f"the TDC run wrote no {(missing or ['v(fref) or v(ckv)'])[0]}")
     fref = crossings(time, wave["v(fref)"], half, "rise")
     ckv_rise = crossings(time, wave["v(ckv)"], half, "rise")
     ckv_fall = crossings(time, wave["v(ckv)"], half, "fall")
@@ -173,6 +176,13 @@ def tdc(wave, levels, read_after):
 # ----------------------------------------------------------------------------
 
 BASE = (16, 32, 8)
+PUSH_HOLDS = 2
+SUPPLY_EDGE_S = 100e-12
+
+# windows after the supply step: the bias network first moves the frequency further and then takes part of
+# it back over tens of nanoseconds
+PUSH_FAST_S = (2e-9, 5e-9)
+PUSH_LATE_S = (14e-9, 20e-9)
 
 
 def code_bits(pvt, acq):
@@ -185,12 +195,14 @@ def settings_schedule():
 
     The acquisition bits and the tracking cells come first, while the banks
     are settled. The PVT bank leaves a slow tail of some 100 kHz after each
-    change, so its bits come last, after the supply step and its return."""
+    change, so its bits come last, after the supply step and its return. The
+    supply stays raised for PUSH_HOLDS holds, long enough for the pushing's
+    late window."""
     pvt, acq, cells = BASE
     steps = [(pvt, acq, cells, False)]
     steps += [(pvt, acq ^ (1 << bit), cells, False) for bit in range(6)]
     steps += [(pvt, acq, cells, False), (pvt, acq, 16, False), (pvt, acq, 0, False), (pvt, acq, cells, False)]
-    steps += [(pvt, acq, cells, True), (pvt, acq, cells, False)]
+    steps += [(pvt, acq, cells, True)] * PUSH_HOLDS + [(pvt, acq, cells, False)]
     steps += [(pvt ^ (1 << bit), acq, cells, False) for bit in range(5)]
     return steps
 
@@ -254,19 +266,15 @@ def oscillator(wave, schedule, lead, hold, measure, dvdd, driver_edge):
         raise ModelError("the oscillator run must start at the base codes")
     base_before = [max(b for b in range(index) if is_base[b]) if index else 0 for index in range(len(schedule))]
 
-    # bank bits, tracking cell and pushing against the base before each setting
+    # bank bits and tracking cell against the base before each setting
     coefficients = np.zeros(11)
     cells_seen = {}
-    pushing = None
     switches = {}
     for index, (pvt, acq, cells, raised) in enumerate(schedule):
-        if is_base[index]:
+        if is_base[index] or raised:
             continue
         base = base_before[index]
         changed = code_bits(pvt, acq) - code_bits(pvt0, acq0)
-        if raised:
-            pushing = (frequency_hz[index] / frequency_hz[base] - 1) / dvdd
-            continue
         if cells != cells0:
             cells_seen[cells] = inverse[index]
         else:
@@ -275,13 +283,18 @@ def oscillator(wave, schedule, lead, hold, measure, dvdd, driver_edge):
         bank = "trk" if cells != cells0 else ("pvt" if bit < 5 else "acq")
         if base == index - 1 and bank not in switches:
             switches[bank] = index
-    if 0 not in cells_seen or 16 not in cells_seen or pushing is None:
+    raised = [index for index, step in enumerate(schedule) if step[3]]
+    if 0 not in cells_seen or 16 not in cells_seen or not raised:
         raise ModelError("the oscillator run lacks the tracking settings or the supply step")
     if np.any(coefficients <= 0):
         raise ModelError("a bank bit does not lower the frequency")
     per_cell = (cells_seen[16] - cells_seen[0]) / 16
-    raised_index = [i for i, step in enumerate(schedule) if step[3]][0]
-    reference = base_before[raised_index]
+    raised_index = raised[-1]
+    reference = base_before[raised[0]]
+
+    # pushing from each period's frequency against the trend before the step
+    middle = (rise[1:] + rise[:-1]) / 2
+    pushing = fit_pushing(middle, 1 / np.diff(rise), starts[raised[0]] + SUPPLY_EDGE_S / 2, dvdd)
     constant = inverse[reference] - code_bits(pvt0, acq0) @ coefficients - cells0 * per_cell
 
     # clock paths at the base codes, at the nominal and at the raised supply
@@ -303,7 +316,8 @@ def oscillator(wave, schedule, lead, hold, measure, dvdd, driver_edge):
         return float(np.median(found))
 
     result = {"inverse_square_constant": float(constant), "inverse_square_bits": coefficients.tolist(),
-              "inverse_square_cell": float(per_cell), "pushing_per_v": float(pushing),
+              "inverse_square_cell": float(per_cell),
+              "pushing_per_v": pushing["late_hz_per_v"] / float(frequency_hz[reference]), "pushing": pushing,
               "frequency_base_hz": float(frequency_hz[reference]), "frequencies_hz": frequency_hz.tolist()}
     for name, later, earlier in (("ckv_rise", ckv_rise, rise), ("ckv_fall", ckv_fall, fall),
                                  ("ckv2", ckv2, rise), ("clk1g", clk1g, ckv_rise)):
@@ -320,6 +334,27 @@ def oscillator(wave, schedule, lead, hold, measure, dvdd, driver_edge):
         after = (starts[index] + hold - measure, starts[index] + hold)
         result[f"{bank}_code_delay_s"] = float(switch_time(rise, before, after) - starts[index] - driver_edge)
     return result
+
+
+def fit_pushing(middle, frequency, step_at, dv):
+    """Frequency change per volt soon after a supply step and late after it, against the trend before it.
+
+    The larger of the two stands for every frequency of the supply's ripple and noise in the estimate,
+    and the late one is the loop model's static pushing."""
+    before = (middle > step_at - 5e-9) & (middle < step_at - 0.3e-9)
+    if before.sum() < 6:
+        raise ModelError("the supply step has too few periods before it")
+    trend = np.polyfit(middle[before] - step_at, frequency[before], 1)
+    change = (frequency - np.polyval(trend, middle - step_at)) / dv
+
+    def mean_in(window):
+        inside = (middle > step_at + window[0]) & (middle < step_at + window[1])
+        if inside.sum() < 4:
+            raise ModelError(f"the run ends before {window[1] * 1e9:.0f} ns after the supply step")
+        return float(np.mean(change[inside]))
+
+    fast, late = mean_in(PUSH_FAST_S), mean_in(PUSH_LATE_S)
+    return {"fast_hz_per_v": fast, "late_hz_per_v": late, "bound_hz_per_v": max(abs(fast), abs(late))}
 
 
 def temperature(wave, schedule, lead, hold, measure):

@@ -6,8 +6,10 @@ import math
 
 import numpy as np
 
+from .waveform import ModelError
 
-class NoiseError(RuntimeError):
+
+class NoiseError(ModelError):
     pass
 
 

@@ -7,9 +7,8 @@ import sys
 
 import numpy as np
 
-from . import isf
+from . import isf, noise_decks
 from .isf import NoiseError
-from .noise_decks import measure  # noqa: F401  (the model bench calls measure and estimate from here)
 from .noise_loop import FREF_HZ, transfer
 
 # ----------------------------------------------------------------------------
@@ -119,6 +118,35 @@ def supply_impedance(frequency_hz):
 def combined_dbc(parts):
     """Sidebands added in amplitude, as if every part lined up."""
     return 20 * math.log10(sum(10 ** (part / 20) for part in parts))
+
+
+# ----------------------------------------------------------------------------
+#  Measurements
+# ----------------------------------------------------------------------------
+
+def measure(run, codes, oscillator, kickback, tdc_step_s, trk_step_hz, pushing, vdd):
+    """Runs the kick and held-tank decks and returns what estimate() needs.
+
+    run(deck, name, parameters, control, files) runs a deck of benches/ in its own folder and returns the
+    folder. codes is model_codes.sp for the held codes. The oscillator's held points, frequency and
+    tracking-cell steps (noise_decks.analyse_oscillator), the kickback run (noise_decks.analyse_kickback),
+    the TDC step, the tracking step and the pushing come from the model's own block runs, so that each is
+    measured once."""
+    period = 1 / oscillator["frequency_hz"]
+    measured = {"frequency_hz": oscillator["frequency_hz"], "vdd": float(vdd), "held_tank": oscillator["held"],
+                "tdc_step_s": float(tdc_step_s), "trk_step_hz": float(trk_step_hz), "pushing": dict(pushing),
+                "bank_glitch_s": max(oscillator["trk_glitch_s"]), **kickback}
+
+    kicks = noise_decks.kick_plan(oscillator["reference_s"], period)
+    stop = kicks[-1][0] + noise_decks.KICK_SPACING_S + 0.1e-9
+    folder = run("isf.sp", "isf", {}, {"tmax": noise_decks.STEP_MAX_S, "stop": stop},
+                 {"isf_kicks.sp": noise_decks.kick_sources(kicks), "model_codes.sp": codes})
+    measured.update(noise_decks.analyse_kicks(noise_decks.read_wrdata(folder / "isf.txt"), kicks))
+
+    runs = noise_decks.noise_runs(oscillator["held"], oscillator["frequency_hz"])
+    folder = run("dco_noise.sp", "dco_noise", {}, {}, {"dco_noise_runs.sp": runs, "model_codes.sp": codes})
+    measured["held"] = noise_decks.analyse_noise(noise_decks.read_raw(folder / "dco_noise.raw"), oscillator["held"])
+    return measured
 
 
 # ----------------------------------------------------------------------------

@@ -3,10 +3,8 @@
 # ============================================================================
 
 import math
-import os
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 
@@ -14,30 +12,11 @@ from . import isf
 from .isf import NoiseError
 from .noise_loop import FREF_HZ
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-
-# ngspice's HSPICE mode expands the kit's device subcircuits about ten times faster
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_4")
-
-# codes held in every run: the middle of the PVT and acquisition banks, eight tracking cells on
-CODES = {"pvt": 16, "acq": 32, "trk": 8}
-NEVER_S = 1.0
-NEVER = {"trk_on": NEVER_S, "trk_off": 2 * NEVER_S}
-
 # ----------------------------------------------------------------------------
 #  Run plans
 # ----------------------------------------------------------------------------
 
 STEP_MAX_S          = 2.5e-12        # 200 steps a period
-
-TRK_ON_S            = 14e-9
-TRK_OFF_S           = 19e-9
-TRK_CELLS           = 4
-PUSH_AT_S           = 25e-9
-PUSH_DV             = 50e-3
-STEPS_STOP_S        = 47e-9          # the late pushing window ends 21 ns after the step
 HELD_POINTS         = 16
 
 KICK_FIRST_S        = 8e-9
@@ -53,47 +32,17 @@ LINEARITY_MAX       = 0.15
 NOISE_LOW_HZ        = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 
 FREF_AT_S           = 5e-9
-KICKBACK_STOP_S     = 18.2e-9
+KICKBACK_STEP_S     = 10e-12         # 50 steps a period
 KICKBACK_FIT_FROM_S = 3e-9
 KICKBACK_SETTLE_S   = 1.5e-9
-CODE_READ_S         = (2.5e-9, 3.0e-9)  # after FREF; the code must read the same at both
+CURRENT_FROM_S      = -0.2e-9        # the reference period of the supply current, from FREF's rise
+KICKBACK_STOP_S     = FREF_AT_S + CURRENT_FROM_S + 1 / FREF_HZ + 0.3e-9
+TDC_READ_AFTER_S    = 2.5e-9         # every level has settled 1.9 ns after FREF at ss
 
-# ----------------------------------------------------------------------------
-#  Running ngspice
-# ----------------------------------------------------------------------------
-
-def kit_cells(folder):
-    text = pathlib.Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
-    parts = []
-    for cell in KIT_CELLS:
-        match = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", text)
-        if not match:
-            raise NoiseError(f"the kit has no {cell}")
-        parts.append(match[0])
-    (folder / "kit_cells.sp").write_text("\n\n".join(parts) + "\n")
-
-
-def write_setup(folder, header, netlist, vdd, temp, parameters, control):
-    """noise_setup.sp: models, cells and the run's parameters, as every noise deck includes it."""
-    lines = [f".include {header}", f".include {netlist}", ".include kit_cells.sp",
-             f".temp {temp}", f".param vdd = {vdd}"]
-    lines += [f".param {name} = {value:.9g}" for name, value in parameters.items()]
-    lines += [f".csparam {name} = {value:.9g}" for name, value in control.items()]
-    (folder / "noise_setup.sp").write_text("\n".join(lines) + "\n")
-
-
-def ngspice(folder, deck, name):
-    """Run benches/deck in folder; any error line, a non-zero exit or a missing output voids it."""
-    started = os.times()
-    done = subprocess.run(["ngspice", "-b", str(BENCHES / deck)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n")
-           if re.match(r"\s*(Error|ERROR|Fatal|error:)", line) or "Timestep too small" in line or "aborted" in line]
-    if done.returncode != 0 or bad:
-        raise NoiseError(f"ngspice run {name} failed (exit {done.returncode}): {bad[:2]}")
-    ended = os.times()
-    return log, (ended.children_user + ended.children_system) - (started.children_user + started.children_system)
+# the tracking-cell steps of the model's oscillator run: fit window before and after each change
+GLITCH_BEFORE_S     = 4e-9
+GLITCH_AFTER_S      = 9.5e-9
+GLITCH_SETTLE_S     = 1.5e-9
 
 
 def read_wrdata(path):
@@ -148,42 +97,21 @@ def read_raw(path):
 
 
 # ----------------------------------------------------------------------------
-#  Tracking step, bank-switch glitch, pushing and the held points
+#  Held points and tracking-cell steps from the model's oscillator run
 # ----------------------------------------------------------------------------
 
-PUSH_FAST_S = (2e-9, 5e-9)      # windows after the supply step
-PUSH_LATE_S = (15e-9, 21e-9)
+def analyse_oscillator(wave, quiet_until, cell_changes):
+    """Tank voltages at HELD_POINTS points of the period that ends before quiet_until, the oscillator's
+    frequency there, and the phase step that each tracking cell leaves when it switches.
 
-
-def fit_pushing(middle, frequency, step_at, dv):
-    """Frequency change per volt soon after a supply step and late after it, against the trend before it.
-
-    The bias network first moves the frequency further and then takes part of it back over tens of
-    nanoseconds, so the larger of the two stands for every frequency of the supply's ripple and noise.
-    """
-    before = (middle > step_at - 5e-9) & (middle < step_at - 0.3e-9)
-    if before.sum() < 6:
-        raise NoiseError("the supply step has too few periods before it")
-    trend = np.polyfit(middle[before] - step_at, frequency[before], 1)
-    change = (frequency - np.polyval(trend, middle - step_at)) / dv
-
-    def mean_in(window):
-        inside = (middle > step_at + window[0]) & (middle < step_at + window[1])
-        if inside.sum() < 4:
-            raise NoiseError(f"the run ends before {window[1] * 1e9:.0f} ns after the supply step")
-        return float(np.mean(change[inside]))
-
-    fast, late = mean_in(PUSH_FAST_S), mean_in(PUSH_LATE_S)
-    return {"fast_hz_per_v": fast, "late_hz_per_v": late, "bound_hz_per_v": max(abs(fast), abs(late))}
-
-
-def analyse_steps(wave):
+    cell_changes lists (time, cells switched) of the run's tracking-cell changes. Each change is fitted
+    alone, with the frequency change after it, and its step is bounded by the fitted value plus three
+    standard errors."""
     crossing, rising = isf.corrected_crossings(wave["time"], wave["v(outp)"], wave["v(outn)"])
     up = crossing[rising]
-
-    quiet = up[(up > TRK_ON_S - 4e-9) & (up < TRK_ON_S - 0.5e-9)]
+    quiet = up[(up > quiet_until - 4e-9) & (up < quiet_until - 0.5e-9)]
     if quiet.size < 4:
-        raise NoiseError("too few periods before the tracking step")
+        raise NoiseError("too few periods before the first code change")
     period = float(np.median(np.diff(quiet)))
     start = quiet[-2]
     moments = start + period * np.arange(HELD_POINTS) / HELD_POINTS
@@ -191,20 +119,14 @@ def analyse_steps(wave):
              "outp": float(np.interp(moment, wave["time"], wave["v(outp)"])),
              "outn": float(np.interp(moment, wave["time"], wave["v(outn)"]))} for j, moment in enumerate(moments)]
 
-    fit = isf.fit_steps(crossing, rising, TRK_ON_S - 4e-9, PUSH_AT_S, [TRK_ON_S, TRK_OFF_S], 1.5e-9,
-                        drift_order=2, ramps=[TRK_ON_S, TRK_OFF_S])
-    change_on, change_off = -fit["ramp"] / (fit["period_s"] / 2) / period
-    if not (change_on < 0 < change_off):
-        raise NoiseError(f"switching tracking cells on moved the frequency by {change_on:+.4g} Hz and off by "
-                         f"{change_off:+.4g} Hz; on must lower it and off raise it")
-    glitch = np.abs(fit["step_s"]) + 3 * fit["step_sigma_s"]
-
-    middle = (up[1:] + up[:-1]) / 2
-    pushing = fit_pushing(middle, 1 / np.diff(up), PUSH_AT_S, PUSH_DV)
-    return {"frequency_hz": 1 / period, "held": held,
-            "trk_step_hz": float((change_off - change_on) / 2 / TRK_CELLS),
-            "trk_glitch_s": [float(g) / TRK_CELLS for g in glitch],
-            "pushing": pushing}
+    glitch = []
+    for moment, cells in cell_changes:
+        if cells == 0:
+            raise NoiseError("a tracking change of no cell gives no step per cell")
+        fit = isf.fit_steps(crossing, rising, moment - GLITCH_BEFORE_S, moment + GLITCH_AFTER_S, [moment],
+                            GLITCH_SETTLE_S, drift_order=2, ramps=[moment])
+        glitch.append((abs(float(fit["step_s"][0])) + 3 * float(fit["step_sigma_s"][0])) / abs(cells))
+    return {"frequency_hz": 1 / period, "reference_s": float(start), "held": held, "trk_glitch_s": glitch}
 
 
 # ----------------------------------------------------------------------------
@@ -369,95 +291,32 @@ def reference_harmonic(middle, average, start):
     return float(abs(2 * FREF_HZ * np.sum(value * weights * np.exp(-2j * math.pi * FREF_HZ * t))))
 
 
-def tdc_step(levels, period_s):
-    """Mean TDC step from one conversion: the oscillator's period over the levels that one period spans.
-
-    Two adjacent runs of the code make one period whatever CKV's duty cycle. A code that shows a single
-    run between two edges gives the half period over its length.
-    """
-    levels = np.asarray(levels, int)
-    changes = np.nonzero(levels[1:] != levels[:-1])[0] + 1
-    if changes.size < 2:
-        raise NoiseError(f"the TDC code shows {changes.size} CKV edges, too few for its step")
-    gaps = np.diff(changes)
-    if gaps.min() < 0.5 * gaps.max():
-        raise NoiseError(f"the TDC code has bubbles (edges {changes.tolist()})")
-    if gaps.size == 1:
-        return period_s / 2 / gaps[0]
-    return period_s / float(np.mean(gaps[1:] + gaps[:-1]))
-
-
-def analyse_kickback(wave, code, outputs, vdd):
+def analyse_kickback(wave):
+    """Phase steps of the tank at FREF's rise and fall, and the reference-rate supply current of the
+    TDC, the retimer, div_out and ckv_buf."""
     crossing, rising = isf.corrected_crossings(wave["time"], wave["v(outp)"], wave["v(outn)"])
-    events = [FREF_AT_S, FREF_AT_S + 0.5 / FREF_HZ, FREF_AT_S + 1 / FREF_HZ]
+    events = [FREF_AT_S, FREF_AT_S + 0.5 / FREF_HZ]
     # the oscillator is still settling, so the drift takes a fifth-order polynomial
     fit = isf.fit_steps(crossing, rising, KICKBACK_FIT_FROM_S, KICKBACK_STOP_S, events, KICKBACK_SETTLE_S,
                         drift_order=5)
     bound = np.abs(fit["step_s"]) + 3 * fit["step_sigma_s"]
-    # the first conversion meets a TDC just out of reset, so the larger of the two rising steps is kept
-    rise = max(bound[0], bound[2])
     up = crossing[rising]
-    period = float(np.median(np.diff(up[up > FREF_AT_S])))
-
     current = sum(-wave[f"i(v{rail})"] for rail in ("tdc", "ret", "out", "buf"))
     middle, average = cycle_averages(wave["time"], current, up)
-    missing = [name for name in outputs if name not in code]
-    if missing:
-        raise NoiseError(f"the kickback run wrote no {missing[0]}")
-    early, late = ([int(np.interp(FREF_AT_S + 1 / FREF_HZ + delay, code["time"], code[name]) > vdd / 2)
-                    for name in outputs] for delay in CODE_READ_S)
-    if early != late or code["time"][-1] < FREF_AT_S + 1 / FREF_HZ + CODE_READ_S[1]:
-        raise NoiseError("the TDC code of the second conversion has not settled by the end of the run")
-    levels = late
-    return {"kickback_steps_s": [float(rise), float(bound[1])],
+    return {"kickback_steps_s": [float(value) for value in bound],
             "kickback_fit": {"steps_s": [float(s) for s in fit["step_s"]],
                              "sigma_s": [float(s) for s in fit["step_sigma_s"]], "residual_s": fit["residual_s"]},
-            "reference_current_a": reference_harmonic(middle, average, FREF_AT_S - 0.2e-9),
-            "tdc_step_s": float(tdc_step(levels, period)), "tdc_code": "".join(map(str, levels))}
+            "reference_current_a": reference_harmonic(middle, average, FREF_AT_S + CURRENT_FROM_S)}
 
 
-# ----------------------------------------------------------------------------
-#  All runs at one corner
-# ----------------------------------------------------------------------------
+def code_wave(wave, outputs):
+    """The TDC run's FREF, CKV and level columns under the names that the TDC fit reads (v(q0) and on)."""
+    found = {"time": wave["time"]}
+    for name in ("fref", "ckv", *outputs):
+        column = wave.get(f"v({name})", wave.get(name))
+        if column is None:
+            raise NoiseError(f"the kickback run wrote no {name}")
+        found[f"v({name})"] = column
+    return found
 
-def measure(folder, header, netlist, corner, vdd, temp):
-    """Runs the four noise decks in folder at the corner and returns what estimate() needs."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    kit_cells(folder)
-    measured = {"corner": corner, "vdd": float(vdd), "temp": float(temp), "codes": dict(CODES), "cpu_s": {}}
 
-    def run(deck, name, parameters, control):
-        write_setup(folder, header, netlist, vdd, temp, {**CODES, **parameters}, control)
-        _, seconds = ngspice(folder, deck, name)
-        measured["cpu_s"][name] = round(seconds, 1)
-
-    run("dco_steps.sp", "dco_steps", {"trk_on": TRK_ON_S, "trk_off": TRK_OFF_S, "push_at": PUSH_AT_S,
-                                      "push_dv": PUSH_DV}, {"tmax": STEP_MAX_S, "stop": STEPS_STOP_S})
-    steps = analyse_steps(read_wrdata(folder / "dco_steps.txt"))
-    measured.update(steps)
-    measured["bank_glitch_s"] = max(steps["trk_glitch_s"])
-
-    period = 1 / steps["frequency_hz"]
-    wave = read_wrdata(folder / "dco_steps.txt")
-    crossing, rising = isf.corrected_crossings(wave["time"], wave["v(outp)"], wave["v(outn)"])
-    reference = float(crossing[rising][crossing[rising] < TRK_ON_S - 1e-9][-1])
-    kicks = kick_plan(reference, period)
-    (folder / "isf_kicks.sp").write_text(kick_sources(kicks))
-    stop = kicks[-1][0] + KICK_SPACING_S + 0.1e-9
-    run("isf.sp", "isf", NEVER, {"tmax": STEP_MAX_S, "stop": stop})
-    measured.update(analyse_kicks(read_wrdata(folder / "isf.txt"), kicks))
-
-    (folder / "dco_noise_runs.sp").write_text(noise_runs(steps["held"], steps["frequency_hz"]))
-    (folder / "dco_noise.raw").unlink(missing_ok=True)
-    run("dco_noise.sp", "dco_noise", NEVER, {})
-    measured["held"] = analyse_noise(read_raw(folder / "dco_noise.raw"), steps["held"])
-
-    instance, outputs = tdc_instance(netlist)
-    (folder / "kickback_tdc.sp").write_text(instance)
-    run("kickback.sp", "kickback", {**NEVER, "fref_at": FREF_AT_S},
-        {"tmax": 4 * STEP_MAX_S, "stop": KICKBACK_STOP_S})
-    measured.update(analyse_kickback(read_wrdata(folder / "kickback.txt"), read_wrdata(folder / "kickback_q.txt"),
-                                     outputs, vdd))
-    return measured

@@ -64,3 +64,69 @@ def bandwidth_hz(frequency_hz, h):
 
 def peaking_db(h):
     return float(20 * np.log10(np.max(np.abs(h))))
+
+
+# ----------------------------------------------------------------------------
+#  Loop fitted to measured tones
+# ----------------------------------------------------------------------------
+
+FIT_LATENCIES = range(1, 9)
+FIT_LANDINGS  = np.linspace(0.0, 0.95, 20)
+
+
+def fit_tones(frequency_hz, response):
+    """The sampled proportional-integral loop that best matches a closed-loop response measured at a few
+    tones, so that it can be extended over the whole band.
+
+    For each latency and landing fraction the open loop G = H / (1 - H) over the bank timing D(z) is linear
+    in the proportional and integral gains, G / D = kp + ki / (1 - z^-1), which are solved by least squares
+    weighted so that the residual is that of H. The candidate with the smallest largest deviation of H
+    wins. Returns the loop (alpha = kp, rho = ki, latency, land, gain 1) and its largest deviation."""
+    frequency_hz = np.asarray(frequency_hz, float)
+    response = np.asarray(response, complex)
+    if frequency_hz.ndim != 1 or frequency_hz.size < 4 or response.shape != frequency_hz.shape:
+        raise NoiseError("a tone fit needs four or more tones with one response each")
+    if not (np.all(np.isfinite(response)) and np.all(frequency_hz > 0) and np.all(frequency_hz < FREF_HZ / 2)):
+        raise NoiseError("the tones must lie between zero and half the reference rate, with finite responses")
+    if np.any(np.abs(1 - response) < 1e-9):
+        raise NoiseError("a tone's response is exactly one, which no finite loop gain gives")
+    z = np.exp(2j * math.pi * frequency_hz / FREF_HZ)
+    best = None
+    for latency in FIT_LATENCIES:
+        for land in FIT_LANDINGS:
+            timing = (land * z ** -(latency + 1) + (1 - land) * z ** -latency) / (z - 1)
+            target = response / (1 - response) / timing
+            weight = np.abs((1 - response) ** 2 * timing)
+            columns = np.column_stack((np.ones_like(z), 1 / (1 - 1 / z))) * weight[:, None]
+            system = np.vstack((columns.real, columns.imag))
+            right = np.concatenate(((target * weight).real, (target * weight).imag))
+            (kp, ki), *_ = np.linalg.lstsq(system, right, rcond=None)
+            if kp <= 0 or ki < 0:
+                continue
+            fitted = closed_loop(frequency_hz, kp, ki, latency, land)
+            deviation = float(np.max(np.abs(fitted - response)))
+            if best is None or deviation < best[1]:
+                best = ({"alpha": float(kp), "rho": float(ki), "latency": latency, "land": float(land)}, deviation)
+    if best is None:
+        raise NoiseError("no stable proportional-integral loop fits the tones")
+    return best
+
+
+def fitted_loop(frequency_hz, response, grid_hz, largest):
+    """The loop fitted to measured tones, evaluated on grid_hz as a measured transfer for the estimate.
+
+    A fit that misses a tone by more than largest (of |H| = 1) can't stand for the loop outside the tones,
+    so it fails."""
+    loop, deviation = fit_tones(frequency_hz, response)
+    if deviation > largest:
+        raise NoiseError(f"the fitted loop misses a tone by {deviation:.3f} of |H| = 1, more than {largest}")
+    h = transfer(loop, grid_hz)
+    return {"frequency_hz": np.asarray(grid_hz, float), "transfer": h, "fitted": loop, "deviation": deviation}
+
+
+def ramp_lag_periods(ramp, rho):
+    """Steady phase error, in periods, of the sampled proportional-integral loop behind a frequency ramp of
+    ramp periods per reference cycle squared: both integrators of the loop leave ramp / rho."""
+    if rho <= 0:
+        raise NoiseError("a loop without an integral path has no steady error under a frequency ramp")
+    return abs(ramp) / rho

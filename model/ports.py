@@ -4,6 +4,8 @@
 
 import pathlib
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 TOPLEVEL = "knipl_logic"
@@ -42,7 +44,7 @@ class LogicPorts:
 
     def start(self, fcw):
         dut = self.dut
-        dut.rst_n.value = 0
+        dut.rst_n.value = 1
         dut.ckr.value = 0
         dut.fcw.value = fcw_word(fcw)
         dut.q.value = 0
@@ -53,6 +55,10 @@ class LogicPorts:
         dut.preset_acq.value = 0
         dut.preset_trk.value = 0
 
+    def reset(self):
+        """Asserts the asynchronous reset with a falling edge, which a two-state simulator needs to see it."""
+        self.dut.rst_n.value = 0
+
     def release(self):
         self.dut.rst_n.value = 1
 
@@ -60,10 +66,9 @@ class LogicPorts:
         self.dut.ckr.value = level
 
     def words(self, code, count_rise, count_fall):
-        value = 0
-        for level, bit in enumerate(code):
-            value |= int(bit) << level
-        self.dut.q.value = value
+        bits = np.asarray(code, np.uint8)[::-1]
+        packed = np.packbits(bits)
+        self.dut.q.value = int.from_bytes(packed.tobytes(), "big") >> (8 * packed.size - bits.size)
         self.dut.count_rise.value = int(count_rise)
         self.dut.count_fall.value = int(count_fall)
 

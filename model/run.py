@@ -2,9 +2,8 @@
 #  run.py                 Model cases through cocotb, and their figures
 # ============================================================================
 
-import importlib
-import importlib.util
 import json
+import math
 import os
 import pathlib
 
@@ -15,11 +14,28 @@ from .waveform import ModelError
 
 OFFSET = figures.OFFSET_CYCLES
 
+# Verilator runs the TDC decoder's edge search about seven times faster than Icarus, which pays for its
+# build within the first few thousand cycles.
+SIMULATOR = "verilator"
 
-def simulate(folder, parameters, plan):
-    """Every case of the plan in one Icarus run of the RTL, driven by cocotb at the model's edge times."""
-    from cocotb_tools.check_results import get_results
+# the planned loss-of-lock detector's threshold
+LOSS_OF_LOCK_S = 100e-12
+
+
+def build(folder, simulator=SIMULATOR):
+    """The RTL compiled for cocotb in folder/sim_build."""
     from cocotb_tools.runner import get_runner
+
+    runner = get_runner(simulator)
+    runner.build(sources=ports.SOURCES, hdl_toplevel=ports.TOPLEVEL, build_dir=pathlib.Path(folder) / "sim_build",
+                 timescale=("1ps", "1fs"), always=True, log_file=pathlib.Path(folder) / "build.log")
+    return runner
+
+
+def simulate(folder, parameters, plan, runner=None):
+    """Every case of the plan in one run of the RTL, driven by cocotb at the model's edge times. A runner from
+    build() whose sim_build lies in the same folder saves the build."""
+    from cocotb_tools.check_results import get_results
 
     folder = pathlib.Path(folder)
     plan_path = folder / "model_plan.json"
@@ -27,9 +43,7 @@ def simulate(folder, parameters, plan):
     plan_path.write_text(json.dumps({"parameters": parameters, "cases": plan}))
     if results_path.exists():
         results_path.unlink()
-    runner = get_runner("icarus")
-    runner.build(sources=ports.SOURCES, hdl_toplevel=ports.TOPLEVEL, build_dir=folder / "sim_build",
-                 timescale=("1ps", "1fs"), always=True, log_file=folder / "build.log")
+    runner = runner or build(folder)
     path = os.pathsep.join([str(ports.ROOT), os.environ.get("PYTHONPATH", "")])
     # The runner exits the process when a test fails, so that exit is turned back into an error here.
     try:
@@ -84,7 +98,9 @@ def lock_figures(results):
     return found
 
 
-def tone_figures(results):
+def tone_transfer(results):
+    """Frequencies of the tones and the closed loop's complex response to each, output phase over reference
+    phase."""
     record = case(results, "tones")
     start = cases.SETTLED_CYCLES + cases.TONE_SKIP
     window = slice(start, start + cases.TONE_RECORD)
@@ -92,10 +108,15 @@ def tone_figures(results):
     stimulus = (record["fref"] - record["nominal"])[window]
     response = -error[window]
     bins = np.array(cases.TONE_BINS)
-    response_at = figures.tone_response(stimulus, response, bins, cases.TONE_RECORD)
-    bandwidth, peaking = figures.bandwidth_peaking(bins * cases.FREF_HZ / cases.TONE_RECORD, response_at)
-    shift = float(np.mean(response - stimulus))
-    return {"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking, "tones_offset_shift_ps": shift * 1e12}
+    return bins * cases.FREF_HZ / cases.TONE_RECORD, figures.tone_response(stimulus, response, bins,
+                                                                            cases.TONE_RECORD), response - stimulus
+
+
+def tone_figures(results):
+    frequency_hz, response, difference = tone_transfer(results)
+    bandwidth, peaking = figures.bandwidth_peaking(frequency_hz, response)
+    return {"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking,
+            "tones_offset_shift_ps": float(np.mean(difference)) * 1e12}
 
 
 def outage_figures(results, parameters):
@@ -144,6 +165,35 @@ def event_figures(results, name):
             f"{name}_acq_margin": margin}
 
 
+def ramp_figures(results, parameters):
+    """Bank range that the temperature ramp needs against the acquisition bank's range from its locked code,
+    both at the ramp's start, in MHz at the locked frequency, and whether the loop kept lock (its largest
+    phase error under the loss-of-lock threshold)."""
+    record = case(results, "temperature_ramp")
+    osc = parameters["oscillator"]
+    start = int(np.searchsorted(record["nominal"], float(record["event_s"])))
+    codes = {bank: int(record[bank][start]) for bank in ("pvt", "acq", "cells")}
+    bits = np.asarray(osc["inverse_square_bits"], float)
+
+    def inverse(acq):
+        chosen = [(codes["pvt"] >> bit) & 1 for bit in range(5)] + [(acq >> bit) & 1 for bit in range(6)]
+        return osc["inverse_square_constant"] + float(bits @ np.array(chosen, float)) \
+            + osc["inverse_square_cell"] * codes["cells"]
+
+    locked_hz = float(record["fcw"]) * cases.FREF_HZ
+    scale = lambda temp: 1 + osc["temperature_per_c"] * (temp - osc["temp"])  # noqa: E731
+    needed = scale(cases.RAMP_FROM_C) / scale(cases.RAMP_TO_C) - 1
+    # a negative coefficient slows the oscillator as it warms, and fewer acquisition cells raise it
+    end = 0 if needed > 0 else 63
+    available = math.sqrt(inverse(codes["acq"]) / inverse(end)) - 1
+    error = locked_error(record, slice(start - OFFSET, start))
+    largest = figures.largest_after(record["nominal"], error, float(record["event_s"]))
+    return {"temperature_ramp_needed_mhz": abs(needed) * locked_hz / 1e6,
+            "temperature_ramp_acq_range_mhz": abs(available) * locked_hz / 1e6,
+            "temperature_ramp_locked_acq": codes["acq"],
+            "temperature_ramp_lock_kept": float(largest < LOSS_OF_LOCK_S)}
+
+
 def all_figures(results, parameters):
     found = {}
     found.update(lock_figures(results))
@@ -151,20 +201,11 @@ def all_figures(results, parameters):
     found.update(outage_figures(results, parameters))
     found.update(event_figures(results, "supply_step"))
     found.update(event_figures(results, "temperature_ramp"))
+    found.update(ramp_figures(results, parameters))
     return found
 
 
-def noise_figures(folder, parameters, results):
-    """Call point for the jitter and spur estimates (jitter_rms_ps, ref_spur_dbc, ripple_spur_dbc) of
-    model/noise.py. Until that module exists none are printed, so their rows fail as unmeasured."""
-    if importlib.util.find_spec(f"{__package__}.noise") is None:
-        return {}
-    noise = importlib.import_module(f"{__package__}.noise")
-    return noise.figures(folder, parameters, results)
-
-
-def run(folder, parameters, plan):
-    results = simulate(folder, parameters, plan)
-    found = all_figures(results, parameters)
-    found.update(noise_figures(folder, parameters, results))
-    return found
+def run(folder, parameters, plan, runner=None):
+    """The cases through cocotb, and the loop figures of their records."""
+    results = simulate(folder, parameters, plan, runner)
+    return all_figures(results, parameters), results

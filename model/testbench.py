@@ -36,6 +36,8 @@ async def run_case(dut, parameters, case):
     clock = Clock()
     ports.start(case["fcw"])
     await Timer(1, unit="ns")
+    ports.reset()
+    await Timer(1, unit="ns")
     environment = Environment(case)
     reference = Reference(case)
     codes = ports.codes()

@@ -11,7 +11,15 @@ from model import run
 from model.waveform import ModelError
 from test_model_edges import oscillator_parameters
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("verilator") is None,
+                                reason="Icarus or Verilator is not installed")
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """One Verilator build for the module's runs, which share its folder."""
+    folder = tmp_path_factory.mktemp("logic")
+    return folder, run.build(folder)
 
 
 def parameters():
@@ -30,8 +38,8 @@ def short_case(cycles=40, missing=()):
             "missing": list(missing)}
 
 
-def test_logic_leaves_reset_and_moves_the_codes(tmp_path):
-    results = run.simulate(tmp_path, parameters(), [short_case()])
+def test_logic_leaves_reset_and_moves_the_codes(built):
+    results = run.simulate(built[0], parameters(), [short_case()], built[1])
     record = results["short"]
     assert record["n"].size == 40
     assert np.all(record["gear"][:4] == 0)
@@ -42,16 +50,28 @@ def test_logic_leaves_reset_and_moves_the_codes(tmp_path):
     assert np.all(np.isin((fall - rise) % 64, [0, 1]))
 
 
-def test_a_missing_reference_stops_ckr(tmp_path):
-    results = run.simulate(tmp_path, parameters(), [short_case(30, missing=[[20, 25]])])
+def test_a_missing_reference_stops_ckr(built):
+    results = run.simulate(built[0], parameters(), [short_case(30, missing=[[20, 25]])], built[1])
     record = results["short"]
     assert np.all(np.isnan(record["ckr"][20:25]))
     assert np.all(record["present"][20:25] == 0)
     assert np.all(np.isfinite(record["ckr"][25:]))
 
 
-def test_a_broken_plan_fails(tmp_path):
+def test_a_broken_plan_fails(built):
     broken = parameters()
     del broken["tdc"]
     with pytest.raises(ModelError):
-        run.simulate(tmp_path, broken, [short_case()])
+        run.simulate(built[0], broken, [short_case()], built[1])
+
+
+def test_icarus_and_verilator_give_the_same_record(built, tmp_path):
+    """The bench runs the RTL in Verilator for speed. Both simulators must close the same loop, from reset
+    through the gears into tracking, with a supply step and a temperature ramp."""
+    case = {"name": "both", "fcw": 20.01, "cycles": 400, "vdd": [[0.0, 1.8], [2e-6, 1.8], [2.0001e-6, 1.85]],
+            "temp": [[0.0, 27.0], [1e-6, 27.0], [4e-6, 60.0]]}
+    fast = run.simulate(built[0], parameters(), [case], built[1])["both"]
+    plain = run.simulate(tmp_path, parameters(), [case], run.build(tmp_path, "icarus"))["both"]
+    assert fast["gear"][-1] == 3
+    for key, value in plain.items():
+        assert np.array_equal(value, fast[key], equal_nan=True), key

@@ -226,3 +226,52 @@ def test_outage_figures_need_a_lost_reference():
     record["present"][:] = 1
     with pytest.raises(ModelError):
         run.outage_figures({"outage": record}, {"code_delays": {"pvt": 0.3e-9, "acq": 0.3e-9, "cells": 0.4e-9}})
+
+
+# ----------------------------------------------------------------------------
+#  Temperature ramp: bank range against need
+# ----------------------------------------------------------------------------
+
+def ramp_case(coefficient, locked_acq=40, bump_s=0.0):
+    """A ramp record locked at acquisition code 40, where the oscillator runs at 2.0 GHz, with 2.02 GHz at
+    code 0 and 1.98 GHz at code 63 (1/f^2 linear in the code), and a phase error bump after the event."""
+    count = 2000
+    n = np.arange(count)
+    fcw = 20.01
+    phase = fcw * n + np.where(n == 1500, bump_s * fcw * FREF, 0.0)
+    inverse = {40: 1 / 2.0e9 ** 2, 0: 1 / 2.02e9 ** 2}
+    weight = (inverse[40] - inverse[0]) / 40
+    bits = [0.0] * 5 + [weight * 2 ** bit for bit in range(6)]
+    parameters = {"oscillator": {"inverse_square_constant": inverse[0] - 8 * 1e-25, "inverse_square_bits": bits,
+                                 "inverse_square_cell": 1e-25, "temperature_per_c": coefficient, "temp": 27.0}}
+    record = {"n": n, "nominal": times(count), "phase_nominal": phase, "fcw": np.asarray(fcw),
+              "event_s": np.asarray(times(count)[1000]), "pvt": np.full(count, 16), "acq": np.full(count, locked_acq),
+              "cells": np.full(count, 8), "present": np.ones(count, int)}
+    return {"temperature_ramp": record}, parameters
+
+
+def test_ramp_needs_the_coefficient_times_the_range_and_has_the_acquisition_span_left():
+    results, parameters = ramp_case(-80e-6)
+    found = run.ramp_figures(results, parameters)
+    # -80 ppm/C: the oscillator is 1.00536 times as fast at -40 C as at 27 C and 0.99216 times at 125 C
+    assert found["temperature_ramp_needed_mhz"] == pytest.approx((1.00536 / 0.99216 - 1) * 2001, rel=1e-4)
+    # warming needs fewer cells, and code 0 lies 1% above code 40
+    assert found["temperature_ramp_acq_range_mhz"] == pytest.approx(0.01 * 2001, rel=1e-3)
+    assert found["temperature_ramp_locked_acq"] == 40
+    assert found["temperature_ramp_lock_kept"] == 1.0
+
+
+def test_a_rising_coefficient_uses_the_other_end_of_the_bank():
+    results, parameters = ramp_case(+80e-6)
+    found = run.ramp_figures(results, parameters)
+    top = 1 / np.sqrt(1 / 2.0e9 ** 2 + (1 / 2.0e9 ** 2 - 1 / 2.02e9 ** 2) / 40 * 23)
+    assert found["temperature_ramp_acq_range_mhz"] == pytest.approx((1 - top / 2.0e9) * 2001, rel=1e-3)
+    assert found["temperature_ramp_needed_mhz"] == pytest.approx((1 - 0.99464 / 1.00784) * 2001, rel=1e-4)
+
+
+def test_a_ramp_error_over_the_loss_of_lock_threshold_is_lock_lost():
+    results, parameters = ramp_case(-80e-6, bump_s=150e-12)
+    assert run.ramp_figures(results, parameters)["temperature_ramp_lock_kept"] == 0.0
+    del results["temperature_ramp"]
+    with pytest.raises(ModelError):
+        run.ramp_figures(results, parameters)

@@ -10,8 +10,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from model import noise_decks  # noqa: E402
+from model import fit, noise_decks  # noqa: E402
 from model.isf import NoiseError  # noqa: E402
+from model.waveform import ModelError  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -60,28 +61,20 @@ def test_a_noise_run_with_too_few_plots_fails():
 #  TDC code and instance
 # ----------------------------------------------------------------------------
 
-def test_tdc_step_is_the_period_over_the_levels_of_one_period():
-    uneven = [0] * 8 + [1] * 28 + [0] * 32 + [1] * 20
-    assert noise_decks.tdc_step(uneven, 510e-12) == pytest.approx(510e-12 / 60)
-    # high runs of 23 and low runs of 31: each adjacent pair is one period of 54 levels
-    three = [0] * 4 + [1] * 23 + [0] * 31 + [1] * 23 + [0] * 7
-    assert noise_decks.tdc_step(three, 540e-12) == pytest.approx(10e-12)
-    single = [0] * 20 + [1] * 30 + [0] * 38
-    assert noise_decks.tdc_step(single, 510e-12) == pytest.approx(255e-12 / 30)
-
-
-def test_tdc_code_with_bubbles_or_one_edge_fails():
-    with pytest.raises(NoiseError, match="bubbles"):
-        noise_decks.tdc_step([0] * 8 + [1] * 30 + [0, 1] + [0] * 28 + [1] * 20, 510e-12)
-    with pytest.raises(NoiseError):
-        noise_decks.tdc_step([0] * 40 + [1] * 48, 510e-12)
-
-
 def test_tdc_is_connected_by_port_name():
     text, outputs = noise_decks.tdc_instance(CASES / "noise_tdc.sp")
     assert text.split("\n")[0] == "xtdc fref ckv arm " + " ".join(f"q{k}" for k in range(17, -1, -1)) + " vdd_tdc 0 tdc"
     assert outputs[0] == "q0" and outputs[-1] == "q17"
     assert "set qnodes = ( q0 q1 q2" in text
+
+
+def test_code_wave_names_the_levels_as_the_tdc_fit_reads_them():
+    time = np.arange(10) * 1e-12
+    wave = {"time": time, "v(fref)": time, "v(ckv)": time, "q0": time + 1, "v(q1)": time + 2}
+    found = noise_decks.code_wave(wave, ["q0", "q1"])
+    assert found["v(q0)"][0] == 1 and found["v(q1)"][0] == 2
+    with pytest.raises(NoiseError, match="q2"):
+        noise_decks.code_wave(wave, ["q0", "q1", "q2"])
 
 
 def test_tdc_with_a_port_the_bench_does_not_drive_fails():
@@ -105,7 +98,7 @@ def step_response(fast, late, step_at=25e-9):
 
 def test_pushing_is_read_soon_and_late_after_the_step_against_the_trend():
     middle, frequency = step_response(-15e6, -12e6)
-    pushing = noise_decks.fit_pushing(middle, frequency, 25e-9, 0.05)
+    pushing = fit.fit_pushing(middle, frequency, 25e-9, 0.05)
     assert pushing["late_hz_per_v"] == pytest.approx(-12e6, rel=1e-6)
     assert pushing["fast_hz_per_v"] < -12e6
     assert pushing["bound_hz_per_v"] == pytest.approx(abs(pushing["fast_hz_per_v"]))
@@ -113,8 +106,45 @@ def test_pushing_is_read_soon_and_late_after_the_step_against_the_trend():
 
 def test_pushing_needs_the_whole_late_window():
     middle, frequency = step_response(-15e6, -12e6)
+    with pytest.raises(ModelError):
+        fit.fit_pushing(middle[middle < 40e-9], frequency[middle < 40e-9], 25e-9, 0.05)
+
+
+# ----------------------------------------------------------------------------
+#  Held points and cell steps from the oscillator run
+# ----------------------------------------------------------------------------
+
+def tank_wave(step_s=0.0, change_at=24e-9, cells=8, frequency=2e9, drop=1.5e6):
+    """A tank at 2 GHz whose phase steps by step_s (later positive) and whose frequency falls by drop when
+    cells switch at change_at."""
+    # fine steps, because the crossings are corrected for the lag of a trapezoidal simulator's own steps
+    time = np.arange(0, 40e-9, 0.5e-12)
+    after = time > change_at
+    phase = frequency * time - np.where(after, drop * (time - change_at) + step_s * frequency, 0.0)
+    tank = 0.4 * np.sin(2 * math.pi * phase)
+    return {"time": time, "v(outp)": 1.8 + tank, "v(outn)": 1.8 - tank}
+
+
+def test_held_points_span_one_period_of_the_quiet_tank():
+    found = noise_decks.analyse_oscillator(tank_wave(), 20e-9, [(24e-9, 8)])
+    assert found["frequency_hz"] == pytest.approx(2e9, rel=1e-5)
+    outp = np.array([point["outp"] for point in found["held"]])
+    assert outp.size == noise_decks.HELD_POINTS
+    # from a rising crossing of the difference: one sine period of 0.4 V about 1.8 V
+    assert outp - 1.8 == pytest.approx(0.4 * np.sin(2 * math.pi * np.arange(16) / 16), abs=2e-3)
+
+
+@pytest.mark.parametrize("step_s", [0.4e-12, -0.8e-12])
+def test_cell_step_is_the_phase_step_over_the_cells(step_s):
+    found = noise_decks.analyse_oscillator(tank_wave(step_s), 20e-9, [(24e-9, 8)])
+    assert found["trk_glitch_s"][0] == pytest.approx(abs(step_s) / 8, rel=0.05)
+    clean = noise_decks.analyse_oscillator(tank_wave(0.0), 20e-9, [(24e-9, -16)])
+    assert clean["trk_glitch_s"][0] < 0.01e-12
+
+
+def test_a_tank_without_a_quiet_period_fails():
     with pytest.raises(NoiseError):
-        noise_decks.fit_pushing(middle[middle < 40e-9], frequency[middle < 40e-9], 25e-9, 0.05)
+        noise_decks.analyse_oscillator(tank_wave(), 1e-9, [(24e-9, 8)])
 
 
 def test_reference_harmonic_of_a_known_modulation_with_a_trend():

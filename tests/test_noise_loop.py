@@ -62,3 +62,66 @@ def test_an_incomplete_analytic_loop_fails():
         noise_loop.transfer({"alpha": 0.04, "rho": 2 ** -12}, GRID)
     with pytest.raises(NoiseError):
         noise_loop.transfer({"alpha": 0.04, "rho": 2 ** -12, "latency": 0}, GRID)
+
+
+# ----------------------------------------------------------------------------
+#  Loop fitted to tones
+# ----------------------------------------------------------------------------
+
+TONES_HZ = np.array([4, 6, 8, 10, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 52, 58, 66, 80, 104]) * 100e6 / 4096
+
+
+@pytest.mark.parametrize("alpha, rho, latency", [(3 * 2 ** -6, 2 ** -11, 2), (11 * 2 ** -8, 2 ** -12, 4)])
+def test_a_known_loop_is_recovered_from_its_tones(alpha, rho, latency):
+    h = noise_loop.closed_loop(TONES_HZ, alpha, rho, latency, land=0.3)
+    loop, deviation = noise_loop.fit_tones(TONES_HZ, h)
+    assert deviation < 1e-6
+    assert (loop["alpha"], loop["rho"], loop["latency"]) == (pytest.approx(alpha), pytest.approx(rho), latency)
+    # the fit extends the loop beyond the tones
+    wide = np.array([1e4, 20e6, 49e6])
+    assert np.allclose(noise_loop.transfer(loop, wide), noise_loop.closed_loop(wide, alpha, rho, latency, 0.3),
+                       atol=1e-6)
+
+
+def test_noisy_tones_give_a_loop_of_the_same_bandwidth():
+    h = noise_loop.closed_loop(TONES_HZ, 3 * 2 ** -6, 2 ** -11, 2, land=0.3)
+    noisy = h * (1 + 0.02 * np.random.default_rng(3).standard_normal(TONES_HZ.size))
+    loop, deviation = noise_loop.fit_tones(TONES_HZ, noisy)
+    assert 0.01 < deviation < 0.08
+    fitted = noise_loop.transfer(loop, GRID)
+    assert noise_loop.bandwidth_hz(GRID, fitted) == pytest.approx(
+        noise_loop.bandwidth_hz(GRID, noise_loop.transfer(noise_loop.FIRST_CUT, GRID)), rel=0.05)
+
+
+def test_tones_that_no_loop_gives_fail():
+    with pytest.raises(NoiseError):
+        noise_loop.fit_tones(TONES_HZ[:3], np.ones(3) * 0.5)
+    with pytest.raises(NoiseError):
+        noise_loop.fit_tones(TONES_HZ, np.full(TONES_HZ.size, np.nan))
+    # a response that rises with frequency is no low-pass loop
+    rising = -0.5 * TONES_HZ / TONES_HZ[0]
+    _, deviation = noise_loop.fit_tones(TONES_HZ, rising)
+    assert deviation > 1
+
+
+def test_fitted_loop_is_evaluated_on_the_grid_and_a_poor_fit_fails():
+    h = noise_loop.closed_loop(TONES_HZ, 3 * 2 ** -6, 2 ** -11, 2, land=0.3)
+    loop = noise_loop.fitted_loop(TONES_HZ, h, GRID, 0.1)
+    assert loop["transfer"].shape == GRID.shape and loop["deviation"] < 1e-6
+    assert abs(loop["transfer"][0] - 1) < 1e-3
+    with pytest.raises(NoiseError, match="misses a tone"):
+        noise_loop.fitted_loop(TONES_HZ, h * (1 + 0.3 * np.cos(np.arange(TONES_HZ.size))), GRID, 0.1)
+
+
+@pytest.mark.parametrize("rho", [2 ** -11, 2 ** -12])
+def test_ramp_lag_matches_a_simulated_loop(rho):
+    alpha, ramp, latency = 3 * 2 ** -6, 2e-6, 2
+    output, integral, errors = 0.0, 0.0, []
+    for n in range(60000):
+        errors.append(0.5 * ramp * n * n - output)
+        seen = errors[n - latency] if n >= latency else 0.0
+        integral += rho * seen
+        output += alpha * seen + integral
+    assert errors[-1] == pytest.approx(noise_loop.ramp_lag_periods(ramp, rho), rel=0.01)
+    with pytest.raises(NoiseError):
+        noise_loop.ramp_lag_periods(ramp, 0.0)

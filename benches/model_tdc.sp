@@ -1,176 +1,0 @@
-model_tdc: TDC offset and step from one conversion
-
-* ============================================================================
-*  model_tdc.sp           TDC offset and step for the loop model
-* ============================================================================
-
-* One conversion, read read_after the FREF edge. Its code shows two like CKV
-* edges a period apart and one of the other kind, which give the step and
-* both offsets. Each conversion costs about a minute of one core, so the
-* bench takes just one.
-
-.include model_setup.sp
-
-.csparam stop_time = {first + read_after + 0.4n}
-
-* ----------------------------------------------------------------------------
-*  Tank stand-in and clock buffer
-* ----------------------------------------------------------------------------
-
-* Each side is a parallel RLC tuned to the CKV period and driven by a sine
-* current, so that CKV comes from the real clock buffer with its own duty
-* and edges. 100 ohm a side settles the amplitude within about 3 ns.
-
-.param amp   = 0.45
-.param rtank = 100
-.param ltank = 1.5n
-.param ctank = {period**2 / (ltank * (2 * 3.14159265)**2)}
-
-vtank  ctr    0      {vdd}
-isp    ctr    tankp  sin(0  {amp / rtank} {1 / period} 0 0 0)
-isn    ctr    tankn  sin(0 {-amp / rtank} {1 / period} 0 0 0)
-rtp    tankp  ctr    {rtank}
-rtn    tankn  ctr    {rtank}
-ltp    tankp  ctr    {ltank}
-ltn    tankn  ctr    {ltank}
-ctp    tankp  ctr    {ctank}
-ctn    tankn  ctr    {ctank}
-xckv   tankp tankn ckv vdd 0 ckv_buf
-cwckv  ckv    0      45f                                    $ retimer and div_out inputs with 20 fF of route
-
-* ----------------------------------------------------------------------------
-*  Supply and FREF
-* ----------------------------------------------------------------------------
-
-vsup   vdd    0      {vdd}
-
-* FREF with 100 ps edges through a standard-cell buffer
-vfs    fsrc   0      pulse(0 {vdd} {first} 100p 100p 4.9n 10n)
-xbf    fsrc   0 0 vdd vdd fref  sky130_fd_sc_hd__buf_4
-cwfref fref   0      15f                                    $ retimer input and route
-
-* ----------------------------------------------------------------------------
-*  TDC and its loads
-* ----------------------------------------------------------------------------
-
-xtdc   fref ckv vdd q87 q86 q85 q84 q83 q82 q81 q80 q79 q78 q77 q76 q75 q74 q73 q72 q71 q70 q69 q68
-+ q67 q66 q65 q64 q63 q62 q61 q60 q59 q58 q57 q56 q55 q54 q53 q52 q51 q50 q49 q48 q47 q46 q45 q44
-+ q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20
-+ q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 tdc
-
-* standard-cell input and wire on every level
-cq0   q0   0 5f
-cq1   q1   0 5f
-cq2   q2   0 5f
-cq3   q3   0 5f
-cq4   q4   0 5f
-cq5   q5   0 5f
-cq6   q6   0 5f
-cq7   q7   0 5f
-cq8   q8   0 5f
-cq9   q9   0 5f
-cq10  q10  0 5f
-cq11  q11  0 5f
-cq12  q12  0 5f
-cq13  q13  0 5f
-cq14  q14  0 5f
-cq15  q15  0 5f
-cq16  q16  0 5f
-cq17  q17  0 5f
-cq18  q18  0 5f
-cq19  q19  0 5f
-cq20  q20  0 5f
-cq21  q21  0 5f
-cq22  q22  0 5f
-cq23  q23  0 5f
-cq24  q24  0 5f
-cq25  q25  0 5f
-cq26  q26  0 5f
-cq27  q27  0 5f
-cq28  q28  0 5f
-cq29  q29  0 5f
-cq30  q30  0 5f
-cq31  q31  0 5f
-cq32  q32  0 5f
-cq33  q33  0 5f
-cq34  q34  0 5f
-cq35  q35  0 5f
-cq36  q36  0 5f
-cq37  q37  0 5f
-cq38  q38  0 5f
-cq39  q39  0 5f
-cq40  q40  0 5f
-cq41  q41  0 5f
-cq42  q42  0 5f
-cq43  q43  0 5f
-cq44  q44  0 5f
-cq45  q45  0 5f
-cq46  q46  0 5f
-cq47  q47  0 5f
-cq48  q48  0 5f
-cq49  q49  0 5f
-cq50  q50  0 5f
-cq51  q51  0 5f
-cq52  q52  0 5f
-cq53  q53  0 5f
-cq54  q54  0 5f
-cq55  q55  0 5f
-cq56  q56  0 5f
-cq57  q57  0 5f
-cq58  q58  0 5f
-cq59  q59  0 5f
-cq60  q60  0 5f
-cq61  q61  0 5f
-cq62  q62  0 5f
-cq63  q63  0 5f
-cq64  q64  0 5f
-cq65  q65  0 5f
-cq66  q66  0 5f
-cq67  q67  0 5f
-cq68  q68  0 5f
-cq69  q69  0 5f
-cq70  q70  0 5f
-cq71  q71  0 5f
-cq72  q72  0 5f
-cq73  q73  0 5f
-cq74  q74  0 5f
-cq75  q75  0 5f
-cq76  q76  0 5f
-cq77  q77  0 5f
-cq78  q78  0 5f
-cq79  q79  0 5f
-cq80  q80  0 5f
-cq81  q81  0 5f
-cq82  q82  0 5f
-cq83  q83  0 5f
-cq84  q84  0 5f
-cq85  q85  0 5f
-cq86  q86  0 5f
-cq87  q87  0 5f
-
-* ----------------------------------------------------------------------------
-*  Run
-* ----------------------------------------------------------------------------
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(fref) v(ckv) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
-+ v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25)
-+ v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39)
-+ v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53)
-+ v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63) v(q64) v(q65) v(q66) v(q67)
-+ v(q68) v(q69) v(q70) v(q71) v(q72) v(q73) v(q74) v(q75) v(q76) v(q77) v(q78) v(q79) v(q80) v(q81)
-+ v(q82) v(q83) v(q84) v(q85) v(q86) v(q87)
-tran 10p $&stop_time
-wrdata tdc.txt v(fref) v(ckv) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
-+ v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23)
-+ v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37)
-+ v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51)
-+ v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63) v(q64) v(q65)
-+ v(q66) v(q67) v(q68) v(q69) v(q70) v(q71) v(q72) v(q73) v(q74) v(q75) v(q76) v(q77) v(q78) v(q79)
-+ v(q80) v(q81) v(q82) v(q83) v(q84) v(q85) v(q86) v(q87)
-.endc
-
-.end
