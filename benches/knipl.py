@@ -28,9 +28,14 @@ HOLD_S = 10e-9
 MEASURE_S = 3e-9
 DRIVER_EDGE_S = 25e-12
 
+# retimer runs: FREF slots five CKV periods apart, the first two left to settle, 25 edges across a period,
+# then 2 ps steps within 12 ps of each decision point
 RETIMER_FIRST_S = 4e-9
-RETIMER_CONVERSIONS = 125
-RETIMER_RAMP_S = 4e-12
+RETIMER_SLOT_PERIODS = 5
+RETIMER_SETTLE = 2
+RETIMER_COARSE = 25
+RETIMER_SPAN_S = 12e-12
+RETIMER_FINE_S = 2e-12
 
 COUNTER_FIRST_S = 1e-9
 
@@ -124,9 +129,26 @@ def measure_tdc(runner, setup):
 
 
 def measure_retimer(runner):
-    parameters = {"period": CKV_PERIOD_S, "first": RETIMER_FIRST_S, "conversions": RETIMER_CONVERSIONS,
-                  "fref_period": 4 * CKV_PERIOD_S + RETIMER_RAMP_S}
-    folder = runner.run("model_retimer.sp", "retimer", parameters)
+    """Both decision points, first from FREF edges spread across a CKV period, then from edges placed
+    closely around the points that the first run found."""
+    slot = RETIMER_SLOT_PERIODS * CKV_PERIOD_S
+    high = 2 * CKV_PERIOD_S
+    coarse = [RETIMER_FIRST_S + k * slot + (k - RETIMER_SETTLE) * CKV_PERIOD_S / RETIMER_COARSE
+              for k in range(RETIMER_SETTLE + RETIMER_COARSE)]
+    parameters = {"period": CKV_PERIOD_S, "stop": coarse[-1] + slot}
+    folder = runner.run("model_retimer.sp", "retimer_coarse", parameters,
+                        files={"model_fref.sp": fit.fref_source(coarse, high)})
+    wave = read_wrdata(folder / "retimer.txt")
+    first = fit.retimer(wave)
+
+    decisions = [("rise", first["decision_rise_s"]), ("fall", first["decision_fall_s"])]
+    count = 2 * (2 * round(RETIMER_SPAN_S / RETIMER_FINE_S) + 1)
+    slots = [RETIMER_FIRST_S + k * slot for k in range(RETIMER_SETTLE + count)]
+    fine = slots[:RETIMER_SETTLE] + fit.retimer_fine_starts(wave, coarse, decisions, slots[RETIMER_SETTLE:],
+                                                            RETIMER_SPAN_S, RETIMER_FINE_S)
+    parameters["stop"] = fine[-1] + slot
+    folder = runner.run("model_retimer.sp", "retimer", parameters,
+                        files={"model_fref.sp": fit.fref_source(fine, high)})
     return fit.retimer(read_wrdata(folder / "retimer.txt"))
 
 

@@ -43,8 +43,10 @@ cwclk  clk1g  0      8f                                     $ outstage input and
 *  Run, 50 steps a cycle
 * ----------------------------------------------------------------------------
 
+* KLU gives the same waveform as the default solver here, in about a tenth less time.
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(ckv) v(ckv2) v(clk1g) v(vdd)

@@ -4,13 +4,16 @@ model_retimer: retimer decision points and strobe delays for the loop model
 *  model_retimer.sp       Retimer decisions for the loop model
 * ============================================================================
 
-* FREF runs at four CKV periods plus one ramp step, so each FREF edge lands
-* one ramp step later against CKV, and the conversions cover one CKV period.
-* Each FREF pulse is high for two CKV periods, long enough for both strobes.
+* model_fref.sp places the FREF edges: a first run spreads them across one
+* CKV period, and a second places them closely around the two decision
+* points that the first run found. Each FREF pulse is high for two CKV
+* periods, long enough for both strobes.
 
 .include model_setup.sp
 
-.csparam stop_time = {first + conversions * fref_period}
+.include model_fref.sp
+
+.csparam stop_time = {stop}
 
 * ----------------------------------------------------------------------------
 *  Tank stand-in and clock buffer
@@ -44,7 +47,6 @@ cwckv  ckv    0      45f                                    $ TDC and div_out in
 vsup   vdd    0      {vdd}
 
 * FREF with 100 ps edges through a standard-cell buffer
-vfs    fsrc   0      pulse(0 {vdd} {first} 100p 100p {2 * period} {fref_period})
 xbf    fsrc   0 0 vdd vdd fref  sky130_fd_sc_hd__buf_4
 cwfref fref   0      25f                                    $ TDC start input and route
 

@@ -94,11 +94,11 @@ TONE_CORNER_HZ = 0.5e6      # above it the amplitudes fall as 1/f, so that the f
 OUTAGE_START = SETTLED_CYCLES
 OUTAGE_CYCLES = 200
 STEP_CYCLES = 600
-# A die warms over milliseconds. Over 80000 cycles (0.21 C/us) the loop's lag behind the ramp stays a few
+# A die warms over milliseconds. Over 60000 cycles (0.28 C/us) the loop's lag behind the ramp stays a few
 # picoseconds, which the bench prints beside the ramp's largest error.
 RAMP_FROM_C = -40.0
 RAMP_TO_C = 125.0
-SLOW_RAMP_CYCLES = 80000
+SLOW_RAMP_CYCLES = 60000
 RAMP_TAIL_CYCLES = 300
 
 

@@ -65,10 +65,28 @@ class Oscillator:
             raise ModelError("an event lands before the oscillator's kept history")
         self.sequence += 1
         key = (time, self.sequence)
+        # Events mostly come in time order, and one that lands after every other extends the history at once.
+        if not self.keys or key > self.keys[-1]:
+            self.keys.append(key)
+            self.events.append((time, self.sequence, bank, value))
+            if self.valid == len(self.events) - 1 and len(self.states) == len(self.events):
+                self._extend(time, bank, value)
+                self.valid = len(self.events)
+                self.arrays = None
+            return
         index = bisect.bisect_right(self.keys, key)
         self.keys.insert(index, key)
         self.events.insert(index, (time, self.sequence, bank, value))
         self.valid = min(self.valid, index)
+
+    def _extend(self, time, bank, value):
+        codes = dict(self.states[-1])
+        if bank != "env":
+            codes[bank] = value
+        self.phases.append(self.phases[-1] + self.rates[-1] * (time - self.times[-1]))
+        self.times.append(time)
+        self.rates.append(self.frequency(codes, time))
+        self.states.append(codes)
 
     def _update(self):
         if self.valid == len(self.events) and len(self.states) == len(self.events) + 1:
@@ -80,15 +98,8 @@ class Oscillator:
         else:
             keep = self.valid + 1
             del self.times[keep:], self.phases[keep:], self.rates[keep:], self.states[keep:]
-        times, phases, rates, states = self.times, self.phases, self.rates, self.states
         for time, _, bank, value in self.events[self.valid:]:
-            codes = dict(states[-1])
-            if bank != "env":
-                codes[bank] = value
-            phases.append(phases[-1] + rates[-1] * (time - times[-1]))
-            times.append(time)
-            rates.append(self.frequency(codes, time))
-            states.append(codes)
+            self._extend(time, bank, value)
         self.valid = len(self.events)
         self.arrays = None
 
@@ -97,22 +108,38 @@ class Oscillator:
             self.arrays = (np.array(self.times), np.array(self.phases), np.array(self.rates))
         return self.arrays
 
+    def phase_at(self, time):
+        """Tank phase in cycles at one time."""
+        if self.valid != len(self.events):
+            self._update()
+        index = bisect.bisect_right(self.times, time) - 1
+        if index < 0:
+            index = 0
+        return self.phases[index] + self.rates[index] * (time - self.times[index])
+
+    def time_at(self, phase):
+        """Time at which the tank reaches one phase."""
+        if self.valid != len(self.events):
+            self._update()
+        index = bisect.bisect_right(self.phases, phase) - 1
+        if index < 0:
+            index = 0
+        return self.times[index] + (phase - self.phases[index]) / self.rates[index]
+
     def phase(self, time):
         """Tank phase in cycles at a time or an array of times."""
-        self._update()
         if isinstance(time, (float, int)):
-            index = max(bisect.bisect_right(self.times, time) - 1, 0)
-            return self.phases[index] + self.rates[index] * (time - self.times[index])
+            return self.phase_at(time)
+        self._update()
         times, phases, rates = self._as_arrays()
         index = np.maximum(np.searchsorted(times, time, side="right") - 1, 0)
         return phases[index] + rates[index] * (np.asarray(time) - times[index])
 
     def time_of(self, phase):
         """Time at which the tank reaches a phase, for a phase or an array of phases."""
-        self._update()
         if isinstance(phase, (float, int)):
-            index = max(bisect.bisect_right(self.phases, phase) - 1, 0)
-            return self.times[index] + (phase - self.phases[index]) / self.rates[index]
+            return self.time_at(phase)
+        self._update()
         times, phases, rates = self._as_arrays()
         index = np.maximum(np.searchsorted(phases, phase, side="right") - 1, 0)
         return times[index] + (np.asarray(phase) - phases[index]) / rates[index]
@@ -166,57 +193,71 @@ class Blocks:
 
     # CKV edge k follows tank crossing k (rising) or k + 1/2 (falling)
 
+    def _rise(self, k):
+        tank = self.osc.time_at(float(k))
+        nominal, per_v = self.paths["ckv_rise"]
+        return tank + nominal + per_v * (self.supply(tank) - self.vdd0)
+
+    def _fall(self, k):
+        tank = self.osc.time_at(k + 0.5)
+        nominal, per_v = self.paths["ckv_fall"]
+        return tank + nominal + per_v * (self.supply(tank) - self.vdd0)
+
     def ckv_rise(self, k):
-        tank = self.osc.time_of(float(k) if np.isscalar(k) else np.asarray(k, float))
+        if np.isscalar(k):
+            return self._rise(k)
+        tank = self.osc.time_of(np.asarray(k, float))
         return tank + self.delay("ckv_rise", tank)
 
     def ckv_fall(self, k):
-        tank = self.osc.time_of(float(k) + 0.5 if np.isscalar(k) else np.asarray(k, float) + 0.5)
+        if np.isscalar(k):
+            return self._fall(k)
+        tank = self.osc.time_of(np.asarray(k, float) + 0.5)
         return tank + self.delay("ckv_fall", tank)
 
     def first_ckv_rise_after(self, time):
-        k = math.floor(float(self.osc.phase(time - self.delay("ckv_rise", time)))) + 1
-        while self.ckv_rise(k) <= time:
+        k = math.floor(self.osc.phase_at(time - self.delay("ckv_rise", time))) + 1
+        while self._rise(k) <= time:
             k += 1
-        while k > 0 and self.ckv_rise(k - 1) > time:
+        while k > 0 and self._rise(k - 1) > time:
             k -= 1
         return k
 
     def first_ckv_fall_after(self, time):
-        k = math.floor(float(self.osc.phase(time - self.delay("ckv_fall", time))) - 0.5) + 1
-        while self.ckv_fall(k) <= time:
+        k = math.floor(self.osc.phase_at(time - self.delay("ckv_fall", time)) - 0.5) + 1
+        while self._fall(k) <= time:
             k += 1
-        while self.ckv_fall(k - 1) > time:
+        while self._fall(k - 1) > time:
             k -= 1
         return k
 
     def ckv_phase(self, time):
         """Phase of the CKV rising edges at a time, in periods, as read from the edges around it."""
         k = self.first_ckv_rise_after(time)
-        before, after = float(self.ckv_rise(k - 1)), float(self.ckv_rise(k))
+        before, after = self._rise(k - 1), self._rise(k)
         return k - 1 + (time - before) / (after - before)
 
     def retime(self, fref):
         """Strobe and CKR times for a FREF edge, from the pipelines' decision points."""
         r = self.p["retimer"]
         k_rise = self.first_ckv_rise_after(fref + r["decision_rise_s"])
-        launch_rise = float(self.ckv_fall(k_rise))
+        launch_rise = self._fall(k_rise)
         k_fall = self.first_ckv_fall_after(fref + r["decision_fall_s"])
-        launch_fall = float(self.ckv_fall(k_fall + 1))
+        launch_fall = self._fall(k_fall + 1)
         return {"cap_rise": launch_rise + r["cap_rise_delay_s"], "cap_fall": launch_fall + r["cap_fall_delay_s"],
                 "ckr": launch_rise + r["ckr_delay_s"], "sample_rise": k_rise, "sample_fall": k_fall}
 
     def ckr_fall(self, fref_fall):
         r = self.p["retimer"]
         k = self.first_ckv_rise_after(fref_fall + r["decision_rise_s"])
-        return float(self.ckv_rise(k)) + r["ckr_fall_delay_s"]
+        return self._rise(k) + r["ckr_fall_delay_s"]
 
     def count(self, strobe):
         """Count word captured by a strobe: CKV2 toggles on every tank rising crossing, and the upper bits
         settle a count delay after a CKV2 rising edge, so a strobe inside that delay takes the old upper bits."""
         cml = self.delay("ckv2", strobe)
-        toggles = math.floor(float(self.osc.phase(strobe - cml)))
-        settled = math.floor(float(self.osc.phase(strobe - cml - self.p["counter"]["count_delay_s"])))
+        toggles = math.floor(self.osc.phase_at(strobe - cml))
+        settled = math.floor(self.osc.phase_at(strobe - cml - self.p["counter"]["count_delay_s"]))
         return (2 * (settled // 2) + (toggles % 2)) % COUNT_MODULUS
 
     def tdc_code(self, fref):

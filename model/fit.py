@@ -81,6 +81,58 @@ def retimer(wave, settle=2):
             "ckr_fall_delay_s": float(np.median(ckr_low - sample_low))}
 
 
+FREF_EDGE_S = 100e-12
+
+
+def fref_source(starts, high_s):
+    """model_fref.sp: FREF from a piecewise-linear source, a pulse rising at each start with 100 ps edges
+    and high for high_s."""
+    starts = np.asarray(starts, float)
+    if starts.size == 0 or np.any(np.diff(starts) <= high_s + 2 * FREF_EDGE_S) or starts[0] <= 0:
+        raise ModelError("FREF pulses must start after zero and each end before the next starts")
+    points = ["0 0"]
+    for start in starts:
+        points.append(f"{start:.12g} 0 {start + FREF_EDGE_S:.12g} {{vdd}} {start + FREF_EDGE_S + high_s:.12g} {{vdd}} "
+                      f"{start + 2 * FREF_EDGE_S + high_s:.12g} 0")
+    return "vfs fsrc 0 pwl(" + "\n+ ".join(points) + ")\n"
+
+
+def retimer_fine_starts(wave, starts, decisions, slots, span, step):
+    """FREF source edges that put a sampling edge at every step within span of each decision point.
+
+    decisions holds (CKV edge, decision) pairs, 'rise' or 'fall', as a first run found them. Each target
+    takes the next slot: FREF is placed so that the chosen CKV edge comes the target lag after FREF's
+    crossing at the retimer, with the buffer's delay and the CKV edges read from the first run, whose CKV
+    is the same. A target lag just short of the decision point is sampled a period later, so the targets
+    bracket each point from both sides."""
+    time = wave["time"]
+    half = 0.5 * float(np.max(wave["v(fref)"]))
+    crossing = crossings(time, wave["v(fref)"], half, "rise")
+    starts = np.asarray(starts, float)
+    index = np.searchsorted(crossing, starts)
+    if np.any(index >= crossing.size):
+        raise ModelError("a FREF edge of the first retimer run never reached the retimer")
+    buffer = float(np.median(crossing[index] - starts))
+    # CKV runs from a sine source, so its edges carry on beyond the first run with the period they show
+    edges = {}
+    for kind in ("rise", "fall"):
+        seen = crossings(time, wave["v(ckv)"], half, kind)
+        if seen.size < 16:
+            raise ModelError("the first retimer run shows too few CKV edges")
+        period = float(np.median(np.diff(seen[-16:])))
+        beyond = int(np.ceil((max(slots) + 2 * period - seen[-1]) / period)) if len(slots) else 0
+        edges[kind] = np.concatenate((seen, seen[-1] + period * np.arange(1, max(beyond, 0) + 2)))
+    targets = [(kind, decision + offset) for kind, decision in decisions
+               for offset in np.arange(-span, span + step / 2, step)]
+    if len(targets) > len(slots):
+        raise ModelError(f"{len(targets)} retimer targets need as many slots, not {len(slots)}")
+    found = []
+    for (kind, lag), slot in zip(targets, slots):
+        chosen = edges[kind][np.searchsorted(edges[kind], slot + 2 * span + buffer)]
+        found.append(float(chosen - lag - buffer))
+    return found
+
+
 # ----------------------------------------------------------------------------
 #  TDC
 # ----------------------------------------------------------------------------
@@ -208,8 +260,7 @@ def settings_schedule():
 
 
 def temperature_schedule():
-    pvt, acq, cells = BASE
-    return [(pvt, acq, cells, False), (pvt, acq, 16, False)]
+    return [(*BASE, False)]
 
 
 def window_frequencies(edges, starts, hold, measure):
@@ -358,12 +409,11 @@ def fit_pushing(middle, frequency, step_at, dv):
 
 
 def temperature(wave, schedule, lead, hold, measure):
-    """Frequency at the base codes and the tracking step at a second temperature."""
+    """Frequency at the base codes at a second temperature."""
     tank = wave["v(outp)"] - wave["v(outn)"]
     rise = crossings(wave["time"], tank, 0.0, "rise")
     frequency_hz = window_frequencies(rise, lead - hold + hold * np.arange(len(schedule)), hold, measure)
-    return {"frequency_base_hz": float(frequency_hz[0]),
-            "inverse_square_cell": float((1 / frequency_hz[1] ** 2 - 1 / frequency_hz[0] ** 2) / (16 - BASE[2]))}
+    return {"frequency_base_hz": float(frequency_hz[0])}
 
 
 # ----------------------------------------------------------------------------

@@ -93,8 +93,9 @@ async def run_case(dut, parameters, case):
         log["fref"].append(fref if present else np.nan)
         log["ckr"].append(ckr)
         log["present"].append(int(present))
-        log["phase_nominal"].append(blocks.ckv_phase(nominal))
-        log["phase_fref"].append(blocks.ckv_phase(fref))
+        phase_nominal = blocks.ckv_phase(nominal)
+        log["phase_nominal"].append(phase_nominal)
+        log["phase_fref"].append(phase_nominal if fref == nominal else blocks.ckv_phase(fref))
         for bank in BANKS:
             log[bank].append(codes[bank])
         log["gear"].append(status["gear"])

@@ -195,3 +195,32 @@ def test_oscillator_fit_recovers_bits_cell_and_pushing():
     assert found["frequency_base_hz"] == pytest.approx(frequency(fit.BASE + (False,)), rel=1e-6)
     for bank in ("pvt", "acq", "trk"):
         assert found[f"{bank}_code_delay_s"] == pytest.approx(200e-12, abs=20e-12)
+
+
+def test_fine_retimer_edges_put_a_ckv_edge_at_each_target_lag():
+    wave = retimer_wave()
+    # the source edges lead FREF's crossings at the retimer by a buffer's 60 ps
+    starts = 4e-9 + np.arange(120) * (4 * PERIOD + 4e-12) - 60e-12
+    slots = [10e-9 + k * 2.5e-9 for k in range(26)]
+    found = fit.retimer_fine_starts(wave, starts, [("rise", 77e-12), ("fall", 31e-12)], slots, 12e-12, 2e-12)
+    assert len(found) == 26 and np.all(np.diff(found) > 1.2e-9)
+    ckv_rise = np.arange(0.2e-9, 400e-9, PERIOD)
+    ckv_fall = ckv_rise + PERIOD / 2
+    crossing = np.array(found) + 60e-12
+    lags = [edges[np.searchsorted(edges, moment)] - moment
+            for moment, edges in zip(crossing, [ckv_rise] * 13 + [ckv_fall] * 13)]
+    expected = np.concatenate((77e-12 + np.arange(-12e-12, 13e-12, 2e-12), 31e-12 + np.arange(-12e-12, 13e-12, 2e-12)))
+    # the synthetic edges sit on a 0.5 ps grid
+    assert np.allclose(lags, expected, atol=0.6e-12)
+    with pytest.raises(ModelError):
+        fit.retimer_fine_starts(wave, starts, [("rise", 77e-12)], slots[:5], 12e-12, 2e-12)
+
+
+def test_fref_source_is_a_pulse_train_and_refuses_overlaps():
+    text = fit.fref_source([1e-9, 3e-9], 1e-9)
+    assert text.startswith("vfs fsrc 0 pwl(0 0")
+    values = [float(word) for word in text.replace("{vdd}", "1").replace("+", " ").split("pwl(")[1][:-2].split()]
+    times = values[0::2]
+    assert times == pytest.approx([0, 1e-9, 1.1e-9, 2.1e-9, 2.2e-9, 3e-9, 3.1e-9, 4.1e-9, 4.2e-9])
+    with pytest.raises(ModelError):
+        fit.fref_source([1e-9, 2e-9], 1e-9)
