@@ -21,7 +21,8 @@ cwckv  ckv    0      45f                                    $ retimer and TDC cl
 cwck2  ckv2   0      40f                                    $ counter clock and lsb inputs with 10 fF of route
 cwclk  clk1g  0      8f                                     $ outstage input and route
 
-.ic v(outp)={vdd+0.04} v(outn)={vdd-0.04}
+* the start of the loop model's oscillator run, whose crossings aim the kicks at their phases
+.ic v(outp)={vdd + 0.3} v(outn)={vdd - 0.3}
 
 * KLU gives the same waveform as the default solver here, in about a tenth less time.
 .control

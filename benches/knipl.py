@@ -90,11 +90,7 @@ def measure_oscillator(runner):
     wave = read_wrdata(folder / "dco.txt")
     result = fit.oscillator(wave, schedule, LEAD_S, HOLD_S, MEASURE_S, DVDD, DRIVER_EDGE_S)
 
-    # tracking-cell changes alone, each from the settled setting before it
-    changes = [(starts[index], schedule[index][2] - schedule[index - 1][2]) for index in range(1, len(schedule))
-               if schedule[index][:2] == schedule[index - 1][:2] and schedule[index][2] != schedule[index - 1][2]
-               and not (schedule[index][3] or schedule[index - 1][3])]
-    tank = noise_decks.analyse_oscillator(wave, LEAD_S, changes)
+    tank = noise_decks.analyse_oscillator(wave, LEAD_S, fit.cell_changes(schedule, starts))
     return result, tank
 
 

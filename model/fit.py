@@ -259,6 +259,17 @@ def settings_schedule():
     return steps
 
 
+def cell_changes(schedule, starts):
+    """(start, cells switched) of every setting that changes the tracking cells alone, from a setting at the
+    nominal supply."""
+    found = []
+    for index in range(1, len(schedule)):
+        before, after = schedule[index - 1], schedule[index]
+        if before[:2] == after[:2] and before[2] != after[2] and not (before[3] or after[3]):
+            found.append((starts[index], after[2] - before[2]))
+    return found
+
+
 def temperature_schedule():
     return [(*BASE, False)]
 

@@ -58,17 +58,18 @@ def corrected_crossings(time, plus, minus):
 #  Phase steps at events
 # ----------------------------------------------------------------------------
 
-def fit_steps(crossing, rising, start, stop, events, settle_s, drift_order=2, ramps=()):
+def fit_steps(crossing, rising, start, stop, events, settle_s, drift_order=2, ramps=(), lead_s=0.0):
     """Least-squares fit of the crossing times in [start, stop) to a drifting period with a phase step at each event.
 
-    Crossings within settle_s after an event are left out. An event listed in ramps also changes the period
-    from then on. Returns the steps (s, positive when the crossings come later), their standard errors, the
-    relative period change of each ramp event, the period and the residual.
+    Crossings within settle_s after an event, and within lead_s before it (an event of some width), are
+    left out. An event listed in ramps also changes the period from then on. Returns the steps (s, positive
+    when the crossings come later), their standard errors, the relative period change of each ramp event,
+    the period and the residual.
     """
     crossing, rising = np.asarray(crossing, float), np.asarray(rising, bool)
     keep = (crossing >= start) & (crossing < stop)
     for event in events:
-        keep &= ~((crossing > event) & (crossing < event + settle_s))
+        keep &= ~((crossing > event - lead_s) & (crossing < event + settle_s))
     times, flags = crossing[keep], rising[keep]
     half = np.median(np.diff(crossing[(crossing >= start) & (crossing < stop)])) if keep.sum() > 2 else math.nan
     columns = 2 + drift_order + len(events) + len(ramps)

@@ -22,7 +22,8 @@ HELD_POINTS         = 16
 KICK_FIRST_S        = 8e-9
 KICK_SPACING_S      = 2.5e-9
 KICK_SETTLE_S       = 1.0e-9
-KICK_HALF_S         = 5e-12          # a triangle of 10 ps
+KICK_SIGMA_S        = 2.5e-12        # Gaussian kicks, which set no breakpoint
+KICK_HALF_S         = 4 * KICK_SIGMA_S   # the kick's extent either side of its peak
 KICK_CHARGE_C       = 25e-15
 KICKS_PER_NODE      = 12
 # (node, phase in periods, charge in units of KICK_CHARGE_C) of the linearity check
@@ -149,11 +150,15 @@ def kick_plan(reference_s, period_s):
 
 
 def kick_sources(kicks):
+    """One current source a kick, a Gaussian pulse of the kick's charge into its node.
+
+    A piecewise-linear triangle sets breakpoints, and at ff one of them left ngspice a step of 3e-24 s
+    ("timestep too small"), so the kicks are smooth and the step control resolves them."""
     lines = []
     for k, (moment, node, charge) in enumerate(kicks):
-        peak = charge / KICK_HALF_S
-        lines.append(f"ikick{k} 0 {node} pwl(0 0 {moment - KICK_HALF_S:.6e} 0 {moment:.6e} {peak:.6e} "
-                     f"{moment + KICK_HALF_S:.6e} 0)")
+        peak = charge / (KICK_SIGMA_S * math.sqrt(2 * math.pi))
+        lines.append(f"bkick{k} 0 {node} i = {peak:.9e} * exp(-0.5 * (time - {moment:.12e}) * (time - {moment:.12e})"
+                     f" / {KICK_SIGMA_S ** 2:.6e})")
     return "\n".join(lines) + "\n"
 
 
@@ -164,7 +169,8 @@ def analyse_kicks(wave, kicks):
     for k, (moment, node, charge) in enumerate(kicks):
         start = moments[k - 1] + KICK_SETTLE_S if k else moment - KICK_SPACING_S
         stop = moments[k + 1] - 2 * KICK_HALF_S if k + 1 < len(kicks) else moment + KICK_SPACING_S
-        fit = isf.fit_steps(crossing, rising, start, stop, [moment], KICK_SETTLE_S)
+        # a kick that lands on a zero crossing moves that crossing too
+        fit = isf.fit_steps(crossing, rising, start, stop, [moment], KICK_SETTLE_S, lead_s=KICK_HALF_S)
         period = fit["period_s"]
         rows.append({"node": node, "charge_c": charge, "phase": isf.phase_of(crossing, rising, moment, period),
                      "shift_rad": -2 * math.pi * float(fit["step_s"][0]) / period,

@@ -184,12 +184,6 @@ def test_mean_frequency_from_phase():
     assert figures.mean_frequency(3.0 + 2.01e9 * (t - t[0]), t) == pytest.approx(2.01e9)
 
 
-def test_noise_figures_wait_for_their_module(tmp_path):
-    import importlib.util
-    if importlib.util.find_spec("model.noise") is None:
-        assert run.noise_figures(tmp_path, {}, {}) == {}
-
-
 # ----------------------------------------------------------------------------
 #  Outage case
 # ----------------------------------------------------------------------------

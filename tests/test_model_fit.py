@@ -224,3 +224,13 @@ def test_fref_source_is_a_pulse_train_and_refuses_overlaps():
     assert times == pytest.approx([0, 1e-9, 1.1e-9, 2.1e-9, 2.2e-9, 3e-9, 3.1e-9, 4.1e-9, 4.2e-9])
     with pytest.raises(ModelError):
         fit.fref_source([1e-9, 2e-9], 1e-9)
+
+
+def test_cell_changes_are_the_settings_that_move_the_tracking_cells_alone():
+    schedule = fit.settings_schedule()
+    starts = [0.0] + [20e-9 + 10e-9 * (index - 1) for index in range(1, len(schedule))]
+    changes = fit.cell_changes(schedule, starts)
+    # eight cells on, sixteen off, eight on, after the acquisition bits
+    assert [cells for _, cells in changes] == [8, -16, 8]
+    assert changes[0][0] == starts[8]
+    assert fit.cell_changes([(16, 32, 8, False), (16, 32, 9, True)], [0.0, 1e-8]) == []

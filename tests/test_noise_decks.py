@@ -179,3 +179,15 @@ def test_binary_plots_are_read_and_a_cut_one_fails():
     assert noise_decks.checked_total(plots[0]).tolist() == pytest.approx([9e-24, 4e-24])
     with pytest.raises(NoiseError, match="cut short"):
         noise_decks.read_raw(CASES / "noise_binary_cut.rawtext")
+
+
+def test_each_kick_source_carries_its_charge_around_its_moment():
+    kicks = [(10e-9, "outp", 25e-15), (13e-9, "outn", -50e-15)]
+    lines = noise_decks.kick_sources(kicks).strip().split("\n")
+    assert [line.split()[:3] for line in lines] == [["bkick0", "0", "outp"], ["bkick1", "0", "outn"]]
+    time = np.arange(9.9e-9, 13.1e-9, 0.05e-12)
+    for line, (moment, _, charge) in zip(lines, kicks):
+        expression = line.split("i = ", 1)[1].replace("exp", "np.exp")
+        current = eval(expression, {"np": np, "time": time})
+        assert np.trapezoid(current, time) == pytest.approx(charge, rel=1e-6)
+        assert time[np.argmax(np.abs(current))] == pytest.approx(moment, abs=0.05e-12)

@@ -151,3 +151,30 @@ def test_print_refuses_a_figure_that_is_not_finite(capsys):
         noise.print_figures({"jitter_rms_ps": math.nan})
     noise.print_figures({"jitter_rms_ps": 1.25})
     assert capsys.readouterr().out == "jitter_rms_ps = 1.25\n"
+
+
+# ----------------------------------------------------------------------------
+#  Measurements shared with the model
+# ----------------------------------------------------------------------------
+
+def shared_oscillator():
+    held = [{"phase": 2 * math.pi * j / 16, "outp": 1.8 + 0.4 * math.sin(2 * math.pi * j / 16),
+             "outn": 1.8 - 0.4 * math.sin(2 * math.pi * j / 16)} for j in range(16)]
+    return {"frequency_hz": 1.96e9, "reference_s": 19e-9, "held": held, "trk_glitch_s": [2e-15, 5e-15, 3e-15]}
+
+
+def test_measure_runs_the_kick_deck_with_the_shared_oscillator_and_fails_without_its_waveform(tmp_path):
+    calls = []
+
+    def run(deck, name, parameters, control, files):
+        calls.append((deck, control, files))
+        return tmp_path
+
+    pushing = {"fast_hz_per_v": 15e6, "late_hz_per_v": 12e6, "bound_hz_per_v": 15e6}
+    kickback = {"kickback_steps_s": [1e-13, 5e-14], "reference_current_a": 1e-3}
+    with pytest.raises(NoiseError, match="isf.txt"):
+        noise.measure(run, "* codes\n", shared_oscillator(), kickback, 8.5e-12, 184e3, pushing, 1.8)
+    deck, control, files = calls[0]
+    assert deck == "isf.sp" and control["tmax"] == pytest.approx(2.5e-12)
+    assert files["model_codes.sp"] == "* codes\n"
+    assert files["isf_kicks.sp"].count("bkick") == 28
