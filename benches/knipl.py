@@ -250,6 +250,11 @@ def main():
     clock = Clock()
     setup = setup_from_environment()
     runner = decks.Runner(setup["folder"], setup["header"], setup["netlist"], setup["vdd"], setup["temp"])
+    # The logic is built first, so that a missing simulator fails the run before the decks.
+    started = clock.now()
+    logic = run.build(setup["folder"])
+    clock.part("logic_build", started)
+
     started = clock.now()
     parameters, measured = measure(setup, runner)
     (setup["folder"] / "parameters.json").write_text(json.dumps(parameters, indent=1))
@@ -258,9 +263,6 @@ def main():
         clock.parts[f"deck_{name}"] = seconds
     clock.part("deck_analysis", started + sum(runner.cpu_s.values()))
 
-    started = clock.now()
-    logic = run.build(setup["folder"])
-    clock.part("logic_build", started)
     started = clock.now()
     found, results = run.run(setup["folder"], parameters, cases.plan(setup["vdd"], setup["temp"]), logic)
     clock.part("cases", started)
