@@ -3,7 +3,7 @@ oscillator impulse sensitivity from charge kicks
 * ============================================================================
 *  isf.sp                 Charge kicks into the tank nodes
 * ============================================================================
-* isf_kicks.sp holds one current source a kick, each a 10 ps triangle into
+* isf_kicks.sp holds one current source a kick, each a Gaussian pulse into
 * outp or outn. Kicks are spaced so that each phase shift settles before the
 * next kick. Supplies and loads are those of model_dco.sp.
 

@@ -19,7 +19,7 @@ from .noise_loop import FREF_HZ
 STEP_MAX_S          = 2.5e-12        # 200 steps a period
 HELD_POINTS         = 16
 
-KICK_FIRST_S        = 8e-9
+KICK_FIRST_S        = 15e-9          # past the oscillator's start-up, whose drift the step fit can't follow
 KICK_SPACING_S      = 2.5e-9
 KICK_SETTLE_S       = 1.0e-9
 KICK_SIGMA_S        = 2.5e-12        # Gaussian kicks, which set no breakpoint
