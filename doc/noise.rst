@@ -65,7 +65,8 @@ Each run is measured once and serves both the model and the estimate.
      - phase steps at FREF's edges, the reference-rate supply current, and
        the TDC step of the loop model
    * - isf.sp
-     - 28 kicks at 200 steps a period, 12 into each tank node with
+     - 28 Gaussian kicks of current (2.5 ps sigma) six periods apart
+       from 15 ns, at 200 steps a period, 12 into each tank node with
        alternating signs, 25 fC, and four of 50 fC that check linearity
      - ISF of outp and of outn, dc and four harmonics each
    * - dco_noise.sp
