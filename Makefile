@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath $(BUILD))/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: all env rtl tb test loop model behavioural blocks phase timing signoff clean
+.PHONY: all env rtl tb test loop model behavioural blocks phase timing crossings signoff clean
 
 all: rtl
 
@@ -60,8 +60,12 @@ tb: $(RTL)
 #  Runs
 # ----------------------------------------------------------------------------
 
+# The 40-cycle transistor loop from a 50 ps step, over an hour of one core,
+# so it stays out of CI. Each corner's figures are kept in build/loop.
 loop: env rtl
-	signoff sim signoff/knipl.toml loop --corner $(CORNER)
+	mkdir -p $(BUILD)/loop
+	signoff sim benches/loop_long.toml loop40 --corner $(CORNER) --out $(BUILD)/loop/$(CORNER) \
+	    | tee $(BUILD)/loop/$(CORNER).txt
 
 # The model at one corner (block and noise runs, then the cases with cocotb
 # driving the RTL in Verilator, then the jitter and spur estimate), about 10
@@ -106,6 +110,15 @@ phase: env
 timing: env
 	mkdir -p $(BUILD)/timing
 	set -o pipefail; $(PYTHON) flow/timing.py --out $(BUILD)/timing | tee $(BUILD)/timing/timing.txt
+
+# Each block's bench at the crossings of the specification's ranges (slow
+# and cold, fast and hot at low supply, typical with high and low
+# passives), about an hour of one core, so it stays out of CI. The report is
+# kept in build/crossings.
+crossings: env
+	mkdir -p $(BUILD)/crossings
+	signoff run benches/crossings.toml -j $(JOBS) --out $(BUILD)/crossings/signoff \
+	    | tee $(BUILD)/crossings/report.txt
 
 signoff: env rtl
 	signoff run signoff/knipl.toml -j $(JOBS)
