@@ -68,7 +68,7 @@ loop: env rtl
 	    | tee $(BUILD)/loop/$(CORNER).txt
 
 # The model at one corner (block and noise runs, then the cases with cocotb
-# driving the RTL in Verilator, then the jitter and spur estimate), about 10
+# driving the RTL in Verilator, then the jitter and spur estimate), 10 to 13
 # minutes of one core, with its lock and phase-noise plots. signoff sim exits
 # with an error while any row of the bench is unmet, so the plots are drawn
 # from whatever results the run left, and fail if it left none.

@@ -155,7 +155,145 @@ reference spur are added in amplitude as if they lined up.
 5 Results
 ---------
 
-RESULTS
+The figures below come from bench model (``signoff sim signoff/knipl.toml
+model --corner CORNER``) on the schematics of the present blocks, with the
+estimate made on the loop fitted to the model's own tones. Every jitter and
+spur figure is a model estimate. The tt run was made after the merge of
+main, whose div_cml has a new bias, and the ss and ff runs on the branch
+just before it, with the same model and decks.
+
+The estimates are below.
+
+.. list-table:: Jitter and spur estimates by corner
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Integrated random jitter, 10 kHz to 50 MHz (ps rms)
+     - 0.56
+     - 0.73
+     - 0.41
+     - 2.0
+   * - Share of the oscillator (ps)
+     - 0.13
+     - 0.17
+     - 0.11
+     -
+   * - Share of the TDC's quantisation (ps)
+     - 0.45
+     - 0.64
+     - 0.32
+     -
+   * - Share of the delta-sigma modulator (ps)
+     - 0.25
+     - 0.27
+     - 0.21
+     -
+   * - Share of the reference, assumed (ps)
+     - 0.03
+     - 0.03
+     - 0.03
+     -
+   * - Share of the supply, assumed noise (ps)
+     - 0.15
+     - 0.15
+     - 0.08
+     -
+   * - Reference spur on the core clock (dBc)
+     - -70.1
+     - -71.3
+     - -71.1
+     - -40
+   * - TDC kickback, bound (dBc)
+     - -78.2
+     - -83.3
+     - -74.8
+     -
+   * - Supply ripple from the TDC and the logic (dBc)
+     - -77.0
+     - -77.6
+     - -82.7
+     -
+   * - Bank switching, bound (dBc)
+     - -86.6
+     - -83.0
+     - -92.8
+     -
+   * - Spur from 20 mV of 10 MHz supply ripple, stretch (dBc)
+     - -43.4
+     - -43.5
+     - -49.5
+     - -40
+
+The measurements behind them are below. The oscillator's phase noise is
+that of the free-running oscillator at the held codes.
+
+.. list-table:: Measured inputs of the estimate by corner
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Oscillator frequency at PVT 16, acquisition 32, 8 cells (GHz)
+     - 1.962
+     - 1.851
+     - 2.078
+   * - L(f) at 1 MHz, free running (dBc/Hz)
+     - -122.7
+     - -120.2
+     - -124.6
+   * - L(f) at 10 MHz, free running (dBc/Hz)
+     - -142.7
+     - -140.3
+     - -144.7
+   * - 1/f^3 corner (kHz)
+     - 0.1
+     - 0.4
+     - 1.0
+   * - TDC mean step (ps)
+     - 8.50
+     - 10.80
+     - 6.98
+   * - Tracking step (kHz)
+     - 183
+     - 187
+     - 158
+   * - Pushing 2 to 5 ns and 14 to 20 ns after the step (MHz/V)
+     - 12.4, 8.6
+     - 9.8, 12.3
+     - 0.7, 6.3
+   * - Reference-rate supply current of the TDC, retimer, div_out and ckv_buf (mA, amplitude at 100 MHz)
+     - 1.89
+     - 1.43
+     - 2.17
+   * - Kicks of twice the charge against the ISF (% of its rms)
+     - 5.6
+     - 5.8
+     - 7.9
+   * - Loop fitted to the tones: bandwidth (MHz)
+     - 1.11
+     - 1.39
+     - 0.81
+   * - Loop fitted to the tones: largest miss of a tone (of abs(H) = 1)
+     - 0.030
+     - 0.034
+     - 0.012
+
+The tracking bandwidth at ss is over its limit because the logic has no gain
+calibration yet (doc/failures/model-bandwidth-ss.rst), and the estimate
+there uses the loop as measured. At ff the temperature ramp loses lock
+(doc/failures/model-temperature-ramp-ff.rst). The phase-noise plot
+(doc/plots/phase_noise.png) shows each source on the core clock at tt.
+
+The whole bench took 10.7, 10.0 and 13.3 minutes of one core at tt, ss and
+ff (cpu_total_s), of which the ISF deck took 4.3, 2.8 and 3.7 minutes and the
+kickback deck 1.9, 2.0 and 3.1, while other simulations shared the machine.
 
 6 Limits of the estimate
 ------------------------
@@ -165,6 +303,9 @@ The noise at each point of the cycle is that of the circuit held there
 node's filtering between the carrier and its second harmonic is not
 resolved. The TDC's quantisation uses its mean step, and its nonlinearity
 and the comparators' own noise are left out. The loop outside the tones is
-the fitted form, not a measurement. Reference and supply noise are
-assumptions, not measurements. The kickback and cell-step spurs are bounds
-at the measurement's floor.
+the fitted form, not a measurement. The ISF's dc term, which sets the 1/f^3
+corner and the bias network's share, comes from the same 12 kicks a node as
+the harmonics, so one poor kick moves it
+(doc/failures/noise-isf-first-kick.rst). Reference and supply noise are
+assumptions, not measurements. The kickback and cell-step spurs are bounds at
+the measurement's floor.

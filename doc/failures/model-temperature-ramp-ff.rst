@@ -20,3 +20,14 @@ PVT choice that accounts for the temperature at lock. None is made here.
 The ramp itself runs at 2.75 C/us, far faster than any package, so its phase
 error during the ramp (55 ps at tt, 28 ps at ss) is mostly the loop's lag
 behind a frequency ramp. The loss of lock at ff does not depend on the rate.
+
+The ramp now runs over 600 us (0.28 C/us). With the first kick of the ISF
+deck at 15 ns, the same bench at ff (before the merge of main) locked the
+acquisition code at 39, needed 31.3 MHz of range against 22.7 MHz below that
+code, and lost lock by 1.04 us by the end of the ramp. At ss the code kept
+12 steps and the largest phase error was 18.7 ps.
+
+After the merge of main (div_cml's new bias) the tt run locked the code at
+32 and the ramp took it to 0, 0.7 MHz short of the 25.6 MHz it needed, but
+the tracking bank held the phase error to 19.2 ps, so tt now has no margin
+either.
