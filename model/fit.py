@@ -81,6 +81,58 @@ def retimer(wave, settle=2):
             "ckr_fall_delay_s": float(np.median(ckr_low - sample_low))}
 
 
+FREF_EDGE_S = 100e-12
+
+
+def fref_source(starts, high_s):
+    """model_fref.sp: FREF from a piecewise-linear source, a pulse rising at each start with 100 ps edges
+    and high for high_s."""
+    starts = np.asarray(starts, float)
+    if starts.size == 0 or np.any(np.diff(starts) <= high_s + 2 * FREF_EDGE_S) or starts[0] <= 0:
+        raise ModelError("FREF pulses must start after zero and each end before the next starts")
+    points = ["0 0"]
+    for start in starts:
+        points.append(f"{start:.12g} 0 {start + FREF_EDGE_S:.12g} {{vdd}} {start + FREF_EDGE_S + high_s:.12g} {{vdd}} "
+                      f"{start + 2 * FREF_EDGE_S + high_s:.12g} 0")
+    return "vfs fsrc 0 pwl(" + "\n+ ".join(points) + ")\n"
+
+
+def retimer_fine_starts(wave, starts, decisions, slots, span, step):
+    """FREF source edges that put a sampling edge at every step within span of each decision point.
+
+    decisions holds (CKV edge, decision) pairs, 'rise' or 'fall', as a first run found them. Each target
+    takes the next slot: FREF is placed so that the chosen CKV edge comes the target lag after FREF's
+    crossing at the retimer, with the buffer's delay and the CKV edges read from the first run, whose CKV
+    is the same. A target lag just short of the decision point is sampled a period later, so the targets
+    bracket each point from both sides."""
+    time = wave["time"]
+    half = 0.5 * float(np.max(wave["v(fref)"]))
+    crossing = crossings(time, wave["v(fref)"], half, "rise")
+    starts = np.asarray(starts, float)
+    index = np.searchsorted(crossing, starts)
+    if np.any(index >= crossing.size):
+        raise ModelError("a FREF edge of the first retimer run never reached the retimer")
+    buffer = float(np.median(crossing[index] - starts))
+    # CKV runs from a sine source, so its edges carry on beyond the first run with the period they show
+    edges = {}
+    for kind in ("rise", "fall"):
+        seen = crossings(time, wave["v(ckv)"], half, kind)
+        if seen.size < 16:
+            raise ModelError("the first retimer run shows too few CKV edges")
+        period = float(np.median(np.diff(seen[-16:])))
+        beyond = int(np.ceil((max(slots) + 2 * period - seen[-1]) / period)) if len(slots) else 0
+        edges[kind] = np.concatenate((seen, seen[-1] + period * np.arange(1, max(beyond, 0) + 2)))
+    targets = [(kind, decision + offset) for kind, decision in decisions
+               for offset in np.arange(-span, span + step / 2, step)]
+    if len(targets) > len(slots):
+        raise ModelError(f"{len(targets)} retimer targets need as many slots, not {len(slots)}")
+    found = []
+    for (kind, lag), slot in zip(targets, slots):
+        chosen = edges[kind][np.searchsorted(edges[kind], slot + 2 * span + buffer)]
+        found.append(float(chosen - lag - buffer))
+    return found
+
+
 # ----------------------------------------------------------------------------
 #  TDC
 # ----------------------------------------------------------------------------
@@ -138,10 +190,13 @@ def tdc_thresholds(conversions, period):
 SETTLED_FOR_S = 300e-12
 
 
-def tdc(wave, levels, read_after):
-    """TDC thresholds from conversions against a steady CKV."""
+def tdc(wave, levels, read_after, vdd):
+    """TDC thresholds from the conversions of one run, each read read_after its FREF edge."""
     time = wave["time"]
-    half = 0.5 * float(np.median(wave["v(vdd)"]))
+    half = 0.5 * vdd
+    missing = [f"v(q{k})" for k in range(levels) if f"v(q{k})" not in wave]
+    if missing or "v(fref)" not in wave or "v(ckv)" not in wave:
+        raise ModelError(f"the TDC run wrote no {(missing or ['v(fref) or v(ckv)'])[0]}")
     fref = crossings(time, wave["v(fref)"], half, "rise")
     ckv_rise = crossings(time, wave["v(ckv)"], half, "rise")
     ckv_fall = crossings(time, wave["v(ckv)"], half, "fall")
@@ -173,6 +228,13 @@ def tdc(wave, levels, read_after):
 # ----------------------------------------------------------------------------
 
 BASE = (16, 32, 8)
+PUSH_HOLDS = 2
+SUPPLY_EDGE_S = 100e-12
+
+# windows after the supply step: the bias network first moves the frequency further and then takes part of
+# it back over tens of nanoseconds
+PUSH_FAST_S = (2e-9, 5e-9)
+PUSH_LATE_S = (14e-9, 20e-9)
 
 
 def code_bits(pvt, acq):
@@ -185,19 +247,31 @@ def settings_schedule():
 
     The acquisition bits and the tracking cells come first, while the banks
     are settled. The PVT bank leaves a slow tail of some 100 kHz after each
-    change, so its bits come last, after the supply step and its return."""
+    change, so its bits come last, after the supply step and its return. The
+    supply stays raised for PUSH_HOLDS holds, long enough for the pushing's
+    late window."""
     pvt, acq, cells = BASE
     steps = [(pvt, acq, cells, False)]
     steps += [(pvt, acq ^ (1 << bit), cells, False) for bit in range(6)]
     steps += [(pvt, acq, cells, False), (pvt, acq, 16, False), (pvt, acq, 0, False), (pvt, acq, cells, False)]
-    steps += [(pvt, acq, cells, True), (pvt, acq, cells, False)]
+    steps += [(pvt, acq, cells, True)] * PUSH_HOLDS + [(pvt, acq, cells, False)]
     steps += [(pvt ^ (1 << bit), acq, cells, False) for bit in range(5)]
     return steps
 
 
+def cell_changes(schedule, starts):
+    """(start, cells switched) of every setting that changes the tracking cells alone, from a setting at the
+    nominal supply."""
+    found = []
+    for index in range(1, len(schedule)):
+        before, after = schedule[index - 1], schedule[index]
+        if before[:2] == after[:2] and before[2] != after[2] and not (before[3] or after[3]):
+            found.append((starts[index], after[2] - before[2]))
+    return found
+
+
 def temperature_schedule():
-    pvt, acq, cells = BASE
-    return [(pvt, acq, cells, False), (pvt, acq, 16, False)]
+    return [(*BASE, False)]
 
 
 def window_frequencies(edges, starts, hold, measure):
@@ -254,19 +328,15 @@ def oscillator(wave, schedule, lead, hold, measure, dvdd, driver_edge):
         raise ModelError("the oscillator run must start at the base codes")
     base_before = [max(b for b in range(index) if is_base[b]) if index else 0 for index in range(len(schedule))]
 
-    # bank bits, tracking cell and pushing against the base before each setting
+    # bank bits and tracking cell against the base before each setting
     coefficients = np.zeros(11)
     cells_seen = {}
-    pushing = None
     switches = {}
     for index, (pvt, acq, cells, raised) in enumerate(schedule):
-        if is_base[index]:
+        if is_base[index] or raised:
             continue
         base = base_before[index]
         changed = code_bits(pvt, acq) - code_bits(pvt0, acq0)
-        if raised:
-            pushing = (frequency_hz[index] / frequency_hz[base] - 1) / dvdd
-            continue
         if cells != cells0:
             cells_seen[cells] = inverse[index]
         else:
@@ -275,13 +345,18 @@ def oscillator(wave, schedule, lead, hold, measure, dvdd, driver_edge):
         bank = "trk" if cells != cells0 else ("pvt" if bit < 5 else "acq")
         if base == index - 1 and bank not in switches:
             switches[bank] = index
-    if 0 not in cells_seen or 16 not in cells_seen or pushing is None:
+    raised = [index for index, step in enumerate(schedule) if step[3]]
+    if 0 not in cells_seen or 16 not in cells_seen or not raised:
         raise ModelError("the oscillator run lacks the tracking settings or the supply step")
     if np.any(coefficients <= 0):
         raise ModelError("a bank bit does not lower the frequency")
     per_cell = (cells_seen[16] - cells_seen[0]) / 16
-    raised_index = [i for i, step in enumerate(schedule) if step[3]][0]
-    reference = base_before[raised_index]
+    raised_index = raised[-1]
+    reference = base_before[raised[0]]
+
+    # pushing from each period's frequency against the trend before the step
+    middle = (rise[1:] + rise[:-1]) / 2
+    pushing = fit_pushing(middle, 1 / np.diff(rise), starts[raised[0]] + SUPPLY_EDGE_S / 2, dvdd)
     constant = inverse[reference] - code_bits(pvt0, acq0) @ coefficients - cells0 * per_cell
 
     # clock paths at the base codes, at the nominal and at the raised supply
@@ -303,7 +378,8 @@ def oscillator(wave, schedule, lead, hold, measure, dvdd, driver_edge):
         return float(np.median(found))
 
     result = {"inverse_square_constant": float(constant), "inverse_square_bits": coefficients.tolist(),
-              "inverse_square_cell": float(per_cell), "pushing_per_v": float(pushing),
+              "inverse_square_cell": float(per_cell),
+              "pushing_per_v": pushing["late_hz_per_v"] / float(frequency_hz[reference]), "pushing": pushing,
               "frequency_base_hz": float(frequency_hz[reference]), "frequencies_hz": frequency_hz.tolist()}
     for name, later, earlier in (("ckv_rise", ckv_rise, rise), ("ckv_fall", ckv_fall, fall),
                                  ("ckv2", ckv2, rise), ("clk1g", clk1g, ckv_rise)):
@@ -322,13 +398,33 @@ def oscillator(wave, schedule, lead, hold, measure, dvdd, driver_edge):
     return result
 
 
+def fit_pushing(middle, frequency, step_at, dv):
+    """Frequency change per volt soon after a supply step and late after it, against the trend before it.
+
+    The larger of the two stands for every frequency of the supply's ripple and noise in the estimate,
+    and the late one is the loop model's static pushing."""
+    before = (middle > step_at - 5e-9) & (middle < step_at - 0.3e-9)
+    if before.sum() < 6:
+        raise ModelError("the supply step has too few periods before it")
+    trend = np.polyfit(middle[before] - step_at, frequency[before], 1)
+    change = (frequency - np.polyval(trend, middle - step_at)) / dv
+
+    def mean_in(window):
+        inside = (middle > step_at + window[0]) & (middle < step_at + window[1])
+        if inside.sum() < 4:
+            raise ModelError(f"the run ends before {window[1] * 1e9:.0f} ns after the supply step")
+        return float(np.mean(change[inside]))
+
+    fast, late = mean_in(PUSH_FAST_S), mean_in(PUSH_LATE_S)
+    return {"fast_hz_per_v": fast, "late_hz_per_v": late, "bound_hz_per_v": max(abs(fast), abs(late))}
+
+
 def temperature(wave, schedule, lead, hold, measure):
-    """Frequency at the base codes and the tracking step at a second temperature."""
+    """Frequency at the base codes at a second temperature."""
     tank = wave["v(outp)"] - wave["v(outn)"]
     rise = crossings(wave["time"], tank, 0.0, "rise")
     frequency_hz = window_frequencies(rise, lead - hold + hold * np.arange(len(schedule)), hold, measure)
-    return {"frequency_base_hz": float(frequency_hz[0]),
-            "inverse_square_cell": float((1 / frequency_hz[1] ** 2 - 1 / frequency_hz[0] ** 2) / (16 - BASE[2]))}
+    return {"frequency_base_hz": float(frequency_hz[0])}
 
 
 # ----------------------------------------------------------------------------
