@@ -166,3 +166,165 @@ covered.
        included, in tracking steps at both temperature ends of each corner.
        It is 3.99 to 4.74 steps.
      - Project row acq_step_window (at most 6 steps).
+
+3 Review of the repairs
+-----------------------
+
+The repairs after the first closed loop changed the architecture in five
+places: the logic's pipeline and coefficients, the TDC grid, the FREF path
+into the TDC, the bank switches and the closed-loop benches of the sign-off.
+The changed plan was reviewed before the design work by a reviewer who had
+only the specification and the changed plan. The reviewer worked each case
+by hand, with z-domain and Monte Carlo scripts, short ngspice runs on the kit
+and a Yosys and OpenSTA mapping of the first RTL. The plan was then fixed as
+the table says.
+
+.. list-table:: Findings of the review of the repairs
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The planned four-stage pipeline does not close at ss. The 12 by 16
+       normaliser multiply alone maps to 13.9 ns, the filter with its limits
+       to 26 ns and the filter stage with the modulator to about 53 ns, so
+       the loop would need eight or nine cycles, where the PVT gear's
+       proportional loop goes unstable and the settling run misses 20 ps.
+     - serious
+     - Alpha over the calibrated oscillator gain is a three-term shift-add
+       picked by the calibration, the edge search is split into one encoder
+       a CKV row, and the integral path and the modulator are pipelined
+       apart from the proportional path. The coefficients follow the
+       latency that timing gives.
+     - Branch logic, not yet on main: make timing there gives 0.001 ns of setup slack at ss with the 5 % derate (proportional latency 4, integral 9, alpha 11 2^-8). Main's RTL still times at -35.3 ns, so rows setup_slow and loop_lock rest on an unbuildable pipeline until that branch lands.
+   * - P2
+     - A comparator offset of 2 ps gives a largest step over 15 ps in
+       almost every mismatch sample, and a step sized for 8.5 ps at tt
+       reaches about 11.2 ps at ss before mismatch.
+     - serious
+     - About 7 ps at tt with 96 levels, comparator and row-buffer offsets
+       near 0.8 ps, a budget for the lines' delay mismatch, and the eight
+       mismatch samples also run at ss outside CI.
+     - Branch tdc, not yet on main, and not yet passing its bench. Row tdc_step_mismatch stays on the pending list.
+   * - P3
+     - With the TDC at about 80% of the loop's simulation time, the phase
+       sweep and the settling run cannot meet 15 and 25 minutes, and the
+       plan's bench budgets add up to about 520 CPU minutes, over 400.
+     - major
+     - The TDC's device count is cut, the benches without an LC tank run
+       without the 10 ps step limit, and the phase sweep is fine only near
+       the decision points. The CPU time of every bench is recorded.
+     - The datasheet's bench times from the CI sign-off. The TDC's device count has not been cut on main.
+   * - P4
+     - NMOS switches whose nodes sit at ground when on and at vdd/2 when off
+       forward-bias for 5 to 27 ns after every code change, until the bias
+       resistors move the nodes.
+     - major
+     - The switches are NMOS devices whose nodes are held at a follower bias vb in both states, so a code change moves no DC level. A two-stage driver turns each switch off over about 1 ns, and the bias follower tracks the switch's threshold over process and temperature.
+     - Rows dco_junction, dco_settle and dco_pushing of bench dco at every corner and both temperature ends.
+   * - P5
+     - With an acquisition step of six tracking steps and a decision on the
+       filter's output, one TDC step of dither moves the acquisition bank
+       back and forth at the edges of the 5 to 11 window.
+     - major
+     - Acquisition moves are decided on the integrator alone, with at least
+       two tracking steps of hysteresis.
+     - Branch logic, not yet on main.
+   * - P6
+     - The count check aliases modulo 64: at FCW 20 a reference that
+       returns after 16 missing edges passes it, and the loop takes up to
+       250 ps of error.
+     - minor
+     - The first CKR edge after the watchdog's missing-reference flag
+       always restarts the reference phase.
+     - Branch logic, not yet on main (the watchdog's flag restarts the reference phase).
+   * - P7
+     - Four TDC row drivers at 2 GHz take about 2.3 mW, over the 2 mW that
+       the power budget gave the TDC.
+     - minor
+     - The TDC is budgeted at 4 to 5 mW. The total stays near 27 mW against
+       50 mW.
+     - The power budget in the datasheet. The TDC on main is still the 88-level grid.
+
+4 Findings of the first loop review and their coverage
+-------------------------------------------------------
+
+The review of the first closed loop listed ten findings, L1 to L10. The table
+gives the run or test that now covers each, or says that the repair is not
+yet on the main line. A finding whose repair lives only on a branch is still
+open, and its rows stay on the pending list.
+
+.. list-table:: Findings L1 to L10
+   :header-rows: 1
+   :widths: 6 34 12 48
+
+   * - Id
+     - Finding
+     - State
+     - Covered by
+   * - L1
+     - The loop's phase error was read from the logic's own word.
+     - repaired
+     - Benches settle and loop read the oscillator's and the reference's
+       edges from the waveform (benches/loopwave.py), fail on a count check
+       missed inside the window and hold the word to the waveform within one
+       TDC step. tests/test_loopwave.py gives synthetic waveforms with a
+       swapped edge, a factor of 2 and a count slip. The drift at ss came
+       from the logic's restart while the CKV buffer's delay still settled
+       (doc/failures/loop-phase-drift.rst).
+   * - L2
+     - The TDC step was measured on a 4 ps grid and as a mean of edges.
+     - open
+     - The bench that resolves thresholds to 1 ps and reports the larger
+       edge is on branch tdc and does not yet pass. Bench tdc on the main
+       line still measures the old way, so its tdc_step figure is not the
+       repaired one.
+   * - L3
+     - The TDC's fold step summed the errors of 13 stages.
+     - open
+     - The 96-level grid of four rows is on branch tdc. Row
+       tdc_step_mismatch stays pending.
+   * - L4
+     - The retimer's offset against the TDC's zero was absorbed in the logic.
+     - open
+     - The FREF replica path is not built, and bench phase is not in the
+       sign-off. Row phase_monotonic stays pending.
+   * - L5
+     - The ff loop started off lock from open-loop presets.
+     - repaired
+     - benches/loop.py searches the presets in the whole deck with the
+       loop's code drivers and loads, checks the start within 50 kHz and
+       stops before the long run otherwise (bench loop and settle, every
+       corner). The ff shift is the tank's start-up in the whole deck
+       (doc/failures/loop-deck-shift.rst).
+   * - L6
+     - Most block benches had no rows and ran at one temperature.
+     - repaired
+     - Rows ckv_buf_*, div_cml_*, div_out_*, counter_* and retimer_* at
+       both temperature ends, at 1.9 GHz and at the top frequency, in every
+       sign-off, and make crossings outside it.
+   * - L7
+     - The runt check stopped at 2.05 GHz.
+     - repaired
+     - Rows enable_pulse and enable_runts of bench enable_sweep at the top
+       frequency of each corner.
+   * - L8
+     - The bank switches' junctions forward-biased at every cycle.
+     - repaired
+     - Rows dco_junction and dco_pushing of bench dco, every corner and
+       both temperature ends.
+   * - L9
+     - The logic could not close timing.
+     - open on the main line
+     - make timing (flow/timing.py). The pipelined logic on branch logic
+       closes at ss with 0.001 ns of slack. The main line's RTL still gives
+       -35.3 ns.
+   * - L10
+     - The power figure left out the logic and the drivers.
+     - open
+     - Bench loop does not yet print power_mw with the drivers and the
+       synthesised logic's power. Row power stays pending.
