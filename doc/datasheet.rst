@@ -22,11 +22,14 @@ bank, which a second-order delta-sigma modulator dithers at the reference
 rate. At each handoff the reference phase restarts on the measured phase and
 the gain normaliser carries the frequency state into the next bank.
 
-The design is a first cut. Every analog block is a schematic
-on kit devices with estimated wire loads, and no block is drawn yet. The
-figures below come from schematic simulations in ngspice, each naming its
-bench and run. Rows that are not met, and parts that are not built, are
-listed in signoff/pending.
+The design is in its second round. Every analog block is a schematic on kit
+devices with estimated wire loads, and no block is drawn yet. The bank
+switches are NMOS devices held at a follower bias in both states. The loop
+logic on the main line is still the first RTL, whose pipeline does not close
+timing at ss (section 7). The figures below come from schematic simulations
+in ngspice or from the edge-by-edge model, each naming its bench and run.
+Rows that are not met, and parts that are not built, are listed in
+signoff/pending.
 
 2 Ports
 -------
@@ -83,8 +86,11 @@ sits outside it and is co-simulated in the loop bench.
 ----------------
 
 The bank steps below were measured with the dco bench at tt and 27 C
-(schematic). The logic's gain normaliser uses them until the gain
-calibration exists.
+(schematic, signoff sim at d56fa5b). The logic constants in the last column
+were set from the first oscillator, whose PVT switches were PMOS devices held
+at vdd. The acquisition step is now 14 % larger and the step ratio 4.61, so
+the acquisition gear's gain and the handoff to tracking are off by that much
+until the gain calibration of the pipelined logic takes over.
 
 .. list-table:: Bank steps at tt, 27 C (bench dco, schematic)
    :header-rows: 1
@@ -95,24 +101,29 @@ calibration exists.
      - Codes per FREF
      - Logic constant
    * - PVT, 5 bits binary
-     - 10.61 MHz
-     - 9.42
-     - N_PVT = 603 (6.6 fixed point)
+     - 10.35 MHz
+     - 9.66
+     - N_PVT = 603 (set for 10.61 MHz)
    * - Acquisition, 6 bits
-     - 0.737 MHz
-     - 135.6
-     - N_ACQ = 8678
+     - 0.837 MHz
+     - 119.5
+     - N_ACQ = 8678 (set for 0.737 MHz)
    * - Tracking, 16 unit cells
-     - 183 kHz
-     - 546
-     - N_TRK = 34944
+     - 181.4 kHz
+     - 551
+     - N_TRK = 34944 (set for 183 kHz)
    * - Acquisition over tracking
-     - 4.0
+     - 4.61
      -
-     - STEP_RATIO = 256 (8 fraction bits)
+     - STEP_RATIO = 256 (set for 4.0)
 
-The tuning curves of every PVT code at tt, ss and ff are in
-plots/dco_tuning.png (bench dco, schematic).
+The tuning curves are in plots/dco_tuning.png (bench dco, schematic: ff at
+-40 C after the merge of d56fa5b, tt at -40 and 125 C and ss at 125 C on
+ef6bd0a).
+
+.. figure:: plots/dco_tuning.png
+
+   Oscillator tuning curves of every PVT code (bench dco, schematic).
 
 4 Results
 ---------
@@ -204,18 +215,28 @@ from schematics.
 5 Lock from reset
 -----------------
 
+The edge-by-edge model (model/, bench model) times every oscillator and
+divider edge from the delays and supply sensitivities that its block runs
+measure at the corner, and drives the RTL through cocotb. The lock transient
+below is its run at tt (make model at 1bf6d2e, schematic blocks). Its lock
+time from reset is under 1 us at FCW 19.5 and 20.5 at every corner (section
+8).
+
+.. figure:: plots/lock_model.png
+
+   Lock from reset at tt, edge-by-edge model with the RTL in cocotb (make
+   model at 1bf6d2e).
+
 The loop was first closed on behavioural stand-ins of the analog blocks, with
-the logic co-simulated (make behavioural, tt, FCW 20.25). The stand-ins
-model the blocks' timing at tt, and the retimer's decision lies 150 ps after
-the TDC's zero, as measured on the transistors. The run passes the PVT gear, enters the
-acquisition gear at 0.69 us and the tracking gear at 1.97 us, and holds the
-phase error under 20 ps from 3.30 us. Over the last cycles of the 10 us run
-the phase error is 3.0 ps rms and 4.8 ps at most. These figures come from
-the behavioural run, not from transistors.
+the logic co-simulated (make behavioural, tt, FCW 20.25, first cut). The run
+passes the PVT gear, enters the acquisition gear at 0.69 us and the tracking
+gear at 1.97 us, and holds the phase error under 20 ps from 3.30 us. These
+figures come from the behavioural run, not from transistors.
 
 .. figure:: plots/lock_behavioural.png
 
-   Lock from reset on behavioural blocks, gears marked (make behavioural).
+   Lock from reset on behavioural blocks, gears marked (make behavioural,
+   first cut).
 
 6 Blocks
 --------
@@ -268,14 +289,47 @@ The logic is synthesisable SystemVerilog in rtl/. The tracking gear uses
 alpha = 3 2^-6 and rho = 2^-11 after normalisation, on a pipeline fixed at
 two reference cycles. The PVT and acquisition gears use alpha = 2^-2 and
 2^-4. The count check allows five periods in the PVT gear and one in the
-later gears. The TDC period is averaged in every gear. The ΔΣ modulator keeps
-the tracking integer within 5 to 11 and moves the acquisition bank one step
-when it leaves that window.
+later gears. The ΔΣ modulator keeps the tracking integer within 5 to 11 and
+moves the acquisition bank one step when it leaves that window.
 
-The rule for a new FCW is part of the registers, which are not built yet.
-Loading an FCW will restart the sequencer at the PVT gear with the output
-gate left open, so the output stage must carry every gear change without a
-runt pulse.
+make timing synthesises the logic with Yosys onto sky130_fd_sc_hd and times
+it with OpenSTA at ss with a 5 % derate (flow/README.rst). For the pipelined
+logic the script also places and sizes the netlist in OpenROAD before timing
+it. The table gives the estimate for the RTL on the main
+line and for the pipelined logic that replaces it. The pipelined logic adds
+the lock detectors, the watchdog, the gain calibration and the register file,
+and has a proportional latency of four cycles and an integral latency of
+nine (alpha = 11 2^-8, rho = alpha 2^-8). It is not yet in the transistor
+benches, because it decodes the 96-level TDC that is still being finished.
+
+.. list-table:: Logic timing and power estimate (make timing)
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - Main line RTL
+     - Pipelined logic
+     - Note
+   * - setup slack at ss
+     - -35.3 ns
+     - 0.001 ns
+     - 10 ns CKR period, 5 % derate
+   * - hold slack at ss
+     - 0.62 ns
+     - 0.277 ns
+     -
+   * - cells, area
+     - 12045, 89357 um2
+     - 26134, 220780 um2
+     -
+   * - power at tt, tracking
+     - 13.4 mW
+     - 21.0 mW
+     - zero-delay activity of the tracking gear
+   * - run
+     - 5d89f75, 3.2 CPU min
+     - 3b17bdf, 4.0 CPU min
+     - synthesis estimate, not routed
 
 8 Bench times
 -------------

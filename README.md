@@ -53,8 +53,9 @@ built.
 ## Tools
 
 The project needs these tools on the PATH: ngspice 45 with its XSPICE code
-models and d_cosim for Icarus, Icarus Verilog 13, Python 3.11 with venv, GNU
-make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
+models and d_cosim for Icarus, Icarus Verilog 13, Verilator 5 (the model's
+cocotb runs), Python 3.11 with venv, GNU make, the SKY130 kit under
+`$PDK_ROOT`, Yosys and OpenROAD's OpenSTA for `make timing`, and `signoff`, the sign-off command
 that judges the project. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands
 in `signoff/pending` with its reason.
@@ -63,15 +64,23 @@ in `signoff/pending` with its reason.
 
 On a fresh machine, from a clone:
 
-    make loop        # the closed transistor loop at tt (sets up .venv first)
+    make model       # the model from reset at tt, with its lock plot (10 to 13 minutes of one core)
     make test        # unit tests of the measurement code and the logic benches
 
-`make signoff` runs the whole sign-off, `CORNER=ss make loop` the loop at
-another corner, and `make blocks` each block's own bench at one corner. Two
-runs are too long for CI and are kept as make targets with their results in
-the datasheet: `make behavioural` (the loop from reset on behavioural
-stand-ins, 20 to 40 minutes) and `make phase` (the variable-phase sweep at
-tt, ss and ff, one to two hours of one core each).
+`make model` sets up .venv, measures every block at tt through the sign-off's
+netlists, runs the edge-by-edge model with the RTL in cocotb, and writes
+doc/plots/lock_model.png and doc/plots/phase_noise.png. `CORNER=ss make model`
+runs it at another corner. `make signoff` runs the whole sign-off, and
+`make blocks` each block's own bench at one corner. Runs too long for CI are
+kept as make targets, with their results in the datasheet:
+
+| Target | Run | Time |
+|---|---|---|
+| `make loop` | the 40-cycle transistor loop from 50 ps off, at `CORNER` | over an hour of one core |
+| `make crossings` | the block benches at the crossings of the ranges | about 40 CPU minutes |
+| `make timing` | synthesis and timing of the logic at ss, power at tt | about 3 minutes |
+| `make phase` | the variable-phase sweep at tt, ss and ff | one to two hours of one core each |
+| `make behavioural` | the loop from reset on behavioural stand-ins | 20 to 40 minutes |
 
 ## Layout
 
@@ -81,7 +90,9 @@ tt, ss and ff, one to two hours of one core each).
 | benches/ | ngspice decks and the scripts that signoff runs |
 | behavioural/ | stand-ins that closed the loop first, never in a product deck |
 | rtl/ | the loop logic |
+| model/ | the edge-by-edge loop model, its fits and the noise estimate |
+| flow/ | synthesis and timing of the logic |
 | tb/ | Icarus benches of the logic |
 | doc/ | datasheet, review table, design failure notes, plots |
 | signoff/ | sign-off configuration, locked limits, open items |
-| tests/ | unit tests of the measurement code |
+| tests/ | unit tests of the measurement code, their cases and the planted faults |
