@@ -3,7 +3,8 @@ TDC conversion and its kickback on the tank, FREF firing once
 * ============================================================================
 *  kickback.sp            Oscillator with its whole CKV load, one conversion
 * ============================================================================
-* FREF rises at fref_at and falls 5 ns later, through a standard-cell buffer.
+* FREF rises at fref_at, falls 5 ns later and rises again fref_period after
+* the first rise, through a standard-cell buffer.
 * The TDC's code gives the model its step and offsets, the tank's zero
 * crossings give the phase steps at FREF's edges, and each block has its own
 * supply, so that the current drawn at the reference rate can be read apart
@@ -22,7 +23,7 @@ vout   vdd_out 0    {vdd}
 vbench vbench  0    {vdd}
 
 * reference and arm, through standard cells
-vfref  fref_pad 0   pulse(0 {vdd} {fref_at} 100p 100p 4.9n 10n)
+vfref  fref_pad 0   pulse(0 {vdd} {fref_at} 100p 100p 4.9n {fref_period})
 xbfref fref_pad 0 0 vbench vbench fref sky130_fd_sc_hd__buf_4
 vlarm  l_arm   0    0
 xdarm  l_arm 0 0 vbench vbench arm sky130_fd_sc_hd__inv_1

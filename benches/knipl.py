@@ -111,13 +111,15 @@ def measure_temperature(runner, temp):
     return result
 
 
-def measure_tdc(runner, setup):
+def measure_tdc(runner, setup, frequency_hz):
     """One TDC conversion on the running oscillator, which gives both the model's TDC thresholds and the
     kickback, the TDC's reference-rate current and the estimate's TDC step."""
     instance, outputs = noise_decks.tdc_instance(setup["netlist"])
     files = {"kickback_tdc.sp": instance, "model_codes.sp": decks.held_codes(fit.BASE)}
-    folder = runner.run("kickback.sp", "kickback", {"fref_at": noise_decks.FREF_AT_S},
-                        {"tmax": noise_decks.KICKBACK_STEP_S, "stop": noise_decks.KICKBACK_STOP_S}, files)
+    folder = runner.run("kickback.sp", "kickback",
+                        {"fref_at": noise_decks.FREF_AT_S, "fref_period": noise_decks.tdc_fref_period(frequency_hz)},
+                        {"tmax": noise_decks.KICKBACK_STEP_S,
+                         "stop": max(noise_decks.KICKBACK_STOP_S, noise_decks.tdc_stop(frequency_hz))}, files)
     code = noise_decks.code_wave(read_wrdata(folder / "kickback_q.txt"), outputs)
     tdc = fit.tdc(code, len(outputs), noise_decks.TDC_READ_AFTER_S, setup["vdd"])
     kickback = noise_decks.analyse_kickback(noise_decks.read_wrdata(folder / "kickback.txt"))
@@ -164,7 +166,7 @@ def measure(setup, runner):
     estimate's own runs on the same oscillator."""
     oscillator, tank = measure_oscillator(runner)
     warm = measure_temperature(runner, setup["temp"])
-    tdc, kickback = measure_tdc(runner, setup)
+    tdc, kickback = measure_tdc(runner, setup, oscillator["frequency_base_hz"])
     retimer = measure_retimer(runner)
     counter = measure_counter(runner)
     measured = noise.measure(runner.run, decks.held_codes(fit.BASE), tank, kickback, tdc["step_s"],

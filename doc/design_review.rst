@@ -200,7 +200,7 @@ the table says.
        a CKV row, and the integral path and the modulator are pipelined
        apart from the proportional path. The coefficients follow the
        latency that timing gives.
-     - Branch logic, not yet on main: make timing there gives 0.001 ns of setup slack at ss with the 5 % derate (proportional latency 4, integral 9, alpha 11 2^-8). Main's RTL still times at -35.3 ns, so rows setup_slow and loop_lock rest on an unbuildable pipeline until that branch lands.
+     - Branch logic, not yet on main: make timing there gives 0.001 ns of setup slack at ss with the 5 % derate (proportional latency 4, integral 9, alpha 11 2^-8). The main line's RTL still times at -35.3 ns, so rows setup_slow and loop_lock rest on an unbuildable pipeline until that branch lands.
    * - P2
      - A comparator offset of 2 ps gives a largest step over 15 ps in
        almost every mismatch sample, and a step sized for 8.5 ps at tt
@@ -218,7 +218,7 @@ the table says.
      - The TDC's device count is cut, the benches without an LC tank run
        without the 10 ps step limit, and the phase sweep is fine only near
        the decision points. The CPU time of every bench is recorded.
-     - The datasheet's bench times from the CI sign-off. The TDC's device count has not been cut on main.
+     - The datasheet's bench times from the CI sign-off of 4f182c9: 458 CPU minutes and 71 minutes of wall time, over the aim. The TDC's device count has not been cut on the main line.
    * - P4
      - NMOS switches whose nodes sit at ground when on and at vdd/2 when off
        forward-bias for 5 to 27 ns after every code change, until the bias
@@ -248,7 +248,7 @@ the table says.
      - minor
      - The TDC is budgeted at 4 to 5 mW. The total stays near 27 mW against
        50 mW.
-     - The power budget in the datasheet. The TDC on main is still the 88-level grid.
+     - The power budget in the datasheet. The 96-level TDC drew 12.1 mW in the loop deck on branch integrate, far over this budget, so P7 is open.
 
 4 Findings of the first loop review and their coverage
 -------------------------------------------------------
@@ -325,6 +325,8 @@ open, and its rows stay on the pending list.
        -35.3 ns.
    * - L10
      - The power figure left out the logic and the drivers.
-     - open
-     - Bench loop does not yet print power_mw with the drivers and the
-       synthesised logic's power. Row power stays pending.
+     - repaired
+     - Row power of bench loop at tt adds the FREF buffer's and the code
+       drivers' supply and the logic's power from its synthesised netlist
+       (make timing) to the blocks' supply, each printed apart (31.2 mW in
+       the CI sign-off of 4f182c9).

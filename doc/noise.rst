@@ -155,6 +155,10 @@ reference spur are added in amplitude as if they lined up.
 5 Results
 ---------
 
+These runs predate the NMOS bank switches of the oscillator. The figures of
+the present design, from the same bench after the repair of its TDC fit, are
+in the datasheet, section 8.
+
 The figures below come from bench model (``signoff sim signoff/knipl.toml
 model --corner CORNER``) on the schematics of the present blocks, with the
 estimate made on the loop fitted to the model's own tones. Every jitter and

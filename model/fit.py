@@ -148,6 +148,13 @@ def transitions(code):
     return rises, falls
 
 
+def majority(code):
+    """The code as the logic decodes it, after its five-level majority (the ends repeat their level)."""
+    code = np.asarray(code, int)
+    padded = np.concatenate(([code[0]] * 2, code, [code[-1]] * 2))
+    return (np.convolve(padded, np.ones(5, int), "valid") >= 3).astype(int)
+
+
 def tdc_thresholds(conversions, period):
     """Offsets and common step of the TDC thresholds.
 
@@ -213,7 +220,7 @@ def tdc(wave, levels, read_after, vdd):
         code = np.array([int(wave[f"v(q{k})"][row] > half) for k in range(levels)])
         if any((wave[f"v(q{k})"][earlier] > half) != code[k] for k in range(levels)):
             raise ModelError(f"the TDC code still moved within {SETTLED_FOR_S * 1e12:.0f} ps of its read")
-        rises, falls = transitions(code)
+        rises, falls = transitions(majority(code))
         rise_phase = float(ckv_rise[np.searchsorted(ckv_rise, start)] - start)
         fall_phase = float(ckv_fall[np.searchsorted(ckv_fall, start)] - start)
         conversions.append((rises, falls, rise_phase, fall_phase))

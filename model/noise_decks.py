@@ -40,6 +40,22 @@ CURRENT_FROM_S      = -0.2e-9        # the reference period of the supply curren
 KICKBACK_STOP_S     = FREF_AT_S + CURRENT_FROM_S + 1 / FREF_HZ + 0.3e-9
 TDC_READ_AFTER_S    = 2.5e-9         # every level has settled 1.9 ns after FREF at ss
 
+TDC_SECOND_AFTER_S  = 10.2e-9        # the second FREF rise, past the kickback window
+
+
+def tdc_fref_period(frequency_hz):
+    """FREF period of the TDC run, so that its second rise lands a quarter of a CKV period off the first.
+
+    One code of 88 levels misses its second like edge when its first edge lies in the last levels of a
+    half period, as it did at tt and ff once the bank switches moved the oscillator's frequency. A second
+    code half a half period away then shows both."""
+    halves = math.ceil(2 * TDC_SECOND_AFTER_S * frequency_hz)
+    return (halves + 0.5) / (2 * frequency_hz)
+
+
+def tdc_stop(frequency_hz):
+    return FREF_AT_S + tdc_fref_period(frequency_hz) + TDC_READ_AFTER_S + 0.5e-9
+
 # the tracking-cell steps of the model's oscillator run: fit window before and after each change
 GLITCH_BEFORE_S     = 4e-9
 GLITCH_AFTER_S      = 9.5e-9

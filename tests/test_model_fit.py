@@ -234,3 +234,12 @@ def test_cell_changes_are_the_settings_that_move_the_tracking_cells_alone():
     assert [cells for _, cells in changes] == [8, -16, 8]
     assert changes[0][0] == starts[8]
     assert fit.cell_changes([(16, 32, 8, False), (16, 32, 9, True)], [0.0, 1e-8]) == []
+
+
+def test_majority_clears_a_bubble_and_keeps_a_clean_edge():
+    clean = np.array([0] * 10 + [1] * 10)
+    assert np.array_equal(fit.majority(clean), clean)
+    bubbled = clean.copy()
+    bubbled[8] = 1
+    bubbled[11] = 0
+    assert np.array_equal(fit.majority(bubbled), clean)

@@ -191,3 +191,11 @@ def test_each_kick_source_carries_its_charge_around_its_moment():
         current = eval(expression, {"np": np, "time": time})
         assert np.trapezoid(current, time) == pytest.approx(charge, rel=1e-6)
         assert time[np.argmax(np.abs(current))] == pytest.approx(moment, abs=0.05e-12)
+
+
+def test_tdc_second_fref_lands_a_quarter_period_off():
+    for frequency in (1.7e9, 1.95e9, 2.3e9):
+        period = noise_decks.tdc_fref_period(frequency)
+        assert period >= noise_decks.TDC_SECOND_AFTER_S
+        assert abs((period * frequency) % 0.5 - 0.25) < 1e-9
+        assert noise_decks.tdc_stop(frequency) > noise_decks.FREF_AT_S + period + noise_decks.TDC_READ_AFTER_S

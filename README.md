@@ -28,27 +28,27 @@ Verilog.
 
 ## Results
 
-Every figure below comes from ngspice on schematics (no block is drawn
-yet), in the run named beside it. The datasheet (doc/datasheet.rst) has the
-details, and signoff/pending lists every row not met and every part not yet
-built.
+Every figure below comes from ngspice on schematics (no block is drawn yet)
+or from the edge-by-edge model, in the run named beside it. The datasheet
+(doc/datasheet.rst) has every row, and signoff/pending lists every row not
+met and every part not yet built. "CI" is the clean-clone CI sign-off of
+4f182c9.
 
 | Row | Figure | Limit | Status | Run | Source |
 |---|---|---|---|---|---|
-| range_low | 1.930 GHz (ff temp=-40) | at most 1.95 GHz | met | bench dco, tt, ss, ff at -40 and 125 C, CI sign-off of d0cc8aa | schematic |
-| range_high | 2.073 GHz (ss temp=125) | at least 2.05 GHz | met | bench dco, as above, CI sign-off of d0cc8aa | schematic |
-| pvt_overlap | 334 % (ff temp=-40) | at least 1 % | met | bench dco, as above, CI sign-off of d0cc8aa | schematic |
-| acq_overlap | 238 % (ss temp=125) | at least 1 % | met | bench dco, as above, CI sign-off of d0cc8aa | schematic |
-| acq_step_window | 4.74 steps (ss temp=125) | at most 6 | met | bench dco, as above, CI sign-off of d0cc8aa | schematic |
-| dco_stress | 1.954 V (ff temp=125) | at most 1.98 V | met | bench dco, as above, CI sign-off of d0cc8aa | schematic |
-| tdc_step | 14.0 ps (ss) | at most 15 ps | met | bench tdc, tt, ss, ff, CI sign-off of d0cc8aa | schematic |
-| tdc_span | 620 ps (ff) | at least 513 ps | met | bench tdc, tt, ss, ff, CI sign-off of d0cc8aa | schematic |
-| tdc_step_mismatch | 20.0 ps (tt sample 1) | at most 15 ps | not met | bench tdc, 8 mismatch samples at tt, CI sign-off of d0cc8aa | schematic |
-| phase_monotonic | 0 reversals (tt, ss) | 0 | not run in CI | phase sweep at tt and ss by hand, as make phase runs it, ff not finished | schematic |
-| enable_pulse | 0.479 ns (ss) | at least 0.4 ns | met | bench enable_sweep, tt, ss, ff, CI sign-off of d0cc8aa | schematic |
-| loop_lock_typical | 8.7 ps (tt) | at most 20 ps | met | bench loop at tt, CI sign-off of d0cc8aa | schematic |
-| loop_lock | 8.7 ps (tt), 6.8 ps (ss), no value at ff | at most 20 ps | not met at ff | bench loop at tt, ss, ff, CI sign-off of d0cc8aa | schematic |
-| power | 18.4 mW (tt) | at most 50 mW | met | bench loop at tt, CI sign-off of d0cc8aa | schematic |
+| range_low, range_high | 1.924 GHz (ff -40 C), 2.069 GHz (ss 125 C) | at most 1.95, at least 2.05 GHz | met | bench dco, every corner at -40 and 125 C, CI | schematic |
+| dco_junction, dco_pushing | 0.00054 uA, 11.9 MHz/V | at most 1 uA, 15 MHz/V | met | bench dco, as above, CI | schematic |
+| tdc_step | 14 ps (ss), on the first cut's 4 ps grid | at most 15 ps | met, bench not yet repaired | bench tdc, CI | schematic |
+| tdc_step_mismatch | 20 ps (tt sample 1) | at most 15 ps | not met | bench tdc, 8 samples at tt, CI | schematic |
+| enable_pulse | 0.435 ns (ff -40 C) | at least 0.4 ns | met | bench enable_sweep, CI | schematic |
+| loop_lock | 10.4 ps (ss); tt and ff fail | at most 20 ps | not met | bench settle, CI | schematic and fitted stand-ins |
+| loop_count | 0 (tt); ss and ff fail | 0 | not met | bench loop, CI | schematic |
+| power | 31.2 mW (tt), logic 13.4 mW of it | at most 50 mW | met | bench loop at tt, CI, logic from make timing | schematic and synthesis estimate |
+| lock_time | 2.80 us (ff) | at most 10 us | met | bench model, tt, ss, ff, signoff sim after the TDC fit repair | model |
+| track_bandwidth | 1.31 MHz (ss), 0.81 MHz (ff) | 0.8 to 1.25 MHz | not met at ss | bench model, as above | model |
+| random_jitter | 0.72 ps (ss) | at most 2 ps | met | bench model, as above | model estimate |
+| reference_spur | -67.9 dBc (tt) | at most -40 dBc | met | bench model, as above | model |
+| holdover | 86.8 ppm (ss) | at most 500 ppm | met | bench model, as above | model |
 
 ## Tools
 
