@@ -663,3 +663,8 @@ tt is over its 25 minutes.
      - 
      - 1.2
      - row ckv_buf_duty at every corner, patched copy
+
+The clean-clone CI run of e6da275 printed its own CPU minutes for the closed
+loop benches before this datasheet was committed: loop 28.7 (tt) and 23.6
+(ss, failed its word check), settle 34.7 (tt, failed its word check) and 28.7
+(ss). Its other runs had not ended, so the table above stays that of 4f182c9.
