@@ -41,6 +41,7 @@ CHECK_STOP_S     = 31e-9
 CHECK_FROM_S     = 19e-9                  # the tank settles within about 100 kHz by 15 ns (ss), 50 kHz by 19 ns
 TDC_READ_S       = 3.5e-9                 # a TDC code is read this long after its FREF edge
 SWEEP_LEAD_S     = 15e-9
+SWEEP_DRIFT_HZ   = 200e3                  # settled sweep windows move under 70 kHz between halves
 WORD_LAGS        = range(1, 6)
 SETTLED_S        = 2e-12                  # CKV's delay from the tank at the restart against its later median
 
@@ -50,6 +51,7 @@ CODE_LATENCY     = 2
 KIT_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_4"]
 DOMAINS   = ["dco", "buf", "div", "tdc", "cnt", "out", "frefb", "code"]
 CODE_BANKS = {"pvt": 5, "acq": 6, "trk": 16}
+BIAS_NODES = ["mir", "fb", "ref", "tg", "vr", "vb"]
 
 
 class LoopError(RuntimeError):
@@ -184,6 +186,35 @@ def write_params(folder, prefix, values):
     (folder / f"{prefix}_param.sp").write_text("\n".join(lines) + "\n")
 
 
+def bias_voltages(log, nodes=BIAS_NODES):
+    """Node voltages of the oscillator's bias from the printed operating point. A point that needed gmin
+    or source stepping is refused, since at ff the stepping ends on a bias state that is no solution."""
+    if re.search(r"stepping|no convergence|singular", log, re.I):
+        raise LoopError("the oscillator's bias point needed stepping, so it can't seed the decks")
+    values = {}
+    for node in nodes:
+        match = re.search(rf"^\s*v\(xdco\.{node}\)\s*=\s*(\S+)\s*$", log, re.M)
+        if not match:
+            raise LoopError(f"the bias point printed no voltage of node {node}")
+        try:
+            values[node] = float(match[1])
+        except ValueError:
+            raise LoopError(f"the bias point printed {match[1]!r} for node {node}") from None
+    return values
+
+
+def bias_start(setup):
+    """Seed the sweep and loop decks with the bias of the oscillator alone. In the whole deck at ff the
+    operating point fails, and true gmin stepping leaves the bias reference in a false high-current state
+    that takes 40 ns to relax; held as initial conditions, the bias starts where the circuit settles."""
+    folder = setup["folder"]
+    values = bias_voltages(ngspice(folder, ROOT / "benches/loop_bias.sp", "bias"))
+    for prefix, path in (("sweep", "xdco"), ("loop", "xtop.xdco")):
+        held = " ".join(f"v({path}.{node})={value:.6g}" for node, value in values.items())
+        (folder / f"{prefix}_bias.sp").write_text(f".ic {held}\n")
+    return values
+
+
 def fref_source(edges, node="fref_pad"):
     """FREF as a PWL with 100 ps edges and 50% duty."""
     points = ["0 0"]
@@ -315,8 +346,22 @@ def sweep(setup, settings, window_s, name, push_v=0.0):
     for index in range(len(settings)):
         start, stop = SWEEP_LEAD_S + index * window_s, SWEEP_LEAD_S + (index + 1) * window_s
         # the first 40% of each window lets the amplitude settle after the step
-        found.append(fitted_frequency(edges[(edges > start + 0.4 * (stop - start)) & (edges < stop)]))
+        found.append(window_frequency(edges, start + 0.4 * (stop - start), stop))
     return np.array(found), wave
+
+
+def window_frequency(edges, start_s, stop_s):
+    """Frequency of the edges in a sweep window. Where each half holds enough edges, halves that differ
+    by more than SWEEP_DRIFT_HZ show an oscillator still starting up, and the window is refused."""
+    edges = np.asarray(edges, float)
+    middle = (start_s + stop_s) / 2
+    halves = [edges[(edges > start_s) & (edges < middle)], edges[(edges > middle) & (edges < stop_s)]]
+    if min(half.size for half in halves) >= 4:
+        drift = fitted_frequency(halves[1]) - fitted_frequency(halves[0])
+        if abs(drift) > SWEEP_DRIFT_HZ:
+            raise LoopError(f"the tank moved {drift / 1e3:+.0f} kHz within the sweep window from "
+                            f"{start_s * 1e9:.1f} to {stop_s * 1e9:.1f} ns, so it had not settled")
+    return fitted_frequency(edges[(edges > start_s) & (edges < stop_s)])
 
 
 def inverse_square_fit(settings, found_hz):
@@ -636,6 +681,7 @@ def run(setup, cycles=RUN_CYCLES, step_steps=STEP_TDC_STEPS, step_ps=None):
     alpha, rho = design_coefficients()
     compile_logic(setup["folder"])
     write_corner(setup, "loop")
+    bias_start(setup)
     (setup["folder"] / "loop_top.sp").write_text(top_instance(setup["top_ports"]))
 
     presets = find_presets(setup, FCW * FREF_HZ)

@@ -6,8 +6,8 @@ KNIPL closed loop, every block on transistors, logic co-simulated
 * benches/loop.py runs this deck in its run folder and writes the files that
 * it includes there: loop_corner.sp (models, cells and the top level),
 * loop_param.sp, loop_fref.sp (the reference edges), loop_top.sp (the top
-* level and its bus loads) and loop_logic.sp (the co-simulated logic, or the
-* held codes of a preset check).
+* level and its bus loads), loop_logic.sp (the co-simulated logic, or the
+* held codes of a preset check) and loop_bias.sp (the oscillator's bias).
 
 .include loop_corner.sp
 .include loop_param.sp
@@ -60,6 +60,7 @@ xfref  fref_pad 0 0 vdd_fref vdd_fref fref  sky130_fd_sc_hd__buf_4
 * and the preset check uses the same step, so that the error is common.
 
 .ic v(xtop.outp)={vdd+0.3} v(xtop.outn)={vdd-0.3}
+.include loop_bias.sp
 .options bypass=1 klu
 
 .control

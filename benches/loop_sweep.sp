@@ -5,8 +5,8 @@ KNIPL preset sweep, oscillator with its code drivers and the loop's blocks but t
 * ============================================================================
 * benches/loop.py writes the included files into the run folder:
 * loop_corner.sp (models and cells), sweep_param.sp, sweep_fref.sp (the
-* reference edges) and sweep_codes.sp (the code drivers and their inputs,
-* stepped through the settings).
+* reference edges), sweep_codes.sp (the code drivers and their inputs,
+* stepped through the settings) and sweep_bias.sp (the oscillator's bias).
 
 .include loop_corner.sp
 .include sweep_param.sp
@@ -62,7 +62,10 @@ xfref  fref_pad 0 0 vdd_code vdd_code fref  sky130_fd_sc_hd__buf_4
 *  Run
 * ----------------------------------------------------------------------------
 
+* The bias is held at the oscillator's own operating point, because the
+* whole deck's fails at ff and gmin stepping leaves a false bias state.
 .ic v(outp)={vdd+0.3} v(outn)={vdd-0.3}
+.include sweep_bias.sp
 .options bypass=1 klu
 
 .control

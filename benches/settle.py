@@ -231,6 +231,7 @@ def run(setup, fitted=None, cycles=TRACK_CYCLES, max_step_s=25e-12):
     alpha, rho = loop.design_coefficients()
     loop.compile_logic(setup["folder"])
     loop.write_corner(setup, "loop")
+    loop.bias_start(setup)
     standins = [ROOT / "behavioural" / f"{name}.sp" for name in STAND_INS]
     loop.write_corner(setup, "settle", standins)
     write_tdc(setup)

@@ -101,6 +101,29 @@ def test_settled_frequency_of_a_steady_and_a_starting_oscillator():
         loop.settled_frequency(starting, 2e-9, 27e-9)
 
 
+def test_sweep_window_of_a_steady_tank():
+    edges = np.arange(40) / 2.02e9
+    assert loop.window_frequency(edges, 3.2e-9, 8e-9) == pytest.approx(2.02e9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sweep_window_of_a_tank_still_starting_fails(sign):
+    # 1 MHz a ns in either direction, as the whole deck's tank at ff
+    periods = 1 / (2.00e9 + sign * 1e15 * np.arange(40) / 2.0e9)
+    with pytest.raises(LoopError, match="had not settled"):
+        loop.window_frequency(np.cumsum(periods), 3.2e-9, 8e-9)
+
+
+def test_sweep_window_drift_under_the_limit_passes():
+    periods = 1 / (2.00e9 + 20e12 * np.arange(40) / 2.0e9)
+    assert loop.window_frequency(np.cumsum(periods), 3.2e-9, 8e-9) == pytest.approx(2.0001e9, abs=0.2e6)
+
+
+def test_sweep_window_without_edges_fails():
+    with pytest.raises(LoopError):
+        loop.window_frequency(np.arange(40) / 2.02e9, 30e-9, 32e-9)
+
+
 def tdc_wave(codes, edges, levels=88):
     times = np.sort(np.concatenate([edges + loop.TDC_READ_S - 1e-10, edges + loop.TDC_READ_S + 1e-10]))
     wave = {"time": times}
@@ -127,6 +150,22 @@ def test_tdc_times_need_an_edge_pair():
     edges = np.array([3e-9, 13e-9])
     with pytest.raises(LoopError):
         loop.tdc_times(tdc_wave([[1] * 88, [1] * 88], edges), edges, VDD, 88)
+
+
+# ----------------------------------------------------------------------------
+#  Bias operating point
+# ----------------------------------------------------------------------------
+
+def test_bias_voltages_of_a_printed_point():
+    values = loop.bias_voltages((CASES / "loop_bias_good.log").read_text())
+    assert values == {"mir": 1.1917493294, "fb": 1.3644880242, "ref": 0.67792610143, "tg": 0.68578697302,
+                      "vr": 1.1912732077, "vb": 0.54057759883}
+
+
+@pytest.mark.parametrize("name", ["loop_bias_stepped.log", "loop_bias_missing.log", "loop_bias_garbled.log"])
+def test_bad_bias_points_fail(name):
+    with pytest.raises(LoopError):
+        loop.bias_voltages((CASES / name).read_text())
 
 
 # ----------------------------------------------------------------------------
