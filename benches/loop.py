@@ -415,17 +415,20 @@ def check_deck(setup, pvt, acq, cells):
     edges = FIRST_EDGE_S + np.arange(3) / FREF_HZ
     (folder / "loop_fref.sp").write_text(fref_source(edges))
     write_params(folder, "loop", {"max_step": MAX_STEP_S, "stop": CHECK_STOP_S})
-    deck = (ROOT / "benches/loop.sp").read_text()
-    levels = levels_of(setup["top_ports"])
-    codes = " ".join(f"v(q{k})" for k in range(levels))
-    deck = deck.replace("wrdata loop.txt", f"wrdata loop.txt {codes}").replace("\nsave ", f"\nsave {codes} ")
-    (folder / "check.sp").write_text(deck)
+    (folder / "check.sp").write_text(with_tdc_levels((ROOT / "benches/loop.sp").read_text(), setup["top_ports"]))
     ngspice(folder, folder / "check.sp", "check")
+    levels = levels_of(setup["top_ports"])
     wave = read_wrdata(folder / "loop.txt")
     edges_tank = tank_edges(wave)
     found_hz = settled_frequency(edges_tank, CHECK_FROM_S, CHECK_STOP_S)
     high, low = tdc_times(wave, fref_edges(wave, setup["vdd"]), setup["vdd"], levels)
     return found_hz, high, low
+
+
+def with_tdc_levels(deck, top_ports):
+    """A loop deck that also saves and writes every TDC level."""
+    codes = " ".join(f"v(q{k})" for k in range(levels_of(top_ports)))
+    return deck.replace("wrdata loop.txt", f"wrdata loop.txt {codes}").replace("\nsave ", f"\nsave {codes} ")
 
 
 def settled_frequency(edges, start_s, stop_s):
@@ -501,9 +504,13 @@ def cosim_args(presets, log):
     return ", ".join(f'"{word}"' for word in words)
 
 
-def run_loop(setup, presets, edges, deck=ROOT / "benches/loop.sp", prefix="loop", params=None):
-    """The closed run of a deck, with the logic co-simulated; params adds to the deck's .param lines."""
+def run_loop(setup, presets, edges, deck=ROOT / "benches/loop.sp", prefix="loop", params=None, save_tdc=False):
+    """The closed run of a deck, with the logic co-simulated; params adds to the deck's .param lines, and
+    save_tdc keeps every TDC level in the waveform."""
     folder = setup["folder"]
+    if save_tdc:
+        (folder / "loop_tdc.sp").write_text(with_tdc_levels(pathlib.Path(deck).read_text(), setup["top_ports"]))
+        deck = folder / "loop_tdc.sp"
     (folder / f"{prefix}_logic.sp").write_text(
         logic_cosim(setup["top_ports"], setup["logic_ports"], setup["vdd"], cosim_args(presets, "cosim.log")))
     (folder / f"{prefix}_fref.sp").write_text(fref_source(edges))
@@ -675,7 +682,7 @@ def print_presets(presets):
     print_figure("tdc_period_steps", presets["tdc_high"] + presets["tdc_low"])
 
 
-def run(setup, cycles=RUN_CYCLES, step_steps=STEP_TDC_STEPS, step_ps=None):
+def run(setup, cycles=RUN_CYCLES, step_steps=STEP_TDC_STEPS, step_ps=None, save_tdc=False):
     """Presets, the closed run and its figures."""
     started = time.time()
     alpha, rho = design_coefficients()
@@ -693,7 +700,7 @@ def run(setup, cycles=RUN_CYCLES, step_steps=STEP_TDC_STEPS, step_ps=None):
     print(f"presets: {(time.time() - started) / 60:.1f} minutes", file=sys.stderr)
 
     edges, step_at = reference_edges(step_s, cycles)
-    wave = run_loop(setup, presets, edges)
+    wave = run_loop(setup, presets, edges, save_tdc=save_tdc)
     log = read_cosim_log(setup["folder"] / "cosim.log")
     figures = loop_figures(wave, log, setup["vdd"], step_at, cycles, alpha, rho, CODE_LATENCY)
     return presets, step_s, step_at, wave, figures
@@ -736,10 +743,10 @@ def report_figures(setup, step_at, figures, settle_cycles, model=None):
     return failures
 
 
-def bench(setup, cycles=RUN_CYCLES, step_ps=None, model=None):
+def bench(setup, cycles=RUN_CYCLES, step_ps=None, model=None, save_tdc=False):
     """The whole bench on a setup: presets, the closed run, its figures and power. model, where given, is
     the callable of report_figures; without it step_mismatch_pct is not printed, and its row fails."""
-    presets, step_s, step_at, wave, figures = run(setup, cycles, step_ps=step_ps)
+    presets, step_s, step_at, wave, figures = run(setup, cycles, step_ps=step_ps, save_tdc=save_tdc)
     setup["tdc_period_steps"] = presets["tdc_high"] + presets["tdc_low"]
     failures = report_figures(setup, step_at, figures, 10, model)
     if model is None:
@@ -765,8 +772,9 @@ def main():
     parser = argparse.ArgumentParser(description="Closed transistor loop with a phase step.")
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles from the restart")
     parser.add_argument("--step-ps", type=float, help="phase step in ps, in place of the TDC steps")
+    parser.add_argument("--save-tdc", action="store_true", help="keep every TDC level of the closed run")
     args = parser.parse_args()
-    bench(setup_from_environment(), args.cycles, args.step_ps)
+    bench(setup_from_environment(), args.cycles, args.step_ps, save_tdc=args.save_tdc)
 
 
 if __name__ == "__main__":

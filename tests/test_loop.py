@@ -54,6 +54,15 @@ def test_a_missing_subcircuit_or_module_fails(tmp_path):
         loop.logic_ports(empty)
 
 
+def test_a_deck_with_every_tdc_level():
+    ports = loop.subckt_ports(ROOT / "spice/knipl_top.sp", "knipl_top")
+    deck = loop.with_tdc_levels((ROOT / "benches/loop.sp").read_text(), ports)
+    save = next(line for line in deck.split("\n") if line.startswith("save "))
+    write = next(line for line in deck.split("\n") if line.startswith("wrdata loop.txt "))
+    for line in (save, write):
+        assert "v(q0) " in line and "v(q87) " in line and "v(xtop.ckv)" in line
+
+
 def test_code_levels_and_their_limits():
     levels = loop.code_levels(11, 40, 3)
     assert [levels[f"pvt{bit}"] for bit in range(5)] == [1, 1, 0, 1, 0]
