@@ -47,3 +47,7 @@ In the probe's sweep the two halves differ by about 3 MHz at ff, so the
 bench will stop there until the start-up settles within 19 ns. The loop
 bench itself was not run at ff, and the slow start-up, which belongs to the
 oscillator, was not traced further here.
+
+The 40 ns start-up at ff was later traced to the whole deck's operating
+point, which left the oscillator's bias reference in a false state that
+relaxes over about 40 ns (see loop-bias-operating-point).
