@@ -38,6 +38,7 @@ TRACK_CENTRE     = 8.0
 START_WINDOW_HZ  = 50e3
 PRESET_CHECKS    = 3
 CHECK_STOP_S     = 31e-9
+CHECK_CODES      = 5                      # TDC codes that the preset check reads, from the second FREF edge
 CHECK_FROM_S     = 19e-9                  # the tank settles within about 100 kHz by 15 ns (ss), 50 kHz by 19 ns
 TDC_READ_S       = 3.5e-9                 # a TDC code is read this long after its FREF edge
 SWEEP_LEAD_S     = 15e-9
@@ -298,8 +299,8 @@ def fitted_frequency(edges):
 
 
 def tdc_times(wave, edges, vdd, levels):
-    """Mean TDC high and low times in steps, from the codes read after each FREF edge but the first. CKV has
-    a 50% duty, so a time that no code shows is taken equal to the other."""
+    """Mean TDC high and low times in steps, from the codes read after each FREF edge but the first. Both
+    must be seen, since CKV's duty at the TDC is not 50% (53% at ff, 45% at ss)."""
     high, low = [], []
     for edge in edges[1:]:
         row = int(np.searchsorted(wave["time"], edge + TDC_READ_S))
@@ -308,9 +309,16 @@ def tdc_times(wave, edges, vdd, levels):
         high_steps, low_steps = high_low([int(wave[f"v(q{k})"][row] > vdd / 2) for k in range(levels)])
         high += [] if high_steps is None else [high_steps]
         low += [] if low_steps is None else [low_steps]
-    if not high and not low:
-        raise LoopError("the TDC codes of the preset check show no complete high or low time")
-    return float(np.mean(high or low)), float(np.mean(low or high))
+    if not high or not low:
+        raise LoopError(f"the TDC codes of the preset check show {len(high)} complete high and {len(low)} "
+                        "complete low times, and both are needed")
+    return float(np.mean(high)), float(np.mean(low))
+
+
+def check_timing():
+    """FREF edges and stop time of a preset check: the frequency window, and CHECK_CODES TDC codes."""
+    edges = FIRST_EDGE_S + np.arange(CHECK_CODES + 1) / FREF_HZ
+    return edges, max(CHECK_STOP_S, edges[-1] + TDC_READ_S + 0.5e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -408,13 +416,14 @@ def choose(search, target_hz, shift_hz):
 
 
 def check_deck(setup, pvt, acq, cells):
-    """The whole loop deck for CHECK_STOP_S with the codes held, the core clock running as in the loop."""
+    """The whole loop deck with the codes held, the core clock running as in the loop: the frequency up to
+    CHECK_STOP_S and the TDC's high and low times."""
     folder = setup["folder"]
     held = code_levels(pvt, acq, cells) | {"arm": 1, "en": 1}
     (folder / "loop_logic.sp").write_text(logic_held(setup["top_ports"], held))
-    edges = FIRST_EDGE_S + np.arange(3) / FREF_HZ
+    edges, stop = check_timing()
     (folder / "loop_fref.sp").write_text(fref_source(edges))
-    write_params(folder, "loop", {"max_step": MAX_STEP_S, "stop": CHECK_STOP_S})
+    write_params(folder, "loop", {"max_step": MAX_STEP_S, "stop": stop})
     (folder / "check.sp").write_text(with_tdc_levels((ROOT / "benches/loop.sp").read_text(), setup["top_ports"]))
     ngspice(folder, folder / "check.sp", "check")
     levels = levels_of(setup["top_ports"])

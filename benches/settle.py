@@ -203,9 +203,9 @@ def check_tdc(setup, params, pvt, acq, cells):
     folder = setup["folder"]
     held = loop.code_levels(pvt, acq, int(round(cells))) | {"arm": 1, "en": 1}
     (folder / "settle_logic.sp").write_text(loop.logic_held(setup["top_ports"], held))
-    edges = loop.FIRST_EDGE_S + np.arange(3) / loop.FREF_HZ
+    edges, stop = loop.check_timing()
     (folder / "settle_fref.sp").write_text(loop.fref_source(edges))
-    loop.write_params(folder, "settle", params | {"stop": loop.CHECK_STOP_S})
+    loop.write_params(folder, "settle", params | {"stop": stop})
     levels = loop.levels_of(setup["top_ports"])
     codes = " ".join(f"v(q{k})" for k in range(levels))
     deck = (ROOT / "benches/settle.sp").read_text()

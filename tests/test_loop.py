@@ -161,6 +161,20 @@ def test_tdc_times_need_an_edge_pair():
         loop.tdc_times(tdc_wave([[1] * 88, [1] * 88], edges), edges, VDD, 88)
 
 
+def test_tdc_times_need_a_high_and_a_low_time():
+    # the first rise too late for a high time in both codes, as in the ff check
+    edges = np.array([3e-9, 13e-9, 23e-9])
+    wave = tdc_wave([ckv_code(5, 37, 34), ckv_code(68 - 71, 37, 34), ckv_code(61 - 71, 37, 34)], edges)
+    with pytest.raises(LoopError, match="0 complete high"):
+        loop.tdc_times(wave, edges, VDD, 88)
+
+
+def test_check_timing_covers_the_window_and_the_codes():
+    edges, stop = loop.check_timing()
+    assert edges.size == loop.CHECK_CODES + 1 and edges[0] == loop.FIRST_EDGE_S
+    assert stop >= loop.CHECK_STOP_S and stop > edges[-1] + loop.TDC_READ_S
+
+
 # ----------------------------------------------------------------------------
 #  Bias operating point
 # ----------------------------------------------------------------------------
