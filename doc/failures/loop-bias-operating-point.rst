@@ -78,8 +78,9 @@ true gmin stepping at ff, for their other blocks.
 Bench loop at ff then ran to its end (31.0 CPU minutes). The first preset
 check met its prediction within 14.1 kHz, and the closed run gave no count
 error, a correction gain of 0.63 and a start 30.8 kHz off. It failed on the
-logic's word, which strayed 13.5 ps against a 7.4 ps TDC step (see
-loop-word-scatter).
+logic's word, which strayed 13.5 ps against a 7.4 ps TDC step. After the
+preset check's TDC period was mended the word strayed 9.8 ps against 6.9 ps
+(see loop-word-scatter).
 
 The slow relaxation itself belongs to the bias reference. A real power-up
 does not pass through this state, and the start-up of the reference from a

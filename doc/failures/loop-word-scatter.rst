@@ -49,7 +49,17 @@ taken from 19 to 31 ns) and stops the bench unless both a high and a low
 time were seen. In the loop run at ff its codes gave a high time of 38.5 and
 a low time of 33.6 steps, 72.1 in all, against 71 levels a period in the TDC
 bench of the same corner. The check costs 7.9 CPU minutes at ff in place of
-4.6.
+4.6. The whole loop bench at ff then gave a word mismatch of 9.8 ps against
+a 6.9 ps step (13.5 ps against 7.4 ps before) and a correction gain of 0.78
+(0.63 before), in 34.1 CPU minutes. It still fails.
+
+The rest at ff comes as two jumps of the word of about 8.5 ps (1.2 steps)
+between neighbouring cycles, while CKV's error moves by under 2 ps. A line
+fit of the check's codes against the waveform's FREF-to-CKV delay gives 7.08
+ps a level over levels 40 to 71, or 70.3 levels a period, against the 72.1
+of high plus low time, which were read over other levels. A single period
+can't normalise a line whose steps differ along its length, so the rest is
+the TDC's own non-linearity and is left to the TDC.
 
 The gain error does not explain the spread at tt, where the check's period
 (58.5 steps) agreed with the TDC bench (58) within 1%. Sorted by CKV's
@@ -58,4 +68,5 @@ phase differ by up to 14 ps. That fits quantisation on uneven steps: the TDC
 bench gives steps of 6 to 12 ps at tt, 4 to 12 ps at ff and 4 to 14 ps at
 ss. The check of the word against one mean TDC step stays as it is. The
 closed runs did not save the TDC levels, so the stray readings at tt were
-not traced to their levels. The option --save-tdc of benches/loop.py keeps them.
+not traced to their levels. The option --save-tdc of benches/loop.py keeps
+them.
