@@ -54,6 +54,15 @@ def test_a_missing_subcircuit_or_module_fails(tmp_path):
         loop.logic_ports(empty)
 
 
+def test_a_deck_with_every_tdc_level():
+    ports = loop.subckt_ports(ROOT / "spice/knipl_top.sp", "knipl_top")
+    deck = loop.with_tdc_levels((ROOT / "benches/loop.sp").read_text(), ports)
+    save = next(line for line in deck.split("\n") if line.startswith("save "))
+    write = next(line for line in deck.split("\n") if line.startswith("wrdata loop.txt "))
+    for line in (save, write):
+        assert "v(q0) " in line and "v(q87) " in line and "v(xtop.ckv)" in line
+
+
 def test_code_levels_and_their_limits():
     levels = loop.code_levels(11, 40, 3)
     assert [levels[f"pvt{bit}"] for bit in range(5)] == [1, 1, 0, 1, 0]
@@ -101,6 +110,29 @@ def test_settled_frequency_of_a_steady_and_a_starting_oscillator():
         loop.settled_frequency(starting, 2e-9, 27e-9)
 
 
+def test_sweep_window_of_a_steady_tank():
+    edges = np.arange(40) / 2.02e9
+    assert loop.window_frequency(edges, 3.2e-9, 8e-9) == pytest.approx(2.02e9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sweep_window_of_a_tank_still_starting_fails(sign):
+    # 1 MHz a ns in either direction, as the whole deck's tank at ff
+    periods = 1 / (2.00e9 + sign * 1e15 * np.arange(40) / 2.0e9)
+    with pytest.raises(LoopError, match="had not settled"):
+        loop.window_frequency(np.cumsum(periods), 3.2e-9, 8e-9)
+
+
+def test_sweep_window_drift_under_the_limit_passes():
+    periods = 1 / (2.00e9 + 20e12 * np.arange(40) / 2.0e9)
+    assert loop.window_frequency(np.cumsum(periods), 3.2e-9, 8e-9) == pytest.approx(2.0001e9, abs=0.2e6)
+
+
+def test_sweep_window_without_edges_fails():
+    with pytest.raises(LoopError):
+        loop.window_frequency(np.arange(40) / 2.02e9, 30e-9, 32e-9)
+
+
 def tdc_wave(codes, edges, levels=88):
     times = np.sort(np.concatenate([edges + loop.TDC_READ_S - 1e-10, edges + loop.TDC_READ_S + 1e-10]))
     wave = {"time": times}
@@ -127,6 +159,36 @@ def test_tdc_times_need_an_edge_pair():
     edges = np.array([3e-9, 13e-9])
     with pytest.raises(LoopError):
         loop.tdc_times(tdc_wave([[1] * 88, [1] * 88], edges), edges, VDD, 88)
+
+
+def test_tdc_times_need_a_high_and_a_low_time():
+    # the first rise too late for a high time in both codes, as in the ff check
+    edges = np.array([3e-9, 13e-9, 23e-9])
+    wave = tdc_wave([ckv_code(5, 37, 34), ckv_code(68 - 71, 37, 34), ckv_code(61 - 71, 37, 34)], edges)
+    with pytest.raises(LoopError, match="0 complete high"):
+        loop.tdc_times(wave, edges, VDD, 88)
+
+
+def test_check_timing_covers_the_window_and_the_codes():
+    edges, stop = loop.check_timing()
+    assert edges.size == loop.CHECK_CODES + 1 and edges[0] == loop.FIRST_EDGE_S
+    assert stop >= loop.CHECK_STOP_S and stop > edges[-1] + loop.TDC_READ_S
+
+
+# ----------------------------------------------------------------------------
+#  Bias operating point
+# ----------------------------------------------------------------------------
+
+def test_bias_voltages_of_a_printed_point():
+    values = loop.bias_voltages((CASES / "loop_bias_good.log").read_text())
+    assert values == {"mir": 1.1917493294, "fb": 1.3644880242, "ref": 0.67792610143, "tg": 0.68578697302,
+                      "vr": 1.1912732077, "vb": 0.54057759883}
+
+
+@pytest.mark.parametrize("name", ["loop_bias_stepped.log", "loop_bias_missing.log", "loop_bias_garbled.log"])
+def test_bad_bias_points_fail(name):
+    with pytest.raises(LoopError):
+        loop.bias_voltages((CASES / name).read_text())
 
 
 # ----------------------------------------------------------------------------
