@@ -32,7 +32,9 @@ $(VENV)/.done: requirements.txt
 #  Logic
 # ----------------------------------------------------------------------------
 
-RTL := rtl/tdc_decode.sv rtl/phase_detect.sv rtl/loop_filter.sv rtl/dsm2.sv rtl/sequencer.sv rtl/knipl_logic.sv
+RTL := rtl/synchroniser.sv rtl/tdc_decode.sv rtl/phase_detect.sv rtl/normaliser.sv \
+       rtl/loop_filter.sv rtl/dsm2.sv rtl/sequencer.sv rtl/gain_cal.sv rtl/lock_detect.sv \
+       rtl/watchdog.sv rtl/regs.sv rtl/knipl_logic.sv
 
 rtl: $(BUILD)/rtl/knipl_cosim.vvp
 

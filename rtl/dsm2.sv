@@ -3,64 +3,71 @@
 // ============================================================================
 
 module dsm2 #(
-    parameter int FRACTION = 16,
-    parameter int CELLS    = 16
+    parameter int CELLS = 16
 ) (
-    input  logic                  clk,
-    input  logic                  rst_n,
-    input  logic                  run,         // tracking gear
-    input  logic                  step,        // advance in this cycle, else hold
-    input  logic [FRACTION+4:0]   value,       // cells, 5 integer bits
-    output logic [4:0]            count,       // tracking cells switched in, 0 to 16
-    output logic [CELLS-1:0]      cells        // thermometer
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               run,         // tracking gear, else the state rests
+    input  logic signed [26:0] value,       // cells, 16 fraction bits
+    output logic [4:0]         count,       // tracking cells switched in, 0 to 16
+    output logic [CELLS-1:0]   cells        // thermometer
 );
 
-    logic [FRACTION-1:0] fraction;
-    logic [4:0]          whole;
-    assign fraction = value[FRACTION-1:0];
-    assign whole    = value[FRACTION+4:FRACTION];
+    // ------------------------------------------------------------------------
+    //  Output
+    // ------------------------------------------------------------------------
+    // The MASH 1-1 output c1 + c2 - c2' equals floor(x + s1 + s2) - c2' with
+    // the accumulators' previous sums s1 and s2, so the input reaches the
+    // output through one adder. The first accumulator rests at one half, so
+    // an integer input passes unchanged while the modulator is idle.
 
-    // two accumulators in cascade
-    // The first one starts at one half, so that its error is centred.
-    logic [FRACTION-1:0] sum1_q, sum2_q;
-    logic                carry2_q;
-    logic [FRACTION:0]   sum1, sum2;
+    logic [15:0]        sum1, sum2;
+    logic               carry2;
+    logic signed [27:0] total;
+    logic signed [11:0] level;
 
-    assign sum1 = {1'b0, sum1_q} + {1'b0, fraction};
-    assign sum2 = {1'b0, sum2_q} + {1'b0, sum1[FRACTION-1:0]};
+    assign total = 28'(value) + $signed({12'b0, sum1}) + $signed({12'b0, sum2}) - $signed({27'b0, carry2});
+    assign level = total[27:16];
 
-    // y = c1 + c2 - c2 delayed, within -1 and +2
-    logic signed [7:0] total;
-    assign total = $signed({3'b0, whole}) + $signed({7'b0, sum1[FRACTION]})
-                 + $signed({7'b0, sum2[FRACTION]}) - $signed({7'b0, carry2_q});
+    // ------------------------------------------------------------------------
+    //  Accumulators
+    // ------------------------------------------------------------------------
+
+    logic [16:0] first, second_total;
+    assign first        = {1'b0, sum1} + {1'b0, value[15:0]};
+    assign second_total = {1'b0, first[15:0]} + {1'b0, sum2};
+
+    logic [4:0] count_next;
+    always_comb begin
+        if (level < 0)
+            count_next = '0;
+        else if (level > 12'(CELLS))
+            count_next = 5'(CELLS);
+        else
+            count_next = level[4:0];
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sum1_q   <= FRACTION'(1) << (FRACTION - 1);
-            sum2_q   <= '0;
-            carry2_q <= 1'b0;
-            count    <= 5'(CELLS / 2);
-        end else if (!run) begin
-            sum1_q   <= FRACTION'(1) << (FRACTION - 1);
-            sum2_q   <= '0;
-            carry2_q <= 1'b0;
-            count    <= (whole > 5'(CELLS)) ? 5'(CELLS) : whole;
-        end else if (step) begin
-            sum1_q   <= sum1[FRACTION-1:0];
-            sum2_q   <= sum2[FRACTION-1:0];
-            carry2_q <= sum2[FRACTION];
-            if (total < 0)
-                count <= '0;
-            else if (total > 8'(CELLS))
-                count <= 5'(CELLS);
-            else
-                count <= total[4:0];
+            sum1   <= 16'h8000;
+            sum2   <= '0;
+            carry2 <= 1'b0;
+            count  <= 5'(CELLS / 2);
+            cells  <= {{(CELLS / 2){1'b0}}, {(CELLS / 2){1'b1}}};
+        end else begin
+            if (run) begin
+                sum1   <= first[15:0];
+                sum2   <= second_total[15:0];
+                carry2 <= second_total[16];
+            end else begin
+                sum1   <= 16'h8000;
+                sum2   <= '0;
+                carry2 <= 1'b0;
+            end
+            count <= count_next;
+            for (int k = 0; k < CELLS; k++)
+                cells[k] <= (5'(k) < count_next);
         end
-    end
-
-    always_comb begin
-        for (int k = 0; k < CELLS; k++)
-            cells[k] = (5'(k) < count);
     end
 
 endmodule

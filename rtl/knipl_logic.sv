@@ -1,219 +1,367 @@
 // ============================================================================
-//  knipl_logic.sv         KNIPL loop logic, CKR domain
+//  knipl_logic.sv         KNIPL loop logic
 // ============================================================================
 
 module knipl_logic #(
-    parameter logic [15:0] N_PVT           = 16'd603,    // codes per reference frequency, 10.6, dco bench at tt
-    parameter logic [15:0] N_ACQ           = 16'd8678,
-    parameter logic [15:0] N_TRK           = 16'd34944,
-    parameter logic [15:0] STEP_RATIO      = 16'd256,    // gain calibration will measure it, 10.6
-    parameter int          DWELL_PVT       = 64,
-    parameter int          DWELL_ACQ       = 128,
-    parameter int          ALPHA_PVT_SHIFT = 2,
-    parameter int          ALPHA_ACQ_SHIFT = 4,
-    parameter int          ALPHA_TRK_TIMES = 3,
-    parameter int          ALPHA_TRK_SHIFT = 6,
-    parameter int          RHO_SHIFT       = 11
+    parameter int STEPS = 96
 ) (
-    input  logic        ckr,
-    input  logic        rst_n,
-    input  logic [20:0] fcw,
-    input  logic [87:0] q,
-    input  logic [5:0]  count_rise,
-    input  logic [5:0]  count_fall,
-    input  logic        preset_en,
-    input  logic [4:0]  preset_pvt,
-    input  logic [5:0]  preset_acq,
-    input  logic [15:0] preset_trk,
-    output logic [4:0]  pvt,
-    output logic [5:0]  acq,
-    output logic [15:0] trk,
-    output logic        arm,
-    output logic        en,
-    output logic [1:0]  gear,
-    output logic [15:0] phase_error
+    // clocks and reset
+    input  logic             ckr,
+    input  logic             fref,
+    input  logic             ckv32,
+    input  logic             rst_n,
+
+    // phase words
+    input  logic [STEPS-1:0] q,
+    input  logic [5:0]       count_rise,
+    input  logic [5:0]       count_fall,
+
+    // straps
+    input  logic [20:0]      fcw,
+    input  logic             preset_en,
+    input  logic [4:0]       preset_pvt,
+    input  logic [5:0]       preset_acq,
+    input  logic [15:0]      preset_trk,
+
+    // register port, FREF
+    input  logic             reg_write,
+    input  logic [3:0]       reg_address,
+    input  logic [31:0]      reg_write_data,
+    output logic [31:0]      reg_read_data,
+
+    // banks and status
+    output logic [4:0]       pvt,
+    output logic [5:0]       acq,
+    output logic [15:0]      trk,
+    output logic             arm,
+    output logic             en,
+    output logic [1:0]       gear,
+    output logic             locked,
+    output logic [15:0]      phase_error
 );
 
-    // ------------------------------------------------------------------------
-    //  Input capture
-    // ------------------------------------------------------------------------
-    // The TDC code and the counts are captured on the falling CKR edge, half
-    // a reference period after FREF, where they are stable.
+    // word modes
+    localparam logic [2:0] MODE_IDLE   = 3'd0;
+    localparam logic [2:0] MODE_PVT    = 3'd1;
+    localparam logic [2:0] MODE_ACQ    = 3'd2;
+    localparam logic [2:0] MODE_CAL    = 3'd3;
+    localparam logic [2:0] MODE_TRK    = 3'd4;
+    localparam logic [2:0] MODE_MANUAL = 3'd5;
 
-    logic [87:0] q_q;
-    logic [5:0]  count_rise_q, count_fall_q;
-    logic        captured;
+    // ------------------------------------------------------------------------
+    //  Clocks and resets
+    // ------------------------------------------------------------------------
+    // The loop runs on the falling CKR edge, half a reference period after
+    // FREF, where the TDC and count words are stable. Each domain releases
+    // its reset through its own synchroniser.
 
-    always_ff @(negedge ckr or negedge rst_n) begin
-        if (!rst_n) begin
-            q_q          <= '0;
-            count_rise_q <= '0;
-            count_fall_q <= '0;
-            captured     <= 1'b0;
-        end else begin
-            q_q          <= q;
-            count_rise_q <= count_rise;
-            count_fall_q <= count_fall;
-            captured     <= 1'b1;
-        end
-    end
+    logic loop_clock, loop_rst_n, fref_rst_n, ckv32_rst_n;
+
+    assign loop_clock = ~ckr;
+
+    synchroniser u_loop_reset  (.clk(loop_clock), .rst_n(rst_n), .data(1'b1), .synced(loop_rst_n));
+    synchroniser u_fref_reset  (.clk(fref),       .rst_n(rst_n), .data(1'b1), .synced(fref_rst_n));
+    synchroniser u_ckv32_reset (.clk(ckv32),      .rst_n(rst_n), .data(1'b1), .synced(ckv32_rst_n));
 
     // TDC enable, high from reset on
     assign arm = 1'b1;
 
     // ------------------------------------------------------------------------
+    //  Registers and watchdog
+    // ------------------------------------------------------------------------
+
+    logic        fcw_load, cal_enable, override;
+    logic [20:0] fcw_word;
+    logic [7:0]  dwell_pvt, dwell_acq, alpha;
+    logic [3:0]  rho_shift;
+    logic [11:0] lock_limit, loss_limit;
+    logic [4:0]  override_pvt, override_cells;
+    logic [5:0]  override_acq;
+    logic [23:0] loop_status;
+    logic [15:0] n_trk, step_ratio;
+    logic        gap, missing, outage_toggle, long_outage;
+    logic [15:0] last_outage;
+
+    regs u_regs (
+        .fref           (fref),
+        .fref_rst_n     (fref_rst_n),
+        .fcw_strap      (fcw),
+        .write          (reg_write),
+        .address        (reg_address),
+        .write_data     (reg_write_data),
+        .read_data      (reg_read_data),
+        .loop_status    (loop_status),
+        .cal_n_trk      (n_trk),
+        .cal_step_ratio (step_ratio),
+        .missing        (missing),
+        .long_outage    (long_outage),
+        .outage_toggle  (outage_toggle),
+        .last_outage    (last_outage),
+        .clk            (loop_clock),
+        .rst_n          (loop_rst_n),
+        .fcw_load       (fcw_load),
+        .fcw            (fcw_word),
+        .cal_enable     (cal_enable),
+        .dwell_pvt      (dwell_pvt),
+        .dwell_acq      (dwell_acq),
+        .alpha          (alpha),
+        .rho_shift      (rho_shift),
+        .lock_limit     (lock_limit),
+        .loss_limit     (loss_limit),
+        .override       (override),
+        .override_pvt   (override_pvt),
+        .override_acq   (override_acq),
+        .override_cells (override_cells)
+    );
+
+    watchdog u_watchdog (
+        .clk           (loop_clock),
+        .rst_n         (loop_rst_n),
+        .gap           (gap),
+        .ckv32         (ckv32),
+        .ckv32_rst_n   (ckv32_rst_n),
+        .missing       (missing),
+        .outage_toggle (outage_toggle),
+        .last_outage   (last_outage),
+        .long_outage   (long_outage)
+    );
+
+    // ------------------------------------------------------------------------
     //  Phase measurement
     // ------------------------------------------------------------------------
 
-    logic [1:0]         quadrant;
-    logic [16:0]        eps;
-    logic               edges_ok;
-    logic [16:0]        period;
-    logic               decoded;
+    logic [6:0]  rise;
+    logic [5:0]  count_rise_1, count_fall_1;
+    logic [15:0] period, reciprocal;
+    logic        period_moved;
 
-    tdc_decode u_decode (
-        .clk      (ckr),
-        .rst_n    (rst_n),
-        .q        (q_q),
-        .captured (captured),
-        .quadrant (quadrant),
-        .edges_ok (edges_ok),
-        .eps      (eps),
-        .period   (period)
+    tdc_decode #(.STEPS(STEPS)) u_decode (
+        .clk          (loop_clock),
+        .rst_n        (loop_rst_n),
+        .q            (q),
+        .count_rise   (count_rise),
+        .count_fall   (count_fall),
+        .rise         (rise),
+        .count_rise_1 (count_rise_1),
+        .count_fall_1 (count_fall_1),
+        .period       (period),
+        .reciprocal   (reciprocal),
+        .period_moved (period_moved)
     );
 
-    // the edge search of a capture is registered one rising edge later
-    always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n)
-            decoded <= 1'b0;
-        else
-            decoded <= captured;
-    end
+    logic [17:0]            terms;
+    logic signed [26:0]     gain_edge, gain_edge_up, gain_edge_down;
+    logic [11:0]            fraction_steps;
+    logic                   ready;
 
-    logic [1:0]         gear_now;
-    logic               start, to_acq, to_trk, restart;
-    logic [21:0]        phv, phr, phv_q, phr_q;
-    logic signed [21:0] phe, phe_q;
-    logic               check_fail, check_fail_q;
-
-    phase_detect u_phase (
-        .clk          (ckr),
-        .rst_n        (rst_n),
-        .captured     (captured),
-        .quadrant     (quadrant),
-        .count_rise   (count_rise_q),
-        .count_fall   (count_fall_q),
-        .update       (decoded),
-        .wide_check   (gear_now == 2'd1),
-        .restart      (restart),
-        .fcw          (fcw),
-        .eps          (eps),
-        .edges_ok     (edges_ok),
-        .phv          (phv),
-        .phr          (phr),
-        .phe          (phe),
-        .check_fail   (check_fail),
-        .phv_q        (phv_q),
-        .phr_q        (phr_q),
-        .phe_q        (phe_q),
-        .check_fail_q (check_fail_q)
+    normaliser u_normaliser (
+        .clk            (loop_clock),
+        .rst_n          (loop_rst_n),
+        .alpha          (alpha),
+        .n_trk          (n_trk),
+        .reciprocal     (reciprocal),
+        .period         (period),
+        .fcw_fraction   (fcw_word[15:0]),
+        .terms          (terms),
+        .gain_edge      (gain_edge),
+        .gain_edge_up   (gain_edge_up),
+        .gain_edge_down (gain_edge_down),
+        .fraction_steps (fraction_steps),
+        .ready          (ready)
     );
 
-    assign phase_error = phe_q[21:6];
+    logic [2:0]         mode_now, mode_next, mode_s2, mode_s3, index_s2;
+    logic               handoff_pending, restart_taken;
+    logic [10:0]        product;
+    logic [11:0]        edge_s1, wrap_s1;
+    logic               wrap_up_s1;
+    logic               restart_s2, stale_s2, valid_s2, handoff_s2, check_fail_s2;
+    logic signed [21:0] phe_s3;
+    logic [21:0]        phr_s3;
+    logic               restart_s3, valid_s3, handoff_s3, check_fail_s3;
 
-    // ------------------------------------------------------------------------
-    //  Gears
-    // ------------------------------------------------------------------------
-
-    sequencer #(
-        .DWELL_PVT (DWELL_PVT),
-        .DWELL_ACQ (DWELL_ACQ)
-    ) u_sequencer (
-        .clk       (ckr),
-        .rst_n     (rst_n),
-        .update    (decoded),
-        .preset_en (preset_en),
-        .gear      (gear),
-        .gear_now  (gear_now),
-        .start     (start),
-        .to_acq    (to_acq),
-        .to_trk    (to_trk),
-        .restart   (restart),
-        .en        (en)
+    phase_detect #(.STEPS(STEPS)) u_phase (
+        .clk             (loop_clock),
+        .rst_n           (loop_rst_n),
+        .fcw             (fcw_word),
+        .fraction_steps  (fraction_steps),
+        .period          (period),
+        .reciprocal      (reciprocal),
+        .rise            (rise),
+        .count_rise      (count_rise_1),
+        .count_fall      (count_fall_1),
+        .mode_now        (mode_now),
+        .mode_next       (mode_next),
+        .handoff_pending (handoff_pending),
+        .gap             (gap),
+        .restart_taken   (restart_taken),
+        .product         (product),
+        .edge_s1         (edge_s1),
+        .wrap_s1         (wrap_s1),
+        .wrap_up_s1      (wrap_up_s1),
+        .mode_s2         (mode_s2),
+        .restart_s2      (restart_s2),
+        .stale_s2        (stale_s2),
+        .index_s2        (index_s2),
+        .valid_s2        (valid_s2),
+        .handoff_s2      (handoff_s2),
+        .check_fail_s2   (check_fail_s2),
+        .phe_s3          (phe_s3),
+        .phr_s3          (phr_s3),
+        .mode_s3         (mode_s3),
+        .restart_s3      (restart_s3),
+        .valid_s3        (valid_s3),
+        .handoff_s3      (handoff_s3),
+        .check_fail_s3   (check_fail_s3)
     );
 
     // ------------------------------------------------------------------------
-    //  Filter and banks
+    //  Gears, calibration and lock
     // ------------------------------------------------------------------------
 
-    logic [4:0]  pvt_code;
-    logic [5:0]  acq_code;
-    logic [20:0] trk_value, integrator;
-    logic        trk_step;
+    logic cal_done, cal_ok, cal_failed, cal_acq_up, lost;
+    logic [4:0]  cal_cells;
+    logic [20:0] cal_integrator;
 
-    loop_filter #(
-        .N_PVT           (N_PVT),
-        .N_ACQ           (N_ACQ),
-        .N_TRK           (N_TRK),
-        .STEP_RATIO      (STEP_RATIO),
-        .ALPHA_PVT_SHIFT (ALPHA_PVT_SHIFT),
-        .ALPHA_ACQ_SHIFT (ALPHA_ACQ_SHIFT),
-        .ALPHA_TRK_TIMES (ALPHA_TRK_TIMES),
-        .ALPHA_TRK_SHIFT (ALPHA_TRK_SHIFT),
-        .RHO_SHIFT       (RHO_SHIFT)
-    ) u_filter (
-        .clk        (ckr),
-        .rst_n      (rst_n),
-        .update     (decoded),
-        .gear       (gear),
-        .gear_now   (gear_now),
-        .start      (start),
-        .to_acq     (to_acq),
-        .to_trk     (to_trk),
-        .hold       (check_fail),
-        .phe        (phe),
-        .preset_en  (preset_en),
-        .preset_pvt (preset_pvt),
-        .preset_acq (preset_acq),
-        .preset_trk (preset_trk),
-        .pvt        (pvt_code),
-        .acq        (acq_code),
-        .trk_value  (trk_value),
-        .trk_step   (trk_step),
-        .integrator (integrator)
+    sequencer u_sequencer (
+        .clk             (loop_clock),
+        .rst_n           (loop_rst_n),
+        .fcw_load        (fcw_load),
+        .override        (override),
+        .cal_enable      (cal_enable),
+        .dwell_pvt       (dwell_pvt),
+        .dwell_acq       (dwell_acq),
+        .preset_en       (preset_en),
+        .ready           (ready),
+        .restart_taken   (restart_taken),
+        .cal_done        (cal_done),
+        .locked          (locked),
+        .lost            (lost),
+        .mode_now        (mode_now),
+        .mode_next       (mode_next),
+        .handoff_pending (handoff_pending),
+        .gear            (gear),
+        .en              (en)
     );
 
-    logic [4:0]  trk_count;
-    logic [15:0] trk_cells;
+    gain_cal u_cal (
+        .clk        (loop_clock),
+        .rst_n      (loop_rst_n),
+        .start      (handoff_s3 && mode_s3 == MODE_CAL),
+        .active     (mode_s3 == MODE_CAL),
+        .sample     (valid_s3 && mode_s3 == MODE_CAL),
+        .phe        (phe_s3),
+        .cells      (cal_cells),
+        .acq_up     (cal_acq_up),
+        .done       (cal_done),
+        .ok         (cal_ok),
+        .failed     (cal_failed),
+        .n_trk      (n_trk),
+        .step_ratio (step_ratio),
+        .integrator (cal_integrator)
+    );
+
+    lock_detect u_lock (
+        .clk        (loop_clock),
+        .rst_n      (loop_rst_n),
+        .tracking   (mode_s3 == MODE_TRK),
+        .valid      (valid_s3),
+        .phe        (phe_s3),
+        .lock_limit (lock_limit),
+        .loss_limit (loss_limit),
+        .locked     (locked),
+        .lost       (lost)
+    );
+
+    // ------------------------------------------------------------------------
+    //  Filter, modulator and banks
+    // ------------------------------------------------------------------------
+
+    logic [4:0]         pvt_code, trk_count;
+    logic [5:0]         acq_code;
+    logic [15:0]        trk_cells;
+    logic signed [26:0] dsm_value;
+    logic               dsm_run;
+    logic [20:0]        integrator;
+
+    loop_filter u_filter (
+        .clk            (loop_clock),
+        .rst_n          (loop_rst_n),
+        .terms          (terms),
+        .gain_edge      (gain_edge),
+        .gain_edge_up   (gain_edge_up),
+        .gain_edge_down (gain_edge_down),
+        .n_trk          (n_trk),
+        .step_ratio     (step_ratio),
+        .rho_shift      (rho_shift),
+        .product        (product),
+        .period         (period),
+        .rise           (rise),
+        .wrap_s1        (wrap_s1),
+        .wrap_up_s1     (wrap_up_s1),
+        .mode_s2        (mode_s2),
+        .valid_s2       (valid_s2),
+        .handoff_s2     (handoff_s2),
+        .index_s2       (index_s2),
+        .phe_s3         (phe_s3),
+        .mode_s3        (mode_s3),
+        .valid_s3       (valid_s3),
+        .handoff_s3     (handoff_s3),
+        .preset_pvt     (preset_pvt),
+        .preset_acq     (preset_acq),
+        .preset_trk     (preset_trk),
+        .override_pvt   (override_pvt),
+        .override_acq   (override_acq),
+        .override_cells (override_cells),
+        .cal_cells      (cal_cells),
+        .cal_acq_up     (cal_acq_up),
+        .cal_ok         (cal_ok),
+        .cal_integrator (cal_integrator),
+        .pvt            (pvt_code),
+        .acq            (acq_code),
+        .dsm_value      (dsm_value),
+        .dsm_run        (dsm_run),
+        .integrator     (integrator)
+    );
 
     dsm2 u_dsm (
-        .clk   (ckr),
-        .rst_n (rst_n),
-        .run   (gear_now == 2'd3),
-        .step  (trk_step),
-        .value (trk_value),
+        .clk   (loop_clock),
+        .rst_n (loop_rst_n),
+        .run   (dsm_run),
+        .value (dsm_value),
         .count (trk_count),
         .cells (trk_cells)
     );
 
     // ------------------------------------------------------------------------
-    //  Bank outputs
+    //  Outputs
     // ------------------------------------------------------------------------
-    // A preset start shows the preset codes from reset on, so that the
-    // oscillator keeps its preset frequency before the first processed edge.
+    // A preset start shows the preset codes from reset on, until the
+    // modulator carries the preset integrator, so that the oscillator keeps
+    // its preset frequency. The multiplexer select is a register of its own.
 
     logic        show_preset;
     logic [15:0] preset_cells;
 
-    assign show_preset = preset_en && (gear == 2'd0);
+    always_ff @(posedge loop_clock or negedge loop_rst_n) begin
+        if (!loop_rst_n)
+            show_preset <= 1'b1;
+        else if ((mode_s2 == MODE_TRK && index_s2 == 3'd3) || (mode_s2 != MODE_IDLE && mode_s2 != MODE_TRK))
+            show_preset <= 1'b0;
+    end
 
     always_comb begin
         for (int k = 0; k < 16; k++)
             preset_cells[k] = (5'(k) < 5'(preset_trk >> 12));
     end
 
-    assign pvt = show_preset ? preset_pvt   : pvt_code;
-    assign acq = show_preset ? preset_acq   : acq_code;
-    assign trk = show_preset ? preset_cells : trk_cells;
+    assign pvt = (show_preset && preset_en) ? preset_pvt   : pvt_code;
+    assign acq = (show_preset && preset_en) ? preset_acq   : acq_code;
+    assign trk = (show_preset && preset_en) ? preset_cells : trk_cells;
+
+    assign phase_error = valid_s3 ? phe_s3[21:6] : 16'd0;
+
+    assign loop_status = {trk_count, acq_code, pvt_code,
+                          mode_now == MODE_MANUAL, cal_failed, cal_ok, en, locked, mode_now};
 
 endmodule

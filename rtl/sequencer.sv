@@ -2,59 +2,112 @@
 //  sequencer.sv           Gear sequence, dwell counts and handoffs
 // ============================================================================
 
-module sequencer #(
-    parameter int DWELL_PVT = 64,       // reference cycles in the PVT gear
-    parameter int DWELL_ACQ = 128       // reference cycles in the acquisition gear
-) (
+module sequencer (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       update,          // a new capture is processed this cycle
-    input  logic       preset_en,
-    output logic [1:0] gear,            // registered, 0 reset, 1 PVT, 2 acquisition, 3 tracking
-    output logic [1:0] gear_now,        // gear of this cycle's computation
-    output logic       start,           // first processed cycle after reset
-    output logic       to_acq,          // PVT to acquisition handoff in this cycle
-    output logic       to_trk,          // acquisition to tracking handoff in this cycle
-    output logic       restart,         // zero-phase restart in this cycle
-    output logic       en
+    input  logic       fcw_load,         // pulse, an FCW was loaded
+    input  logic       override,         // manual codes
+    input  logic       cal_enable,
+    input  logic [7:0] dwell_pvt,        // reference cycles in the PVT gear
+    input  logic [7:0] dwell_acq,        // reference cycles in the acquisition gear
+    input  logic       preset_en,        // the first load starts in tracking
+    input  logic       ready,            // the gain normaliser has settled
+    input  logic       restart_taken,    // a word restarts with the pending handoff
+    input  logic       cal_done,
+    input  logic       locked,
+    input  logic       lost,
+    output logic [2:0] mode_now,         // mode of the words reaching stage 2
+    output logic [2:0] mode_next,        // mode after the pending handoff
+    output logic       handoff_pending,
+    output logic [1:0] gear,             // 0 idle or manual, 1 PVT, 2 acquisition and calibration, 3 tracking
+    output logic       en                // output gate, open from the first lock
 );
 
-    localparam logic [1:0] GEAR_RESET = 2'd0;
-    localparam logic [1:0] GEAR_PVT   = 2'd1;
-    localparam logic [1:0] GEAR_ACQ   = 2'd2;
-    localparam logic [1:0] GEAR_TRK   = 2'd3;
+    // word modes
+    localparam logic [2:0] MODE_IDLE   = 3'd0;
+    localparam logic [2:0] MODE_PVT    = 3'd1;
+    localparam logic [2:0] MODE_ACQ    = 3'd2;
+    localparam logic [2:0] MODE_CAL    = 3'd3;
+    localparam logic [2:0] MODE_TRK    = 3'd4;
+    localparam logic [2:0] MODE_MANUAL = 3'd5;
 
-    // cycles already spent in the current gear
+    logic       pending, calibrated;
     logic [7:0] dwell;
 
-    assign start   = update && (gear == GEAR_RESET);
-    assign to_acq  = update && (gear == GEAR_PVT) && (dwell == 8'(DWELL_PVT));
-    assign to_trk  = update && (gear == GEAR_ACQ) && (dwell == 8'(DWELL_ACQ));
-    assign restart = start | to_acq | to_trk;
+    assign handoff_pending = pending && ready;
 
     always_comb begin
-        gear_now = gear;
-        if (start)
-            gear_now = preset_en ? GEAR_TRK : GEAR_PVT;
-        else if (to_acq)
-            gear_now = GEAR_ACQ;
-        else if (to_trk)
-            gear_now = GEAR_TRK;
+        case (mode_now)
+            MODE_PVT:           gear = 2'd1;
+            MODE_ACQ, MODE_CAL: gear = 2'd2;
+            MODE_TRK:           gear = 2'd3;
+            default:            gear = 2'd0;
+        endcase
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            gear  <= GEAR_RESET;
-            dwell <= '0;
-            en    <= 1'b0;
-        end else if (update) begin
-            gear <= gear_now;
-            if (restart)
-                dwell <= 8'd1;
-            else if (gear != GEAR_TRK)
+            mode_now   <= MODE_IDLE;
+            mode_next  <= MODE_IDLE;
+            pending    <= 1'b0;
+            calibrated <= 1'b0;
+            dwell      <= '0;
+            en         <= 1'b0;
+        end else begin
+
+            // handoff taken by a word
+            if (restart_taken) begin
+                mode_now <= mode_next;
+                pending  <= 1'b0;
+                dwell    <= 8'd1;
+                if (mode_now == MODE_IDLE && mode_next == MODE_TRK)
+                    en <= 1'b1;
+            end else if (!pending && dwell != 8'hFF) begin
                 dwell <= dwell + 8'd1;
-            if (gear_now == GEAR_TRK)
+            end
+
+            if (locked)
                 en <= 1'b1;
+
+            // next gear
+            if (override) begin
+                if (mode_now != MODE_MANUAL || restart_taken) begin
+                    mode_now <= MODE_MANUAL;
+                    pending  <= 1'b0;
+                end
+            end else if (mode_now == MODE_MANUAL && !pending) begin
+                mode_next <= MODE_PVT;
+                pending   <= 1'b1;
+            end else if (fcw_load) begin
+                mode_next  <= (mode_now == MODE_IDLE && preset_en) ? MODE_TRK : MODE_PVT;
+                pending    <= 1'b1;
+                calibrated <= 1'b0;
+            end else if (!pending && !restart_taken) begin
+                case (mode_now)
+                    MODE_PVT:
+                        if (dwell == dwell_pvt - 8'd1) begin
+                            mode_next <= MODE_ACQ;
+                            pending   <= 1'b1;
+                        end
+                    MODE_ACQ:
+                        if (dwell == dwell_acq - 8'd1) begin
+                            mode_next <= (cal_enable && !calibrated) ? MODE_CAL : MODE_TRK;
+                            pending   <= 1'b1;
+                        end
+                    MODE_CAL:
+                        if (cal_done) begin
+                            mode_next  <= MODE_TRK;
+                            pending    <= 1'b1;
+                            calibrated <= 1'b1;
+                        end
+                    MODE_TRK:
+                        if (lost) begin
+                            mode_next <= MODE_ACQ;
+                            pending   <= 1'b1;
+                        end
+                    default: ;
+                endcase
+            end
         end
     end
 

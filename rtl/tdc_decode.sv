@@ -1,170 +1,194 @@
 // ============================================================================
-//  tdc_decode.sv          TDC edge search and period normalisation
+//  tdc_decode.sv          TDC row encoders, merge and period average
 // ============================================================================
 
 module tdc_decode #(
-    parameter int STEPS         = 88,   // TDC levels
-    parameter int NOMINAL_HALF  = 29,   // half period in steps before any average
-    parameter int AVERAGE_SHIFT = 4     // first-order average, weight 2^-4
+    parameter int          STEPS         = 96,
+    parameter logic [15:0] NOMINAL_HALF  = 16'd9088,   // 35.5 steps, 2.0 GHz at 7 ps
+    parameter int          AVERAGE_SHIFT = 4,
+    parameter logic [15:0] MOVE_LIMIT    = 16'd32      // 1/8 step
 ) (
     input  logic             clk,
     input  logic             rst_n,
-    input  logic [STEPS-1:0] q,          // captured code, q[k] = CKV at t0 + k*D
-    input  logic             captured,   // q was captured on the last falling edge
-    output logic [1:0]       quadrant,   // of the first rising edge, for the count choice
-    output logic             edges_ok,   // registered, a rising and a falling edge were found
-    output logic [16:0]      eps,        // registered edge over the period, 1.16
-    output logic [16:0]      period      // averaged period, steps with 8 fraction bits
+    input  logic [STEPS-1:0] q,             // q[k] = CKV at the TDC's level k
+    input  logic [5:0]       count_rise,
+    input  logic [5:0]       count_fall,
+    output logic [6:0]       rise,          // stage 1, first rising edge, STEPS if none
+    output logic [5:0]       count_rise_1,  // stage 1 copies of the captures
+    output logic [5:0]       count_fall_1,
+    output logic [15:0]      period,        // steps, 8 fraction bits
+    output logic [15:0]      reciprocal,    // 2^21 / period in steps
+    output logic             period_moved   // period and reciprocal changed
 );
 
-    localparam int TREE  = 128;
-    localparam int LEVELS = 7;
+    localparam int ROWS  = 4;
+    localparam int WIDTH = STEPS / ROWS;    // levels seen by one CKV row
 
     // ------------------------------------------------------------------------
-    //  Edge search
+    //  Capture
     // ------------------------------------------------------------------------
+    // The loop clock is the falling CKR edge, half a reference period after
+    // FREF, where the TDC code and both count captures are stable.
 
-    // lowest set bit, log-depth tree
-    function automatic logic [LEVELS:0] first_set(input logic [TREE-1:0] vector);
-        logic [TREE-1:0]   found;
-        logic [LEVELS-1:0] index [TREE];
-        for (int k = 0; k < TREE; k++) begin
-            found[k] = vector[k];
-            index[k] = '0;
-        end
-        for (int level = 1; level <= LEVELS; level++) begin
-            for (int node = 0; node < (TREE >> level); node++) begin
-                if (found[2*node]) begin
-                    index[node] = index[2*node];
-                end else begin
-                    index[node] = index[2*node+1] | LEVELS'(1 << (level - 1));
-                end
-                found[node] = found[2*node] | found[2*node+1];
-            end
-        end
-        return {found[0], index[0]};
+    logic [STEPS-1:0] q_c;
+    logic [5:0]       count_rise_c, count_fall_c;
+
+    always_ff @(posedge clk) begin
+        q_c          <= q;
+        count_rise_c <= count_rise;
+        count_fall_c <= count_fall;
+    end
+
+    // ------------------------------------------------------------------------
+    //  Row encoders
+    // ------------------------------------------------------------------------
+    // Level k = 4 i - 3 j + offset, so row j of the grid holds every fourth
+    // level. Each row finds its own edges, and the merge adds the four row
+    // indices: an edge at level e has ceil((e - r) / 4) samples of row r
+    // before it, and these add up to e. A row that misses an edge counts all
+    // its samples, so an edge beyond the code adds up to STEPS.
+
+    function automatic logic [4:0] first_set(input logic [WIDTH-1:0] vector);
+        logic [4:0] index;
+        index = 5'(WIDTH);
+        for (int m = WIDTH - 1; m >= 0; m--)
+            if (vector[m])
+                index = 5'(m);
+        return index;
     endfunction
 
-    // bubble filter
-    // A five-level majority removes up to two bubbles that the Vernier's
-    // latches leave near an edge, and moves a clean edge by no level.
-    logic [STEPS-1:0] clean;
-    logic [STEPS+3:0] padded;
-    assign padded = {{2{q[STEPS-1]}}, q, {2{q[0]}}};
-    always_comb begin
-        for (int k = 0; k < STEPS; k++)
-            clean[k] = (3'(padded[k]) + 3'(padded[k+1]) + 3'(padded[k+2])
-                        + 3'(padded[k+3]) + 3'(padded[k+4])) >= 3'd3;
-    end
-
-    // transitions, bit k marks an edge between levels k-1 and k
-    logic [TREE-1:0] rises, falls;
-    always_comb begin
-        rises = '0;
-        falls = '0;
-        for (int k = 1; k < STEPS; k++) begin
-            rises[k] = ~clean[k-1] &  clean[k];
-            falls[k] =  clean[k-1] & ~clean[k];
-        end
-    end
-
-    // edges of the other kind after the first edge of each kind
-    // prefix OR in log depth
-    function automatic logic [TREE-1:0] any_below(input logic [TREE-1:0] vector);
-        logic [TREE-1:0] span;
+    function automatic logic [WIDTH-1:0] above_first(input logic [WIDTH-1:0] vector);
+        logic [WIDTH-1:0] span;
         span = vector;
-        for (int distance = 1; distance < TREE; distance = distance * 2)
+        for (int distance = 1; distance < WIDTH; distance = distance * 2)
             span = span | (span << distance);
         return span << 1;
     endfunction
 
-    logic [TREE-1:0] after_rise, after_fall;
-    assign after_rise = any_below(rises);
-    assign after_fall = any_below(falls);
+    logic [ROWS-1:0][4:0] row_rise, row_fall, row_fall_after, row_rise_after;
 
-    logic                rise_ok, fall_ok, high_seen, low_seen;
-    logic [LEVELS-1:0]   rise, fall, fall_after, rise_after;
+    always_comb begin
+        for (int r = 0; r < ROWS; r++) begin
+            logic [WIDTH-1:0] sample, previous, rises, falls;
+            for (int m = 0; m < WIDTH; m++)
+                sample[m] = q_c[ROWS * m + r];
+            // level 0 stands before the first sample of every row
+            previous = {sample[WIDTH-2:0], q_c[0]};
+            rises  = sample & ~previous;
+            falls  = ~sample & previous;
+            row_rise[r]       = first_set(rises);
+            row_fall[r]       = first_set(falls);
+            row_fall_after[r] = first_set(falls & above_first(rises));
+            row_rise_after[r] = first_set(rises & above_first(falls));
+        end
+    end
 
-    assign {rise_ok, rise}         = first_set(rises);
-    assign {fall_ok, fall}         = first_set(falls);
-    assign {high_seen, fall_after} = first_set(falls & after_rise);
-    assign {low_seen, rise_after}  = first_set(rises & after_fall);
+    function automatic logic [6:0] merge(input logic [ROWS-1:0][4:0] index);
+        return 7'(index[0]) + 7'(index[1]) + 7'(index[2]) + 7'(index[3]);
+    endfunction
 
-    // high and low times seen in this code
-    logic [LEVELS-1:0] high_steps, low_steps;
-    assign high_steps = fall_after - rise;
-    assign low_steps  = rise_after - fall;
+    logic [6:0] fall, fall_after, rise_after;
+
+    always_ff @(posedge clk) begin
+        rise         <= merge(row_rise);
+        fall         <= merge(row_fall);
+        fall_after   <= merge(row_fall_after);
+        rise_after   <= merge(row_rise_after);
+        count_rise_1 <= count_rise_c;
+        count_fall_1 <= count_fall_c;
+    end
 
     // ------------------------------------------------------------------------
-    //  High and low time averages
+    //  High and low times
     // ------------------------------------------------------------------------
 
-    localparam logic [15:0] HALF_RESET   = 16'(NOMINAL_HALF * 256);
-    localparam logic [15:0] SHARE_RESET  = 16'h8000;
-    localparam logic [19:0] RECIP_RESET  = 20'((64'd1 << 32) / (2 * NOMINAL_HALF * 256));
+    logic [6:0] high_steps, low_steps;
+    logic       high_seen, low_seen;
 
-    logic [15:0] high_avg, low_avg;     // steps, 8 fraction bits
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            high_steps <= '0;
+            low_steps  <= '0;
+            high_seen  <= 1'b0;
+            low_seen   <= 1'b0;
+        end else begin
+            high_steps <= fall_after - rise;
+            low_steps  <= rise_after - fall;
+            high_seen  <= fall_after < 7'(STEPS);
+            low_seen   <= rise_after < 7'(STEPS);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    //  Averages
+    // ------------------------------------------------------------------------
+    // First-order averages of the high and low times, each within half to
+    // twice its present value. The period is their sum.
+
+    localparam logic [15:0] SHARE_RESET = 16'h8000;
+    localparam logic [15:0] RECIP_RESET = 16'((64'd1 << 29) / (2 * NOMINAL_HALF));
+
+    logic [15:0] high_average, low_average;
     logic [15:0] share;                 // high time over period, 16 fraction bits
-    logic [19:0] recip;                 // 2^32 / period
 
-    assign period = {1'b0, high_avg} + {1'b0, low_avg};
-
-    // plausibility window, half to twice the current average
-    function automatic logic plausible(input logic [LEVELS-1:0] steps, input logic [15:0] average);
+    function automatic logic plausible(input logic [6:0] steps, input logic [15:0] average);
         logic [15:0] scaled;
         scaled = {1'b0, steps, 8'b0};
         return (scaled >= (average >> 1)) && (scaled <= {average[14:0], 1'b0});
     endfunction
 
-    // The times are registered first and averaged one cycle later, which
-    // keeps the averages off the half-cycle path of the edge search.
-    logic [LEVELS-1:0] high_q, low_q;
-    logic              high_seen_q, low_seen_q;
-
-    logic high_use, low_use;
-    assign high_use = high_seen_q & plausible(high_q, high_avg);
-    assign low_use  = low_seen_q  & plausible(low_q,  low_avg);
-
-    function automatic logic [15:0] average_step(input logic [15:0] average, input logic [LEVELS-1:0] steps);
+    function automatic logic [15:0] average_step(input logic [15:0] average, input logic [6:0] steps);
         logic signed [17:0] difference;
         difference = $signed({2'b0, steps, 8'b0}) - $signed({2'b0, average});
         return 16'($signed({2'b0, average}) + (difference >>> AVERAGE_SHIFT));
     endfunction
 
+    logic high_use, low_use;
+    assign high_use = high_seen & plausible(high_steps, high_average);
+    assign low_use  = low_seen  & plausible(low_steps,  low_average);
+
     // ------------------------------------------------------------------------
     //  Sequential divider
     // ------------------------------------------------------------------------
-    // One quotient bit a cycle, q = (numerator << 16) / denominator with a
-    // 20-bit quotient. It alternates between a duty-cycle operation and the
-    // reciprocal of the period, so the reciprocal is refreshed every 42 cycles.
-    // While both times are visible the duty operation measures the share of
-    // the high time. While only one time is visible it rebuilds the period
-    // from that time and the last share, so the period follows temperature.
+    // One quotient bit a cycle, quotient = (numerator << 16) / denominator.
+    // It runs only when an average has moved by MOVE_LIMIT since it was last
+    // used. While both times are visible it measures the share of the high
+    // time, while only one is visible it rebuilds the other from the share,
+    // and once the period has moved it refreshes the reciprocal.
 
-    typedef enum logic [1:0] {
-        OP_SHARE     = 2'd0,
-        OP_FROM_HIGH = 2'd1,
-        OP_FROM_LOW  = 2'd2,
-        OP_RECIP     = 2'd3
-    } operation_t;
+    localparam logic [1:0] OP_SHARE     = 2'd0;
+    localparam logic [1:0] OP_FROM_HIGH = 2'd1;
+    localparam logic [1:0] OP_FROM_LOW  = 2'd2;
+    localparam logic [1:0] OP_RECIP     = 2'd3;
 
-    operation_t        operation;
-    logic              busy;
-    logic [4:0]        bit_count;
-    logic [17:0]       remainder;
-    logic [16:0]       denominator;
-    logic [19:0]       dividend_low;
-    logic [19:0]       quotient;
-    logic [15:0]       kept_half;       // the measured time the operation started from
-    logic              saw_both, saw_high, saw_low;
+    logic [1:0]  operation;
+    logic        busy, recip_next;
+    logic [4:0]  bit_count;
+    logic [17:0] remainder;
+    logic [16:0] denominator;
+    logic [19:0] dividend_low;
+    logic [19:0] quotient;
+    logic [15:0] kept_half;
+    logic [15:0] used_high, used_low;
+    logic        saw_both, saw_high, saw_low;
+
+    logic [16:0] period_now;
+    assign period_now = {1'b0, high_average} + {1'b0, low_average};
+
+    function automatic logic moved(input logic [16:0] now, input logic [16:0] used);
+        return (now > used) ? (now - used >= 17'(MOVE_LIMIT)) : (used - now >= 17'(MOVE_LIMIT));
+    endfunction
+
+    logic high_moved, low_moved, period_move;
+    assign high_moved  = moved({1'b0, high_average}, {1'b0, used_high});
+    assign low_moved   = moved({1'b0, low_average},  {1'b0, used_low});
+    assign period_move = moved(period_now, {1'b0, period});
 
     logic [17:0] trial;
-    assign trial = {remainder[16:0], dividend_low[19]};
-
     logic        finish;
-    assign finish = busy && (bit_count == 5'd0);
-
     logic [19:0] quotient_next;
+    assign trial         = {remainder[16:0], dividend_low[19]};
+    assign finish        = busy && (bit_count == 5'd0);
     assign quotient_next = {quotient[18:0], trial >= {1'b0, denominator}};
 
     // rebuilt time, at least 4 steps
@@ -173,79 +197,106 @@ module tdc_decode #(
     assign rebuilt_other = (quotient_next[19:17] != 3'b0 || rebuilt_difference[16]
                             || rebuilt_difference[15:0] < 16'd1024) ? 17'd1024 : rebuilt_difference;
 
+    // next operation when idle
+    logic       start_op;
+    logic [1:0] next_op;
+    always_comb begin
+        start_op = 1'b0;
+        next_op  = OP_RECIP;
+        if (recip_next) begin
+            start_op = period_move;
+            next_op  = OP_RECIP;
+        end else if (saw_both && (high_moved || low_moved)) begin
+            start_op = 1'b1;
+            next_op  = OP_SHARE;
+        end else if (saw_high && !saw_low && high_moved) begin
+            start_op = 1'b1;
+            next_op  = OP_FROM_HIGH;
+        end else if (saw_low && !saw_high && low_moved) begin
+            start_op = 1'b1;
+            next_op  = OP_FROM_LOW;
+        end else begin
+            start_op = period_move;
+            next_op  = OP_RECIP;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            high_q       <= '0;
-            low_q        <= '0;
-            high_seen_q  <= 1'b0;
-            low_seen_q   <= 1'b0;
-            high_avg     <= HALF_RESET;
-            low_avg      <= HALF_RESET;
+            high_average <= NOMINAL_HALF;
+            low_average  <= NOMINAL_HALF;
             share        <= SHARE_RESET;
-            recip        <= RECIP_RESET;
+            period       <= 16'(2 * NOMINAL_HALF);
+            reciprocal   <= RECIP_RESET;
+            period_moved <= 1'b0;
             operation    <= OP_RECIP;
             busy         <= 1'b0;
+            recip_next   <= 1'b0;
             bit_count    <= '0;
             remainder    <= '0;
             denominator  <= '0;
             dividend_low <= '0;
             quotient     <= '0;
             kept_half    <= '0;
+            used_high    <= NOMINAL_HALF;
+            used_low     <= NOMINAL_HALF;
             saw_both     <= 1'b0;
             saw_high     <= 1'b0;
             saw_low      <= 1'b0;
         end else begin
+            period_moved <= 1'b0;
 
-            // averages
-            high_q      <= high_steps;
-            low_q       <= low_steps;
-            high_seen_q <= captured & rise_ok & high_seen;
-            low_seen_q  <= captured & fall_ok & low_seen;
             if (high_use)
-                high_avg <= average_step(high_avg, high_q);
+                high_average <= average_step(high_average, high_steps);
             if (low_use)
-                low_avg <= average_step(low_avg, low_q);
+                low_average <= average_step(low_average, low_steps);
 
-            // visibility since the last duty operation
             if (high_use || low_use) begin
                 saw_both <= saw_both | (high_use & low_use);
-                saw_high <= saw_high | (high_use & ~low_use);
-                saw_low  <= saw_low  | (low_use & ~high_use);
+                saw_high <= saw_high | high_use;
+                saw_low  <= saw_low  | low_use;
             end
 
-            // start the next operation
             if (!busy) begin
-                busy      <= 1'b1;
-                bit_count <= 5'd19;
-                quotient  <= '0;
-                if (operation == OP_RECIP) begin
-                    saw_both <= 1'b0;
-                    saw_high <= 1'b0;
-                    saw_low  <= 1'b0;
-                    if (saw_both || !(saw_high || saw_low)) begin
-                        operation    <= OP_SHARE;
-                        remainder    <= 18'(high_avg >> 4);
-                        dividend_low <= {high_avg[3:0], 16'b0};
-                        denominator  <= period;
-                    end else if (saw_high) begin
-                        operation    <= OP_FROM_HIGH;
-                        remainder    <= 18'(high_avg >> 4);
-                        dividend_low <= {high_avg[3:0], 16'b0};
-                        denominator  <= {1'b0, share};
-                        kept_half    <= high_avg;
-                    end else begin
-                        operation    <= OP_FROM_LOW;
-                        remainder    <= 18'(low_avg >> 4);
-                        dividend_low <= {low_avg[3:0], 16'b0};
-                        denominator  <= 17'h10000 - {1'b0, share};
-                        kept_half    <= low_avg;
+                if (start_op) begin
+                    busy      <= 1'b1;
+                    operation <= next_op;
+                    bit_count <= 5'd19;
+                    quotient  <= '0;
+                    case (next_op)
+                        OP_SHARE: begin
+                            remainder    <= 18'(high_average >> 4);
+                            dividend_low <= {high_average[3:0], 16'b0};
+                            denominator  <= period_now;
+                        end
+                        OP_FROM_HIGH: begin
+                            remainder    <= 18'(high_average >> 4);
+                            dividend_low <= {high_average[3:0], 16'b0};
+                            denominator  <= {1'b0, share};
+                            kept_half    <= high_average;
+                        end
+                        OP_FROM_LOW: begin
+                            remainder    <= 18'(low_average >> 4);
+                            dividend_low <= {low_average[3:0], 16'b0};
+                            denominator  <= 17'h10000 - {1'b0, share};
+                            kept_half    <= low_average;
+                        end
+                        default: begin
+                            remainder    <= 18'h00200;             // 2^29 / period
+                            dividend_low <= '0;
+                            denominator  <= period_now;
+                            kept_half    <= period_now[15:0];
+                        end
+                    endcase
+                    if (next_op != OP_RECIP) begin
+                        saw_both  <= 1'b0;
+                        saw_high  <= 1'b0;
+                        saw_low   <= 1'b0;
+                        used_high <= high_average;
+                        used_low  <= low_average;
                     end
-                end else begin
-                    operation    <= OP_RECIP;
-                    remainder    <= 18'h01000;              // 2^16 >> 4
-                    dividend_low <= '0;
-                    denominator  <= period;
                 end
+                recip_next <= 1'b0;
 
             // one quotient bit
             end else begin
@@ -257,53 +308,18 @@ module tdc_decode #(
                     busy <= 1'b0;
                     case (operation)
                         OP_SHARE:     share <= (quotient_next[19:16] != 4'b0) ? 16'hFFFF : quotient_next[15:0];
-                        OP_FROM_HIGH: low_avg  <= rebuilt_other[15:0];
-                        OP_FROM_LOW:  high_avg <= rebuilt_other[15:0];
-                        OP_RECIP:     recip <= quotient_next;
+                        OP_FROM_HIGH: low_average  <= rebuilt_other[15:0];
+                        OP_FROM_LOW:  high_average <= rebuilt_other[15:0];
+                        default: begin
+                            reciprocal   <= (quotient_next[19:16] != 4'b0) ? 16'hFFFF : quotient_next[15:0];
+                            period       <= kept_half;
+                            period_moved <= 1'b1;
+                        end
                     endcase
+                    recip_next <= (operation != OP_RECIP);
                 end
             end
         end
     end
-
-    // ------------------------------------------------------------------------
-    //  Quadrant and fraction of a period
-    // ------------------------------------------------------------------------
-    // The quadrant picks the count capture. The retimer decides 0.29 (tt) to
-    // 0.38 (ss) of a period after the TDC's zero, so the falling-edge capture
-    // serves below half a period and the rising-edge capture above it, each
-    // at least 0.1 period from the point where its word steps.
-
-    logic [7:0]  rise_half_steps;       // the edge lies between levels rise-1 and rise
-    logic [15:0] rise_scaled;
-    logic [16:0] half;
-    logic [7:0]  rise_q;
-    logic        edges_ok_q;
-
-    assign rise_half_steps = {rise, 1'b0} - 8'd1;
-    assign rise_scaled     = {rise_half_steps, 8'b0};
-    assign quadrant        = ({1'b0, rise_scaled} < half) ? 2'b00 : 2'b01;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            half       <= 17'(2 * NOMINAL_HALF * 256);
-            rise_q     <= '0;
-            edges_ok_q <= 1'b0;
-        end else begin
-            half <= period;
-            if (captured) begin
-                rise_q     <= rise_half_steps;
-                edges_ok_q <= rise_ok & fall_ok;
-            end
-        end
-    end
-
-    assign edges_ok = edges_ok_q;
-
-    // An average a little short can put the edge past one period. That is
-    // kept, since the count choice already placed the edge near the next one.
-    logic [27:0] product;
-    assign product = rise_q * recip;
-    assign eps     = (product[27:26] != 2'b0) ? 17'h1FFFF : product[25:9];
 
 endmodule

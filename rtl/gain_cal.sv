@@ -1,0 +1,235 @@
+// ============================================================================
+//  gain_cal.sv            Tracking step and acquisition ratio calibration
+// ============================================================================
+
+module gain_cal #(
+    parameter logic [15:0] N_TRK      = 16'd34944,    // nominal, 546.0 cells per reference frequency
+    parameter logic [15:0] STEP_RATIO = 16'd256,      // nominal, 4.0 tracking steps
+    parameter logic [4:0]  CELLS_LOW  = 5'd4,
+    parameter logic [4:0]  CELLS_HIGH = 5'd12
+) (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               start,          // handoff into calibration
+    input  logic               active,         // the calibration gear holds
+    input  logic               sample,         // a valid calibration word
+    input  logic signed [21:0] phe,            // 6.16 periods
+    output logic [4:0]         cells,          // tracking cells to switch in
+    output logic               acq_up,         // acquisition code one step up
+    output logic               done,           // pulse
+    output logic               ok,             // the last calibration succeeded
+    output logic               failed,         // the last calibration failed
+    output logic [15:0]        n_trk,          // 10.6, nominal unless ok
+    output logic [15:0]        step_ratio,     // 10.6, nominal unless ok
+    output logic [20:0]        integrator      // 5.16 cells that cancel the frequency error
+);
+
+    // ------------------------------------------------------------------------
+    //  Measurement
+    // ------------------------------------------------------------------------
+    // Four settings, each for 48 valid words: tracking cells at 4, at 12 and
+    // at 4 again, then 4 with the acquisition code one step up. The first 8
+    // words settle the pipeline and the bank. The phase error's slope is the
+    // frequency error, taken as the sum of words 40 to 47 less the sum of
+    // words 8 to 15, which is 256 times the slope per word.
+
+    localparam int SETTLE = 8;
+    localparam int BLOCK  = 8;
+    localparam int SPAN   = 48;
+
+    // 8 cells of the nominal step, 8 * 256 / 546 * 2^16, and its plausible range
+    localparam logic signed [26:0] DELTA_NOMINAL = 27'sd245817;
+    localparam logic signed [26:0] DELTA_LOW     = 27'sd131200;   // a step of 0.53 nominal
+    localparam logic signed [26:0] DELTA_HIGH    = 27'sd491634;   // 2.0 nominal
+
+    localparam logic [2:0] STATE_IDLE    = 3'd0;
+    localparam logic [2:0] STATE_MEASURE = 3'd1;
+    localparam logic [2:0] STATE_CHECK   = 3'd2;
+    localparam logic [2:0] STATE_DIVIDE  = 3'd3;
+    localparam logic [2:0] STATE_FINISH  = 3'd4;
+
+    logic [2:0]         state;
+    logic [1:0]         setting;
+    logic [5:0]         word;
+    logic signed [24:0] block_sum;
+    logic signed [25:0] early;
+    logic signed [25:0] slope [4];
+
+    assign cells  = (setting == 2'd1) ? CELLS_HIGH : CELLS_LOW;
+    assign acq_up = (setting == 2'd3);
+
+    // ------------------------------------------------------------------------
+    //  Checks and divisions
+    // ------------------------------------------------------------------------
+    // A step of the wrong sign or outside 0.53 to 2 times nominal, a repeat
+    // that moved by more than a quarter of the step, or an acquisition ratio
+    // outside 1.5 to 8 fails, and the nominal gains stay.
+
+    logic signed [26:0] delta, acq_delta, drift;
+    assign delta     = 27'(slope[1]) - 27'(slope[0]);
+    assign acq_delta = 27'(slope[3]) - 27'(slope[2]);
+    assign drift     = 27'(slope[2]) - 27'(slope[0]);
+
+    logic plausible;
+    assign plausible = (delta >= DELTA_LOW) && (delta <= DELTA_HIGH)
+                       && ((drift < 0 ? -drift : drift) <= (delta >>> 2))
+                       && (acq_delta > 0);
+
+    // restoring divider, 22 quotient bits
+    logic [1:0]  division;
+    logic [4:0]  bit_count;
+    logic [19:0] divisor;
+    logic [35:0] numerator;
+    logic [20:0] partial;
+    logic [21:0] quotient;
+    logic        overflow;
+
+    logic [20:0] partial_trial;
+    logic        fits;
+    assign partial_trial = {partial[19:0], numerator[35]};
+    assign fits          = partial_trial >= {1'b0, divisor};
+
+    function automatic logic [35:0] numerator_of(input logic [1:0] which);
+        case (which)
+            2'd0:    return 36'd1 << 33;                                  // N = 8 * 2^30 / delta
+            2'd1:    return 36'(acq_delta) << 9;                          // ratio, 10.6
+            default: return 36'(slope[2] < 0 ? -slope[2] : slope[2]) << 15; // cells, 12 fraction bits
+        endcase
+    endfunction
+
+    logic [21:0] quotient_next;
+    assign quotient_next = {quotient[20:0], fits};
+
+    // cells that cancel the error at 4 cells, from the quotient in 2^-12 cells
+    function automatic logic [20:0] start_cells(input logic negative, input logic too_large,
+                                                input logic [21:0] shift);
+        logic [22:0] change;
+        change = (too_large || shift[21:16] != 6'b0) ? 23'h100000 : {3'b0, shift[15:0], 4'b0};
+        if (negative)
+            return (change >= 23'h0C0000) ? 21'h100000 : 21'(23'h040000 + change);
+        else
+            return (change >= 23'h040000) ? 21'h000000 : 21'(23'h040000 - change);
+    endfunction
+
+    logic [15:0] n_measured, ratio_measured;
+    logic        ratio_ok;
+    assign ratio_ok = (quotient_next >= 22'd96) && (quotient_next <= 22'd512);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= STATE_IDLE;
+            setting        <= '0;
+            word           <= '0;
+            block_sum      <= '0;
+            early          <= '0;
+            for (int k = 0; k < 4; k++)
+                slope[k] <= '0;
+            division       <= '0;
+            bit_count      <= '0;
+            divisor        <= '0;
+            numerator      <= '0;
+            partial        <= '0;
+            quotient       <= '0;
+            overflow       <= 1'b0;
+            n_measured     <= N_TRK;
+            ratio_measured <= STEP_RATIO;
+            done           <= 1'b0;
+            ok             <= 1'b0;
+            failed         <= 1'b0;
+            n_trk          <= N_TRK;
+            step_ratio     <= STEP_RATIO;
+            integrator     <= 21'h080000;
+        end else begin
+            done <= 1'b0;
+
+            if (start) begin
+                state   <= STATE_MEASURE;
+                setting <= '0;
+                word    <= '0;
+            end else if (!active) begin
+                state   <= STATE_IDLE;
+                setting <= '0;
+            end else begin
+                case (state)
+                    STATE_MEASURE:
+                        if (sample) begin
+                            word <= word + 6'd1;
+                            if (word == 6'(SETTLE) || word == 6'(SPAN - BLOCK))
+                                block_sum <= 25'(phe);
+                            else
+                                block_sum <= block_sum + 25'(phe);
+                            if (word == 6'(SETTLE + BLOCK))
+                                early <= 26'(block_sum);
+                            if (word == 6'(SPAN - 1)) begin
+                                slope[setting] <= 26'(block_sum + 25'(phe)) - early;
+                                word           <= '0;
+                                setting        <= setting + 2'd1;
+                                if (setting == 2'd3)
+                                    state <= STATE_CHECK;
+                            end
+                        end
+
+                    STATE_CHECK: begin
+                        setting <= '0;
+                        if (plausible) begin
+                            state     <= STATE_DIVIDE;
+                            division  <= 2'd0;
+                            bit_count <= 5'd21;
+                            divisor   <= 20'(delta);
+                            numerator <= numerator_of(2'd0) << 14;
+                            partial   <= 21'(numerator_of(2'd0) >> 22);
+                            overflow  <= (numerator_of(2'd0) >> 22) >= 36'(delta);
+                            quotient  <= '0;
+                        end else begin
+                            state  <= STATE_FINISH;
+                            failed <= 1'b1;
+                            ok     <= 1'b0;
+                        end
+                    end
+
+                    STATE_DIVIDE: begin
+                        partial   <= fits ? partial_trial - {1'b0, divisor} : partial_trial;
+                        numerator <= numerator << 1;
+                        quotient  <= quotient_next;
+                        bit_count <= bit_count - 5'd1;
+                        if (bit_count == 5'd0) begin
+                            case (division)
+                                2'd0: n_measured <= (overflow || quotient_next > 22'hFFFF) ? 16'hFFFF
+                                                                                         : quotient_next[15:0];
+                                2'd1: ratio_measured <= quotient_next[15:0];
+                                default: ;
+                            endcase
+                            if (division == 2'd2) begin
+                                state      <= STATE_FINISH;
+                                integrator <= start_cells(slope[2] < 0, overflow, quotient_next);
+                                failed     <= 1'b0;
+                                ok         <= 1'b1;
+                            end else if (division == 2'd1 && (overflow || !ratio_ok)) begin
+                                state  <= STATE_FINISH;
+                                failed <= 1'b1;
+                                ok     <= 1'b0;
+                            end else begin
+                                division  <= division + 2'd1;
+                                bit_count <= 5'd21;
+                                numerator <= numerator_of(division + 2'd1) << 14;
+                                partial   <= 21'(numerator_of(division + 2'd1) >> 22);
+                                overflow  <= (numerator_of(division + 2'd1) >> 22) >= 36'(delta);
+                                quotient  <= '0;
+                            end
+                        end
+                    end
+
+                    STATE_FINISH: begin
+                        state      <= STATE_IDLE;
+                        done       <= 1'b1;
+                        n_trk      <= ok ? n_measured : N_TRK;
+                        step_ratio <= ok ? ratio_measured : STEP_RATIO;
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,143 @@
+// ============================================================================
+//  normaliser.sv          Tracking gain in three shift-add terms
+// ============================================================================
+
+module normaliser (
+    input  logic                   clk,
+    input  logic                   rst_n,
+    input  logic [7:0]             alpha,           // 2^-8
+    input  logic [15:0]            n_trk,           // cells per reference frequency, 10.6
+    input  logic [15:0]            reciprocal,      // 2^21 / period in steps
+    input  logic [15:0]            period,          // steps, 8 fraction bits
+    input  logic [15:0]            fcw_fraction,
+    output logic [17:0]            terms,           // three gain terms
+    output logic signed [26:0]     gain_edge,       // G (P + 1/2 step), 2^-16 cells
+    output logic signed [26:0]     gain_edge_up,    // the same plus G P
+    output logic signed [26:0]     gain_edge_down,  // the same less G P
+    output logic [11:0]            fraction_steps,  // frac(FCW) P, 1/16 steps
+    output logic                   ready
+);
+
+    // a term is {enable, negative, shift[3:0]} and scales a value in 1/16
+    // TDC steps to 2^-16 cells by a left shift
+    localparam int TERM_BITS = 6;
+
+    // nearest power of two to a positive value, as a bit position, or -1
+    function automatic int nearest_power(input logic [23:0] value);
+        int top;
+        top = -1;
+        for (int bit_index = 0; bit_index < 24; bit_index++)
+            if (value[bit_index])
+                top = bit_index;
+        if (top > 0 && value[top-1])
+            top = top + 1;
+        return top;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    //  Target gain
+    // ------------------------------------------------------------------------
+    // G = alpha N / P cells per step, kept as G 2^17. Twelve bits of N and of
+    // 1/P hold it within 0.2 %, well inside the 2.3 % of the three terms.
+    // Every stage is a register, so nothing toggles while the inputs stand.
+
+    logic [23:0] gain_a;
+    logic [21:0] gain_b;
+    logic [19:0] gain_c;
+
+    always_ff @(posedge clk) begin
+        gain_a <= n_trk[15:4] * reciprocal[15:4];
+        gain_b <= gain_a[23:10] * alpha;
+        gain_c <= (gain_b[21:19] != 3'b0) ? 20'h7FFFF : {1'b0, gain_b[18:0]};
+    end
+
+    // ------------------------------------------------------------------------
+    //  Three terms, nearest power of two of the residual each time
+    // ------------------------------------------------------------------------
+    // A term 2^p of G 2^17 shifts a value in 1/16 steps by p - 5 into
+    // 2^-16 cells. Terms below 2^5 are dropped.
+
+    function automatic logic [TERM_BITS-1:0] term_of(input logic signed [21:0] residual);
+        logic [23:0] magnitude;
+        int          power;
+        magnitude = 24'(residual < 0 ? -residual : residual);
+        power     = nearest_power(magnitude);
+        if (power < 5)
+            return '0;
+        return {1'b1, residual < 0, 4'(power - 5)};
+    endfunction
+
+    function automatic logic signed [21:0] value_of(input logic [TERM_BITS-1:0] term);
+        logic signed [21:0] value;
+        value = $signed(22'(1) << (5'(term[3:0]) + 5'd5));
+        if (!term[5])
+            return '0;
+        return term[4] ? -value : value;
+    endfunction
+
+    logic signed [21:0]   residual_1, residual_2;
+    logic [TERM_BITS-1:0] term_1, term_2, term_3, term_1b, term_1c, term_2c;
+
+    always_ff @(posedge clk) begin
+        term_1     <= term_of($signed({2'b0, gain_c}));
+        residual_1 <= $signed({2'b0, gain_c}) - value_of(term_of($signed({2'b0, gain_c})));
+        term_1b    <= term_1;
+        term_2     <= term_of(residual_1);
+        residual_2 <= residual_1 - value_of(term_of(residual_1));
+        term_1c    <= term_1b;
+        term_2c    <= term_2;
+        term_3     <= term_of(residual_2);
+    end
+
+    // ------------------------------------------------------------------------
+    //  Edge constants
+    // ------------------------------------------------------------------------
+
+    function automatic logic signed [27:0] apply_terms(input logic [3*TERM_BITS-1:0] set,
+                                                       input logic [11:0] value);
+        logic signed [27:0] total;
+        total = '0;
+        for (int t = 0; t < 3; t++) begin
+            logic [TERM_BITS-1:0] term;
+            logic signed [27:0]   shifted;
+            term    = set[t*TERM_BITS +: TERM_BITS];
+            shifted = $signed({16'b0, value}) <<< term[3:0];
+            if (term[5])
+                total = term[4] ? total - shifted : total + shifted;
+        end
+        return total;
+    endfunction
+
+    logic [3*TERM_BITS-1:0] terms_c;
+    logic signed [27:0]     edge_full, edge_period;
+    assign terms_c     = {term_3, term_2c, term_1c};
+    assign edge_full   = apply_terms(terms_c, period[15:4] + 12'd8);
+    assign edge_period = apply_terms(terms_c, period[15:4]);
+
+    logic [27:0] fraction_product;
+    assign fraction_product = fcw_fraction[15:4] * period;
+
+    logic [2:0] settle;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            terms          <= '0;
+            gain_edge      <= '0;
+            gain_edge_up   <= '0;
+            gain_edge_down <= '0;
+            fraction_steps <= '0;
+            settle         <= '0;
+            ready          <= 1'b0;
+        end else begin
+            terms          <= terms_c;
+            gain_edge      <= 27'(edge_full);
+            gain_edge_up   <= 27'(edge_full + edge_period);
+            gain_edge_down <= 27'(edge_full - edge_period);
+            fraction_steps <= {1'b0, fraction_product[26:16]};
+            if (settle != 3'd7)
+                settle <= settle + 3'd1;
+            ready <= settle == 3'd7;
+        end
+    end
+
+endmodule
