@@ -5,9 +5,10 @@
 # ----------------------------------------------------------------------------
 #  Clocks
 # ----------------------------------------------------------------------------
-# CKR is FREF retimed on CKV and rises 0.3 to 0.6 ns after it. Both CKR
-# edges launch and capture. FREF and CKV/32 are made real clocks as soon as
-# the netlist has their ports.
+# CKR is FREF retimed on CKV and rises 0.3 to 0.6 ns after it. The loop runs
+# on the falling CKR edge, through one clock inverter. The register port runs
+# on FREF. The watchdog runs on CKV/32 and meets the others only through
+# synchronisers.
 
 set ckr_period     10.0
 set fref_period    10.0
@@ -18,59 +19,57 @@ set leaf_slew      0.3                    ;# last stage of a clock or reset tree
 
 create_clock -name ckr -period $ckr_period -waveform [list 0 [expr {$ckr_period / 2}]] \
     [get_ports ckr]
-
-# The TDC and counter words are launched by FREF, so a virtual FREF stands in
-# until the register block brings a FREF port.
-set fref_ports [get_ports -quiet fref]
-if {[llength $fref_ports]} {
-    create_clock -name fref -period $fref_period $fref_ports
-} else {
-    create_clock -name fref -period $fref_period
-}
+create_clock -name fref -period $fref_period [get_ports fref]
 set_clock_latency -source -early [expr {-$fref_lead_max}] [get_clocks fref]
 set_clock_latency -source -late  [expr {-$fref_lead_min}] [get_clocks fref]
+create_clock -name ckv32 -period $ckv32_period [get_ports ckv32]
+set_clock_groups -asynchronous -group {ckr fref} -group ckv32
 
-# The watchdog reaches CKR only through a two-flop synchroniser.
-set ckv32_ports [get_ports -quiet ckv32]
-if {[llength $ckv32_ports]} {
-    create_clock -name ckv32 -period $ckv32_period $ckv32_ports
-    set_clock_groups -asynchronous -group {ckr fref} -group ckv32
-}
-
-set_clock_transition $leaf_slew [get_clocks ckr]
+set_clock_transition $leaf_slew [get_clocks {ckr fref ckv32}]
 
 # ----------------------------------------------------------------------------
 #  Inputs
 # ----------------------------------------------------------------------------
-# The TDC code has settled 1.5 ns after FREF (88 levels of 8.5 ps, the latch
-# decision and the start replica), and the count captures earlier. Both
-# words may start to change at the next FREF edge.
+# The TDC code has settled 1.5 ns after FREF (96 levels of 7 ps, the latch
+# decision and the start replica), and the count captures earlier. Both words
+# may start to change at the next FREF edge.
 
 set word_ports [get_ports {q[*] count_rise[*] count_fall[*]}]
 set_input_delay -clock fref -max 1.5 $word_ports
 set_input_delay -clock fref -min 0.0 $word_ports
 
-# FCW and presets stand for CKR shadow registers that a synchronised strobe
-# loads from the FREF registers.
-set static_ports [get_ports {fcw[*] preset_*}]
-set_input_delay -clock ckr -max 1.0 $static_ports
-set_input_delay -clock ckr -min 0.2 $static_ports
+# The register port comes from FREF logic of the chip, the FCW strap is
+# sampled by the register file as reset ends, and the preset straps stand for
+# loop-clock registers of a test controller.
+set bus_ports [get_ports {reg_write reg_address[*] reg_write_data[*] fcw[*]}]
+set_input_delay -clock fref -max 2.0 $bus_ports
+set_input_delay -clock fref -min 0.2 $bus_ports
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $word_ports $static_ports]
+set preset_ports [get_ports {preset_*}]
+set_input_delay -clock ckr -clock_fall -max 1.0 $preset_ports
+set_input_delay -clock ckr -clock_fall -min 0.2 $preset_ports
 
-# Reset is released by a CKR synchroniser through a buffer tree to about 500
-# registers, which the flow builds. Until then it is an ideal net, like the
-# clock, arriving after the synchroniser and an estimated three-level tree.
-set_input_delay -clock ckr -max 2.5 [get_ports rst_n]
-set_input_delay -clock ckr -min 1.0 [get_ports rst_n]
-set_input_transition $leaf_slew [get_ports rst_n]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $word_ports $bus_ports $preset_ports]
+
+# rst_n is asynchronous and reaches only the three reset synchronisers. Each
+# drives its domain's reset net, which the flow buffers like a clock, so the
+# net is ideal here and its release is timed from the synchroniser.
+set_false_path -from [get_ports rst_n]
+set reset_pins [get_pins -quiet {loop_rst_n_reg/Q fref_rst_n_reg/Q ckv32_rst_n_reg/Q}]
+if {[llength $reset_pins]} {
+    set_ideal_network $reset_pins
+}
 
 # ----------------------------------------------------------------------------
 #  Outputs
 # ----------------------------------------------------------------------------
-# The bank codes must settle within 2 ns of CKR, so that with the code
-# drivers the bank change lands within 0.3 of a period into its cycle.
+# The bank codes must settle within 2 ns of the falling CKR edge, so that
+# with the code drivers the bank change lands 0.55 to 0.8 of a reference
+# period after the FREF edge before it. Read data goes back to FREF logic.
 
-set_output_delay -clock ckr -max [expr {$ckr_period - 2.0}] [all_outputs]
-set_output_delay -clock ckr -min 0.0 [all_outputs]
+set loop_outputs [get_ports {pvt[*] acq[*] trk[*] arm en gear[*] locked phase_error[*]}]
+set_output_delay -clock ckr -clock_fall -max [expr {$ckr_period - 2.0}] $loop_outputs
+set_output_delay -clock ckr -clock_fall -min 0.0 $loop_outputs
+set_output_delay -clock fref -max 4.0 [get_ports {reg_read_data[*]}]
+set_output_delay -clock fref -min 0.0 [get_ports {reg_read_data[*]}]
 set_load 0.02 [all_outputs]

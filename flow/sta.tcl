@@ -73,9 +73,20 @@ section "setup paths"
 report_checks -path_delay max -group_path_count $paths -endpoint_path_count 1 \
     -sort_by_slack -format full -digits 3
 
+# paths between opposite edges of CKR, none where the loop runs on one edge
 section "half-cycle paths"
-report_checks -path_delay max -fall_from [get_clocks ckr] -group_path_count $paths \
-    -endpoint_path_count 1 -sort_by_slack -format full -digits 3
+report_checks -path_delay max -rise_from [get_clocks ckr] -fall_to [get_clocks ckr] \
+    -group_path_count $paths -endpoint_path_count 1 -sort_by_slack -format full -digits 3
+report_checks -path_delay max -fall_from [get_clocks ckr] -rise_to [get_clocks ckr] \
+    -group_path_count $paths -endpoint_path_count 1 -sort_by_slack -format full -digits 3
+
+# FREF and the loop clock are related, so their crossings are timed paths
+# of part of a period, which must carry no logic
+section "crossing paths"
+report_checks -path_delay max -from [get_clocks fref] -to [get_clocks ckr] \
+    -group_path_count 1000 -endpoint_path_count 1 -sort_by_slack -format full -digits 3
+report_checks -path_delay max -from [get_clocks ckr] -to [get_clocks fref] \
+    -group_path_count 1000 -endpoint_path_count 1 -sort_by_slack -format full -digits 3
 
 section "hold paths"
 report_checks -path_delay min -group_path_count $paths -endpoint_path_count 1 \

@@ -91,19 +91,7 @@ switch $mapper {
     default { error "TIMING_ABC $mapper is not one of flow, yosys" }
 }
 
-# ABC relaxes every path to the longest one it sees, so the logic that the
-# falling CKR edge launches, which has half a period, is mapped in a run of
-# its own before the rest. The cone stops at any flip-flop or latch.
-set library_text [read [set handle [open $liberty]]]
-close $handle
-set registers [lsort -unique [regexp -all -inline \
-    {sky130_fd_sc_hd__[a-z]*(?:df|dl)[a-z0-9]*_[0-9]+} $library_text]]
-set falling t:sky130_fd_sc_hd__*df??n_*
-
 setundef -zero
-select -set launched $falling {%x:+[Q]} $falling %d
-select -set half_cycle @launched %co*:-[join $registers ,]
-abc {*}$abc_args @half_cycle
 abc {*}$abc_args
 splitnets
 opt_clean -purge

@@ -33,9 +33,11 @@ module dsm2 #(
     //  Accumulators
     // ------------------------------------------------------------------------
 
-    logic [16:0] first, second_total;
-    assign first        = {1'b0, sum1} + {1'b0, value[15:0]};
-    assign second_total = {1'b0, first[15:0]} + {1'b0, sum2};
+    // the second accumulator's sum and carry from the three fractions at once
+    logic [16:0] first;
+    logic [17:0] both;
+    assign first = {1'b0, sum1} + {1'b0, value[15:0]};
+    assign both  = {2'b0, sum1} + {2'b0, value[15:0]} + {2'b0, sum2};
 
     logic [4:0] count_next;
     always_comb begin
@@ -57,8 +59,8 @@ module dsm2 #(
         end else begin
             if (run) begin
                 sum1   <= first[15:0];
-                sum2   <= second_total[15:0];
-                carry2 <= second_total[16];
+                sum2   <= both[15:0];
+                carry2 <= both[17:16] != {1'b0, first[16]};
             end else begin
                 sum1   <= 16'h8000;
                 sum2   <= '0;

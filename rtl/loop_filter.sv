@@ -95,48 +95,38 @@ module loop_filter #(
             return value;
     endfunction
 
-    // bank code for a frequency raise of x codes, nearest, clamped
-    function automatic logic [5:0] code_of(input logic signed [27:0] x, input int centre, input int top);
-        logic signed [27:0] rounded;
-        logic signed [13:0] code;
-        rounded = (x + HALF) >>> 16;
-        code    = 14'(centre) - 14'(rounded);
+    // bank code from its integer raise, clamped
+    function automatic logic [5:0] code_of(input logic signed [13:0] rounded, input int centre, input int top);
+        logic signed [14:0] code;
+        code = 15'(centre) - 15'(rounded);
         if (code < 0)
             return 6'd0;
-        else if (code > 14'(top))
+        else if (code > 15'(top))
             return 6'(top);
         else
             return 6'(code);
     endfunction
 
-    // part of x that the code could not express, within one step
-    function automatic logic signed [27:0] remainder_of(input logic signed [27:0] x, input int centre,
+    // part of a raise that the code could not express, within one step
+    function automatic logic signed [27:0] remainder_of(input logic signed [27:0] raise_value, input int centre,
                                                         input logic [5:0] code);
         logic signed [27:0] expressed;
         expressed = (28'(centre) - 28'(code)) <<< 16;
-        return limit(x - expressed, -ONE, ONE);
+        return limit(raise_value - expressed, -ONE, ONE);
     endfunction
 
-    function automatic logic signed [27:0] scale(input logic signed [27:0] x, input logic [15:0] factor);
-        logic signed [44:0] wide;
-        wide = x * $signed({1'b0, factor});
-        return 28'(limit(28'(wide >>> 6), -28'sh4000000, 28'sh3FFFFFF));
+    // A gain term subtracted from a sum: the operand is the shifted value,
+    // inverted for a positive term, and the carry completes the negation.
+    function automatic logic [27:0] term_operand(input logic [TERM_BITS-1:0] term, input logic [11:0] value);
+        logic [27:0] shifted;
+        shifted = {16'b0, value} << term[3:0];
+        if (!term[5])
+            return '0;
+        return term[4] ? shifted : ~shifted;
     endfunction
 
-    // sum of the three gain terms applied to a value in 1/16 steps
-    function automatic logic signed [27:0] apply_terms(input logic [3*TERM_BITS-1:0] set,
-                                                       input logic [11:0] value);
-        logic signed [27:0] total;
-        total = '0;
-        for (int t = 0; t < 3; t++) begin
-            logic [TERM_BITS-1:0] term;
-            logic signed [27:0]   shifted;
-            term    = set[t*TERM_BITS +: TERM_BITS];
-            shifted = $signed({16'b0, value}) <<< term[3:0];
-            if (term[5])
-                total = term[4] ? total - shifted : total + shifted;
-        end
-        return total;
+    function automatic logic term_carry(input logic [TERM_BITS-1:0] term);
+        return term[5] & ~term[4];
     endfunction
 
     // ------------------------------------------------------------------------
@@ -146,17 +136,24 @@ module loop_filter #(
     // proportional term is G (edge - rise) cells. G times the edge is formed
     // a clock ahead, for both choices of the period that the rise may lie in.
 
-    logic [3*TERM_BITS-1:0] terms_s1;
-    logic signed [26:0]     edge_gain, edge_gain_wrapped;
-    logic [11:0]            period_steps;
-    logic                   up_c;
+    logic [17:0]        terms_s1;
+    logic signed [26:0] edge_gain, edge_gain_wrapped;
+    logic [11:0]        period_steps;
+    logic               up_c;
+    logic [27:0]        edge_0, edge_1, edge_2;
+    logic [1:0]         edge_carry;
 
     assign period_steps = period[15:4];
     assign up_c         = (period_steps - {1'b0, product}) <= {1'b0, period_steps[11:1]};
+    assign edge_0       = term_operand(terms[5:0],   {1'b0, product});
+    assign edge_1       = term_operand(terms[11:6],  {1'b0, product});
+    assign edge_2       = term_operand(terms[17:12], {1'b0, product});
+    assign edge_carry   = 2'(term_carry(terms[5:0])) + 2'(term_carry(terms[11:6])) + 2'(term_carry(terms[17:12]));
 
     always_ff @(posedge clk) begin
-        edge_gain         <= 27'(28'(gain_edge) - apply_terms(terms, {1'b0, product}));
-        edge_gain_wrapped <= 27'(28'(up_c ? gain_edge_up : gain_edge_down) - apply_terms(terms, {1'b0, product}));
+        edge_gain         <= 27'(28'(gain_edge) + edge_0 + edge_1 + edge_2 + 28'(edge_carry));
+        edge_gain_wrapped <= 27'(28'(up_c ? gain_edge_up : gain_edge_down) + edge_0 + edge_1 + edge_2
+                                 + 28'(edge_carry));
         terms_s1          <= terms;
     end
 
@@ -167,20 +164,27 @@ module loop_filter #(
     logic [11:0]        rise_time;
     logic               wrapped;
     logic signed [26:0] x_s2;
+    logic [27:0]        rise_0, rise_1, rise_2;
+    logic [1:0]         rise_carry;
 
-    assign rise_time = {1'b0, rise, 4'b0} - 12'd8;
-    assign wrapped   = wrap_up_s1 ? (rise_time > wrap_s1) : (rise_time < wrap_s1);
+    assign rise_time  = {1'b0, rise, 4'b0} - 12'd8;
+    assign wrapped    = wrap_up_s1 ? (rise_time > wrap_s1) : (rise_time < wrap_s1);
+    assign rise_0     = term_operand(terms_s1[5:0],   {1'b0, rise, 4'b0});
+    assign rise_1     = term_operand(terms_s1[11:6],  {1'b0, rise, 4'b0});
+    assign rise_2     = term_operand(terms_s1[17:12], {1'b0, rise, 4'b0});
+    assign rise_carry = 2'(term_carry(terms_s1[5:0])) + 2'(term_carry(terms_s1[11:6]))
+                      + 2'(term_carry(terms_s1[17:12]));
 
     always_ff @(posedge clk)
-        x_s2 <= 27'($signed({7'b0, integrator}) + 28'(wrapped ? edge_gain_wrapped : edge_gain)
-                    - apply_terms(terms_s1, {1'b0, rise, 4'b0}));
+        x_s2 <= 27'({7'b0, integrator} + 28'(wrapped ? edge_gain_wrapped : edge_gain)
+                    + rise_0 + rise_1 + rise_2 + 28'(rise_carry));
 
     // ------------------------------------------------------------------------
     //  Modulator input, stage 3
     // ------------------------------------------------------------------------
-    // Held and stale words pass the integrator. The first three words after
-    // a handoff into tracking keep the last input, because the integrator's
-    // start value reaches its register only with the handoff word's stage 5.
+    // Held and stale words pass the integrator. The first four words after a
+    // handoff into tracking keep the last input, because the integrator's
+    // start value reaches its register only with the handoff word's stage 6.
 
     logic signed [26:0] x_held;
     logic [1:0]         entry_left;
@@ -190,9 +194,9 @@ module loop_filter #(
 
     always_comb begin
         case (mode_s2)
-            MODE_TRK:    dsm_value = entry_keep               ? x_held
+            MODE_TRK:    dsm_value = entry_keep                       ? x_held
                                    : (valid_s2 && index_s2 == 3'd7) ? x_s2
-                                   :                            $signed({6'b0, integrator});
+                                   :                                    $signed({6'b0, integrator});
             MODE_CAL:    dsm_value = $signed({6'b0, cal_cells, 16'b0});
             MODE_MANUAL: dsm_value = $signed({6'b0, override_cells, 16'b0});
             default:     dsm_value = $signed({6'b0, CENTRE});
@@ -207,7 +211,7 @@ module loop_filter #(
         end else begin
             x_held <= dsm_value;
             if (handoff_s2 && mode_s2 == MODE_TRK)
-                entry_left <= 2'd2;
+                entry_left <= 2'd3;
             else if (entry_left != 2'd0)
                 entry_left <= entry_left - 2'd1;
         end
@@ -216,86 +220,96 @@ module loop_filter #(
     // ------------------------------------------------------------------------
     //  Proportional gears and handoffs, stage 4
     // ------------------------------------------------------------------------
+    // raise holds the rounded raise, half a code above the filter's value,
+    // so that the code is its integer part. The PVT remainder in acquisition
+    // codes is formed a clock ahead of the handoff from the raise before it.
 
-    logic signed [27:0] raise;          // PVT or acquisition raise, codes
+    logic signed [27:0] raise;          // PVT or acquisition raise plus half a code
     logic signed [27:0] offset;         // acquisition offset carried from PVT
+    logic signed [27:0] pvt_carry;
     logic [5:0]         acq_start;      // acquisition code when calibration began
     logic [2:0]         last_mode;      // mode of the word before, at stage 4
+    logic signed [39:0] pvt_sum, acq_sum;
     logic signed [27:0] pvt_raise, acq_raise;
-    logic signed [49:0] pvt_product, acq_product;
+    logic signed [27:0] carry_wide;
+    logic signed [44:0] carry_product;
 
-    assign pvt_product = phe_s3 * $signed({1'b0, N_PVT});
-    assign acq_product = phe_s3 * $signed({1'b0, N_ACQ});
-    assign pvt_raise   = 28'(limit(28'(pvt_product >>> (6 + ALPHA_PVT_SHIFT)), -28'sh0400000, 28'sh03FFFFF));
-    assign acq_raise   = 28'(limit(28'(acq_product >>> (6 + ALPHA_ACQ_SHIFT)), -28'sh0400000, 28'sh03FFFFF));
+    assign pvt_sum   = 40'(phe_s3) * $signed({1'b0, N_PVT}) + (40'sd1 <<< (15 + 6 + ALPHA_PVT_SHIFT));
+    assign acq_sum   = 40'(phe_s3) * $signed({1'b0, N_ACQ}) + (40'(offset) <<< (6 + ALPHA_ACQ_SHIFT))
+                     + (40'sd1 <<< (15 + 6 + ALPHA_ACQ_SHIFT));
+    assign pvt_raise = 28'(pvt_sum >>> (6 + ALPHA_PVT_SHIFT));
+    assign acq_raise = 28'(acq_sum >>> (6 + ALPHA_ACQ_SHIFT));
 
-    // integrator start from the acquisition remainder
-    logic signed [27:0] acq_remainder, trk_start;
-    assign acq_remainder = remainder_of(raise, ACQ_CENTRE, acq);
-    assign trk_start     = limit(28'($signed({7'b0, CENTRE})) - scale(acq_remainder, step_ratio),
-                                 '0, 28'($signed({7'b0, CELLS_MAX})));
+    assign carry_product = remainder_of(raise - HALF, PVT_CENTRE, {1'b0, pvt}) * $signed({1'b0, PVT_TO_ACQ});
+    assign carry_wide    = 28'(carry_product >>> 6);
 
-    // integral step, the phase error saturated to half a period
-    logic signed [16:0] phe_limited;
-    logic signed [33:0] integral_product;
-    assign phe_limited = (phe_s3 > 22'sh007FFF) ? 17'sh07FFF : (phe_s3 < -22'sh008000) ? -17'sh08000
-                       : 17'(phe_s3);
+    // integral operands, the phase error saturated to half a period, or the
+    // acquisition remainder and the step ratio at a handoff into tracking
+    logic signed [17:0] phe_limited, factor_a;
+    logic [15:0]        factor_b;
+    assign phe_limited = (phe_s3 > 22'sh007FFF) ? 18'sh07FFF : (phe_s3 < -22'sh008000) ? -18'sh08000
+                       : 18'(phe_s3);
 
-    logic [2:0]         mode_s4;
-    logic               valid_s4, handoff_s4;
-    logic [20:0]        trk_start_s4;
+    logic [2:0]         mode_s4, mode_s5, from_s4, from_s5;
+    logic               valid_s4, valid_s5, handoff_s4, handoff_s5;
     logic [1:0]         window_now, window_delay, window_step;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            raise            <= '0;
-            offset           <= '0;
-            pvt              <= 5'(PVT_CENTRE);
-            acq              <= 6'(ACQ_CENTRE);
-            acq_start        <= 6'(ACQ_CENTRE);
-            last_mode        <= MODE_IDLE;
-            mode_s4          <= MODE_IDLE;
-            valid_s4         <= 1'b0;
-            handoff_s4       <= 1'b0;
-            trk_start_s4     <= CENTRE;
-            integral_product <= '0;
+            raise      <= HALF;
+            offset     <= '0;
+            pvt_carry  <= '0;
+            pvt        <= 5'(PVT_CENTRE);
+            acq        <= 6'(ACQ_CENTRE);
+            acq_start  <= 6'(ACQ_CENTRE);
+            last_mode  <= MODE_IDLE;
+            mode_s4    <= MODE_IDLE;
+            from_s4    <= MODE_IDLE;
+            valid_s4   <= 1'b0;
+            handoff_s4 <= 1'b0;
+            factor_a   <= '0;
+            factor_b   <= '0;
         end else begin
-            last_mode        <= mode_s3;
-            mode_s4          <= mode_s3;
-            valid_s4         <= valid_s3;
-            handoff_s4       <= handoff_s3;
-            integral_product <= phe_limited * $signed({1'b0, n_trk});
+            last_mode  <= mode_s3;
+            mode_s4    <= mode_s3;
+            from_s4    <= last_mode;
+            valid_s4   <= valid_s3;
+            handoff_s4 <= handoff_s3;
+            pvt_carry  <= limit(carry_wide, -28'sh0400000, 28'sh03FFFFF);
+
+            if (handoff_s3 && mode_s3 == MODE_TRK && last_mode == MODE_ACQ) begin
+                factor_a <= 18'(remainder_of(raise - HALF, ACQ_CENTRE, acq));
+                factor_b <= step_ratio;
+            end else begin
+                factor_a <= phe_limited;
+                factor_b <= n_trk;
+            end
 
             if (handoff_s3) begin
                 case (mode_s3)
                     MODE_PVT: begin
-                        raise  <= (28'(PVT_CENTRE) - 28'(pvt)) <<< 16;
+                        raise  <= ((28'(PVT_CENTRE) - 28'(pvt)) <<< 16) + HALF;
                         offset <= '0;
                         acq    <= 6'(ACQ_CENTRE);
                     end
                     MODE_ACQ: begin
                         if (last_mode == MODE_PVT) begin
-                            offset <= scale(remainder_of(raise, PVT_CENTRE, {1'b0, pvt}), PVT_TO_ACQ);
-                            raise  <= scale(remainder_of(raise, PVT_CENTRE, {1'b0, pvt}), PVT_TO_ACQ);
-                            acq    <= code_of(scale(remainder_of(raise, PVT_CENTRE, {1'b0, pvt}), PVT_TO_ACQ),
-                                              ACQ_CENTRE, 63);
+                            offset <= pvt_carry;
+                            raise  <= pvt_carry + HALF;
+                            acq    <= code_of(14'((pvt_carry + HALF) >>> 16), ACQ_CENTRE, 63);
                         end else begin
                             offset <= (28'(ACQ_CENTRE) - 28'(acq)) <<< 16;
-                            raise  <= (28'(ACQ_CENTRE) - 28'(acq)) <<< 16;
+                            raise  <= ((28'(ACQ_CENTRE) - 28'(acq)) <<< 16) + HALF;
                         end
                     end
                     MODE_CAL:
                         acq_start <= acq;
                     MODE_TRK: begin
                         if (last_mode == MODE_IDLE) begin
-                            pvt          <= preset_pvt;
-                            acq          <= preset_acq;
-                            trk_start_s4 <= {1'b0, preset_trk, 4'b0};
+                            pvt <= preset_pvt;
+                            acq <= preset_acq;
                         end else if (last_mode == MODE_CAL) begin
-                            acq          <= acq_start;
-                            trk_start_s4 <= cal_ok ? cal_integrator : CENTRE;
-                        end else begin
-                            trk_start_s4 <= 21'(trk_start);
+                            acq <= acq_start;
                         end
                     end
                     default: ;
@@ -306,12 +320,12 @@ module loop_filter #(
                     MODE_PVT:
                         if (valid_s3) begin
                             raise <= pvt_raise;
-                            pvt   <= 5'(code_of(pvt_raise, PVT_CENTRE, 31));
+                            pvt   <= 5'(code_of(14'(pvt_sum >>> (22 + ALPHA_PVT_SHIFT)), PVT_CENTRE, 31));
                         end
                     MODE_ACQ:
                         if (valid_s3) begin
-                            raise <= offset + acq_raise;
-                            acq   <= code_of(offset + acq_raise, ACQ_CENTRE, 63);
+                            raise <= acq_raise;
+                            acq   <= code_of(14'(acq_sum >>> (22 + ALPHA_ACQ_SHIFT)), ACQ_CENTRE, 63);
                         end
                     MODE_CAL:
                         acq <= acq_start + {5'b0, cal_acq_up};
@@ -331,18 +345,42 @@ module loop_filter #(
     end
 
     // ------------------------------------------------------------------------
-    //  Integrator and tracking window, stage 5
+    //  Integral product, stage 5
+    // ------------------------------------------------------------------------
+
+    logic signed [34:0] integral_product;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integral_product <= '0;
+            mode_s5          <= MODE_IDLE;
+            from_s5          <= MODE_IDLE;
+            valid_s5         <= 1'b0;
+            handoff_s5       <= 1'b0;
+        end else begin
+            integral_product <= factor_a * $signed({1'b0, factor_b});
+            mode_s5          <= mode_s4;
+            from_s5          <= from_s4;
+            valid_s5         <= valid_s4;
+            handoff_s5       <= handoff_s4;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    //  Integrator and tracking window, stage 6
     // ------------------------------------------------------------------------
     // Acquisition moves are decided on the integrator alone: at 12 cells the
     // acquisition code rises one step and the integrator drops the measured
     // step ratio, at 4 cells the reverse. The code moves two clocks later,
     // together with the first modulator output that carries the new value.
 
-    logic signed [27:0] integral_step, window_shift, integrator_next;
+    logic signed [27:0] integral_step, window_shift, integrator_next, integrator_start;
     logic [20:0]        ratio_cells;
 
-    assign ratio_cells   = 21'({5'b0, step_ratio} << 10);
-    assign integral_step = 28'(integral_product >>> (6 + rho_shift));
+    assign ratio_cells      = 21'({5'b0, step_ratio} << 10);
+    assign integral_step    = 28'(integral_product >>> (6 + rho_shift));
+    assign integrator_start = limit(28'($signed({7'b0, CENTRE})) - 28'(integral_product >>> 6),
+                                    '0, 28'($signed({7'b0, CELLS_MAX})));
 
     always_comb begin
         window_now   = 2'b00;
@@ -354,7 +392,7 @@ module loop_filter #(
             window_now   = 2'b11;
             window_shift = $signed({7'b0, ratio_cells});
         end
-        integrator_next = $signed({7'b0, integrator}) + window_shift - (valid_s4 ? integral_step : 28'sd0);
+        integrator_next = $signed({7'b0, integrator}) + window_shift - (valid_s5 ? integral_step : 28'sd0);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -365,9 +403,13 @@ module loop_filter #(
         end else begin
             window_delay <= '0;
             window_step  <= window_delay;
-            if (mode_s4 == MODE_TRK) begin
-                if (handoff_s4) begin
-                    integrator <= trk_start_s4;
+            if (mode_s5 == MODE_TRK) begin
+                if (handoff_s5) begin
+                    case (from_s5)
+                        MODE_IDLE: integrator <= {1'b0, preset_trk, 4'b0};
+                        MODE_CAL:  integrator <= cal_ok ? cal_integrator : CENTRE;
+                        default:   integrator <= 21'(integrator_start);
+                    endcase
                 end else begin
                     integrator   <= 21'(limit(integrator_next, '0, 28'($signed({7'b0, CELLS_MAX}))));
                     window_delay <= window_now;

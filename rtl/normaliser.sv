@@ -93,26 +93,32 @@ module normaliser (
     //  Edge constants
     // ------------------------------------------------------------------------
 
-    function automatic logic signed [27:0] apply_terms(input logic [3*TERM_BITS-1:0] set,
-                                                       input logic [11:0] value);
-        logic signed [27:0] total;
-        total = '0;
-        for (int t = 0; t < 3; t++) begin
-            logic [TERM_BITS-1:0] term;
-            logic signed [27:0]   shifted;
-            term    = set[t*TERM_BITS +: TERM_BITS];
-            shifted = $signed({16'b0, value}) <<< term[3:0];
-            if (term[5])
-                total = term[4] ? total - shifted : total + shifted;
-        end
-        return total;
+    // a term added to a sum, as operand and carry
+    function automatic logic [27:0] term_operand(input logic [TERM_BITS-1:0] term, input logic [11:0] value);
+        logic [27:0] shifted;
+        shifted = {16'b0, value} << term[3:0];
+        if (!term[5])
+            return '0;
+        return term[4] ? ~shifted : shifted;
     endfunction
 
-    logic [3*TERM_BITS-1:0] terms_c;
-    logic signed [27:0]     edge_full, edge_period;
-    assign terms_c     = {term_3, term_2c, term_1c};
-    assign edge_full   = apply_terms(terms_c, period[15:4] + 12'd8);
-    assign edge_period = apply_terms(terms_c, period[15:4]);
+    function automatic logic [27:0] term_carry(input logic [TERM_BITS-1:0] term);
+        return {27'b0, term[5] & term[4]};
+    endfunction
+
+    logic [17:0] terms_c;
+    logic [11:0] period_steps, period_half;
+    logic [27:0] full_0, full_1, full_2, part_0, part_1, part_2, carries;
+    assign terms_c      = {term_3, term_2c, term_1c};
+    assign period_steps = period[15:4];
+    assign period_half  = period[15:4] + 12'd8;
+    assign full_0  = term_operand(term_1c, period_half);
+    assign full_1  = term_operand(term_2c, period_half);
+    assign full_2  = term_operand(term_3,  period_half);
+    assign part_0  = term_operand(term_1c, period_steps);
+    assign part_1  = term_operand(term_2c, period_steps);
+    assign part_2  = term_operand(term_3,  period_steps);
+    assign carries = term_carry(term_1c) + term_carry(term_2c) + term_carry(term_3);
 
     logic [27:0] fraction_product;
     assign fraction_product = fcw_fraction[15:4] * period;
@@ -130,9 +136,9 @@ module normaliser (
             ready          <= 1'b0;
         end else begin
             terms          <= terms_c;
-            gain_edge      <= 27'(edge_full);
-            gain_edge_up   <= 27'(edge_full + edge_period);
-            gain_edge_down <= 27'(edge_full - edge_period);
+            gain_edge      <= 27'(full_0 + full_1 + full_2 + carries);
+            gain_edge_up   <= 27'(full_0 + full_1 + full_2 + part_0 + part_1 + part_2 + (carries << 1));
+            gain_edge_down <= 27'(full_0 + full_1 + full_2 + ~part_0 + ~part_1 + ~part_2 + 28'd3);
             fraction_steps <= {1'b0, fraction_product[26:16]};
             if (settle != 3'd7)
                 settle <= settle + 3'd1;

@@ -222,11 +222,12 @@ module phase_detect #(
         phr_s2      <= phr_s1;
     end
 
-    logic signed [29:0] fraction_periods;
+    // one sum in 2^-25 periods, so that the multiply and the adds map as one
+    logic signed [30:0] phe_wide;
     logic signed [21:0] phe_next;
-    assign fraction_periods = distance_s2 * $signed({1'b0, reciprocal});
-    assign phe_next = $signed({whole_s2, 16'b0}) + 22'(fraction_periods >>> 9)
-                    - (stale_s2 ? offset : 22'sd0);
+    assign phe_wide = 31'(distance_s2) * $signed({1'b0, reciprocal}) + $signed({whole_s2, 25'b0})
+                    - $signed({stale_s2 ? offset : 22'sd0, 9'b0});
+    assign phe_next = 22'(phe_wide >>> 9);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
