@@ -5,12 +5,13 @@
 `timescale 1ps/1fs
 
 // Second top module beside knipl_logic_tb. It writes every change of the
-// logic's inputs, the outputs at each falling CKR edge and the bounds of a
-// window in the locked tracking gear, then ends the run.
+// logic's inputs, the outputs at each rising CKR edge (mid-way between the
+// loop's falling edges) and the bounds of a window in the locked tracking
+// gear, then ends the run.
 module activity_record;
 
-    localparam int INPUTS  = 151;
-    localparam int OUTPUTS = 47;
+    localparam int INPUTS  = 198;
+    localparam int OUTPUTS = 80;
 
     int    settle = 100;             // CKR cycles in tracking before the window
     int    window = 200;             // CKR cycles in the window
@@ -18,15 +19,17 @@ module activity_record;
     int    file;
 
     wire [INPUTS-1:0] inputs = {
-        knipl_logic_tb.ckr,        knipl_logic_tb.rst_n,      knipl_logic_tb.fcw,
-        knipl_logic_tb.q,          knipl_logic_tb.count_rise, knipl_logic_tb.count_fall,
-        knipl_logic_tb.preset_en,  knipl_logic_tb.preset_pvt, knipl_logic_tb.preset_acq,
-        knipl_logic_tb.preset_trk
+        knipl_logic_tb.ckr,         knipl_logic_tb.fref,           knipl_logic_tb.ckv32,
+        knipl_logic_tb.rst_n,       knipl_logic_tb.fcw,            knipl_logic_tb.q,
+        knipl_logic_tb.count_rise,  knipl_logic_tb.count_fall,     knipl_logic_tb.preset_en,
+        knipl_logic_tb.preset_pvt,  knipl_logic_tb.preset_acq,     knipl_logic_tb.preset_trk,
+        knipl_logic_tb.reg_write,   knipl_logic_tb.reg_address,    knipl_logic_tb.reg_write_data
     };
 
     wire [OUTPUTS-1:0] outputs = {
-        knipl_logic_tb.pvt, knipl_logic_tb.acq, knipl_logic_tb.trk, knipl_logic_tb.arm,
-        knipl_logic_tb.en,  knipl_logic_tb.gear, knipl_logic_tb.phase_error
+        knipl_logic_tb.pvt,    knipl_logic_tb.acq,         knipl_logic_tb.trk,
+        knipl_logic_tb.arm,    knipl_logic_tb.en,          knipl_logic_tb.gear,
+        knipl_logic_tb.locked, knipl_logic_tb.phase_error, knipl_logic_tb.reg_read_data
     };
 
     initial begin
@@ -41,7 +44,7 @@ module activity_record;
     always @(inputs)
         $fwrite(file, "I %0d %h\n", $time, inputs);
 
-    always @(negedge knipl_logic_tb.ckr)
+    always @(posedge knipl_logic_tb.ckr)
         $fwrite(file, "O %0d %h\n", $time, outputs);
 
     // window in the locked tracking gear

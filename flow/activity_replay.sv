@@ -8,31 +8,35 @@
 // checks every recorded output and dumps the window's activity.
 module activity_replay;
 
-    localparam int INPUTS  = 151;
-    localparam int OUTPUTS = 47;
+    localparam int INPUTS  = 198;
+    localparam int OUTPUTS = 80;
 
     reg  [INPUTS-1:0]  inputs = '0;
     wire [OUTPUTS-1:0] outputs;
 
-    wire        ckr, rst_n, preset_en, arm, en;
+    wire        ckr, fref, ckv32, rst_n, preset_en, reg_write, arm, en, locked;
     wire [20:0] fcw;
-    wire [87:0] q;
+    wire [95:0] q;
     wire [5:0]  count_rise, count_fall, preset_acq, acq;
     wire [4:0]  preset_pvt, pvt;
     wire [15:0] preset_trk, trk, phase_error;
+    wire [3:0]  reg_address;
+    wire [31:0] reg_write_data, reg_read_data;
     wire [1:0]  gear;
 
-    assign {ckr, rst_n, fcw, q, count_rise, count_fall,
-            preset_en, preset_pvt, preset_acq, preset_trk} = inputs;
-    assign outputs = {pvt, acq, trk, arm, en, gear, phase_error};
+    assign {ckr, fref, ckv32, rst_n, fcw, q, count_rise, count_fall, preset_en, preset_pvt,
+            preset_acq, preset_trk, reg_write, reg_address, reg_write_data} = inputs;
+    assign outputs = {pvt, acq, trk, arm, en, gear, locked, phase_error, reg_read_data};
 
     knipl_logic dut (
-        .ckr (ckr), .rst_n (rst_n), .fcw (fcw), .q (q),
-        .count_rise (count_rise), .count_fall (count_fall),
-        .preset_en (preset_en), .preset_pvt (preset_pvt),
+        .ckr (ckr), .fref (fref), .ckv32 (ckv32), .rst_n (rst_n),
+        .q (q), .count_rise (count_rise), .count_fall (count_fall),
+        .fcw (fcw), .preset_en (preset_en), .preset_pvt (preset_pvt),
         .preset_acq (preset_acq), .preset_trk (preset_trk),
+        .reg_write (reg_write), .reg_address (reg_address),
+        .reg_write_data (reg_write_data), .reg_read_data (reg_read_data),
         .pvt (pvt), .acq (acq), .trk (trk), .arm (arm), .en (en),
-        .gear (gear), .phase_error (phase_error)
+        .gear (gear), .locked (locked), .phase_error (phase_error)
     );
 
     string              path = "stimulus.txt";

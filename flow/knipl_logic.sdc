@@ -52,12 +52,18 @@ set_input_delay -clock ckr -clock_fall -min 0.2 $preset_ports
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $word_ports $bus_ports $preset_ports]
 
 # rst_n is asynchronous and reaches only the three reset synchronisers. Each
-# drives its domain's reset net, which the flow buffers like a clock, so the
-# net is ideal here and its release is timed from the synchroniser.
+# drives its domain's reset net, which the flow buffers like a clock. OpenSTA
+# ignores set_ideal_network, so the tree is stood in for by a delay of 1.2 to
+# 2.5 ns from the synchroniser's clock and a 0.3 ns slew at every reset pin.
 set_false_path -from [get_ports rst_n]
-set reset_pins [get_pins -quiet {loop_rst_n_reg/Q fref_rst_n_reg/Q ckv32_rst_n_reg/Q}]
-if {[llength $reset_pins]} {
-    set_ideal_network $reset_pins
+foreach synchroniser {loop_rst_n_reg fref_rst_n_reg ckv32_rst_n_reg} {
+    set flop [get_cells $synchroniser]
+    set clock_pin [get_pins -of_objects $flop -filter "direction == input && is_clock"]
+    set output_pin [get_pins -of_objects $flop -filter "direction == output"]
+    set_assigned_delay -cell -max -from $clock_pin -to $output_pin 2.5
+    set_assigned_delay -cell -min -from $clock_pin -to $output_pin 1.2
+    set_assigned_transition $leaf_slew [get_pins -of_objects [get_nets -of_objects $output_pin] \
+                                            -filter "direction == input"]
 }
 
 # ----------------------------------------------------------------------------

@@ -116,7 +116,7 @@ def paths(text):
             if instance in (start_name, end_name):
                 continue
             module = instance.rsplit("/", 1)[0] if "/" in instance else ""
-            stages.append((module, to_float(pin.group(1), "cell delay")))
+            stages.append((module, to_float(pin.group(1), "cell delay"), pin.group(4)))
 
         data_lines = [PIN_LINE.match(line) for line in arrival.splitlines()]
         data_lines = [line for line in data_lines if line]
@@ -130,15 +130,35 @@ def paths(text):
             "delay": to_float(data_lines[-1].group(2), "arrival") - to_float(launch.group(1), "launch"),
             "launch": launch.group(2),
             "depth": len(stages),
+            "logic": sum(1 for _, _, cell in stages if not BUFFER_CELL.search(cell)),
             "modules": module_delays(stages),
         })
     return found
 
 
+def paths_or_none(text):
+    """Path reports of a section that may rightly hold none, saying so in OpenSTA's words."""
+    found = paths(text)
+    if not found:
+        lines = [line.strip() for line in text.splitlines() if line.strip()]
+        if not lines or any(line != "No paths found." for line in lines):
+            raise TimingError(f"unreadable path section: {text.strip()[:200]!r}")
+    return found
+
+
+# buffers and inverters move a signal and decide nothing
+BUFFER_CELL = re.compile(r"__(buf|clkbuf|inv|clkinv|dlygate|dlymetal)")
+
+
+def logic_cells(found):
+    """Most logic cells on any of the paths, buffers and inverters not counted."""
+    return max((path["logic"] for path in found), default=0)
+
+
 def module_delays(stages):
     """Delay spent in each submodule along a path, in path order."""
     spans = []
-    for module, delay in stages:
+    for module, delay, _ in stages:
         if spans and spans[-1][0] == module:
             spans[-1][1] += delay
         else:
@@ -283,7 +303,7 @@ def print_paths(title, chosen):
         modules = ""
         if any(module != "top" for module, _ in path["modules"]):
             modules = "  [" + ", ".join(f"{module} {delay:.1f}" for module, delay in path["modules"]) + "]"
-        print(f"  {path['slack']:8.3f} ns  {path['delay']:6.2f} ns  {path['depth']:3d} cells  "
+        print(f"  {path['slack']:8.3f} ns  {path['delay']:6.2f} ns  {path['depth']:3d} cells  {path['logic']:3d} logic  "
               f"{path['start']} -> {path['end']}{modules}")
 
 
@@ -305,19 +325,29 @@ def main(argv=None):
         slack = slacks(section(slow, "slack"))
         clocks = {group for _, group in slack if group != "asynchronous"}
         setup = paths(section(slow, "setup paths"))
-        half = paths(section(slow, "half-cycle paths"))
+        half = paths_or_none(section(slow, "half-cycle paths"))
         hold = paths(section(slow, "hold paths"))
-        if not half:
-            raise TimingError("no path from the falling CKR edge")
+        crossing = paths_or_none(section(slow, "crossing paths"))
+        if not crossing:
+            raise TimingError("no path between FREF and the loop clock, so the register shadows are not timed")
         figures = {
             "timing.setup_slack_ss_ns": worst(slack, "setup", clocks),
             "timing.hold_slack_ss_ns": worst(slack, "hold", clocks),
+        }
+        for clock in sorted(clocks):
+            figures[f"timing.setup_slack_{clock}_ns"] = worst(slack, "setup", {clock})
+            figures[f"timing.hold_slack_{clock}_ns"] = worst(slack, "hold", {clock})
+        figures.update({
             "timing.recovery_slack_ss_ns": worst(slack, "setup", {"asynchronous"}),
             "timing.removal_slack_ss_ns": worst(slack, "hold", {"asynchronous"}),
-            "timing.half_cycle_slack_ss_ns": min(path["slack"] for path in half),
+            "timing.half_cycle_paths": len(half),
+            "timing.crossing_slack_ss_ns": min(path["slack"] for path in crossing),
+            "timing.crossing_logic_cells": logic_cells(crossing),
             "timing.cells": cells,
             "timing.area_um2": area,
-        }
+        })
+        if half:
+            figures["timing.half_cycle_slack_ss_ns"] = min(path["slack"] for path in half)
 
         if not args.keep:
             vcd = record_activity(out, netlist)
@@ -333,7 +363,8 @@ def main(argv=None):
     print_paths("worst setup paths (slack, data delay, cells, ends, [ns in each module])",
                 worst_endpoints(setup, args.paths, clocks))
     print_paths("worst setup path into each register among them", worst_by_register(setup, clocks))
-    print_paths("worst paths from the falling CKR edge", half)
+    print_paths("paths between opposite CKR edges", half)
+    print_paths("worst crossings between FREF and the loop clock", worst_endpoints(crossing, args.paths, clocks))
     print_paths("worst hold paths", worst_endpoints(hold, args.paths, clocks))
     print("\nCPU seconds: " + ", ".join(f"{step} {seconds:.0f}" for step, seconds in CPU_SECONDS.items()))
     return 0

@@ -31,16 +31,16 @@ module gain_cal #(
     // at 4 again, then 4 with the acquisition code one step up. The first 8
     // words settle the pipeline and the bank. The phase error's slope is the
     // frequency error, taken as the sum of words 40 to 47 less the sum of
-    // words 8 to 15, which is 256 times the slope per word.
+    // words 8 to 15, which is 256 times the slope per word. Errors are taken
+    // in 2^-12 periods.
 
     localparam int SETTLE = 8;
     localparam int BLOCK  = 8;
     localparam int SPAN   = 48;
 
-    // 8 cells of the nominal step, 8 * 256 / 546 * 2^16, and its plausible range
-    localparam logic signed [26:0] DELTA_NOMINAL = 27'sd245817;
-    localparam logic signed [26:0] DELTA_LOW     = 27'sd131200;   // a step of 0.53 nominal
-    localparam logic signed [26:0] DELTA_HIGH    = 27'sd491634;   // 2.0 nominal
+    // 8 cells of the nominal step, 8 * 256 / 546 * 2^12, and its plausible range
+    localparam logic signed [22:0] DELTA_LOW  = 23'sd8200;     // a step of 0.53 nominal
+    localparam logic signed [22:0] DELTA_HIGH = 23'sd30727;    // 2.0 nominal
 
     localparam logic [2:0] STATE_IDLE    = 3'd0;
     localparam logic [2:0] STATE_MEASURE = 3'd1;
@@ -51,10 +51,11 @@ module gain_cal #(
     logic [2:0]         state;
     logic [1:0]         setting;
     logic [5:0]         word;
-    logic signed [24:0] block_sum;
-    logic signed [25:0] early;
-    logic signed [25:0] slope [4];
+    logic signed [21:0] difference;
+    logic signed [21:0] slope [4];
+    logic signed [17:0] error;
 
+    assign error  = phe[21:4];
     assign cells  = (setting == 2'd1) ? CELLS_HIGH : CELLS_LOW;
     assign acq_up = (setting == 2'd3);
 
@@ -65,46 +66,52 @@ module gain_cal #(
     // that moved by more than a quarter of the step, or an acquisition ratio
     // outside 1.5 to 8 fails, and the nominal gains stay.
 
-    logic signed [26:0] delta, acq_delta, drift;
-    assign delta     = 27'(slope[1]) - 27'(slope[0]);
-    assign acq_delta = 27'(slope[3]) - 27'(slope[2]);
-    assign drift     = 27'(slope[2]) - 27'(slope[0]);
+    logic signed [22:0] delta, acq_delta, drift;
+    assign delta     = 23'(slope[1]) - 23'(slope[0]);
+    assign acq_delta = 23'(slope[3]) - 23'(slope[2]);
+    assign drift     = 23'(slope[2]) - 23'(slope[0]);
 
     logic plausible;
     assign plausible = (delta >= DELTA_LOW) && (delta <= DELTA_HIGH)
                        && ((drift < 0 ? -drift : drift) <= (delta >>> 2))
                        && (acq_delta > 0);
 
-    // restoring divider, 22 quotient bits
+    // restoring divider, 18 quotient bits
     logic [1:0]  division;
     logic [4:0]  bit_count;
-    logic [19:0] divisor;
-    logic [35:0] numerator;
-    logic [20:0] partial;
-    logic [21:0] quotient;
+    logic [14:0] divisor;
+    logic [34:0] numerator;
+    logic [15:0] partial;
+    logic [17:0] quotient;
     logic        overflow;
 
-    logic [20:0] partial_trial;
+    logic [15:0] partial_trial;
     logic        fits;
-    assign partial_trial = {partial[19:0], numerator[35]};
+    assign partial_trial = {partial[14:0], numerator[34]};
     assign fits          = partial_trial >= {1'b0, divisor};
 
-    function automatic logic [35:0] numerator_of(input logic [1:0] which);
+    // N = 8 * 2^26 / delta, the ratio 2^9 times the acquisition over the
+    // tracking step, and the cells that cancel the error at 4 cells in 2^-8
+    function automatic logic [34:0] numerator_of(input logic [1:0] which, input logic signed [22:0] acquisition,
+                                                  input logic signed [21:0] repeat_slope);
         case (which)
-            2'd0:    return 36'd1 << 33;                                  // N = 8 * 2^30 / delta
-            2'd1:    return 36'(acq_delta) << 9;                          // ratio, 10.6
-            default: return 36'(slope[2] < 0 ? -slope[2] : slope[2]) << 15; // cells, 12 fraction bits
+            2'd0:    return 35'd1 << 29;
+            2'd1:    return 35'(acquisition) << 9;
+            default: return 35'(repeat_slope < 0 ? -repeat_slope : repeat_slope) << 11;
         endcase
     endfunction
 
-    logic [21:0] quotient_next;
-    assign quotient_next = {quotient[20:0], fits};
+    logic [34:0] numerator_next;
+    assign numerator_next = numerator_of(division + 2'd1, acq_delta, slope[2]);
 
-    // cells that cancel the error at 4 cells, from the quotient in 2^-12 cells
+    logic [17:0] quotient_next;
+    assign quotient_next = {quotient[16:0], fits};
+
+    // cells that cancel the error at 4 cells, from the quotient in 2^-8 cells
     function automatic logic [20:0] start_cells(input logic negative, input logic too_large,
-                                                input logic [21:0] shift);
+                                                input logic [17:0] shift);
         logic [22:0] change;
-        change = (too_large || shift[21:16] != 6'b0) ? 23'h100000 : {3'b0, shift[15:0], 4'b0};
+        change = (too_large || shift[17:12] != 6'b0) ? 23'h100000 : {3'b0, shift[11:0], 8'b0};
         if (negative)
             return (change >= 23'h0C0000) ? 21'h100000 : 21'(23'h040000 + change);
         else
@@ -113,15 +120,14 @@ module gain_cal #(
 
     logic [15:0] n_measured, ratio_measured;
     logic        ratio_ok;
-    assign ratio_ok = (quotient_next >= 22'd96) && (quotient_next <= 22'd512);
+    assign ratio_ok = (quotient_next >= 18'd96) && (quotient_next <= 18'd512);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state          <= STATE_IDLE;
             setting        <= '0;
             word           <= '0;
-            block_sum      <= '0;
-            early          <= '0;
+            difference     <= '0;
             for (int k = 0; k < 4; k++)
                 slope[k] <= '0;
             division       <= '0;
@@ -154,14 +160,14 @@ module gain_cal #(
                     STATE_MEASURE:
                         if (sample) begin
                             word <= word + 6'd1;
-                            if (word == 6'(SETTLE) || word == 6'(SPAN - BLOCK))
-                                block_sum <= 25'(phe);
-                            else
-                                block_sum <= block_sum + 25'(phe);
-                            if (word == 6'(SETTLE + BLOCK))
-                                early <= 26'(block_sum);
+                            if (word == 6'(SETTLE))
+                                difference <= -22'(error);
+                            else if (word > 6'(SETTLE) && word < 6'(SETTLE + BLOCK))
+                                difference <= difference - 22'(error);
+                            else if (word >= 6'(SPAN - BLOCK))
+                                difference <= difference + 22'(error);
                             if (word == 6'(SPAN - 1)) begin
-                                slope[setting] <= 26'(block_sum + 25'(phe)) - early;
+                                slope[setting] <= difference + 22'(error);
                                 word           <= '0;
                                 setting        <= setting + 2'd1;
                                 if (setting == 2'd3)
@@ -174,11 +180,11 @@ module gain_cal #(
                         if (plausible) begin
                             state     <= STATE_DIVIDE;
                             division  <= 2'd0;
-                            bit_count <= 5'd21;
-                            divisor   <= 20'(delta);
-                            numerator <= numerator_of(2'd0) << 14;
-                            partial   <= 21'(numerator_of(2'd0) >> 22);
-                            overflow  <= (numerator_of(2'd0) >> 22) >= 36'(delta);
+                            bit_count <= 5'd17;
+                            divisor   <= 15'(delta);
+                            numerator <= 35'd1 << 29 << 17;
+                            partial   <= 16'(35'd1 << 29 >> 18);
+                            overflow  <= (35'd1 << 29 >> 18) >= 35'(delta);
                             quotient  <= '0;
                         end else begin
                             state  <= STATE_FINISH;
@@ -194,7 +200,7 @@ module gain_cal #(
                         bit_count <= bit_count - 5'd1;
                         if (bit_count == 5'd0) begin
                             case (division)
-                                2'd0: n_measured <= (overflow || quotient_next > 22'hFFFF) ? 16'hFFFF
+                                2'd0: n_measured <= (overflow || quotient_next > 18'hFFFF) ? 16'hFFFF
                                                                                          : quotient_next[15:0];
                                 2'd1: ratio_measured <= quotient_next[15:0];
                                 default: ;
@@ -210,10 +216,10 @@ module gain_cal #(
                                 ok     <= 1'b0;
                             end else begin
                                 division  <= division + 2'd1;
-                                bit_count <= 5'd21;
-                                numerator <= numerator_of(division + 2'd1) << 14;
-                                partial   <= 21'(numerator_of(division + 2'd1) >> 22);
-                                overflow  <= (numerator_of(division + 2'd1) >> 22) >= 36'(delta);
+                                bit_count <= 5'd17;
+                                numerator <= numerator_next << 17;
+                                partial   <= 16'(numerator_next >> 18);
+                                overflow  <= (numerator_next >> 18) >= 35'(delta);
                                 quotient  <= '0;
                             end
                         end

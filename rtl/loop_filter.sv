@@ -68,8 +68,6 @@ module loop_filter #(
     // a gain term is {enable, negative, shift[3:0]}
     localparam int TERM_BITS = 6;
 
-    localparam logic signed [27:0] ONE        = 28'sh0010000;
-    localparam logic signed [27:0] HALF       = 28'sh0008000;
     localparam logic [20:0]        CELLS_MAX  = 21'h100000;     // 16 cells
     localparam logic [20:0]        CENTRE     = 21'h080000;     // 8 cells
     localparam logic [20:0]        WINDOW_LOW = 21'h040000;     // 4 cells
@@ -81,19 +79,8 @@ module loop_filter #(
     localparam logic [15:0] PVT_TO_ACQ = 16'((32'(N_ACQ) * 64) / 32'(N_PVT));
 
     // ------------------------------------------------------------------------
-    //  Fixed-point helpers, 16 fraction bits
+    //  Helpers
     // ------------------------------------------------------------------------
-
-    function automatic logic signed [27:0] limit(input logic signed [27:0] value,
-                                                 input logic signed [27:0] low,
-                                                 input logic signed [27:0] high);
-        if (value < low)
-            return low;
-        else if (value > high)
-            return high;
-        else
-            return value;
-    endfunction
 
     // bank code from its integer raise, clamped
     function automatic logic [5:0] code_of(input logic signed [13:0] rounded, input int centre, input int top);
@@ -105,14 +92,6 @@ module loop_filter #(
             return 6'(top);
         else
             return 6'(code);
-    endfunction
-
-    // part of a raise that the code could not express, within one step
-    function automatic logic signed [27:0] remainder_of(input logic signed [27:0] raise_value, input int centre,
-                                                        input logic [5:0] code);
-        logic signed [27:0] expressed;
-        expressed = (28'(centre) - 28'(code)) <<< 16;
-        return limit(raise_value - expressed, -ONE, ONE);
     endfunction
 
     // A gain term subtracted from a sum: the operand is the shifted value,
@@ -220,35 +199,49 @@ module loop_filter #(
     // ------------------------------------------------------------------------
     //  Proportional gears and handoffs, stage 4
     // ------------------------------------------------------------------------
-    // raise holds the rounded raise, half a code above the filter's value,
-    // so that the code is its integer part. The PVT remainder in acquisition
-    // codes is formed a clock ahead of the handoff from the raise before it.
+    // The PVT and acquisition gears work on the phase error in 2^-8 periods
+    // and hold their raise in 2^-8 codes. raise is half a code above the
+    // filter's value, so that the code is its integer part. The PVT
+    // remainder in acquisition codes is formed a clock ahead of the handoff,
+    // from the raise of the word before the last PVT word.
 
-    logic signed [27:0] raise;          // PVT or acquisition raise plus half a code
-    logic signed [27:0] offset;         // acquisition offset carried from PVT
-    logic signed [27:0] pvt_carry;
+    localparam logic signed [15:0] HALF_CODE = 16'sd128;
+    localparam logic signed [15:0] ONE_CODE  = 16'sd256;
+
+    function automatic logic signed [15:0] code_remainder(input logic signed [15:0] raise_value, input int centre,
+                                                          input logic [5:0] code);
+        logic signed [16:0] left;
+        left = 17'(raise_value) - 17'sd128 - ((17'(centre) - 17'(code)) <<< 8);
+        if (left < -17'sd256)
+            return -ONE_CODE;
+        else if (left > 17'sd256)
+            return ONE_CODE;
+        else
+            return 16'(left);
+    endfunction
+
+    logic signed [15:0] raise;          // PVT or acquisition raise plus half a code
+    logic signed [15:0] offset;         // acquisition offset carried from PVT
+    logic signed [15:0] pvt_carry;
     logic [5:0]         acq_start;      // acquisition code when calibration began
     logic [2:0]         last_mode;      // mode of the word before, at stage 4
-    logic signed [39:0] pvt_sum, acq_sum;
-    logic signed [27:0] pvt_raise, acq_raise;
-    logic signed [27:0] carry_wide;
-    logic signed [44:0] carry_product;
+    logic signed [13:0] phe_coarse;
+    logic signed [29:0] pvt_sum, acq_sum;
+    logic signed [26:0] carry_product;
 
-    assign pvt_sum   = 40'(phe_s3) * $signed({1'b0, N_PVT}) + (40'sd1 <<< (15 + 6 + ALPHA_PVT_SHIFT));
-    assign acq_sum   = 40'(phe_s3) * $signed({1'b0, N_ACQ}) + (40'(offset) <<< (6 + ALPHA_ACQ_SHIFT))
-                     + (40'sd1 <<< (15 + 6 + ALPHA_ACQ_SHIFT));
-    assign pvt_raise = 28'(pvt_sum >>> (6 + ALPHA_PVT_SHIFT));
-    assign acq_raise = 28'(acq_sum >>> (6 + ALPHA_ACQ_SHIFT));
+    assign phe_coarse = phe_s3[21:8];
+    assign pvt_sum    = 30'(phe_coarse) * $signed({1'b0, N_PVT}) + (30'sd1 <<< (7 + 6 + ALPHA_PVT_SHIFT));
+    assign acq_sum    = 30'(phe_coarse) * $signed({1'b0, N_ACQ}) + (30'(offset) <<< (6 + ALPHA_ACQ_SHIFT))
+                      + (30'sd1 <<< (7 + 6 + ALPHA_ACQ_SHIFT));
+    assign carry_product = 27'(code_remainder(raise, PVT_CENTRE, {1'b0, pvt})) * $signed({1'b0, PVT_TO_ACQ});
 
-    assign carry_product = remainder_of(raise - HALF, PVT_CENTRE, {1'b0, pvt}) * $signed({1'b0, PVT_TO_ACQ});
-    assign carry_wide    = 28'(carry_product >>> 6);
-
-    // integral operands, the phase error saturated to half a period, or the
-    // acquisition remainder and the step ratio at a handoff into tracking
-    logic signed [17:0] phe_limited, factor_a;
-    logic [15:0]        factor_b;
-    assign phe_limited = (phe_s3 > 22'sh007FFF) ? 18'sh07FFF : (phe_s3 < -22'sh008000) ? -18'sh08000
-                       : 18'(phe_s3);
+    // integral operands: the phase error in 2^-12 periods within half a
+    // period and the gain in whole cells per reference frequency, or at a
+    // handoff into tracking the acquisition remainder and the step ratio
+    logic signed [11:0] phe_limited, factor_a;
+    logic [9:0]         factor_b;
+    assign phe_limited = (phe_s3 > 22'sh007FF0) ? 12'sh7FF : (phe_s3 < -22'sh008000) ? -12'sh800
+                       : 12'(phe_s3 >>> 4);
 
     logic [2:0]         mode_s4, mode_s5, from_s4, from_s5;
     logic               valid_s4, valid_s5, handoff_s4, handoff_s5;
@@ -256,7 +249,7 @@ module loop_filter #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            raise      <= HALF;
+            raise      <= HALF_CODE;
             offset     <= '0;
             pvt_carry  <= '0;
             pvt        <= 5'(PVT_CENTRE);
@@ -275,31 +268,31 @@ module loop_filter #(
             from_s4    <= last_mode;
             valid_s4   <= valid_s3;
             handoff_s4 <= handoff_s3;
-            pvt_carry  <= limit(carry_wide, -28'sh0400000, 28'sh03FFFFF);
+            pvt_carry  <= 16'(carry_product >>> 6);
 
             if (handoff_s3 && mode_s3 == MODE_TRK && last_mode == MODE_ACQ) begin
-                factor_a <= 18'(remainder_of(raise - HALF, ACQ_CENTRE, acq));
-                factor_b <= step_ratio;
+                factor_a <= 12'(code_remainder(raise, ACQ_CENTRE, acq));
+                factor_b <= step_ratio[9:0];
             end else begin
                 factor_a <= phe_limited;
-                factor_b <= n_trk;
+                factor_b <= n_trk[15:6];
             end
 
             if (handoff_s3) begin
                 case (mode_s3)
                     MODE_PVT: begin
-                        raise  <= ((28'(PVT_CENTRE) - 28'(pvt)) <<< 16) + HALF;
+                        raise  <= ((16'(PVT_CENTRE) - 16'(pvt)) <<< 8) + HALF_CODE;
                         offset <= '0;
                         acq    <= 6'(ACQ_CENTRE);
                     end
                     MODE_ACQ: begin
                         if (last_mode == MODE_PVT) begin
                             offset <= pvt_carry;
-                            raise  <= pvt_carry + HALF;
-                            acq    <= code_of(14'((pvt_carry + HALF) >>> 16), ACQ_CENTRE, 63);
+                            raise  <= pvt_carry + HALF_CODE;
+                            acq    <= code_of(14'((pvt_carry + HALF_CODE) >>> 8), ACQ_CENTRE, 63);
                         end else begin
-                            offset <= (28'(ACQ_CENTRE) - 28'(acq)) <<< 16;
-                            raise  <= ((28'(ACQ_CENTRE) - 28'(acq)) <<< 16) + HALF;
+                            offset <= (16'(ACQ_CENTRE) - 16'(acq)) <<< 8;
+                            raise  <= ((16'(ACQ_CENTRE) - 16'(acq)) <<< 8) + HALF_CODE;
                         end
                     end
                     MODE_CAL:
@@ -319,13 +312,13 @@ module loop_filter #(
                 case (mode_s3)
                     MODE_PVT:
                         if (valid_s3) begin
-                            raise <= pvt_raise;
-                            pvt   <= 5'(code_of(14'(pvt_sum >>> (22 + ALPHA_PVT_SHIFT)), PVT_CENTRE, 31));
+                            raise <= 16'(pvt_sum >>> (6 + ALPHA_PVT_SHIFT));
+                            pvt   <= 5'(code_of(14'(pvt_sum >>> (14 + ALPHA_PVT_SHIFT)), PVT_CENTRE, 31));
                         end
                     MODE_ACQ:
                         if (valid_s3) begin
-                            raise <= acq_raise;
-                            acq   <= code_of(14'(acq_sum >>> (22 + ALPHA_ACQ_SHIFT)), ACQ_CENTRE, 63);
+                            raise <= 16'(acq_sum >>> (6 + ALPHA_ACQ_SHIFT));
+                            acq   <= code_of(14'(acq_sum >>> (14 + ALPHA_ACQ_SHIFT)), ACQ_CENTRE, 63);
                         end
                     MODE_CAL:
                         acq <= acq_start + {5'b0, cal_acq_up};
@@ -348,7 +341,7 @@ module loop_filter #(
     //  Integral product, stage 5
     // ------------------------------------------------------------------------
 
-    logic signed [34:0] integral_product;
+    logic signed [22:0] integral_product;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -373,27 +366,37 @@ module loop_filter #(
     // acquisition code rises one step and the integrator drops the measured
     // step ratio, at 4 cells the reverse. The code moves two clocks later,
     // together with the first modulator output that carries the new value.
+    // The integral step is the product, 2^-12 cells, times 2^-rho.
 
-    logic signed [27:0] integral_step, window_shift, integrator_next, integrator_start;
+    logic signed [27:0] integral_step;
+    logic signed [22:0] window_shift, integrator_next, integrator_start;
     logic [20:0]        ratio_cells;
 
     assign ratio_cells      = 21'({5'b0, step_ratio} << 10);
-    assign integral_step    = 28'(integral_product >>> (6 + rho_shift));
-    assign integrator_start = limit(28'($signed({7'b0, CENTRE})) - 28'(integral_product >>> 6),
-                                    '0, 28'($signed({7'b0, CELLS_MAX})));
+    assign integral_step    = (28'(integral_product) <<< 4) >>> rho_shift;
+    assign integrator_start = 23'($signed({2'b0, CENTRE})) - (integral_product <<< 2);
 
     always_comb begin
         window_now   = 2'b00;
         window_shift = '0;
         if (integrator >= WINDOW_TOP && acq != 6'd63) begin
             window_now   = 2'b01;
-            window_shift = -$signed({7'b0, ratio_cells});
+            window_shift = -$signed({2'b0, ratio_cells});
         end else if (integrator < WINDOW_LOW && acq != 6'd0) begin
             window_now   = 2'b11;
-            window_shift = $signed({7'b0, ratio_cells});
+            window_shift = $signed({2'b0, ratio_cells});
         end
-        integrator_next = $signed({7'b0, integrator}) + window_shift - (valid_s5 ? integral_step : 28'sd0);
+        integrator_next = $signed({2'b0, integrator}) + window_shift - (valid_s5 ? 23'(integral_step) : 23'sd0);
     end
+
+    function automatic logic [20:0] cells_of(input logic signed [22:0] value);
+        if (value < 0)
+            return '0;
+        else if (value > $signed({2'b0, CELLS_MAX}))
+            return CELLS_MAX;
+        else
+            return 21'(value);
+    endfunction
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -408,10 +411,10 @@ module loop_filter #(
                     case (from_s5)
                         MODE_IDLE: integrator <= {1'b0, preset_trk, 4'b0};
                         MODE_CAL:  integrator <= cal_ok ? cal_integrator : CENTRE;
-                        default:   integrator <= 21'(integrator_start);
+                        default:   integrator <= cells_of(integrator_start);
                     endcase
                 end else begin
-                    integrator   <= 21'(limit(integrator_next, '0, 28'($signed({7'b0, CELLS_MAX}))));
+                    integrator   <= cells_of(integrator_next);
                     window_delay <= window_now;
                 end
             end

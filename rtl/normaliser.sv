@@ -37,39 +37,40 @@ module normaliser (
     // ------------------------------------------------------------------------
     //  Target gain
     // ------------------------------------------------------------------------
-    // G = alpha N / P cells per step, kept as G 2^17. Twelve bits of N and of
-    // 1/P hold it within 0.2 %, well inside the 2.3 % of the three terms.
-    // Every stage is a register, so nothing toggles while the inputs stand.
+    // G = alpha N / P cells per step, kept as G 2^15 below 8. Twelve bits
+    // of N and of 1/P hold it within 0.2 %, well inside the 2.3 % of the
+    // three terms. Every stage is a register, so nothing toggles while the
+    // inputs stand.
 
     logic [23:0] gain_a;
-    logic [21:0] gain_b;
+    logic [19:0] gain_b;
     logic [19:0] gain_c;
 
     always_ff @(posedge clk) begin
         gain_a <= n_trk[15:4] * reciprocal[15:4];
-        gain_b <= gain_a[23:10] * alpha;
-        gain_c <= (gain_b[21:19] != 3'b0) ? 20'h7FFFF : {1'b0, gain_b[18:0]};
+        gain_b <= gain_a[23:12] * alpha;
+        gain_c <= (gain_b[19:18] != 2'b0) ? 20'h3FFFF : {2'b0, gain_b[17:0]};
     end
 
     // ------------------------------------------------------------------------
     //  Three terms, nearest power of two of the residual each time
     // ------------------------------------------------------------------------
-    // A term 2^p of G 2^17 shifts a value in 1/16 steps by p - 5 into
-    // 2^-16 cells. Terms below 2^5 are dropped.
+    // A term 2^p of G 2^15 shifts a value in 1/16 steps by p - 3 into
+    // 2^-16 cells. Terms below 2^3 are dropped.
 
     function automatic logic [TERM_BITS-1:0] term_of(input logic signed [21:0] residual);
         logic [23:0] magnitude;
         int          power;
         magnitude = 24'(residual < 0 ? -residual : residual);
         power     = nearest_power(magnitude);
-        if (power < 5)
+        if (power < 3)
             return '0;
-        return {1'b1, residual < 0, 4'(power - 5)};
+        return {1'b1, residual < 0, 4'(power - 3)};
     endfunction
 
     function automatic logic signed [21:0] value_of(input logic [TERM_BITS-1:0] term);
         logic signed [21:0] value;
-        value = $signed(22'(1) << (5'(term[3:0]) + 5'd5));
+        value = $signed(22'(1) << (5'(term[3:0]) + 5'd3));
         if (!term[5])
             return '0;
         return term[4] ? -value : value;
@@ -106,24 +107,28 @@ module normaliser (
         return {27'b0, term[5] & term[4]};
     endfunction
 
-    logic [17:0] terms_c;
-    logic [11:0] period_steps, period_half;
-    logic [27:0] full_0, full_1, full_2, part_0, part_1, part_2, carries;
+    logic [17:0]        terms_c, terms_d;
+    logic [11:0]        period_steps, period_half;
+    logic [27:0]        carries;
+    logic signed [27:0] edge_full, edge_period;
     assign terms_c      = {term_3, term_2c, term_1c};
     assign period_steps = period[15:4];
     assign period_half  = period[15:4] + 12'd8;
-    assign full_0  = term_operand(term_1c, period_half);
-    assign full_1  = term_operand(term_2c, period_half);
-    assign full_2  = term_operand(term_3,  period_half);
-    assign part_0  = term_operand(term_1c, period_steps);
-    assign part_1  = term_operand(term_2c, period_steps);
-    assign part_2  = term_operand(term_3,  period_steps);
-    assign carries = term_carry(term_1c) + term_carry(term_2c) + term_carry(term_3);
+    assign carries      = term_carry(term_1c) + term_carry(term_2c) + term_carry(term_3);
 
-    logic [27:0] fraction_product;
-    assign fraction_product = fcw_fraction[15:4] * period;
+    always_ff @(posedge clk) begin
+        terms_d     <= terms_c;
+        edge_full   <= term_operand(term_1c, period_half) + term_operand(term_2c, period_half)
+                     + term_operand(term_3, period_half) + carries;
+        edge_period <= term_operand(term_1c, period_steps) + term_operand(term_2c, period_steps)
+                     + term_operand(term_3, period_steps) + carries;
+    end
 
-    logic [2:0] settle;
+    // frac(FCW) P needs only to hold the count check's one-period bound
+    logic [15:0] fraction_product;
+    assign fraction_product = fcw_fraction[15:8] * period[15:8];
+
+    logic [3:0] settle;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -135,14 +140,14 @@ module normaliser (
             settle         <= '0;
             ready          <= 1'b0;
         end else begin
-            terms          <= terms_c;
-            gain_edge      <= 27'(full_0 + full_1 + full_2 + carries);
-            gain_edge_up   <= 27'(full_0 + full_1 + full_2 + part_0 + part_1 + part_2 + (carries << 1));
-            gain_edge_down <= 27'(full_0 + full_1 + full_2 + ~part_0 + ~part_1 + ~part_2 + 28'd3);
-            fraction_steps <= {1'b0, fraction_product[26:16]};
-            if (settle != 3'd7)
-                settle <= settle + 3'd1;
-            ready <= settle == 3'd7;
+            terms          <= terms_d;
+            gain_edge      <= 27'(edge_full);
+            gain_edge_up   <= 27'(edge_full + edge_period);
+            gain_edge_down <= 27'(edge_full - edge_period);
+            fraction_steps <= {fraction_product[15:4]};
+            if (settle != 4'd9)
+                settle <= settle + 4'd1;
+            ready <= settle == 4'd9;
         end
     end
 

@@ -76,11 +76,12 @@ module phase_detect #(
             phr_ahead <= phr_ahead + {1'b0, fcw} - (fix ? phe_s3 : 22'sd0);
     end
 
-    logic [27:0] fraction_product;
-    assign fraction_product = phr_ahead[15:4] * period;
+    // 2^-12 of a period times the period in 1/16 steps is good to 0.02 step
+    logic [23:0] fraction_product;
+    assign fraction_product = phr_ahead[15:4] * period_steps;
 
     always_ff @(posedge clk) begin
-        product <= fraction_product[26:16];
+        product <= fraction_product[22:12];
         phr_c   <= phr_ahead;
     end
 
@@ -222,12 +223,13 @@ module phase_detect #(
         phr_s2      <= phr_s1;
     end
 
-    // one sum in 2^-25 periods, so that the multiply and the adds map as one
-    logic signed [30:0] phe_wide;
+    // One sum, so that the multiply and the adds map as one. Twelve bits of
+    // the reciprocal hold the fraction to 2^-11 of its value.
+    logic signed [26:0] phe_wide;       // 2^-21 periods
     logic signed [21:0] phe_next;
-    assign phe_wide = 31'(distance_s2) * $signed({1'b0, reciprocal}) + $signed({whole_s2, 25'b0})
-                    - $signed({stale_s2 ? offset : 22'sd0, 9'b0});
-    assign phe_next = 22'(phe_wide >>> 9);
+    assign phe_wide = 27'(distance_s2) * $signed({1'b0, reciprocal[15:4]}) + $signed({whole_s2, 21'b0})
+                    - $signed({stale_s2 ? offset : 22'sd0, 5'b0});
+    assign phe_next = 22'(phe_wide >>> 5);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
