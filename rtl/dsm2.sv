@@ -14,55 +14,63 @@ module dsm2 #(
 );
 
     // ------------------------------------------------------------------------
-    //  Output
-    // ------------------------------------------------------------------------
-    // The MASH 1-1 output c1 + c2 - c2' equals floor(x + s1 + s2) - c2' with
-    // the accumulators' previous sums s1 and s2, so the input reaches the
-    // output through one adder. The first accumulator rests at one half, so
-    // an integer input passes unchanged while the modulator is idle.
-
-    logic [15:0]        sum1, sum2;
-    logic               carry2;
-    logic signed [27:0] total;
-    logic signed [11:0] level;
-
-    assign total = 28'(value) + $signed({12'b0, sum1}) + $signed({12'b0, sum2}) - $signed({27'b0, carry2});
-    assign level = total[27:16];
-
-    // ------------------------------------------------------------------------
     //  Accumulators
     // ------------------------------------------------------------------------
+    // The MASH 1-1 output c1 + c2 - c2' equals the integer of the input plus
+    // floor(f + s1 + s2) - c2', with the input's fraction f and the
+    // accumulators' previous sums s1 and s2, so the three fractions are
+    // summed at once and the output is one of three candidates. The
+    // accumulators take the top 12 fraction bits. The first one rests at
+    // one half, so an integer input passes unchanged while the modulator is
+    // idle.
 
-    // the second accumulator's sum and carry from the three fractions at once
-    logic [16:0] first;
-    logic [17:0] both;
-    assign first = {1'b0, sum1} + {1'b0, value[15:0]};
-    assign both  = {2'b0, sum1} + {2'b0, value[15:0]} + {2'b0, sum2};
+    logic [11:0]        fraction, sum1, sum2;
+    logic               carry2;
+    logic [12:0]        first;
+    logic [13:0]        both;
+    logic signed [10:0] whole;
+
+    assign fraction = value[15:4];
+    assign whole    = value[26:16];
+    assign first    = {1'b0, sum1} + {1'b0, fraction};
+    assign both     = {2'b0, sum1} + {2'b0, fraction} + {2'b0, sum2};
+
+    // ------------------------------------------------------------------------
+    //  Output candidates
+    // ------------------------------------------------------------------------
+
+    function automatic logic [4:0] clamped(input logic signed [11:0] level);
+        if (level < 0)
+            return '0;
+        else if (level > 12'(CELLS))
+            return 5'(CELLS);
+        else
+            return level[4:0];
+    endfunction
+
+    logic [4:0] candidate [3];
+    always_comb begin
+        for (int j = 0; j < 3; j++)
+            candidate[j] = clamped(12'(whole) - 12'(carry2) + 12'(j));
+    end
 
     logic [4:0] count_next;
-    always_comb begin
-        if (level < 0)
-            count_next = '0;
-        else if (level > 12'(CELLS))
-            count_next = 5'(CELLS);
-        else
-            count_next = level[4:0];
-    end
+    assign count_next = candidate[both[13:12]];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sum1   <= 16'h8000;
+            sum1   <= 12'h800;
             sum2   <= '0;
             carry2 <= 1'b0;
             count  <= 5'(CELLS / 2);
             cells  <= {{(CELLS / 2){1'b0}}, {(CELLS / 2){1'b1}}};
         end else begin
             if (run) begin
-                sum1   <= first[15:0];
-                sum2   <= both[15:0];
-                carry2 <= both[17:16] != {1'b0, first[16]};
+                sum1   <= first[11:0];
+                sum2   <= both[11:0];
+                carry2 <= both[13:12] != {1'b0, first[12]};
             end else begin
-                sum1   <= 16'h8000;
+                sum1   <= 12'h800;
                 sum2   <= '0;
                 carry2 <= 1'b0;
             end

@@ -27,20 +27,21 @@ module gain_cal #(
     // ------------------------------------------------------------------------
     //  Measurement
     // ------------------------------------------------------------------------
-    // Four settings, each for 48 valid words: tracking cells at 4, at 12 and
+    // Four settings, each for 72 valid words: tracking cells at 4, at 12 and
     // at 4 again, then 4 with the acquisition code one step up. The first 8
     // words settle the pipeline and the bank. The phase error's slope is the
-    // frequency error, taken as the sum of words 40 to 47 less the sum of
-    // words 8 to 15, which is 256 times the slope per word. Errors are taken
-    // in 2^-12 periods.
+    // frequency error, taken as the sum of words 56 to 71 less the sum of
+    // words 8 to 23, which is 768 times the slope per word. Blocks of 16
+    // words average the pattern that the TDC's quantisation repeats at a
+    // fractional FCW. Errors are taken in 2^-12 periods.
 
     localparam int SETTLE = 8;
-    localparam int BLOCK  = 8;
-    localparam int SPAN   = 48;
+    localparam int BLOCK  = 16;
+    localparam int SPAN   = 72;
 
-    // 8 cells of the nominal step, 8 * 256 / 546 * 2^12, and its plausible range
-    localparam logic signed [22:0] DELTA_LOW  = 23'sd8200;     // a step of 0.53 nominal
-    localparam logic signed [22:0] DELTA_HIGH = 23'sd30727;    // 2.0 nominal
+    // 8 cells of a step that is 0.53 to 2 times nominal, 8 * 768 * 2^12 / N
+    localparam logic signed [23:0] DELTA_LOW  = 24'sd24600;    // N = 1023
+    localparam logic signed [23:0] DELTA_HIGH = 24'sd92187;    // N = 273
 
     localparam logic [2:0] STATE_IDLE    = 3'd0;
     localparam logic [2:0] STATE_MEASURE = 3'd1;
@@ -50,9 +51,9 @@ module gain_cal #(
 
     logic [2:0]         state;
     logic [1:0]         setting;
-    logic [5:0]         word;
-    logic signed [21:0] difference;
-    logic signed [21:0] slope [4];
+    logic [6:0]         word;
+    logic signed [22:0] difference;
+    logic signed [22:0] slope [4];
     logic signed [17:0] error;
 
     assign error  = phe[21:4];
@@ -66,10 +67,10 @@ module gain_cal #(
     // that moved by more than a quarter of the step, or an acquisition ratio
     // outside 1.5 to 8 fails, and the nominal gains stay.
 
-    logic signed [22:0] delta, acq_delta, drift;
-    assign delta     = 23'(slope[1]) - 23'(slope[0]);
-    assign acq_delta = 23'(slope[3]) - 23'(slope[2]);
-    assign drift     = 23'(slope[2]) - 23'(slope[0]);
+    logic signed [23:0] delta, acq_delta, drift;
+    assign delta     = 24'(slope[1]) - 24'(slope[0]);
+    assign acq_delta = 24'(slope[3]) - 24'(slope[2]);
+    assign drift     = 24'(slope[2]) - 24'(slope[0]);
 
     logic plausible;
     assign plausible = (delta >= DELTA_LOW) && (delta <= DELTA_HIGH)
@@ -79,23 +80,24 @@ module gain_cal #(
     // restoring divider, 18 quotient bits
     logic [1:0]  division;
     logic [4:0]  bit_count;
-    logic [14:0] divisor;
+    logic [16:0] divisor;
     logic [34:0] numerator;
-    logic [15:0] partial;
+    logic [17:0] partial;
     logic [17:0] quotient;
     logic        overflow;
 
-    logic [15:0] partial_trial;
+    logic [17:0] partial_trial;
     logic        fits;
-    assign partial_trial = {partial[14:0], numerator[34]};
+    assign partial_trial = {partial[16:0], numerator[34]};
     assign fits          = partial_trial >= {1'b0, divisor};
 
-    // N = 8 * 2^26 / delta, the ratio 2^9 times the acquisition over the
-    // tracking step, and the cells that cancel the error at 4 cells in 2^-8
-    function automatic logic [34:0] numerator_of(input logic [1:0] which, input logic signed [22:0] acquisition,
-                                                  input logic signed [21:0] repeat_slope);
+    // N = 8 * 768 * 2^18 / delta in 2^-6, the ratio 2^9 times the
+    // acquisition over the tracking step, and the cells that cancel the
+    // error at 4 cells in 2^-8
+    function automatic logic [34:0] numerator_of(input logic [1:0] which, input logic signed [23:0] acquisition,
+                                                  input logic signed [22:0] repeat_slope);
         case (which)
-            2'd0:    return 35'd1 << 29;
+            2'd0:    return 35'd3 << 29;
             2'd1:    return 35'(acquisition) << 9;
             default: return 35'(repeat_slope < 0 ? -repeat_slope : repeat_slope) << 11;
         endcase
@@ -159,15 +161,15 @@ module gain_cal #(
                 case (state)
                     STATE_MEASURE:
                         if (sample) begin
-                            word <= word + 6'd1;
-                            if (word == 6'(SETTLE))
-                                difference <= -22'(error);
-                            else if (word > 6'(SETTLE) && word < 6'(SETTLE + BLOCK))
-                                difference <= difference - 22'(error);
-                            else if (word >= 6'(SPAN - BLOCK))
-                                difference <= difference + 22'(error);
-                            if (word == 6'(SPAN - 1)) begin
-                                slope[setting] <= difference + 22'(error);
+                            word <= word + 7'd1;
+                            if (word == 7'(SETTLE))
+                                difference <= -23'(error);
+                            else if (word > 7'(SETTLE) && word < 7'(SETTLE + BLOCK))
+                                difference <= difference - 23'(error);
+                            else if (word >= 7'(SPAN - BLOCK))
+                                difference <= difference + 23'(error);
+                            if (word == 7'(SPAN - 1)) begin
+                                slope[setting] <= difference + 23'(error);
                                 word           <= '0;
                                 setting        <= setting + 2'd1;
                                 if (setting == 2'd3)
@@ -181,10 +183,10 @@ module gain_cal #(
                             state     <= STATE_DIVIDE;
                             division  <= 2'd0;
                             bit_count <= 5'd17;
-                            divisor   <= 15'(delta);
-                            numerator <= 35'd1 << 29 << 17;
-                            partial   <= 16'(35'd1 << 29 >> 18);
-                            overflow  <= (35'd1 << 29 >> 18) >= 35'(delta);
+                            divisor   <= 17'(delta);
+                            numerator <= 35'd3 << 29 << 17;
+                            partial   <= 18'(35'd3 << 29 >> 18);
+                            overflow  <= (35'd3 << 29 >> 18) >= 35'(delta);
                             quotient  <= '0;
                         end else begin
                             state  <= STATE_FINISH;
@@ -218,7 +220,7 @@ module gain_cal #(
                                 division  <= division + 2'd1;
                                 bit_count <= 5'd17;
                                 numerator <= numerator_next << 17;
-                                partial   <= 16'(numerator_next >> 18);
+                                partial   <= 18'(numerator_next >> 18);
                                 overflow  <= (numerator_next >> 18) >= 35'(delta);
                                 quotient  <= '0;
                             end

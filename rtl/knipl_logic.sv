@@ -73,7 +73,7 @@ module knipl_logic #(
     logic        fcw_load, cal_enable, override;
     logic [20:0] fcw_word;
     logic [7:0]  dwell_pvt, dwell_acq, alpha;
-    logic [3:0]  rho_shift;
+    logic [3:0]  integral_shift;
     logic [11:0] lock_limit, loss_limit;
     logic [4:0]  override_pvt, override_cells;
     logic [5:0]  override_acq;
@@ -105,7 +105,7 @@ module knipl_logic #(
         .dwell_pvt      (dwell_pvt),
         .dwell_acq      (dwell_acq),
         .alpha          (alpha),
-        .rho_shift      (rho_shift),
+        .integral_shift (integral_shift),
         .lock_limit     (lock_limit),
         .loss_limit     (loss_limit),
         .override       (override),
@@ -149,70 +149,78 @@ module knipl_logic #(
         .period_moved (period_moved)
     );
 
-    logic [17:0]            terms;
-    logic signed [26:0]     gain_edge, gain_edge_up, gain_edge_down;
-    logic [11:0]            fraction_steps;
-    logic                   ready;
+    logic [2:0]         mode_now, mode_next, mode_target;
+    logic               handoff_pending, handoff_waiting, restart_taken, ready;
+    logic [17:0]        terms;
+    logic signed [26:0] gain_period;
+    logic [26:0]        advance, restart_edge;
+    logic [2:0]         restart_wraps;
+    logic [89:0]        check_bounds;
 
     normaliser u_normaliser (
-        .clk            (loop_clock),
-        .rst_n          (loop_rst_n),
-        .alpha          (alpha),
-        .n_trk          (n_trk),
-        .reciprocal     (reciprocal),
-        .period         (period),
-        .fcw_fraction   (fcw_word[15:0]),
-        .terms          (terms),
-        .gain_edge      (gain_edge),
-        .gain_edge_up   (gain_edge_up),
-        .gain_edge_down (gain_edge_down),
-        .fraction_steps (fraction_steps),
-        .ready          (ready)
+        .clk           (loop_clock),
+        .rst_n         (loop_rst_n),
+        .mode          (mode_target),
+        .alpha         (alpha),
+        .n_trk         (n_trk),
+        .reciprocal    (reciprocal),
+        .period        (period),
+        .fcw_fraction  (fcw_word[15:0]),
+        .terms         (terms),
+        .gain_period   (gain_period),
+        .advance       (advance),
+        .restart_edge  (restart_edge),
+        .restart_wraps (restart_wraps),
+        .check_bounds  (check_bounds),
+        .ready         (ready)
     );
 
-    logic [2:0]         mode_now, mode_next, mode_s2, mode_s3, index_s2;
-    logic               handoff_pending, restart_taken;
-    logic [10:0]        product;
-    logic [11:0]        edge_s1, wrap_s1;
+    logic signed [26:0] edge_gain, edge_gain_other;
+    logic [11:0]        wrap_s1;
     logic               wrap_up_s1;
-    logic               restart_s2, stale_s2, valid_s2, handoff_s2, check_fail_s2;
-    logic signed [21:0] phe_s3;
-    logic [21:0]        phr_s3;
+    logic signed [6:0]  whole_s2;
+    logic [2:0]         mode_s3, index_s3, mode_s5;
     logic               restart_s3, valid_s3, handoff_s3, check_fail_s3;
+    logic signed [21:0] phe_s5;
+    logic               valid_s5, handoff_s5, check_fail_s5;
 
     phase_detect #(.STEPS(STEPS)) u_phase (
         .clk             (loop_clock),
         .rst_n           (loop_rst_n),
         .fcw             (fcw_word),
-        .fraction_steps  (fraction_steps),
         .period          (period),
         .reciprocal      (reciprocal),
+        .advance         (advance),
+        .restart_edge    (restart_edge),
+        .restart_wraps   (restart_wraps),
+        .check_bounds    (check_bounds),
+        .terms           (terms),
+        .gain_period     (gain_period),
         .rise            (rise),
         .count_rise      (count_rise_1),
         .count_fall      (count_fall_1),
         .mode_now        (mode_now),
         .mode_next       (mode_next),
         .handoff_pending (handoff_pending),
+        .handoff_waiting (handoff_waiting),
         .gap             (gap),
         .restart_taken   (restart_taken),
-        .product         (product),
-        .edge_s1         (edge_s1),
+        .edge_gain       (edge_gain),
+        .edge_gain_other (edge_gain_other),
         .wrap_s1         (wrap_s1),
         .wrap_up_s1      (wrap_up_s1),
-        .mode_s2         (mode_s2),
-        .restart_s2      (restart_s2),
-        .stale_s2        (stale_s2),
-        .index_s2        (index_s2),
-        .valid_s2        (valid_s2),
-        .handoff_s2      (handoff_s2),
-        .check_fail_s2   (check_fail_s2),
-        .phe_s3          (phe_s3),
-        .phr_s3          (phr_s3),
+        .whole_s2        (whole_s2),
         .mode_s3         (mode_s3),
         .restart_s3      (restart_s3),
+        .index_s3        (index_s3),
         .valid_s3        (valid_s3),
         .handoff_s3      (handoff_s3),
-        .check_fail_s3   (check_fail_s3)
+        .check_fail_s3   (check_fail_s3),
+        .phe_s5          (phe_s5),
+        .mode_s5         (mode_s5),
+        .valid_s5        (valid_s5),
+        .handoff_s5      (handoff_s5),
+        .check_fail_s5   (check_fail_s5)
     );
 
     // ------------------------------------------------------------------------
@@ -240,6 +248,8 @@ module knipl_logic #(
         .mode_now        (mode_now),
         .mode_next       (mode_next),
         .handoff_pending (handoff_pending),
+        .handoff_waiting (handoff_waiting),
+        .mode_target     (mode_target),
         .gear            (gear),
         .en              (en)
     );
@@ -247,10 +257,10 @@ module knipl_logic #(
     gain_cal u_cal (
         .clk        (loop_clock),
         .rst_n      (loop_rst_n),
-        .start      (handoff_s3 && mode_s3 == MODE_CAL),
-        .active     (mode_s3 == MODE_CAL),
-        .sample     (valid_s3 && mode_s3 == MODE_CAL),
-        .phe        (phe_s3),
+        .start      (handoff_s5 && mode_s5 == MODE_CAL),
+        .active     (mode_s5 == MODE_CAL),
+        .sample     (valid_s5 && mode_s5 == MODE_CAL),
+        .phe        (phe_s5),
         .cells      (cal_cells),
         .acq_up     (cal_acq_up),
         .done       (cal_done),
@@ -264,9 +274,9 @@ module knipl_logic #(
     lock_detect u_lock (
         .clk        (loop_clock),
         .rst_n      (loop_rst_n),
-        .tracking   (mode_s3 == MODE_TRK),
-        .valid      (valid_s3),
-        .phe        (phe_s3),
+        .tracking   (mode_s5 == MODE_TRK),
+        .valid      (valid_s5),
+        .phe        (phe_s5),
         .lock_limit (lock_limit),
         .loss_limit (loss_limit),
         .locked     (locked),
@@ -285,43 +295,38 @@ module knipl_logic #(
     logic [20:0]        integrator;
 
     loop_filter u_filter (
-        .clk            (loop_clock),
-        .rst_n          (loop_rst_n),
-        .terms          (terms),
-        .gain_edge      (gain_edge),
-        .gain_edge_up   (gain_edge_up),
-        .gain_edge_down (gain_edge_down),
-        .n_trk          (n_trk),
-        .step_ratio     (step_ratio),
-        .rho_shift      (rho_shift),
-        .product        (product),
-        .period         (period),
-        .rise           (rise),
-        .wrap_s1        (wrap_s1),
-        .wrap_up_s1     (wrap_up_s1),
-        .mode_s2        (mode_s2),
-        .valid_s2       (valid_s2),
-        .handoff_s2     (handoff_s2),
-        .index_s2       (index_s2),
-        .phe_s3         (phe_s3),
-        .mode_s3        (mode_s3),
-        .valid_s3       (valid_s3),
-        .handoff_s3     (handoff_s3),
-        .preset_pvt     (preset_pvt),
-        .preset_acq     (preset_acq),
-        .preset_trk     (preset_trk),
-        .override_pvt   (override_pvt),
-        .override_acq   (override_acq),
-        .override_cells (override_cells),
-        .cal_cells      (cal_cells),
-        .cal_acq_up     (cal_acq_up),
-        .cal_ok         (cal_ok),
-        .cal_integrator (cal_integrator),
-        .pvt            (pvt_code),
-        .acq            (acq_code),
-        .dsm_value      (dsm_value),
-        .dsm_run        (dsm_run),
-        .integrator     (integrator)
+        .clk             (loop_clock),
+        .rst_n           (loop_rst_n),
+        .terms           (terms),
+        .gain_period     (gain_period),
+        .step_ratio      (step_ratio),
+        .integral_shift  (integral_shift),
+        .edge_gain       (edge_gain),
+        .edge_gain_other (edge_gain_other),
+        .rise            (rise),
+        .wrap_s1         (wrap_s1),
+        .wrap_up_s1      (wrap_up_s1),
+        .whole_s2        (whole_s2),
+        .mode_now        (mode_now),
+        .mode_s3         (mode_s3),
+        .valid_s3        (valid_s3),
+        .handoff_s3      (handoff_s3),
+        .index_s3        (index_s3),
+        .preset_pvt      (preset_pvt),
+        .preset_acq      (preset_acq),
+        .preset_trk      (preset_trk),
+        .override_pvt    (override_pvt),
+        .override_acq    (override_acq),
+        .override_cells  (override_cells),
+        .cal_cells       (cal_cells),
+        .cal_acq_up      (cal_acq_up),
+        .cal_ok          (cal_ok),
+        .cal_integrator  (cal_integrator),
+        .pvt             (pvt_code),
+        .acq             (acq_code),
+        .dsm_value       (dsm_value),
+        .dsm_run         (dsm_run),
+        .integrator      (integrator)
     );
 
     dsm2 u_dsm (
@@ -346,7 +351,7 @@ module knipl_logic #(
     always_ff @(posedge loop_clock or negedge loop_rst_n) begin
         if (!loop_rst_n)
             show_preset <= 1'b1;
-        else if ((mode_s2 == MODE_TRK && index_s2 == 3'd3) || (mode_s2 != MODE_IDLE && mode_s2 != MODE_TRK))
+        else if ((mode_s3 == MODE_TRK && index_s3 == 3'd1) || (mode_s3 != MODE_IDLE && mode_s3 != MODE_TRK))
             show_preset <= 1'b0;
     end
 
@@ -359,7 +364,7 @@ module knipl_logic #(
     assign acq = (show_preset && preset_en) ? preset_acq   : acq_code;
     assign trk = (show_preset && preset_en) ? preset_cells : trk_cells;
 
-    assign phase_error = valid_s3 ? phe_s3[21:6] : 16'd0;
+    assign phase_error = valid_s5 ? phe_s5[21:6] : 16'd0;
 
     assign loop_status = {trk_count, acq_code, pvt_code,
                           mode_now == MODE_MANUAL, cal_failed, cal_ok, en, locked, mode_now};

@@ -1,32 +1,95 @@
 // ============================================================================
-//  normaliser.sv          Tracking gain in three shift-add terms
+//  normaliser.sv          Gear gain terms and reference constants
 // ============================================================================
 
-module normaliser (
-    input  logic                   clk,
-    input  logic                   rst_n,
-    input  logic [7:0]             alpha,           // 2^-8
-    input  logic [15:0]            n_trk,           // cells per reference frequency, 10.6
-    input  logic [15:0]            reciprocal,      // 2^21 / period in steps
-    input  logic [15:0]            period,          // steps, 8 fraction bits
-    input  logic [15:0]            fcw_fraction,
-    output logic [17:0]            terms,           // three gain terms
-    output logic signed [26:0]     gain_edge,       // G (P + 1/2 step), 2^-16 cells
-    output logic signed [26:0]     gain_edge_up,    // the same plus G P
-    output logic signed [26:0]     gain_edge_down,  // the same less G P
-    output logic [11:0]            fraction_steps,  // frac(FCW) P, 1/16 steps
-    output logic                   ready
+module normaliser #(
+    // nominal gains of the PVT and acquisition gears, codes per reference
+    // frequency (10.6) from the dco bench at tt, 27 C, and their alphas (2^-8)
+    parameter logic [15:0] N_PVT     = 16'd603,    //   9.42
+    parameter logic [15:0] N_ACQ     = 16'd8678,   // 135.6
+    parameter logic [7:0]  ALPHA_PVT = 8'd32,      // 2^-3
+    parameter logic [7:0]  ALPHA_ACQ = 8'd16,      // 2^-4
+    parameter int          SETTLE    = 8           // cycles the inputs stand before a commit
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [2:0]  mode,               // gear the terms are for
+    input  logic [7:0]  alpha,              // tracking, 2^-8
+    input  logic [15:0] n_trk,              // tracking, cells per reference frequency, 10.6
+    input  logic [15:0] reciprocal,         // 2^21 / period in steps
+    input  logic [15:0] period,             // steps, 8 fraction bits
+    input  logic [15:0] fcw_fraction,
+    output logic [17:0] terms,              // three gain terms {enable, negative, shift[3:0]}
+    output logic signed [26:0] gain_period, // G P, 2^-16 cells or codes
+    output logic [26:0] advance,            // frac(FCW) P, steps with 20 fraction bits
+    output logic [26:0] restart_edge,       // 6 frac(FCW) P modulo P
+    output logic [2:0]  restart_wraps,      // floor(6 frac(FCW) P / P)
+    output logic [89:0] check_bounds,       // m P - frac(FCW) P, m = -2 to 3, 1/16 steps, 15 bits each
+    output logic        ready               // the outputs belong to the present inputs
 );
 
-    // a term is {enable, negative, shift[3:0]} and scales a value in 1/16
-    // TDC steps to 2^-16 cells by a left shift
-    localparam int TERM_BITS = 6;
+    localparam logic [2:0] MODE_PVT = 3'd1;
+    localparam logic [2:0] MODE_ACQ = 3'd2;
+    localparam logic [2:0] MODE_CAL = 3'd3;
 
-    // nearest power of two to a positive value, as a bit position, or -1
-    function automatic int nearest_power(input logic [23:0] value);
+    // ------------------------------------------------------------------------
+    //  Inputs
+    // ------------------------------------------------------------------------
+    // The inputs are captured, and the results are committed once the
+    // captures have stood for SETTLE cycles. The logic between is therefore
+    // a multicycle path of SETTLE cycles (knipl_logic.sdc), and no output
+    // moves while its inputs are in transition.
+
+    logic [7:0]  alpha_q;
+    logic [15:0] n_q, reciprocal_q, period_q, fraction_q;
+    logic [3:0]  settle;
+    logic        changed;
+
+    logic [7:0]  alpha_in;
+    logic [15:0] n_in;
+    always_comb begin
+        case (mode)
+            MODE_PVT:           begin alpha_in = ALPHA_PVT; n_in = N_PVT; end
+            MODE_ACQ, MODE_CAL: begin alpha_in = ALPHA_ACQ; n_in = N_ACQ; end
+            default:            begin alpha_in = alpha;     n_in = n_trk; end
+        endcase
+    end
+
+    assign changed = alpha_in != alpha_q || n_in != n_q || reciprocal != reciprocal_q
+                     || period != period_q || fcw_fraction != fraction_q;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            alpha_q      <= '0;
+            n_q          <= '0;
+            reciprocal_q <= '0;
+            period_q     <= '0;
+            fraction_q   <= '0;
+            settle       <= '0;
+        end else if (changed) begin
+            alpha_q      <= alpha_in;
+            n_q          <= n_in;
+            reciprocal_q <= reciprocal;
+            period_q     <= period;
+            fraction_q   <= fcw_fraction;
+            settle       <= '0;
+        end else if (settle != 4'(SETTLE + 1)) begin
+            settle <= settle + 4'd1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    //  Gain terms
+    // ------------------------------------------------------------------------
+    // G = alpha N / P cells or codes per step, as G 2^15 below 8. Twelve bits
+    // of N and of 1/P hold it within 0.2 %, well inside the 2.3 % of three
+    // signed powers of two, each the nearest to what the terms before left.
+    // A term 2^p shifts a value in 1/16 steps by p - 3 into 2^-16 units.
+
+    function automatic int nearest_power(input logic [19:0] value);
         int top;
         top = -1;
-        for (int bit_index = 0; bit_index < 24; bit_index++)
+        for (int bit_index = 0; bit_index < 20; bit_index++)
             if (value[bit_index])
                 top = bit_index;
         if (top > 0 && value[top-1])
@@ -34,120 +97,102 @@ module normaliser (
         return top;
     endfunction
 
-    // ------------------------------------------------------------------------
-    //  Target gain
-    // ------------------------------------------------------------------------
-    // G = alpha N / P cells per step, kept as G 2^15 below 8. Twelve bits
-    // of N and of 1/P hold it within 0.2 %, well inside the 2.3 % of the
-    // three terms. Every stage is a register, so nothing toggles while the
-    // inputs stand.
-
-    logic [23:0] gain_a;
-    logic [19:0] gain_b;
-    logic [19:0] gain_c;
-
-    always_ff @(posedge clk) begin
-        gain_a <= n_trk[15:4] * reciprocal[15:4];
-        gain_b <= gain_a[23:12] * alpha;
-        gain_c <= (gain_b[19:18] != 2'b0) ? 20'h3FFFF : {2'b0, gain_b[17:0]};
-    end
-
-    // ------------------------------------------------------------------------
-    //  Three terms, nearest power of two of the residual each time
-    // ------------------------------------------------------------------------
-    // A term 2^p of G 2^15 shifts a value in 1/16 steps by p - 3 into
-    // 2^-16 cells. Terms below 2^3 are dropped.
-
-    function automatic logic [TERM_BITS-1:0] term_of(input logic signed [21:0] residual);
-        logic [23:0] magnitude;
+    function automatic logic [5:0] term_of(input logic signed [20:0] residual);
+        logic [19:0] magnitude;
         int          power;
-        magnitude = 24'(residual < 0 ? -residual : residual);
+        magnitude = 20'(residual < 0 ? -residual : residual);
         power     = nearest_power(magnitude);
         if (power < 3)
             return '0;
         return {1'b1, residual < 0, 4'(power - 3)};
     endfunction
 
-    function automatic logic signed [21:0] value_of(input logic [TERM_BITS-1:0] term);
-        logic signed [21:0] value;
-        value = $signed(22'(1) << (5'(term[3:0]) + 5'd3));
+    function automatic logic signed [20:0] value_of(input logic [5:0] term);
+        logic signed [20:0] value;
+        value = $signed(21'(1) << (5'(term[3:0]) + 5'd3));
         if (!term[5])
             return '0;
         return term[4] ? -value : value;
     endfunction
 
-    logic signed [21:0]   residual_1, residual_2;
-    logic [TERM_BITS-1:0] term_1, term_2, term_3, term_1b, term_1c, term_2c;
-
-    always_ff @(posedge clk) begin
-        term_1     <= term_of($signed({2'b0, gain_c}));
-        residual_1 <= $signed({2'b0, gain_c}) - value_of(term_of($signed({2'b0, gain_c})));
-        term_1b    <= term_1;
-        term_2     <= term_of(residual_1);
-        residual_2 <= residual_1 - value_of(term_of(residual_1));
-        term_1c    <= term_1b;
-        term_2c    <= term_2;
-        term_3     <= term_of(residual_2);
-    end
-
-    // ------------------------------------------------------------------------
-    //  Edge constants
-    // ------------------------------------------------------------------------
-
-    // a term added to a sum, as operand and carry
-    function automatic logic [27:0] term_operand(input logic [TERM_BITS-1:0] term, input logic [11:0] value);
-        logic [27:0] shifted;
-        shifted = {16'b0, value} << term[3:0];
+    function automatic logic signed [26:0] applied(input logic [5:0] term, input logic [11:0] value);
+        logic signed [26:0] shifted;
+        shifted = $signed({15'b0, value}) <<< term[3:0];
         if (!term[5])
             return '0;
-        return term[4] ? ~shifted : shifted;
+        return term[4] ? -shifted : shifted;
     endfunction
 
-    function automatic logic [27:0] term_carry(input logic [TERM_BITS-1:0] term);
-        return {27'b0, term[5] & term[4]};
-    endfunction
+    logic [23:0]        gain_n;
+    logic [19:0]        gain_alpha, gain;
+    logic [5:0]         term_1, term_2, term_3;
+    logic signed [20:0] residual_1, residual_2;
 
-    logic [17:0]        terms_c, terms_d;
-    logic [11:0]        period_steps, period_half;
-    logic [27:0]        carries;
-    logic signed [27:0] edge_full, edge_period;
-    assign terms_c      = {term_3, term_2c, term_1c};
-    assign period_steps = period[15:4];
-    assign period_half  = period[15:4] + 12'd8;
-    assign carries      = term_carry(term_1c) + term_carry(term_2c) + term_carry(term_3);
-
-    always_ff @(posedge clk) begin
-        terms_d     <= terms_c;
-        edge_full   <= term_operand(term_1c, period_half) + term_operand(term_2c, period_half)
-                     + term_operand(term_3, period_half) + carries;
-        edge_period <= term_operand(term_1c, period_steps) + term_operand(term_2c, period_steps)
-                     + term_operand(term_3, period_steps) + carries;
+    always_comb begin
+        gain_n     = n_q[15:4] * reciprocal_q[15:4];
+        gain_alpha = gain_n[23:12] * alpha_q;
+        gain       = (gain_alpha[19:18] != 2'b0) ? 20'h3FFFF : {2'b0, gain_alpha[17:0]};
+        term_1     = term_of($signed({1'b0, gain}));
+        residual_1 = $signed({1'b0, gain}) - value_of(term_1);
+        term_2     = term_of(residual_1);
+        residual_2 = residual_1 - value_of(term_2);
+        term_3     = term_of(residual_2);
     end
 
-    // frac(FCW) P needs only to hold the count check's one-period bound
-    logic [15:0] fraction_product;
-    assign fraction_product = fcw_fraction[15:8] * period[15:8];
+    // ------------------------------------------------------------------------
+    //  Reference constants
+    // ------------------------------------------------------------------------
 
-    logic [3:0] settle;
+    logic [31:0] fraction_product;
+    logic [26:0] advance_next, period_wide, six_advance_mod;
+    logic [29:0] six_advance;
+    logic [2:0]  six_wraps;
+
+    always_comb begin
+        fraction_product = fraction_q * period_q;                 // steps, 24 fraction bits
+        advance_next     = fraction_product[30:4];
+        period_wide      = {period_q[14:0], 12'b0};
+        six_advance      = 30'(advance_next) * 30'd6;
+        six_wraps        = '0;
+        six_advance_mod  = six_advance[26:0];
+        for (int k = 5; k >= 1; k--)
+            if (six_advance >= 30'(period_wide) * 30'(k) && six_wraps == 3'd0) begin
+                six_wraps       = 3'(k);
+                six_advance_mod = 27'(six_advance - 30'(period_wide) * 30'(k));
+            end
+    end
+
+    logic [89:0] bounds_next;
+    always_comb begin
+        for (int m = 0; m < 6; m++)
+            bounds_next[15*m +: 15] = 15'($signed(16'(m - 2)) * $signed({4'b0, period_q[15:4]})
+                                          - $signed({4'b0, advance_next[26:16]}));
+    end
+
+    // ------------------------------------------------------------------------
+    //  Commit
+    // ------------------------------------------------------------------------
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            terms          <= '0;
-            gain_edge      <= '0;
-            gain_edge_up   <= '0;
-            gain_edge_down <= '0;
-            fraction_steps <= '0;
-            settle         <= '0;
-            ready          <= 1'b0;
+            terms         <= '0;
+            gain_period   <= '0;
+            advance       <= '0;
+            restart_edge  <= '0;
+            restart_wraps <= '0;
+            check_bounds  <= '0;
+            ready         <= 1'b0;
         end else begin
-            terms          <= terms_d;
-            gain_edge      <= 27'(edge_full);
-            gain_edge_up   <= 27'(edge_full + edge_period);
-            gain_edge_down <= 27'(edge_full - edge_period);
-            fraction_steps <= {fraction_product[15:4]};
-            if (settle != 4'd9)
-                settle <= settle + 4'd1;
-            ready <= settle == 4'd9;
+            if (settle == 4'(SETTLE)) begin
+                terms         <= {term_3, term_2, term_1};
+                gain_period   <= applied(term_1, period_q[15:4]) + applied(term_2, period_q[15:4])
+                               + applied(term_3, period_q[15:4]);
+                advance       <= advance_next;
+                restart_edge  <= six_advance_mod;
+                restart_wraps <= six_wraps;
+                check_bounds  <= bounds_next;
+            end
+            ready <= !changed && settle == 4'(SETTLE + 1);
         end
     end
 

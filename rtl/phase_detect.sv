@@ -1,5 +1,5 @@
 // ============================================================================
-//  phase_detect.sv        Reference phase, count check and phase error
+//  phase_detect.sv        Reference edge, count check and phase error
 // ============================================================================
 
 module phase_detect #(
@@ -8,40 +8,51 @@ module phase_detect #(
     input  logic               clk,
     input  logic               rst_n,
     input  logic [20:0]        fcw,             // 5.16
-    input  logic [11:0]        fraction_steps,  // fraction of the FCW times the period, 1/16 steps
     input  logic [15:0]        period,          // steps, 8 fraction bits
-    input  logic [15:0]        reciprocal,      // 2^21 / period
+    input  logic [15:0]        reciprocal,      // 2^21 / period in steps
+
+    // constants from the normaliser
+    input  logic [26:0]        advance,         // frac(FCW) P, steps with 20 fraction bits
+    input  logic [26:0]        restart_edge,    // 6 frac(FCW) P modulo P, the same units
+    input  logic [2:0]         restart_wraps,   // the periods taken off it
+    input  logic [89:0]        check_bounds,    // m P - frac(FCW) P for m = -2 to 3, 1/16 steps, 15 bits each
+    input  logic [17:0]        terms,           // proportional gain of the gear
+    input  logic signed [26:0] gain_period,     // G P, 2^-16 cells or codes
+
     // stage 1 word
     input  logic [6:0]         rise,
     input  logic [5:0]         count_rise,
     input  logic [5:0]         count_fall,
+
     // sequencer and watchdog
     input  logic [2:0]         mode_now,
     input  logic [2:0]         mode_next,
     input  logic               handoff_pending,
+    input  logic               handoff_waiting, // a handoff waits for the normaliser
     input  logic               gap,             // the watchdog saw the reference stop
     output logic               restart_taken,
-    // reference edge, ahead of its word
-    output logic [10:0]        product,         // fraction of the reference phase times the period, at capture
-    output logic [11:0]        edge_s1,         // reference edge after FREF, 1/16 steps, with stage 1
-    output logic [11:0]        wrap_s1,         // rise beyond it is an edge of the next or last period
+
+    // reference edge times the gain, at capture
+    output logic signed [26:0] edge_gain,       // G (edge + 1/2 step)
+    output logic signed [26:0] edge_gain_other, // the same for the edge one period away
+    // stage 1
+    output logic [11:0]        wrap_s1,         // rise beyond it belongs to the other edge
     output logic               wrap_up_s1,
-    // stage 2 tags
-    output logic [2:0]         mode_s2,
-    output logic               restart_s2,
-    output logic               stale_s2,
-    output logic [2:0]         index_s2,        // 0 restart, 1 to 4 stale, 7 otherwise
-    output logic               valid_s2,
-    output logic               handoff_s2,
-    output logic               check_fail_s2,
-    // stage 3
-    output logic signed [21:0] phe_s3,          // 6.16 periods
-    output logic [21:0]        phr_s3,          // 6.16 periods, the reference of the same word
+    // stage 2
+    output logic signed [6:0]  whole_s2,        // reference count less the word's count
+    // stage 3 tags
     output logic [2:0]         mode_s3,
     output logic               restart_s3,
+    output logic [2:0]         index_s3,        // 0 restart, 1 to 5 stale, 7 otherwise
     output logic               valid_s3,
     output logic               handoff_s3,
-    output logic               check_fail_s3
+    output logic               check_fail_s3,
+    // stage 5
+    output logic signed [21:0] phe_s5,          // 6.16 periods
+    output logic [2:0]         mode_s5,
+    output logic               valid_s5,
+    output logic               handoff_s5,
+    output logic               check_fail_s5
 );
 
     // word modes
@@ -52,55 +63,126 @@ module phase_detect #(
     localparam logic [2:0] MODE_TRK    = 3'd4;
     localparam logic [2:0] MODE_MANUAL = 3'd5;
 
-    // ------------------------------------------------------------------------
-    //  Reference phase ahead of the words
-    // ------------------------------------------------------------------------
-    // phr_ahead holds the reference phase of the word that the next clock
-    // captures. Its fraction times the period places the reference edge in
-    // TDC steps two clocks before the word's edge search is done, so that no
-    // multiply waits for the measurement. A restart is applied here four
-    // clocks after its word, which leaves the next four words on the old
-    // reference (stale).
+    localparam int TERM_BITS = 6;
 
-    logic [21:0] phr_ahead, phr_c, phr_s1, phr_s2;
-    logic [5:0]  int_s1;
-    logic [11:0] period_steps;
-    logic        fix;
+    // ------------------------------------------------------------------------
+    //  Reference edge
+    // ------------------------------------------------------------------------
+    // The reference phase is kept as the count of its next oscillator edge
+    // and that edge's distance after FREF in TDC steps, two words ahead of
+    // the capture. Each word the edge moves frac(FCW) P steps earlier, and
+    // when it passes FREF it moves one period on and the count one more. A
+    // restart sets it from the restart word's own rise, six words on, so the
+    // five words between are stale.
 
-    assign period_steps = period[15:4];
+    logic [26:0] reference_edge;        // steps, 20 fraction bits
+    logic [5:0]  reference_count;
+    logic [26:0] period_wide;
+    logic [27:0] earlier, later;
+
+    assign period_wide = {period[14:0], 12'b0};         // steps with 20 fraction bits
+    assign earlier     = {1'b0, reference_edge} - {1'b0, advance};
+    assign later       = {1'b0, reference_edge} + {1'b0, period_wide} - {1'b0, advance};
+
+    // restart word, its rise in 1/16 steps and its count
+    logic        restart_load;
+    logic [11:0] restart_rise;
+    logic [5:0]  restart_count;
+    logic [27:0] restart_start;
+    assign restart_start = {restart_rise, 16'b0} - {1'b0, restart_edge};
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            phr_ahead <= '0;
-        else
-            phr_ahead <= phr_ahead + {1'b0, fcw} - (fix ? phe_s3 : 22'sd0);
-    end
-
-    // 2^-12 of a period times the period in 1/16 steps is good to 0.02 step
-    logic [23:0] fraction_product;
-    assign fraction_product = phr_ahead[15:4] * period_steps;
-
-    always_ff @(posedge clk) begin
-        product <= fraction_product[22:12];
-        phr_c   <= phr_ahead;
-    end
-
-    // reference edge after FREF, (1 - fraction) * period, and the wrap point
-    // half a period away from it
-    logic [11:0] edge_c;
-    assign edge_c = period_steps - {1'b0, product};
-
-    always_ff @(posedge clk) begin
-        edge_s1    <= edge_c;
-        wrap_up_s1 <= edge_c <= {1'b0, period_steps[11:1]};
-        wrap_s1    <= (edge_c <= {1'b0, period_steps[11:1]}) ? edge_c + {1'b0, period_steps[11:1]}
-                                                             : edge_c - {1'b0, period_steps[11:1]};
-        int_s1     <= phr_c[21:16];
-        phr_s1     <= phr_c;
+        if (!rst_n) begin
+            reference_edge  <= '0;
+            reference_count <= '0;
+        end else if (restart_load) begin
+            if (restart_start[27] || restart_start == '0) begin
+                reference_edge  <= 27'(restart_start + {1'b0, period_wide});
+                reference_count <= restart_count + 6'(6 * fcw[20:16]) + 6'(restart_wraps) + 6'd1;
+            end else begin
+                reference_edge  <= restart_start[26:0];
+                reference_count <= restart_count + 6'(6 * fcw[20:16]) + 6'(restart_wraps);
+            end
+        end else if (earlier[27] || earlier == '0) begin
+            reference_edge  <= later[26:0];
+            reference_count <= reference_count + {1'b0, fcw[20:16]} + 6'd1;
+        end else begin
+            reference_edge  <= earlier[26:0];
+            reference_count <= reference_count + {1'b0, fcw[20:16]};
+        end
     end
 
     // ------------------------------------------------------------------------
-    //  Count choice
+    //  Reference edge times the gain
+    // ------------------------------------------------------------------------
+    // A positive gain term adds its shifted value, a negative one its
+    // inverted value and a carry. The sums are carry-save trees with one
+    // adder at the end.
+
+    function automatic logic [27:0] term_operand(input logic [TERM_BITS-1:0] term, input logic [11:0] value);
+        logic [27:0] shifted;
+        shifted = {16'b0, value} << term[3:0];
+        if (!term[5])
+            return '0;
+        return term[4] ? ~shifted : shifted;
+    endfunction
+
+    function automatic logic [1:0] term_carries(input logic [17:0] set);
+        return 2'(set[5] & set[4]) + 2'(set[11] & set[10]) + 2'(set[17] & set[16]);
+    endfunction
+
+    logic [11:0]        edge_a, wrap_a;
+    logic [5:0]         count_a;
+    logic               up_a;
+    logic [27:0]        edge_sum, edge_carry;
+    logic signed [26:0] gain_a;
+    logic [11:0]        half_period;
+
+    assign half_period = {1'b0, period[15:5]};
+
+    always_comb begin
+        logic [27:0] a, b, c, sum_1, carry_1;
+        a = term_operand(terms[5:0],   {1'b0, reference_edge[26:16]} + 12'd8);
+        b = term_operand(terms[11:6],  {1'b0, reference_edge[26:16]} + 12'd8);
+        c = term_operand(terms[17:12], {1'b0, reference_edge[26:16]} + 12'd8);
+        sum_1      = a ^ b ^ c;
+        carry_1    = {(a & b) | (a & c) | (b & c), 1'b0};
+        edge_sum   = sum_1 ^ carry_1 ^ 28'(term_carries(terms));
+        edge_carry = {(sum_1 & carry_1) | (sum_1 & 28'(term_carries(terms))) | (carry_1 & 28'(term_carries(terms))), 1'b0};
+    end
+
+    always_ff @(posedge clk) begin
+        gain_a  <= 27'(edge_sum + edge_carry);
+        edge_a  <= {1'b0, reference_edge[26:16]};
+        count_a <= reference_count;
+        up_a    <= {1'b0, reference_edge[26:16]} <= half_period;
+        wrap_a  <= ({1'b0, reference_edge[26:16]} <= half_period) ? {1'b0, reference_edge[26:16]} + half_period
+                                                                  : {1'b0, reference_edge[26:16]} - half_period;
+    end
+
+    // the other candidate, one period later or earlier
+    logic [11:0] edge_c, edge_1, wrap_c;
+    logic [5:0]  count_c, count_1;
+    logic        up_c;
+
+    always_ff @(posedge clk) begin
+        edge_gain       <= gain_a;
+        edge_gain_other <= up_a ? gain_a + gain_period : gain_a - gain_period;
+        edge_c          <= edge_a;
+        count_c         <= count_a;
+        up_c            <= up_a;
+        wrap_c          <= wrap_a;
+    end
+
+    always_ff @(posedge clk) begin
+        edge_1     <= edge_c;
+        count_1    <= count_c;
+        wrap_s1    <= wrap_c;
+        wrap_up_s1 <= up_c;
+    end
+
+    // ------------------------------------------------------------------------
+    //  Count choice, stage 2
     // ------------------------------------------------------------------------
     // The capture whose CKV edge lies at least a quarter period from FREF is
     // used. Below a quarter period the falling-edge capture has counted the
@@ -109,56 +191,82 @@ module phase_detect #(
 
     logic [11:0] quarter, three_quarters;
     always_ff @(posedge clk) begin
-        quarter        <= {2'b0, period_steps[11:2]};
-        three_quarters <= {2'b0, period_steps[11:2]} + {1'b0, period_steps[11:1]};
+        quarter        <= {2'b0, period[15:6]};
+        three_quarters <= {2'b0, period[15:6]} + {1'b0, period[15:5]};
     end
 
     logic [11:0] rise_time;             // 1/16 steps, the edge lies between levels rise - 1 and rise
-    logic [5:0]  count_s2;
+    logic [5:0]  count_now;
     assign rise_time = {1'b0, rise, 4'b0} - 12'd8;
-    assign count_s2  = (rise_time < quarter)         ? count_fall - 6'd1
+    assign count_now = (rise_time < quarter)         ? count_fall - 6'd1
                      : (rise_time >= three_quarters) ? count_fall
                      :                                 count_rise;
 
+    logic [5:0]         count_s2;
+    logic [11:0]        rise_s2;
+    logic signed [13:0] distance_s2;    // rise less the reference edge, 1/16 steps
+    logic               edges_s2;
+
+    always_ff @(posedge clk) begin
+        count_s2    <= count_now;
+        rise_s2     <= rise_time;
+        whole_s2    <= 7'($signed(count_1 - count_now));
+        distance_s2 <= $signed({2'b0, rise_time}) - $signed({2'b0, edge_1});
+        edges_s2    <= rise < 7'(STEPS);
+    end
+
     // ------------------------------------------------------------------------
-    //  Count-step check
+    //  Count-step check, stage 3
     // ------------------------------------------------------------------------
     // The variable phase must advance by the FCW within one period (five in
     // the PVT gear). With a the count step less the FCW's integer, that is
-    // |a P - rise + previous rise - frac(FCW) P| < P. A missed or extra FREF
-    // edge fails it, and the word restarts the reference phase.
+    // bound(a - 1) < rise < bound(a + 1), bound(m) = previous rise + m P -
+    // frac(FCW) P. The bounds are formed from the word before, so that the
+    // check itself only compares. A missed or extra FREF edge fails it.
 
-    logic [5:0]         count_base;     // previous count plus the FCW's integer
-    logic signed [14:0] rise_base;      // previous rise less frac(FCW) P
+    logic [5:0]         count_base;
+    logic signed [14:0] bound [6];
     logic               previous_ok;
     logic signed [5:0]  count_step;
-    logic signed [14:0] step_error, period_signed;
-    logic               edges_ok, narrow_ok, wide_ok, check_ok;
+    logic [5:0]         above;
+    logic               narrow_ok, wide_ok, check_ok;
 
-    assign count_step    = $signed(count_s2 - count_base);
-    assign period_signed = $signed({3'b0, period_steps});
+    assign count_step = $signed(count_s2 - count_base);
     always_comb begin
+        for (int m = 0; m < 6; m++)
+            above[m] = $signed({3'b0, rise_s2}) > bound[m];
         case (count_step)
-            -6'sd1:  step_error = -period_signed;
-            6'sd1:   step_error = period_signed;
-            6'sd2:   step_error = period_signed <<< 1;
-            default: step_error = '0;
+            -6'sd1:  narrow_ok = above[0] && !above[2];
+            6'sd0:   narrow_ok = above[1] && !above[3];
+            6'sd1:   narrow_ok = above[2] && !above[4];
+            6'sd2:   narrow_ok = above[3] && !above[5];
+            default: narrow_ok = 1'b0;
         endcase
-        step_error = step_error - $signed({3'b0, rise_time}) + rise_base;
     end
-    assign edges_ok  = rise < 7'(STEPS);
-    assign narrow_ok = (count_step >= -6'sd1) && (count_step <= 6'sd2)
-                       && (step_error > -period_signed) && (step_error < period_signed);
-    assign wide_ok   = (count_step >= -6'sd5) && (count_step <= 6'sd6);
-    assign check_ok  = edges_ok && previous_ok && ((mode_now == MODE_PVT) ? wide_ok : narrow_ok);
+    assign wide_ok  = (count_step >= -6'sd5) && (count_step <= 6'sd6);
+    assign check_ok = edges_s2 && previous_ok && ((mode_now == MODE_PVT) ? wide_ok : narrow_ok);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count_base  <= '0;
+            previous_ok <= 1'b0;
+            for (int m = 0; m < 6; m++)
+                bound[m] <= '0;
+        end else begin
+            count_base  <= count_s2 + {1'b0, fcw[20:16]};
+            previous_ok <= edges_s2;
+            for (int m = 0; m < 6; m++)
+                bound[m] <= $signed({3'b0, rise_s2}) + $signed(check_bounds[15*m +: 15]);
+        end
+    end
 
     // ------------------------------------------------------------------------
-    //  Restarts
+    //  Restarts, stage 3
     // ------------------------------------------------------------------------
     // A handoff, a failed check or a gap that the watchdog flagged restarts
-    // the reference phase on the first word with edges, outside the stale
-    // words of the last restart. Words from a failed check up to the restart
-    // are not valid.
+    // the reference on the first word with edges, outside the stale words of
+    // the last restart. Words from a failed check up to the restart, and
+    // words while a handoff waits, are not valid.
 
     logic       pending, gap_pending;
     logic [2:0] stale_left;
@@ -166,8 +274,8 @@ module phase_detect #(
 
     assign active        = handoff_pending || mode_now == MODE_PVT || mode_now == MODE_ACQ
                            || mode_now == MODE_CAL || mode_now == MODE_TRK;
-    assign need          = pending || gap_pending || gap || handoff_pending || !check_ok;
-    assign restart_now   = need && edges_ok && active && (stale_left == 3'd0);
+    assign need          = pending || gap_pending || handoff_pending || !check_ok;
+    assign restart_now   = need && edges_s2 && active && (stale_left == 3'd0);
     assign restart_taken = restart_now && handoff_pending;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -175,84 +283,82 @@ module phase_detect #(
             pending       <= 1'b0;
             gap_pending   <= 1'b0;
             stale_left    <= '0;
-            previous_ok   <= 1'b0;
-            count_base    <= '0;
-            rise_base     <= '0;
-            mode_s2       <= MODE_IDLE;
-            restart_s2    <= 1'b0;
-            stale_s2      <= 1'b0;
-            index_s2      <= 3'd7;
-            valid_s2      <= 1'b0;
-            handoff_s2    <= 1'b0;
-            check_fail_s2 <= 1'b0;
-        end else begin
-            pending     <= (pending || !check_ok) && !restart_now;
-            gap_pending <= (gap_pending || gap) && !restart_now;
-            if (restart_now)
-                stale_left <= 3'd4;
-            else if (stale_left != 3'd0)
-                stale_left <= stale_left - 3'd1;
-            previous_ok <= edges_ok;
-            count_base  <= count_s2 + {1'b0, fcw[20:16]};
-            rise_base   <= $signed({3'b0, rise_time}) - $signed({3'b0, fraction_steps});
-
-            mode_s2       <= restart_taken ? mode_next : mode_now;
-            restart_s2    <= restart_now;
-            stale_s2      <= stale_left != 3'd0;
-            index_s2      <= restart_now ? 3'd0 : (stale_left != 3'd0) ? 3'd5 - stale_left : 3'd7;
-            valid_s2      <= check_ok && !pending && !gap_pending && !gap && !restart_now;
-            handoff_s2    <= restart_taken;
-            check_fail_s2 <= !check_ok;
-        end
-    end
-
-    // ------------------------------------------------------------------------
-    //  Phase error
-    // ------------------------------------------------------------------------
-    // PHE = PHR - PHV = J + (rise - edge) / P, with J = int(PHR) + 1 - count.
-    // A stale word is brought onto the restarted reference by subtracting
-    // the restart word's own error.
-
-    logic signed [12:0] distance_s2;
-    logic [5:0]         whole_s2;
-    logic signed [21:0] offset;
-
-    always_ff @(posedge clk) begin
-        distance_s2 <= $signed({1'b0, rise_time}) - $signed({1'b0, edge_s1});
-        whole_s2    <= int_s1 + 6'd1 - count_s2;
-        phr_s2      <= phr_s1;
-    end
-
-    // One sum, so that the multiply and the adds map as one. Twelve bits of
-    // the reciprocal hold the fraction to 2^-11 of its value.
-    logic signed [26:0] phe_wide;       // 2^-21 periods
-    logic signed [21:0] phe_next;
-    assign phe_wide = 27'(distance_s2) * $signed({1'b0, reciprocal[15:4]}) + $signed({whole_s2, 21'b0})
-                    - $signed({stale_s2 ? offset : 22'sd0, 5'b0});
-    assign phe_next = 22'(phe_wide >>> 5);
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            phe_s3        <= '0;
-            phr_s3        <= '0;
-            offset        <= '0;
-            fix           <= 1'b0;
+            restart_load  <= 1'b0;
+            restart_rise  <= '0;
+            restart_count <= '0;
             mode_s3       <= MODE_IDLE;
             restart_s3    <= 1'b0;
+            index_s3      <= 3'd7;
             valid_s3      <= 1'b0;
             handoff_s3    <= 1'b0;
             check_fail_s3 <= 1'b0;
         end else begin
-            phe_s3        <= phe_next;
-            phr_s3        <= phr_s2 - (stale_s2 ? offset : 22'sd0);
-            if (restart_s2)
-                offset <= phe_next;
-            fix           <= restart_s2;
-            mode_s3       <= mode_s2;
-            restart_s3    <= restart_s2;
-            valid_s3      <= valid_s2;
-            handoff_s3    <= handoff_s2;
-            check_fail_s3 <= check_fail_s2;
+            pending     <= (pending || !check_ok) && !restart_now;
+            gap_pending <= (gap_pending || gap) && !restart_now;
+            if (restart_now)
+                stale_left <= 3'd5;
+            else if (stale_left != 3'd0)
+                stale_left <= stale_left - 3'd1;
+            restart_load  <= restart_now;
+            restart_rise  <= rise_s2;
+            restart_count <= count_s2;
+
+            mode_s3       <= restart_taken ? mode_next : mode_now;
+            restart_s3    <= restart_now;
+            index_s3      <= restart_now ? 3'd0 : (stale_left != 3'd0) ? 3'd6 - stale_left : 3'd7;
+            valid_s3      <= check_ok && !pending && !gap_pending && !restart_now && stale_left == 3'd0
+                             && !handoff_pending && !handoff_waiting;
+            handoff_s3    <= restart_taken;
+            check_fail_s3 <= !check_ok;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    //  Phase error, stages 3 to 5
+    // ------------------------------------------------------------------------
+    // PHE = J + (rise - edge) / P in periods, for the lock detector, the
+    // calibration and the phase_error port. The multiply by the reciprocal
+    // is split over its two halves.
+
+    logic signed [21:0] low_product, high_product;
+    logic signed [6:0]  whole_s3, whole_s4;
+    logic signed [25:0] fraction_s4;
+    logic [2:0]         mode_s4;
+    logic               valid_s4, handoff_s4, check_fail_s4;
+
+    always_ff @(posedge clk) begin
+        low_product  <= 22'(distance_s2) * $signed({1'b0, reciprocal[9:4]});
+        high_product <= 22'(distance_s2) * $signed({1'b0, reciprocal[15:10]});
+        whole_s3     <= whole_s2;
+    end
+
+    // 1/16 steps times 2^17 / P is the fraction in 2^-21 periods
+    always_ff @(posedge clk) begin
+        fraction_s4 <= (26'(high_product) <<< 6) + 26'(low_product);
+        whole_s4    <= whole_s3;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mode_s4       <= MODE_IDLE;
+            valid_s4      <= 1'b0;
+            handoff_s4    <= 1'b0;
+            check_fail_s4 <= 1'b0;
+            phe_s5        <= '0;
+            mode_s5       <= MODE_IDLE;
+            valid_s5      <= 1'b0;
+            handoff_s5    <= 1'b0;
+            check_fail_s5 <= 1'b0;
+        end else begin
+            mode_s4       <= mode_s3;
+            valid_s4      <= valid_s3;
+            handoff_s4    <= handoff_s3;
+            check_fail_s4 <= check_fail_s3;
+            phe_s5        <= $signed({whole_s4[5:0], 16'b0}) + 22'(fraction_s4 >>> 5);
+            mode_s5       <= mode_s4;
+            valid_s5      <= valid_s4;
+            handoff_s5    <= handoff_s4;
+            check_fail_s5 <= check_fail_s4;
         end
     end
 

@@ -30,7 +30,7 @@ module regs (
     output logic [7:0]  dwell_pvt,
     output logic [7:0]  dwell_acq,
     output logic [7:0]  alpha,
-    output logic [3:0]  rho_shift,
+    output logic [3:0]  integral_shift,     // rho = alpha 2^-integral_shift
     output logic [11:0] lock_limit,
     output logic [11:0] loss_limit,
     output logic        override,
@@ -66,7 +66,7 @@ module regs (
     logic        cal_enable_register;
     logic [7:0]  dwell_pvt_register, dwell_acq_register;
     logic [7:0]  alpha_register;
-    logic [3:0]  rho_register;
+    logic [3:0]  integral_register;
     logic [11:0] lock_register, loss_register;
     logic        override_register;
     logic [4:0]  override_pvt_register, override_cells_register;
@@ -84,8 +84,8 @@ module regs (
             cal_enable_register     <= 1'b1;
             dwell_pvt_register      <= 8'd64;
             dwell_acq_register      <= 8'd128;
-            alpha_register          <= 8'd12;
-            rho_register            <= 4'd12;
+            alpha_register          <= 8'd11;
+            integral_register            <= 4'd8;
             lock_register           <= 12'd160;
             loss_register           <= 12'd819;
             override_register       <= 1'b0;
@@ -125,7 +125,7 @@ module regs (
                     end
                     ADDRESS_GAIN: begin
                         alpha_register <= write_data[7:0];
-                        rho_register   <= write_data[11:8];
+                        integral_register   <= write_data[11:8];
                     end
                     ADDRESS_LOCK: begin
                         lock_register <= write_data[11:0];
@@ -186,7 +186,7 @@ module regs (
                 ADDRESS_CONTROL:  read_data <= {31'b0, cal_enable_register};
                 ADDRESS_FCW:      read_data <= {11'b0, fcw_register};
                 ADDRESS_DWELL:    read_data <= {16'b0, dwell_acq_register, dwell_pvt_register};
-                ADDRESS_GAIN:     read_data <= {20'b0, rho_register, alpha_register};
+                ADDRESS_GAIN:     read_data <= {20'b0, integral_register, alpha_register};
                 ADDRESS_LOCK:     read_data <= {4'b0, loss_register, 4'b0, lock_register};
                 ADDRESS_OVERRIDE: read_data <= {override_register, 10'b0, override_cells_register,
                                                 2'b0, override_acq_register, 3'b0, override_pvt_register};
@@ -220,8 +220,8 @@ module regs (
             cal_enable     <= 1'b1;
             dwell_pvt      <= 8'd64;
             dwell_acq      <= 8'd128;
-            alpha          <= 8'd12;
-            rho_shift      <= 4'd12;
+            alpha          <= 8'd11;
+            integral_shift <= 4'd8;
             lock_limit     <= 12'd160;
             loss_limit     <= 12'd819;
             override       <= 1'b0;
@@ -239,7 +239,7 @@ module regs (
                 dwell_pvt      <= dwell_pvt_register;
                 dwell_acq      <= dwell_acq_register;
                 alpha          <= alpha_register;
-                rho_shift      <= rho_register;
+                integral_shift <= integral_register;
                 lock_limit     <= lock_register;
                 loss_limit     <= loss_register;
                 override       <= override_register;

@@ -11,7 +11,7 @@ module sequencer (
     input  logic [7:0] dwell_pvt,        // reference cycles in the PVT gear
     input  logic [7:0] dwell_acq,        // reference cycles in the acquisition gear
     input  logic       preset_en,        // the first load starts in tracking
-    input  logic       ready,            // the gain normaliser has settled
+    input  logic       ready,            // the gains of the target gear are formed
     input  logic       restart_taken,    // a word restarts with the pending handoff
     input  logic       cal_done,
     input  logic       locked,
@@ -19,6 +19,8 @@ module sequencer (
     output logic [2:0] mode_now,         // mode of the words reaching stage 2
     output logic [2:0] mode_next,        // mode after the pending handoff
     output logic       handoff_pending,
+    output logic       handoff_waiting,  // a handoff is requested, its gains may not be ready
+    output logic [2:0] mode_target,      // gear the gains are formed for
     output logic [1:0] gear,             // 0 idle or manual, 1 PVT, 2 acquisition and calibration, 3 tracking
     output logic       en                // output gate, open from the first lock
 );
@@ -35,6 +37,8 @@ module sequencer (
     logic [7:0] dwell;
 
     assign handoff_pending = pending && ready;
+    assign handoff_waiting = pending;
+    assign mode_target     = pending ? mode_next : mode_now;
 
     always_comb begin
         case (mode_now)

@@ -87,15 +87,22 @@ module tdc_decode #(
         return 7'(index[0]) + 7'(index[1]) + 7'(index[2]) + 7'(index[3]);
     endfunction
 
-    logic [6:0] fall, fall_after, rise_after;
+    // The first rising edge is merged in the same clock, the edges for the
+    // period a clock later.
+    logic [ROWS-1:0][4:0] fall_rows, fall_after_rows, rise_after_rows;
+    logic [6:0]           rise_2, fall, fall_after, rise_after;
 
     always_ff @(posedge clk) begin
-        rise         <= merge(row_rise);
-        fall         <= merge(row_fall);
-        fall_after   <= merge(row_fall_after);
-        rise_after   <= merge(row_rise_after);
-        count_rise_1 <= count_rise_c;
-        count_fall_1 <= count_fall_c;
+        rise            <= merge(row_rise);
+        fall_rows       <= row_fall;
+        fall_after_rows <= row_fall_after;
+        rise_after_rows <= row_rise_after;
+        count_rise_1    <= count_rise_c;
+        count_fall_1    <= count_fall_c;
+        rise_2          <= rise;
+        fall            <= merge(fall_rows);
+        fall_after      <= merge(fall_after_rows);
+        rise_after      <= merge(rise_after_rows);
     end
 
     // ------------------------------------------------------------------------
@@ -112,7 +119,7 @@ module tdc_decode #(
             high_seen  <= 1'b0;
             low_seen   <= 1'b0;
         end else begin
-            high_steps <= fall_after - rise;
+            high_steps <= fall_after - rise_2;
             low_steps  <= rise_after - fall;
             high_seen  <= fall_after < 7'(STEPS);
             low_seen   <= rise_after < 7'(STEPS);
@@ -176,7 +183,9 @@ module tdc_decode #(
     assign period_now = {1'b0, high_average} + {1'b0, low_average};
 
     function automatic logic moved(input logic [16:0] now, input logic [16:0] used);
-        return (now > used) ? (now - used >= 17'(MOVE_LIMIT)) : (used - now >= 17'(MOVE_LIMIT));
+        logic [17:0] difference;
+        difference = {1'b0, now} - {1'b0, used};
+        return difference[17] ? (~difference[16:0] + 17'd1 >= 17'(MOVE_LIMIT)) : (difference[16:0] >= 17'(MOVE_LIMIT));
     endfunction
 
     logic high_moved, low_moved, period_move;

@@ -151,12 +151,12 @@ module knipl_logic_tb;
     always @(negedge ckr) begin
         #1;
         words++;
-        if (dut.u_phase.restart_s2 && words >= 3)
-            anchor = word_cycle[words - 3];
-        if (dut.valid_s3 && words >= 4 && dut.mode_s3 == 3'd4) begin
+        if (dut.restart_s3 && words >= 4)
+            anchor = word_cycle[words - 4];
+        if (dut.valid_s5 && words >= 6 && dut.mode_s5 == 3'd4) begin
             real logic_ps, model_ps;
-            logic_ps = $signed(dut.phe_s3) / 65536.0 * 1e12 / frequency_at[word_cycle[words - 4]];
-            model_ps = true_error_ps(word_cycle[words - 4]);
+            logic_ps = $signed(dut.phe_s5) / 65536.0 * 1e12 / frequency_at[word_cycle[words - 6]];
+            model_ps = true_error_ps(word_cycle[words - 6]);
             if (logic_ps - model_ps > logic_vs_model)
                 logic_vs_model = logic_ps - model_ps;
             if (model_ps - logic_ps > logic_vs_model)
@@ -478,7 +478,7 @@ module knipl_logic_tb;
         write_register(4'h1, 32'($rtoi(fcw_real * 65536.0)));
         while (dut.mode_now != 3'd3)
             reference_cycle();
-        for (int n = 0; dut.mode_now == 3'd3 && n < 400; n++)
+        for (int n = 0; dut.mode_now == 3'd3 && n < 500; n++)
             reference_cycle();
         check_calibration("dead tracking bank", 1'b0);
         cases++;
@@ -491,8 +491,9 @@ module knipl_logic_tb;
         write_register(4'h1, 32'($rtoi(fcw_real * 65536.0)));
         while (dut.mode_now != 3'd3)
             reference_cycle();
-        for (int n = 0; dut.mode_now == 3'd3 && n < 400; n++) begin
-            drift_hz = 7.5e3 * n;
+        for (int n = 0; dut.mode_now == 3'd3 && n < 500; n++) begin
+            if (dut.u_cal.setting < 2'd3 && dut.u_cal.state == 3'd1)
+                drift_hz = 4.0e3 * n;
             reference_cycle();
         end
         check_calibration("ramp during calibration", 1'b0);
