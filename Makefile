@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath $(BUILD))/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: all env rtl tb test loop behavioural blocks phase timing signoff clean
+.PHONY: all env rtl tb reset_test test loop behavioural blocks phase timing loop_response signoff clean
 
 all: rtl
 
@@ -58,6 +58,12 @@ tb: $(RTL)
 	    grep -q '^PASS' $(BUILD)/tb/$$name.log; \
 	done
 
+# The reset test alone, printing logic.unknown_outputs
+reset_test: $(RTL) tb/knipl_reset_tb.sv
+	mkdir -p $(BUILD)/tb
+	iverilog -g2012 -o $(BUILD)/tb/knipl_reset_tb.vvp $(RTL) tb/knipl_reset_tb.sv
+	vvp -n $(BUILD)/tb/knipl_reset_tb.vvp
+
 # ----------------------------------------------------------------------------
 #  Runs
 # ----------------------------------------------------------------------------
@@ -94,6 +100,10 @@ phase: env
 timing: env
 	mkdir -p $(BUILD)/timing
 	set -o pipefail; $(PYTHON) flow/timing.py --out $(BUILD)/timing | tee $(BUILD)/timing/timing.txt
+
+# Bandwidth and peaking of the tracking loop for the RTL's latencies
+loop_response: env
+	$(PYTHON) flow/loop_response.py
 
 signoff: env rtl
 	signoff run signoff/knipl.toml -j $(JOBS)

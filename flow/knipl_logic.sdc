@@ -67,6 +67,22 @@ foreach synchroniser {loop_rst_n_reg fref_rst_n_reg ckv32_rst_n_reg} {
 }
 
 # ----------------------------------------------------------------------------
+#  Multicycle paths
+# ----------------------------------------------------------------------------
+# The gain normaliser captures its inputs and commits its results only after
+# they have stood for 8 loop clocks, so the logic between is an 8-cycle path.
+
+set normaliser_inputs [get_cells -quiet {u_normaliser.alpha_q*_reg u_normaliser.n_q*_reg \
+    u_normaliser.reciprocal_q*_reg u_normaliser.period_q*_reg u_normaliser.fraction_q*_reg}]
+set normaliser_results [get_cells -quiet {advance*_reg check_bounds*_reg gain_period*_reg \
+    restart_edge*_reg restart_wraps*_reg terms*_reg}]
+if {[llength $normaliser_inputs] == 0 || [llength $normaliser_results] == 0} {
+    error "the normaliser's registers were not found in the netlist"
+}
+set_multicycle_path -setup 8 -from $normaliser_inputs -to $normaliser_results
+set_multicycle_path -hold 7 -from $normaliser_inputs -to $normaliser_results
+
+# ----------------------------------------------------------------------------
 #  Outputs
 # ----------------------------------------------------------------------------
 # The bank codes must settle within 2 ns of the falling CKR edge, so that

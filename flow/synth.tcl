@@ -91,7 +91,20 @@ switch $mapper {
     default { error "TIMING_ABC $mapper is not one of flow, yosys" }
 }
 
+# ABC relaxes every path to the longest one it sees. The gain normaliser's
+# logic is an 8-cycle path by design, so it is mapped in a run of its own,
+# from the normaliser's input captures up to the next registers.
+set library_text [read [set handle [open $liberty]]]
+close $handle
+set registers [lsort -unique [regexp -all -inline \
+    {sky130_fd_sc_hd__[a-z]*(?:df|dl)[a-z0-9]*_[0-9]+} $library_text]]
+
 setundef -zero
+select -set captured c:u_normaliser.*_q*_reg
+select -assert-min 50 @captured
+select -set launched @captured %x:+\[Q\] @captured %d
+select -set cloud @launched %co*:-[join $registers ,]
+abc {*}$abc_args @cloud
 abc {*}$abc_args
 splitnets
 opt_clean -purge

@@ -159,9 +159,10 @@ module tdc_decode #(
     // ------------------------------------------------------------------------
     // One quotient bit a cycle, quotient = (numerator << 16) / denominator.
     // It runs only when an average has moved by MOVE_LIMIT since it was last
-    // used. While both times are visible it measures the share of the high
-    // time, while only one is visible it rebuilds the other from the share,
-    // and once the period has moved it refreshes the reciprocal.
+    // used. While both times have been seen in the last 16 words it measures
+    // the share of the high time, while only one has, it rebuilds the other
+    // from the share, and once the period has moved it refreshes the
+    // reciprocal.
 
     localparam logic [1:0] OP_SHARE     = 2'd0;
     localparam logic [1:0] OP_FROM_HIGH = 2'd1;
@@ -177,7 +178,11 @@ module tdc_decode #(
     logic [19:0] quotient;
     logic [15:0] kept_half;
     logic [15:0] used_high, used_low;
-    logic        saw_both, saw_high, saw_low;
+    logic [4:0]  high_age, low_age;     // words since each time was last seen, to 16
+    logic        high_fresh, low_fresh;
+
+    assign high_fresh = high_age < 5'd16;
+    assign low_fresh  = low_age < 5'd16;
 
     logic [16:0] period_now;
     assign period_now = {1'b0, high_average} + {1'b0, low_average};
@@ -215,13 +220,13 @@ module tdc_decode #(
         if (recip_next) begin
             start_op = period_move;
             next_op  = OP_RECIP;
-        end else if (saw_both && (high_moved || low_moved)) begin
+        end else if (high_fresh && low_fresh && (high_moved || low_moved)) begin
             start_op = 1'b1;
             next_op  = OP_SHARE;
-        end else if (saw_high && !saw_low && high_moved) begin
+        end else if (high_fresh && !low_fresh && high_moved) begin
             start_op = 1'b1;
             next_op  = OP_FROM_HIGH;
-        end else if (saw_low && !saw_high && low_moved) begin
+        end else if (low_fresh && !high_fresh && low_moved) begin
             start_op = 1'b1;
             next_op  = OP_FROM_LOW;
         end else begin
@@ -249,9 +254,8 @@ module tdc_decode #(
             kept_half    <= '0;
             used_high    <= NOMINAL_HALF;
             used_low     <= NOMINAL_HALF;
-            saw_both     <= 1'b0;
-            saw_high     <= 1'b0;
-            saw_low      <= 1'b0;
+            high_age     <= 5'd16;
+            low_age      <= 5'd16;
         end else begin
             period_moved <= 1'b0;
 
@@ -260,11 +264,14 @@ module tdc_decode #(
             if (low_use)
                 low_average <= average_step(low_average, low_steps);
 
-            if (high_use || low_use) begin
-                saw_both <= saw_both | (high_use & low_use);
-                saw_high <= saw_high | high_use;
-                saw_low  <= saw_low  | low_use;
-            end
+            if (high_use)
+                high_age <= '0;
+            else if (high_age != 5'd16)
+                high_age <= high_age + 5'd1;
+            if (low_use)
+                low_age <= '0;
+            else if (low_age != 5'd16)
+                low_age <= low_age + 5'd1;
 
             if (!busy) begin
                 if (start_op) begin
@@ -298,9 +305,6 @@ module tdc_decode #(
                         end
                     endcase
                     if (next_op != OP_RECIP) begin
-                        saw_both  <= 1'b0;
-                        saw_high  <= 1'b0;
-                        saw_low   <= 1'b0;
                         used_high <= high_average;
                         used_low  <= low_average;
                     end

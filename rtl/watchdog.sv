@@ -52,9 +52,10 @@ module watchdog #(
     // ------------------------------------------------------------------------
     // A level is seen in at most two samples, or three with a metastable
     // sample at either end, so three samples after the last flip the
-    // reference is flagged missing.
+    // reference is flagged missing. The watchdog arms at the first flip
+    // after reset.
 
-    logic       toggle_seen, toggle_last;
+    logic       toggle_seen, toggle_last, armed;
     logic [1:0] quiet;
     logic [15:0] length;
 
@@ -63,6 +64,7 @@ module watchdog #(
     always_ff @(posedge ckv32 or negedge ckv32_rst_n) begin
         if (!ckv32_rst_n) begin
             toggle_last   <= 1'b0;
+            armed         <= 1'b0;
             quiet         <= '0;
             missing       <= 1'b0;
             length        <= '0;
@@ -73,6 +75,7 @@ module watchdog #(
         end else begin
             toggle_last <= toggle_seen;
             if (toggle_seen != toggle_last) begin
+                armed <= 1'b1;
                 quiet <= '0;
                 if (missing) begin
                     missing       <= 1'b0;
@@ -83,7 +86,7 @@ module watchdog #(
             end else begin
                 if (quiet != 2'd3)
                     quiet <= quiet + 2'd1;
-                if (!missing && quiet == 2'(QUIET_LIMIT - 1)) begin
+                if (armed && !missing && quiet == 2'(QUIET_LIMIT - 1)) begin
                     missing      <= 1'b1;
                     event_toggle <= ~event_toggle;
                     length       <= 16'(QUIET_LIMIT);

@@ -8,13 +8,12 @@ module dsm2_tb;
 
     localparam int CYCLES = 4096;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic        run = 1'b0;
-    logic        step = 1'b1;
-    logic [20:0] value = 21'h80000;
-    logic [4:0]  count;
-    logic [15:0] cells;
+    logic               clk = 1'b0;
+    logic               rst_n = 1'b0;
+    logic               run = 1'b0;
+    logic signed [26:0] value = 27'sh0080000;
+    logic [4:0]         count;
+    logic [15:0]        cells;
 
     dsm2 dut (.*);
 
@@ -26,8 +25,8 @@ module dsm2_tb;
     task automatic mean_of(input real wanted);
         real    sum, mean;
         int     low, high, whole;
-        value = 21'($rtoi(wanted * 65536.0));
-        whole = value[20:16];
+        value = 27'($rtoi(wanted * 65536.0));
+        whole = value[26:16];
         run   = 1'b1;
         sum   = 0.0;
         low   = 99;
@@ -47,7 +46,8 @@ module dsm2_tb;
             end
         end
         mean = sum / CYCLES;
-        if (mean - value / 65536.0 > 1e-3 || value / 65536.0 - mean > 1e-3) begin
+        // the accumulators take 12 fraction bits
+        if (mean - value / 65536.0 > 4e-4 || value / 65536.0 - mean > 4e-4) begin
             $display("FAIL %f: mean %f", wanted, mean);
             failures++;
         end
@@ -56,6 +56,19 @@ module dsm2_tb;
             failures++;
         end
         $display("input %9.6f  mean %9.6f  range %0d to %0d", value / 65536.0, mean, low, high);
+        run = 1'b0;
+        @(posedge clk);
+    endtask
+
+    task automatic mean_clamp(input real wanted, input int expect_count);
+        value = 27'($rtoi(wanted * 65536.0));
+        run   = 1'b1;
+        repeat (8) @(posedge clk);
+        #1;
+        if (count != 5'(expect_count) || $countones(cells) != expect_count) begin
+            $display("FAIL %f: count %0d, want %0d", wanted, count, expect_count);
+            failures++;
+        end
         run = 1'b0;
         @(posedge clk);
     endtask
@@ -71,30 +84,16 @@ module dsm2_tb;
         mean_of(6.0 + 1.0 / 3.0);
         mean_of(9.001);
         mean_of(10.999);
+        mean_of(3.0 + 1.0 / 7.0);
+        mean_of(13.6);
 
-        // held cycles keep the output
-        value = 21'($rtoi(8.37 * 65536.0));
-        run   = 1'b1;
-        repeat (20) @(posedge clk);
-        #1;
-        step = 1'b0;
-        begin
-            logic [4:0] kept;
-            kept = count;
-            repeat (5) begin
-                @(posedge clk);
-                #1;
-                if (count != kept) begin
-                    $display("FAIL hold: count moved from %0d to %0d", kept, count);
-                    failures++;
-                end
-            end
-        end
-        step = 1'b1;
+        // out of range inputs clamp to the bank
+        mean_clamp(-3.0, 0);
+        mean_clamp(19.5, 16);
 
         // out of the tracking gear the integer passes straight
         run   = 1'b0;
-        value = 21'($rtoi(11.7 * 65536.0));
+        value = 27'($rtoi(11.0 * 65536.0));
         repeat (2) @(posedge clk);
         #1;
         if (count != 5'd11) begin

@@ -1,19 +1,35 @@
 // ============================================================================
-//  sequencer_tb.sv        Gear order, dwell counts and preset start
+//  sequencer_tb.sv        Gear order, dwell counts, relock and presets
 // ============================================================================
 
 `timescale 1ns/1ps
 
 module sequencer_tb;
 
+    localparam logic [2:0] MODE_IDLE   = 3'd0;
+    localparam logic [2:0] MODE_PVT    = 3'd1;
+    localparam logic [2:0] MODE_ACQ    = 3'd2;
+    localparam logic [2:0] MODE_CAL    = 3'd3;
+    localparam logic [2:0] MODE_TRK    = 3'd4;
+    localparam logic [2:0] MODE_MANUAL = 3'd5;
+
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
-    logic       update = 1'b0;
-    logic       preset_en = 1'b0;
-    logic [1:0] gear, gear_now;
-    logic       start, to_acq, to_trk, restart, en;
+    logic       fcw_load = 1'b0, override = 1'b0, cal_enable = 1'b1;
+    logic [7:0] dwell_pvt = 8'd64, dwell_acq = 8'd128;
+    logic       preset_en = 1'b0, ready = 1'b1;
+    logic       restart_taken;
+    logic       cal_done = 1'b0, locked = 1'b0, lost = 1'b0;
+    logic [2:0] mode_now, mode_next, mode_target;
+    logic       handoff_pending, handoff_waiting;
+    logic [1:0] gear;
+    logic       en;
 
     sequencer dut (.*);
+
+    // the phase detector takes a handoff on the next word with edges
+    logic edges = 1'b1;
+    assign restart_taken = handoff_pending && edges;
 
     always #5 clk = ~clk;
 
@@ -26,66 +42,98 @@ module sequencer_tb;
         end
     endtask
 
-    // cycles of each gear's computations, and the restarts seen
-    int cycles_in [4];
-    int restarts;
-    int order [$];
-
-    task automatic run(input int cycles, input int skip_every);
-        for (int k = 0; k < 4; k++)
-            cycles_in[k] = 0;
-        restarts = 0;
-        order.delete();
-        for (int n = 0; n < cycles; n++) begin
+    // words spent in each mode until a mode is reached or a limit passes
+    int words_in [8];
+    task automatic run_until(input logic [2:0] mode, input int limit);
+        for (int k = 0; k < 8; k++)
+            words_in[k] = 0;
+        for (int n = 0; n < limit && !(mode_now == mode && !handoff_waiting); n++) begin
             @(negedge clk);
-            update = (skip_every == 0) || (n % skip_every != 0);
-            #1;
-            if (update) begin
-                cycles_in[gear_now]++;
-                if (restart)
-                    restarts++;
-                if (order.size() == 0 || order[$] != gear_now)
-                    order.push_back(gear_now);
-                check(restart == (start | to_acq | to_trk), "restart on every handoff");
-                check(en == (gear == 2'd3), "enable set with the tracking gear");
-            end
-            @(posedge clk);
-            #1;
-            update = 1'b0;
+            words_in[mode_now]++;
         end
     endtask
 
+    task automatic load_fcw();
+        @(negedge clk);
+        fcw_load = 1'b1;
+        @(negedge clk);
+        fcw_load = 1'b0;
+    endtask
+
     initial begin
-
-        // normal start, PVT then acquisition then tracking
         repeat (3) @(posedge clk);
-        check(gear == 2'd0 && !en, "reset gear");
+        check(mode_now == MODE_IDLE && gear == 2'd0 && !en, "reset state");
         rst_n = 1'b1;
-        run(400, 0);
-        check(order.size() == 3 && order[0] == 1 && order[1] == 2 && order[2] == 3, "gear order");
-        check(cycles_in[1] == 64, $sformatf("PVT dwell %0d cycles", cycles_in[1]));
-        check(cycles_in[2] == 128, $sformatf("acquisition dwell %0d cycles", cycles_in[2]));
-        check(restarts == 3, $sformatf("%0d restarts", restarts));
-        check(gear == 2'd3 && en, "ends in tracking with the gate enabled");
+        repeat (5) @(posedge clk);
+        check(mode_now == MODE_IDLE, "idle until an FCW is loaded");
 
-        // the dwell counts processed cycles only
-        rst_n = 1'b0;
-        repeat (2) @(posedge clk);
-        rst_n = 1'b1;
-        run(600, 5);
-        check(cycles_in[1] == 64, $sformatf("PVT dwell %0d processed cycles", cycles_in[1]));
-        check(cycles_in[2] == 128, $sformatf("acquisition dwell %0d processed cycles", cycles_in[2]));
+        // start, PVT then acquisition then calibration
+        load_fcw();
+        run_until(MODE_CAL, 400);
+        check(words_in[MODE_PVT] == 64, $sformatf("PVT dwell %0d words", words_in[MODE_PVT]));
+        check(words_in[MODE_ACQ] == 128, $sformatf("acquisition dwell %0d words", words_in[MODE_ACQ]));
+        check(mode_now == MODE_CAL && gear == 2'd2, "calibration after acquisition");
 
-        // preset start goes straight to tracking
+        // no handoff while the gains are not ready
+        ready = 1'b0;
+        @(negedge clk) cal_done = 1'b1;
+        @(negedge clk) cal_done = 1'b0;
+        repeat (20) @(negedge clk);
+        check(mode_now == MODE_CAL && handoff_waiting && mode_target == MODE_TRK, "handoff waits for the gains");
+        ready = 1'b1;
+        run_until(MODE_TRK, 10);
+        check(mode_now == MODE_TRK && gear == 2'd3, "tracking after calibration");
+        check(!en, "gate closed before the first lock");
+
+        // the first lock opens the gate, which then stays open
+        @(negedge clk) locked = 1'b1;
+        @(negedge clk) locked = 1'b0;
+        check(en, "gate open at the first lock");
+
+        // loss of lock re-acquires without a new calibration
+        @(negedge clk) lost = 1'b1;
+        @(negedge clk) lost = 1'b0;
+        run_until(MODE_TRK, 400);
+        check(words_in[MODE_ACQ] == 128 && words_in[MODE_CAL] == 0, "re-acquisition skips calibration");
+        check(en, "gate open through a re-acquisition");
+
+        // an FCW load restarts at PVT and calibrates again, the gate open
+        load_fcw();
+        run_until(MODE_CAL, 400);
+        check(words_in[MODE_PVT] == 64 && mode_now == MODE_CAL, "FCW load restarts at PVT");
+        check(en, "gate open through an FCW relock");
+
+        // without calibration enabled, acquisition hands over to tracking
+        cal_enable = 1'b0;
+        load_fcw();
+        run_until(MODE_TRK, 400);
+        check(words_in[MODE_CAL] == 0 && mode_now == MODE_TRK, "calibration disabled");
+        cal_enable = 1'b1;
+
+        // manual codes, and back to PVT when released
+        @(negedge clk) override = 1'b1;
+        repeat (3) @(negedge clk);
+        check(mode_now == MODE_MANUAL && gear == 2'd0, "manual codes");
+        @(negedge clk) override = 1'b0;
+        run_until(MODE_PVT, 10);
+        check(mode_now == MODE_PVT, "PVT after manual codes");
+
+        // a handoff waits for a word with edges
+        edges = 1'b0;
+        run_until(MODE_ACQ, 100);
+        check(mode_now == MODE_PVT && handoff_pending, "handoff waits for edges");
+        edges = 1'b1;
+        run_until(MODE_ACQ, 10);
+        check(mode_now == MODE_ACQ, "handoff on the first word with edges");
+
+        // preset start goes straight to tracking with the gate open
         rst_n = 1'b0;
         preset_en = 1'b1;
         repeat (2) @(posedge clk);
-        check(gear == 2'd0, "reset gear with preset");
         rst_n = 1'b1;
-        run(50, 0);
-        check(order.size() == 1 && order[0] == 3, "preset start in tracking");
-        check(restarts == 1, "preset start restarts once");
-        check(cycles_in[1] == 0 && cycles_in[2] == 0, "no PVT or acquisition cycle");
+        load_fcw();
+        run_until(MODE_TRK, 10);
+        check(mode_now == MODE_TRK && en, "preset start in tracking, gate open");
 
         if (failures != 0)
             $fatal(1, "sequencer_tb: %0d failures", failures);

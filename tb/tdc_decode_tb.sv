@@ -1,97 +1,76 @@
 // ============================================================================
-//  tdc_decode_tb.sv       TDC decoder on synthetic codes
+//  tdc_decode_tb.sv       TDC row encoders and period average
 // ============================================================================
 
 `timescale 1ns/1ps
 
 module tdc_decode_tb;
 
-    localparam int STEPS = 88;
+    localparam int STEPS = 96;
 
     logic             clk = 1'b0;
     logic             rst_n = 1'b0;
     logic [STEPS-1:0] q = '0;
-    logic             captured = 1'b0;
-    logic [1:0]       quadrant;
-    logic [16:0]      eps;
-    logic             edges_ok;
-    logic [16:0]      period;
+    logic [5:0]       count_rise = '0, count_fall = '0;
+    logic [6:0]       rise;
+    logic [5:0]       count_rise_1, count_fall_1;
+    logic [15:0]      period, reciprocal;
+    logic             period_moved;
 
     tdc_decode dut (.*);
 
     always #5 clk = ~clk;
 
-    int seed = 7;
+    int seed = 11;
+    int failures = 0;
 
-    // ------------------------------------------------------------------------
-    //  Synthetic codes
-    // ------------------------------------------------------------------------
-
-    // CKV level at time t (steps) for a rising edge at rise, period p, high time h
-    function automatic logic level(real t, real rise, real p, real h);
-        real phase;
-        phase = (t - rise) / p;
-        phase = phase - $floor(phase);
-        return (phase * p) < h;
+    function automatic real uniform();
+        seed = seed + 1;
+        return ($urandom(seed) % 100000) / 100000.0;
     endfunction
 
-    // a code with every edge moved by up to +-jitter steps
-    real code_shift = 0.0;
-    function automatic logic [STEPS-1:0] code(real rise, real p, real h, real jitter);
+    // ------------------------------------------------------------------------
+    //  Codes
+    // ------------------------------------------------------------------------
+
+    // CKV at level k for a rising edge at level first_rise (fractional),
+    // period p and high time h, all in steps
+    real jitter = 0.0;                  // edge noise in steps, uniform within +- jitter
+    function automatic logic [STEPS-1:0] code(input real first_rise, input real p, input real h);
         logic [STEPS-1:0] result;
-        real              shift;
-        shift = jitter * (2.0 * ($urandom(seed) % 10000) / 10000.0 - 1.0);
-        seed  = seed + 1;
-        code_shift = shift;
-        for (int k = 0; k < STEPS; k++)
-            result[k] = level(k + shift, rise, p, h);
+        first_rise = first_rise + jitter * (2.0 * uniform() - 1.0);
+        for (int k = 0; k < STEPS; k++) begin
+            real at;
+            at = (k - first_rise) / p;
+            at = (at - $floor(at)) * p;
+            result[k] = at < h;
+        end
         return result;
     endfunction
 
-    real eps_real, want;
-    real worst_steps = 0.0;
-    int  failures = 0;
-    int  checked_rise_first = 0, checked_fall_first = 0;
-
-    // the edge search is registered on the rising edge after the capture
-    logic [1:0] quadrant_seen;
-    task automatic apply(input logic [STEPS-1:0] value);
-        @(negedge clk);
-        q        = value;
-        captured = 1'b1;
-        #1;
-        quadrant_seen = quadrant;
-        @(posedge clk);
-        #1;
-        eps_real = eps / 65536.0;
-        captured = 1'b0;
-    endtask
-
-    // fraction error, wrapped to half a period
-    function automatic real wrapped(real a, real b);
-        real difference;
-        difference = a - b;
-        difference = difference - $floor(difference + 0.5);
-        return difference;
+    // the first level k >= 1 that is high after a low one, STEPS if none
+    function automatic int first_rise_of(input logic [STEPS-1:0] value);
+        for (int k = 1; k < STEPS; k++)
+            if (value[k] && !value[k-1])
+                return k;
+        return STEPS;
     endfunction
 
-    // against the edge that the last code really shows
-    task automatic expect_eps(input real rise, input real p, input string what);
-        want = (rise - code_shift) / p;
-        want = want - $floor(want);
-        if (wrapped(eps_real, want) * p > worst_steps)
-            worst_steps = wrapped(eps_real, want) * p;
-        if (-wrapped(eps_real, want) * p > worst_steps)
-            worst_steps = -wrapped(eps_real, want) * p;
-        if (wrapped(eps_real, want) > 1.0 / p || wrapped(eps_real, want) < -1.0 / p) begin
-            $display("FAIL %s: eps %f, want %f (P %f, rise %f)", what, eps_real, want, p, rise);
-            failures++;
-        end
+    // a word is captured on one clock and its rise registered on the next
+    int rise_seen;
+    task automatic apply(input logic [STEPS-1:0] value);
+        @(negedge clk);
+        q = value;
+        @(posedge clk);
+        @(posedge clk);
+        #1;
+        rise_seen = rise;
+    endtask
 
-        // quadrant, away from its thresholds by two steps
-        if ((want < 0.5 - 2.0 / p && quadrant_seen != 2'b00)
-                || (want > 0.5 + 2.0 / p && want < 1.0 - 2.0 / p && quadrant_seen != 2'b01)) begin
-            $display("FAIL %s: quadrant %b for eps %f", what, quadrant_seen, want);
+    task automatic check_rise(input logic [STEPS-1:0] value, input int want, input int slack, input string what);
+        apply(value);
+        if (rise_seen - want > slack || want - rise_seen > slack) begin
+            $display("FAIL %s: rise %0d, want %0d", what, rise_seen, want);
             failures++;
         end
     endtask
@@ -100,111 +79,109 @@ module tdc_decode_tb;
     //  Cases
     // ------------------------------------------------------------------------
 
-    real p_true, h_true, rise, first_fall;
-    real p_measured;
+    real p_true, h_true, at, p_measured;
+    int  busy_cycles;
+    logic [STEPS-1:0] value;
 
     initial begin
         repeat (3) @(posedge clk);
         rst_n = 1'b1;
 
-        // nominal code before any average
-        apply(code(10.0, 58.0, 29.0, 0.0));
-        expect_eps(10.0, 58.0, "first code");
-
-        // walking phase, 44% duty, P = 52 steps
-        p_true = 52.0;
-        h_true = 0.44 * p_true;
-        for (int n = 0; n < 400; n++) begin
-            rise = p_true * (($urandom(seed) % 10000) / 10000.0);
-            seed = seed + 1;
-            apply(code(rise, p_true, h_true, 0.5));
-            if (n > 250) begin
-                expect_eps(rise, p_true, "walking phase");
-                first_fall = rise + h_true - p_true;
-                if (first_fall > 0.0)
-                    checked_fall_first++;
-                else
-                    checked_rise_first++;
-            end
-        end
-        p_measured = period / 256.0;
-        if (p_measured < p_true - 0.5 || p_measured > p_true + 0.5) begin
-            $display("FAIL walking phase: period %f, want %f", p_measured, p_true);
-            failures++;
-        end
-        if (checked_rise_first < 50 || checked_fall_first < 50) begin
-            $display("FAIL walking phase: %0d rising-first and %0d falling-first codes",
-                     checked_rise_first, checked_fall_first);
-            failures++;
+        // clean codes give the first rising edge exactly, at ss, tt and ff
+        for (int n = 0; n < 600; n++) begin
+            p_true = (n < 200) ? 54.3 : (n < 400) ? 70.9 : 94.2;
+            h_true = p_true * (0.45 + 0.1 * uniform());
+            at     = p_true * uniform();
+            value  = code(at, p_true, h_true);
+            check_rise(value, first_rise_of(value), 0, "clean code");
         end
 
-        // bubbles beside both edges
+        // edges at the ends of the code
+        for (int e = 1; e < 5; e++)
+            check_rise(code(e - 0.5, 71.0, 35.5), e, 0, "edge near level 0");
+        for (int e = 91; e < STEPS; e++)
+            check_rise(code(e - 0.5, 140.0, 70.0), e, 0, "edge near the last level");
+        check_rise(code(-0.5, 71.0, 35.5), 71, 0, "edge before level 0");
+        check_rise(code(70.2, 71.0, 35.5) & ~(96'b1 << 70), 71, 1, "the first level of a row misses");
+        check_rise(code(10.0, 140.0, 70.0) | 96'h0, 10, 0, "one edge only");
+        check_rise({STEPS{1'b1}}, STEPS, 0, "no edge");
+
+        // two levels of different rows out of order move the edge by at most one
         for (int n = 0; n < 200; n++) begin
-            logic [STEPS-1:0] value;
-            int               edge_at;
-            rise    = 5.0 + 40.0 * (($urandom(seed) % 1000) / 1000.0);
-            seed    = seed + 1;
-            value   = code(rise, p_true, h_true, 0.0);
-            edge_at = $rtoi($ceil(rise));
-            value[edge_at + 1] = 1'b0;
-            value[edge_at - 2] = 1'b1;
-            edge_at = $rtoi($ceil(rise + h_true));
-            if (edge_at + 1 < STEPS)
-                value[edge_at + 1] = 1'b1;
-            apply(value);
-            expect_eps(rise, p_true, "bubbles");
-            if (!edges_ok) begin
-                $display("FAIL bubbles: no edges");
+            int edge_at;
+            at      = 5.0 + 60.0 * uniform();
+            value   = code(at, 71.0, 35.5);
+            edge_at = first_rise_of(value);
+            value[edge_at]     = 1'b0;
+            value[edge_at + 1] = 1'b1;
+            value[edge_at - 1] = (n % 2) ? 1'b1 : 1'b0;
+            check_rise(value, edge_at, 1, "levels out of order");
+        end
+
+        // the average period, walking phase at each corner's step
+        for (int corner = 0; corner < 3; corner++) begin
+            p_true = (corner == 0) ? 54.3 : (corner == 1) ? 70.9 : 94.2;
+            h_true = 0.47 * p_true;
+            for (int n = 0; n < 500; n++)
+                apply(code(p_true * uniform(), p_true, h_true));
+            repeat (60) @(posedge clk);
+            p_measured = period / 256.0;
+            $display("walking phase, P %.1f: period %.2f, reciprocal %0d (2^21/P %.0f)",
+                     p_true, p_measured, reciprocal, 2097152.0 / p_measured);
+            if (p_measured - p_true > 0.3 || p_true - p_measured > 0.3) begin
+                $display("FAIL walking phase: period %f, want %f", p_measured, p_true);
+                failures++;
+            end
+            if (reciprocal - 2097152.0 / p_measured > 3.0 || 2097152.0 / p_measured - reciprocal > 3.0) begin
+                $display("FAIL reciprocal %0d for period %f", reciprocal, p_measured);
                 failures++;
             end
         end
 
-        // walking phase at a short step, where one time is often hidden
-        p_true = 74.0;
-        h_true = 0.44 * p_true;
-        for (int n = 0; n < 400; n++) begin
-            rise = p_true * (($urandom(seed) % 10000) / 10000.0);
-            seed = seed + 1;
-            apply(code(rise, p_true, h_true, 0.5));
-            if (n > 250)
-                expect_eps(rise, p_true, "walking phase, short step");
-        end
-
-        // standing phase, only the high time visible,
-        // period drifts 74 to 78 steps
+        // a standing phase shows one time only, and half a step of edge
+        // noise dithers the quantisation: the period drifts and the other
+        // time is rebuilt from the share of the high time
+        jitter = 0.5;
         for (int n = 0; n < 1500; n++) begin
-            p_true = 74.0 + 4.0 * n / 1500.0;
-            h_true = 0.44 * p_true;
-            rise   = 0.4 * p_true;
-            apply(code(rise, p_true, h_true, 0.5));
-            if (n > 100)
-                expect_eps(rise, p_true, "high time only");
+            p_true = 94.2 - 4.0 * n / 1500.0;
+            apply(code(0.3 * p_true, p_true, 0.47 * p_true));
         end
+        repeat (60) @(posedge clk);
         p_measured = period / 256.0;
-        if (p_measured < p_true - 1.0 || p_measured > p_true + 1.0) begin
+        $display("high time only, P drifting to %.2f: period %.2f", p_true, p_measured);
+        if (p_measured - p_true > 1.0 || p_true - p_measured > 1.0) begin
             $display("FAIL high time only: period %f, want %f", p_measured, p_true);
             failures++;
         end
-
-        // only the low time visible, period drifts back to 72 steps
         for (int n = 0; n < 1500; n++) begin
-            p_true = 78.0 - 6.0 * n / 1500.0;
-            h_true = 0.44 * p_true;
-            rise   = 0.3 * p_true + (p_true - h_true);    // falling edge at 0.3 P
-            apply(code(rise, p_true, h_true, 0.5));
-            if (n > 100)
-                expect_eps(rise, p_true, "low time only");
+            p_true = 90.2 + 4.0 * n / 1500.0;
+            apply(code(0.83 * p_true, p_true, 0.47 * p_true));
         end
+        repeat (60) @(posedge clk);
         p_measured = period / 256.0;
-        if (p_measured < p_true - 1.0 || p_measured > p_true + 1.0) begin
+        $display("low time only, P drifting to %.2f: period %.2f", p_true, p_measured);
+        if (p_measured - p_true > 1.0 || p_true - p_measured > 1.0) begin
             $display("FAIL low time only: period %f, want %f", p_measured, p_true);
+            failures++;
+        end
+        jitter = 0.0;
+
+        // the divider rests while the period stands
+        repeat (100) apply(code(0.83 * p_true, p_true, 0.47 * p_true));
+        busy_cycles = 0;
+        for (int n = 0; n < 300; n++) begin
+            apply(code(0.83 * p_true, p_true, 0.47 * p_true));
+            busy_cycles += dut.busy;
+        end
+        $display("divider busy %0d of 300 cycles with the period standing", busy_cycles);
+        if (busy_cycles != 0) begin
+            $display("FAIL the divider runs while the period stands");
             failures++;
         end
 
         if (failures != 0)
             $fatal(1, "tdc_decode_tb: %0d failures", failures);
-        $display("PASS tdc_decode_tb, worst eps error %.2f steps, final period %.2f steps (true %.2f)",
-                 worst_steps, p_measured, p_true);
+        $display("PASS tdc_decode_tb");
         $finish;
     end
 

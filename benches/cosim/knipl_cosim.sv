@@ -7,7 +7,8 @@
 // d_cosim takes ports of at most 32 bits, most significant bit first
 module knipl_cosim (
     input  logic        ckr,
-    input  logic [23:0] q_hi,           // q87..q64
+    input  logic        ckv32,
+    input  logic [31:0] q_hi,           // q95..q64
     input  logic [31:0] q_mid,          // q63..q32
     input  logic [31:0] q_lo,           // q31..q0
     input  logic [5:0]  count_rise,
@@ -18,7 +19,8 @@ module knipl_cosim (
     output logic        arm,
     output logic        en,
     output logic [1:0]  gear,
-    output logic [15:0] phase_error
+    output logic [15:0] phase_error,
+    output logic        locked
 );
 
     // ------------------------------------------------------------------------
@@ -42,6 +44,7 @@ module knipl_cosim (
     logic [5:0]  preset_acq;
     logic [15:0] preset_trk;
     logic        rst_n = 1'b0;
+    logic [31:0] reg_read_data;
     int          log_file;
     int          edges = 0;
 
@@ -67,7 +70,7 @@ module knipl_cosim (
         log_file   = $fopen(log_name, "w");
         if (log_file == 0)
             $fatal(1, "knipl_cosim: cannot open %s", log_name);
-        $fdisplay(log_file, "time_ps gear phase_error phv phr pvt acq integrator trk check_fail");
+        $fdisplay(log_file, "time_ps gear phase_error pvt acq integrator trk check_fail held locked");
         $display("knipl_cosim: FCW %.6f, preset %0d (%0d %0d %.3f), log %s",
                  fcw / 65536.0, preset_en, preset_pvt, preset_acq, preset_trk / 4096.0, log_name);
     end
@@ -80,15 +83,18 @@ module knipl_cosim (
     end
 
     // A run that starts in tracking skips the gears in which the TDC decoder
-    // learns the period, so its averages and their quotients are loaded with
-    // the times that the bench measured, as reset ends.
-    always @(posedge rst_n) begin
+    // learns the period, so its averages and reciprocal are loaded with the
+    // times that the bench measured, as the loop's reset ends.
+    always @(posedge dut.loop_rst_n) begin
         if (preset_high > 0.0 && preset_low > 0.0) begin
             #1;
-            dut.u_decode.high_avg = 16'($rtoi(preset_high * 256.0 + 0.5));
-            dut.u_decode.low_avg  = 16'($rtoi(preset_low * 256.0 + 0.5));
-            dut.u_decode.share    = 16'($rtoi(preset_high / (preset_high + preset_low) * 65536.0 + 0.5));
-            dut.u_decode.recip    = 20'($rtoi(4294967296.0 / ((preset_high + preset_low) * 256.0) + 0.5));
+            dut.u_decode.high_average = 16'($rtoi(preset_high * 256.0 + 0.5));
+            dut.u_decode.low_average  = 16'($rtoi(preset_low * 256.0 + 0.5));
+            dut.u_decode.used_high    = dut.u_decode.high_average;
+            dut.u_decode.used_low     = dut.u_decode.low_average;
+            dut.u_decode.share        = 16'($rtoi(preset_high / (preset_high + preset_low) * 65536.0 + 0.5));
+            dut.u_decode.period       = dut.u_decode.high_average + dut.u_decode.low_average;
+            dut.u_decode.reciprocal   = 16'($rtoi(2097152.0 / (preset_high + preset_low) + 0.5));
             $display("knipl_cosim: TDC high %.2f and low %.2f steps preset", preset_high, preset_low);
         end
     end
@@ -96,38 +102,48 @@ module knipl_cosim (
     // ------------------------------------------------------------------------
     //  Logic
     // ------------------------------------------------------------------------
+    // The register port is idle and runs on CKR, which trails FREF by a
+    // fraction of a nanosecond, so that the deck needs no FREF input.
 
     knipl_logic dut (
-        .ckr         (ckr),
-        .rst_n       (rst_n),
-        .fcw         (fcw),
-        .q           ({q_hi, q_mid, q_lo}),
-        .count_rise  (count_rise),
-        .count_fall  (count_fall),
-        .preset_en   (preset_en),
-        .preset_pvt  (preset_pvt),
-        .preset_acq  (preset_acq),
-        .preset_trk  (preset_trk),
-        .pvt         (pvt),
-        .acq         (acq),
-        .trk         (trk),
-        .arm         (arm),
-        .en          (en),
-        .gear        (gear),
-        .phase_error (phase_error)
+        .ckr            (ckr),
+        .fref           (ckr),
+        .ckv32          (ckv32),
+        .rst_n          (rst_n),
+        .q              ({q_hi, q_mid, q_lo}),
+        .count_rise     (count_rise),
+        .count_fall     (count_fall),
+        .fcw            (fcw),
+        .preset_en      (preset_en),
+        .preset_pvt     (preset_pvt),
+        .preset_acq     (preset_acq),
+        .preset_trk     (preset_trk),
+        .reg_write      (1'b0),
+        .reg_address    (4'h0),
+        .reg_write_data (32'h0),
+        .reg_read_data  (reg_read_data),
+        .pvt            (pvt),
+        .acq            (acq),
+        .trk            (trk),
+        .arm            (arm),
+        .en             (en),
+        .gear           (gear),
+        .locked         (locked),
+        .phase_error    (phase_error)
     );
 
     // ------------------------------------------------------------------------
     //  Log, one line per CKR cycle
     // ------------------------------------------------------------------------
-    // Units: phase_error 2^-10 periods, phv and phr 2^-16 periods, integrator
-    // 2^-16 cells, trk cells switched in.
+    // Units: phase_error 2^-10 periods, integrator 2^-16 cells, trk cells
+    // switched in. check_fail and held belong to the word of phase_error,
+    // which the logic registers five loop clocks after its capture.
 
     always @(posedge ckr) begin
         #1;
         $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
-                  $time, gear, $signed(phase_error), dut.phv_q, dut.phr_q, pvt, acq,
-                  dut.integrator, $countones(trk), dut.check_fail_q);
+                  $time, gear, $signed(phase_error), pvt, acq, dut.integrator, $countones(trk),
+                  dut.check_fail_s5, !dut.valid_s5, locked);
         $fflush(log_file);
     end
 
