@@ -14,7 +14,7 @@ proc setting {name default} {
 
 set liberty [setting TIMING_LIBERTY ""]
 set out     [setting TIMING_OUT    build/timing]
-set period  [setting TIMING_PERIOD 10.0]           ;# ABC's delay target, ns
+set period  [setting TIMING_PERIOD 5.0]            ;# ABC's delay target, ns
 set arith   [setting TIMING_ARITH  kogge_stone]    ;# kogge_stone, booth or ripple
 set mapper  [setting TIMING_ABC    flow]           ;# flow (stock speed script) or yosys
 set keep    [setting TIMING_KEEP   0]              ;# 1 keeps the submodules apart
@@ -86,7 +86,17 @@ close $constraints
 set abc_args [list -liberty $liberty {*}$dont_use -constr $out/abc.constr \
                   -D [expr {$period * 1000.0}]]
 switch $mapper {
-    flow    { lappend abc_args -script $::env(FLOW_HOME)/scripts/abc_speed.script }
+    flow    {
+        # The stock speed script maps with &nf at the best delay of the whole
+        # netlist and recovers area on every path up to it. The copy gives &nf
+        # the delay target, so that paths with slack stay fast.
+        set stock [read [set handle [open $::env(FLOW_HOME)/scripts/abc_speed.script]]]
+        close $handle
+        set handle [open $out/abc_speed.script w]
+        puts -nonewline $handle [regsub -all -line {^&nf$} $stock "&nf -D [expr {int($period * 1000.0)}]"]
+        close $handle
+        lappend abc_args -script $out/abc_speed.script
+    }
     yosys   {}
     default { error "TIMING_ABC $mapper is not one of flow, yosys" }
 }

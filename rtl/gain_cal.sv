@@ -45,9 +45,11 @@ module gain_cal #(
 
     localparam logic [2:0] STATE_IDLE    = 3'd0;
     localparam logic [2:0] STATE_MEASURE = 3'd1;
-    localparam logic [2:0] STATE_CHECK   = 3'd2;
-    localparam logic [2:0] STATE_DIVIDE  = 3'd3;
-    localparam logic [2:0] STATE_FINISH  = 3'd4;
+    localparam logic [2:0] STATE_PREPARE = 3'd2;
+    localparam logic [2:0] STATE_CHECK   = 3'd3;
+    localparam logic [2:0] STATE_DIVIDE  = 3'd4;
+    localparam logic [2:0] STATE_STORE   = 3'd5;
+    localparam logic [2:0] STATE_FINISH  = 3'd6;
 
     logic [2:0]         state;
     logic [1:0]         setting;
@@ -65,17 +67,16 @@ module gain_cal #(
     // ------------------------------------------------------------------------
     // A step of the wrong sign or outside 0.53 to 2 times nominal, a repeat
     // that moved by more than a quarter of the step, or an acquisition ratio
-    // outside 1.5 to 8 fails, and the nominal gains stay.
+    // outside 1.5 to 8 fails, and the nominal gains stay. The differences
+    // are registered before they are checked and divided.
 
-    logic signed [23:0] delta, acq_delta, drift;
-    assign delta     = 24'(slope[1]) - 24'(slope[0]);
-    assign acq_delta = 24'(slope[3]) - 24'(slope[2]);
-    assign drift     = 24'(slope[2]) - 24'(slope[0]);
+    logic signed [23:0] delta, acq_delta;
+    logic [23:0]        drift, repeat_size;
+    logic               repeat_negative;
 
     logic plausible;
     assign plausible = (delta >= DELTA_LOW) && (delta <= DELTA_HIGH)
-                       && ((drift < 0 ? -drift : drift) <= (delta >>> 2))
-                       && (acq_delta > 0);
+                       && (drift <= 24'(delta >>> 2)) && (acq_delta > 0);
 
     // restoring divider, 18 quotient bits
     logic [1:0]  division;
@@ -86,25 +87,22 @@ module gain_cal #(
     logic [17:0] quotient;
     logic        overflow;
 
-    logic [17:0] partial_trial;
+    logic [17:0] partial_trial, partial_less;
     logic        fits;
     assign partial_trial = {partial[16:0], numerator[34]};
+    assign partial_less  = partial_trial - {1'b0, divisor};
     assign fits          = partial_trial >= {1'b0, divisor};
 
     // N = 8 * 768 * 2^18 / delta in 2^-6, the ratio 2^9 times the
     // acquisition over the tracking step, and the cells that cancel the
     // error at 4 cells in 2^-8
-    function automatic logic [34:0] numerator_of(input logic [1:0] which, input logic signed [23:0] acquisition,
-                                                  input logic signed [22:0] repeat_slope);
-        case (which)
-            2'd0:    return 35'd3 << 29;
-            2'd1:    return 35'(acquisition) << 9;
-            default: return 35'(repeat_slope < 0 ? -repeat_slope : repeat_slope) << 11;
-        endcase
-    endfunction
-
     logic [34:0] numerator_next;
-    assign numerator_next = numerator_of(division + 2'd1, acq_delta, slope[2]);
+    always_comb begin
+        case (division)
+            2'd0:    numerator_next = 35'(acq_delta) << 9;
+            default: numerator_next = 35'(repeat_size) << 11;
+        endcase
+    end
 
     logic [17:0] quotient_next;
     assign quotient_next = {quotient[16:0], fits};
@@ -121,8 +119,6 @@ module gain_cal #(
     endfunction
 
     logic [15:0] n_measured, ratio_measured;
-    logic        ratio_ok;
-    assign ratio_ok = (quotient_next >= 18'd96) && (quotient_next <= 18'd512);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -132,6 +128,11 @@ module gain_cal #(
             difference     <= '0;
             for (int k = 0; k < 4; k++)
                 slope[k] <= '0;
+            delta          <= '0;
+            acq_delta      <= '0;
+            drift          <= '0;
+            repeat_size    <= '0;
+            repeat_negative <= 1'b0;
             division       <= '0;
             bit_count      <= '0;
             divisor        <= '0;
@@ -173,12 +174,22 @@ module gain_cal #(
                                 word           <= '0;
                                 setting        <= setting + 2'd1;
                                 if (setting == 2'd3)
-                                    state <= STATE_CHECK;
+                                    state <= STATE_PREPARE;
                             end
                         end
 
+                    STATE_PREPARE: begin
+                        state           <= STATE_CHECK;
+                        setting         <= '0;
+                        delta           <= 24'(slope[1]) - 24'(slope[0]);
+                        acq_delta       <= 24'(slope[3]) - 24'(slope[2]);
+                        drift           <= (slope[2] < slope[0]) ? 24'(slope[0]) - 24'(slope[2])
+                                                                 : 24'(slope[2]) - 24'(slope[0]);
+                        repeat_size     <= slope[2][22] ? 24'(-slope[2]) : 24'(slope[2]);
+                        repeat_negative <= slope[2][22];
+                    end
+
                     STATE_CHECK: begin
-                        setting <= '0;
                         if (plausible) begin
                             state     <= STATE_DIVIDE;
                             division  <= 2'd0;
@@ -196,34 +207,38 @@ module gain_cal #(
                     end
 
                     STATE_DIVIDE: begin
-                        partial   <= fits ? partial_trial - {1'b0, divisor} : partial_trial;
+                        partial   <= fits ? partial_less : partial_trial;
                         numerator <= numerator << 1;
                         quotient  <= quotient_next;
                         bit_count <= bit_count - 5'd1;
-                        if (bit_count == 5'd0) begin
-                            case (division)
-                                2'd0: n_measured <= (overflow || quotient_next > 18'hFFFF) ? 16'hFFFF
-                                                                                         : quotient_next[15:0];
-                                2'd1: ratio_measured <= quotient_next[15:0];
-                                default: ;
-                            endcase
-                            if (division == 2'd2) begin
-                                state      <= STATE_FINISH;
-                                integrator <= start_cells(slope[2] < 0, overflow, quotient_next);
-                                failed     <= 1'b0;
-                                ok         <= 1'b1;
-                            end else if (division == 2'd1 && (overflow || !ratio_ok)) begin
-                                state  <= STATE_FINISH;
-                                failed <= 1'b1;
-                                ok     <= 1'b0;
-                            end else begin
-                                division  <= division + 2'd1;
-                                bit_count <= 5'd17;
-                                numerator <= numerator_next << 17;
-                                partial   <= 18'(numerator_next >> 18);
-                                overflow  <= (numerator_next >> 18) >= 35'(delta);
-                                quotient  <= '0;
-                            end
+                        if (bit_count == 5'd0)
+                            state <= STATE_STORE;
+                    end
+
+                    // each quotient is stored and checked a clock after its last bit
+                    STATE_STORE: begin
+                        case (division)
+                            2'd0: n_measured <= (overflow || quotient > 18'hFFFF) ? 16'hFFFF : quotient[15:0];
+                            2'd1: ratio_measured <= quotient[15:0];
+                            default: ;
+                        endcase
+                        if (division == 2'd2) begin
+                            state      <= STATE_FINISH;
+                            integrator <= start_cells(repeat_negative, overflow, quotient);
+                            failed     <= 1'b0;
+                            ok         <= 1'b1;
+                        end else if (division == 2'd1 && (overflow || quotient < 18'd96 || quotient > 18'd512)) begin
+                            state  <= STATE_FINISH;
+                            failed <= 1'b1;
+                            ok     <= 1'b0;
+                        end else begin
+                            state     <= STATE_DIVIDE;
+                            division  <= division + 2'd1;
+                            bit_count <= 5'd17;
+                            numerator <= numerator_next << 17;
+                            partial   <= 18'(numerator_next >> 18);
+                            overflow  <= (numerator_next >> 18) >= 35'(delta);
+                            quotient  <= '0;
                         end
                     end
 

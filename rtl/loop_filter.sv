@@ -266,16 +266,19 @@ module loop_filter #(
         raise_mode <= mode_s3;
     end
 
-    // remainders, two clocks each, for the handoffs
-    logic signed [34:0] pvt_product;
-    logic signed [28:0] acq_product;
-    assign pvt_product = pvt_remainder * $signed({1'b0, PVT_TO_ACQ});
-    assign acq_product = acq_remainder * $signed({1'b0, step_ratio[9:0]});
+    // remainders in 2^-8 codes, each times its factor in two halves, three
+    // clocks each, for the handoffs
+    logic signed [9:0]  pvt_rest, acq_rest;
+    logic signed [15:0] pvt_low, pvt_high, acq_low, acq_high;
     always_ff @(posedge clk) begin
         pvt_remainder <= code_remainder(raise, PVT_CENTRE, {1'b0, pvt});
         acq_remainder <= code_remainder(raise, ACQ_CENTRE, acq);
-        pvt_carry     <= 27'(pvt_product >>> 6);
-        acq_carry     <= 21'(acq_product >>> 6);
+        pvt_low       <= 16'(pvt_remainder >>> 8) * $signed({1'b0, PVT_TO_ACQ[4:0]});
+        pvt_high      <= 16'(pvt_remainder >>> 8) * $signed({1'b0, PVT_TO_ACQ[9:5]});
+        acq_low       <= 16'(acq_remainder >>> 8) * $signed({1'b0, step_ratio[4:0]});
+        acq_high      <= 16'(acq_remainder >>> 8) * $signed({1'b0, step_ratio[9:5]});
+        pvt_carry     <= (27'(pvt_high) <<< 7) + (27'(pvt_low) <<< 2);
+        acq_carry     <= (21'(acq_high) <<< 7) + (21'(acq_low) <<< 2);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

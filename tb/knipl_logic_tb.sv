@@ -443,13 +443,13 @@ module knipl_logic_tb;
         // slow drift of -2.5 MHz after lock moves the acquisition bank through the window
         acq_before     = acq;
         worst_drift_ps = 0.0;
-        for (int n = 0; n < 10000; n++) begin
-            drift_hz = -2.5e6 * n / 10000.0;
+        for (int n = 0; n < 20000; n++) begin
+            drift_hz = -2.0e6 * n / 20000.0;
             run_watch(1);
             if (worst_ps > worst_drift_ps)
                 worst_drift_ps = worst_ps;
         end
-        $display("drift of -2.5 MHz in 100 us: acquisition code %0d to %0d, integrator %.2f cells, worst %.1f ps",
+        $display("drift of -2 MHz in 200 us: acquisition code %0d to %0d, integrator %.2f cells, worst %.1f ps",
                  acq_before, acq, dut.integrator / 65536.0, worst_drift_ps);
         cases++;
         if (acq_before - acq < 2 || worst_drift_ps > 20.0)

@@ -11,7 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
 
-from timing import (TimingError, cell_figures, check_annotation, paths, section, sections,
+from timing import (TimingError, cell_figures, check_annotation, logic_cells, paths, paths_or_none, section, sections,
                     setup_problems, slacks, tool_messages, total_power_w, worst, worst_by_register,
                     worst_endpoints)
 
@@ -155,3 +155,33 @@ def test_power_parts_must_add_up(known):
     text = section(known, "power").replace("6.000010e-03 100.0%", "3.000010e-03 100.0%")
     with pytest.raises(TimingError):
         total_power_w(text)
+
+
+# ----------------------------------------------------------------------------
+#  Half-cycle and crossing paths
+# ----------------------------------------------------------------------------
+
+CROSSING = (CASES / "timing_crossing.rpt").read_text()
+
+
+def test_no_half_cycle_path_is_read_as_none():
+    assert paths_or_none(section(sections(CROSSING), "half-cycle paths")) == []
+
+
+def test_crossing_logic_counts_no_buffer_or_inverter():
+    text = section(sections(CROSSING), "crossing paths")
+    for report in (text, reversed_paths(text)):
+        found = paths_or_none(report)
+        assert [(path["start"], path["logic"]) for path in found] == [
+            ("u_regs.fcw_register[3]_reg", 1), ("locked_reg", 0)] or \
+            [(path["start"], path["logic"]) for path in found] == [
+            ("locked_reg", 0), ("u_regs.fcw_register[3]_reg", 1)]
+        assert logic_cells(found) == 1
+        assert min(path["slack"] for path in found) == pytest.approx(2.55)
+
+
+def test_unreadable_path_section_fails():
+    with pytest.raises(TimingError):
+        paths_or_none("No paths found.\nsomething else\n")
+    with pytest.raises(TimingError):
+        paths_or_none("")
