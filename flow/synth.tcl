@@ -29,12 +29,11 @@ file mkdir $out
 #  Read
 # ----------------------------------------------------------------------------
 
+# The modules are kept apart until after mapping, so that ABC maps each one
+# against its own longest path. ABC recovers area on every path up to the
+# longest one it sees, and one long path elsewhere slows them all.
 read_liberty -lib -ignore_miss_dir -setattr blackbox $liberty
-set slang_args {}
-if {$keep} {
-    lappend slang_args --keep-hierarchy
-}
-read_slang {*}[lsort [glob rtl/*.sv]] --top $top {*}$slang_args
+read_slang {*}[lsort [glob rtl/*.sv]] --top $top --keep-hierarchy
 hierarchy -check -top $top
 
 # ----------------------------------------------------------------------------
@@ -46,9 +45,6 @@ hierarchy -check -top $top
 
 set kogge_stone $::env(FLOW_HOME)/platforms/common/lcu_kogge_stone.v
 set coarse [list -top $top]
-if {!$keep} {
-    lappend coarse -flatten
-}
 set fine   [list -top $top -noabc]
 switch $arith {
     kogge_stone { lappend fine -extra-map $kogge_stone }
@@ -87,13 +83,16 @@ set abc_args [list -liberty $liberty {*}$dont_use -constr $out/abc.constr \
                   -D [expr {$period * 1000.0}]]
 switch $mapper {
     flow    {
-        # The stock speed script maps with &nf at the best delay of the whole
-        # netlist and recovers area on every path up to it. The copy gives &nf
-        # the delay target, so that paths with slack stay fast.
+        # The stock speed script maps with &nf at the best delay it finds and
+        # recovers area up to it. The copy gives &nf the delay target too.
         set stock [read [set handle [open $::env(FLOW_HOME)/scripts/abc_speed.script]]]
         close $handle
+        set script [string map [list "\n&nf\n" "\n&nf -D [expr {int($period * 1000.0)}]\n"] $stock]
+        if {$script eq $stock} {
+            error "the stock ABC speed script has no &nf line to give the target"
+        }
         set handle [open $out/abc_speed.script w]
-        puts -nonewline $handle [regsub -all -line {^&nf$} $stock "&nf -D [expr {int($period * 1000.0)}]"]
+        puts -nonewline $handle $script
         close $handle
         lappend abc_args -script $out/abc_speed.script
     }
@@ -101,22 +100,12 @@ switch $mapper {
     default { error "TIMING_ABC $mapper is not one of flow, yosys" }
 }
 
-# ABC relaxes every path to the longest one it sees. The gain normaliser's
-# logic is an 8-cycle path by design, so it is mapped in a run of its own,
-# from the normaliser's input captures up to the next registers.
-set library_text [read [set handle [open $liberty]]]
-close $handle
-set registers [lsort -unique [regexp -all -inline \
-    {sky130_fd_sc_hd__[a-z]*(?:df|dl)[a-z0-9]*_[0-9]+} $library_text]]
-
 setundef -zero
-select -set captured c:u_normaliser.*_q*_reg
-select -assert-min 50 @captured
-select -set launched @captured %x:+\[Q\] @captured %d
-select -set cloud @launched %co*:-[join $registers ,]
-abc {*}$abc_args @cloud
 abc {*}$abc_args
 splitnets
+if {!$keep} {
+    flatten
+}
 opt_clean -purge
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 

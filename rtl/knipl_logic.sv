@@ -132,7 +132,7 @@ module knipl_logic #(
 
     logic [6:0]  rise;
     logic [5:0]  count_rise_1, count_fall_1;
-    logic [15:0] period, reciprocal;
+    logic [15:0] period, reciprocal, period_used, reciprocal_used;
     logic        period_moved;
 
     tdc_decode #(.STEPS(STEPS)) u_decode (
@@ -158,21 +158,23 @@ module knipl_logic #(
     logic [89:0]        check_bounds;
 
     normaliser u_normaliser (
-        .clk           (loop_clock),
-        .rst_n         (loop_rst_n),
-        .mode          (mode_target),
-        .alpha         (alpha),
-        .n_trk         (n_trk),
-        .reciprocal    (reciprocal),
-        .period        (period),
-        .fcw_fraction  (fcw_word[15:0]),
-        .terms         (terms),
-        .gain_period   (gain_period),
-        .advance       (advance),
-        .restart_edge  (restart_edge),
-        .restart_wraps (restart_wraps),
-        .check_bounds  (check_bounds),
-        .ready         (ready)
+        .clk             (loop_clock),
+        .rst_n           (loop_rst_n),
+        .mode            (mode_target),
+        .alpha           (alpha),
+        .n_trk           (n_trk),
+        .reciprocal      (reciprocal),
+        .period          (period),
+        .fcw_fraction    (fcw_word[15:0]),
+        .period_used     (period_used),
+        .reciprocal_used (reciprocal_used),
+        .terms           (terms),
+        .gain_period     (gain_period),
+        .advance         (advance),
+        .restart_edge    (restart_edge),
+        .restart_wraps   (restart_wraps),
+        .check_bounds    (check_bounds),
+        .ready           (ready)
     );
 
     logic signed [26:0] edge_gain, edge_gain_other;
@@ -188,8 +190,8 @@ module knipl_logic #(
         .clk             (loop_clock),
         .rst_n           (loop_rst_n),
         .fcw             (fcw_word),
-        .period          (period),
-        .reciprocal      (reciprocal),
+        .period          (period_used),
+        .reciprocal      (reciprocal_used),
         .advance         (advance),
         .restart_edge    (restart_edge),
         .restart_wraps   (restart_wraps),

@@ -20,14 +20,12 @@ module lock_detect #(
     // Thresholds are in oscillator periods. The defaults, 160 and 819, are
     // 19.1 to 20.0 ps and 97.6 to 102.6 ps over 1.95 to 2.05 GHz.
 
-    logic [21:0] magnitude;
-    logic        below, above;
-    logic [6:0]  good;
-    logic [2:0]  bad;
+    logic       below, above;
+    logic [6:0] good;
+    logic [2:0] bad;
 
-    assign magnitude = phe[21] ? 22'(-phe) : 22'(phe);
-    assign below     = magnitude < {6'b0, lock_limit, 4'b0};
-    assign above     = magnitude > {6'b0, loss_limit, 4'b0};
+    assign below = (phe < $signed({6'b0, lock_limit, 4'b0})) && (phe > -$signed({6'b0, lock_limit, 4'b0}));
+    assign above = (phe > $signed({6'b0, loss_limit, 4'b0})) || (phe < -$signed({6'b0, loss_limit, 4'b0}));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

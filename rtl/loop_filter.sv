@@ -346,19 +346,33 @@ module loop_filter #(
     end
 
     // ------------------------------------------------------------------------
-    //  Integrator and tracking window, stage 4
+    //  Integrator and tracking window, stages 4 and 5
     // ------------------------------------------------------------------------
-    // The integral step is the proportional term times rho / alpha. At 12
-    // cells the acquisition code rises one step and the integrator drops
-    // the measured step ratio, at 4 cells the reverse. The code moves four
-    // clocks later, with the first modulator output that carries the new
-    // integrator.
+    // The integral step is the proportional term times rho / alpha, shifted
+    // at stage 4 and added at stage 5. At 12 cells the acquisition code
+    // rises one step and the integrator drops the measured step ratio, at 4
+    // cells the reverse. The code moves four clocks later, with the first
+    // modulator output that carries the new integrator. A handoff into
+    // tracking sets the integrator at stage 4.
 
-    logic signed [22:0] window_shift, integrator_next;
+    logic signed [22:0] integral_step, window_shift, integrator_next;
+    logic               step_s4, tracking_s4;
     logic [1:0]         window_now;
     logic [20:0]        ratio_cells;
 
     assign ratio_cells = 21'({5'b0, step_ratio} << 10);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integral_step <= '0;
+            step_s4       <= 1'b0;
+            tracking_s4   <= 1'b0;
+        end else begin
+            integral_step <= 23'(proportional_s3 >>> integral_shift);
+            step_s4       <= fresh && mode_s3 == MODE_TRK && !handoff_s3;
+            tracking_s4   <= mode_s3 == MODE_TRK && !handoff_s3;
+        end
+    end
 
     always_comb begin
         window_now   = 2'b00;
@@ -370,8 +384,7 @@ module loop_filter #(
             window_now   = 2'b11;
             window_shift = $signed({2'b0, ratio_cells});
         end
-        integrator_next = $signed({2'b0, integrator}) + window_shift
-                        + (fresh ? 23'(proportional_s3 >>> integral_shift) : 23'sd0);
+        integrator_next = $signed({2'b0, integrator}) + window_shift + (step_s4 ? integral_step : 23'sd0);
     end
 
     function automatic logic [20:0] cells_of(input logic signed [22:0] value);
@@ -394,17 +407,15 @@ module loop_filter #(
             for (int k = 1; k < 4; k++)
                 window_delay[k] <= window_delay[k-1];
             window_step <= window_delay[3][1:0];
-            if (mode_s3 == MODE_TRK) begin
-                if (handoff_s3) begin
-                    case (last_mode)
-                        MODE_IDLE: integrator <= {1'b0, preset_trk, 4'b0};
-                        MODE_CAL:  integrator <= cal_ok ? cal_integrator : CENTRE;
-                        default:   integrator <= cells_of($signed({2'b0, CENTRE}) - 23'(acq_carry));
-                    endcase
-                end else begin
-                    integrator      <= cells_of(integrator_next);
-                    window_delay[0] <= {2'b0, window_now};
-                end
+            if (mode_s3 == MODE_TRK && handoff_s3) begin
+                case (last_mode)
+                    MODE_IDLE: integrator <= {1'b0, preset_trk, 4'b0};
+                    MODE_CAL:  integrator <= cal_ok ? cal_integrator : CENTRE;
+                    default:   integrator <= cells_of($signed({2'b0, CENTRE}) - 23'(acq_carry));
+                endcase
+            end else if (tracking_s4 && mode_s3 == MODE_TRK) begin
+                integrator      <= cells_of(integrator_next);
+                window_delay[0] <= {2'b0, window_now};
             end
         end
     end

@@ -19,13 +19,15 @@ module normaliser #(
     input  logic [15:0] reciprocal,         // 2^21 / period in steps
     input  logic [15:0] period,             // steps, 8 fraction bits
     input  logic [15:0] fcw_fraction,
+    output logic [15:0] period_used,        // the period the outputs were formed with
+    output logic [15:0] reciprocal_used,
     output logic [17:0] terms,              // three gain terms {enable, negative, shift[3:0]}
     output logic signed [26:0] gain_period, // G P, 2^-16 cells or codes
     output logic [26:0] advance,            // frac(FCW) P, steps with 20 fraction bits
     output logic [26:0] restart_edge,       // 6 frac(FCW) P modulo P
     output logic [2:0]  restart_wraps,      // floor(6 frac(FCW) P / P)
     output logic [89:0] check_bounds,       // m P - frac(FCW) P, m = -2 to 3, 1/16 steps, 15 bits each
-    output logic        ready               // the outputs belong to the present inputs
+    output logic        ready               // the terms belong to the present gear
 );
 
     localparam logic [2:0] MODE_PVT = 3'd1;
@@ -40,8 +42,8 @@ module normaliser #(
     // a multicycle path of SETTLE cycles (knipl_logic.sdc), and no output
     // moves while its inputs are in transition.
 
-    logic [7:0]  alpha_q;
-    logic [15:0] n_q, reciprocal_q, period_q, fraction_q;
+    logic [7:0]  alpha_q, alpha_used;
+    logic [15:0] n_q, n_used, reciprocal_q, period_q, fraction_q, fraction_used;
     logic [3:0]  settle;
     logic        changed;
 
@@ -172,18 +174,39 @@ module normaliser #(
     // ------------------------------------------------------------------------
     //  Commit
     // ------------------------------------------------------------------------
+    // A period update delays a commit but moves the gear's gain by a
+    // fraction of a percent, so a handoff waits only for the commit of the
+    // gear's own alpha and N and of the present FCW. The compare is against the present gear, so
+    // the cycle that requests a handoff never sees the old gear's terms as
+    // ready.
+
+    assign ready = alpha_used == alpha_in && n_used == n_in && fraction_used == fcw_fraction
+                   && n_used != '0;
+
+    // ------------------------------------------------------------------------
+    //  Registers
+    // ------------------------------------------------------------------------
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            period_used     <= '0;
+            reciprocal_used <= '0;
             terms         <= '0;
             gain_period   <= '0;
             advance       <= '0;
             restart_edge  <= '0;
             restart_wraps <= '0;
             check_bounds  <= '0;
-            ready         <= 1'b0;
+            alpha_used    <= '0;
+            n_used        <= '0;
+            fraction_used <= '0;
         end else begin
             if (settle == 4'(SETTLE)) begin
+                alpha_used    <= alpha_q;
+                n_used        <= n_q;
+                fraction_used <= fraction_q;
+                period_used     <= period_q;
+                reciprocal_used <= reciprocal_q;
                 terms         <= {term_3, term_2, term_1};
                 gain_period   <= applied(term_1, period_q[15:4]) + applied(term_2, period_q[15:4])
                                + applied(term_3, period_q[15:4]);
@@ -192,7 +215,6 @@ module normaliser #(
                 restart_wraps <= six_wraps;
                 check_bounds  <= bounds_next;
             end
-            ready <= !changed && settle == 4'(SETTLE + 1);
         end
     end
 

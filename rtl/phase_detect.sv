@@ -84,12 +84,10 @@ module phase_detect #(
     assign earlier     = {1'b0, reference_edge} - {1'b0, advance};
     assign later       = {1'b0, reference_edge} + {1'b0, period_wide} - {1'b0, advance};
 
-    // restart word, its rise in 1/16 steps and its count
+    // restart word, its rise less six advances and its count
     logic        restart_load;
-    logic [11:0] restart_rise;
-    logic [5:0]  restart_count;
     logic [27:0] restart_start;
-    assign restart_start = {restart_rise, 16'b0} - {1'b0, restart_edge};
+    logic [5:0]  restart_count;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -284,7 +282,7 @@ module phase_detect #(
             gap_pending   <= 1'b0;
             stale_left    <= '0;
             restart_load  <= 1'b0;
-            restart_rise  <= '0;
+            restart_start <= '0;
             restart_count <= '0;
             mode_s3       <= MODE_IDLE;
             restart_s3    <= 1'b0;
@@ -300,7 +298,7 @@ module phase_detect #(
             else if (stale_left != 3'd0)
                 stale_left <= stale_left - 3'd1;
             restart_load  <= restart_now;
-            restart_rise  <= rise_s2;
+            restart_start <= {rise_s2, 16'b0} - {1'b0, restart_edge};
             restart_count <= count_s2;
 
             mode_s3       <= restart_taken ? mode_next : mode_now;

@@ -199,16 +199,15 @@ module tdc_decode #(
     assign period_move = moved(period_now, {1'b0, period});
 
     logic [17:0] trial;
-    logic        finish;
+    logic        store;                 // the quotient is complete and stored in this clock
     logic [19:0] quotient_next;
     assign trial         = {remainder[16:0], dividend_low[19]};
-    assign finish        = busy && (bit_count == 5'd0);
     assign quotient_next = {quotient[18:0], trial >= {1'b0, denominator}};
 
     // rebuilt time, at least 4 steps
     logic [16:0] rebuilt_difference, rebuilt_other;
-    assign rebuilt_difference = quotient_next[16:0] - {1'b0, kept_half};
-    assign rebuilt_other = (quotient_next[19:17] != 3'b0 || rebuilt_difference[16]
+    assign rebuilt_difference = quotient[16:0] - {1'b0, kept_half};
+    assign rebuilt_other = (quotient[19:17] != 3'b0 || rebuilt_difference[16]
                             || rebuilt_difference[15:0] < 16'd1024) ? 17'd1024 : rebuilt_difference;
 
     // next operation when idle
@@ -245,6 +244,7 @@ module tdc_decode #(
             period_moved <= 1'b0;
             operation    <= OP_RECIP;
             busy         <= 1'b0;
+            store        <= 1'b0;
             recip_next   <= 1'b0;
             bit_count    <= '0;
             remainder    <= '0;
@@ -273,7 +273,22 @@ module tdc_decode #(
             else if (low_age != 5'd16)
                 low_age <= low_age + 5'd1;
 
-            if (!busy) begin
+            // the stored result, a clock after its last quotient bit
+            store <= 1'b0;
+            if (store) begin
+                case (operation)
+                    OP_SHARE:     share <= (quotient[19:16] != 4'b0) ? 16'hFFFF : quotient[15:0];
+                    OP_FROM_HIGH: low_average  <= rebuilt_other[15:0];
+                    OP_FROM_LOW:  high_average <= rebuilt_other[15:0];
+                    default: begin
+                        reciprocal   <= (quotient[19:16] != 4'b0) ? 16'hFFFF : quotient[15:0];
+                        period       <= kept_half;
+                        period_moved <= 1'b1;
+                    end
+                endcase
+                recip_next <= (operation != OP_RECIP);
+
+            end else if (!busy) begin
                 if (start_op) begin
                     busy      <= 1'b1;
                     operation <= next_op;
@@ -317,19 +332,9 @@ module tdc_decode #(
                 dividend_low <= {dividend_low[18:0], 1'b0};
                 quotient     <= quotient_next;
                 bit_count    <= bit_count - 5'd1;
-                if (finish) begin
-                    busy <= 1'b0;
-                    case (operation)
-                        OP_SHARE:     share <= (quotient_next[19:16] != 4'b0) ? 16'hFFFF : quotient_next[15:0];
-                        OP_FROM_HIGH: low_average  <= rebuilt_other[15:0];
-                        OP_FROM_LOW:  high_average <= rebuilt_other[15:0];
-                        default: begin
-                            reciprocal   <= (quotient_next[19:16] != 4'b0) ? 16'hFFFF : quotient_next[15:0];
-                            period       <= kept_half;
-                            period_moved <= 1'b1;
-                        end
-                    endcase
-                    recip_next <= (operation != OP_RECIP);
+                if (bit_count == 5'd0) begin
+                    busy  <= 1'b0;
+                    store <= 1'b1;
                 end
             end
         end

@@ -314,16 +314,20 @@ module knipl_logic_tb;
             fail($sformatf("%s: the nominal gains were not restored", what));
     endtask
 
-    // no gear change moves the oscillator by more than one step of the bank handing over
+    // No gear change moves the oscillator by more than one step of the bank
+    // handing over. The calibration's last setting is one acquisition step
+    // up, so the change from calibration to tracking is left out.
     real        worst_move [4] = '{0.0, 0.0, 0.0, 0.0};
     logic [1:0] gear_before = 2'd0, handing_over = 2'd0;
+    logic [2:0] mode_before = 3'd0;
     int         gear_changed_at = -100;
     always @(posedge fref) begin
         if (gear != gear_before) begin
             gear_changed_at = cycle;
-            handing_over    = gear_before;
+            handing_over    = (mode_before == 3'd3) ? 2'd0 : gear_before;
             gear_before     = gear;
         end
+        mode_before = dut.mode_now;
     end
 
     task automatic from_reset(input int limit, input string what);
@@ -367,7 +371,9 @@ module knipl_logic_tb;
         cases++;
         if (lock_cycle < 0)
             fail($sformatf("%s: no lock in %0d cycles", what, limit));
-        if (gear_at[1] < 0 || gear_at[2] < 0 || gear_at[3] < 0 || gear_at[2] - gear_at[1] != 64)
+        // the PVT dwell of 64 cycles, and the normaliser's commit of the acquisition gains
+        if (gear_at[1] < 0 || gear_at[2] < 0 || gear_at[3] < 0 || gear_at[2] - gear_at[1] < 64
+                || gear_at[2] - gear_at[1] > 64 + 12)
             fail($sformatf("%s: gear sequence", what));
         if (worst_move[1] > 1.0 || worst_move[2] > 1.0)
             fail($sformatf("%s: a handoff moved the oscillator by more than one step", what));
@@ -440,16 +446,17 @@ module knipl_logic_tb;
         if (value[8])
             fail("FCW relock: the refused flag stayed");
 
-        // slow drift of -2.5 MHz after lock moves the acquisition bank through the window
+        // A slow drift of -3.2 MHz after lock, 15 tracking cells, needs at
+        // least two acquisition steps from anywhere in the window of 4 to 12.
         acq_before     = acq;
         worst_drift_ps = 0.0;
         for (int n = 0; n < 20000; n++) begin
-            drift_hz = -2.0e6 * n / 20000.0;
+            drift_hz = -3.2e6 * n / 20000.0;
             run_watch(1);
             if (worst_ps > worst_drift_ps)
                 worst_drift_ps = worst_ps;
         end
-        $display("drift of -2 MHz in 200 us: acquisition code %0d to %0d, integrator %.2f cells, worst %.1f ps",
+        $display("drift of -3.2 MHz in 200 us: acquisition code %0d to %0d, integrator %.2f cells, worst %.1f ps",
                  acq_before, acq, dut.integrator / 65536.0, worst_drift_ps);
         cases++;
         if (acq_before - acq < 2 || worst_drift_ps > 20.0)
