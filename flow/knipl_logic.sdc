@@ -38,16 +38,17 @@ set word_ports [get_ports {q[*] count_rise[*] count_fall[*]}]
 set_input_delay -clock fref -max 1.5 $word_ports
 set_input_delay -clock fref -min 0.0 $word_ports
 
-# The register port comes from FREF logic of the chip, the FCW strap is
-# sampled by the register file as reset ends, and the preset straps stand for
-# loop-clock registers of a test controller.
+# The register port comes from FREF logic of the chip, and the FCW strap is
+# sampled by the register file as reset ends.
 set bus_ports [get_ports {reg_write reg_address[*] reg_write_data[*] fcw[*]}]
 set_input_delay -clock fref -max 2.0 $bus_ports
 set_input_delay -clock fref -min 0.2 $bus_ports
 
+# The preset codes are straps, set before rst_n is released and held for the
+# run, so they have no timed path. They reach the code outputs through a
+# multiplexer while a preset start shows them.
 set preset_ports [get_ports {preset_*}]
-set_input_delay -clock ckr -clock_fall -max 1.0 $preset_ports
-set_input_delay -clock ckr -clock_fall -min 0.2 $preset_ports
+set_false_path -from $preset_ports
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $word_ports $bus_ports $preset_ports]
 
@@ -56,7 +57,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $word_ports $bu
 # ignores set_ideal_network, so the tree is stood in for by a delay of 1.2 to
 # 2.5 ns from the synchroniser's clock and a 0.3 ns slew at every reset pin.
 set_false_path -from [get_ports rst_n]
-foreach synchroniser {loop_rst_n_reg fref_rst_n_reg ckv32_rst_n_reg} {
+foreach synchroniser {u_loop_reset.synced_reg u_fref_reset.synced_reg u_ckv32_reset.synced_reg} {
     set flop [get_cells $synchroniser]
     set clock_pin [get_pins -of_objects $flop -filter "direction == input && is_clock"]
     set output_pin [get_pins -of_objects $flop -filter "direction == output"]

@@ -176,12 +176,8 @@ module normaliser #(
     // ------------------------------------------------------------------------
     // A period update delays a commit but moves the gear's gain by a
     // fraction of a percent, so a handoff waits only for the commit of the
-    // gear's own alpha and N and of the present FCW. The compare is against the present gear, so
-    // the cycle that requests a handoff never sees the old gear's terms as
-    // ready.
-
-    assign ready = alpha_used == alpha_in && n_used == n_in && fraction_used == fcw_fraction
-                   && n_used != '0;
+    // gear's own alpha and N and of the present FCW. The flag is registered,
+    // so it answers for the gear requested a cycle before (sequencer.sv).
 
     // ------------------------------------------------------------------------
     //  Registers
@@ -200,7 +196,10 @@ module normaliser #(
             alpha_used    <= '0;
             n_used        <= '0;
             fraction_used <= '0;
+            ready         <= 1'b0;
         end else begin
+            ready <= alpha_used == alpha_in && n_used == n_in && fraction_used == fcw_fraction
+                     && n_used != '0;
             if (settle == 4'(SETTLE)) begin
                 alpha_used    <= alpha_q;
                 n_used        <= n_q;

@@ -11,7 +11,7 @@ module sequencer (
     input  logic [7:0] dwell_pvt,        // reference cycles in the PVT gear
     input  logic [7:0] dwell_acq,        // reference cycles in the acquisition gear
     input  logic       preset_en,        // the first load starts in tracking
-    input  logic       ready,            // the gains of the target gear are formed
+    input  logic       ready,            // the gains of the target gear are formed, a cycle late
     input  logic       restart_taken,    // a word restarts with the pending handoff
     input  logic       cal_done,
     input  logic       locked,
@@ -33,10 +33,11 @@ module sequencer (
     localparam logic [2:0] MODE_TRK    = 3'd4;
     localparam logic [2:0] MODE_MANUAL = 3'd5;
 
-    logic       pending, calibrated;
+    logic       pending, requested, calibrated;
     logic [7:0] dwell;
 
-    assign handoff_pending = pending && ready;
+    // the ready flag of a new request's first cycle belongs to the gear before
+    assign handoff_pending = pending && ready && !requested;
     assign handoff_waiting = pending;
     assign mode_target     = pending ? mode_next : mode_now;
 
@@ -57,7 +58,9 @@ module sequencer (
             calibrated <= 1'b0;
             dwell      <= '0;
             en         <= 1'b0;
+            requested  <= 1'b0;
         end else begin
+            requested <= 1'b0;
 
             // handoff taken by a word
             if (restart_taken) begin
@@ -82,9 +85,11 @@ module sequencer (
             end else if (mode_now == MODE_MANUAL && !pending) begin
                 mode_next <= MODE_PVT;
                 pending   <= 1'b1;
+                requested <= 1'b1;
             end else if (fcw_load) begin
                 mode_next  <= (mode_now == MODE_IDLE && preset_en) ? MODE_TRK : MODE_PVT;
                 pending    <= 1'b1;
+                requested  <= 1'b1;
                 calibrated <= 1'b0;
             end else if (!pending && !restart_taken) begin
                 case (mode_now)
@@ -92,22 +97,26 @@ module sequencer (
                         if (dwell == dwell_pvt - 8'd1) begin
                             mode_next <= MODE_ACQ;
                             pending   <= 1'b1;
+                            requested <= 1'b1;
                         end
                     MODE_ACQ:
                         if (dwell == dwell_acq - 8'd1) begin
                             mode_next <= (cal_enable && !calibrated) ? MODE_CAL : MODE_TRK;
                             pending   <= 1'b1;
+                            requested <= 1'b1;
                         end
                     MODE_CAL:
                         if (cal_done) begin
                             mode_next  <= MODE_TRK;
                             pending    <= 1'b1;
+                            requested  <= 1'b1;
                             calibrated <= 1'b1;
                         end
                     MODE_TRK:
                         if (lost) begin
                             mode_next <= MODE_ACQ;
                             pending   <= 1'b1;
+                            requested <= 1'b1;
                         end
                     default: ;
                 endcase

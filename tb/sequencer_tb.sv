@@ -69,9 +69,10 @@ module sequencer_tb;
 
         // start, PVT then acquisition then calibration
         load_fcw();
+        // a gear lasts its dwell and the cycle of the registered ready flag
         run_until(MODE_CAL, 400);
-        check(words_in[MODE_PVT] == 64, $sformatf("PVT dwell %0d words", words_in[MODE_PVT]));
-        check(words_in[MODE_ACQ] == 128, $sformatf("acquisition dwell %0d words", words_in[MODE_ACQ]));
+        check(words_in[MODE_PVT] == 65, $sformatf("PVT dwell %0d words", words_in[MODE_PVT]));
+        check(words_in[MODE_ACQ] == 129, $sformatf("acquisition dwell %0d words", words_in[MODE_ACQ]));
         check(mode_now == MODE_CAL && gear == 2'd2, "calibration after acquisition");
 
         // no handoff while the gains are not ready
@@ -94,20 +95,21 @@ module sequencer_tb;
         @(negedge clk) lost = 1'b1;
         @(negedge clk) lost = 1'b0;
         run_until(MODE_TRK, 400);
-        check(words_in[MODE_ACQ] == 128 && words_in[MODE_CAL] == 0, "re-acquisition skips calibration");
+        check(words_in[MODE_ACQ] == 129 && words_in[MODE_CAL] == 0, "re-acquisition skips calibration");
         check(en, "gate open through a re-acquisition");
 
         // an FCW load restarts at PVT and calibrates again, the gate open
         load_fcw();
         run_until(MODE_CAL, 400);
-        check(words_in[MODE_PVT] == 64 && mode_now == MODE_CAL, "FCW load restarts at PVT");
+        check(words_in[MODE_PVT] == 65 && mode_now == MODE_CAL, "FCW load restarts at PVT");
         check(en, "gate open through an FCW relock");
 
         // without calibration enabled, acquisition hands over to tracking
         cal_enable = 1'b0;
         load_fcw();
+        run_until(MODE_PVT, 10);
         run_until(MODE_TRK, 400);
-        check(words_in[MODE_CAL] == 0 && mode_now == MODE_TRK, "calibration disabled");
+        check(words_in[MODE_CAL] == 0 && mode_now == MODE_TRK, $sformatf("calibration disabled, %0d words calibrating, mode %0d", words_in[MODE_CAL], mode_now));
         cal_enable = 1'b1;
 
         // manual codes, and back to PVT when released
