@@ -21,17 +21,20 @@ set flow    [file dirname [file normalize [info script]]]
 #  Design and constraints
 # ----------------------------------------------------------------------------
 
-read_liberty $liberty
-read_liberty $flow/wire_load.lib
-read_verilog $netlist
-link_design knipl_logic
+# resize.tcl sources the reports on its placed design, with its parasitics
+if {![info exists placed]} {
+    read_liberty $liberty
+    read_liberty $flow/wire_load.lib
+    read_verilog $netlist
+    link_design knipl_logic
 
-set_wire_load_model -name knipl_met1 -library knipl_wire_load
-source $flow/knipl_logic.sdc
+    set_wire_load_model -name knipl_met1 -library knipl_wire_load
+    source $flow/knipl_logic.sdc
 
-set_timing_derate -late  $derate
-set_timing_derate -early [expr {2.0 - $derate}]
-set sta_recovery_removal_checks_enabled 1
+    set_timing_derate -late  $derate
+    set_timing_derate -early [expr {2.0 - $derate}]
+    set sta_recovery_removal_checks_enabled 1
+}
 
 # ----------------------------------------------------------------------------
 #  Reports
@@ -45,6 +48,7 @@ proc section {name} {
 section "corner"
 puts "liberty $liberty"
 puts "netlist $netlist"
+puts "parasitics [expr {[info exists placed] ? {global placement} : {wire load knipl_met1}}]"
 puts "derate late $derate early [expr {2.0 - $derate}]"
 
 section "cells"

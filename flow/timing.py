@@ -176,9 +176,17 @@ def worst_endpoints(found, count, groups):
     return chosen[:count]
 
 
+# OpenROAD messages that the resize run may print: the core origin snapped to
+# the site grid, and setup left unrepaired, which the slacks then show
+EXPECTED_MESSAGES = {"IFP-0028", "RSZ-0062"}
+
+
 def tool_messages(text):
     """OpenSTA warns, and goes on, where a constraint or a name finds nothing."""
-    lines = [line for line in text.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
+    lines = [line for line in text.splitlines()
+             if re.match(r"\s*(Warning|Error)\b", line)
+             or (re.match(r"\s*\[(WARNING|ERROR|CRITICAL)\b", line)
+                 and not re.match(r"\s*\[WARNING (%s)\]" % "|".join(EXPECTED_MESSAGES), line))]
     if lines:
         raise TimingError("sta: " + "; ".join(lines[:5]))
 
@@ -272,6 +280,19 @@ def time_netlist(out, netlist, corner, paths_count, vcd=None):
     return sections(text)
 
 
+def resize(out, netlist, paths_count):
+    """Place, size and buffer the netlist, and time it with placement parasitics."""
+    sized = out / "knipl_logic_sized.v"
+    environment = {"TIMING_LIBERTY": str(liberty(SLOW_LIBERTY)), "TIMING_NETLIST": str(netlist),
+                   "TIMING_SIZED": str(sized), "TIMING_DERATE": str(DERATE),
+                   "TIMING_PATHS": str(paths_count)}
+    text = run(["openroad", "-no_splash", "-exit", "flow/resize.tcl"], out / "resize_ss.rpt", environment)
+    tool_messages(text)
+    if not sized.is_file():
+        raise TimingError(f"the resize run wrote no netlist {sized}")
+    return sized, sections(text)
+
+
 def record_activity(out, netlist):
     """Tracking-gear activity of the netlist, replayed from the RTL bench."""
     cells = kit("verilog")
@@ -312,14 +333,20 @@ def main(argv=None):
     parser.add_argument("--out", type=pathlib.Path, help="default build/timing, build/timing/keep with --keep")
     parser.add_argument("--paths", type=int, default=5, help="worst endpoints to list")
     parser.add_argument("--keep", action="store_true",
-                        help="keep the submodules, to show each one's share of a path (no power)")
+                        help="keep the submodules, to show each one's share of a path "
+                             "(mapped netlist only, no sizing and no power)")
     args = parser.parse_args(argv)
     out = (args.out or ROOT / ("build/timing/keep" if args.keep else "build/timing")).resolve()
     out.mkdir(parents=True, exist_ok=True)
 
     try:
         netlist = synthesise(out, args.keep)
-        slow = time_netlist(out, netlist, SLOW_LIBERTY, args.paths)
+        mapped = time_netlist(out, netlist, SLOW_LIBERTY, args.paths)
+        setup_problems(section(mapped, "setup checks"))
+        if args.keep:
+            slow = mapped
+        else:
+            netlist, slow = resize(out, netlist, args.paths)
         setup_problems(section(slow, "setup checks"))
         cells, area = cell_figures(section(slow, "cells"))
         slack = slacks(section(slow, "slack"))
@@ -348,6 +375,10 @@ def main(argv=None):
         })
         if half:
             figures["timing.half_cycle_slack_ss_ns"] = min(path["slack"] for path in half)
+        if not args.keep:
+            mapped_slack = slacks(section(mapped, "slack"))
+            figures["timing.mapped_setup_slack_ss_ns"] = worst(mapped_slack, "setup", clocks)
+            figures["timing.mapped_cells"] = cell_figures(section(mapped, "cells"))[0]
 
         if not args.keep:
             vcd = record_activity(out, netlist)

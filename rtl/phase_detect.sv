@@ -316,7 +316,10 @@ module phase_detect #(
     // ------------------------------------------------------------------------
     // PHE = J + (rise - edge) / P in periods, for the lock detector, the
     // calibration and the phase_error port. The multiply by the reciprocal
-    // is split over its two halves.
+    // is split over its two halves. In tracking the error is taken modulo
+    // one period, as the filter takes it from the nearest edge. A slip of a
+    // whole CKV period leaves the output unchanged, and the loop settles
+    // wherever it slipped to.
 
     logic signed [21:0] low_product, high_product;
     logic signed [6:0]  whole_s3, whole_s4;
@@ -336,6 +339,9 @@ module phase_detect #(
         whole_s4    <= whole_s3;
     end
 
+    logic signed [21:0] phe_s4;
+    assign phe_s4 = $signed({whole_s4[5:0], 16'b0}) + 22'(fraction_s4 >>> 5);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             mode_s4       <= MODE_IDLE;
@@ -352,7 +358,7 @@ module phase_detect #(
             valid_s4      <= valid_s3;
             handoff_s4    <= handoff_s3;
             check_fail_s4 <= check_fail_s3;
-            phe_s5        <= $signed({whole_s4[5:0], 16'b0}) + 22'(fraction_s4 >>> 5);
+            phe_s5        <= (mode_s4 == MODE_TRK) ? 22'($signed(phe_s4[15:0])) : phe_s4;
             mode_s5       <= mode_s4;
             valid_s5      <= valid_s4;
             handoff_s5    <= handoff_s4;

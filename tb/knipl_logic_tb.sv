@@ -129,7 +129,8 @@ module knipl_logic_tb;
     // ------------------------------------------------------------------------
     // The logic restarts its reference phase on the oscillator's phase at a
     // restart word. The true error of a later edge is the oscillator's phase
-    // against that anchor advanced by the FCW.
+    // against that anchor advanced by the FCW, modulo one period, since a
+    // slip of a whole period leaves the output unchanged.
 
     real fcw_real;
 
@@ -144,6 +145,7 @@ module knipl_logic_tb;
     function automatic real true_error_ps(input int at);
         real error;
         error = phase_at[anchor] + (at - anchor) * fcw_real - phase_at[at];
+        error = error - $floor(error + 0.5);
         return error * 1e12 / frequency_at[at];
     endfunction
 
@@ -330,6 +332,14 @@ module knipl_logic_tb;
         mode_before = dut.mode_now;
     end
 
+    // The reset is released 2 ns into a cycle, clear of every FREF and CKR
+    // edge, so that no simulator orders the release against a clock edge.
+    task automatic release_reset();
+        fork
+            #2000 rst_n = 1'b1;
+        join_none
+    endtask
+
     task automatic from_reset(input int limit, input string what);
         int         gear_at [4];
         real        last_hz;
@@ -337,7 +347,7 @@ module knipl_logic_tb;
             gear_at[k] = -1;
         rst_n = 1'b0;
         repeat (4) reference_cycle();
-        rst_n = 1'b1;
+        release_reset();
         last_hz   = frequency(pvt, acq, trk);
         lock_cycle = -1;
         clean = 0;
@@ -519,7 +529,7 @@ module knipl_logic_tb;
         preset_low  = preset_high;
         rst_n = 1'b0;
         repeat (4) reference_cycle();
-        rst_n = 1'b1;
+        release_reset();
         run_until_lock(300, "preset start");
         cases++;
         if (dut.mode_now != 3'd4 || !en)

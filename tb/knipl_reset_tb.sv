@@ -87,16 +87,16 @@ module knipl_reset_tb;
         if (unknown_bits({8'hxz, 72'h0}) != 8 || unknown_bits({4'b10x1, 76'h0}) != 1)
             $fatal(1, "knipl_reset_tb: the unknown-bit count is wrong");
 
-        // reset with the clocks running, then a normal start
+        // reset with the clocks running, released clear of their edges, then a normal start
         repeat (4) @(posedge fref);
-        rst_n = 1'b1;
+        #2000 rst_n = 1'b1;
         sample_outputs(300);
 
         // again with a preset start
         rst_n     = 1'b0;
         preset_en = 1'b1;
         repeat (4) @(posedge fref);
-        rst_n = 1'b1;
+        #2000 rst_n = 1'b1;
         sample_outputs(100);
 
         $display("logic.unknown_outputs = %0d", unknown);

@@ -106,7 +106,11 @@ module phase_detect_tb;
             real want, got, wrapped_error;
             want = anchor_phase + (words - 4 - anchor_word) * fcw_real - measured(phase_at[words - 4]);
             got  = phe_s5 / 65536.0;
-            wrapped_error = want - got - 64.0 * $floor((want - got) / 64.0 + 0.5);
+            // tracking words are modulo one period, the others modulo the 64 of the count
+            if (mode_s5 == 3'd4)
+                wrapped_error = want - got - $floor(want - got + 0.5);
+            else
+                wrapped_error = want - got - 64.0 * $floor((want - got) / 64.0 + 0.5);
             if (wrapped_error > worst_error)
                 worst_error = wrapped_error;
             if (-wrapped_error > worst_error)
