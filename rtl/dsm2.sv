@@ -8,6 +8,8 @@ module dsm2 #(
     input  logic               clk,
     input  logic               rst_n,
     input  logic               run,         // tracking gear, else the state rests
+    input  logic               hold,        // the cells keep their value
+    input  logic [4:0]         start,       // cells from reset
     input  logic signed [26:0] value,       // cells, 16 fraction bits
     output logic [4:0]         count,       // tracking cells switched in, 0 to 16
     output logic [CELLS-1:0]   cells        // thermometer
@@ -62,18 +64,25 @@ module dsm2 #(
             sum1   <= 12'h800;
             sum2   <= '0;
             carry2 <= 1'b0;
-            count  <= 5'(CELLS / 2);
-            cells  <= {{(CELLS / 2){1'b0}}, {(CELLS / 2){1'b1}}};
+        end else if (run) begin
+            sum1   <= first[11:0];
+            sum2   <= both[11:0];
+            carry2 <= both[13:12] != {1'b0, first[12]};
         end else begin
-            if (run) begin
-                sum1   <= first[11:0];
-                sum2   <= both[11:0];
-                carry2 <= both[13:12] != {1'b0, first[12]};
-            end else begin
-                sum1   <= 12'h800;
-                sum2   <= '0;
-                carry2 <= 1'b0;
-            end
+            sum1   <= 12'h800;
+            sum2   <= '0;
+            carry2 <= 1'b0;
+        end
+    end
+
+    // The cells drive the bank straight from their registers, so their start
+    // value, which may be a preset, is loaded by a synchronous reset.
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            count <= start;
+            for (int k = 0; k < CELLS; k++)
+                cells[k] <= (5'(k) < start);
+        end else if (!hold) begin
             count <= count_next;
             for (int k = 0; k < CELLS; k++)
                 cells[k] <= (5'(k) < count_next);

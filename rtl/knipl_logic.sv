@@ -314,6 +314,7 @@ module knipl_logic #(
         .valid_s3        (valid_s3),
         .handoff_s3      (handoff_s3),
         .index_s3        (index_s3),
+        .preset_en       (preset_en),
         .preset_pvt      (preset_pvt),
         .preset_acq      (preset_acq),
         .preset_trk      (preset_trk),
@@ -331,24 +332,12 @@ module knipl_logic #(
         .integrator      (integrator)
     );
 
-    dsm2 u_dsm (
-        .clk   (loop_clock),
-        .rst_n (loop_rst_n),
-        .run   (dsm_run),
-        .value (dsm_value),
-        .count (trk_count),
-        .cells (trk_cells)
-    );
-
-    // ------------------------------------------------------------------------
-    //  Outputs
-    // ------------------------------------------------------------------------
-    // A preset start shows the preset codes from reset on, until the
+    // A preset start keeps the preset codes from reset on, until the
     // modulator carries the preset integrator, so that the oscillator keeps
-    // its preset frequency. The multiplexer select is a register of its own.
+    // its preset frequency. The codes leave the logic straight from their
+    // registers.
 
-    logic        show_preset;
-    logic [15:0] preset_cells;
+    logic show_preset;
 
     always_ff @(posedge loop_clock or negedge loop_rst_n) begin
         if (!loop_rst_n)
@@ -357,14 +346,24 @@ module knipl_logic #(
             show_preset <= 1'b0;
     end
 
-    always_comb begin
-        for (int k = 0; k < 16; k++)
-            preset_cells[k] = (5'(k) < 5'(preset_trk >> 12));
-    end
+    dsm2 u_dsm (
+        .clk   (loop_clock),
+        .rst_n (loop_rst_n),
+        .run   (dsm_run),
+        .hold  (show_preset && preset_en),
+        .start (preset_en ? 5'(preset_trk >> 12) : 5'd8),
+        .value (dsm_value),
+        .count (trk_count),
+        .cells (trk_cells)
+    );
 
-    assign pvt = (show_preset && preset_en) ? preset_pvt   : pvt_code;
-    assign acq = (show_preset && preset_en) ? preset_acq   : acq_code;
-    assign trk = (show_preset && preset_en) ? preset_cells : trk_cells;
+    // ------------------------------------------------------------------------
+    //  Outputs
+    // ------------------------------------------------------------------------
+
+    assign pvt = pvt_code;
+    assign acq = acq_code;
+    assign trk = trk_cells;
 
     assign phase_error = valid_s5 ? phe_s5[21:6] : 16'd0;
 

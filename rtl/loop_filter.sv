@@ -30,6 +30,7 @@ module loop_filter #(
     input  logic [2:0]         index_s3,
 
     // presets, overrides and calibration
+    input  logic               preset_en,
     input  logic [4:0]         preset_pvt,
     input  logic [5:0]         preset_acq,
     input  logic [15:0]        preset_trk,      // 4.12 cells
@@ -284,64 +285,77 @@ module loop_filter #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             offset    <= '0;
-            pvt       <= 5'(PVT_CENTRE);
-            acq       <= 6'(ACQ_CENTRE);
             acq_start <= 6'(ACQ_CENTRE);
             last_mode <= MODE_IDLE;
         end else begin
             if (valid_s3 || handoff_s3)
                 last_mode <= mode_s3;
-
-            // handoffs, stage 4
             if (handoff_s3) begin
                 case (mode_s3)
-                    MODE_PVT: begin
+                    MODE_PVT:
                         offset <= (27'(PVT_CENTRE) - 27'(pvt)) <<< 16;
-                        acq    <= 6'(ACQ_CENTRE);
-                    end
-                    MODE_ACQ: begin
-                        if (last_mode == MODE_PVT) begin
+                    MODE_ACQ:
+                        if (last_mode == MODE_PVT)
                             offset <= pvt_carry;
-                            acq    <= code_of(11'((pvt_carry + HALF_CODE) >>> 16), ACQ_CENTRE, 63);
-                        end else begin
+                        else
                             offset <= (27'(ACQ_CENTRE) - 27'(acq)) <<< 16;
-                        end
-                    end
                     MODE_CAL:
                         acq_start <= acq;
-                    MODE_TRK:
-                        if (last_mode == MODE_IDLE) begin
-                            pvt <= preset_pvt;
-                            acq <= preset_acq;
-                        end else if (last_mode == MODE_CAL) begin
-                            acq <= acq_start;
-                        end
-                    default: ;
-                endcase
-
-            // codes, stage 5
-            end else if (raise_new) begin
-                if (raise_mode == MODE_PVT)
-                    pvt <= 5'(code_of(11'(raise >>> 16), PVT_CENTRE, 31));
-                else
-                    acq <= code_of(11'(raise >>> 16), ACQ_CENTRE, 63);
-
-            end else begin
-                case (mode_s3)
-                    MODE_CAL:
-                        acq <= acq_start + {5'b0, cal_acq_up};
-                    MODE_MANUAL: begin
-                        pvt <= override_pvt;
-                        acq <= override_acq;
-                    end
-                    MODE_TRK:
-                        if (window_step == 2'b01 && acq != 6'd63)
-                            acq <= acq + 6'd1;
-                        else if (window_step == 2'b11 && acq != 6'd0)
-                            acq <= acq - 6'd1;
                     default: ;
                 endcase
             end
+        end
+    end
+
+    // The codes drive the banks straight from their registers. They take
+    // their start values, the preset codes on a preset start, by a
+    // synchronous reset, because a preset is not a constant.
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            pvt <= preset_en ? preset_pvt : 5'(PVT_CENTRE);
+            acq <= preset_en ? preset_acq : 6'(ACQ_CENTRE);
+
+        // handoffs, stage 4
+        end else if (handoff_s3) begin
+            case (mode_s3)
+                MODE_PVT:
+                    acq <= 6'(ACQ_CENTRE);
+                MODE_ACQ:
+                    if (last_mode == MODE_PVT)
+                        acq <= code_of(11'((pvt_carry + HALF_CODE) >>> 16), ACQ_CENTRE, 63);
+                MODE_TRK:
+                    if (last_mode == MODE_IDLE) begin
+                        pvt <= preset_pvt;
+                        acq <= preset_acq;
+                    end else if (last_mode == MODE_CAL) begin
+                        acq <= acq_start;
+                    end
+                default: ;
+            endcase
+
+        // codes, stage 5
+        end else if (raise_new) begin
+            if (raise_mode == MODE_PVT)
+                pvt <= 5'(code_of(11'(raise >>> 16), PVT_CENTRE, 31));
+            else
+                acq <= code_of(11'(raise >>> 16), ACQ_CENTRE, 63);
+
+        end else begin
+            case (mode_s3)
+                MODE_CAL:
+                    acq <= acq_start + {5'b0, cal_acq_up};
+                MODE_MANUAL: begin
+                    pvt <= override_pvt;
+                    acq <= override_acq;
+                end
+                MODE_TRK:
+                    if (window_step == 2'b01 && acq != 6'd63)
+                        acq <= acq + 6'd1;
+                    else if (window_step == 2'b11 && acq != 6'd0)
+                        acq <= acq - 6'd1;
+                default: ;
+            endcase
         end
     end
 

@@ -114,8 +114,8 @@ module phase_detect #(
     //  Reference edge times the gain
     // ------------------------------------------------------------------------
     // A positive gain term adds its shifted value, a negative one its
-    // inverted value and a carry. The sums are carry-save trees with one
-    // adder at the end.
+    // inverted value and a carry. The product is registered in carry-save
+    // form, and the next clock adds it up, for each candidate edge.
 
     function automatic logic [27:0] term_operand(input logic [TERM_BITS-1:0] term, input logic [11:0] value);
         logic [27:0] shifted;
@@ -132,8 +132,7 @@ module phase_detect #(
     logic [11:0]        edge_a, wrap_a;
     logic [5:0]         count_a;
     logic               up_a;
-    logic [27:0]        edge_sum, edge_carry;
-    logic signed [26:0] gain_a;
+    logic [27:0]        edge_sum, edge_carry, sum_a, carry_a;
     logic [11:0]        half_period;
 
     assign half_period = {1'b0, period[15:5]};
@@ -150,7 +149,8 @@ module phase_detect #(
     end
 
     always_ff @(posedge clk) begin
-        gain_a  <= 27'(edge_sum + edge_carry);
+        sum_a   <= edge_sum;
+        carry_a <= edge_carry;
         edge_a  <= {1'b0, reference_edge[26:16]};
         count_a <= reference_count;
         up_a    <= {1'b0, reference_edge[26:16]} <= half_period;
@@ -163,9 +163,15 @@ module phase_detect #(
     logic [5:0]  count_c, count_1;
     logic        up_c;
 
+    logic [27:0] other_sum, other_carry, period_operand;
+    assign period_operand = up_a ? 28'(gain_period) : ~28'(gain_period);
+    assign other_sum      = sum_a ^ carry_a ^ period_operand;
+    assign other_carry    = {(sum_a[26:0] & carry_a[26:0]) | (sum_a[26:0] & period_operand[26:0])
+                             | (carry_a[26:0] & period_operand[26:0]), !up_a};
+
     always_ff @(posedge clk) begin
-        edge_gain       <= gain_a;
-        edge_gain_other <= up_a ? gain_a + gain_period : gain_a - gain_period;
+        edge_gain       <= 27'(sum_a + carry_a);
+        edge_gain_other <= 27'(other_sum + other_carry);
         edge_c          <= edge_a;
         count_c         <= count_a;
         up_c            <= up_a;

@@ -11,6 +11,8 @@ module dsm2_tb;
     logic               clk = 1'b0;
     logic               rst_n = 1'b0;
     logic               run = 1'b0;
+    logic               hold = 1'b0;
+    logic [4:0]         start = 5'd5;
     logic signed [26:0] value = 27'sh0080000;
     logic [4:0]         count;
     logic [15:0]        cells;
@@ -74,8 +76,17 @@ module dsm2_tb;
     endtask
 
     initial begin
+        // the start value under reset, and kept while held
         repeat (3) @(posedge clk);
-        rst_n = 1'b1;
+        hold = 1'b1;
+        #1 rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+        #1;
+        if (count != 5'd5 || cells != 16'h001F) begin
+            $display("FAIL start: count %0d, cells %b, want 5 held", count, cells);
+            failures++;
+        end
+        hold = 1'b0;
 
         mean_of(8.0);
         mean_of(8.1234);

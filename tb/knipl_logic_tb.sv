@@ -20,7 +20,7 @@ module knipl_logic_tb;
     localparam int  STEPS     = 96;
 
     logic        ckr = 1'b0, fref = 1'b0, ckv32 = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'b1;
     logic [20:0] fcw;
     logic [95:0] q = '0;
     logic [5:0]  count_rise = '0, count_fall = '0;
@@ -39,6 +39,9 @@ module knipl_logic_tb;
     logic [15:0] phase_error;
 
     knipl_logic dut (.*);
+
+    // reset from the first picosecond, as an edge that the reset flip-flops see
+    initial #1 rst_n = 1'b0;
 
     real unit_trk = 2.4e-4;                 // a dead or reversed bank for the failing calibration
     real drift_hz = 0.0;                    // oscillator drift, as from temperature
