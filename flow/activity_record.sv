@@ -6,8 +6,8 @@
 
 // Second top module beside knipl_logic_tb. It writes every change of the
 // logic's inputs, the outputs at each rising CKR edge (mid-way between the
-// loop's falling edges) and the bounds of a window in the locked tracking
-// gear, then ends the run.
+// loop's falling edges) from the first loop clock on, and the bounds of a
+// window in the locked tracking gear, then ends the run.
 module activity_record;
 
     localparam int INPUTS  = 198;
@@ -44,8 +44,15 @@ module activity_record;
     always @(inputs)
         $fwrite(file, "I %0d %h\n", $time, inputs);
 
+    // The code registers take their start values by a synchronous reset, so
+    // the outputs are compared from the first loop clock edge on.
+    logic loop_clocked = 1'b0;
+    always @(negedge knipl_logic_tb.ckr)
+        loop_clocked <= 1'b1;
+
     always @(posedge knipl_logic_tb.ckr)
-        $fwrite(file, "O %0d %h\n", $time, outputs);
+        if (loop_clocked)
+            $fwrite(file, "O %0d %h\n", $time, outputs);
 
     // window in the locked tracking gear
     initial begin

@@ -12,14 +12,19 @@ FREF_HZ = 100e6
 
 # pipeline of the RTL: codes of FREF edge n change at n + latency + landing
 # reference periods, the landing set by the falling CKR edge 0.53 to 0.56 of
-# a period after FREF and at most 2 ns of output and driver delay
-PROPORTIONAL_LATENCY = 3
-INTEGRAL_LATENCY = 8
-GEAR_LATENCY = 4
+# a period after FREF and at most 2 ns of output and driver delay. Tracking
+# codes leave the modulator at loop edge 4 after the capture, the integrator
+# steps at edge 5 and reaches the codes of the word after, and the PVT and
+# acquisition codes leave their registers at edge 5.
+PROPORTIONAL_LATENCY = 4
+INTEGRAL_LATENCY = 9
+GEAR_LATENCY = 5
 LANDINGS = (0.53, 0.76)
 
-ALPHA = 12 / 256
-RHO = 2 ** -12
+# tracking alpha 11 / 256, and the integral step the proportional step
+# shifted right by 8
+ALPHA = 11 / 256
+RHO = ALPHA / 256
 ALPHA_PVT = 2 ** -3
 ALPHA_ACQ = 2 ** -4
 TERM_ERROR = 0.0233                   # worst three-term gain pick
@@ -112,6 +117,9 @@ def main(argv=None):
             response = closed_loop(grid, args.alpha, args.rho, landing, gain)
             width, peak = bandwidth_hz(grid, response), peaking_db(response)
             print(f"  landing {landing:.2f}  gain {gain:.2f}  bandwidth {width / 1e6:.3f} MHz  peaking {peak:.2f} dB")
+            worst["low"] = min(worst["low"], width)
+            worst["high"] = max(worst["high"], width)
+            worst["peak"] = max(worst["peak"], peak)
         for gain, term in ((GAINS[0], 1 - TERM_ERROR), (GAINS[-1], 1 + TERM_ERROR)):
             response = closed_loop(grid, args.alpha, args.rho, landing, gain, term)
             width, peak = bandwidth_hz(grid, response), peaking_db(response)

@@ -72,7 +72,7 @@ dfflibmap -liberty $liberty {*}$dont_use
 opt
 
 # registers keep the name of what they hold
-yosys rename -wire -suffix _reg t:sky130_fd_sc_hd__df*
+yosys rename -wire -suffix _reg t:sky130_fd_sc_hd__df* t:sky130_fd_sc_hd__edf*
 
 set constraints [open $out/abc.constr w]
 puts $constraints "set_driving_cell sky130_fd_sc_hd__buf_2"

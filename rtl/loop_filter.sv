@@ -368,10 +368,14 @@ module loop_filter #(
     // cells the reverse. The code moves four clocks later, with the first
     // modulator output that carries the new integrator. A handoff into
     // tracking sets the integrator at stage 4.
+    //
+    // The window is decided a clock ahead from the registered integrator, so
+    // that its compare stays off the integrator's adder. The decision is
+    // skipped in the clock after one, whose integrator it has not yet seen.
 
     logic signed [22:0] integral_step, window_shift, integrator_next;
     logic               step_s4, tracking_s4;
-    logic [1:0]         window_now;
+    logic [1:0]         window_now, window_flag;
     logic [20:0]        ratio_cells;
 
     assign ratio_cells = 21'({5'b0, step_ratio} << 10);
@@ -388,16 +392,26 @@ module loop_filter #(
         end
     end
 
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            window_flag <= 2'b00;
+        else if (window_flag != 2'b00)
+            window_flag <= 2'b00;
+        else if (integrator >= WINDOW_TOP && acq != 6'd63)
+            window_flag <= 2'b01;
+        else if (integrator < WINDOW_LOW && acq != 6'd0)
+            window_flag <= 2'b11;
+        else
+            window_flag <= 2'b00;
+    end
+
     always_comb begin
-        window_now   = 2'b00;
+        window_now   = window_flag;
         window_shift = '0;
-        if (integrator >= WINDOW_TOP && acq != 6'd63) begin
-            window_now   = 2'b01;
+        if (window_flag == 2'b01)
             window_shift = -$signed({2'b0, ratio_cells});
-        end else if (integrator < WINDOW_LOW && acq != 6'd0) begin
-            window_now   = 2'b11;
+        else if (window_flag == 2'b11)
             window_shift = $signed({2'b0, ratio_cells});
-        end
         integrator_next = $signed({2'b0, integrator}) + window_shift + (step_s4 ? integral_step : 23'sd0);
     end
 

@@ -33,7 +33,9 @@ def test_first_order_loop_bandwidth():
 
 def test_gain_and_landing_move_the_bandwidth_the_right_way():
     grid = frequency_grid()
-    widths = [bandwidth_hz(grid, closed_loop(grid, 12 / 256, 2 ** -12, 0.6, gain)) for gain in (0.9, 1.0, 1.1)]
+    widths = [bandwidth_hz(grid, closed_loop(grid, 12 / 256, 2 ** -12, 0.6, gain, proportional_latency=3,
+                                             integral_latency=8))
+              for gain in (0.9, 1.0, 1.1)]
     assert widths[0] < widths[1] < widths[2]
     assert widths[2] / widths[0] == pytest.approx(1.26, abs=0.03)
     late = peaking_db(closed_loop(grid, 12 / 256, 2 ** -12, 0.6, proportional_latency=6))
