@@ -99,7 +99,10 @@ report_checks -path_delay min -group_path_count $paths -endpoint_path_count 1 \
 section "setup checks"
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops
 
+# The activity's CKV/32 runs at the bench's locked frequency rather than the
+# 2.3 GHz bound that the timing takes.
 if {$vcd ne ""} {
+    create_clock -name ckv32 -period $::env(TIMING_VCD_CKV32_NS) [get_ports ckv32]
     read_vcd -scope $::env(TIMING_VCD_SCOPE) $vcd
     section "activity"
     report_activity_annotation

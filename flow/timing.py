@@ -18,6 +18,7 @@ FLOW = ROOT / "flow"
 SLOW_LIBERTY = "sky130_fd_sc_hd__ss_100C_1v60.lib"
 TYPICAL_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 DERATE = 1.05
+BENCH_FCW = 20.25                     # the logic bench's FCW in its activity window
 
 
 class TimingError(Exception):
@@ -273,7 +274,8 @@ def time_netlist(out, netlist, corner, paths_count, vcd=None):
     environment = {"TIMING_LIBERTY": str(liberty(corner)), "TIMING_NETLIST": str(netlist),
                    "TIMING_DERATE": str(DERATE), "TIMING_PATHS": str(paths_count)}
     if vcd:
-        environment.update({"TIMING_VCD": str(vcd), "TIMING_VCD_SCOPE": "activity_replay/dut"})
+        environment.update({"TIMING_VCD": str(vcd), "TIMING_VCD_SCOPE": "activity_replay/dut",
+                            "TIMING_VCD_CKV32_NS": f"{32e9 / (BENCH_FCW * 100e6):.4f}"})
     name = "sta_ss.rpt" if corner == SLOW_LIBERTY else "sta_tt.rpt"
     text = run(["sta", "-no_splash", "-exit", "flow/sta.tcl"], out / name, environment)
     tool_messages(text)

@@ -153,7 +153,7 @@ module knipl_logic #(
     logic               handoff_pending, handoff_waiting, restart_taken, ready;
     logic [17:0]        terms;
     logic signed [26:0] gain_period;
-    logic [26:0]        advance, restart_edge;
+    logic [26:0]        advance, retreat, restart_edge;
     logic [2:0]         restart_wraps;
     logic [89:0]        check_bounds;
 
@@ -171,6 +171,7 @@ module knipl_logic #(
         .terms           (terms),
         .gain_period     (gain_period),
         .advance         (advance),
+        .retreat         (retreat),
         .restart_edge    (restart_edge),
         .restart_wraps   (restart_wraps),
         .check_bounds    (check_bounds),
@@ -193,6 +194,7 @@ module knipl_logic #(
         .period          (period_used),
         .reciprocal      (reciprocal_used),
         .advance         (advance),
+        .retreat         (retreat),
         .restart_edge    (restart_edge),
         .restart_wraps   (restart_wraps),
         .check_bounds    (check_bounds),

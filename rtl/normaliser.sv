@@ -24,6 +24,7 @@ module normaliser #(
     output logic [17:0] terms,              // three gain terms {enable, negative, shift[3:0]}
     output logic signed [26:0] gain_period, // G P, 2^-16 cells or codes
     output logic [26:0] advance,            // frac(FCW) P, steps with 20 fraction bits
+    output logic [26:0] retreat,            // P - frac(FCW) P
     output logic [26:0] restart_edge,       // 6 frac(FCW) P modulo P
     output logic [2:0]  restart_wraps,      // floor(6 frac(FCW) P / P)
     output logic [89:0] check_bounds,       // m P - frac(FCW) P, m = -2 to 3, 1/16 steps, 15 bits each
@@ -190,6 +191,7 @@ module normaliser #(
             terms         <= '0;
             gain_period   <= '0;
             advance       <= '0;
+            retreat       <= '0;
             restart_edge  <= '0;
             restart_wraps <= '0;
             check_bounds  <= '0;
@@ -210,6 +212,7 @@ module normaliser #(
                 gain_period   <= applied(term_1, period_q[15:4]) + applied(term_2, period_q[15:4])
                                + applied(term_3, period_q[15:4]);
                 advance       <= advance_next;
+                retreat       <= period_wide - advance_next;
                 restart_edge  <= six_advance_mod;
                 restart_wraps <= six_wraps;
                 check_bounds  <= bounds_next;

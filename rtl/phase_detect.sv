@@ -13,6 +13,7 @@ module phase_detect #(
 
     // constants from the normaliser
     input  logic [26:0]        advance,         // frac(FCW) P, steps with 20 fraction bits
+    input  logic [26:0]        retreat,         // P - frac(FCW) P
     input  logic [26:0]        restart_edge,    // 6 frac(FCW) P modulo P, the same units
     input  logic [2:0]         restart_wraps,   // the periods taken off it
     input  logic [89:0]        check_bounds,    // m P - frac(FCW) P for m = -2 to 3, 1/16 steps, 15 bits each
@@ -78,11 +79,15 @@ module phase_detect #(
     logic [26:0] reference_edge;        // steps, 20 fraction bits
     logic [5:0]  reference_count;
     logic [26:0] period_wide;
-    logic [27:0] earlier, later;
+    logic [27:0] earlier, later, beyond;
+    logic        passes;
 
+    // the three sums side by side, the edge passes FREF when it is at most the advance
     assign period_wide = {period[14:0], 12'b0};         // steps with 20 fraction bits
     assign earlier     = {1'b0, reference_edge} - {1'b0, advance};
-    assign later       = {1'b0, reference_edge} + {1'b0, period_wide} - {1'b0, advance};
+    assign later       = {1'b0, reference_edge} + {1'b0, retreat};
+    assign beyond      = {1'b0, advance} - {1'b0, reference_edge};
+    assign passes      = !beyond[27];
 
     // restart word, its rise less six advances and its count
     logic        restart_load;
@@ -101,7 +106,7 @@ module phase_detect #(
                 reference_edge  <= restart_start[26:0];
                 reference_count <= restart_count + 6'(6 * fcw[20:16]) + 6'(restart_wraps);
             end
-        end else if (earlier[27] || earlier == '0) begin
+        end else if (passes) begin
             reference_edge  <= later[26:0];
             reference_count <= reference_count + {1'b0, fcw[20:16]} + 6'd1;
         end else begin

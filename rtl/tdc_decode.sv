@@ -193,10 +193,20 @@ module tdc_decode #(
         return difference[17] ? (~difference[16:0] + 17'd1 >= 17'(MOVE_LIMIT)) : (difference[16:0] >= 17'(MOVE_LIMIT));
     endfunction
 
-    logic high_moved, low_moved, period_move;
-    assign high_moved  = moved({1'b0, high_average}, {1'b0, used_high});
-    assign low_moved   = moved({1'b0, low_average},  {1'b0, used_low});
-    assign period_move = moved(period_now, {1'b0, period});
+    // The moves are registered, so a start waits a clock, and the clock after
+    // a stored result, whose moves were taken before it, starts nothing.
+    logic high_moved, low_moved, period_move, store_1;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            high_moved  <= 1'b0;
+            low_moved   <= 1'b0;
+            period_move <= 1'b0;
+        end else begin
+            high_moved  <= moved({1'b0, high_average}, {1'b0, used_high});
+            low_moved   <= moved({1'b0, low_average},  {1'b0, used_low});
+            period_move <= moved(period_now, {1'b0, period});
+        end
+    end
 
     logic [17:0] trial;
     logic        store;                 // the quotient is complete and stored in this clock
@@ -245,6 +255,7 @@ module tdc_decode #(
             operation    <= OP_RECIP;
             busy         <= 1'b0;
             store        <= 1'b0;
+            store_1      <= 1'b0;
             recip_next   <= 1'b0;
             bit_count    <= '0;
             remainder    <= '0;
@@ -274,7 +285,8 @@ module tdc_decode #(
                 low_age <= low_age + 5'd1;
 
             // the stored result, a clock after its last quotient bit
-            store <= 1'b0;
+            store   <= 1'b0;
+            store_1 <= store;
             if (store) begin
                 case (operation)
                     OP_SHARE:     share <= (quotient[19:16] != 4'b0) ? 16'hFFFF : quotient[15:0];
@@ -288,7 +300,7 @@ module tdc_decode #(
                 endcase
                 recip_next <= (operation != OP_RECIP);
 
-            end else if (!busy) begin
+            end else if (!busy && !store_1) begin
                 if (start_op) begin
                     busy      <= 1'b1;
                     operation <= next_op;
@@ -327,7 +339,7 @@ module tdc_decode #(
                 recip_next <= 1'b0;
 
             // one quotient bit
-            end else begin
+            end else if (busy) begin
                 remainder    <= (trial >= {1'b0, denominator}) ? trial - {1'b0, denominator} : trial;
                 dividend_low <= {dividend_low[18:0], 1'b0};
                 quotient     <= quotient_next;
