@@ -16,8 +16,10 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "flow"))
 
 import loopwave  # noqa: E402
+from loop_response import INTEGRAL_LATENCY, PROPORTIONAL_LATENCY  # noqa: E402
 from measure import MeasureError, crossings, print_figure, read_wrdata  # noqa: E402
 from phase import high_low  # noqa: E402
 
@@ -28,10 +30,11 @@ from phase import high_low  # noqa: E402
 FREF_HZ          = 100e6
 FCW              = 20 + 6554 / 65536      # 2.010 GHz, a fractional channel
 FIRST_EDGE_S     = 3e-9
-RESET_CYCLES     = 3                      # CKR edges with the logic in reset, past the bias settling
-LOCK_CYCLES      = 2                      # cycles from the restart to the phase step
-RUN_CYCLES       = 10                     # cycles from the restart that the figures cover
-TAIL_CYCLES      = 1                      # cycles run past the window for the logic's late words
+RESET_CYCLES     = 2                      # CKR edges with the logic in reset
+WARMUP_CYCLES    = 20                     # reset release to the first word that the loop acts on
+LOCK_CYCLES      = 2                      # cycles from that word to the phase step
+RUN_CYCLES       = 10                     # cycles from the loop's first word that the figures cover
+TAIL_CYCLES      = 5                      # cycles run past the window, as the logic logs a word six rows late
 STEP_TDC_STEPS   = 6                      # the phase step, in TDC steps at the corner
 MAX_STEP_S       = 10e-12
 TRACK_CENTRE     = 8.0
@@ -41,11 +44,16 @@ CHECK_STOP_S     = 31e-9
 CHECK_FROM_S     = 19e-9                  # the tank settles within about 100 kHz by 15 ns (ss), 50 kHz by 19 ns
 TDC_READ_S       = 3.5e-9                 # a TDC code is read this long after its FREF edge
 SWEEP_LEAD_S     = 15e-9
-WORD_LAGS        = range(1, 6)
+WORD_LAGS        = range(1, 9)
 SETTLED_S        = 2e-12                  # CKV's delay from the tank at the restart against its later median
 
-# Bank codes for FREF edge n change at CKR edge n + CODE_LATENCY (rtl/loop_filter.sv).
-CODE_LATENCY     = 2
+# Bank codes for FREF edge n change at the loop clock PROPORTIONAL_LATENCY
+# cycles after its capture, on the falling CKR edge (flow/loop_response.py
+# follows the RTL). After a preset start the FCW strap crosses into the loop
+# clock, the normaliser commits its gains, and the restart word and the five
+# stale words behind it pass the integrator, so the loop first acts on the
+# word WARMUP_CYCLES edges after the reset's release.
+CODE_LATENCY     = PROPORTIONAL_LATENCY
 
 KIT_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_4"]
 DOMAINS   = ["dco", "buf", "div", "tdc", "cnt", "out", "frefb", "code"]
@@ -108,6 +116,8 @@ def logic_nodes(ports, top_ports):
     for direction, name, width in ports:
         if direction == "input" and name.startswith("q_"):
             nodes, q_bits = q_bits[:width], q_bits[width:]
+            if len(nodes) != width:
+                raise LoopError(f"the logic takes more TDC levels than the {levels} of the TDC")
         else:
             nodes = [name] if width == 1 else bus(name, width)
         (inputs if direction == "input" else outputs).append(nodes)
@@ -128,16 +138,18 @@ def driven_lines(top_ports):
     return names
 
 
-def design_coefficients(path=ROOT / "rtl/knipl_logic.sv"):
-    """Tracking alpha and rho from the logic's parameters."""
+def design_coefficients(path=ROOT / "rtl/regs.sv"):
+    """Tracking alpha and rho from the reset values of the logic's gain registers: alpha in 2^-8, and rho
+    alpha shifted right by the integral shift."""
     text = pathlib.Path(path).read_text()
     values = {}
-    for name in ["ALPHA_TRK_TIMES", "ALPHA_TRK_SHIFT", "RHO_SHIFT"]:
-        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
-        if not match:
-            raise LoopError(f"{path} has no parameter {name}, so the designed gain is unknown")
-        values[name] = int(match[1])
-    return values["ALPHA_TRK_TIMES"] * 2.0 ** -values["ALPHA_TRK_SHIFT"], 2.0 ** -values["RHO_SHIFT"]
+    for name in ["alpha", "integral_shift"]:
+        found = set(re.findall(rf"^\s*{name}\s*<=\s*\d+'d(\d+)\s*;", text, re.M))
+        if len(found) != 1:
+            raise LoopError(f"{path} has {len(found)} reset values of {name}, so the designed gain is unknown")
+        values[name] = int(found.pop())
+    alpha = values["alpha"] / 256
+    return alpha, alpha * 2.0 ** -values["integral_shift"]
 
 
 # ----------------------------------------------------------------------------
@@ -432,11 +444,12 @@ def find_presets(setup, target_hz):
 # ----------------------------------------------------------------------------
 
 def reference_edges(step_s, cycles=RUN_CYCLES):
-    """FREF edge times with the phase step, and the index of the first late edge. The logic restarts on
-    about edge RESET_CYCLES, which the analysis finds again from the logic's log."""
-    restart = RESET_CYCLES
-    step_at = restart + LOCK_CYCLES
-    count = restart + cycles + TAIL_CYCLES + 2
+    """FREF edge times with the phase step, and the index of the first late edge. The logic's reset ends at
+    the CKR edge after FREF edge RESET_CYCLES - 1, and the loop acts first on about edge RESET_CYCLES - 1 +
+    WARMUP_CYCLES, which the analysis finds again from the logic's log."""
+    start = RESET_CYCLES - 1 + WARMUP_CYCLES
+    step_at = start + LOCK_CYCLES
+    count = start + cycles + TAIL_CYCLES + 2
     edges = FIRST_EDGE_S + np.arange(count) / FREF_HZ + np.where(np.arange(count) >= step_at, step_s, 0.0)
     return edges, step_at
 
@@ -475,7 +488,7 @@ def read_cosim_log(path):
     if len(lines) < 2:
         raise LoopError(f"{path}: the logic logged no cycle")
     names = lines[0]
-    for column in ("time_ps", "gear", "phase_error", "check_fail"):
+    for column in ("time_ps", "gear", "phase_error", "check_fail", "held", "restart"):
         if column not in names:
             raise LoopError(f"{path}: no column {column}")
     try:
@@ -488,8 +501,9 @@ def read_cosim_log(path):
 
 
 def tracking_words(log, fref):
-    """The logic's phase-error words in periods from its first tracking row on, the FREF edge that each row
-    follows, and its count-check flags."""
+    """The logic's rows from its first tracking row on: the phase-error words in periods (NaN where the
+    word is held), the FREF edge that the first row follows, the count-check flags, the row of the restart
+    word and the row of the first word after it that the loop acts on."""
     tracking = np.nonzero(log["gear"] == 3)[0]
     if tracking.size < 3 or np.any(np.diff(tracking) != 1):
         raise LoopError("the logic did not stay in tracking from its start")
@@ -498,7 +512,30 @@ def tracking_words(log, fref):
     if edge < 0:
         raise LoopError("the logic's first tracking row lies before the first FREF edge")
     rows = slice(first, None)
-    return log["phase_error"][rows] / 1024.0, edge, log["check_fail"][rows].astype(bool)
+    held = log["held"][rows].astype(bool)
+    restarts = np.nonzero(log["restart"][rows])[0]
+    if restarts.size == 0:
+        raise LoopError("the logic logged no restart word in tracking")
+    acting = np.nonzero(~held[restarts[0]:])[0]
+    if acting.size == 0:
+        raise LoopError("no word after the restart was valid")
+    words = np.where(held, np.nan, log["phase_error"][rows] / 1024.0)
+    return {"words": words, "edge": edge, "failed": log["check_fail"][rows].astype(bool),
+            "restart_row": int(restarts[0]), "start_row": int(restarts[0] + acting[0]),
+            "restarts": int(restarts.size)}
+
+
+def code_landing(wave, fref, vdd, edges):
+    """Share of the reference period from each of the given FREF edges to the falling CKR edge, where the
+    loop clock moves the codes; the median over the edges."""
+    falls = crossings(wave["time"], wave["v(ckr)"], vdd / 2, "fall")
+    index = np.searchsorted(falls, fref[edges])
+    if np.any(index >= falls.size):
+        raise LoopError("a FREF edge of the window has no falling CKR edge after it")
+    shares = (falls[index] - fref[edges]) / (fref[edges + 1] - fref[edges])
+    if np.any(shares >= 1.0):
+        raise LoopError("CKR missed a falling edge in a cycle of the window")
+    return float(np.median(shares))
 
 
 def buffer_delay(tank, ckv, times):
@@ -508,12 +545,14 @@ def buffer_delay(tank, ckv, times):
     return np.interp(times, ckv[kept], ckv[kept] - tank[before[kept]])
 
 
-def loop_figures(wave, log, vdd, step_at, cycles, alpha, rho, code_latency, tank_prefix="xtop."):
+def loop_figures(wave, log, vdd, step_at, cycles, alpha, rho, code_latency, tank_prefix="xtop.",
+                 integral_latency=INTEGRAL_LATENCY):
     """Figures of a closed run: phase error, counts, word agreement and correction."""
     fref = fref_edges(wave, vdd)
     tank = tank_edges(wave, tank_prefix)
     ckv = crossings(wave["time"], wave[f"v({tank_prefix}ckv)"], vdd / 2, "rise")
-    words, first_edge, failed = tracking_words(log, fref)
+    logged = tracking_words(log, fref)
+    words, first_edge, failed = logged["words"], logged["edge"], logged["failed"]
 
     # the lag of the logic's word, found against the waveform's error from any start
     word = np.full(fref.size, np.nan)
@@ -522,16 +561,20 @@ def loop_figures(wave, log, vdd, step_at, cycles, alpha, rho, code_latency, tank
     # The word is held to CKV's edges, which the TDC measures, and the figures come from the tank's.
     measured = loopwave.phase_error(fref, ckv, FCW, 0)
     lag, _, _ = loopwave.word_agreement(word, measured, WORD_LAGS)
-    restart = first_edge - lag
-    if step_at - restart < 2:
-        raise LoopError(f"the logic restarted on edge {restart}, fewer than two cycles before the step on {step_at}")
-    if restart + cycles >= fref.size:
-        raise LoopError(f"{fref.size} FREF edges, the window needs {restart + cycles + 1}")
-    window = slice(restart, restart + cycles + 1)
+    restart = first_edge + logged["restart_row"] - lag
+    start = first_edge + logged["start_row"] - lag
+    if restart < 0:
+        raise LoopError(f"the logic's restart word falls on edge {restart}, before the first FREF edge")
+    if step_at - start < LOCK_CYCLES:
+        raise LoopError(f"the loop first acted on the word of edge {start}, fewer than {LOCK_CYCLES} cycles "
+                        f"before the step on {step_at}")
+    if start + cycles >= fref.size:
+        raise LoopError(f"{fref.size} FREF edges, the window needs {start + cycles + 1}")
+    window = slice(start, start + cycles + 1)
 
     # The logic holds CKV, so a buffer still settling at the restart moves the tank against it. A restart
     # whose delay lies further from the later ones' median than 2 ps and twice their scatter fails.
-    delay = buffer_delay(tank, ckv, fref[window])
+    delay = buffer_delay(tank, ckv, fref[restart:window.stop])
     settling_s = float(delay[0] - np.median(delay))
     scatter_s = float(np.max(np.abs(delay[1:] - np.median(delay))))
     if abs(settling_s) > max(SETTLED_S, 2 * scatter_s):
@@ -544,25 +587,28 @@ def loop_figures(wave, log, vdd, step_at, cycles, alpha, rho, code_latency, tank
     period_s = 1 / (FCW * FREF_HZ)
     inside = np.full(fref.size, np.nan)
     last = min(first_edge + shown, window.stop + lag)
-    inside[first_edge:last] = word[first_edge:last]
+    inside[window.start + lag:last] = word[window.start + lag:last]
     _, spread, offset = loopwave.word_agreement(inside, loopwave.phase_error(fref, ckv, FCW, restart), [lag])
-    shared = last - first_edge
+    shared = int(np.count_nonzero(np.isfinite(inside)))
 
+    # the word of edge k checks the cycle that ends on it, and is logged lag rows later
     counts = loopwave.cycle_counts(fref[window], tank)
-    # row j checks the cycle that ends on edge restart + j
-    flags = failed[1:cycles + 1]
-    if flags.size < cycles:
-        raise LoopError(f"the logic logged the count check of {flags.size} of the {cycles} cycles")
+    rows = np.arange(start + 1, start + cycles + 1) + lag - first_edge
+    if rows[-1] >= failed.size:
+        raise LoopError(f"the logic logged the count check of {max(failed.size - rows[0], 0)} of the {cycles} "
+                        "cycles")
+    flags = failed[rows]
+    landing = code_landing(wave, fref, vdd, np.arange(window.start, window.stop - 1))
     frequency_hz = loopwave.cycle_frequency(fref[window], tank)
     return {
         "fref": fref, "tank": tank, "error": error, "restart": restart, "window": window, "lag": lag,
         "period_s": period_s, "word_spread_s": spread * period_s, "word_offset_s": offset * period_s,
-        "word_cycles": shared,
+        "word_cycles": shared, "landing": landing, "restarts": logged["restarts"],
         "count_errors": loopwave.count_errors(counts, FCW, flags),
         "check_failures": int(np.count_nonzero(flags)),
-        "correction_gain": loopwave.correction_gain(error[restart:restart + cycles], frequency_hz, alpha, rho,
-                                                    code_latency, FREF_HZ),
-        "start_frequency_hz": float(np.mean(frequency_hz[:step_at - restart])) - FCW * FREF_HZ,
+        "correction_gain": loopwave.correction_gain(error[window.start:window.start + cycles], frequency_hz, alpha,
+                                                    rho, code_latency, FREF_HZ, landing, integral_latency),
+        "start_frequency_hz": float(np.mean(frequency_hz[:step_at - start])) - FCW * FREF_HZ,
         "buffer_settling_s": settling_s,
         "buffer_scatter_s": scatter_s,
     }
@@ -659,14 +705,16 @@ def report_figures(setup, step_at, figures, settle_cycles, model=None):
     each of those edges in periods, counted from the same restart."""
     period_s = figures["period_s"]
     error_s = figures["error"] * period_s
-    restart, window = figures["restart"], figures["window"]
-    response = loopwave.step_response(figures["error"][window], step_at - restart) * period_s
+    window = figures["window"]
+    response = loopwave.step_response(figures["error"][window], step_at - window.start) * period_s
     print_figure("count_errors", figures["count_errors"])
     print_figure("check_failures", figures["check_failures"])
     print_figure("correction_gain", figures["correction_gain"])
     print_figure("word_mismatch_ps", figures["word_spread_s"] * 1e12)
     print_figure("word_lag_cycles", figures["lag"])
     print_figure("word_cycles", figures["word_cycles"])
+    print_figure("code_landing", figures["landing"])
+    print_figure("logic_restarts", figures["restarts"])
     print_figure("start_frequency_error_khz", figures["start_frequency_hz"] / 1e3)
     print_figure("buffer_settling_ps", figures["buffer_settling_s"] * 1e12)
     print_figure("buffer_scatter_ps", figures["buffer_scatter_s"] * 1e12)
@@ -678,9 +726,9 @@ def report_figures(setup, step_at, figures, settle_cycles, model=None):
         print(f"edge {index:3d}  phase error {error_s[index] * 1e12:8.2f} ps", file=sys.stderr)
 
     if model is not None:
-        model_error = model(figures["fref"][window], step_at - restart)
+        model_error = model(figures["fref"][window], step_at - window.start)
         print_figure("step_mismatch_pct",
-                     loopwave.step_mismatch_pct(model_error, figures["error"][window], step_at - restart))
+                     loopwave.step_mismatch_pct(model_error, figures["error"][window], step_at - window.start))
 
     failures = []
     step_s = period_s / setup["tdc_period_steps"]
@@ -717,7 +765,7 @@ def bench(setup, cycles=RUN_CYCLES, step_ps=None, model=None):
 
 def main():
     parser = argparse.ArgumentParser(description="Closed transistor loop with a phase step.")
-    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles from the restart")
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles from the loop's first word")
     parser.add_argument("--step-ps", type=float, help="phase step in ps, in place of the TDC steps")
     args = parser.parse_args()
     bench(setup_from_environment(), args.cycles, args.step_ps)

@@ -110,24 +110,32 @@ def word_agreement(word, wave, lags):
 #  Correction
 # ----------------------------------------------------------------------------
 
-def designed_correction(error, alpha, rho, latency):
+def _delayed(error, latency, landing):
+    """The error as the codes carry it into each reference cycle: a word of edge n reaches the banks at
+    n + latency + landing periods, so cycle n + latency holds it for 1 - landing of its length."""
+    if latency < 0 or not 0.0 <= landing < 1.0:
+        raise WaveError(f"latency {latency} with landing {landing} is not a delay")
+    padded = np.concatenate([np.zeros(latency + 1), error])
+    return ((1.0 - landing) * padded[1:] + landing * padded[:-1])[:error.size]
+
+
+def designed_correction(error, alpha, rho, latency, landing=0.0, integral_latency=None):
     """Frequency raise that the designed filter makes in each reference cycle, in reference frequencies:
-    alpha times the error latency cycles earlier plus rho times the sum of errors up to it."""
+    alpha times the error that the proportional path carries into the cycle, plus rho times the sum of the
+    errors that the integral path has carried, integral_latency cycles late (latency where not given)."""
     error = np.asarray(error, float)
-    if latency < 0:
-        raise WaveError("the latency must not be negative")
-    delayed = np.concatenate([np.zeros(latency), error])[:error.size]
-    return alpha * delayed + rho * np.cumsum(delayed)
+    integral_latency = latency if integral_latency is None else integral_latency
+    return alpha * _delayed(error, latency, landing) + rho * np.cumsum(_delayed(error, integral_latency, landing))
 
 
-def correction_gain(error, frequency_hz, alpha, rho, latency, fref_hz):
+def correction_gain(error, frequency_hz, alpha, rho, latency, fref_hz, landing=0.0, integral_latency=None):
     """Measured frequency change against the designed filter's, as a share of it: the slope of the cycle
     frequencies on the designed raise, with the locked frequency fitted beside it."""
     error = np.asarray(error, float)
     frequency_hz = np.asarray(frequency_hz, float)
     if frequency_hz.size != error.size:
         raise WaveError(f"{frequency_hz.size} cycle frequencies for {error.size} errors")
-    raise_hz = designed_correction(error, alpha, rho, latency) * fref_hz
+    raise_hz = designed_correction(error, alpha, rho, latency, landing, integral_latency) * fref_hz
     if np.ptp(raise_hz) == 0:
         raise WaveError("the designed correction never moves, so the gain can't be seen")
     design = np.column_stack([np.ones(error.size), raise_hz])

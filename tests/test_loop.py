@@ -27,7 +27,7 @@ VDD = 1.8
 def test_top_ports_of_the_present_netlist():
     ports = loop.subckt_ports(ROOT / "spice/knipl_top.sp", "knipl_top")
     assert ports[0] == "fref" and ports[-1] == "vss"
-    assert loop.levels_of(ports) == 88
+    assert loop.levels_of(ports) == 96
 
 
 def test_ninety_six_levels_drop_in():
@@ -39,8 +39,20 @@ def test_ninety_six_levels_drop_in():
     assert "locked" in outputs and outputs[:2] == ["pvt4", "pvt3"]
 
 
-def test_a_tdc_wider_than_the_logic_fails():
-    top = loop.subckt_ports(CASES / "loop_top96.sp", "knipl_top")
+def test_the_present_logic_meets_the_present_tdc():
+    top = loop.subckt_ports(ROOT / "spice/knipl_top.sp", "knipl_top")
+    inputs, _ = loop.logic_nodes(loop.logic_ports(ROOT / "benches/cosim/knipl_cosim.sv"), top)
+    assert inputs[2:98] == [f"q{k}" for k in range(95, -1, -1)]
+
+
+@pytest.mark.parametrize("levels", [88, 104])
+def test_a_tdc_wider_or_narrower_than_the_logic_fails(tmp_path, levels):
+    ports = loop.subckt_ports(CASES / "loop_top96.sp", "knipl_top")
+    first = ports.index("q95")
+    ports[first:first + 96] = [f"q{k}" for k in range(levels - 1, -1, -1)]
+    (tmp_path / "top.sp").write_text(".subckt knipl_top " + " ".join(ports) + "\n.ends knipl_top\n")
+    top = loop.subckt_ports(tmp_path / "top.sp", "knipl_top")
+    assert loop.levels_of(top) == levels
     with pytest.raises(LoopError):
         loop.logic_nodes(loop.logic_ports(ROOT / "benches/cosim/knipl_cosim.sv"), top)
 
@@ -66,11 +78,17 @@ def test_code_levels_and_their_limits():
 
 
 def test_design_coefficients_of_the_logic(tmp_path):
-    assert loop.design_coefficients() == (ALPHA, RHO)
-    renamed = tmp_path / "knipl_logic.sv"
-    renamed.write_text("parameter int ALPHA_TRK = 3,\n")
+    assert loop.design_coefficients() == (11 / 256, 11 / 256 / 256)
+    registers = tmp_path / "regs.sv"
+    registers.write_text("            alpha          <= 8'd24;\n            integral_shift <= 4'd6;\n")
+    assert loop.design_coefficients(registers) == (24 / 256, 24 / 256 / 64)
+    registers.write_text("            alpha          <= 8'd24;\n            alpha <= 8'd11;\n"
+                         "            integral_shift <= 4'd6;\n")
     with pytest.raises(LoopError):
-        loop.design_coefficients(renamed)
+        loop.design_coefficients(registers)
+    registers.write_text("            gain <= 8'd24;\n            integral_shift <= 4'd6;\n")
+    with pytest.raises(LoopError):
+        loop.design_coefficients(registers)
 
 
 # ----------------------------------------------------------------------------
@@ -150,74 +168,88 @@ def test_bad_logs_fail(name):
 # ----------------------------------------------------------------------------
 
 RESTART = 2
-STEP_AT = 4
+START   = RESTART + 6
+STEP_AT = START + 2
+LATENCY = 4
+LANDING = 0.55
 
 
-def synthetic_run(gain=1.0, lag=2, word_error=None, failed_row=None, settling_s=0.0):
-    """Waveforms and log of a loop that follows the designed filter from a restart on edge 2, with the
-    logic's word lag cycles late."""
-    fref, ckv, error, _ = closed_loop(gain=gain, cycles=14, step_at=STEP_AT, step_s=60e-12)
+def synthetic_run(gain=1.0, lag=2, word_error=None, failed_rows=(), settling_s=0.0):
+    """Waveforms and log of a loop that follows the designed filter from its first word on edge START, the
+    reference restarted on edge RESTART, with the logic's word lag cycles late and CKR falling 0.55 of a
+    period after FREF."""
+    fref, ckv, error, _ = closed_loop(gain=gain, cycles=22, step_at=STEP_AT, step_s=60e-12, latency=LATENCY,
+                                      landing=LANDING)
     time = np.arange(fref[0] - 2.5e-9, fref[-1] + 0.5e-9, 2e-12)
     phase = np.interp(time, ckv, np.arange(ckv.size))
-    level = np.clip(((time[:, None] - fref[None, :]) / 100e-12 + 0.5), 0, 1)
-    fall = np.clip(((time[:, None] - fref[None, :] - 5e-9) / 100e-12 + 0.5), 0, 1)
+
+    def pulses(rise_s, fall_s):
+        level = np.clip(((time[:, None] - fref[None, :] - rise_s) / 100e-12 + 0.5), 0, 1)
+        fall = np.clip(((time[:, None] - fref[None, :] - fall_s) / 100e-12 + 0.5), 0, 1)
+        return VDD * np.clip(np.sum(level - fall, axis=1), 0, 1)
+
     # CKV 300 ps after the tank, plus settling where asked
     late = 300e-12 + (settling_s * np.exp(-(time - fref[RESTART]) / 5e-9) if settling_s else 0.0)
     ckv_phase = np.interp(time - late, ckv, np.arange(ckv.size))
-    wave = {"time": time, "v(fref)": VDD * np.clip(np.sum(level - fall, axis=1), 0, 1),
+    wave = {"time": time, "v(fref)": pulses(0.0, 5e-9), "v(ckr)": pulses(0.45e-9, LANDING * 10e-9),
             "v(xtop.outp)": VDD + 0.4 * np.sin(2 * np.pi * phase), "v(xtop.outn)": VDD - 0.4 * np.sin(2 * np.pi * phase),
             "v(xtop.ckv)": VDD * np.clip(0.5 + 4 * np.sin(2 * np.pi * ckv_phase), 0, 1)}
 
+    # tracking from two rows before the restart word, which five stale words follow
     words = error if word_error is None else error + word_error
-    rows = fref.size
-    first = RESTART + lag
-    log = {"time_ps": np.round((fref + 0.5e-9) * 1e12).astype(int), "gear": np.where(np.arange(rows) >= first, 3, 0),
-           "phase_error": np.array([int(round((words[m - lag] - error[RESTART]) * 1024)) if m >= first else 0
-                                    for m in range(rows)]),
-           "check_fail": np.zeros(rows, int)}
-    if failed_row is not None:
-        log["check_fail"][failed_row] = 1
+    rows = np.arange(fref.size)
+    log = {"time_ps": np.round((fref + 0.5e-9) * 1e12).astype(int),
+           "gear": np.where(rows >= RESTART + lag - 2, 3, 0),
+           "phase_error": np.array([int(round((words[m - lag] - error[RESTART]) * 1024)) if m >= START + lag else 0
+                                    for m in rows]),
+           "check_fail": np.zeros(rows.size, int),
+           "held": (rows < START + lag).astype(int),
+           "restart": (rows == RESTART + lag).astype(int)}
+    for row in failed_rows:
+        log["check_fail"][row] = 1
     return wave, log
 
 
+def figures_of(wave, log, step_at=STEP_AT, cycles=10):
+    return loop.loop_figures(wave, log, VDD, step_at, cycles, ALPHA, RHO, LATENCY, integral_latency=LATENCY)
+
+
 def test_figures_of_a_known_closed_run():
-    wave, log = synthetic_run()
-    figures = loop.loop_figures(wave, log, VDD, STEP_AT, 10, ALPHA, RHO, 2)
-    assert figures["restart"] == RESTART and figures["lag"] == 2
+    figures = figures_of(*synthetic_run())
+    assert figures["restart"] == RESTART and figures["window"].start == START and figures["lag"] == 2
     assert figures["count_errors"] == 0
     assert figures["word_spread_s"] < 1e-12
+    assert figures["landing"] == pytest.approx(LANDING, abs=0.01)
     assert figures["correction_gain"] == pytest.approx(1.0, rel=0.02)
     assert abs(figures["buffer_settling_s"]) < 0.5e-12
 
 
 def test_a_weak_loop_shows_its_gain():
-    wave, log = synthetic_run(gain=0.4)
-    assert loop.loop_figures(wave, log, VDD, STEP_AT, 10, ALPHA, RHO, 2)["correction_gain"] == pytest.approx(0.4, rel=0.05)
+    assert figures_of(*synthetic_run(gain=0.4))["correction_gain"] == pytest.approx(0.4, rel=0.05)
 
 
 def test_a_later_word_is_found_at_its_lag():
-    wave, log = synthetic_run(lag=3)
-    figures = loop.loop_figures(wave, log, VDD, STEP_AT, 9, ALPHA, RHO, 2)
-    assert figures["lag"] == 3 and figures["restart"] == RESTART
+    figures = figures_of(*synthetic_run(lag=6), cycles=8)
+    assert figures["lag"] == 6 and figures["restart"] == RESTART and figures["window"].start == START
 
 
 def test_a_straying_word_shows_its_spread():
-    stray = np.zeros(15)
-    stray[8] = 0.03
-    wave, log = synthetic_run(word_error=stray)
-    spread_s = loop.loop_figures(wave, log, VDD, STEP_AT, 10, ALPHA, RHO, 2)["word_spread_s"]
+    stray = np.zeros(23)
+    stray[START + 5] = 0.03
+    spread_s = figures_of(*synthetic_run(word_error=stray))["word_spread_s"]
     assert spread_s == pytest.approx(0.03 / (FCW * FREF_HZ), rel=0.05)
 
 
-def test_a_failed_count_check_is_a_count_error():
-    wave, log = synthetic_run(failed_row=8)
-    assert loop.loop_figures(wave, log, VDD, STEP_AT, 10, ALPHA, RHO, 2)["count_errors"] == 1
+def test_a_failed_count_check_inside_the_window_is_a_count_error():
+    # rows START + 2 + 1 and START + 2 + 10 hold the checks of the window's first and last cycles
+    assert figures_of(*synthetic_run(failed_rows=[START + 3]))["count_errors"] == 1
+    assert figures_of(*synthetic_run(failed_rows=[START + 12]))["count_errors"] == 1
+    assert figures_of(*synthetic_run(failed_rows=[START + 2, START + 13]))["count_errors"] == 0
 
 
 def test_a_buffer_still_settling_at_the_restart_fails():
-    wave, log = synthetic_run(settling_s=10e-12)
     with pytest.raises(LoopError):
-        loop.loop_figures(wave, log, VDD, STEP_AT, 10, ALPHA, RHO, 2)
+        figures_of(*synthetic_run(settling_s=10e-12))
 
 
 def test_a_noisy_buffer_delay_does_not_read_as_settling():
@@ -226,19 +258,27 @@ def test_a_noisy_buffer_delay_does_not_read_as_settling():
     time = wave["time"]
     jitter = 3e-12 * np.sin(np.arange(time.size) * 0.37)
     wave["v(xtop.ckv)"] = np.interp(time - jitter, time, wave["v(xtop.ckv)"])
-    loop.loop_figures(wave, log, VDD, STEP_AT, 10, ALPHA, RHO, 2)
+    figures_of(wave, log)
 
 
 def test_a_step_too_early_or_a_short_run_fails():
     wave, log = synthetic_run()
     with pytest.raises(LoopError):
-        loop.loop_figures(wave, log, VDD, 1, 10, ALPHA, RHO, 2)
+        figures_of(wave, log, step_at=START + 1)
     with pytest.raises(LoopError):
-        loop.loop_figures(wave, log, VDD, STEP_AT, 13, ALPHA, RHO, 2)
-    # the words of the last cycles are cut off
-    short = {name: values[:-2] for name, values in log.items()}
+        figures_of(wave, log, cycles=15)
+    # the count checks of the last cycles are cut off
+    short = {name: values[:-4] for name, values in log.items()}
     with pytest.raises(LoopError):
-        loop.loop_figures(wave, short, VDD, STEP_AT, 10, ALPHA, RHO, 2)
+        figures_of(wave, short)
+
+
+def test_a_log_without_a_restart_or_a_valid_word_fails():
+    wave, log = synthetic_run()
+    with pytest.raises(LoopError):
+        figures_of(wave, log | {"restart": np.zeros_like(log["restart"])})
+    with pytest.raises(LoopError):
+        figures_of(wave, log | {"held": np.ones_like(log["held"])})
 
 
 # ----------------------------------------------------------------------------

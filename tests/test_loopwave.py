@@ -24,14 +24,14 @@ RHO     = 2 ** -11
 #  A loop with a known answer
 # ----------------------------------------------------------------------------
 
-def closed_loop(gain=1.0, cycles=12, step_at=2, step_s=50e-12, latency=2, start_error=0.0):
+def closed_loop(gain=1.0, cycles=12, step_at=2, step_s=50e-12, latency=2, start_error=0.0, landing=0.0):
     """Reference and oscillator edges of a loop whose frequency follows the designed filter times gain."""
     fref = np.arange(cycles + 1) / FREF_HZ + np.where(np.arange(cycles + 1) >= step_at, step_s, 0.0)
     centre_hz = FCW * FREF_HZ
     error = [start_error]
     frequency = []
     for n in range(cycles):
-        raise_cycles = designed_correction(np.array(error + [0.0] * latency), ALPHA, RHO, latency)[n]
+        raise_cycles = designed_correction(np.array(error + [0.0] * latency), ALPHA, RHO, latency, landing)[n]
         frequency.append(centre_hz + gain * FREF_HZ * raise_cycles)
         advance = frequency[-1] * (fref[n + 1] - fref[n])
         error.append(error[-1] + FCW - advance)
@@ -191,6 +191,15 @@ def test_designed_correction_delays_and_integrates():
     assert designed_correction(error, 0.5, 0.25, 1) == pytest.approx([0.0, 0.0, 0.75, 0.25])
 
 
+def test_designed_correction_lands_inside_a_cycle():
+    # codes of edge 1 land 0.25 into cycle 2; the integral path is two cycles later
+    error = np.array([0.0, 1.0, 0.0, 0.0, 0.0, 0.0])
+    assert designed_correction(error, 1.0, 0.0, 1, 0.25) == pytest.approx([0.0, 0.0, 0.75, 0.25, 0.0, 0.0])
+    assert designed_correction(error, 0.0, 1.0, 1, 0.25, 3) == pytest.approx([0.0, 0.0, 0.0, 0.0, 0.75, 1.0])
+    with pytest.raises(WaveError):
+        designed_correction(error, 1.0, 0.0, 1, 1.0)
+
+
 @pytest.mark.parametrize("gain", [1.0, 0.6, 2.0, -0.5])
 def test_correction_gain_of_a_known_loop(gain):
     fref, ckv, _, _ = closed_loop(gain=gain, cycles=10, step_s=60e-12)
@@ -204,6 +213,16 @@ def test_correction_gain_at_the_wrong_latency_is_off():
     error = phase_error(fref, ckv, FCW, 0)[:-1]
     assert correction_gain(error, cycle_frequency(fref, ckv), ALPHA, RHO, 4, FREF_HZ) == pytest.approx(1.0, rel=0.01)
     assert correction_gain(error, cycle_frequency(fref, ckv), ALPHA, RHO, 2, FREF_HZ) < 0.9
+
+
+def test_correction_gain_at_the_wrong_landing_is_off():
+    fref, ckv, _, _ = closed_loop(gain=1.0, cycles=12, step_s=60e-12, latency=4, landing=0.55)
+    error = phase_error(fref, ckv, FCW, 0)[:-1]
+    frequency = cycle_frequency(fref, ckv)
+    assert correction_gain(error, frequency, ALPHA, RHO, 4, FREF_HZ, 0.55) == pytest.approx(1.0, rel=0.01)
+    assert correction_gain(error, frequency, ALPHA, RHO, 4, FREF_HZ, 0.0) < 0.95
+    assert correction_gain(error, frequency, ALPHA, RHO, 5, FREF_HZ, 0.0) < 0.95
+    assert correction_gain(error, frequency, ALPHA, RHO, 3, FREF_HZ, 0.55) < 0.95
 
 
 def test_correction_gain_needs_a_moving_error_and_equal_lengths():

@@ -70,7 +70,7 @@ module knipl_cosim (
         log_file   = $fopen(log_name, "w");
         if (log_file == 0)
             $fatal(1, "knipl_cosim: cannot open %s", log_name);
-        $fdisplay(log_file, "time_ps gear phase_error pvt acq integrator trk check_fail held locked");
+        $fdisplay(log_file, "time_ps gear phase_error pvt acq integrator trk check_fail held restart locked");
         $display("knipl_cosim: FCW %.6f, preset %0d (%0d %0d %.3f), log %s",
                  fcw / 65536.0, preset_en, preset_pvt, preset_acq, preset_trk / 4096.0, log_name);
     end
@@ -136,14 +136,23 @@ module knipl_cosim (
     //  Log, one line per CKR cycle
     // ------------------------------------------------------------------------
     // Units: phase_error 2^-10 periods, integrator 2^-16 cells, trk cells
-    // switched in. check_fail and held belong to the word of phase_error,
-    // which the logic registers five loop clocks after its capture.
+    // switched in. check_fail, held and restart belong to the word of
+    // phase_error, which the logic registers five loop clocks after its
+    // capture. The restart flag leaves the logic at stage 3, so it is carried
+    // two loop clocks here to meet its word.
+
+    logic restart_s4 = 1'b0, restart_s5 = 1'b0;
+
+    always @(posedge dut.loop_clock) begin
+        restart_s4 <= dut.restart_s3;
+        restart_s5 <= restart_s4;
+    end
 
     always @(posedge ckr) begin
         #1;
-        $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+        $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                   $time, gear, $signed(phase_error), pvt, acq, dut.integrator, $countones(trk),
-                  dut.check_fail_s5, !dut.valid_s5, locked);
+                  dut.check_fail_s5, !dut.valid_s5, restart_s5, locked);
         $fflush(log_file);
     end
 
