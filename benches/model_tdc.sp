@@ -53,10 +53,11 @@ cwfref fref   0      15f                                    $ retimer input and 
 *  TDC and its loads
 * ----------------------------------------------------------------------------
 
-xtdc   fref ckv vdd q87 q86 q85 q84 q83 q82 q81 q80 q79 q78 q77 q76 q75 q74 q73 q72 q71 q70 q69 q68
-+ q67 q66 q65 q64 q63 q62 q61 q60 q59 q58 q57 q56 q55 q54 q53 q52 q51 q50 q49 q48 q47 q46 q45 q44
-+ q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20
-+ q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 tdc
+xtdc   fref ckv vdd q95 q94 q93 q92 q91 q90 q89 q88 q87 q86 q85 q84 q83 q82 q81 q80 q79 q78 q77 q76
++ q75 q74 q73 q72 q71 q70 q69 q68 q67 q66 q65 q64 q63 q62 q61 q60 q59 q58 q57 q56 q55 q54 q53 q52
++ q51 q50 q49 q48 q47 q46 q45 q44 q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q29 q28
++ q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2
++ q1 q0 vdd 0 tdc
 
 * standard-cell input and wire on every level
 cq0   q0   0 5f
@@ -147,6 +148,14 @@ cq84  q84  0 5f
 cq85  q85  0 5f
 cq86  q86  0 5f
 cq87  q87  0 5f
+cq88  q88  0 5f
+cq89  q89  0 5f
+cq90  q90  0 5f
+cq91  q91  0 5f
+cq92  q92  0 5f
+cq93  q93  0 5f
+cq94  q94  0 5f
+cq95  q95  0 5f
 
 * ----------------------------------------------------------------------------
 *  Run
@@ -162,7 +171,7 @@ save v(fref) v(ckv) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 + v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53)
 + v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63) v(q64) v(q65) v(q66) v(q67)
 + v(q68) v(q69) v(q70) v(q71) v(q72) v(q73) v(q74) v(q75) v(q76) v(q77) v(q78) v(q79) v(q80) v(q81)
-+ v(q82) v(q83) v(q84) v(q85) v(q86) v(q87)
++ v(q82) v(q83) v(q84) v(q85) v(q86) v(q87) v(q88) v(q89) v(q90) v(q91) v(q92) v(q93) v(q94) v(q95)
 tran 10p $&stop_time
 wrdata tdc.txt v(fref) v(ckv) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
 + v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23)
@@ -170,7 +179,8 @@ wrdata tdc.txt v(fref) v(ckv) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v
 + v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51)
 + v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63) v(q64) v(q65)
 + v(q66) v(q67) v(q68) v(q69) v(q70) v(q71) v(q72) v(q73) v(q74) v(q75) v(q76) v(q77) v(q78) v(q79)
-+ v(q80) v(q81) v(q82) v(q83) v(q84) v(q85) v(q86) v(q87)
++ v(q80) v(q81) v(q82) v(q83) v(q84) v(q85) v(q86) v(q87) v(q88) v(q89) v(q90) v(q91) v(q92) v(q93)
++ v(q94) v(q95)
 .endc
 
 .end
