@@ -491,13 +491,18 @@ def read_cosim_log(path):
     for column in ("time_ps", "gear", "phase_error", "check_fail", "held", "restart"):
         if column not in names:
             raise LoopError(f"{path}: no column {column}")
+    # Icarus prints x or z for a value still unknown as the logic leaves reset. Such a row is kept, marked
+    # unknown, and a tracking row that is unknown fails the run.
+    if any(len(line) != len(names) for line in lines[1:]):
+        raise LoopError(f"{path}: rows do not match the header")
+    unknown = np.array([[word.lower() in ("x", "z") for word in line] for line in lines[1:]])
     try:
-        rows = np.array([[int(word) for word in line] for line in lines[1:]])
+        rows = np.array([[0 if word.lower() in ("x", "z") else int(word) for word in line] for line in lines[1:]])
     except ValueError as error:
         raise LoopError(f"{path}: unreadable line ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise LoopError(f"{path}: rows do not match the header")
-    return {name: rows[:, column] for column, name in enumerate(names)}
+    log = {name: rows[:, column] for column, name in enumerate(names)}
+    log["unknown"] = np.any(unknown, axis=1)
+    return log
 
 
 def tracking_words(log, fref):
@@ -512,6 +517,8 @@ def tracking_words(log, fref):
     if edge < 0:
         raise LoopError("the logic's first tracking row lies before the first FREF edge")
     rows = slice(first, None)
+    if np.any(log["unknown"][rows]):
+        raise LoopError(f"the logic logged an unknown value in tracking, row {first + np.argmax(log['unknown'][rows])}")
     held = log["held"][rows].astype(bool)
     restarts = np.nonzero(log["restart"][rows])[0]
     if restarts.size == 0:

@@ -157,6 +157,20 @@ def test_reading_the_log():
     assert list(log["check_fail"]) == [0, 1]
 
 
+def test_unknown_values_before_tracking_are_kept_and_in_tracking_fail(tmp_path):
+    path = tmp_path / "cosim.log"
+    path.write_text((CASES / "loop_cosim_good.log").read_text() + "45000 3 x 11 41 600200 10 0 0 0 0\n")
+    log = loop.read_cosim_log(path)
+    assert list(log["unknown"]) == [False, False, True]
+    wave, log = synthetic_run()
+    log["unknown"] = np.zeros(log["gear"].size, bool)
+    log["unknown"][0] = True
+    figures_of(wave, log)
+    log["unknown"][START + 5] = True
+    with pytest.raises(LoopError):
+        figures_of(wave, log)
+
+
 @pytest.mark.parametrize("name", ["loop_cosim_garbled.log", "loop_cosim_no_word.log", "absent.log"])
 def test_bad_logs_fail(name):
     with pytest.raises(LoopError):
@@ -204,7 +218,8 @@ def synthetic_run(gain=1.0, lag=2, word_error=None, failed_rows=(), settling_s=0
                                     for m in rows]),
            "check_fail": np.zeros(rows.size, int),
            "held": (rows < START + lag).astype(int),
-           "restart": (rows == RESTART + lag).astype(int)}
+           "restart": (rows == RESTART + lag).astype(int),
+           "unknown": np.zeros(rows.size, bool)}
     for row in failed_rows:
         log["check_fail"][row] = 1
     return wave, log
