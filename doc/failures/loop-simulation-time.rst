@@ -31,3 +31,10 @@ point, so neither bench reaches its 25-minute budget until the TDC's device
 count falls. A settling run at a 50 ps maximum step took as long, because
 the blocks' own edges set the steps, and it let the transistor ckv_buf time
 its sine input with 2.4 ps of scatter, so the step stays at 25 ps.
+
+With the pipelined logic and the 96-level TDC (partial grid of the tdc
+branch) the loop bench at tt took 64.9 CPU minutes and 66 minutes of wall
+time on a loaded machine: 1.2 and twice 1.6 for the sweeps, 5.6 for the
+check, and 54.6 for the closed run of 38 reference cycles. The logic's
+warm-up after a preset start (loop-preset-warmup.rst) takes 20 of them
+before the window begins, so the bench's time-out is now 90 minutes.
