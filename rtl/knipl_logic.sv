@@ -153,7 +153,8 @@ module knipl_logic #(
     logic               handoff_pending, handoff_waiting, restart_taken, ready;
     logic [17:0]        terms;
     logic signed [26:0] gain_period;
-    logic [26:0]        advance, retreat, restart_edge;
+    logic [26:0]        advance, retreat;
+    logic [27:0]        restart_back;
     logic [2:0]         restart_wraps;
     logic [89:0]        check_bounds;
 
@@ -172,7 +173,7 @@ module knipl_logic #(
         .gain_period     (gain_period),
         .advance         (advance),
         .retreat         (retreat),
-        .restart_edge    (restart_edge),
+        .restart_back    (restart_back),
         .restart_wraps   (restart_wraps),
         .check_bounds    (check_bounds),
         .ready           (ready)
@@ -195,7 +196,7 @@ module knipl_logic #(
         .reciprocal      (reciprocal_used),
         .advance         (advance),
         .retreat         (retreat),
-        .restart_edge    (restart_edge),
+        .restart_back    (restart_back),
         .restart_wraps   (restart_wraps),
         .check_bounds    (check_bounds),
         .terms           (terms),

@@ -25,7 +25,7 @@ module normaliser #(
     output logic signed [26:0] gain_period, // G P, 2^-16 cells or codes
     output logic [26:0] advance,            // frac(FCW) P, steps with 20 fraction bits
     output logic [26:0] retreat,            // P - frac(FCW) P
-    output logic [26:0] restart_edge,       // 6 frac(FCW) P modulo P
+    output logic [27:0] restart_back,       // -(6 frac(FCW) P modulo P)
     output logic [2:0]  restart_wraps,      // floor(6 frac(FCW) P / P)
     output logic [89:0] check_bounds,       // m P - frac(FCW) P, m = -2 to 3, 1/16 steps, 15 bits each
     output logic        ready               // the terms belong to the present gear
@@ -192,7 +192,7 @@ module normaliser #(
             gain_period   <= '0;
             advance       <= '0;
             retreat       <= '0;
-            restart_edge  <= '0;
+            restart_back  <= '0;
             restart_wraps <= '0;
             check_bounds  <= '0;
             alpha_used    <= '0;
@@ -213,7 +213,7 @@ module normaliser #(
                                + applied(term_3, period_q[15:4]);
                 advance       <= advance_next;
                 retreat       <= period_wide - advance_next;
-                restart_edge  <= six_advance_mod;
+                restart_back  <= 28'(-{1'b0, six_advance_mod});
                 restart_wraps <= six_wraps;
                 check_bounds  <= bounds_next;
             end

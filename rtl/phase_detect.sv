@@ -14,7 +14,7 @@ module phase_detect #(
     // constants from the normaliser
     input  logic [26:0]        advance,         // frac(FCW) P, steps with 20 fraction bits
     input  logic [26:0]        retreat,         // P - frac(FCW) P
-    input  logic [26:0]        restart_edge,    // 6 frac(FCW) P modulo P, the same units
+    input  logic [27:0]        restart_back,    // -(6 frac(FCW) P modulo P), the same units
     input  logic [2:0]         restart_wraps,   // the periods taken off it
     input  logic [89:0]        check_bounds,    // m P - frac(FCW) P for m = -2 to 3, 1/16 steps, 15 bits each
     input  logic [17:0]        terms,           // proportional gain of the gear
@@ -309,7 +309,7 @@ module phase_detect #(
             else if (stale_left != 3'd0)
                 stale_left <= stale_left - 3'd1;
             restart_load  <= restart_now;
-            restart_start <= {rise_s2, 16'b0} - {1'b0, restart_edge};
+            restart_start <= {rise_s2 + restart_back[27:16], restart_back[15:0]};
             restart_count <= count_s2;
 
             mode_s3       <= restart_taken ? mode_next : mode_now;
@@ -334,7 +334,6 @@ module phase_detect #(
 
     logic signed [21:0] low_product, high_product;
     logic signed [6:0]  whole_s3, whole_s4;
-    logic signed [25:0] fraction_s4;
     logic [2:0]         mode_s4;
     logic               valid_s4, handoff_s4, check_fail_s4;
 
@@ -344,14 +343,25 @@ module phase_detect #(
         whole_s3     <= whole_s2;
     end
 
-    // 1/16 steps times 2^17 / P is the fraction in 2^-21 periods
+    // 1/16 steps times 2^17 / P is the fraction in 2^-21 periods, and its
+    // 2^-16 periods are 2 high + floor(low / 32) exactly. The sum is split
+    // at bit 11 with the carry registered, because a 22-bit add here was
+    // mapped as a ripple chain longer than the period.
+    logic signed [21:0] high_term, low_term;
+    logic [10:0]        fraction_low_s4, fraction_high_s4;
+    logic               fraction_carry_s4;
+
+    assign high_term = high_product <<< 1;
+    assign low_term  = low_product >>> 5;
+
     always_ff @(posedge clk) begin
-        fraction_s4 <= (26'(high_product) <<< 6) + 26'(low_product);
-        whole_s4    <= whole_s3;
+        {fraction_carry_s4, fraction_low_s4} <= {1'b0, high_term[10:0]} + {1'b0, low_term[10:0]};
+        fraction_high_s4                     <= high_term[21:11] + low_term[21:11];
+        whole_s4                             <= whole_s3;
     end
 
     logic signed [21:0] phe_s4;
-    assign phe_s4 = $signed({whole_s4[5:0], 16'b0}) + 22'(fraction_s4 >>> 5);
+    assign phe_s4 = {fraction_high_s4 + {whole_s4[5:0], 5'b0} + 11'(fraction_carry_s4), fraction_low_s4};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

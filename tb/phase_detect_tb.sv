@@ -13,7 +13,8 @@ module phase_detect_tb;
     logic               rst_n = 1'b0;
     logic [20:0]        fcw;
     logic [15:0]        period, reciprocal;
-    logic [26:0]        advance, retreat, restart_edge;
+    logic [26:0]        advance, retreat;
+    logic [27:0]        restart_back;
     logic [2:0]         restart_wraps;
     logic [89:0]        check_bounds;
     logic [17:0]        terms;
@@ -37,7 +38,7 @@ module phase_detect_tb;
         .clk (clk), .rst_n (rst_n), .mode (mode_now), .alpha (8'd11), .n_trk (16'd34944),
         .reciprocal (reciprocal), .period (period), .fcw_fraction (fcw[15:0]),
         .terms (terms), .gain_period (gain_period), .advance (advance), .retreat (retreat),
-        .restart_edge (restart_edge),
+        .restart_back (restart_back),
         .restart_wraps (restart_wraps), .check_bounds (check_bounds), .ready (ready)
     );
 
