@@ -218,7 +218,9 @@ module loop_filter #(
     logic signed [26:0] x_held;
     logic               fresh;
 
-    assign fresh = valid_s3 && index_s3 == 3'd7;
+    // A valid word is never a restart or a stale word (index 7), so the
+    // index is left out of this select on the proportional path.
+    assign fresh = valid_s3;
 
     always_comb begin
         case (mode_s3)

@@ -41,18 +41,30 @@ module sequencer (
     assign handoff_waiting = pending;
     assign mode_target     = pending ? mode_next : mode_now;
 
+    // The gear output is registered beside mode_now, because the bank
+    // drivers take it 2 ns after the clock.
+    logic [2:0] mode_now_d;
     always_comb begin
-        case (mode_now)
-            MODE_PVT:           gear = 2'd1;
-            MODE_ACQ, MODE_CAL: gear = 2'd2;
-            MODE_TRK:           gear = 2'd3;
-            default:            gear = 2'd0;
-        endcase
+        mode_now_d = mode_now;
+        if (restart_taken)
+            mode_now_d = mode_next;
+        if (override && (mode_now != MODE_MANUAL || restart_taken))
+            mode_now_d = MODE_MANUAL;
     end
+
+    function automatic logic [1:0] gear_of(input logic [2:0] mode);
+        case (mode)
+            MODE_PVT:           return 2'd1;
+            MODE_ACQ, MODE_CAL: return 2'd2;
+            MODE_TRK:           return 2'd3;
+            default:            return 2'd0;
+        endcase
+    endfunction
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             mode_now   <= MODE_IDLE;
+            gear       <= 2'd0;
             mode_next  <= MODE_IDLE;
             pending    <= 1'b0;
             calibrated <= 1'b0;
@@ -61,10 +73,11 @@ module sequencer (
             requested  <= 1'b0;
         end else begin
             requested <= 1'b0;
+            mode_now  <= mode_now_d;
+            gear      <= gear_of(mode_now_d);
 
             // handoff taken by a word
             if (restart_taken) begin
-                mode_now <= mode_next;
                 pending  <= 1'b0;
                 dwell    <= 8'd1;
                 if (mode_now == MODE_IDLE && mode_next == MODE_TRK)
@@ -78,10 +91,8 @@ module sequencer (
 
             // next gear
             if (override) begin
-                if (mode_now != MODE_MANUAL || restart_taken) begin
-                    mode_now <= MODE_MANUAL;
-                    pending  <= 1'b0;
-                end
+                if (mode_now != MODE_MANUAL || restart_taken)
+                    pending <= 1'b0;
             end else if (mode_now == MODE_MANUAL && !pending) begin
                 mode_next <= MODE_PVT;
                 pending   <= 1'b1;
