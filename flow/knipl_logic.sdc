@@ -76,7 +76,8 @@ foreach synchroniser {u_loop_reset.synced_reg u_fref_reset.synced_reg u_ckv32_re
 set normaliser_inputs [get_cells -quiet {u_normaliser.alpha_q*_reg u_normaliser.n_q*_reg \
     u_normaliser.reciprocal_q*_reg u_normaliser.period_q*_reg u_normaliser.fraction_q*_reg}]
 set normaliser_results [get_cells -quiet {u_normaliser.advance*_reg u_normaliser.check_bounds*_reg \
-    u_normaliser.gain_period*_reg u_normaliser.restart_back*_reg u_normaliser.restart_wraps*_reg \
+    u_normaliser.gain_period*_reg u_normaliser.restart_back*_reg u_normaliser.restart_forward*_reg \
+    u_normaliser.restart_wraps*_reg \
     u_normaliser.retreat*_reg u_normaliser.terms*_reg}]
 if {[llength $normaliser_inputs] == 0 || [llength $normaliser_results] == 0} {
     error "the normaliser's registers were not found in the netlist"

@@ -154,7 +154,7 @@ module knipl_logic #(
     logic [17:0]        terms;
     logic signed [26:0] gain_period;
     logic [26:0]        advance, retreat;
-    logic [27:0]        restart_back;
+    logic [27:0]        restart_back, restart_forward;
     logic [2:0]         restart_wraps;
     logic [89:0]        check_bounds;
 
@@ -174,6 +174,7 @@ module knipl_logic #(
         .advance         (advance),
         .retreat         (retreat),
         .restart_back    (restart_back),
+        .restart_forward (restart_forward),
         .restart_wraps   (restart_wraps),
         .check_bounds    (check_bounds),
         .ready           (ready)
@@ -186,6 +187,7 @@ module knipl_logic #(
     logic [2:0]         mode_s3, index_s3, mode_s5;
     logic               restart_s3, valid_s3, handoff_s3, check_fail_s3;
     logic signed [21:0] phe_s5;
+    logic [15:0]        phase_error_s5;
     logic               valid_s5, handoff_s5, check_fail_s5;
 
     phase_detect #(.STEPS(STEPS)) u_phase (
@@ -197,6 +199,7 @@ module knipl_logic #(
         .advance         (advance),
         .retreat         (retreat),
         .restart_back    (restart_back),
+        .restart_forward (restart_forward),
         .restart_wraps   (restart_wraps),
         .check_bounds    (check_bounds),
         .terms           (terms),
@@ -222,6 +225,7 @@ module knipl_logic #(
         .handoff_s3      (handoff_s3),
         .check_fail_s3   (check_fail_s3),
         .phe_s5          (phe_s5),
+        .phase_error_s5  (phase_error_s5),
         .mode_s5         (mode_s5),
         .valid_s5        (valid_s5),
         .handoff_s5      (handoff_s5),
@@ -368,7 +372,7 @@ module knipl_logic #(
     assign acq = acq_code;
     assign trk = trk_cells;
 
-    assign phase_error = valid_s5 ? phe_s5[21:6] : 16'd0;
+    assign phase_error = phase_error_s5;
 
     assign loop_status = {trk_count, acq_code, pvt_code,
                           mode_now == MODE_MANUAL, cal_failed, cal_ok, en, locked, mode_now};

@@ -198,12 +198,25 @@ module loop_filter #(
     end
 
     logic [27:0] whole_sum_s3, whole_carry_s3;
+    logic signed [26:0] x_next, proportional_next;
+
+    sum_of_three u_x (
+        .a   (28'(base_s2)),
+        .b   (rise_sum_s2),
+        .c   (rise_carry_s2),
+        .sum (x_next)
+    );
+
+    sum_of_three u_proportional (
+        .a   (28'(proportional_s2)),
+        .b   (rise_sum_s2),
+        .c   (rise_carry_s2),
+        .sum (proportional_next)
+    );
+
     always_ff @(posedge clk) begin
-        logic [55:0] x_level, p_level;
-        x_level = compress(28'(base_s2), rise_sum_s2, rise_carry_s2);
-        p_level = compress(28'(proportional_s2), rise_sum_s2, rise_carry_s2);
-        x_s3            <= 27'(x_level[55:28] + x_level[27:0]);
-        proportional_s3 <= 27'(p_level[55:28] + p_level[27:0]);
+        x_s3            <= x_next;
+        proportional_s3 <= proportional_next;
         whole_sum_s3    <= whole_sum;
         whole_carry_s3  <= whole_carry;
     end
@@ -449,5 +462,26 @@ module loop_filter #(
             end
         end
     end
+
+endmodule
+
+// ============================================================================
+//  Three-operand sum
+// ============================================================================
+// A module of its own, so that ABC maps it for speed rather than relaxing
+// it towards the filter's longest path.
+
+module sum_of_three (
+    input  logic [27:0]        a,
+    input  logic [27:0]        b,
+    input  logic [27:0]        c,
+    output logic signed [26:0] sum
+);
+
+    logic [27:0] partial, carry;
+
+    assign partial = a ^ b ^ c;
+    assign carry   = {(a[26:0] & b[26:0]) | (a[26:0] & c[26:0]) | (b[26:0] & c[26:0]), 1'b0};
+    assign sum     = 27'(partial + carry);
 
 endmodule

@@ -26,6 +26,7 @@ module normaliser #(
     output logic [26:0] advance,            // frac(FCW) P, steps with 20 fraction bits
     output logic [26:0] retreat,            // P - frac(FCW) P
     output logic [27:0] restart_back,       // -(6 frac(FCW) P modulo P)
+    output logic [27:0] restart_forward,    // P - (6 frac(FCW) P modulo P)
     output logic [2:0]  restart_wraps,      // floor(6 frac(FCW) P / P)
     output logic [89:0] check_bounds,       // m P - frac(FCW) P, m = -2 to 3, 1/16 steps, 15 bits each
     output logic        ready               // the terms belong to the present gear
@@ -193,6 +194,7 @@ module normaliser #(
             advance       <= '0;
             retreat       <= '0;
             restart_back  <= '0;
+            restart_forward <= '0;
             restart_wraps <= '0;
             check_bounds  <= '0;
             alpha_used    <= '0;
@@ -214,6 +216,7 @@ module normaliser #(
                 advance       <= advance_next;
                 retreat       <= period_wide - advance_next;
                 restart_back  <= 28'(-{1'b0, six_advance_mod});
+                restart_forward <= {1'b0, period_wide} - {1'b0, six_advance_mod};
                 restart_wraps <= six_wraps;
                 check_bounds  <= bounds_next;
             end

@@ -15,6 +15,7 @@ module phase_detect #(
     input  logic [26:0]        advance,         // frac(FCW) P, steps with 20 fraction bits
     input  logic [26:0]        retreat,         // P - frac(FCW) P
     input  logic [27:0]        restart_back,    // -(6 frac(FCW) P modulo P), the same units
+    input  logic [27:0]        restart_forward, // P less that
     input  logic [2:0]         restart_wraps,   // the periods taken off it
     input  logic [89:0]        check_bounds,    // m P - frac(FCW) P for m = -2 to 3, 1/16 steps, 15 bits each
     input  logic [17:0]        terms,           // proportional gain of the gear
@@ -50,6 +51,7 @@ module phase_detect #(
     output logic               check_fail_s3,
     // stage 5
     output logic signed [21:0] phe_s5,          // 6.16 periods
+    output logic [15:0]        phase_error_s5,  // 6.10 periods, zero unless valid
     output logic [2:0]         mode_s5,
     output logic               valid_s5,
     output logic               handoff_s5,
@@ -78,20 +80,22 @@ module phase_detect #(
 
     logic [26:0] reference_edge;        // steps, 20 fraction bits
     logic [5:0]  reference_count;
-    logic [26:0] period_wide;
-    logic [27:0] earlier, later, beyond;
+    logic [26:0] period_wide, stepped;
     logic        passes;
 
-    // the three sums side by side, the edge passes FREF when it is at most the advance
     assign period_wide = {period[14:0], 12'b0};         // steps with 20 fraction bits
-    assign earlier     = {1'b0, reference_edge} - {1'b0, advance};
-    assign later       = {1'b0, reference_edge} + {1'b0, retreat};
-    assign beyond      = {1'b0, advance} - {1'b0, reference_edge};
-    assign passes      = !beyond[27];
+
+    reference_step u_step (
+        .reference_edge (reference_edge),
+        .advance        (advance),
+        .retreat        (retreat),
+        .stepped        (stepped),
+        .passes         (passes)
+    );
 
     // restart word, its rise less six advances and its count
     logic        restart_load;
-    logic [27:0] restart_start;
+    logic [27:0] restart_start, restart_later;
     logic [5:0]  restart_count;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -100,18 +104,15 @@ module phase_detect #(
             reference_count <= '0;
         end else if (restart_load) begin
             if (restart_start[27] || restart_start == '0) begin
-                reference_edge  <= 27'(restart_start + {1'b0, period_wide});
+                reference_edge  <= restart_later[26:0];
                 reference_count <= restart_count + 6'(6 * fcw[20:16]) + 6'(restart_wraps) + 6'd1;
             end else begin
                 reference_edge  <= restart_start[26:0];
                 reference_count <= restart_count + 6'(6 * fcw[20:16]) + 6'(restart_wraps);
             end
-        end else if (passes) begin
-            reference_edge  <= later[26:0];
-            reference_count <= reference_count + {1'b0, fcw[20:16]} + 6'd1;
         end else begin
-            reference_edge  <= earlier[26:0];
-            reference_count <= reference_count + {1'b0, fcw[20:16]};
+            reference_edge  <= stepped;
+            reference_count <= reference_count + {1'b0, fcw[20:16]} + 6'(passes);
         end
     end
 
@@ -168,15 +169,20 @@ module phase_detect #(
     logic [5:0]  count_c, count_1;
     logic        up_c;
 
-    logic [27:0] other_sum, other_carry, period_operand;
-    assign period_operand = up_a ? 28'(gain_period) : ~28'(gain_period);
-    assign other_sum      = sum_a ^ carry_a ^ period_operand;
-    assign other_carry    = {(sum_a[26:0] & carry_a[26:0]) | (sum_a[26:0] & period_operand[26:0])
-                             | (carry_a[26:0] & period_operand[26:0]), !up_a};
+    logic signed [26:0] gain_sum, gain_sum_other;
+
+    gain_sums u_sums (
+        .sum_a          (sum_a),
+        .carry_a        (carry_a),
+        .up_a           (up_a),
+        .gain_period    (gain_period),
+        .gain_sum       (gain_sum),
+        .gain_sum_other (gain_sum_other)
+    );
 
     always_ff @(posedge clk) begin
-        edge_gain       <= 27'(sum_a + carry_a);
-        edge_gain_other <= 27'(other_sum + other_carry);
+        edge_gain       <= gain_sum;
+        edge_gain_other <= gain_sum_other;
         edge_c          <= edge_a;
         count_c         <= count_a;
         up_c            <= up_a;
@@ -294,6 +300,7 @@ module phase_detect #(
             stale_left    <= '0;
             restart_load  <= 1'b0;
             restart_start <= '0;
+            restart_later <= '0;
             restart_count <= '0;
             mode_s3       <= MODE_IDLE;
             restart_s3    <= 1'b0;
@@ -310,6 +317,7 @@ module phase_detect #(
                 stale_left <= stale_left - 3'd1;
             restart_load  <= restart_now;
             restart_start <= {rise_s2 + restart_back[27:16], restart_back[15:0]};
+            restart_later <= {rise_s2 + restart_forward[27:16], restart_forward[15:0]};
             restart_count <= count_s2;
 
             mode_s3       <= restart_taken ? mode_next : mode_now;
@@ -337,9 +345,18 @@ module phase_detect #(
     logic [2:0]         mode_s4;
     logic               valid_s4, handoff_s4, check_fail_s4;
 
+    logic signed [21:0] low_next, high_next;
+
+    fraction_products u_products (
+        .distance     (distance_s2),
+        .reciprocal   (reciprocal),
+        .low_product  (low_next),
+        .high_product (high_next)
+    );
+
     always_ff @(posedge clk) begin
-        low_product  <= 22'(distance_s2) * $signed({1'b0, reciprocal[9:4]});
-        high_product <= 22'(distance_s2) * $signed({1'b0, reciprocal[15:10]});
+        low_product  <= low_next;
+        high_product <= high_next;
         whole_s3     <= whole_s2;
     end
 
@@ -370,6 +387,7 @@ module phase_detect #(
             handoff_s4    <= 1'b0;
             check_fail_s4 <= 1'b0;
             phe_s5        <= '0;
+            phase_error_s5 <= '0;
             mode_s5       <= MODE_IDLE;
             valid_s5      <= 1'b0;
             handoff_s5    <= 1'b0;
@@ -380,11 +398,77 @@ module phase_detect #(
             handoff_s4    <= handoff_s3;
             check_fail_s4 <= check_fail_s3;
             phe_s5        <= (mode_s4 == MODE_TRK) ? 22'($signed(phe_s4[15:0])) : phe_s4;
+            phase_error_s5 <= !valid_s4         ? 16'd0
+                            : (mode_s4 == MODE_TRK) ? 16'($signed(phe_s4[15:6]))
+                            :                     phe_s4[21:6];
             mode_s5       <= mode_s4;
             valid_s5      <= valid_s4;
             handoff_s5    <= handoff_s4;
             check_fail_s5 <= check_fail_s4;
         end
     end
+
+endmodule
+
+// ============================================================================
+//  Helpers mapped on their own
+// ============================================================================
+// ABC recovers area on every path of a module up to that module's longest
+// path, and in phase_detect that relaxed these adds and products into ripple
+// chains longer than the period. As modules of their own they are mapped for
+// speed.
+
+// The reference edge a word on, the edge passing FREF when it is at most the
+// advance.
+module reference_step (
+    input  logic [26:0] reference_edge,
+    input  logic [26:0] advance,
+    input  logic [26:0] retreat,
+    output logic [26:0] stepped,
+    output logic        passes
+);
+
+    logic [27:0] earlier, later, beyond;
+
+    assign earlier = {1'b0, reference_edge} - {1'b0, advance};
+    assign later   = {1'b0, reference_edge} + {1'b0, retreat};
+    assign beyond  = {1'b0, advance} - {1'b0, reference_edge};
+    assign passes  = !beyond[27];
+    assign stepped = passes ? later[26:0] : earlier[26:0];
+
+endmodule
+
+// The phase distance times both halves of the reciprocal.
+module fraction_products (
+    input  logic signed [13:0] distance,
+    input  logic [15:0]        reciprocal,
+    output logic signed [21:0] low_product,
+    output logic signed [21:0] high_product
+);
+
+    assign low_product  = 22'(distance) * $signed({1'b0, reciprocal[9:4]});
+    assign high_product = 22'(distance) * $signed({1'b0, reciprocal[15:10]});
+
+endmodule
+
+// The registered carry-save product added up, and the same for the edge one
+// period later or earlier.
+module gain_sums (
+    input  logic [27:0]        sum_a,
+    input  logic [27:0]        carry_a,
+    input  logic               up_a,
+    input  logic signed [26:0] gain_period,
+    output logic signed [26:0] gain_sum,
+    output logic signed [26:0] gain_sum_other
+);
+
+    logic [27:0] other_sum, other_carry, period_operand;
+
+    assign period_operand = up_a ? 28'(gain_period) : ~28'(gain_period);
+    assign other_sum      = sum_a ^ carry_a ^ period_operand;
+    assign other_carry    = {(sum_a[26:0] & carry_a[26:0]) | (sum_a[26:0] & period_operand[26:0])
+                             | (carry_a[26:0] & period_operand[26:0]), !up_a};
+    assign gain_sum       = 27'(sum_a + carry_a);
+    assign gain_sum_other = 27'(other_sum + other_carry);
 
 endmodule

@@ -14,7 +14,7 @@ module phase_detect_tb;
     logic [20:0]        fcw;
     logic [15:0]        period, reciprocal;
     logic [26:0]        advance, retreat;
-    logic [27:0]        restart_back;
+    logic [27:0]        restart_back, restart_forward;
     logic [2:0]         restart_wraps;
     logic [89:0]        check_bounds;
     logic [17:0]        terms;
@@ -32,13 +32,14 @@ module phase_detect_tb;
     logic [2:0]         mode_s3, index_s3, mode_s5;
     logic               restart_s3, valid_s3, handoff_s3, check_fail_s3;
     logic signed [21:0] phe_s5;
+    logic [15:0]        phase_error_s5;
     logic               valid_s5, handoff_s5, check_fail_s5;
 
     normaliser u_normaliser (
         .clk (clk), .rst_n (rst_n), .mode (mode_now), .alpha (8'd11), .n_trk (16'd34944),
         .reciprocal (reciprocal), .period (period), .fcw_fraction (fcw[15:0]),
         .terms (terms), .gain_period (gain_period), .advance (advance), .retreat (retreat),
-        .restart_back (restart_back),
+        .restart_back (restart_back), .restart_forward (restart_forward),
         .restart_wraps (restart_wraps), .check_bounds (check_bounds), .ready (ready)
     );
 
