@@ -59,6 +59,18 @@ module dsm2 #(
     logic [4:0] count_next;
     assign count_next = candidate[both[13:12]];
 
+    // Cell k is on when whole - carry2 + j > k. The comparisons of the
+    // integer with each index are made beside the fraction sum, which then
+    // only picks among them, to keep the thermometer decode off the path.
+    logic [CELLS+2:0] greater;          // greater[i + 2] = whole > i
+    logic [CELLS-1:0] cells_next;
+    always_comb begin
+        for (int i = -2; i <= CELLS; i++)
+            greater[i+2] = whole > 11'(i);
+        for (int k = 0; k < CELLS; k++)
+            cells_next[k] = greater[k + 2 + int'(carry2) - int'(both[13:12])];
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sum1   <= 12'h800;
@@ -84,8 +96,7 @@ module dsm2 #(
                 cells[k] <= (5'(k) < start);
         end else if (!hold) begin
             count <= count_next;
-            for (int k = 0; k < CELLS; k++)
-                cells[k] <= (5'(k) < count_next);
+            cells <= cells_next;
         end
     end
 
