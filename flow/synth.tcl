@@ -18,6 +18,7 @@ set period  [setting TIMING_PERIOD 5.0]            ;# ABC's delay target, ns
 set arith   [setting TIMING_ARITH  kogge_stone]    ;# kogge_stone, booth or ripple
 set mapper  [setting TIMING_ABC    flow]           ;# flow (stock speed script) or yosys
 set keep    [setting TIMING_KEEP   0]              ;# 1 keeps the submodules apart
+set gating  [setting TIMING_GATING 1]              ;# 1 gates the clock of enabled registers
 set top     knipl_logic
 
 if {$liberty eq ""} {
@@ -66,6 +67,14 @@ opt -purge
 set dont_use {}
 foreach pattern {*probe* *lpflow*} {
     lappend dont_use -dont_use sky130_fd_sc_hd__$pattern
+}
+
+# Registers that share an enable of at least 8 flip-flops take their clock
+# from a latch clock gate, so that they draw no clock power while they hold.
+# The register file is left out, because its write data would then reach
+# the flip-flops without the enable multiplexer that holds them past FREF.
+if {$gating} {
+    clockgate -pos sky130_fd_sc_hd__dlclkp_1 GATE:CLK:GCLK -min_net_size 8 * {regs$*} %d
 }
 
 dfflibmap -liberty $liberty {*}$dont_use
