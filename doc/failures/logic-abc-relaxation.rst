@@ -17,3 +17,13 @@ from its input captures to the next registers, and gives &nf a delay target
 of 5 ns, half the period because ABC's delay model has no wire load. The RTL
 writes its multi-operand sums as carry-save trees that end in one
 two-operand add, which Yosys maps with Kogge-Stone carries.
+
+With every module mapped apart, the same relaxation still acted inside a
+module. The reference edge step, the sum of the edge gain product and the
+filter's three-operand sums were each a two-operand add after at most one
+carry-save level, yet took about 10 ns at ss, because ABC relaxed them to the
+longest path of their module (the fraction products in phase_detect). The same
+27-bit add, mapped alone, took 4.5 ns. A lower delay target for &nf (4 ns for
+5 ns) changed neither the cell count nor the slack. These adds are now small
+modules of their own in phase_detect.sv and loop_filter.sv, which ABC maps at
+their own best delay.

@@ -27,3 +27,32 @@ saturation and limits) takes up to 16.5 ns in an OpenSTA query from and to
 the integrator registers of the --keep netlist, where ABC mapped it within the
 filter's 20 ns. A register cannot cut that loop
 without changing it, so it must be restructured rather than pipelined.
+
+Closure
+-------
+
+The pipeline of branch logic cut the chain to about one adder a stage, with a
+proportional latency of 4 and an integral latency of 9 reference cycles.
+make timing at commit 6e7d342 then left -1.909 ns at ss in two paths of the
+phase detector: the 26-bit sum of the two fraction products (11.69 ns) and
+the restart edge, a 28-bit subtraction of the committed restart constant from
+the restart word's rise (11.31 ns). Both were mapped as ripple chains.
+
+The changes that closed setup keep every latency of the loop:
+
+- the fraction sum is split at bit 11 of the phase error with its carry
+  registered, and the carry and the whole periods are added in the next
+  stage, where only an 11-bit add was before;
+- the normaliser commits the restart constant negated, and with one period
+  added, so that the restart word's edge and its wrapped value are 12-bit
+  adds on the rise and the wrap is a choice between registers;
+- the gear and phase_error outputs come straight from registers, since the
+  decode and the valid gating after them left them late for the 2 ns output
+  budget;
+- the reference edge step, the sums of the edge gain, the fraction products
+  and the filter's three-operand sums are modules of their own, so that ABC
+  maps them for speed (logic-abc-relaxation.rst).
+
+The bit-exact behaviour was checked by the unit benches (make tb), whose
+figures did not change, and for the split sum by a comparison with the former
+expression over 2 million random operands.
