@@ -49,10 +49,15 @@ The changes that closed setup keep every latency of the loop:
 - the gear and phase_error outputs come straight from registers, since the
   decode and the valid gating after them left them late for the 2 ns output
   budget;
+- the modulator compares its integer with each cell index beside the
+  fraction sum, so that the sum only picks the thermometer;
 - the reference edge step, the sums of the edge gain, the fraction products
   and the filter's three-operand sums are modules of their own, so that ABC
   maps them for speed (logic-abc-relaxation.rst).
 
-The bit-exact behaviour was checked by the unit benches (make tb), whose
-figures did not change, and for the split sum by a comparison with the former
-expression over 2 million random operands.
+make timing at commit 3b17bdf gives 0.001 ns of setup slack at ss on the
+loop clock, 2.252 ns on FREF, 10.506 ns on CKV/32 and 0.277 ns of hold, with
+no path between the two CKR edges (flow/README.rst). The unit benches (make
+tb) print the same figures as before. The split sum was compared with the
+former expression over 2 million random operands, and the modulator's
+thermometer with the former one over every integer and carry.
