@@ -18,15 +18,16 @@ sequence from the reset's release:
    * - 6 to 17
      - the normaliser holds its inputs for 8 cycles, then commits the gains
    * - 14
-     - the restart word is captured; its stage 3, three cycles later, takes
-       the restart and puts the sequencer in tracking
+     - the restart word is captured, and its stage 3, three cycles later,
+       takes the restart and puts the sequencer in tracking
    * - 15 to 19
      - five stale words pass the integrator, so the codes hold
    * - 20
      - the first word that the loop acts on
 
 A preset TDC period one step off the true one moved the decoder's average
-once, early, and did not delay the restart.
+once, early, and did not delay the restart. The logic of the logic branch's
+commit fe1dd8a keeps the same sequence.
 
 The benches now take the window from the first word that the loop acts on
 (`WARMUP_CYCLES` = 20 after the release, at the CKR edge after FREF edge
