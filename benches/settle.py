@@ -191,7 +191,7 @@ def standin_params(fitted, max_step_s, stop_s):
 
 def write_tdc(setup):
     ports = loop.subckt_ports(setup["tdc_netlist"], "tdc")
-    nodes = ["0" if port == "vss" else port for port in ports]
+    nodes = ["0" if port == "vss" else "vdd_tdc" if port == "vdd" else port for port in ports]
     lines = ["xtdc " + " ".join(nodes) + " tdc", "", "* logic inputs, standard-cell gate loads"]
     lines += [f"cg_{port} {port} 0 2f" for port in setup["top_ports"]
               if port.startswith("q") and port[1:].isdigit() or port.startswith("count_")]
