@@ -16,11 +16,11 @@ xm4    setb    rstb    x1      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=
 xm5    rstb    setb    x2      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6    setb    rstb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm7    rstb    setb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm8    setb    clk     vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm9    rstb    clk     vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm8    setb    clk     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ reset within 150 ps for the bench's 300 ps conversions
+xm9    rstb    clk     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 * The inner nodes are reset too, so that no decision leaves a bias for the next.
-xm10   x1      clk     vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm11   x2      clk     vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm10   x1      clk     vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm11   x2      clk     vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NAND RS latch
 xm12   q       setb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives one standard-cell input
@@ -173,16 +173,16 @@ cend2  fb19 vss 13.0f
 * comparator clocks, one buffer a tap
 xt0n   clk0    fb0     vss     vss  sky130_fd_pr__nfet_01v8  w=6     l=0.15  nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ from the falling member, so that its load slows the line as the CKV taps slow
 xt0p   clk0    fb0     vdd     vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-cwk0   clk0   vss 38f           $ wire, and 5 comparator clock loads that the tap lacks
+cwk0   clk0   vss 58f           $ wire, and 5 comparator clock loads that the tap lacks
 xt1n   clk1    fa1     vss     vss  sky130_fd_pr__nfet_01v8  w=6     l=0.15  nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ from the falling member, so that its load slows the line as the CKV taps slow
 xt1p   clk1    fa1     vdd     vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-cwk1   clk1   vss 32f           $ wire, and 4 comparator clock loads that the tap lacks
+cwk1   clk1   vss 48f           $ wire, and 4 comparator clock loads that the tap lacks
 xt2n   clk2    fb2     vss     vss  sky130_fd_pr__nfet_01v8  w=6     l=0.15  nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ from the falling member, so that its load slows the line as the CKV taps slow
 xt2p   clk2    fb2     vdd     vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-cwk2   clk2   vss 26f           $ wire, and 3 comparator clock loads that the tap lacks
+cwk2   clk2   vss 38f           $ wire, and 3 comparator clock loads that the tap lacks
 xt3n   clk3    fa3     vss     vss  sky130_fd_pr__nfet_01v8  w=6     l=0.15  nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ from the falling member, so that its load slows the line as the CKV taps slow
 xt3p   clk3    fa3     vdd     vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-cwk3   clk3   vss 20f           $ wire, and 2 comparator clock loads that the tap lacks
+cwk3   clk3   vss 28f           $ wire, and 2 comparator clock loads that the tap lacks
 xt4n   clk4    fb4     vss     vss  sky130_fd_pr__nfet_01v8  w=6     l=0.15  nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ from the falling member, so that its load slows the line as the CKV taps slow
 xt4p   clk4    fb4     vdd     vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 cwk4   clk4   vss 8f
@@ -221,16 +221,16 @@ xt15p  clk15   fa15    vdd     vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  nf=
 cwk15  clk15  vss 8f
 xt16n  clk16   fb16    vss     vss  sky130_fd_pr__nfet_01v8  w=6     l=0.15  nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ from the falling member, so that its load slows the line as the CKV taps slow
 xt16p  clk16   fb16    vdd     vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-cwk16  clk16  vss 14f           $ wire, and 1 comparator clock loads that the tap lacks
+cwk16  clk16  vss 18f           $ wire, and 1 comparator clock loads that the tap lacks
 xt17n  clk17   fa17    vss     vss  sky130_fd_pr__nfet_01v8  w=6     l=0.15  nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ from the falling member, so that its load slows the line as the CKV taps slow
 xt17p  clk17   fa17    vdd     vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-cwk17  clk17  vss 20f           $ wire, and 2 comparator clock loads that the tap lacks
+cwk17  clk17  vss 28f           $ wire, and 2 comparator clock loads that the tap lacks
 xt18n  clk18   fb18    vss     vss  sky130_fd_pr__nfet_01v8  w=6     l=0.15  nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ from the falling member, so that its load slows the line as the CKV taps slow
 xt18p  clk18   fb18    vdd     vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-cwk18  clk18  vss 26f           $ wire, and 3 comparator clock loads that the tap lacks
+cwk18  clk18  vss 38f           $ wire, and 3 comparator clock loads that the tap lacks
 xt19n  clk19   fa19    vss     vss  sky130_fd_pr__nfet_01v8  w=6     l=0.15  nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ from the falling member, so that its load slows the line as the CKV taps slow
 xt19p  clk19   fa19    vdd     vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-cwk19  clk19  vss 32f           $ wire, and 4 comparator clock loads that the tap lacks
+cwk19  clk19  vss 48f           $ wire, and 4 comparator clock loads that the tap lacks
 
 * CKV gate, stopped by arm
 xcg1   cgb     ckv     cg1     vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
