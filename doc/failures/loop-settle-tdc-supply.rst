@@ -19,3 +19,6 @@ level does. Its preset check then read a high time of 37.0 and a low time
 of 32.5 steps (69.5 steps a period, db83cd8, tt, 4.0 CPU minutes). The
 whole settling run was not repeated, because it could not end before the
 session's deadline.
+The loop bench's whole-deck check with the TDC of 56cd448 (codes held at
+PVT 11, acquisition 37 and 9 cells, tt, 4.9 CPU minutes) read 36.0 and 34.0
+steps, 70 steps a period, with clean thermometer codes.
