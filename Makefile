@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath $(BUILD))/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: all env rtl tb test loop model behavioural blocks phase timing crossings signoff clean
+.PHONY: all env rtl tb reset_test test loop model behavioural blocks phase timing loop_response crossings signoff clean
 
 all: rtl
 
@@ -32,7 +32,9 @@ $(VENV)/.done: requirements.txt
 #  Logic
 # ----------------------------------------------------------------------------
 
-RTL := rtl/tdc_decode.sv rtl/phase_detect.sv rtl/loop_filter.sv rtl/dsm2.sv rtl/sequencer.sv rtl/knipl_logic.sv
+RTL := rtl/synchroniser.sv rtl/tdc_decode.sv rtl/phase_detect.sv rtl/normaliser.sv \
+       rtl/loop_filter.sv rtl/dsm2.sv rtl/sequencer.sv rtl/gain_cal.sv rtl/lock_detect.sv \
+       rtl/watchdog.sv rtl/regs.sv rtl/knipl_logic.sv
 
 rtl: $(BUILD)/rtl/knipl_cosim.vvp
 
@@ -55,6 +57,12 @@ tb: $(RTL)
 	    vvp -n $(BUILD)/tb/$$name.vvp | tee $(BUILD)/tb/$$name.log; \
 	    grep -q '^PASS' $(BUILD)/tb/$$name.log; \
 	done
+
+# The reset test alone, printing logic.unknown_outputs
+reset_test: $(RTL) tb/knipl_reset_tb.sv
+	mkdir -p $(BUILD)/tb
+	iverilog -g2012 -o $(BUILD)/tb/knipl_reset_tb.vvp $(RTL) tb/knipl_reset_tb.sv
+	vvp -n $(BUILD)/tb/knipl_reset_tb.vvp
 
 # ----------------------------------------------------------------------------
 #  Runs
@@ -110,6 +118,10 @@ phase: env
 timing: env
 	mkdir -p $(BUILD)/timing
 	set -o pipefail; $(PYTHON) flow/timing.py --out $(BUILD)/timing | tee $(BUILD)/timing/timing.txt
+
+# Bandwidth and peaking of the tracking loop for the RTL's latencies
+loop_response: env
+	$(PYTHON) flow/loop_response.py
 
 # Each block's bench at the crossings of the specification's ranges (slow
 # and cold, fast and hot at low supply, typical with high and low

@@ -14,10 +14,11 @@ proc setting {name default} {
 
 set liberty [setting TIMING_LIBERTY ""]
 set out     [setting TIMING_OUT    build/timing]
-set period  [setting TIMING_PERIOD 10.0]           ;# ABC's delay target, ns
+set period  [setting TIMING_PERIOD 5.0]            ;# ABC's delay target, ns
 set arith   [setting TIMING_ARITH  kogge_stone]    ;# kogge_stone, booth or ripple
 set mapper  [setting TIMING_ABC    flow]           ;# flow (stock speed script) or yosys
 set keep    [setting TIMING_KEEP   0]              ;# 1 keeps the submodules apart
+set gating  [setting TIMING_GATING 1]              ;# 1 gates the clock of enabled registers
 set top     knipl_logic
 
 if {$liberty eq ""} {
@@ -29,12 +30,11 @@ file mkdir $out
 #  Read
 # ----------------------------------------------------------------------------
 
+# The modules are kept apart until after mapping, so that ABC maps each one
+# against its own longest path. ABC recovers area on every path up to the
+# longest one it sees, and one long path elsewhere slows them all.
 read_liberty -lib -ignore_miss_dir -setattr blackbox $liberty
-set slang_args {}
-if {$keep} {
-    lappend slang_args --keep-hierarchy
-}
-read_slang {*}[lsort [glob rtl/*.sv]] --top $top {*}$slang_args
+read_slang {*}[lsort [glob rtl/*.sv]] --top $top --keep-hierarchy
 hierarchy -check -top $top
 
 # ----------------------------------------------------------------------------
@@ -46,9 +46,6 @@ hierarchy -check -top $top
 
 set kogge_stone $::env(FLOW_HOME)/platforms/common/lcu_kogge_stone.v
 set coarse [list -top $top]
-if {!$keep} {
-    lappend coarse -flatten
-}
 set fine   [list -top $top -noabc]
 switch $arith {
     kogge_stone { lappend fine -extra-map $kogge_stone }
@@ -72,11 +69,19 @@ foreach pattern {*probe* *lpflow*} {
     lappend dont_use -dont_use sky130_fd_sc_hd__$pattern
 }
 
+# Registers that share an enable of at least 8 flip-flops take their clock
+# from a latch clock gate, so that they draw no clock power while they hold.
+# The register file is left out, because its write data would then reach
+# the flip-flops without the enable multiplexer that holds them past FREF.
+if {$gating} {
+    clockgate -pos sky130_fd_sc_hd__dlclkp_1 GATE:CLK:GCLK -min_net_size 8 * {regs$*} %d
+}
+
 dfflibmap -liberty $liberty {*}$dont_use
 opt
 
 # registers keep the name of what they hold
-yosys rename -wire -suffix _reg t:sky130_fd_sc_hd__df*
+yosys rename -wire -suffix _reg t:sky130_fd_sc_hd__df* t:sky130_fd_sc_hd__edf*
 
 set constraints [open $out/abc.constr w]
 puts $constraints "set_driving_cell sky130_fd_sc_hd__buf_2"
@@ -86,26 +91,30 @@ close $constraints
 set abc_args [list -liberty $liberty {*}$dont_use -constr $out/abc.constr \
                   -D [expr {$period * 1000.0}]]
 switch $mapper {
-    flow    { lappend abc_args -script $::env(FLOW_HOME)/scripts/abc_speed.script }
+    flow    {
+        # The stock speed script maps with &nf at the best delay it finds and
+        # recovers area up to it. The copy gives &nf the delay target too.
+        set stock [read [set handle [open $::env(FLOW_HOME)/scripts/abc_speed.script]]]
+        close $handle
+        set script [string map [list "\n&nf\n" "\n&nf -D [expr {int($period * 1000.0)}]\n"] $stock]
+        if {$script eq $stock} {
+            error "the stock ABC speed script has no &nf line to give the target"
+        }
+        set handle [open $out/abc_speed.script w]
+        puts -nonewline $handle $script
+        close $handle
+        lappend abc_args -script $out/abc_speed.script
+    }
     yosys   {}
     default { error "TIMING_ABC $mapper is not one of flow, yosys" }
 }
 
-# ABC relaxes every path to the longest one it sees, so the logic that the
-# falling CKR edge launches, which has half a period, is mapped in a run of
-# its own before the rest. The cone stops at any flip-flop or latch.
-set library_text [read [set handle [open $liberty]]]
-close $handle
-set registers [lsort -unique [regexp -all -inline \
-    {sky130_fd_sc_hd__[a-z]*(?:df|dl)[a-z0-9]*_[0-9]+} $library_text]]
-set falling t:sky130_fd_sc_hd__*df??n_*
-
 setundef -zero
-select -set launched $falling {%x:+[Q]} $falling %d
-select -set half_cycle @launched %co*:-[join $registers ,]
-abc {*}$abc_args @half_cycle
 abc {*}$abc_args
 splitnets
+if {!$keep} {
+    flatten
+}
 opt_clean -purge
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 

@@ -18,6 +18,7 @@ FLOW = ROOT / "flow"
 SLOW_LIBERTY = "sky130_fd_sc_hd__ss_100C_1v60.lib"
 TYPICAL_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 DERATE = 1.05
+BENCH_FCW = 20.25                     # the logic bench's FCW in its activity window
 
 
 class TimingError(Exception):
@@ -116,7 +117,7 @@ def paths(text):
             if instance in (start_name, end_name):
                 continue
             module = instance.rsplit("/", 1)[0] if "/" in instance else ""
-            stages.append((module, to_float(pin.group(1), "cell delay")))
+            stages.append((module, to_float(pin.group(1), "cell delay"), pin.group(4)))
 
         data_lines = [PIN_LINE.match(line) for line in arrival.splitlines()]
         data_lines = [line for line in data_lines if line]
@@ -130,15 +131,35 @@ def paths(text):
             "delay": to_float(data_lines[-1].group(2), "arrival") - to_float(launch.group(1), "launch"),
             "launch": launch.group(2),
             "depth": len(stages),
+            "logic": sum(1 for _, _, cell in stages if not BUFFER_CELL.search(cell)),
             "modules": module_delays(stages),
         })
     return found
 
 
+def paths_or_none(text):
+    """Path reports of a section that may rightly hold none, saying so in OpenSTA's words."""
+    found = paths(text)
+    if not found:
+        lines = [line.strip() for line in text.splitlines() if line.strip()]
+        if not lines or any(line != "No paths found." for line in lines):
+            raise TimingError(f"unreadable path section: {text.strip()[:200]!r}")
+    return found
+
+
+# buffers and inverters move a signal and decide nothing
+BUFFER_CELL = re.compile(r"__(buf|clkbuf|inv|clkinv|dlygate|dlymetal)")
+
+
+def logic_cells(found):
+    """Most logic cells on any of the paths, buffers and inverters not counted."""
+    return max((path["logic"] for path in found), default=0)
+
+
 def module_delays(stages):
     """Delay spent in each submodule along a path, in path order."""
     spans = []
-    for module, delay in stages:
+    for module, delay, _ in stages:
         if spans and spans[-1][0] == module:
             spans[-1][1] += delay
         else:
@@ -156,9 +177,17 @@ def worst_endpoints(found, count, groups):
     return chosen[:count]
 
 
+# OpenROAD messages that the resize run may print: the core origin snapped to
+# the site grid, and setup left unrepaired, which the slacks then show
+EXPECTED_MESSAGES = {"IFP-0028", "RSZ-0062"}
+
+
 def tool_messages(text):
     """OpenSTA warns, and goes on, where a constraint or a name finds nothing."""
-    lines = [line for line in text.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
+    lines = [line for line in text.splitlines()
+             if re.match(r"\s*(Warning|Error)\b", line)
+             or (re.match(r"\s*\[(WARNING|ERROR|CRITICAL)\b", line)
+                 and not re.match(r"\s*\[WARNING (%s)\]" % "|".join(EXPECTED_MESSAGES), line))]
     if lines:
         raise TimingError("sta: " + "; ".join(lines[:5]))
 
@@ -245,11 +274,25 @@ def time_netlist(out, netlist, corner, paths_count, vcd=None):
     environment = {"TIMING_LIBERTY": str(liberty(corner)), "TIMING_NETLIST": str(netlist),
                    "TIMING_DERATE": str(DERATE), "TIMING_PATHS": str(paths_count)}
     if vcd:
-        environment.update({"TIMING_VCD": str(vcd), "TIMING_VCD_SCOPE": "activity_replay/dut"})
+        environment.update({"TIMING_VCD": str(vcd), "TIMING_VCD_SCOPE": "activity_replay/dut",
+                            "TIMING_VCD_CKV32_NS": f"{32e9 / (BENCH_FCW * 100e6):.4f}"})
     name = "sta_ss.rpt" if corner == SLOW_LIBERTY else "sta_tt.rpt"
     text = run(["sta", "-no_splash", "-exit", "flow/sta.tcl"], out / name, environment)
     tool_messages(text)
     return sections(text)
+
+
+def resize(out, netlist, paths_count):
+    """Place, size and buffer the netlist, and time it with placement parasitics."""
+    sized = out / "knipl_logic_sized.v"
+    environment = {"TIMING_LIBERTY": str(liberty(SLOW_LIBERTY)), "TIMING_NETLIST": str(netlist),
+                   "TIMING_SIZED": str(sized), "TIMING_DERATE": str(DERATE),
+                   "TIMING_PATHS": str(paths_count)}
+    text = run(["openroad", "-no_splash", "-exit", "flow/resize.tcl"], out / "resize_ss.rpt", environment)
+    tool_messages(text)
+    if not sized.is_file():
+        raise TimingError(f"the resize run wrote no netlist {sized}")
+    return sized, sections(text)
 
 
 def record_activity(out, netlist):
@@ -283,7 +326,7 @@ def print_paths(title, chosen):
         modules = ""
         if any(module != "top" for module, _ in path["modules"]):
             modules = "  [" + ", ".join(f"{module} {delay:.1f}" for module, delay in path["modules"]) + "]"
-        print(f"  {path['slack']:8.3f} ns  {path['delay']:6.2f} ns  {path['depth']:3d} cells  "
+        print(f"  {path['slack']:8.3f} ns  {path['delay']:6.2f} ns  {path['depth']:3d} cells  {path['logic']:3d} logic  "
               f"{path['start']} -> {path['end']}{modules}")
 
 
@@ -292,32 +335,52 @@ def main(argv=None):
     parser.add_argument("--out", type=pathlib.Path, help="default build/timing, build/timing/keep with --keep")
     parser.add_argument("--paths", type=int, default=5, help="worst endpoints to list")
     parser.add_argument("--keep", action="store_true",
-                        help="keep the submodules, to show each one's share of a path (no power)")
+                        help="keep the submodules, to show each one's share of a path "
+                             "(mapped netlist only, no sizing and no power)")
     args = parser.parse_args(argv)
     out = (args.out or ROOT / ("build/timing/keep" if args.keep else "build/timing")).resolve()
     out.mkdir(parents=True, exist_ok=True)
 
     try:
         netlist = synthesise(out, args.keep)
-        slow = time_netlist(out, netlist, SLOW_LIBERTY, args.paths)
+        mapped = time_netlist(out, netlist, SLOW_LIBERTY, args.paths)
+        setup_problems(section(mapped, "setup checks"))
+        if args.keep:
+            slow = mapped
+        else:
+            netlist, slow = resize(out, netlist, args.paths)
         setup_problems(section(slow, "setup checks"))
         cells, area = cell_figures(section(slow, "cells"))
         slack = slacks(section(slow, "slack"))
         clocks = {group for _, group in slack if group != "asynchronous"}
         setup = paths(section(slow, "setup paths"))
-        half = paths(section(slow, "half-cycle paths"))
+        half = paths_or_none(section(slow, "half-cycle paths"))
         hold = paths(section(slow, "hold paths"))
-        if not half:
-            raise TimingError("no path from the falling CKR edge")
+        crossing = paths_or_none(section(slow, "crossing paths"))
+        if not crossing:
+            raise TimingError("no path between FREF and the loop clock, so the register shadows are not timed")
         figures = {
             "timing.setup_slack_ss_ns": worst(slack, "setup", clocks),
             "timing.hold_slack_ss_ns": worst(slack, "hold", clocks),
+        }
+        for clock in sorted(clocks):
+            figures[f"timing.setup_slack_{clock}_ns"] = worst(slack, "setup", {clock})
+            figures[f"timing.hold_slack_{clock}_ns"] = worst(slack, "hold", {clock})
+        figures.update({
             "timing.recovery_slack_ss_ns": worst(slack, "setup", {"asynchronous"}),
             "timing.removal_slack_ss_ns": worst(slack, "hold", {"asynchronous"}),
-            "timing.half_cycle_slack_ss_ns": min(path["slack"] for path in half),
+            "timing.half_cycle_paths": len(half),
+            "timing.crossing_slack_ss_ns": min(path["slack"] for path in crossing),
+            "timing.crossing_logic_cells": logic_cells(crossing),
             "timing.cells": cells,
             "timing.area_um2": area,
-        }
+        })
+        if half:
+            figures["timing.half_cycle_slack_ss_ns"] = min(path["slack"] for path in half)
+        if not args.keep:
+            mapped_slack = slacks(section(mapped, "slack"))
+            figures["timing.mapped_setup_slack_ss_ns"] = worst(mapped_slack, "setup", clocks)
+            figures["timing.mapped_cells"] = cell_figures(section(mapped, "cells"))[0]
 
         if not args.keep:
             vcd = record_activity(out, netlist)
@@ -333,7 +396,8 @@ def main(argv=None):
     print_paths("worst setup paths (slack, data delay, cells, ends, [ns in each module])",
                 worst_endpoints(setup, args.paths, clocks))
     print_paths("worst setup path into each register among them", worst_by_register(setup, clocks))
-    print_paths("worst paths from the falling CKR edge", half)
+    print_paths("paths between opposite CKR edges", half)
+    print_paths("worst crossings between FREF and the loop clock", worst_endpoints(crossing, args.paths, clocks))
     print_paths("worst hold paths", worst_endpoints(hold, args.paths, clocks))
     print("\nCPU seconds: " + ", ".join(f"{step} {seconds:.0f}" for step, seconds in CPU_SECONDS.items()))
     return 0

@@ -3,245 +3,485 @@
 // ============================================================================
 
 module loop_filter #(
-    // oscillator gain normalisation, codes per reference frequency, 10.6
-    // Nominal values from the dco bench at tt, 27 C, until gain calibration.
-    parameter logic [15:0] N_PVT      = 16'd603,    //   9.42
-    parameter logic [15:0] N_ACQ      = 16'd8678,   // 135.6
-    parameter logic [15:0] N_TRK      = 16'd34944,  // 546.0
-    // acquisition step over tracking step, 10.6
-    parameter logic [15:0] STEP_RATIO = 16'd256,    //   4.0
-    // coefficients
-    parameter int ALPHA_PVT_SHIFT = 2,              // 2^-2
-    parameter int ALPHA_ACQ_SHIFT = 4,              // 2^-4
-    parameter int ALPHA_TRK_TIMES = 3,              // 3 * 2^-6
-    parameter int ALPHA_TRK_SHIFT = 6,
-    parameter int RHO_SHIFT       = 11              // 2^-11, at least the alpha shift
+    // nominal gains, codes per reference frequency, 10.6, from the dco bench at tt
+    parameter logic [15:0] N_PVT = 16'd603,    //   9.42
+    parameter logic [15:0] N_ACQ = 16'd8678    // 135.6
 ) (
     input  logic               clk,
     input  logic               rst_n,
-    input  logic               update,        // a decoded capture is processed this cycle
-    input  logic [1:0]         gear,          // registered gear
-    input  logic [1:0]         gear_now,      // gear of this cycle's computation
-    input  logic               start,
-    input  logic               to_acq,
-    input  logic               to_trk,
-    input  logic               hold,          // count-step check failed
-    input  logic signed [21:0] phe,           // 6.16 periods, unused in a restart cycle
+
+    // gain of the gear, from the normaliser
+    input  logic [17:0]        terms,
+    input  logic signed [26:0] gain_period,     // G P
+    input  logic [15:0]        step_ratio,      // acquisition step in tracking steps, 10.6
+    input  logic [3:0]         integral_shift,  // rho = alpha 2^-integral_shift
+
+    // reference edge and words, from the phase detector
+    input  logic signed [26:0] edge_gain,       // at capture
+    input  logic signed [26:0] edge_gain_other,
+    input  logic [6:0]         rise,            // stage 1
+    input  logic [11:0]        wrap_s1,
+    input  logic               wrap_up_s1,
+    input  logic signed [6:0]  whole_s2,        // stage 2
+    input  logic [2:0]         mode_now,
+    input  logic [2:0]         mode_s3,         // stage 3 tags
+    input  logic               valid_s3,
+    input  logic               handoff_s3,
+    input  logic [2:0]         index_s3,
+
+    // presets, overrides and calibration
     input  logic               preset_en,
     input  logic [4:0]         preset_pvt,
     input  logic [5:0]         preset_acq,
-    input  logic [15:0]        preset_trk,    // 4.12 cells
+    input  logic [15:0]        preset_trk,      // 4.12 cells
+    input  logic [4:0]         override_pvt,
+    input  logic [5:0]         override_acq,
+    input  logic [4:0]         override_cells,
+    input  logic [4:0]         cal_cells,
+    input  logic               cal_acq_up,
+    input  logic               cal_ok,
+    input  logic [20:0]        cal_integrator,
+
+    // codes
     output logic [4:0]         pvt,
     output logic [5:0]         acq,
-    output logic [20:0]        trk_value,     // 5.16 cells, to the modulator in this cycle
-    output logic               trk_step,      // the modulator steps in this cycle
-    output logic [20:0]        integrator     // 5.16 cells
+    output logic signed [26:0] dsm_value,       // 2^-16 cells, to the modulator
+    output logic               dsm_run,
+    output logic [20:0]        integrator       // 5.16 cells
 );
 
-    // ------------------------------------------------------------------------
-    //  Pipeline
-    // ------------------------------------------------------------------------
-    // The coefficients assume exactly two reference cycles from a FREF edge to
-    // the banks. The TDC code and the counts of FREF edge n are captured on the
-    // falling CKR edge after it, the edge search is registered on the next
-    // rising edge, and the phase error, this filter, the bank codes and the
-    // modulator share the following cycle up to the rising edge after that.
-    // Only the edge search fits in the half cycle at the slow corner.
+    // word modes
+    localparam logic [2:0] MODE_IDLE   = 3'd0;
+    localparam logic [2:0] MODE_PVT    = 3'd1;
+    localparam logic [2:0] MODE_ACQ    = 3'd2;
+    localparam logic [2:0] MODE_CAL    = 3'd3;
+    localparam logic [2:0] MODE_TRK    = 3'd4;
+    localparam logic [2:0] MODE_MANUAL = 3'd5;
 
-    localparam logic [1:0] GEAR_PVT = 2'd1;
-    localparam logic [1:0] GEAR_ACQ = 2'd2;
-    localparam logic [1:0] GEAR_TRK = 2'd3;
-
-    localparam logic signed [27:0] ONE         = 28'sh0010000;
-    localparam logic signed [27:0] HALF        = 28'sh0008000;
-    localparam logic signed [27:0] CELLS_MAX   = 28'sh0100000;   // 16 cells
-    localparam logic signed [27:0] WINDOW_LOW  = 28'sh0050000;   // 5 cells
-    localparam logic signed [27:0] WINDOW_HIGH = 28'sh00C0000;   // integer part above 11
-    localparam logic signed [27:0] TRK_CENTRE  = 28'sh0080000;   // 8 cells
-    localparam int                 PVT_CENTRE  = 16;
-    localparam int                 ACQ_CENTRE  = 32;
-    localparam int                 PVT_MAX     = 31;
-    localparam int                 ACQ_MAX     = 63;
+    localparam logic [20:0] CELLS_MAX  = 21'h100000;     // 16 cells
+    localparam logic [20:0] CENTRE     = 21'h080000;     // 8 cells
+    localparam logic [20:0] WINDOW_LOW = 21'h040000;     // 4 cells
+    localparam logic [20:0] WINDOW_TOP = 21'h0C0000;     // 12 cells
+    localparam int          PVT_CENTRE = 16;
+    localparam int          ACQ_CENTRE = 32;
+    localparam logic signed [26:0] HALF_CODE = 27'sh0008000;
 
     // PVT remainder in acquisition codes, 10.6
     localparam logic [15:0] PVT_TO_ACQ = 16'((32'(N_ACQ) * 64) / 32'(N_PVT));
 
-    // tracking value and integrator gains, in units of 2^-(6 + RHO_SHIFT)
-    localparam int TRK_VALUE_GAIN = int'(N_TRK) * (ALPHA_TRK_TIMES * (1 << (RHO_SHIFT - ALPHA_TRK_SHIFT)) + 1);
-    localparam int TRK_INTEG_GAIN = int'(N_TRK);
-
     // ------------------------------------------------------------------------
-    //  Fixed-point helpers, 16 fraction bits
+    //  Helpers
     // ------------------------------------------------------------------------
 
-    function automatic logic signed [27:0] saturate(input logic signed [47:0] wide);
-        if (wide > 48'sh000007FFFFFF)
-            return 28'sh7FFFFFF;
-        else if (wide < -48'sh000008000000)
-            return -28'sh8000000;
-        else
-            return 28'(wide);
+    // a gain term added to a sum as operand and carry, negated on request
+    function automatic logic [27:0] term_operand(input logic [5:0] term, input logic [11:0] value,
+                                                 input logic negate);
+        logic [27:0] shifted;
+        shifted = {16'b0, value} << term[3:0];
+        if (!term[5])
+            return '0;
+        return (term[4] ^ negate) ? ~shifted : shifted;
     endfunction
 
-    function automatic logic signed [27:0] limit(input logic signed [27:0] value,
-                                                 input logic signed [27:0] low,
-                                                 input logic signed [27:0] high);
-        if (value < low)
-            return low;
-        else if (value > high)
-            return high;
-        else
-            return value;
+    function automatic logic [1:0] term_carries(input logic [17:0] set, input logic negate);
+        return 2'(set[5] & (set[4] ^ negate)) + 2'(set[11] & (set[10] ^ negate))
+             + 2'(set[17] & (set[16] ^ negate));
     endfunction
 
-    // bank code for a frequency raise of x codes, nearest, clamped
-    function automatic logic [5:0] code_of(input logic signed [27:0] x, input int centre, input int top);
-        logic signed [27:0] rounded;
-        logic signed [13:0] code;
-        rounded = (x + HALF) >>> 16;
-        code    = 14'(centre) - 14'(rounded);
+    // carry-save adder, {sum, shifted carry}
+    function automatic logic [55:0] compress(input logic [27:0] a, input logic [27:0] b, input logic [27:0] c);
+        logic [28:0] carry;
+        carry = {(a & b) | (a & c) | (b & c), 1'b0};
+        return {a ^ b ^ c, carry[27:0]};
+    endfunction
+
+    // bank code from its integer raise, clamped
+    function automatic logic [5:0] code_of(input logic signed [10:0] rounded, input int centre, input int top);
+        logic signed [11:0] code;
+        code = 12'(centre) - 12'(rounded);
         if (code < 0)
             return 6'd0;
-        else if (code > 14'(top))
+        else if (code > 12'(top))
             return 6'(top);
         else
             return 6'(code);
     endfunction
 
-    // part of x that the code could not express, within one step
-    function automatic logic signed [27:0] remainder_of(input logic signed [27:0] x, input int centre,
-                                                        input logic [5:0] code);
-        logic signed [27:0] expressed;
-        expressed = (28'(centre) - 28'(code)) <<< 16;
-        return limit(x - expressed, -ONE, ONE);
+    // part of a raise, half a code up, that the code could not express, within one step
+    function automatic logic signed [17:0] code_remainder(input logic signed [26:0] raise_value, input int centre,
+                                                          input logic [5:0] code);
+        logic signed [26:0] left;
+        left = raise_value - HALF_CODE - ((27'(centre) - 27'(code)) <<< 16);
+        if (left < -27'sh10000)
+            return -18'sh10000;
+        else if (left > 27'sh10000)
+            return 18'sh10000;
+        else
+            return 18'(left);
     endfunction
 
-    function automatic logic signed [27:0] scale(input logic signed [27:0] x, input logic [15:0] factor);
-        logic signed [44:0] product;
-        product = x * $signed({1'b0, factor});
-        return saturate(48'(product >>> 6));
-    endfunction
-
     // ------------------------------------------------------------------------
-    //  Gain normaliser
+    //  Proportional datapath
     // ------------------------------------------------------------------------
-    // The filter works in reference frequencies (alpha * PHE), and the
-    // multiply by the bank's codes per reference frequency turns that into
-    // codes. Each gear has its own constant product, so that no multiplier
-    // waits for the gear select.
+    // One datapath serves every gear with the gear's own terms G. In
+    // tracking it forms x = I + G (edge - rise) cells, choosing the edge
+    // candidate that the rise lies nearest, and the proportional part alone
+    // for the integrator. In the PVT and acquisition gears it forms
+    // offset + 1/2 + G (rise - edge) codes, to which stage 4 adds G P times
+    // the whole periods of the error. The offset keeps the code that the
+    // gear started from.
 
-    logic signed [47:0] pvt_raise, acq_raise, trk_value_drop, trk_integ_drop;
+    logic               tracking_1, tracking_2;
+    logic signed [26:0] base, base_other, proportional, proportional_other;
+    logic signed [26:0] offset;         // acquisition offset carried from PVT
 
-    always_comb begin
-        pvt_raise      = (48'(phe) * $signed({1'b0, N_PVT})) >>> (6 + ALPHA_PVT_SHIFT);
-        acq_raise      = (48'(phe) * $signed({1'b0, N_ACQ})) >>> (6 + ALPHA_ACQ_SHIFT);
-        trk_value_drop = (48'(phe) * 48'(TRK_VALUE_GAIN)) >>> (6 + RHO_SHIFT);
-        trk_integ_drop = (48'(phe) * 48'(TRK_INTEG_GAIN)) >>> (6 + RHO_SHIFT);
-    end
-
-    // ------------------------------------------------------------------------
-    //  Filter
-    // ------------------------------------------------------------------------
-
-    logic signed [27:0] raise_q;        // PVT or acquisition raise, codes
-    logic signed [27:0] offset_q;       // acquisition offset carried from PVT
-    logic signed [27:0] integ_q;        // tracking integrator, cells
-    logic [4:0]         pvt_q;
-    logic [5:0]         acq_q;
-
-    // integer window on the integrator as it stands, one acquisition step moves R cells
-    logic signed [27:0] window_shift, integ_base;
-    logic signed [1:0]  acq_step;
-
-    always_comb begin
-        window_shift = '0;
-        acq_step     = 2'sd0;
-        if (integ_q >= WINDOW_HIGH && acq_q < 6'(ACQ_MAX)) begin
-            window_shift = -scale(ONE, STEP_RATIO);
-            acq_step     = 2'sd1;
-        end else if (integ_q < WINDOW_LOW && acq_q > 6'd0) begin
-            window_shift = scale(ONE, STEP_RATIO);
-            acq_step     = -2'sd1;
+    // stage 1
+    always_ff @(posedge clk) begin
+        tracking_1 <= (mode_now == MODE_TRK);
+        if (mode_now == MODE_TRK) begin
+            base       <= $signed({6'b0, integrator}) + edge_gain;
+            base_other <= $signed({6'b0, integrator}) + edge_gain_other;
+        end else begin
+            base       <= offset + HALF_CODE - edge_gain;
+            base_other <= offset + HALF_CODE - edge_gain;
         end
-        integ_base = integ_q + window_shift;
+        proportional       <= edge_gain;
+        proportional_other <= edge_gain_other;
     end
 
-    logic signed [27:0] raise_next, offset_next, integ_next, value_next;
-    logic [4:0]         pvt_next;
-    logic [5:0]         acq_next;
+    // stage 2
+    logic [11:0]        rise_time;
+    logic               wrapped;
+    logic signed [26:0] base_s2, proportional_s2;
+    logic [27:0]        rise_sum, rise_carry;
+
+    assign rise_time = {1'b0, rise, 4'b0} - 12'd8;
+    assign wrapped   = tracking_1 && (wrap_up_s1 ? (rise_time > wrap_s1) : (rise_time < wrap_s1));
 
     always_comb begin
-        raise_next  = raise_q;
-        offset_next = offset_q;
-        integ_next  = integ_q;
-        value_next  = TRK_CENTRE;
-        pvt_next    = pvt_q;
-        acq_next    = acq_q;
+        logic [27:0] a, b, c;
+        logic [55:0] level;
+        a     = term_operand(terms[5:0],   {1'b0, rise, 4'b0}, tracking_1);
+        b     = term_operand(terms[11:6],  {1'b0, rise, 4'b0}, tracking_1);
+        c     = term_operand(terms[17:12], {1'b0, rise, 4'b0}, tracking_1);
+        level = compress(a, b, c);
+        {rise_sum, rise_carry} = compress(level[55:28], level[27:0], 28'(term_carries(terms, tracking_1)));
+    end
 
-        if (start && preset_en) begin
-            integ_next = limit(28'({preset_trk, 4'b0}), '0, CELLS_MAX);
-            value_next = integ_next;
-            pvt_next   = preset_pvt;
-            acq_next   = preset_acq;
+    logic [27:0] rise_sum_s2, rise_carry_s2;
+    always_ff @(posedge clk) begin
+        tracking_2      <= tracking_1;
+        base_s2         <= wrapped ? base_other : base;
+        proportional_s2 <= wrapped ? proportional_other : proportional;
+        rise_sum_s2     <= rise_sum;
+        rise_carry_s2   <= rise_carry;
+    end
 
-        end else if (start) begin
-            // the PVT gear starts at the centre codes
+    // stage 3, and G P times the whole periods in carry-save form
+    logic signed [26:0] x_s3, proportional_s3;
+    logic [27:0]        whole_sum, whole_carry;
 
-        end else if (to_acq) begin
-            // the PVT bank keeps its last code, and PHE is zero in this cycle
-            offset_next = scale(remainder_of(raise_q, PVT_CENTRE, {1'b0, pvt_q}), PVT_TO_ACQ);
-            raise_next  = offset_next;
-            acq_next    = code_of(raise_next, ACQ_CENTRE, ACQ_MAX);
+    always_comb begin
+        logic [27:0] operand [8];
+        logic [55:0] level_a, level_b, level_c, level_d, level_e, level_f;
+        for (int i = 0; i < 6; i++)
+            operand[i] = whole_s2[i] ? 28'(gain_period) << i : 28'd0;
+        operand[6] = whole_s2[6] ? ~(28'(gain_period) << 6) : 28'd0;
+        operand[7] = {27'b0, whole_s2[6]};
+        level_a = compress(operand[0], operand[1], operand[2]);
+        level_b = compress(operand[3], operand[4], operand[5]);
+        level_c = compress(level_a[55:28], level_a[27:0], level_b[55:28]);
+        level_d = compress(level_b[27:0], operand[6], operand[7]);
+        level_e = compress(level_c[55:28], level_c[27:0], level_d[55:28]);
+        level_f = compress(level_e[55:28], level_e[27:0], level_d[27:0]);
+        {whole_sum, whole_carry} = level_f;
+    end
 
-        end else if (to_trk) begin
-            // more tracking cells lower the frequency
-            integ_next = limit(TRK_CENTRE - scale(remainder_of(raise_q, ACQ_CENTRE, acq_q), STEP_RATIO),
-                               '0, CELLS_MAX);
-            value_next = integ_next;
+    logic [27:0] whole_sum_s3, whole_carry_s3;
+    logic signed [26:0] x_next, proportional_next;
+
+    sum_of_three u_x (
+        .a   (28'(base_s2)),
+        .b   (rise_sum_s2),
+        .c   (rise_carry_s2),
+        .sum (x_next)
+    );
+
+    sum_of_three u_proportional (
+        .a   (28'(proportional_s2)),
+        .b   (rise_sum_s2),
+        .c   (rise_carry_s2),
+        .sum (proportional_next)
+    );
+
+    always_ff @(posedge clk) begin
+        x_s3            <= x_next;
+        proportional_s3 <= proportional_next;
+        whole_sum_s3    <= whole_sum;
+        whole_carry_s3  <= whole_carry;
+    end
+
+    // ------------------------------------------------------------------------
+    //  Modulator input, stage 4
+    // ------------------------------------------------------------------------
+    // Held and stale words pass the integrator. The handoff word into
+    // tracking keeps the last input, because the integrator takes its start
+    // value in the same clock.
+
+    logic signed [26:0] x_held;
+    logic               fresh;
+
+    // A valid word is never a restart or a stale word (index 7), so the
+    // index is left out of this select on the proportional path.
+    assign fresh = valid_s3;
+
+    always_comb begin
+        case (mode_s3)
+            MODE_TRK:    dsm_value = handoff_s3 ? x_held
+                                   : fresh      ? x_s3
+                                   :              $signed({6'b0, integrator});
+            MODE_CAL:    dsm_value = $signed({6'b0, cal_cells, 16'b0});
+            MODE_MANUAL: dsm_value = $signed({6'b0, override_cells, 16'b0});
+            default:     dsm_value = $signed({6'b0, CENTRE});
+        endcase
+    end
+    assign dsm_run = (mode_s3 == MODE_TRK);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            x_held <= $signed({6'b0, CENTRE});
+        else
+            x_held <= dsm_value;
+    end
+
+    // ------------------------------------------------------------------------
+    //  PVT and acquisition raise, stages 4 and 5
+    // ------------------------------------------------------------------------
+    // raise is the filter's raise plus half a code, so that the code is its
+    // integer part. The PVT remainder in acquisition codes and the
+    // acquisition remainder in tracking cells are formed continuously from
+    // the last raise, which stands while a handoff waits for its gains.
+
+    logic signed [26:0] raise;
+    logic               raise_new;
+    logic [2:0]         raise_mode;
+    logic signed [17:0] pvt_remainder, acq_remainder;
+    logic signed [26:0] pvt_carry;
+    logic signed [20:0] acq_carry;
+    logic [5:0]         acq_start;
+    logic [2:0]         last_mode;
+    logic [3:0]         window_delay [4];
+    logic [1:0]         window_step;
+
+    always_ff @(posedge clk) begin
+        logic [55:0] level;
+        level = compress(whole_sum_s3, whole_carry_s3, 28'(x_s3));
+        if (valid_s3 && (mode_s3 == MODE_PVT || mode_s3 == MODE_ACQ) && !handoff_s3)
+            raise <= 27'(level[55:28] + level[27:0]);
+        raise_new  <= valid_s3 && (mode_s3 == MODE_PVT || mode_s3 == MODE_ACQ) && !handoff_s3;
+        raise_mode <= mode_s3;
+    end
+
+    // remainders in 2^-8 codes, each times its factor in two halves, three
+    // clocks each, for the handoffs
+    logic signed [9:0]  pvt_rest, acq_rest;
+    logic signed [15:0] pvt_low, pvt_high, acq_low, acq_high;
+    always_ff @(posedge clk) begin
+        pvt_remainder <= code_remainder(raise, PVT_CENTRE, {1'b0, pvt});
+        acq_remainder <= code_remainder(raise, ACQ_CENTRE, acq);
+        pvt_low       <= 16'(pvt_remainder >>> 8) * $signed({1'b0, PVT_TO_ACQ[4:0]});
+        pvt_high      <= 16'(pvt_remainder >>> 8) * $signed({1'b0, PVT_TO_ACQ[9:5]});
+        acq_low       <= 16'(acq_remainder >>> 8) * $signed({1'b0, step_ratio[4:0]});
+        acq_high      <= 16'(acq_remainder >>> 8) * $signed({1'b0, step_ratio[9:5]});
+        pvt_carry     <= (27'(pvt_high) <<< 7) + (27'(pvt_low) <<< 2);
+        acq_carry     <= (21'(acq_high) <<< 7) + (21'(acq_low) <<< 2);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            offset    <= '0;
+            acq_start <= 6'(ACQ_CENTRE);
+            last_mode <= MODE_IDLE;
+        end else begin
+            if (valid_s3 || handoff_s3)
+                last_mode <= mode_s3;
+            if (handoff_s3) begin
+                case (mode_s3)
+                    MODE_PVT:
+                        offset <= (27'(PVT_CENTRE) - 27'(pvt)) <<< 16;
+                    MODE_ACQ:
+                        if (last_mode == MODE_PVT)
+                            offset <= pvt_carry;
+                        else
+                            offset <= (27'(ACQ_CENTRE) - 27'(acq)) <<< 16;
+                    MODE_CAL:
+                        acq_start <= acq;
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // The codes drive the banks straight from their registers. They take
+    // their start values, the preset codes on a preset start, by a
+    // synchronous reset, because a preset is not a constant.
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            pvt <= preset_en ? preset_pvt : 5'(PVT_CENTRE);
+            acq <= preset_en ? preset_acq : 6'(ACQ_CENTRE);
+
+        // handoffs, stage 4
+        end else if (handoff_s3) begin
+            case (mode_s3)
+                MODE_PVT:
+                    acq <= 6'(ACQ_CENTRE);
+                MODE_ACQ:
+                    if (last_mode == MODE_PVT)
+                        acq <= code_of(11'((pvt_carry + HALF_CODE) >>> 16), ACQ_CENTRE, 63);
+                MODE_TRK:
+                    if (last_mode == MODE_IDLE) begin
+                        pvt <= preset_pvt;
+                        acq <= preset_acq;
+                    end else if (last_mode == MODE_CAL) begin
+                        acq <= acq_start;
+                    end
+                default: ;
+            endcase
+
+        // codes, stage 5
+        end else if (raise_new) begin
+            if (raise_mode == MODE_PVT)
+                pvt <= 5'(code_of(11'(raise >>> 16), PVT_CENTRE, 31));
+            else
+                acq <= code_of(11'(raise >>> 16), ACQ_CENTRE, 63);
 
         end else begin
-            case (gear_now)
-                GEAR_PVT: begin
-                    raise_next = saturate(pvt_raise);
-                    pvt_next   = 5'(code_of(raise_next, PVT_CENTRE, PVT_MAX));
+            case (mode_s3)
+                MODE_CAL:
+                    acq <= acq_start + {5'b0, cal_acq_up};
+                MODE_MANUAL: begin
+                    pvt <= override_pvt;
+                    acq <= override_acq;
                 end
-                GEAR_ACQ: begin
-                    raise_next = saturate(48'(offset_q) + acq_raise);
-                    acq_next   = code_of(raise_next, ACQ_CENTRE, ACQ_MAX);
-                end
-                GEAR_TRK: begin
-                    integ_next = limit(saturate(48'(integ_base) - trk_integ_drop), '0, CELLS_MAX);
-                    value_next = limit(saturate(48'(integ_base) - trk_value_drop), '0, CELLS_MAX);
-                    acq_next   = 6'(7'(acq_q) + 7'(acq_step));
-                end
+                MODE_TRK:
+                    if (window_step == 2'b01 && acq != 6'd63)
+                        acq <= acq + 6'd1;
+                    else if (window_step == 2'b11 && acq != 6'd0)
+                        acq <= acq - 6'd1;
                 default: ;
             endcase
         end
     end
 
-    logic keep;
-    assign keep = hold & ~(start | to_acq | to_trk);
+    // ------------------------------------------------------------------------
+    //  Integrator and tracking window, stages 4 and 5
+    // ------------------------------------------------------------------------
+    // The integral step is the proportional term times rho / alpha, shifted
+    // at stage 4 and added at stage 5. At 12 cells the acquisition code
+    // rises one step and the integrator drops the measured step ratio, at 4
+    // cells the reverse. The code moves four clocks later, with the first
+    // modulator output that carries the new integrator. A handoff into
+    // tracking sets the integrator at stage 4.
+    //
+    // The window is decided a clock ahead from the registered integrator, so
+    // that its compare stays off the integrator's adder. The decision is
+    // skipped in the clock after one, whose integrator it has not yet seen.
+
+    logic signed [22:0] integral_step, window_shift, integrator_next;
+    logic               step_s4, tracking_s4;
+    logic [1:0]         window_now, window_flag;
+    logic [20:0]        ratio_cells;
+
+    assign ratio_cells = 21'({5'b0, step_ratio} << 10);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            raise_q  <= '0;
-            offset_q <= '0;
-            integ_q  <= TRK_CENTRE;
-            pvt_q    <= 5'(PVT_CENTRE);
-            acq_q    <= 6'(ACQ_CENTRE);
-        end else if (update && !keep) begin
-            raise_q  <= raise_next;
-            offset_q <= offset_next;
-            integ_q  <= integ_next;
-            pvt_q    <= pvt_next;
-            acq_q    <= acq_next;
+            integral_step <= '0;
+            step_s4       <= 1'b0;
+            tracking_s4   <= 1'b0;
+        end else begin
+            integral_step <= 23'(proportional_s3 >>> integral_shift);
+            step_s4       <= fresh && mode_s3 == MODE_TRK && !handoff_s3;
+            tracking_s4   <= mode_s3 == MODE_TRK && !handoff_s3;
         end
     end
 
-    assign pvt        = pvt_q;
-    assign acq        = acq_q;
-    assign trk_value  = (gear_now == GEAR_TRK) ? value_next[20:0] : TRK_CENTRE[20:0];
-    assign trk_step   = update & ~keep & (gear_now == GEAR_TRK);
-    assign integrator = integ_q[20:0];
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            window_flag <= 2'b00;
+        else if (window_flag != 2'b00)
+            window_flag <= 2'b00;
+        else if (integrator >= WINDOW_TOP && acq != 6'd63)
+            window_flag <= 2'b01;
+        else if (integrator < WINDOW_LOW && acq != 6'd0)
+            window_flag <= 2'b11;
+        else
+            window_flag <= 2'b00;
+    end
+
+    always_comb begin
+        window_now   = window_flag;
+        window_shift = '0;
+        if (window_flag == 2'b01)
+            window_shift = -$signed({2'b0, ratio_cells});
+        else if (window_flag == 2'b11)
+            window_shift = $signed({2'b0, ratio_cells});
+        integrator_next = $signed({2'b0, integrator}) + window_shift + (step_s4 ? integral_step : 23'sd0);
+    end
+
+    function automatic logic [20:0] cells_of(input logic signed [22:0] value);
+        if (value < 0)
+            return '0;
+        else if (value > $signed({2'b0, CELLS_MAX}))
+            return CELLS_MAX;
+        else
+            return 21'(value);
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integrator <= CENTRE;
+            for (int k = 0; k < 4; k++)
+                window_delay[k] <= '0;
+            window_step <= '0;
+        end else begin
+            window_delay[0] <= '0;
+            for (int k = 1; k < 4; k++)
+                window_delay[k] <= window_delay[k-1];
+            window_step <= window_delay[3][1:0];
+            if (mode_s3 == MODE_TRK && handoff_s3) begin
+                case (last_mode)
+                    MODE_IDLE: integrator <= {1'b0, preset_trk, 4'b0};
+                    MODE_CAL:  integrator <= cal_ok ? cal_integrator : CENTRE;
+                    default:   integrator <= cells_of($signed({2'b0, CENTRE}) - 23'(acq_carry));
+                endcase
+            end else if (tracking_s4 && mode_s3 == MODE_TRK) begin
+                integrator      <= cells_of(integrator_next);
+                window_delay[0] <= {2'b0, window_now};
+            end
+        end
+    end
+
+endmodule
+
+// ============================================================================
+//  Three-operand sum
+// ============================================================================
+// A module of its own, so that ABC maps it for speed rather than relaxing
+// it towards the filter's longest path.
+
+module sum_of_three (
+    input  logic [27:0]        a,
+    input  logic [27:0]        b,
+    input  logic [27:0]        c,
+    output logic signed [26:0] sum
+);
+
+    logic [27:0] partial, carry;
+
+    assign partial = a ^ b ^ c;
+    assign carry   = {(a[26:0] & b[26:0]) | (a[26:0] & c[26:0]) | (b[26:0] & c[26:0]), 1'b0};
+    assign sum     = 27'(partial + carry);
 
 endmodule
