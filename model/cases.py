@@ -37,6 +37,7 @@ class Reference:
         self.tones = case.get("tones", [])
         self.modulate_from = case.get("modulate_from", 0)
         self.records = case.get("record_cycles", 0)
+        self.steps = case.get("phase_steps", [])
 
     def nominal(self, n):
         return FIRST_EDGE_S + n / FREF_HZ
@@ -45,12 +46,13 @@ class Reference:
         return not any(start <= n < stop for start, stop in self.missing)
 
     def displacement(self, n):
-        """Reference edge displacement in seconds, later positive."""
+        """Reference edge displacement in seconds, later positive: steps from their cycle on, and tones."""
+        stepped = sum(size for start, size in self.steps if n >= start)
         if n < self.modulate_from:
-            return 0.0
+            return stepped
         m = n - self.modulate_from
-        return sum(amplitude * np.sin(2 * np.pi * bin_ * m / self.records + phase)
-                   for amplitude, bin_, phase in self.tones)
+        return stepped + sum(amplitude * np.sin(2 * np.pi * bin_ * m / self.records + phase)
+                             for amplitude, bin_, phase in self.tones)
 
     def edge(self, n):
         return self.nominal(n) + self.displacement(n)

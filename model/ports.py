@@ -7,10 +7,25 @@ import pathlib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 TOPLEVEL = "knipl_logic"
-SOURCES = [ROOT / "rtl" / f"{name}.sv"
-           for name in ("tdc_decode", "phase_detect", "loop_filter", "dsm2", "sequencer", "knipl_logic")]
+MODULES = ("synchroniser", "tdc_decode", "phase_detect", "normaliser", "loop_filter", "dsm2", "sequencer",
+           "gain_cal", "lock_detect", "watchdog", "regs", "knipl_logic")
+SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in MODULES]
+TDC_LEVELS = 96
 FCW_FRACTION_BITS = 16
 CELLS = 16
+
+# register map
+ADDRESS_CONTROL = 0x0
+ADDRESS_FCW     = 0x1
+ADDRESS_STATUS  = 0x6
+ADDRESS_CAL     = 0x7
+ADDRESS_OUTAGE  = 0x8
+ADDRESS_CODES   = 0x9
+READ_CYCLE      = (ADDRESS_STATUS, ADDRESS_CAL, ADDRESS_OUTAGE, ADDRESS_CODES)
+
+# nominal calibration words, 10.6
+N_TRK_NOMINAL      = 34944
+STEP_RATIO_NOMINAL = 256
 
 
 def unsigned(handle):
@@ -28,14 +43,26 @@ def fcw_value(fcw):
     return fcw_word(fcw) / (1 << FCW_FRACTION_BITS)
 
 
+def status_fields(word):
+    """Fields of the status register."""
+    return {"mode": word & 7, "locked": (word >> 3) & 1, "en": (word >> 4) & 1, "cal_ok": (word >> 5) & 1,
+            "cal_failed": (word >> 6) & 1, "manual": (word >> 7) & 1, "fcw_refused": (word >> 8) & 1,
+            "missing": (word >> 9) & 1, "long_outage": (word >> 10) & 1}
+
+
+def cal_fields(word):
+    """Calibrated tracking cells per reference frequency and acquisition over tracking step."""
+    return {"n_trk": (word & 0xFFFF) / 64, "step_ratio": (word >> 16) / 64}
+
+
 class LogicPorts:
     """The only place that names the logic's ports.
 
     The model calls these methods at the times of its own edges: start and
-    release around reset, ckr on every CKR edge, words once the TDC code and
-    both count captures are stable, and codes after each rising CKR edge.
-    A register port on FREF or the watchdog's CKV/32 clock gets a method here
-    that the testbench calls at the FREF edges or at Blocks.ckv32_edges."""
+    release around reset, fref and ckr on their edges, ckv32 on the counter's
+    divide-by-32 edges, words once the TDC code and both count captures are
+    stable, codes after each falling CKR edge (the loop clock), and the
+    register port around the FREF edges."""
 
     def __init__(self, dut):
         self.dut = dut
@@ -44,6 +71,8 @@ class LogicPorts:
         dut = self.dut
         dut.rst_n.value = 0
         dut.ckr.value = 0
+        dut.fref.value = 0
+        dut.ckv32.value = 0
         dut.fcw.value = fcw_word(fcw)
         dut.q.value = 0
         dut.count_rise.value = 0
@@ -52,6 +81,9 @@ class LogicPorts:
         dut.preset_pvt.value = 0
         dut.preset_acq.value = 0
         dut.preset_trk.value = 0
+        dut.reg_write.value = 0
+        dut.reg_address.value = 0
+        dut.reg_write_data.value = 0
 
     def release(self):
         self.dut.rst_n.value = 1
@@ -59,7 +91,15 @@ class LogicPorts:
     def ckr(self, level):
         self.dut.ckr.value = level
 
+    def fref(self, level):
+        self.dut.fref.value = level
+
+    def ckv32(self, level):
+        self.dut.ckv32.value = level
+
     def words(self, code, count_rise, count_fall):
+        if len(code) != TDC_LEVELS:
+            raise ValueError(f"the logic takes {TDC_LEVELS} TDC levels, the model gave {len(code)}")
         value = 0
         for level, bit in enumerate(code):
             value |= int(bit) << level
@@ -67,16 +107,30 @@ class LogicPorts:
         self.dut.count_rise.value = int(count_rise)
         self.dut.count_fall.value = int(count_fall)
 
+    def write(self, address, data):
+        """Present a register write for the next rising FREF edge."""
+        self.dut.reg_write.value = 1
+        self.dut.reg_address.value = address
+        self.dut.reg_write_data.value = data
+
+    def address(self, address):
+        """Present a read address, whose data follows the next rising FREF edge."""
+        self.dut.reg_write.value = 0
+        self.dut.reg_address.value = address
+
+    def read(self):
+        return unsigned(self.dut.reg_read_data)
+
     def codes(self):
         """PVT code, acquisition code and the number of tracking cells switched in."""
         dut = self.dut
         return {"pvt": unsigned(dut.pvt), "acq": unsigned(dut.acq), "cells": bin(unsigned(dut.trk)).count("1")}
 
     def status(self):
-        """Gear, enable and the logic's own phase error word (2^-10 periods), for the log and diagnosis only;
-        no figure is read from the logic."""
+        """Gear, output gate, lock flag and the logic's own phase error word (2^-10 periods). The gate is an
+        output of the circuit; the rest serves the log and diagnosis, and no figure is read from it."""
         found = {}
-        for key, name in (("gear", "gear"), ("en", "en"), ("logic_error", "phase_error")):
+        for key, name in (("gear", "gear"), ("en", "en"), ("locked", "locked"), ("logic_error", "phase_error")):
             handle = getattr(self.dut, name, None)
             found[key] = -1 if handle is None else unsigned(handle)
         if found["logic_error"] >= 1 << 15:

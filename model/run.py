@@ -116,7 +116,7 @@ def outage_figures(results, parameters):
         if previous is not None:
             moved = [bank for bank in codes if codes[bank] != previous[bank]]
             if moved:
-                change_times.append(float(record["ckr"][index]) + max(delays[bank] for bank in moved))
+                change_times.append(float(record["ckr_fall"][index]) + max(delays[bank] for bank in moved))
         previous = codes
     freeze = figures.freeze_periods(change_times, float(record["fref"][first - 1]), period)
 

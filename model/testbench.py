@@ -12,9 +12,15 @@ from cocotb.utils import get_sim_time
 
 from .cases import FREF_HZ, RESET_CYCLES, Environment, Reference
 from .edges import BANKS, Blocks, Oscillator
-from .ports import LogicPorts, fcw_value
+from .ports import READ_CYCLE, TDC_LEVELS, LogicPorts, fcw_value
 
 WORDS_AFTER_CKR_S = 1e-9
+REGISTER_SETUP_S = 2e-9
+FREF_HIGH_S = 0.5 / FREF_HZ
+
+# The code registers load synchronously, so the banks are unknown until the first loop clock in reset.
+# The model starts the oscillator at the centre codes.
+POWER_UP_CODES = {"pvt": 16, "acq": 32, "cells": 8}
 
 
 class Clock:
@@ -22,6 +28,9 @@ class Clock:
 
     def __init__(self):
         self.base_fs = get_sim_time(unit="fs")
+
+    def now(self):
+        return (get_sim_time(unit="fs") - self.base_fs) * 1e-15
 
     async def until(self, time):
         target = self.base_fs + round(time * 1e15)
@@ -31,76 +40,136 @@ class Clock:
         await Timer(target - now, unit="fs")
 
 
+class Divider32:
+    """CKV/32 from the counter, toggled at the model's own edges up to each time that the bench moves to."""
+
+    def __init__(self, ports, blocks, clock):
+        self.ports, self.blocks, self.clock = ports, blocks, clock
+        self.level = 0
+        self.last = clock.now()
+        self.edges = 0
+
+    async def until(self, time):
+        for edge in self.blocks.ckv32_edges(self.last, time):
+            edge = float(edge)
+            if edge <= self.last or edge >= time:
+                continue
+            await self.clock.until(edge)
+            self.level ^= 1
+            self.edges += 1
+            self.ports.ckv32(self.level)
+            self.last = edge
+        await self.clock.until(time)
+        self.last = time
+
+
+def case_oscillator(parameters, case):
+    """The oscillator's parameters with a case's own changes, for example a tracking bank of another gain."""
+    oscillator = dict(parameters["oscillator"])
+    scale = case.get("cell_scale", 1.0)
+    oscillator["inverse_square_cell"] = oscillator["inverse_square_cell"] * scale
+    return oscillator
+
+
 async def run_case(dut, parameters, case):
+    # The TDC has as many levels as the logic reads, each a fitted step past the last.
+    parameters = dict(parameters, tdc=dict(parameters["tdc"], levels=TDC_LEVELS))
     ports = LogicPorts(dut)
+    await Timer(1, unit="ns")
     clock = Clock()
     ports.start(case["fcw"])
     await Timer(1, unit="ns")
     environment = Environment(case)
     reference = Reference(case)
-    codes = ports.codes()
-    oscillator = Oscillator(parameters["oscillator"], environment, [codes[bank] for bank in BANKS])
+    codes = dict(POWER_UP_CODES)
+    oscillator = Oscillator(case_oscillator(parameters, case), environment, [codes[bank] for bank in BANKS])
     blocks = Blocks(parameters, oscillator, environment)
+    divider = Divider32(ports, blocks, clock)
     code_delay = parameters["code_delays"]
+    writes = {int(n): (int(address), int(data)) for n, address, data in case.get("writes", [])}
     for time in environment.breakpoints():
         if time > 0:
             oscillator.add(time, "env")
 
-    log = {key: [] for key in ("n", "nominal", "fref", "ckr", "present", "phase_nominal", "phase_fref",
-                               "pvt", "acq", "cells", "gear", "en", "logic_error", "cap_rise", "cap_fall",
-                               "tdc_first")}
+    log = {key: [] for key in ("n", "nominal", "fref", "ckr", "ckr_fall", "present", "phase_nominal",
+                               "phase_fref", "pvt", "acq", "cells", "gear", "en", "locked", "logic_error",
+                               "cap_rise", "cap_fall", "tdc_first", "reg_address", "reg_data", "ckv32_edges")}
     release_s = None
     for n in range(case["cycles"]):
         nominal = reference.nominal(n)
         oscillator.add(nominal, "env")
         present = reference.present(n)
         fref = reference.edge(n)
-        ckr = np.nan
+        ckr = ckr_fall = np.nan
         count_rise = count_fall = -1
         first = -1
+        address = data = -1
         if present:
             strobes = blocks.retime(fref)
             ckr = strobes["ckr"]
-            await clock.until(ckr)
-            ports.ckr(1)
-            await ReadOnly()
-            codes = ports.codes()
-            status = ports.status()
-            previous = oscillator.codes(ckr)
-            for bank in BANKS:
-                if codes[bank] != previous[bank]:
-                    oscillator.add(ckr + code_delay[bank], bank, codes[bank])
 
+            # register port, set up ahead of the FREF edge
+            await divider.until(fref - REGISTER_SETUP_S)
+            address = writes[n][0] if n in writes else READ_CYCLE[n % len(READ_CYCLE)]
+            if n in writes:
+                ports.write(*writes[n])
+            else:
+                ports.address(address)
+            await divider.until(fref)
+            ports.fref(1)
+
+            await divider.until(ckr)
+            ports.ckr(1)
             code = blocks.tdc_code(fref)
             count_rise = blocks.count(strobes["cap_rise"])
             count_fall = blocks.count(strobes["cap_fall"])
             first = int(np.argmax(code[1:] > code[:-1])) + 1 if np.any(code[1:] > code[:-1]) else -1
-            await clock.until(ckr + WORDS_AFTER_CKR_S)
+            await divider.until(ckr + WORDS_AFTER_CKR_S)
             ports.words(code, count_rise, count_fall)
             if n == RESET_CYCLES:
                 ports.release()
                 release_s = ckr + WORDS_AFTER_CKR_S
-            await clock.until(blocks.ckr_fall(fref + 0.5 / FREF_HZ))
+
+            await divider.until(fref + FREF_HIGH_S)
+            data = ports.read()
+            ports.fref(0)
+            ports.address(address)
+
+            # the loop clock is the falling CKR edge, and the banks take its codes a driver delay later
+            ckr_fall = blocks.ckr_fall(fref + FREF_HIGH_S)
+            await divider.until(ckr_fall)
             ports.ckr(0)
+            await ReadOnly()
+            codes = ports.codes()
+            status = ports.status()
+            previous = oscillator.codes(ckr_fall)
+            for bank in BANKS:
+                if codes[bank] != previous[bank]:
+                    oscillator.add(ckr_fall + code_delay[bank], bank, codes[bank])
         else:
-            status = {"gear": -1, "en": -1, "logic_error": 0}
+            await divider.until(nominal + FREF_HIGH_S)
+            status = {"gear": -1, "en": -1, "locked": -1, "logic_error": 0}
             codes = oscillator.codes(nominal)
 
         log["n"].append(n)
         log["nominal"].append(nominal)
         log["fref"].append(fref if present else np.nan)
         log["ckr"].append(ckr)
+        log["ckr_fall"].append(ckr_fall)
         log["present"].append(int(present))
-        log["phase_nominal"].append(blocks.ckv_phase(nominal))
-        log["phase_fref"].append(blocks.ckv_phase(fref))
+        phase_nominal = blocks.ckv_phase(nominal)
+        log["phase_nominal"].append(phase_nominal)
+        log["phase_fref"].append(phase_nominal if fref == nominal else blocks.ckv_phase(fref))
         for bank in BANKS:
             log[bank].append(codes[bank])
-        log["gear"].append(status["gear"])
-        log["en"].append(status["en"])
-        log["logic_error"].append(status["logic_error"])
+        for key in ("gear", "en", "locked", "logic_error"):
+            log[key].append(status[key])
         log["cap_rise"].append(count_rise)
         log["cap_fall"].append(count_fall)
         log["tdc_first"].append(first)
+        log["reg_address"].append(address)
+        log["reg_data"].append(data)
+        log["ckv32_edges"].append(divider.edges)
         oscillator.forget(nominal - 100e-9)
 
     if release_s is None:

@@ -7,7 +7,7 @@ import shutil
 import numpy as np
 import pytest
 
-from model import run
+from model import ports, run
 from model.waveform import ModelError
 from test_model_edges import oscillator_parameters
 
@@ -55,3 +55,23 @@ def test_a_broken_plan_fails(tmp_path):
     del broken["tdc"]
     with pytest.raises(ModelError):
         run.simulate(tmp_path, broken, [short_case()])
+
+
+def test_ckv32_runs_through_a_gap_and_the_register_port_answers(tmp_path):
+    plain = short_case(110, missing=[[30, 35]])
+    case = dict(plain, name="written", writes=[[50, ports.ADDRESS_FCW, ports.fcw_word(20.5)]])
+    results = run.simulate(tmp_path, parameters(), [plain, case])
+    record = results["written"]
+
+    # CKV/32 toggles twice in 32 CKV periods, present reference or not
+    per_cycle = np.diff(record["ckv32_edges"])
+    expected = 2 * 2.02e9 / 32 / 100e6
+    assert np.all(np.abs(per_cycle - expected) <= 1)
+    assert np.all(np.abs(per_cycle[30:35] - expected) <= 1)
+
+    # status reads back once its address has been presented, and the FCW write restarts the PVT gear
+    reads = record["reg_address"] == ports.ADDRESS_STATUS
+    assert np.count_nonzero(reads) > 5
+    assert np.all(record["reg_data"][reads][-3:] >= 0)
+    assert record["reg_address"][50] == ports.ADDRESS_FCW
+    assert results["short"]["gear"][-1] == 2 and record["gear"][-1] == 1
