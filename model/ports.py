@@ -136,3 +136,10 @@ class LogicPorts:
         if found["logic_error"] >= 1 << 15:
             found["logic_error"] -= 1 << 16
         return found
+
+    def probe(self, path):
+        """An inner signal by its dotted path below the logic, unsigned, for diagnosis only."""
+        handle = self.dut
+        for name in path.split("."):
+            handle = getattr(handle, name)
+        return unsigned(handle)

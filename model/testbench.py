@@ -63,17 +63,20 @@ class Divider32:
         self.last = time
 
 
-def case_oscillator(parameters, case):
-    """The oscillator's parameters with a case's own changes, for example a tracking bank of another gain."""
+def case_parameters(parameters, case):
+    """The plant with a case's own changes: a tracking bank of another gain (cell_scale) or the TDC's zero
+    moved (tdc_shift_s, later positive). The TDC has as many levels as the logic reads, each a fitted step
+    past the last."""
     oscillator = dict(parameters["oscillator"])
-    scale = case.get("cell_scale", 1.0)
-    oscillator["inverse_square_cell"] = oscillator["inverse_square_cell"] * scale
-    return oscillator
+    oscillator["inverse_square_cell"] *= case.get("cell_scale", 1.0)
+    tdc = dict(parameters["tdc"], levels=TDC_LEVELS)
+    for key in ("offset_rise_s", "offset_fall_s"):
+        tdc[key] += case.get("tdc_shift_s", 0.0)
+    return dict(parameters, oscillator=oscillator, tdc=tdc)
 
 
 async def run_case(dut, parameters, case):
-    # The TDC has as many levels as the logic reads, each a fitted step past the last.
-    parameters = dict(parameters, tdc=dict(parameters["tdc"], levels=TDC_LEVELS))
+    parameters = case_parameters(parameters, case)
     ports = LogicPorts(dut)
     await Timer(1, unit="ns")
     clock = Clock()
@@ -82,7 +85,7 @@ async def run_case(dut, parameters, case):
     environment = Environment(case)
     reference = Reference(case)
     codes = dict(POWER_UP_CODES)
-    oscillator = Oscillator(case_oscillator(parameters, case), environment, [codes[bank] for bank in BANKS])
+    oscillator = Oscillator(parameters["oscillator"], environment, [codes[bank] for bank in BANKS])
     blocks = Blocks(parameters, oscillator, environment)
     divider = Divider32(ports, blocks, clock)
     code_delay = parameters["code_delays"]
@@ -94,6 +97,11 @@ async def run_case(dut, parameters, case):
     log = {key: [] for key in ("n", "nominal", "fref", "ckr", "ckr_fall", "present", "phase_nominal",
                                "phase_fref", "pvt", "acq", "cells", "gear", "en", "locked", "logic_error",
                                "cap_rise", "cap_fall", "tdc_first", "reg_address", "reg_data", "ckv32_edges")}
+    # inner signals for diagnosis, dotted paths below the logic, read with the codes
+    probes = [path for path in os.environ.get("KNIPL_MODEL_PROBES", "").split(",") if path]
+    for path in probes:
+        log[f"probe.{path}"] = []
+
     release_s = None
     for n in range(case["cycles"]):
         nominal = reference.nominal(n)
@@ -142,6 +150,8 @@ async def run_case(dut, parameters, case):
             await ReadOnly()
             codes = ports.codes()
             status = ports.status()
+            for path in probes:
+                log[f"probe.{path}"].append(ports.probe(path))
             previous = oscillator.codes(ckr_fall)
             for bank in BANKS:
                 if codes[bank] != previous[bank]:
@@ -150,6 +160,8 @@ async def run_case(dut, parameters, case):
             await divider.until(nominal + FREF_HIGH_S)
             status = {"gear": -1, "en": -1, "locked": -1, "logic_error": 0}
             codes = oscillator.codes(nominal)
+            for path in probes:
+                log[f"probe.{path}"].append(-1)
 
         log["n"].append(n)
         log["nominal"].append(nominal)
