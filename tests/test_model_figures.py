@@ -207,7 +207,9 @@ def outage_record(changes_at, held_hz, locked_hz=2.001e9, first=300, last=399):
     for cycle in changes_at:
         cells[cycle:] += 1
     ckr = np.where(present == 1, nominal + 0.6e-9, np.nan)
+    ckr_fall = np.where(present == 1, nominal + 5.6e-9, np.nan)
     return {"n": np.arange(count), "nominal": nominal, "fref": np.where(present == 1, nominal, np.nan), "ckr": ckr,
+            "ckr_fall": ckr_fall,
             "present": present, "phase_nominal": phase, "fcw": np.asarray(20.01), "pvt": np.full(count, 16),
             "acq": np.full(count, 32), "cells": cells}
 
@@ -216,8 +218,8 @@ def outage_record(changes_at, held_hz, locked_hz=2.001e9, first=300, last=399):
 def test_outage_figures_from_a_known_record(changes):
     record = outage_record(changes, held_hz=2.001e9 * (1 + 150e-6))
     found = run.outage_figures({"outage": record}, {"code_delays": {"pvt": 0.3e-9, "acq": 0.3e-9, "cells": 0.4e-9}})
-    # the last change is at CKR 299, 0.6 ns after its edge, and lands 0.4 ns later: 0.1 periods
-    assert found["freeze_periods"] == pytest.approx(0.1, abs=1e-6)
+    # the last change is at the falling CKR edge of cycle 299, 5.6 ns after FREF, and lands 0.4 ns later
+    assert found["freeze_periods"] == pytest.approx(0.6, abs=1e-6)
     assert found["holdover_ppm"] == pytest.approx(150, rel=0.02)
 
 
