@@ -129,6 +129,9 @@ cal_reversed        tracking cells that raise the frequency: failure
 cal_gap             5 reference periods missing inside the calibration's
                     first setting: either a reported failure with the
                     nominal gains, or gains true to the plant, and lock
+gap_acquiring       100 periods missing in the acquisition gear at FCW
+                    20.01: gate shut until lock, lock within 10 us of the
+                    return
 gap_L_at_N          1, 5 and 100 periods missing from cycle N, three phases
                     each against the watchdog's toggle: codes frozen, held
                     output, gate, relock within 10 us of the return
@@ -168,6 +171,7 @@ cal_1p25            411 (plant 411), ratio 3.11 (plant 3.12)
 cal_out_of_range    failure reported, lock 8.79 us
 cal_reversed        failure reported, gate closed
 cal_gap             failure reported, lock 7.28 us
+gap_acquiring       lock 4.60 us after the return, gate open at 5.31 us
 gap cases           held output within 89 ppm, codes last moved 0.6
                     periods after the last edge, no error over 20 ps
                     after any return
@@ -180,7 +184,7 @@ supply_down         largest error 64.9 ps, settled after 3.5 us
 ramp                largest error 32.6 ps
 =================== ==================================================
 
-All 27 cases passed, and the reset test found no unknown output. The bench
+All 28 cases passed, and the reset test found no unknown output. The bench
 took 9.3 minutes of one core, 5.3 of them in the ramp.
 
 After the relock case's loss of lock the logic restarts its reference phase,

@@ -35,6 +35,7 @@ RAMP_CYCLES = 60000            # 0.275 C/us, as in the model bench
 RAMP_FROM_C, RAMP_TO_C = -40.0, 125.0
 TDC_MISALIGNMENT = 0.1          # periods, the FREF replica path's tolerance
 CALIBRATION_GAP = [260, 265]    # inside the calibration's first setting, with the tracking cells at 4
+ACQUISITION_GAP = [150, 250]    # the acquisition gear
 FRACTIONAL_FCW = 20.01
 
 
@@ -69,7 +70,8 @@ def runs(period_s=0.5e-9):
               dict(flat, name="gain_1p25", fcw=20.0, cycles=1400, cell_scale=1.25),
               dict(flat, name="gain_0p4", fcw=20.0, cycles=2400, cell_scale=0.4),
               dict(flat, name="gain_reversed", fcw=20.0, cycles=1400, cell_scale=-1.0),
-              dict(flat, name="gain_gap", fcw=20.0, cycles=1400, missing=[CALIBRATION_GAP])]
+              dict(flat, name="gain_gap", fcw=20.0, cycles=1400, missing=[CALIBRATION_GAP]),
+              dict(flat, name="acquisition_gap", fcw=FRACTIONAL_FCW, cycles=1600, missing=[ACQUISITION_GAP])]
 
     starts = gap_starts()
     found.append(dict(flat, name="gaps", fcw=FRACTIONAL_FCW, cycles=starts[-1][0] + GAP_SPACING,
@@ -239,6 +241,20 @@ def calibration_disturbed(record, plant):
     return calibration(1.0)(record, plant)
 
 
+def acquisition_gap(record, _plant):
+    """A reference lost before lock: the gate stays shut until lock, and the loop locks within the lock time
+    of the return."""
+    fcw = float(record["fcw"])
+    back = ACQUISITION_GAP[1]
+    if np.any(record["en"][:back] == 1):
+        raise Miss(f"the gate opened at cycle {first_open(record)}, before the reference returned")
+    lock = settle_us(record, 0, record["n"].size, fcw, float(record["fref"][back]))
+    if lock > LOCK_TIME_S * 1e6:
+        raise Miss(f"lock took {lock:.2f} us after the return")
+    opened = gate_on_lock(record, fcw)
+    return {"lock_us": lock, "gate_open_us": (float(record["nominal"][opened]) - float(record["fref"][back])) * 1e6}
+
+
 def calibration_fails(must_lock):
     """A tracking bank out of range must be flagged, the nominal gains kept, and the gate kept shut unless
     the oscillator locks on them."""
@@ -378,7 +394,7 @@ def cases():
               ("cal_1p25", "gain_1p25", calibration(1.25)),
               ("cal_out_of_range", "gain_0p4", calibration_fails(True)),
               ("cal_reversed", "gain_reversed", calibration_fails(False)),
-              ("cal_gap", "gain_gap", calibration_disturbed)]
+              ("cal_gap", "gain_gap", calibration_disturbed), ("gap_acquiring", "acquisition_gap", acquisition_gap)]
     found += [(f"gap_{length}_at_{start}", "gaps", gap(index)) for index, (start, length) in enumerate(gap_starts())]
     found += [("relock", "relock", relock), ("fcw_up", "fcw_span", fcw_write(0)),
               ("fcw_down", "fcw_span", fcw_write(1)), ("fcw_refused", "fcw_span", fcw_refused),

@@ -205,6 +205,18 @@ def test_a_record_without_the_gap_fails():
         cases.gap(0)(run, {"code_delays": {"pvt": 0.0, "acq": 0.0, "cells": 0.0}})
 
 
+def test_a_gap_before_lock_keeps_the_gate_shut():
+    start, back = cases.ACQUISITION_GAP
+    error = settling(1600, back + 400)
+    run = record(error, fcw=20.01, en_from=back + 500, missing=[(start, back)])
+    found = cases.acquisition_gap(run, None)
+    assert found["lock_us"] == pytest.approx(4.0, abs=1e-6)
+    assert found["gate_open_us"] == pytest.approx(5.0, abs=1e-6)
+    run["en"][100:start] = 1
+    with pytest.raises(cases.Miss, match="gate opened at cycle 100"):
+        cases.acquisition_gap(run, None)
+
+
 # ----------------------------------------------------------------------------
 #  Events after lock
 # ----------------------------------------------------------------------------
