@@ -186,7 +186,7 @@ ramp                largest error 32.6 ps
 
 All 28 cases passed, and the reset test found no unknown output. The bench
 took 550 s of one core (9.2 minutes, the reset test and Icarus included), for
-about 99000 reference cycles, 61000 of them in the ramp.
+about 101000 reference cycles, 61500 of them in the ramp run.
 
 After the relock case's loss of lock the logic restarts its reference phase,
 so the loop settles at a new static phase rather than pulling back the phase
