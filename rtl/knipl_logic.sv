@@ -3,7 +3,7 @@
 // ============================================================================
 
 module knipl_logic #(
-    parameter int STEPS = 96
+    parameter int STEPS = 88
 ) (
     // clocks and reset
     input  logic             ckr,

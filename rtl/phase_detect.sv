@@ -3,7 +3,7 @@
 // ============================================================================
 
 module phase_detect #(
-    parameter int STEPS = 96
+    parameter int STEPS = 88
 ) (
     input  logic               clk,
     input  logic               rst_n,

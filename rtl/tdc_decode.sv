@@ -3,8 +3,8 @@
 // ============================================================================
 
 module tdc_decode #(
-    parameter int          STEPS         = 96,
-    parameter logic [15:0] NOMINAL_HALF  = 16'd9088,   // 35.5 steps, 2.0 GHz at 7 ps
+    parameter int          STEPS         = 88,
+    parameter logic [15:0] NOMINAL_HALF  = 16'd7529,   // 29.4 steps, 2.0 GHz at 8.5 ps
     parameter int          AVERAGE_SHIFT = 4,
     parameter logic [15:0] MOVE_LIMIT    = 16'd32      // 1/8 step
 ) (
@@ -42,9 +42,9 @@ module tdc_decode #(
     // ------------------------------------------------------------------------
     //  Row encoders
     // ------------------------------------------------------------------------
-    // Level k = 4 i - 3 j + offset, so row j of the grid holds every fourth
-    // level. Each row finds its own edges, and the merge adds the four row
-    // indices: an edge at level e has ceil((e - r) / 4) samples of row r
+    // The code is read as four rows, row r holding levels r, r + 4, r + 8
+    // and so on. Each row finds its own edges, and the merge adds the four
+    // row indices: an edge at level e has ceil((e - r) / 4) samples of row r
     // before it, and these add up to e. A row that misses an edge counts all
     // its samples, so an edge beyond the code adds up to STEPS.
 

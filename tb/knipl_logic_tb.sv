@@ -13,16 +13,16 @@ module knipl_logic_tb;
     localparam real F0        = 2.2133e9;   // all banks off
     localparam real UNIT_PVT  = 0.0134;     // capacitance over the fixed tank
     localparam real UNIT_ACQ  = 1.2e-3;
-    localparam real STEP_PS   = 7.0;
+    localparam real STEP_PS   = 8.5;
     localparam real DUTY      = 0.5;
     localparam real FALL_PS   = 5450.0;     // CKR falls this long after FREF
     localparam real SETTLE_PS = 100.0;      // codes reach the banks after the falling edge
-    localparam int  STEPS     = 96;
+    localparam int  STEPS     = 88;
 
     logic        ckr = 1'b0, fref = 1'b0, ckv32 = 1'b0;
     logic        rst_n = 1'b1;
     logic [20:0] fcw;
-    logic [95:0] q = '0;
+    logic [STEPS-1:0] q = '0;
     logic [5:0]  count_rise = '0, count_fall = '0;
     logic        preset_en = 1'b0;
     logic [4:0]  preset_pvt = '0;

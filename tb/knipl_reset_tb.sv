@@ -8,7 +8,7 @@ module knipl_reset_tb;
 
     logic        ckr = 1'b0, fref = 1'b0, ckv32 = 1'b0;
     logic        rst_n = 1'b0;
-    logic [95:0] q = '0;
+    logic [87:0] q = '0;
     logic [5:0]  count_rise = '0, count_fall = '0;
     logic [20:0] fcw = 21'h144000;                   // 20.25
     logic        preset_en = 1'b0;
@@ -30,14 +30,14 @@ module knipl_reset_tb;
     //  Clocks and words
     // ------------------------------------------------------------------------
     // FREF at 100 MHz, CKR 0.45 ns behind it, CKV/32 at 16 ns on its own
-    // phase. The TDC code shows a 70-step period whose phase walks, so that
+    // phase. The TDC code shows a 59-step period whose phase walks, so that
     // every word is known but the loop does real work.
 
     real phase = 0.3;
     always begin
-        for (int k = 0; k < 96; k++) begin
+        for (int k = 0; k < 88; k++) begin
             real at;
-            at   = phase + k / 70.5;
+            at   = phase + k / 58.8;
             q[k] = (at - $floor(at)) < 0.5;
         end
         count_rise = 6'($rtoi($ceil(phase)) % 64);

@@ -6,8 +6,8 @@
 
 module phase_detect_tb;
 
-    localparam int   STEPS   = 96;
-    localparam real  P_STEPS = 70.6;            // period in TDC steps
+    localparam int   STEPS   = 88;
+    localparam real  P_STEPS = 58.6;            // period in TDC steps
 
     logic               clk = 1'b0;
     logic               rst_n = 1'b0;

@@ -6,7 +6,7 @@
 
 module tdc_decode_tb;
 
-    localparam int STEPS = 96;
+    localparam int STEPS = 88;
 
     logic             clk = 1'b0;
     logic             rst_n = 1'b0;
@@ -89,7 +89,7 @@ module tdc_decode_tb;
 
         // clean codes give the first rising edge exactly, at ss, tt and ff
         for (int n = 0; n < 600; n++) begin
-            p_true = (n < 200) ? 54.3 : (n < 400) ? 70.9 : 94.2;
+            p_true = (n < 200) ? 45.9 : (n < 400) ? 58.8 : 72.5;
             h_true = p_true * (0.45 + 0.1 * uniform());
             at     = p_true * uniform();
             value  = code(at, p_true, h_true);
@@ -98,19 +98,19 @@ module tdc_decode_tb;
 
         // edges at the ends of the code
         for (int e = 1; e < 5; e++)
-            check_rise(code(e - 0.5, 71.0, 35.5), e, 0, "edge near level 0");
-        for (int e = 91; e < STEPS; e++)
+            check_rise(code(e - 0.5, 59.0, 29.5), e, 0, "edge near level 0");
+        for (int e = STEPS - 5; e < STEPS; e++)
             check_rise(code(e - 0.5, 140.0, 70.0), e, 0, "edge near the last level");
-        check_rise(code(-0.5, 71.0, 35.5), 71, 0, "edge before level 0");
-        check_rise(code(70.2, 71.0, 35.5) & ~(96'b1 << 70), 71, 1, "the first level of a row misses");
-        check_rise(code(10.0, 140.0, 70.0) | 96'h0, 10, 0, "one edge only");
+        check_rise(code(-0.5, 59.0, 29.5), 59, 0, "edge before level 0");
+        check_rise(code(58.2, 59.0, 29.5) & ~(88'b1 << 58), 59, 1, "the first level of a row misses");
+        check_rise(code(10.0, 140.0, 70.0), 10, 0, "one edge only");
         check_rise({STEPS{1'b1}}, STEPS, 0, "no edge");
 
         // two levels of different rows out of order move the edge by at most one
         for (int n = 0; n < 200; n++) begin
             int edge_at;
-            at      = 5.0 + 60.0 * uniform();
-            value   = code(at, 71.0, 35.5);
+            at      = 5.0 + 50.0 * uniform();
+            value   = code(at, 59.0, 29.5);
             edge_at = first_rise_of(value);
             value[edge_at]     = 1'b0;
             value[edge_at + 1] = 1'b1;
@@ -120,7 +120,7 @@ module tdc_decode_tb;
 
         // the average period, walking phase at each corner's step
         for (int corner = 0; corner < 3; corner++) begin
-            p_true = (corner == 0) ? 54.3 : (corner == 1) ? 70.9 : 94.2;
+            p_true = (corner == 0) ? 45.9 : (corner == 1) ? 58.8 : 72.5;
             h_true = 0.47 * p_true;
             for (int n = 0; n < 500; n++)
                 apply(code(p_true * uniform(), p_true, h_true));
@@ -143,7 +143,7 @@ module tdc_decode_tb;
         // time is rebuilt from the share of the high time
         jitter = 0.5;
         for (int n = 0; n < 1500; n++) begin
-            p_true = 94.2 - 4.0 * n / 1500.0;
+            p_true = 72.5 - 4.0 * n / 1500.0;
             apply(code(0.3 * p_true, p_true, 0.47 * p_true));
         end
         repeat (60) @(posedge clk);
@@ -154,7 +154,7 @@ module tdc_decode_tb;
             failures++;
         end
         for (int n = 0; n < 1500; n++) begin
-            p_true = 90.2 + 4.0 * n / 1500.0;
+            p_true = 68.5 + 4.0 * n / 1500.0;
             apply(code(0.83 * p_true, p_true, 0.47 * p_true));
         end
         repeat (60) @(posedge clk);

@@ -8,7 +8,7 @@
 module knipl_cosim (
     input  logic        ckr,
     input  logic        ckv32,
-    input  logic [31:0] q_hi,           // q95..q64
+    input  logic [23:0] q_hi,           // q87..q64
     input  logic [31:0] q_mid,          // q63..q32
     input  logic [31:0] q_lo,           // q31..q0
     input  logic [5:0]  count_rise,
