@@ -46,7 +46,7 @@ xcounter ckv2 ckv2 cap_rise cap_fall
 xretimer fref ckv cap_rise cap_fall ckr vdd 0 retimer
 
 xtdc fref ckv arm
-+ q95 q94 q93 q92 q91 q90 q89 q88 q87 q86 q85 q84 q83 q82 q81 q80 q79 q78 q77 q76 q75 q74
++ q87 q86 q85 q84 q83 q82 q81 q80 q79 q78 q77 q76 q75 q74
 + q73 q72 q71 q70 q69 q68 q67 q66 q65 q64 q63 q62 q61 q60 q59 q58 q57 q56 q55 q54 q53 q52
 + q51 q50 q49 q48 q47 q46 q45 q44 q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30
 + q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8
@@ -62,7 +62,7 @@ cckr  ckr  0 50f         $ clock tree input
 * ----------------------------------------------------------------------------
 
 alogic_in [ckr ckv32
-+ q95 q94 q93 q92 q91 q90 q89 q88 q87 q86 q85 q84 q83 q82 q81 q80
++ q87 q86 q85 q84 q83 q82 q81 q80
 + q79 q78 q77 q76 q75 q74 q73 q72 q71 q70 q69 q68 q67 q66 q65 q64
 + q63 q62 q61 q60 q59 q58 q57 q56 q55 q54 q53 q52 q51 q50 q49 q48
 + q47 q46 q45 q44 q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32
@@ -70,7 +70,7 @@ alogic_in [ckr ckv32
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 + count_rise5 count_rise4 count_rise3 count_rise2 count_rise1 count_rise0 count_fall5 count_fall4 count_fall3 count_fall2 count_fall1 count_fall0]
 + [d_ckr d_ckv32
-+ d_q95 d_q94 d_q93 d_q92 d_q91 d_q90 d_q89 d_q88 d_q87 d_q86 d_q85 d_q84
++ d_q87 d_q86 d_q85 d_q84
 + d_q83 d_q82 d_q81 d_q80 d_q79 d_q78 d_q77 d_q76 d_q75 d_q74 d_q73 d_q72
 + d_q71 d_q70 d_q69 d_q68 d_q67 d_q66 d_q65 d_q64 d_q63 d_q62 d_q61 d_q60
 + d_q59 d_q58 d_q57 d_q56 d_q55 d_q54 d_q53 d_q52 d_q51 d_q50 d_q49 d_q48
@@ -85,7 +85,7 @@ alogic_in [ckr ckv32
 * Only one Icarus instance can run in an ngspice process, so every piece of
 * Verilog in this deck lives in this one instance.
 alogic [d_ckr d_ckv32
-+ d_q95 d_q94 d_q93 d_q92 d_q91 d_q90 d_q89 d_q88 d_q87 d_q86 d_q85 d_q84
++ d_q87 d_q86 d_q85 d_q84
 + d_q83 d_q82 d_q81 d_q80 d_q79 d_q78 d_q77 d_q76 d_q75 d_q74 d_q73 d_q72
 + d_q71 d_q70 d_q69 d_q68 d_q67 d_q66 d_q65 d_q64 d_q63 d_q62 d_q61 d_q60
 + d_q59 d_q58 d_q57 d_q56 d_q55 d_q54 d_q53 d_q52 d_q51 d_q50 d_q49 d_q48

@@ -1,12 +1,12 @@
 * ============================================================================
 *  tdc.sp                 Behavioural TDC, delay line of FREF taps
 * ============================================================================
-* q(k) samples CKV on tap k of a FREF delay line, 7 ps a tap. The analog
+* q(k) samples CKV on tap k of a FREF delay line, 8.5 ps a tap. The analog
 * time step sets the precision, because the input bridges decide at the first
 * time point past the threshold.
 
 .subckt tdc fref ckv arm
-+ q95 q94 q93 q92 q91 q90 q89 q88 q87 q86 q85
++ q87 q86 q85
 + q84 q83 q82 q81 q80 q79 q78 q77 q76 q75 q74
 + q73 q72 q71 q70 q69 q68 q67 q66 q65 q64 q63
 + q62 q61 q60 q59 q58 q57 q56 q55 q54 q53 q52
@@ -114,15 +114,7 @@ atap84 tap83 tap84 tdc_step
 atap85 tap84 tap85 tdc_step
 atap86 tap85 tap86 tdc_step
 atap87 tap86 tap87 tdc_step
-atap88 tap87 tap88 tdc_step
-atap89 tap88 tap89 tdc_step
-atap90 tap89 tap90 tdc_step
-atap91 tap90 tap91 tdc_step
-atap92 tap91 tap92 tdc_step
-atap93 tap92 tap93 tdc_step
-atap94 tap93 tap94 tdc_step
-atap95 tap94 tap95 tdc_step
-.model tdc_step d_buffer rise_delay=7e-12 fall_delay=7e-12 input_load=0
+.model tdc_step d_buffer rise_delay=8.5e-12 fall_delay=8.5e-12 input_load=0
 
 * ----------------------------------------------------------------------------
 *  Samplers
@@ -216,18 +208,10 @@ asample84 oscillator tap84 null null level84 level84_n tdc_sampler
 asample85 oscillator tap85 null null level85 level85_n tdc_sampler
 asample86 oscillator tap86 null null level86 level86_n tdc_sampler
 asample87 oscillator tap87 null null level87 level87_n tdc_sampler
-asample88 oscillator tap88 null null level88 level88_n tdc_sampler
-asample89 oscillator tap89 null null level89 level89_n tdc_sampler
-asample90 oscillator tap90 null null level90 level90_n tdc_sampler
-asample91 oscillator tap91 null null level91 level91_n tdc_sampler
-asample92 oscillator tap92 null null level92 level92_n tdc_sampler
-asample93 oscillator tap93 null null level93 level93_n tdc_sampler
-asample94 oscillator tap94 null null level94 level94_n tdc_sampler
-asample95 oscillator tap95 null null level95 level95_n tdc_sampler
 .model tdc_sampler d_dff clk_delay=20e-12 set_delay=1e-12 reset_delay=1e-12
 + rise_delay=1e-12 fall_delay=1e-12 ic=0
 
-aout [level95 level94 level93 level92 level91 level90 level89 level88 level87 level86 level85
+aout [level87 level86 level85
 + level84 level83 level82 level81 level80 level79 level78 level77 level76 level75 level74
 + level73 level72 level71 level70 level69 level68 level67 level66 level65 level64 level63
 + level62 level61 level60 level59 level58 level57 level56 level55 level54 level53 level52
@@ -237,7 +221,7 @@ aout [level95 level94 level93 level92 level91 level90 level89 level88 level87 le
 + level18 level17 level16 level15 level14 level13 level12 level11 level10 level9 level8
 + level7 level6 level5 level4 level3 level2 level1 level0
 + ]
-+ [q95 q94 q93 q92 q91 q90 q89 q88 q87 q86 q85
++ [q87 q86 q85
 + q84 q83 q82 q81 q80 q79 q78 q77 q76 q75 q74
 + q73 q72 q71 q70 q69 q68 q67 q66 q65 q64 q63
 + q62 q61 q60 q59 q58 q57 q56 q55 q54 q53 q52

@@ -55,7 +55,11 @@ def main():
 
     report.figure("unknown_outputs", reset_test(work))
 
-    plant = logic_cases.plant(json.loads(PLANT.read_text()))
+    measured = json.loads(PLANT.read_text())
+    shift = logic_cases.replica_shift(measured)
+    print(f"logic: the TDC's zero is {shift * 1e12:.1f} ps from the retimer's decision in the plant's figures; "
+          + ("the plant moves it onto the decision in place of the FREF replica" if shift else "no shift"))
+    plant = logic_cases.plant(measured)
     results = run.simulate(work, plant, logic_cases.runs())
     outcomes = logic_cases.judge(results, plant)
     for name, passed, values in outcomes:

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import MeasureError, crossings, print_figure, read_wrdata  # noqa: E402
 
-LEVELS = 96
+LEVELS = 88
 COUNT_BITS = 6
 MODULUS = 64
 SETTLE = 3            # positions dropped while the divider, lines and counter settle

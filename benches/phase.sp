@@ -80,12 +80,11 @@ cckr   ckr    0      50f                                    $ logic clock-tree i
 
 xcnt   ckv2 ckv2 cap_rise cap_fall r5 r4 r3 r2 r1 r0 f5 f4 f3 f2 f1 f0 ckv32 vdd 0 counter
 
-xtdc   fref ckv vdd q95 q94 q93 q92 q91 q90 q89 q88 q87 q86 q85 q84 q83 q82 q81
-+ q80 q79 q78 q77 q76 q75 q74 q73 q72 q71 q70 q69 q68 q67 q66 q65 q64 q63 q62
-+ q61 q60 q59 q58 q57 q56 q55 q54 q53 q52 q51 q50 q49 q48 q47 q46 q45 q44 q43
-+ q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q29 q28 q27 q26 q25 q24
-+ q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4
-+ q3 q2 q1 q0 vdd 0 tdc
+xtdc   fref ckv vdd q87 q86 q85 q84 q83 q82 q81 q80 q79 q78 q77 q76 q75 q74
++ q73 q72 q71 q70 q69 q68 q67 q66 q65 q64 q63 q62 q61 q60 q59 q58 q57 q56 q55
++ q54 q53 q52 q51 q50 q49 q48 q47 q46 q45 q44 q43 q42 q41 q40 q39 q38 q37 q36
++ q35 q34 q33 q32 q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17
++ q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 tdc
 
 * standard-cell inputs with their wire
 cr5     r5     0  5f
@@ -101,14 +100,6 @@ cf2     f2     0  5f
 cf1     f1     0  5f
 cf0     f0     0  5f
 cckv32  ckv32  0  5f
-cq95    q95    0  5f
-cq94    q94    0  5f
-cq93    q93    0  5f
-cq92    q92    0  5f
-cq91    q91    0  5f
-cq90    q90    0  5f
-cq89    q89    0  5f
-cq88    q88    0  5f
 cq87    q87    0  5f
 cq86    q86    0  5f
 cq85    q85    0  5f
@@ -203,29 +194,28 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fref) v(ckv) v(ckr) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(f5) v(f4)
-+ v(f3) v(f2) v(f1) v(f0) v(q95) v(q94) v(q93) v(q92) v(q91) v(q90) v(q89)
-+ v(q88) v(q87) v(q86) v(q85) v(q84) v(q83) v(q82) v(q81) v(q80) v(q79) v(q78)
-+ v(q77) v(q76) v(q75) v(q74) v(q73) v(q72) v(q71) v(q70) v(q69) v(q68) v(q67)
-+ v(q66) v(q65) v(q64) v(q63) v(q62) v(q61) v(q60) v(q59) v(q58) v(q57) v(q56)
-+ v(q55) v(q54) v(q53) v(q52) v(q51) v(q50) v(q49) v(q48) v(q47) v(q46) v(q45)
-+ v(q44) v(q43) v(q42) v(q41) v(q40) v(q39) v(q38) v(q37) v(q36) v(q35) v(q34)
-+ v(q33) v(q32) v(q31) v(q30) v(q29) v(q28) v(q27) v(q26) v(q25) v(q24) v(q23)
-+ v(q22) v(q21) v(q20) v(q19) v(q18) v(q17) v(q16) v(q15) v(q14) v(q13) v(q12)
-+ v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
++ v(f3) v(f2) v(f1) v(f0) v(q87) v(q86) v(q85) v(q84) v(q83) v(q82) v(q81)
++ v(q80) v(q79) v(q78) v(q77) v(q76) v(q75) v(q74) v(q73) v(q72) v(q71) v(q70)
++ v(q69) v(q68) v(q67) v(q66) v(q65) v(q64) v(q63) v(q62) v(q61) v(q60) v(q59)
++ v(q58) v(q57) v(q56) v(q55) v(q54) v(q53) v(q52) v(q51) v(q50) v(q49) v(q48)
++ v(q47) v(q46) v(q45) v(q44) v(q43) v(q42) v(q41) v(q40) v(q39) v(q38) v(q37)
++ v(q36) v(q35) v(q34) v(q33) v(q32) v(q31) v(q30) v(q29) v(q28) v(q27) v(q26)
++ v(q25) v(q24) v(q23) v(q22) v(q21) v(q20) v(q19) v(q18) v(q17) v(q16) v(q15)
++ v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3)
++ v(q2) v(q1) v(q0)
 tran 50p $&stop_time
 
 * The waveforms are written on the 50 ps grid of .option interp, which is
 * fine enough to read static levels between FREF edges.
 wrdata wave.txt v(fref) v(ckv) v(ckr) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
-+ v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(q95) v(q94) v(q93) v(q92) v(q91)
-+ v(q90) v(q89) v(q88) v(q87) v(q86) v(q85) v(q84) v(q83) v(q82) v(q81) v(q80)
-+ v(q79) v(q78) v(q77) v(q76) v(q75) v(q74) v(q73) v(q72) v(q71) v(q70) v(q69)
-+ v(q68) v(q67) v(q66) v(q65) v(q64) v(q63) v(q62) v(q61) v(q60) v(q59) v(q58)
-+ v(q57) v(q56) v(q55) v(q54) v(q53) v(q52) v(q51) v(q50) v(q49) v(q48) v(q47)
-+ v(q46) v(q45) v(q44) v(q43) v(q42) v(q41) v(q40) v(q39) v(q38) v(q37) v(q36)
-+ v(q35) v(q34) v(q33) v(q32) v(q31) v(q30) v(q29) v(q28) v(q27) v(q26) v(q25)
-+ v(q24) v(q23) v(q22) v(q21) v(q20) v(q19) v(q18) v(q17) v(q16) v(q15) v(q14)
-+ v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2)
-+ v(q1) v(q0)
++ v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(q87) v(q86) v(q85) v(q84) v(q83)
++ v(q82) v(q81) v(q80) v(q79) v(q78) v(q77) v(q76) v(q75) v(q74) v(q73) v(q72)
++ v(q71) v(q70) v(q69) v(q68) v(q67) v(q66) v(q65) v(q64) v(q63) v(q62) v(q61)
++ v(q60) v(q59) v(q58) v(q57) v(q56) v(q55) v(q54) v(q53) v(q52) v(q51) v(q50)
++ v(q49) v(q48) v(q47) v(q46) v(q45) v(q44) v(q43) v(q42) v(q41) v(q40) v(q39)
++ v(q38) v(q37) v(q36) v(q35) v(q34) v(q33) v(q32) v(q31) v(q30) v(q29) v(q28)
++ v(q27) v(q26) v(q25) v(q24) v(q23) v(q22) v(q21) v(q20) v(q19) v(q18) v(q17)
++ v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6)
++ v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 .endc
 .end

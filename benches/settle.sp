@@ -18,7 +18,7 @@ KNIPL settling run, fitted oscillator and dividers, ckv_buf retimer and TDC on t
 *  Supplies
 * ----------------------------------------------------------------------------
 * The TDC has its own supply node, as in knipl_top. On the node vdd that the
-* stand-ins share, the 96-level TDC drew no supply at all in ngspice and
+* stand-ins share, the TDC drew no supply at all in ngspice and
 * never decided (doc/failures/loop-settle-tdc-supply.rst).
 
 vdd    vdd      0  {vdd}

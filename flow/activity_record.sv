@@ -10,7 +10,7 @@
 // window in the locked tracking gear, then ends the run.
 module activity_record;
 
-    localparam int INPUTS  = 198;
+    localparam int INPUTS  = 190;
     localparam int OUTPUTS = 80;
 
     int    settle = 100;             // CKR cycles in tracking before the window

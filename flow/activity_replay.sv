@@ -8,7 +8,7 @@
 // checks every recorded output and dumps the window's activity.
 module activity_replay;
 
-    localparam int INPUTS  = 198;
+    localparam int INPUTS  = 190;
     localparam int OUTPUTS = 80;
 
     reg  [INPUTS-1:0]  inputs = '0;
@@ -16,7 +16,7 @@ module activity_replay;
 
     wire        ckr, fref, ckv32, rst_n, preset_en, reg_write, arm, en, locked;
     wire [20:0] fcw;
-    wire [95:0] q;
+    wire [87:0] q;
     wire [5:0]  count_rise, count_fall, preset_acq, acq;
     wire [4:0]  preset_pvt, pvt;
     wire [15:0] preset_trk, trk, phase_error;

@@ -30,7 +30,7 @@ set_clock_transition $leaf_slew [get_clocks {ckr fref ckv32}]
 # ----------------------------------------------------------------------------
 #  Inputs
 # ----------------------------------------------------------------------------
-# The TDC code has settled 1.5 ns after FREF (96 levels of 7 ps, the latch
+# The TDC code has settled 1.5 ns after FREF (88 levels of 8.5 ps, the latch
 # decision and the start replica), and the count captures earlier. Both words
 # may start to change at the next FREF edge.
 

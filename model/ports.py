@@ -12,7 +12,6 @@ TOPLEVEL = "knipl_logic"
 MODULES = ("synchroniser", "tdc_decode", "phase_detect", "normaliser", "loop_filter", "dsm2", "sequencer",
            "gain_cal", "lock_detect", "watchdog", "regs", "knipl_logic")
 SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in MODULES]
-TDC_LEVELS = 96
 FCW_FRACTION_BITS = 16
 CELLS = 16
 
@@ -68,6 +67,7 @@ class LogicPorts:
 
     def __init__(self, dut):
         self.dut = dut
+        self.levels = len(dut.q)
 
     def start(self, fcw):
         dut = self.dut
@@ -104,8 +104,8 @@ class LogicPorts:
         self.dut.ckv32.value = level
 
     def words(self, code, count_rise, count_fall):
-        if len(code) != TDC_LEVELS:
-            raise ValueError(f"the logic takes {TDC_LEVELS} TDC levels, the model gave {len(code)}")
+        if len(code) != self.levels:
+            raise ValueError(f"the logic takes {self.levels} TDC levels, the model gave {len(code)}")
         bits = np.asarray(code, np.uint8)[::-1]
         packed = np.packbits(bits)
         self.dut.q.value = int.from_bytes(packed.tobytes(), "big") >> (8 * packed.size - bits.size)

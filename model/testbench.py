@@ -12,7 +12,7 @@ from cocotb.utils import get_sim_time
 
 from .cases import FREF_HZ, RESET_CYCLES, Environment, Reference
 from .edges import BANKS, Blocks, Oscillator
-from .ports import READ_CYCLE, TDC_LEVELS, LogicPorts, fcw_value
+from .ports import READ_CYCLE, LogicPorts, fcw_value
 
 WORDS_AFTER_CKR_S = 1e-9
 REGISTER_SETUP_S = 2e-9
@@ -65,11 +65,10 @@ class Divider32:
 
 def case_parameters(parameters, case):
     """The plant with a case's own changes: a tracking bank of another gain (cell_scale) or the TDC's zero
-    moved (tdc_shift_s, later positive). The TDC has as many levels as the logic reads, each a fitted step
-    past the last."""
+    moved (tdc_shift_s, later positive)."""
     oscillator = dict(parameters["oscillator"])
     oscillator["inverse_square_cell"] *= case.get("cell_scale", 1.0)
-    tdc = dict(parameters["tdc"], levels=TDC_LEVELS)
+    tdc = dict(parameters["tdc"])
     for key in ("offset_rise_s", "offset_fall_s"):
         tdc[key] += case.get("tdc_shift_s", 0.0)
     return dict(parameters, oscillator=oscillator, tdc=tdc)
@@ -78,6 +77,8 @@ def case_parameters(parameters, case):
 async def run_case(dut, parameters, case):
     parameters = case_parameters(parameters, case)
     ports = LogicPorts(dut)
+    if ports.levels != parameters["tdc"]["levels"]:
+        raise RuntimeError(f"the logic reads {ports.levels} TDC levels and the TDC has {parameters['tdc']['levels']}")
     await Timer(1, unit="ns")
     clock = Clock()
     ports.start(case["fcw"])

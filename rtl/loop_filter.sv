@@ -84,8 +84,8 @@ module loop_filter #(
     endfunction
 
     function automatic logic [1:0] term_carries(input logic [17:0] set, input logic negate);
-        return 2'(set[5] & (set[4] ^ negate)) + 2'(set[11] & (set[10] ^ negate))
-             + 2'(set[17] & (set[16] ^ negate));
+        return {1'b0, set[5] & (set[4] ^ negate)} + {1'b0, set[11] & (set[10] ^ negate)}
+             + {1'b0, set[17] & (set[16] ^ negate)};
     endfunction
 
     // carry-save adder, {sum, shifted carry}

@@ -149,9 +149,9 @@ module phase_detect #(
         b = term_operand(terms[11:6],  {1'b0, reference_edge[26:16]} + 12'd8);
         c = term_operand(terms[17:12], {1'b0, reference_edge[26:16]} + 12'd8);
         sum_1      = a ^ b ^ c;
-        carry_1    = {(a & b) | (a & c) | (b & c), 1'b0};
+        carry_1    = 28'({(a & b) | (a & c) | (b & c), 1'b0});
         edge_sum   = sum_1 ^ carry_1 ^ 28'(term_carries(terms));
-        edge_carry = {(sum_1 & carry_1) | (sum_1 & 28'(term_carries(terms))) | (carry_1 & 28'(term_carries(terms))), 1'b0};
+        edge_carry = 28'({(sum_1 & carry_1) | (sum_1 & 28'(term_carries(terms))) | (carry_1 & 28'(term_carries(terms))), 1'b0});
     end
 
     always_ff @(posedge clk) begin

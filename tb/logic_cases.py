@@ -49,10 +49,20 @@ def gap_starts():
     return [(LOCKED + GAP_SPACING * index + phase, length) for index, (length, phase) in enumerate(GAPS)]
 
 
+def replica_shift(measured):
+    """Time in seconds by which the plant moves the TDC's zero onto the retimer's rising-edge decision. A
+    TDC whose measured zero already lies within the FREF replica's tolerance of the decision keeps its own
+    thresholds, and one that lies further off has no replica, so the plant stands in for it."""
+    offset = measured["retimer"]["decision_rise_s"] - measured["tdc"]["offset_rise_s"]
+    if not np.isfinite(offset):
+        raise ModelError("the measured TDC zero or retimer decision is not a number")
+    return 0.0 if abs(offset) <= TDC_MISALIGNMENT * measured["retimer"]["period_s"] else offset
+
+
 def plant(measured):
-    """The measured plant with FREF reaching the TDC through the retimer's replica path, so that the TDC's
-    zero lies on the retimer's rising-edge decision. Both TDC thresholds move together."""
-    shift = measured["retimer"]["decision_rise_s"] - measured["tdc"]["offset_rise_s"]
+    """The measured plant, with both TDC thresholds moved by the replica's stand-in where the circuit has
+    no replica."""
+    shift = replica_shift(measured)
     tdc = dict(measured["tdc"])
     for key in ("offset_rise_s", "offset_fall_s"):
         tdc[key] += shift

@@ -301,14 +301,6 @@ def test_a_refused_fcw_must_leave_the_phase():
 # ----------------------------------------------------------------------------
 
 
-def test_the_tdc_zero_moves_onto_the_retimer_decision():
-    measured = {"retimer": {"decision_rise_s": 75e-12}, "tdc": {"offset_rise_s": -55e-12, "offset_fall_s": -66e-12}}
-    moved = cases.plant(measured)
-    assert moved["tdc"]["offset_rise_s"] == pytest.approx(75e-12)
-    assert moved["tdc"]["offset_fall_s"] == pytest.approx(64e-12)
-    assert measured["tdc"]["offset_rise_s"] == -55e-12
-
-
 def test_the_reset_count_is_read_and_a_garbled_log_fails(tmp_path, monkeypatch):
     def fake(stdout):
         def run(command, **_):
@@ -323,3 +315,39 @@ def test_the_reset_count_is_read_and_a_garbled_log_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic.subprocess, "run", fake(""))
     with pytest.raises(ModelError):
         logic.reset_test(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+#  Plant
+# ----------------------------------------------------------------------------
+
+def measured_plant(offset_rise_ps, decision_rise_ps, period_ps=500.0):
+    return {"tdc": {"offset_rise_s": offset_rise_ps * 1e-12, "offset_fall_s": (offset_rise_ps - 11.0) * 1e-12},
+            "retimer": {"decision_rise_s": decision_rise_ps * 1e-12, "period_s": period_ps * 1e-12}}
+
+
+def test_a_tdc_without_the_replica_is_moved_onto_the_decision():
+    measured = measured_plant(-54.8, 74.7)
+    found = cases.plant(measured)
+    assert measured["tdc"]["offset_rise_s"] == -54.8e-12
+    assert found["tdc"]["offset_rise_s"] == pytest.approx(74.7e-12)
+    assert found["tdc"]["offset_fall_s"] == pytest.approx(63.7e-12)
+    assert cases.replica_shift(measured_plant(-54.8, 74.7)) == pytest.approx(129.5e-12)
+    assert cases.replica_shift(measured_plant(154.8, 74.7)) == pytest.approx(-80.1e-12)
+
+
+def test_a_tdc_with_the_replica_keeps_its_own_thresholds():
+    for offset, decision in ((70.0, 74.7), (80.0, 74.7), (30.0, 74.7)):
+        measured = measured_plant(offset, decision)
+        assert cases.replica_shift(measured) == 0.0
+        assert cases.plant(measured)["tdc"] == measured["tdc"]
+    # the tolerance follows the period: 60 ps off is inside a 0.1 period of 700 ps, outside one of 500 ps
+    assert cases.replica_shift(measured_plant(14.7, 74.7, 700.0)) == 0.0
+    assert cases.replica_shift(measured_plant(14.7, 74.7, 500.0)) == pytest.approx(60e-12)
+
+
+def test_a_plant_without_its_figures_fails():
+    with pytest.raises(KeyError):
+        cases.plant({"tdc": {"offset_rise_s": 0.0, "offset_fall_s": 0.0}})
+    with pytest.raises(ModelError):
+        cases.plant(measured_plant(float("nan"), 74.7))

@@ -27,29 +27,23 @@ VDD = 1.8
 def test_top_ports_of_the_present_netlist():
     ports = loop.subckt_ports(ROOT / "spice/knipl_top.sp", "knipl_top")
     assert ports[0] == "fref" and ports[-1] == "vss"
-    assert loop.levels_of(ports) == 96
-
-
-def test_ninety_six_levels_drop_in():
-    top = loop.subckt_ports(CASES / "loop_top96.sp", "knipl_top")
-    inputs, outputs = loop.logic_nodes(loop.logic_ports(CASES / "loop_cosim96.sv"), top)
-    assert loop.levels_of(top) == 96
-    assert inputs[:4] == ["ckr", "ckv32", "q95", "q94"]
-    assert inputs[-13:-12] == ["q0"] and inputs[-1] == "count_fall0"
-    assert "locked" in outputs and outputs[:2] == ["pvt4", "pvt3"]
+    assert loop.levels_of(ports) == 88
 
 
 def test_the_present_logic_meets_the_present_tdc():
     top = loop.subckt_ports(ROOT / "spice/knipl_top.sp", "knipl_top")
-    inputs, _ = loop.logic_nodes(loop.logic_ports(ROOT / "benches/cosim/knipl_cosim.sv"), top)
-    assert inputs[2:98] == [f"q{k}" for k in range(95, -1, -1)]
+    inputs, outputs = loop.logic_nodes(loop.logic_ports(ROOT / "benches/cosim/knipl_cosim.sv"), top)
+    assert inputs[:4] == ["ckr", "ckv32", "q87", "q86"]
+    assert inputs[2:90] == [f"q{k}" for k in range(87, -1, -1)]
+    assert inputs[-13:-12] == ["q0"] and inputs[-1] == "count_fall0"
+    assert "locked" in outputs and outputs[:2] == ["pvt4", "pvt3"]
 
 
-@pytest.mark.parametrize("levels", [88, 104])
+@pytest.mark.parametrize("levels", [80, 96])
 def test_a_tdc_wider_or_narrower_than_the_logic_fails(tmp_path, levels):
-    ports = loop.subckt_ports(CASES / "loop_top96.sp", "knipl_top")
-    first = ports.index("q95")
-    ports[first:first + 96] = [f"q{k}" for k in range(levels - 1, -1, -1)]
+    ports = loop.subckt_ports(ROOT / "spice/knipl_top.sp", "knipl_top")
+    first = ports.index("q87")
+    ports[first:first + 88] = [f"q{k}" for k in range(levels - 1, -1, -1)]
     (tmp_path / "top.sp").write_text(".subckt knipl_top " + " ".join(ports) + "\n.ends knipl_top\n")
     top = loop.subckt_ports(tmp_path / "top.sp", "knipl_top")
     assert loop.levels_of(top) == levels

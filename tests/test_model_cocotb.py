@@ -27,7 +27,7 @@ def parameters():
               for kind, value in (("delay_s", 100e-12), ("delay_per_v", 0.0))}
     return {"oscillator": oscillator_parameters(2.02e9), "clocks": clocks,
             "code_delays": {"pvt": 0.2e-9, "acq": 0.2e-9, "cells": 0.2e-9},
-            "tdc": {"step_s": 8.3e-12, "offset_rise_s": -85e-12, "offset_fall_s": -85e-12, "levels": 88},
+            "tdc": {"step_s": 8.3e-12, "offset_rise_s": 65e-12, "offset_fall_s": 65e-12, "levels": 88},
             "retimer": {"decision_rise_s": 75e-12, "decision_fall_s": 30e-12, "cap_rise_delay_s": 147e-12,
                         "cap_fall_delay_s": 131e-12, "ckr_delay_s": 185e-12, "ckr_fall_delay_s": 275e-12},
             "counter": {"count_delay_s": 83e-12}}
@@ -68,8 +68,8 @@ def test_a_broken_plan_fails(built):
 def test_icarus_and_verilator_give_the_same_record(built, tmp_path):
     """The bench runs the RTL in Verilator for speed. Both simulators must close the same loop, from reset
     through the gears into tracking, with a supply step and a temperature ramp."""
-    case = {"name": "both", "fcw": 20.01, "cycles": 400, "vdd": [[0.0, 1.8], [2e-6, 1.8], [2.0001e-6, 1.85]],
-            "temp": [[0.0, 27.0], [1e-6, 27.0], [4e-6, 60.0]]}
+    case = {"name": "both", "fcw": 20.01, "cycles": 700, "vdd": [[0.0, 1.8], [6e-6, 1.8], [6.0001e-6, 1.85]],
+            "temp": [[0.0, 27.0], [1e-6, 27.0], [7e-6, 60.0]]}
     fast = run.simulate(built[0], parameters(), [case], built[1])["both"]
     plain = run.simulate(tmp_path, parameters(), [case], run.build(tmp_path, "icarus"))["both"]
     assert fast["gear"][-1] == 3
