@@ -329,7 +329,7 @@ def measured_plant(offset_rise_ps, decision_rise_ps, period_ps=500.0):
 def test_a_tdc_without_the_replica_is_moved_onto_the_decision():
     measured = measured_plant(-54.8, 74.7)
     found = cases.plant(measured)
-    assert measured["tdc"]["offset_rise_s"] == -54.8e-12
+    assert measured["tdc"]["offset_rise_s"] == pytest.approx(-54.8e-12)
     assert found["tdc"]["offset_rise_s"] == pytest.approx(74.7e-12)
     assert found["tdc"]["offset_fall_s"] == pytest.approx(63.7e-12)
     assert cases.replica_shift(measured_plant(-54.8, 74.7)) == pytest.approx(129.5e-12)
