@@ -64,6 +64,66 @@ cw2    outb    vss  10.0f                   $ wire load estimate, one tap row
 .ends tdc_cpair
 
 * ----------------------------------------------------------------------------
+*  FREF replica of the retimer's input
+* ----------------------------------------------------------------------------
+
+* Device for device the retimer's retimer_latch (spice/retimer.sp), so that
+* its write time moves with the retimer's over the corners. A test compares
+* the two.
+.subckt tdc_fref_latch d db en q qb vdd vss
+
+* cross-coupled pair, regenerates while en is low
+xn1    q      qb     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=0.55  l=0.15  nf=1  ad=0.1595 as=0.1595 pd=1.68  ps=1.68   $ lvt keeps the loop gain at mid-supply
+xp1    q      qb     vdd    vdd  sky130_fd_pr__pfet_01v8    w=2.5   l=0.15  nf=2  ad=0.3625 as=0.725  pd=3.08  ps=6.16   $ sets the rising output
+xn2    qb     q      vss    vss  sky130_fd_pr__nfet_01v8_lvt w=0.55  l=0.15  nf=1  ad=0.1595 as=0.1595 pd=1.68  ps=1.68
+xp2    qb     q      vdd    vdd  sky130_fd_pr__pfet_01v8    w=2.5   l=0.15  nf=2  ad=0.3625 as=0.725  pd=3.08  ps=6.16
+
+* write pull-downs, open while en is high
+xn3    qb     en     s      vss  sky130_fd_pr__nfet_01v8    w=3     l=0.15  nf=2  ad=0.435  as=0.87   pd=3.58  ps=7.16   $ two in series beat the 2.5 um pull-up
+xn4    s      d      vss    vss  sky130_fd_pr__nfet_01v8    w=3     l=0.15  nf=2  ad=0.435  as=0.87   pd=3.58  ps=7.16
+xn5    q      en     r      vss  sky130_fd_pr__nfet_01v8    w=3     l=0.15  nf=2  ad=0.435  as=0.87   pd=3.58  ps=7.16
+xn6    r      db     vss    vss  sky130_fd_pr__nfet_01v8    w=3     l=0.15  nf=2  ad=0.435  as=0.87   pd=3.58  ps=7.16
+
+* wire load estimates
+cwq    q      vss    0.5f
+cwqb   qb     vss    0.5f
+
+.ends tdc_fref_latch
+
+* FREF reaches the TDC through the retimer's own input path, so that the
+* TDC's level 0 reads CKV at the retimer's decision point. The latch is held
+* open, and qb falls through the same write stack that the retimer's master
+* must pull down before CKV closes it.
+.subckt tdc_fref_replica fref frefd vdd vss
+
+* input inverter as in the retimer
+xnfr   frefb   fref    vss     vss  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  nf=1 ad=0.1885  as=0.1885  pd=1.88   ps=1.88  
+xpfr   frefb   fref    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15  nf=1 ad=0.377   as=0.377   pd=3.18   ps=3.18  
+
+* master, always open
+xlat   fref    frefb   vdd     q    qb     vdd vss  tdc_fref_latch
+
+* the second master's inputs, as the F pipeline loads fref and frefb
+xdd    vss     fref    vss     vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=2 ad=0.435   as=0.87    pd=3.58   ps=7.16  
+xddb   vss     frefb   vss     vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  nf=2 ad=0.435   as=0.87    pd=3.58   ps=7.16  
+
+* the slave's inputs: its d on q, and the output inverter in place of its db
+xdq    vss     q       vss     vss  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  nf=2 ad=0.3625  as=0.725   pd=3.08   ps=6.16  
+xno    frefd   qb      vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1 ad=0.29    as=0.29    pd=2.58   ps=2.58    $ about the slave's 2.5 um of gate on qb
+xpo    frefd   qb      vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  nf=1 ad=0.58    as=0.58    pd=4.58   ps=4.58  
+
+* The copy alone lags the retimer's rising decision by 48 ps at ss and leads
+* its falling one by 18 ps. Gate load on qb slows the ratioed write further
+* at ss than at ff, and centres the two.
+xtrim  vss     qb      vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.6   nf=1 ad=0.29    as=0.29    pd=2.58   ps=2.58    $ about 5 fF while qb is high
+
+* wire load estimates
+cwfb   frefb   vss  1f
+cwfd   frefd   vss  2f
+
+.ends tdc_fref_replica
+
+* ----------------------------------------------------------------------------
 *  TDC
 * ----------------------------------------------------------------------------
 
@@ -73,24 +133,27 @@ cw2    outb    vss  10.0f                   $ wire load estimate, one tap row
 + q36 q35 q34 q33 q32 q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18
 + q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
 
+* FREF through the replica of the retimer's input
+xrep   fref    frefd   vdd     vss  tdc_fref_replica
+
 * arm latch, transparent while FREF is low
-xa1    frefn   fref    vss     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42  
-xa2    frefn   fref    vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26  
+xa1    frefn   frefd   vss     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42  
+xa2    frefn   frefd   vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26  
 xa3    armm    frefn   arm     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42  
-xa4    armm    fref    arm     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42  
+xa4    armm    frefd   arm     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42  
 xa5    armlb   armm    vss     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42  
 xa6    armlb   armm    vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26  
 xa7    armm    armlb   ah1     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42  
-xa8    ah1     fref    vss     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42  
+xa8    ah1     frefd   vss     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42  
 xa9    armm    armlb   ah2     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42  
 xa10   ah2     frefn   vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42  
 xa11   arml    armlb   vss     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42  
 xa12   arml    armlb   vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26  
 
 * FREF gate into the line
-xg1    fgb     fref    fg1     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=2 ad=0.29    as=0.58    pd=2.58   ps=5.16  
+xg1    fgb     frefd   fg1     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=2 ad=0.29    as=0.58    pd=2.58   ps=5.16  
 xg2    fg1     arml    vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=2 ad=0.29    as=0.58    pd=2.58   ps=5.16  
-xg3    fgb     fref    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  nf=2 ad=0.29    as=0.58    pd=2.58   ps=5.16  
+xg3    fgb     frefd   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  nf=2 ad=0.29    as=0.58    pd=2.58   ps=5.16  
 xg4    fgb     arml    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  nf=2 ad=0.29    as=0.58    pd=2.58   ps=5.16  
 xg5    fin     fgb     vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=2 ad=0.29    as=0.58    pd=2.58   ps=5.16    $ drives the pre-stage
 xg6    fin     fgb     vdd     vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.15  nf=2 ad=0.725   as=1.45    pd=5.58   ps=11.16 
