@@ -13,6 +13,7 @@ module gain_cal #(
     input  logic               start,          // handoff into calibration
     input  logic               active,         // the calibration gear holds
     input  logic               sample,         // a valid calibration word
+    input  logic               lost,           // a calibration word that is not valid
     input  logic signed [21:0] phe,            // 6.16 periods
     output logic [4:0]         cells,          // tracking cells to switch in
     output logic               acq_up,         // acquisition code one step up
@@ -33,7 +34,9 @@ module gain_cal #(
     // frequency error, taken as the sum of words 56 to 71 less the sum of
     // words 8 to 23, which is 768 times the slope per word. Blocks of 16
     // words average the pattern that the TDC's quantisation repeats at a
-    // fractional FCW. Errors are taken in 2^-12 periods.
+    // fractional FCW. Errors are taken in 2^-12 periods. A word that is not
+    // valid, as after a reference gap, starts the setting again, because the
+    // logic restarts its reference phase and the slope would take the jump.
 
     localparam int SETTLE = 8;
     localparam int BLOCK  = 16;
@@ -161,7 +164,9 @@ module gain_cal #(
             end else begin
                 case (state)
                     STATE_MEASURE:
-                        if (sample) begin
+                        if (lost) begin
+                            word <= '0;
+                        end else if (sample) begin
                             word <= word + 7'd1;
                             if (word == 7'(SETTLE))
                                 difference <= -23'(error);

@@ -269,6 +269,7 @@ module knipl_logic #(
         .start      (handoff_s5 && mode_s5 == MODE_CAL),
         .active     (mode_s5 == MODE_CAL),
         .sample     (valid_s5 && mode_s5 == MODE_CAL),
+        .lost       (!valid_s5 && !handoff_s5 && mode_s5 == MODE_CAL),
         .phe        (phe_s5),
         .cells      (cal_cells),
         .acq_up     (cal_acq_up),

@@ -93,6 +93,12 @@ module phase_detect #(
         .passes         (passes)
     );
 
+    // Both next counts are formed beside the edge compare, which then only
+    // selects one, to keep the count off the end of the compare's carry.
+    logic [5:0] count_stay, count_pass;
+    assign count_stay = reference_count + {1'b0, fcw[20:16]};
+    assign count_pass = reference_count + {1'b0, fcw[20:16]} + 6'd1;
+
     // restart word, its rise less six advances and its count
     logic        restart_load;
     logic [27:0] restart_start, restart_later;
@@ -112,7 +118,7 @@ module phase_detect #(
             end
         end else begin
             reference_edge  <= stepped;
-            reference_count <= reference_count + {1'b0, fcw[20:16]} + 6'(passes);
+            reference_count <= passes ? count_pass : count_stay;
         end
     end
 

@@ -187,11 +187,16 @@ module tdc_decode #(
     logic [16:0] period_now;
     assign period_now = {1'b0, high_average} + {1'b0, low_average};
 
-    function automatic logic moved(input logic [16:0] now, input logic [16:0] used);
-        logic [17:0] difference;
-        difference = {1'b0, now} - {1'b0, used};
-        return difference[17] ? (~difference[16:0] + 17'd1 >= 17'(MOVE_LIMIT)) : (difference[16:0] >= 17'(MOVE_LIMIT));
+    // The difference is compared with both signed limits, which are
+    // constants, so that no negation follows the subtraction.
+    function automatic logic beyond(input logic signed [18:0] difference);
+        return difference >= $signed({3'b0, MOVE_LIMIT}) || difference <= -$signed({3'b0, MOVE_LIMIT});
     endfunction
+
+    // the period's difference as one three-operand sum
+    logic signed [18:0] period_difference;
+    assign period_difference = $signed({3'b0, high_average}) + $signed({3'b0, low_average})
+                             - $signed({3'b0, period});
 
     // The moves are registered, so a start waits a clock, and the clock after
     // a stored result, whose moves were taken before it, starts nothing.
@@ -202,9 +207,9 @@ module tdc_decode #(
             low_moved   <= 1'b0;
             period_move <= 1'b0;
         end else begin
-            high_moved  <= moved({1'b0, high_average}, {1'b0, used_high});
-            low_moved   <= moved({1'b0, low_average},  {1'b0, used_low});
-            period_move <= moved(period_now, {1'b0, period});
+            high_moved  <= beyond($signed({3'b0, high_average}) - $signed({3'b0, used_high}));
+            low_moved   <= beyond($signed({3'b0, low_average}) - $signed({3'b0, used_low}));
+            period_move <= beyond(period_difference);
         end
     end
 
