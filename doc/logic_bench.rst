@@ -10,12 +10,12 @@ KNIPL logic bench
 
 The logic bench (``benches/logic.py``, bench ``logic`` in
 ``signoff/knipl.toml``) checks the loop logic's RTL with its loops closed
-around the edge-by-edge model. cocotb drives ``rtl/knipl_logic.sv`` in Icarus
+around the edge-by-edge model. cocotb drives ``rtl/knipl_logic.sv`` in Verilator
 at the model's edge times (``model/testbench.py``): FREF, CKR with the TDC code
 and both count captures, CKV/32 from the counter, and the register port on
 FREF. The codes that the logic sets move the model's oscillator, whose edges
 time everything that follows. Every run starts from reset, and all runs share
-one Icarus simulation.
+one Verilator simulation.
 
 Each case is judged on what the circuit does in the model: the phase error of
 the oscillator's CKV edges against the reference, its frequency from the same
@@ -35,7 +35,7 @@ Figure              Meaning
 unknown_outputs     output bits unknown after reset, from the reset test
 cases               cases judged
 failures            cases missed, each listed by name with its reason
-cpu_s               CPU time of the whole bench, Icarus included
+cpu_s               CPU time of the whole bench, the simulator included
 =================== ========================================================
 
 A missed case stays in the bench and is printed as
@@ -63,12 +63,17 @@ TDC step               8.49 ps      model_tdc.sp
 Retimer decision       74.8 ps      model_retimer.sp, rising pipeline
 ====================== ============ ======================================
 
-Two changes are made to the measured plant. The TDC has the 96 levels that the
-logic reads, at the measured step. FREF reaches the TDC through a replica of
-the retimer's input path, so the TDC's zero lies on the retimer's rising-edge
-decision: both TDC thresholds are moved 129.5 ps later than the first TDC's.
-Two runs move the zero a further 0.1 period early and late, the replica path's
-tolerance. The calibration runs scale the tracking cell's capacitance.
+The TDC has the 88 levels of the netlist, at the measured step, and the logic
+reads the same number. FREF is meant to reach the TDC through a replica of the
+retimer's input path, so that the TDC's zero lies on the retimer's rising-edge
+decision. The bench takes both instants from the plant's figures. Where they
+lie further apart than the replica's tolerance of 0.1 period, the circuit has
+no replica, and the bench moves both TDC thresholds onto the decision in its
+place (129.5 ps later in the present plant). Within the tolerance the
+measured thresholds are kept, so the shift drops out once the plant is
+measured on a TDC with the replica. Two runs move the zero a further 0.1
+period early and late, the replica path's tolerance. The calibration runs
+scale the tracking cell's capacitance.
 
 3 Checks
 --------
@@ -152,41 +157,45 @@ ramp                locked at -40 C, then a ramp to 125 C over 600 us
 5 Results
 ---------
 
-The table gives the figures of the bench's run at tt (``signoff sim
-signoff/knipl.toml logic --corner tt``). Every figure comes from the model
-with the RTL in Icarus.
+The table gives the figures of the bench's run at tt on branch int2, with the
+logic and the model on the 88-level TDC (``signoff sim signoff/knipl.toml
+logic --corner tt``). Every figure comes from the model with the RTL in
+Verilator.
 
 =================== ==================================================
 Case                Figures
 =================== ==================================================
-cold_19p5           lock 5.90 us, gate open at 6.69 us
-cold_20p0           lock 6.13 us, gate open at 6.79 us
-cold_20p5           lock 6.13 us, gate open at 6.84 us
-cold_tdc_early      lock 6.12 us
-cold_tdc_late       lock 5.78 us
+cold_19p5           lock 6.01 us, gate open at 6.64 us
+cold_20p0           lock 5.75 us, gate open at 6.64 us
+cold_20p5           lock 6.09 us, gate open at 6.82 us
+cold_tdc_early      lock 5.77 us
+cold_tdc_late       lock 5.74 us
 cal_nominal         514 cells per reference frequency (plant 514),
-                    ratio 3.89 (plant 3.90)
-cal_0p8             639 (plant 642), ratio 5.30 (plant 5.25)
+                    ratio 3.94 (plant 3.96)
+cal_0p8             643 (plant 642), ratio 4.95 (plant 4.95)
 cal_1p25            411 (plant 411), ratio 3.11 (plant 3.12)
-cal_out_of_range    failure reported, lock 8.79 us
+cal_out_of_range    failure reported, lock 8.69 us
 cal_reversed        failure reported, gate closed
-cal_gap             failure reported, lock 7.28 us
-gap_acquiring       lock 4.60 us after the return, gate open at 5.31 us
-gap cases           held output within 89 ppm, codes last moved 0.6
+cal_gap             512 (plant 514), ratio 3.95 (plant 3.96), lock
+                    6.27 us
+gap_acquiring       lock 4.10 us after the return, gate open at 5.18 us
+gap cases           held output within 76 ppm, codes last moved 0.6
                     periods after the last edge, no error over 20 ps
                     after any return
-relock              settled 0.46 us after the step, at a static phase
-                    about 93 ps from the one before
-fcw_up, fcw_down    lock 6.02 and 5.83 us after the write
-fcw_refused         phase moved 2.7 ps
-supply_up           largest error 65.6 ps, settled after 3.3 us
-supply_down         largest error 64.9 ps, settled after 3.5 us
-ramp                largest error 32.6 ps
+relock              lock 3.33 us after the step
+fcw_up, fcw_down    lock 6.08 and 5.81 us after the write
+fcw_refused         phase moved 7.2 ps
+supply_up           largest error 65.1 ps, settled after 3.4 us
+supply_down         largest error 65.2 ps, settled after 3.5 us
+ramp                missed: the acquisition code reached 0 near 70 C
+                    and the phase ran away
 =================== ==================================================
 
-All 28 cases passed, and the reset test found no unknown output. The bench
-took 550 s of one core (9.2 minutes, the reset test and Icarus included), for
-about 101000 reference cycles, 61500 of them in the ramp run.
+27 of the 28 cases passed, and the reset test found no unknown output. The
+ramp is a listed miss (``doc/failures/logic-bench-ramp-range.rst``). The
+bench took 218 s of one core, the reset test included. The calibration's
+restart of a setting after a word that is not valid
+(``doc/failures/logic-calibration-gap.rst``) was in the RTL of this run.
 
 After the relock case's loss of lock the logic restarts its reference phase,
 so the loop settles at a new static phase rather than pulling back the phase
