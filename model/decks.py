@@ -105,7 +105,7 @@ class Runner:
             (folder / file_name).write_text(text)
 
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+        done = subprocess.run(["ngspice", "-b", str(folder / deck)], cwd=folder, capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         log = done.stdout + done.stderr
         (folder / "ngspice.log").write_text(log)
