@@ -56,9 +56,10 @@ def main():
     report.figure("unknown_outputs", reset_test(work))
 
     measured = json.loads(PLANT.read_text())
+    offset = measured["retimer"]["decision_rise_s"] - measured["tdc"]["offset_rise_s"]
     shift = logic_cases.replica_shift(measured)
-    print(f"logic: the TDC's zero is {shift * 1e12:.1f} ps from the retimer's decision in the plant's figures; "
-          + ("the plant moves it onto the decision in place of the FREF replica" if shift else "no shift"))
+    print(f"logic: the retimer decides {offset * 1e12:.1f} ps after the TDC's zero in the plant's figures; "
+          + ("the plant moves the zero onto the decision in place of the FREF replica" if shift else "no shift"))
     plant = logic_cases.plant(measured)
     results = run.simulate(work, plant, logic_cases.runs())
     outcomes = logic_cases.judge(results, plant)

@@ -48,18 +48,21 @@ end.
 The bench runs at one corner, because the RTL is untimed and the plant is
 fixed. The plant is the model bench's own block measurement at tt
 (``benches/knipl.py model``, 1.8 V and 27 C), kept in
-``benches/logic_plant_tt.json``. Its main figures are listed below.
+``benches/logic_plant_tt.json``. The present file comes from the model
+bench's run at tt on branch int2, with FREF reaching the TDC through the
+retimer's replica. Its main figures are listed below.
 
 ====================== ============ ======================================
 Figure                 Value        Source run
 ====================== ============ ======================================
-Base frequency         1.964 GHz    model_dco.sp, PVT 16, acquisition 32
-PVT step               10.04 MHz    model_dco.sp
-Acquisition step       0.720 MHz    model_dco.sp
-Tracking step          184.4 kHz    model_dco.sp
-Supply pushing         12.2 MHz/V   model_dco.sp, supply 50 mV up
-Temperature            -77.1 ppm/C  model_dco.sp at 27 and 125 C
-TDC step               8.49 ps      model_tdc.sp
+Base frequency         1.958 GHz    model_dco.sp, PVT 16, acquisition 32
+PVT step               9.68 MHz     model_dco.sp
+Acquisition step       0.812 MHz    model_dco.sp
+Tracking step          180.4 kHz    model_dco.sp
+Supply pushing         16.0 MHz/V   model_dco.sp, supply 50 mV up
+Temperature            -55.1 ppm/C  model_dco.sp at 27 and 125 C
+TDC step               8.59 ps      model_tdc.sp
+TDC zero               61.0 ps      model_tdc.sp, rising CKV edge
 Retimer decision       74.8 ps      model_retimer.sp, rising pipeline
 ====================== ============ ======================================
 
@@ -69,9 +72,9 @@ retimer's input path, so that the TDC's zero lies on the retimer's rising-edge
 decision. The bench takes both instants from the plant's figures. Where they
 lie further apart than the replica's tolerance of 0.1 period, the circuit has
 no replica, and the bench moves both TDC thresholds onto the decision in its
-place (129.5 ps later in the present plant). Within the tolerance the
-measured thresholds are kept, so the shift drops out once the plant is
-measured on a TDC with the replica. Two runs move the zero a further 0.1
+place (129.5 ps later in the plant measured before the replica). Within the
+tolerance the measured thresholds are kept. The present plant's TDC zero lies
+13.8 ps before the decision, so no shift is made. Two runs move the zero a further 0.1
 period early and late, the replica path's tolerance. The calibration runs
 scale the tracking cell's capacitance.
 
