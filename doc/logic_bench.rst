@@ -161,44 +161,49 @@ ramp                locked at -40 C, then a ramp to 125 C over 600 us
 ---------
 
 The table gives the figures of the bench's run at tt on branch int2, with the
-logic and the model on the 88-level TDC (``signoff sim signoff/knipl.toml
-logic --corner tt``). Every figure comes from the model with the RTL in
-Verilator.
+logic on the 88-level TDC and the plant measured with the FREF replica
+(``signoff sim signoff/knipl.toml logic --corner tt``). Every figure comes
+from the model with the RTL in Verilator.
 
 =================== ==================================================
 Case                Figures
 =================== ==================================================
-cold_19p5           lock 6.01 us, gate open at 6.64 us
-cold_20p0           lock 5.75 us, gate open at 6.64 us
-cold_20p5           lock 6.09 us, gate open at 6.82 us
-cold_tdc_early      lock 5.77 us
-cold_tdc_late       lock 5.74 us
-cal_nominal         514 cells per reference frequency (plant 514),
-                    ratio 3.94 (plant 3.96)
-cal_0p8             643 (plant 642), ratio 4.95 (plant 4.95)
-cal_1p25            411 (plant 411), ratio 3.11 (plant 3.12)
-cal_out_of_range    failure reported, lock 8.69 us
+cold_19p5           lock 6.05 us, gate open at 6.71 us
+cold_20p0           lock 5.72 us, gate open at 6.64 us
+cold_20p5           lock 6.06 us, gate open at 6.79 us
+cold_tdc_early      lock 6.10 us
+cold_tdc_late       lock 6.11 us
+cal_nominal         520 cells per reference frequency (plant 520),
+                    ratio 4.48 (plant 4.50)
+cal_0p8             650 (plant 650), ratio 5.59 (plant 5.63)
+cal_1p25            418 (plant 416), ratio 3.66 (plant 3.68)
+cal_out_of_range    missed: failure reported, lock lost twice after
+                    the tracking window moved the acquisition code
 cal_reversed        failure reported, gate closed
-cal_gap             512 (plant 514), ratio 3.95 (plant 3.96), lock
-                    6.27 us
-gap_acquiring       lock 4.10 us after the return, gate open at 5.18 us
-gap cases           held output within 76 ppm, codes last moved 0.6
+cal_gap             521 (plant 520), ratio 4.50 (plant 4.50), lock
+                    6.14 us
+gap_acquiring       lock 4.55 us after the return, gate open at 5.26 us
+gap cases           held output within 81 ppm, codes last moved 0.6
                     periods after the last edge, no error over 20 ps
                     after any return
-relock              lock 3.33 us after the step
-fcw_up, fcw_down    lock 6.08 and 5.81 us after the write
-fcw_refused         phase moved 7.2 ps
-supply_up           largest error 65.1 ps, settled after 3.4 us
-supply_down         largest error 65.2 ps, settled after 3.5 us
-ramp                missed: the acquisition code reached 0 near 70 C
-                    and the phase ran away
+relock              lock 2.98 us after the step
+fcw_up, fcw_down    lock 6.06 and 6.03 us after the write
+fcw_refused         phase moved 1.1 ps
+supply_up           largest error 86.6 ps, settled after 4.0 us
+supply_down         largest error 86.2 ps, settled after 4.0 us
+ramp                largest error 15.7 ps
 =================== ==================================================
 
 27 of the 28 cases passed, and the reset test found no unknown output. The
-ramp is a listed miss (``doc/failures/logic-bench-ramp-range.rst``). The
-bench took 218 s of one core, the reset test included. The calibration's
-restart of a setting after a word that is not valid
-(``doc/failures/logic-calibration-gap.rst``) was in the RTL of this run.
+case cal_out_of_range is a listed miss
+(``doc/failures/logic-bench-window-low-gain.rst``). The bench took 140 s of
+one core, the reset test included.
+
+On the plant measured before the replica, with the stand-in shift, the ramp
+was the only miss (``doc/failures/logic-bench-ramp-range.rst``) and
+cal_out_of_range passed. The calibration's restart of a setting after a word
+that is not valid (``doc/failures/logic-calibration-gap.rst``) is in the RTL
+of both runs.
 
 After the relock case's loss of lock the logic restarts its reference phase,
 so the loop settles at a new static phase rather than pulling back the phase
