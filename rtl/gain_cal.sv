@@ -37,6 +37,8 @@ module gain_cal #(
     // fractional FCW. Errors are taken in 2^-12 periods. A word that is not
     // valid, as after a reference gap, starts the setting again, because the
     // logic restarts its reference phase and the slope would take the jump.
+    // The fourth such restart fails the calibration, so that a loop whose
+    // words keep failing still leaves the gear.
 
     localparam int SETTLE = 8;
     localparam int BLOCK  = 16;
@@ -57,6 +59,7 @@ module gain_cal #(
     logic [2:0]         state;
     logic [1:0]         setting;
     logic [6:0]         word;
+    logic [1:0]         retries;        // settings started again in this calibration
     logic signed [22:0] difference;
     logic signed [22:0] slope [4];
     logic signed [17:0] error;
@@ -126,6 +129,7 @@ module gain_cal #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state          <= STATE_IDLE;
+            retries        <= '0;
             setting        <= '0;
             word           <= '0;
             difference     <= '0;
@@ -158,6 +162,7 @@ module gain_cal #(
                 state   <= STATE_MEASURE;
                 setting <= '0;
                 word    <= '0;
+                retries <= '0;
             end else if (!active) begin
                 state   <= STATE_IDLE;
                 setting <= '0;
@@ -166,6 +171,13 @@ module gain_cal #(
                     STATE_MEASURE:
                         if (lost) begin
                             word <= '0;
+                            if (word != '0 && retries == 2'd3) begin
+                                state  <= STATE_FINISH;
+                                failed <= 1'b1;
+                                ok     <= 1'b0;
+                            end else if (word != '0) begin
+                                retries <= retries + 2'd1;
+                            end
                         end else if (sample) begin
                             word <= word + 7'd1;
                             if (word == 7'(SETTLE))

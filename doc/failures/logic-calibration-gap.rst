@@ -21,3 +21,11 @@ gear that is not valid, so that every slope is taken from words of one
 reference phase. The case then passes with 511.5 cells against 513.7 and a
 step ratio of 3.953 against 3.964, lock at 6.27 us. The other calibration
 cases are unchanged.
+
+The behavioural loop (behavioural/loop.sp, whose TDC has no FREF replica, run
+to 10.05 us on branch int2 in 27 minutes of one core) then stayed in the
+calibration to the end of the run. Its count-step check failed 95 times and
+the logic restarted 75 times, so no setting ever collected its 72 words. The
+calibration therefore fails at the fourth setting started again, keeps the
+nominal gains and leaves the gear. This bound was added after that run, and
+the behavioural loop has not been run with it.
