@@ -3,7 +3,7 @@ Behavioural loop: count-step failures on a TDC without the FREF replica
 
 The behavioural loop (make behavioural, behavioural/loop.sp with the 88-level
 behavioural TDC of 8.5 ps taps and the RTL in d_cosim, branch int2) ran to
-10.05 us in 27 minutes of one core but never reached the tracking gear. After
+10.05 us in 20 minutes of one core but never reached the tracking gear. After
 the PVT gear it stayed in the acquisition and calibration gear for 864
 reference cycles, with 95 count-step check failures and 75 restarts of the
 reference phase.
