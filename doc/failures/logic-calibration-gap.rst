@@ -23,7 +23,7 @@ step ratio of 3.953 against 3.964, lock at 6.27 us. The other calibration
 cases are unchanged.
 
 The behavioural loop (behavioural/loop.sp, whose TDC has no FREF replica, run
-to 10.05 us on branch int2 in 27 minutes of one core) then stayed in the
+to 10.05 us on branch int2 in 20 minutes of one core) then stayed in the
 calibration to the end of the run. Its count-step check failed 95 times and
 the logic restarted 75 times, so no setting ever collected its 72 words. The
 calibration therefore fails at the fourth setting started again, keeps the
