@@ -38,7 +38,7 @@ KICKBACK_FIT_FROM_S = 3e-9
 KICKBACK_SETTLE_S   = 1.5e-9
 CURRENT_FROM_S      = -0.2e-9        # the reference period of the supply current, from FREF's rise
 KICKBACK_STOP_S     = FREF_AT_S + CURRENT_FROM_S + 1 / FREF_HZ + 0.3e-9
-TDC_READ_AFTER_S    = 2.5e-9         # every level has settled 1.9 ns after FREF at ss
+TDC_READ_AFTER_S    = 3.0e-9         # the last levels settle 2.25 ns after FREF at ss
 
 TDC_SECOND_AFTER_S  = 10.2e-9        # the second FREF rise, past the kickback window
 
