@@ -112,7 +112,7 @@ xdq    vss     q       vss     vss  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  nf=
 xno    frefd   qb      vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1 ad=0.29    as=0.29    pd=2.58   ps=2.58    $ about the slave's 2.5 um of gate on qb
 xpo    frefd   qb      vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  nf=1 ad=0.58    as=0.58    pd=4.58   ps=4.58  
 
-* The copy alone leaves the TDC zero some 39 ps before the retimer's rising
+* The copy alone leaves the TDC zero 30 to 40 ps before the retimer's rising
 * decision at ss against 25 ps at tt. Gate load on qb slows the ratioed
 * write more at ss than at ff and centres the two pipelines' decisions.
 xtrim  vss     qb      vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.3   nf=1 ad=0.29    as=0.29    pd=2.58   ps=2.58    $ about 2.5 fF while qb is high
