@@ -82,10 +82,21 @@ def fraction(code, steps):
 # ----------------------------------------------------------------------------
 
 def variable_phase(eps, count_rise, count_fall):
-    """PHV = N - eps modulo 64, N from the falling-edge capture below half a period and the rising-edge one above."""
+    """PHV = N - eps modulo 64, N from the capture whose CKV edge lies at least a quarter period from FREF.
+
+    The rule follows the count choice of rtl/phase_detect.sv on branch int2,
+    which rests on the TDC's zero lying at the retimer's decision points:
+    below a quarter period the falling-edge capture has counted the rising
+    edge after FREF, from three quarters on it has not, and between them the
+    rising-edge capture is read."""
     if not 0.0 <= eps < 2.0:
         raise MeasureError(f"fraction {eps:.3f} is outside the range of the logic")
-    count = count_fall - 1 if eps < 0.5 else count_rise
+    if eps < 0.25:
+        count = count_fall - 1
+    elif eps >= 0.75:
+        count = count_fall
+    else:
+        count = count_rise
     return (count - eps) % MODULUS
 
 
@@ -95,6 +106,30 @@ def phase_steps(phv, advance, steps):
     delta = np.diff(phv) - advance
     delta = (delta + MODULUS / 2) % MODULUS - MODULUS / 2
     return np.round(delta * steps, 9)
+
+
+def capture_steps(fractions, counts, advance, offset=0.0):
+    """Fractions at which a capture counts one more CKV edge than the sweep's advance, less offset, each folded
+    into [-0.5, 0.5).
+
+    As FREF moves later the next rising edge comes earlier in the TDC, so eps falls from one position to the
+    next, and the capture steps where its sampling edge crosses the retimer's decision point. That crossing is
+    placed midway between the two positions. The rising-edge capture steps at its decision less the TDC zero,
+    and the falling-edge capture half a period after. Other count moves are left to reversals()."""
+    fractions, counts = np.asarray(fractions, float), np.asarray(counts, int)
+    extra = np.mod(np.diff(counts) - advance, MODULUS)
+    at = np.nonzero(extra == 1)[0]
+    if at.size == 0:
+        raise MeasureError("a capture never stepped across the sweep")
+    drop = np.mod(fractions[at] - fractions[at + 1], 1.0)
+    place = fractions[at + 1] + 0.5 * drop - offset
+    return np.mod(place + 0.5, 1.0) - 0.5
+
+
+def farthest(values):
+    """The value farthest from zero, with its sign."""
+    values = np.asarray(values, float)
+    return float(values[np.argmax(np.abs(values))])
 
 
 def reversals(step_sizes, tolerance=1e-6):
@@ -160,8 +195,13 @@ def analyse(wave):
     ratio = fref_period / ckv_period
     advance = round(ratio)
     phv, step_sizes, steps = sweep(codes, rise, fall, advance)
+    fractions = [fraction(code, steps) for code in codes]
+    rise_steps = capture_steps(fractions, rise, advance)
+    fall_steps = capture_steps(fractions, fall, advance, 0.5)
     return {
         "reversals": reversals(step_sizes),
+        "capture_rise_ps": farthest(rise_steps) * ckv_period * 1e12,
+        "capture_fall_ps": farthest(fall_steps) * ckv_period * 1e12,
         "positions": len(phv),
         "sweep_step_ps": (ratio - advance) * ckv_period * 1e12,
         "tdc_period_steps": steps,

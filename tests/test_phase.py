@@ -32,9 +32,10 @@ def code(phi, high=HIGH, low=LOW, invert=False):
     return 1 - level if invert else level
 
 
-def counts(phi, rise_step=0.29, fall_step=0.69):
-    """Captured words, each stepping where the transistor retimer decides at tt: the rising-edge capture 0.29 and
-    the falling-edge capture 0.69 of a period after the TDC's zero."""
+def counts(phi, rise_step=0.03, fall_step=0.45):
+    """Captured words, each stepping where the retimer decides: the rising-edge capture rise_step and the
+    falling-edge capture fall_step of a period after the TDC's zero. The defaults are the decisions against the
+    TDC's zero at tt through the FREF replica (bench tdc_zero); a retimer deciding on the zero gives 0 and 0.5."""
     rise = math.ceil(phi + rise_step) % phase.MODULUS
     fall = (math.ceil(phi - (1 - fall_step)) + 1) % phase.MODULUS
     return rise, fall
@@ -61,17 +62,19 @@ def test_sweep_is_monotonic_and_matches_the_phase():
     assert np.mean(steps) == pytest.approx(STEP * period, rel=0.1)
 
 
-@pytest.mark.parametrize("rise_step, fall_step", [(0.384, 0.78), (0.29, 0.69), (0.2, 0.6)])
-def test_captures_late_against_the_tdc_zero(rise_step, fall_step):
+@pytest.mark.parametrize("rise_step, fall_step", [(0.0, 0.5), (0.2, 0.7), (-0.2, 0.3), (0.2, 0.3), (-0.2, 0.7)])
+def test_captures_within_a_quarter_of_the_tdc_zero(rise_step, fall_step):
     phis, codes, _, _ = captures(10.013)
     rise, fall = zip(*(counts(phi, rise_step, fall_step) for phi in phis))
     _, steps, _ = phase.sweep(codes, list(rise), list(fall), ADVANCE)
     assert phase.reversals(steps) == 0
 
 
-def test_a_capture_stepping_inside_its_window():
+# the retimer without the replica at ss and tt, and captures stepping inside their own windows
+@pytest.mark.parametrize("rise_step, fall_step", [(0.384, 0.78), (0.29, 0.69), (0.6, 0.5), (0.0, 0.9)])
+def test_a_capture_stepping_inside_its_window(rise_step, fall_step):
     phis, codes, _, _ = captures(10.013)
-    rise, fall = zip(*(counts(phi, 0.6, 0.69) for phi in phis))
+    rise, fall = zip(*(counts(phi, rise_step, fall_step) for phi in phis))
     _, steps, _ = phase.sweep(codes, list(rise), list(fall), ADVANCE)
     assert phase.reversals(steps) > 0
 
@@ -94,6 +97,18 @@ def test_fraction_and_count_choice():
     # a factor of two in the period moves the phase by a fifth of a period
     assert phase.variable_phase(phase.fraction(code(phi), 2 * (HIGH + LOW)), rise, fall) \
         != pytest.approx(phi, abs=0.02)
+
+
+def test_count_choice_at_the_quarters():
+    # a rising-edge capture that decides 0.2 period early is one count short from three quarters on
+    phi = 20.1
+    rise, fall = counts(phi, -0.2, 0.45)
+    assert (rise, fall) == (20, 21)
+    assert phase.variable_phase(0.9, rise, fall) == pytest.approx(20.1)
+    assert phase.variable_phase(0.74, 20, 21) == pytest.approx(19.26)
+    assert phase.variable_phase(0.76, 20, 21) == pytest.approx(20.24)
+    assert phase.variable_phase(0.24, 20, 21) == pytest.approx(19.76)
+    assert phase.variable_phase(0.26, 20, 21) == pytest.approx(19.74)
 
 
 def test_count_from_the_wrong_capture():
@@ -175,28 +190,34 @@ def synthetic_wave(positions, vdd=1.8, advance=ADVANCE, fref_high=None):
 
 
 def test_analyse_synthetic_wave(monkeypatch):
-    monkeypatch.setattr(phase, "POSITIONS", 30)
-    result = phase.analyse(synthetic_wave(30))
+    monkeypatch.setattr(phase, "POSITIONS", 110)
+    result = phase.analyse(synthetic_wave(110))
     assert result["reversals"] == 0
-    assert result["positions"] == 30
+    assert result["positions"] == 110
+    assert result["capture_rise_ps"] == pytest.approx(0.03 * 500, abs=6)
+    assert result["capture_fall_ps"] == pytest.approx(-0.05 * 500, abs=6)
     assert result["sweep_step_ps"] == pytest.approx(5.0, abs=1.0)   # FREF edges on a 50 ps grid
     assert result["tdc_period_steps"] == pytest.approx(HIGH + LOW)
 
 
 def test_analyse_with_the_bench_timing(monkeypatch):
-    monkeypatch.setattr(phase, "POSITIONS", 30)
-    result = phase.analyse(synthetic_wave(30, advance=8, fref_high=1.3e-9))
+    monkeypatch.setattr(phase, "POSITIONS", 110)
+    result = phase.analyse(synthetic_wave(110, advance=4, fref_high=0.7e-9))
     assert result["reversals"] == 0
     assert result["sweep_step_ps"] == pytest.approx(5.0, abs=1.0)
     assert result["tdc_period_steps"] == pytest.approx(HIGH + LOW)
 
 
 def test_analyse_finds_a_swapped_count_bit(monkeypatch):
-    monkeypatch.setattr(phase, "POSITIONS", 30)
-    wave = synthetic_wave(30)
+    monkeypatch.setattr(phase, "POSITIONS", 110)
+    wave = synthetic_wave(110)
     wave["v(r1)"], wave["v(r2)"] = wave["v(r2)"], wave["v(r1)"]
     wave["v(f1)"], wave["v(f2)"] = wave["v(f2)"], wave["v(f1)"]
-    assert phase.analyse(wave)["reversals"] > 0
+    codes, rise, fall, _, _ = phase.reads(wave)
+    _, steps, _ = phase.sweep(codes, rise, fall, ADVANCE)
+    assert phase.reversals(steps) > 0
+    with pytest.raises(MeasureError):
+        phase.analyse(wave)
 
 
 # ----------------------------------------------------------------------------
@@ -228,8 +249,8 @@ def test_fraction_outside_range_fails():
 
 
 def test_missing_column_fails(monkeypatch):
-    monkeypatch.setattr(phase, "POSITIONS", 30)
-    wave = synthetic_wave(30)
+    monkeypatch.setattr(phase, "POSITIONS", 110)
+    wave = synthetic_wave(110)
     del wave["v(q40)"]
     with pytest.raises(MeasureError):
         phase.analyse(wave)
@@ -245,3 +266,32 @@ def test_missing_wave_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         phase.main()
+
+
+# ----------------------------------------------------------------------------
+#  Capture steps against the TDC zero
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rise_step, fall_step", [(0.04, 0.44), (-0.06, 0.58), (0.2, 0.3)])
+def test_capture_steps_at_the_decisions(rise_step, fall_step):
+    phis, codes, _, _ = captures(10.013)
+    rise, fall = zip(*(counts(phi, rise_step, fall_step) for phi in phis))
+    fractions = [phase.fraction(c, HIGH + LOW) for c in codes]
+    found_rise = phase.capture_steps(fractions, rise, ADVANCE)
+    found_fall = phase.capture_steps(fractions, fall, ADVANCE, 0.5)
+    assert found_rise.size == 2 and found_fall.size == 2
+    tolerance = STEP + 1.0 / (HIGH + LOW)
+    assert np.all(np.abs(found_rise - rise_step) < tolerance)
+    assert np.all(np.abs(found_fall - (fall_step - 0.5)) < tolerance)
+
+
+def test_capture_steps_refuse_a_still_capture():
+    phis, codes, rise, fall = captures(10.013)
+    fractions = [phase.fraction(c, HIGH + LOW) for c in codes]
+    with pytest.raises(MeasureError):
+        phase.capture_steps(fractions, [(ADVANCE * n) % 64 for n in range(len(rise))], ADVANCE)
+
+
+def test_farthest_keeps_the_sign_in_both_orders():
+    assert phase.farthest([0.1, -0.3, 0.2]) == pytest.approx(-0.3)
+    assert phase.farthest([-0.1, 0.3, -0.2]) == pytest.approx(0.3)
