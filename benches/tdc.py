@@ -13,7 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import MeasureError, crossings, print_figure, read_wrdata  # noqa: E402
 
 LEVELS = 88
-SETTLE = 37         # the latency conversion and the CKV line start-up come first
+SETTLE = 20         # the latency conversion and the CKV line start-up come first
 LATENCY_MAX_S = 4e-9
 
 

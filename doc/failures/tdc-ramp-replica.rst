@@ -1,0 +1,25 @@
+TDC bench: the FREF replica merged the ramp's pulses
+====================================================
+
+The TDC bench ran its ramp with FREF pulses 200 ps wide at half supply,
+504 ps apart, so that the CKV line stop never fired. With the FREF replica of
+the retimer's input in the TDC, its first tt run gave no threshold at all:
+every level rose in the first conversion and never moved again (about 13 CPU
+minutes, outside signoff because signoff's own runs were stopped by SIGTERM
+while the machine was short of memory).
+
+A 10 ns run of the same deck showed the cause. The replica's latch is
+ratioed, and FREF's fall takes about twice as long through it as FREF's rise
+(134 ps and some 240 ps at tt), so the pulse into the FREF line was 361 ps
+high and 143 ps low. The line widens each pulse a few ps a stage, the low gap
+closed before tap 17, the end-of-line detector saw FREF held high and
+stopped the CKV line 2.9 ns into the run. A small deck of the replica alone
+showed that at ss a 200 ps pulse from a loaded buf_4 leaves a runt of 60 ps
+at the replica's output, because the latch's write takes nearly that long.
+
+The ramp now puts its conversions two CKV periods plus 4 ps apart (1.004 ns),
+with FREF pulses 250 ps wide at half supply, which leave the replica's output
+340 ps (ff) to 364 ps (ss) wide by the small deck and stay short of the line
+stop at ff (0.5 ns). The offset settles within 15 ns of CKV starting, so 20
+conversions are dropped. The run covers 151 ns against 85 ns before, which
+about doubles the bench's time.
