@@ -23,3 +23,22 @@ with FREF pulses 250 ps wide at half supply, which leave the replica's output
 stop at ff (0.5 ns). The offset settles within 15 ns of CKV starting, so 20
 conversions are dropped. The run covers 151 ns against 85 ns before, which
 about doubles the bench's time.
+
+The table below compares the first runs of the new ramp with the replica
+(signoff sim, schematic, nominal only) against the CI sign-off of e6da275,
+which had neither.
+
+====== ======================= ======================= ==============
+Corner step max / min (ps)     span (ps)               bubbles
+====== ======================= ======================= ==============
+tt     12 / 0 (was 12 / 6)     754 (was 754)           7 (was 0)
+ss     14 / 6 (was 14 / 4)     954 (was 966)           0 (was 8)
+====== ======================= ======================= ==============
+
+The seven bubbles at tt are steps under the ramp's 4 ps at the fold from
+row 7 back to row 0 (levels 6 and 7, 14 and 15, 22 and 23, 30 and 31), for
+both CKV edges. The fold adds the delays of 13 stages (tdc-mismatch-fold.rst),
+and the same fold gave the eight bubbles at ss before. The replica lies ahead
+of both lines and cannot move one level against the next, so the change
+comes from the new ramp timing, which lets each tap rest 0.75 ns between
+pulses instead of 0.3 ns. The runs took 18.0 (tt) and 16.4 (ss) CPU minutes.
