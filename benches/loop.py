@@ -38,9 +38,11 @@ TRACK_CENTRE     = 8.0
 START_WINDOW_HZ  = 50e3
 PRESET_CHECKS    = 3
 CHECK_STOP_S     = 31e-9
+CHECK_CODES      = 5                      # TDC codes that the preset check reads, from the second FREF edge
 CHECK_FROM_S     = 19e-9                  # the tank settles within about 100 kHz by 15 ns (ss), 50 kHz by 19 ns
 TDC_READ_S       = 3.5e-9                 # a TDC code is read this long after its FREF edge
 SWEEP_LEAD_S     = 15e-9
+SWEEP_DRIFT_HZ   = 200e3                  # settled sweep windows move under 70 kHz between halves
 WORD_LAGS        = range(1, 6)
 SETTLED_S        = 2e-12                  # CKV's delay from the tank at the restart against its later median
 
@@ -50,6 +52,7 @@ CODE_LATENCY     = 2
 KIT_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_4"]
 DOMAINS   = ["dco", "buf", "div", "tdc", "cnt", "out", "frefb", "code"]
 CODE_BANKS = {"pvt": 5, "acq": 6, "trk": 16}
+BIAS_NODES = ["mir", "fb", "ref", "tg", "vr", "vb"]
 
 
 class LoopError(RuntimeError):
@@ -184,6 +187,35 @@ def write_params(folder, prefix, values):
     (folder / f"{prefix}_param.sp").write_text("\n".join(lines) + "\n")
 
 
+def bias_voltages(log, nodes=BIAS_NODES):
+    """Node voltages of the oscillator's bias from the printed operating point. A point that needed gmin
+    or source stepping is refused, since at ff the stepping ends on a bias state that is no solution."""
+    if re.search(r"stepping|no convergence|singular", log, re.I):
+        raise LoopError("the oscillator's bias point needed stepping, so it can't seed the decks")
+    values = {}
+    for node in nodes:
+        match = re.search(rf"^\s*v\(xdco\.{node}\)\s*=\s*(\S+)\s*$", log, re.M)
+        if not match:
+            raise LoopError(f"the bias point printed no voltage of node {node}")
+        try:
+            values[node] = float(match[1])
+        except ValueError:
+            raise LoopError(f"the bias point printed {match[1]!r} for node {node}") from None
+    return values
+
+
+def bias_start(setup):
+    """Seed the sweep and loop decks with the bias of the oscillator alone. In the whole deck at ff the
+    operating point fails, and true gmin stepping leaves the bias reference in a false high-current state
+    that takes 40 ns to relax; held as initial conditions, the bias starts where the circuit settles."""
+    folder = setup["folder"]
+    values = bias_voltages(ngspice(folder, ROOT / "benches/loop_bias.sp", "bias"))
+    for prefix, path in (("sweep", "xdco"), ("loop", "xtop.xdco")):
+        held = " ".join(f"v({path}.{node})={value:.6g}" for node, value in values.items())
+        (folder / f"{prefix}_bias.sp").write_text(f".ic {held}\n")
+    return values
+
+
 def fref_source(edges, node="fref_pad"):
     """FREF as a PWL with 100 ps edges and 50% duty."""
     points = ["0 0"]
@@ -267,8 +299,8 @@ def fitted_frequency(edges):
 
 
 def tdc_times(wave, edges, vdd, levels):
-    """Mean TDC high and low times in steps, from the codes read after each FREF edge but the first. CKV has
-    a 50% duty, so a time that no code shows is taken equal to the other."""
+    """Mean TDC high and low times in steps, from the codes read after each FREF edge but the first. Both
+    must be seen, since CKV's duty at the TDC is not 50% (53% at ff, 45% at ss)."""
     high, low = [], []
     for edge in edges[1:]:
         row = int(np.searchsorted(wave["time"], edge + TDC_READ_S))
@@ -277,9 +309,16 @@ def tdc_times(wave, edges, vdd, levels):
         high_steps, low_steps = high_low([int(wave[f"v(q{k})"][row] > vdd / 2) for k in range(levels)])
         high += [] if high_steps is None else [high_steps]
         low += [] if low_steps is None else [low_steps]
-    if not high and not low:
-        raise LoopError("the TDC codes of the preset check show no complete high or low time")
-    return float(np.mean(high or low)), float(np.mean(low or high))
+    if not high or not low:
+        raise LoopError(f"the TDC codes of the preset check show {len(high)} complete high and {len(low)} "
+                        "complete low times, and both are needed")
+    return float(np.mean(high)), float(np.mean(low))
+
+
+def check_timing():
+    """FREF edges and stop time of a preset check: the frequency window, and CHECK_CODES TDC codes."""
+    edges = FIRST_EDGE_S + np.arange(CHECK_CODES + 1) / FREF_HZ
+    return edges, max(CHECK_STOP_S, edges[-1] + TDC_READ_S + 0.5e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -315,8 +354,22 @@ def sweep(setup, settings, window_s, name, push_v=0.0):
     for index in range(len(settings)):
         start, stop = SWEEP_LEAD_S + index * window_s, SWEEP_LEAD_S + (index + 1) * window_s
         # the first 40% of each window lets the amplitude settle after the step
-        found.append(fitted_frequency(edges[(edges > start + 0.4 * (stop - start)) & (edges < stop)]))
+        found.append(window_frequency(edges, start + 0.4 * (stop - start), stop))
     return np.array(found), wave
+
+
+def window_frequency(edges, start_s, stop_s):
+    """Frequency of the edges in a sweep window. Where each half holds enough edges, halves that differ
+    by more than SWEEP_DRIFT_HZ show an oscillator still starting up, and the window is refused."""
+    edges = np.asarray(edges, float)
+    middle = (start_s + stop_s) / 2
+    halves = [edges[(edges > start_s) & (edges < middle)], edges[(edges > middle) & (edges < stop_s)]]
+    if min(half.size for half in halves) >= 4:
+        drift = fitted_frequency(halves[1]) - fitted_frequency(halves[0])
+        if abs(drift) > SWEEP_DRIFT_HZ:
+            raise LoopError(f"the tank moved {drift / 1e3:+.0f} kHz within the sweep window from "
+                            f"{start_s * 1e9:.1f} to {stop_s * 1e9:.1f} ns, so it had not settled")
+    return fitted_frequency(edges[(edges > start_s) & (edges < stop_s)])
 
 
 def inverse_square_fit(settings, found_hz):
@@ -363,24 +416,28 @@ def choose(search, target_hz, shift_hz):
 
 
 def check_deck(setup, pvt, acq, cells):
-    """The whole loop deck for CHECK_STOP_S with the codes held, the core clock running as in the loop."""
+    """The whole loop deck with the codes held, the core clock running as in the loop: the frequency up to
+    CHECK_STOP_S and the TDC's high and low times."""
     folder = setup["folder"]
     held = code_levels(pvt, acq, cells) | {"arm": 1, "en": 1}
     (folder / "loop_logic.sp").write_text(logic_held(setup["top_ports"], held))
-    edges = FIRST_EDGE_S + np.arange(3) / FREF_HZ
+    edges, stop = check_timing()
     (folder / "loop_fref.sp").write_text(fref_source(edges))
-    write_params(folder, "loop", {"max_step": MAX_STEP_S, "stop": CHECK_STOP_S})
-    deck = (ROOT / "benches/loop.sp").read_text()
-    levels = levels_of(setup["top_ports"])
-    codes = " ".join(f"v(q{k})" for k in range(levels))
-    deck = deck.replace("wrdata loop.txt", f"wrdata loop.txt {codes}").replace("\nsave ", f"\nsave {codes} ")
-    (folder / "check.sp").write_text(deck)
+    write_params(folder, "loop", {"max_step": MAX_STEP_S, "stop": stop})
+    (folder / "check.sp").write_text(with_tdc_levels((ROOT / "benches/loop.sp").read_text(), setup["top_ports"]))
     ngspice(folder, folder / "check.sp", "check")
+    levels = levels_of(setup["top_ports"])
     wave = read_wrdata(folder / "loop.txt")
     edges_tank = tank_edges(wave)
     found_hz = settled_frequency(edges_tank, CHECK_FROM_S, CHECK_STOP_S)
     high, low = tdc_times(wave, fref_edges(wave, setup["vdd"]), setup["vdd"], levels)
     return found_hz, high, low
+
+
+def with_tdc_levels(deck, top_ports):
+    """A loop deck that also saves and writes every TDC level."""
+    codes = " ".join(f"v(q{k})" for k in range(levels_of(top_ports)))
+    return deck.replace("wrdata loop.txt", f"wrdata loop.txt {codes}").replace("\nsave ", f"\nsave {codes} ")
 
 
 def settled_frequency(edges, start_s, stop_s):
@@ -456,9 +513,13 @@ def cosim_args(presets, log):
     return ", ".join(f'"{word}"' for word in words)
 
 
-def run_loop(setup, presets, edges, deck=ROOT / "benches/loop.sp", prefix="loop", params=None):
-    """The closed run of a deck, with the logic co-simulated; params adds to the deck's .param lines."""
+def run_loop(setup, presets, edges, deck=ROOT / "benches/loop.sp", prefix="loop", params=None, save_tdc=False):
+    """The closed run of a deck, with the logic co-simulated; params adds to the deck's .param lines, and
+    save_tdc keeps every TDC level in the waveform."""
     folder = setup["folder"]
+    if save_tdc:
+        (folder / "loop_tdc.sp").write_text(with_tdc_levels(pathlib.Path(deck).read_text(), setup["top_ports"]))
+        deck = folder / "loop_tdc.sp"
     (folder / f"{prefix}_logic.sp").write_text(
         logic_cosim(setup["top_ports"], setup["logic_ports"], setup["vdd"], cosim_args(presets, "cosim.log")))
     (folder / f"{prefix}_fref.sp").write_text(fref_source(edges))
@@ -630,12 +691,13 @@ def print_presets(presets):
     print_figure("tdc_period_steps", presets["tdc_high"] + presets["tdc_low"])
 
 
-def run(setup, cycles=RUN_CYCLES, step_steps=STEP_TDC_STEPS, step_ps=None):
+def run(setup, cycles=RUN_CYCLES, step_steps=STEP_TDC_STEPS, step_ps=None, save_tdc=False):
     """Presets, the closed run and its figures."""
     started = time.time()
     alpha, rho = design_coefficients()
     compile_logic(setup["folder"])
     write_corner(setup, "loop")
+    bias_start(setup)
     (setup["folder"] / "loop_top.sp").write_text(top_instance(setup["top_ports"]))
 
     presets = find_presets(setup, FCW * FREF_HZ)
@@ -647,7 +709,7 @@ def run(setup, cycles=RUN_CYCLES, step_steps=STEP_TDC_STEPS, step_ps=None):
     print(f"presets: {(time.time() - started) / 60:.1f} minutes", file=sys.stderr)
 
     edges, step_at = reference_edges(step_s, cycles)
-    wave = run_loop(setup, presets, edges)
+    wave = run_loop(setup, presets, edges, save_tdc=save_tdc)
     log = read_cosim_log(setup["folder"] / "cosim.log")
     figures = loop_figures(wave, log, setup["vdd"], step_at, cycles, alpha, rho, CODE_LATENCY)
     return presets, step_s, step_at, wave, figures
@@ -690,10 +752,10 @@ def report_figures(setup, step_at, figures, settle_cycles, model=None):
     return failures
 
 
-def bench(setup, cycles=RUN_CYCLES, step_ps=None, model=None):
+def bench(setup, cycles=RUN_CYCLES, step_ps=None, model=None, save_tdc=False):
     """The whole bench on a setup: presets, the closed run, its figures and power. model, where given, is
     the callable of report_figures; without it step_mismatch_pct is not printed, and its row fails."""
-    presets, step_s, step_at, wave, figures = run(setup, cycles, step_ps=step_ps)
+    presets, step_s, step_at, wave, figures = run(setup, cycles, step_ps=step_ps, save_tdc=save_tdc)
     setup["tdc_period_steps"] = presets["tdc_high"] + presets["tdc_low"]
     failures = report_figures(setup, step_at, figures, 10, model)
     if model is None:
@@ -719,8 +781,9 @@ def main():
     parser = argparse.ArgumentParser(description="Closed transistor loop with a phase step.")
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles from the restart")
     parser.add_argument("--step-ps", type=float, help="phase step in ps, in place of the TDC steps")
+    parser.add_argument("--save-tdc", action="store_true", help="keep every TDC level of the closed run")
     args = parser.parse_args()
-    bench(setup_from_environment(), args.cycles, args.step_ps)
+    bench(setup_from_environment(), args.cycles, args.step_ps, save_tdc=args.save_tdc)
 
 
 if __name__ == "__main__":
