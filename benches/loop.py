@@ -434,10 +434,13 @@ def check_deck(setup, pvt, acq, cells):
     return found_hz, high, low
 
 
-def with_tdc_levels(deck, top_ports):
-    """A loop deck that also saves and writes every TDC level."""
+def with_tdc_levels(deck, top_ports, output="loop.txt"):
+    """A deck that also saves every TDC level and writes it to output."""
     codes = " ".join(f"v(q{k})" for k in range(levels_of(top_ports)))
-    return deck.replace("wrdata loop.txt", f"wrdata loop.txt {codes}").replace("\nsave ", f"\nsave {codes} ")
+    for line in (f"wrdata {output} ", "save "):
+        if deck.count(f"\n{line}") != 1:
+            raise LoopError(f"the deck has no single line starting '{line.strip()}', so the TDC levels can't be saved")
+    return deck.replace(f"\nwrdata {output} ", f"\nwrdata {output} {codes} ").replace("\nsave ", f"\nsave {codes} ")
 
 
 def settled_frequency(edges, start_s, stop_s):
@@ -518,8 +521,9 @@ def run_loop(setup, presets, edges, deck=ROOT / "benches/loop.sp", prefix="loop"
     save_tdc keeps every TDC level in the waveform."""
     folder = setup["folder"]
     if save_tdc:
-        (folder / "loop_tdc.sp").write_text(with_tdc_levels(pathlib.Path(deck).read_text(), setup["top_ports"]))
-        deck = folder / "loop_tdc.sp"
+        saving = folder / f"{prefix}_tdc_levels.sp"
+        saving.write_text(with_tdc_levels(pathlib.Path(deck).read_text(), setup["top_ports"], f"{prefix}.txt"))
+        deck = saving
     (folder / f"{prefix}_logic.sp").write_text(
         logic_cosim(setup["top_ports"], setup["logic_ports"], setup["vdd"], cosim_args(presets, "cosim.log")))
     (folder / f"{prefix}_fref.sp").write_text(fref_source(edges))

@@ -207,9 +207,7 @@ def check_tdc(setup, params, pvt, acq, cells):
     (folder / "settle_fref.sp").write_text(loop.fref_source(edges))
     loop.write_params(folder, "settle", params | {"stop": stop})
     levels = loop.levels_of(setup["top_ports"])
-    codes = " ".join(f"v(q{k})" for k in range(levels))
-    deck = (ROOT / "benches/settle.sp").read_text()
-    deck = deck.replace("wrdata settle.txt", f"wrdata settle.txt {codes}").replace("\nsave ", f"\nsave {codes} ")
+    deck = loop.with_tdc_levels((ROOT / "benches/settle.sp").read_text(), setup["top_ports"], "settle.txt")
     (folder / "settle_check.sp").write_text(deck)
     loop.ngspice(folder, folder / "settle_check.sp", "settle_check")
     wave = read_wrdata(folder / "settle.txt")
@@ -223,9 +221,10 @@ def check_tdc(setup, params, pvt, acq, cells):
 #  Main
 # ----------------------------------------------------------------------------
 
-def run(setup, fitted=None, cycles=TRACK_CYCLES, max_step_s=25e-12):
+def run(setup, fitted=None, cycles=TRACK_CYCLES, max_step_s=25e-12, save_tdc=False):
     """The settling run. fitted, where given, is the dict of stand-in parameters from another bench's
-    block measurements; else the blocks are measured here."""
+    block measurements; else the blocks are measured here. save_tdc keeps every TDC level of the closed
+    run."""
     started = time.time()
     target_hz = loop.FCW * loop.FREF_HZ
     alpha, rho = loop.design_coefficients()
@@ -261,7 +260,7 @@ def run(setup, fitted=None, cycles=TRACK_CYCLES, max_step_s=25e-12):
     print(f"settle: measurements and check, {(time.time() - started) / 60:.1f} minutes", file=sys.stderr)
 
     wave = loop.run_loop(setup, presets, edges, deck=ROOT / "benches/settle.sp", prefix="settle",
-                         params=params | {"max_step": max_step_s})
+                         params=params | {"max_step": max_step_s}, save_tdc=save_tdc)
     log = loop.read_cosim_log(setup["folder"] / "cosim.log")
     figures = loop.loop_figures(wave, log, setup["vdd"], step_at, cycles, alpha, rho, loop.CODE_LATENCY,
                                 tank_prefix="")
@@ -269,10 +268,10 @@ def run(setup, fitted=None, cycles=TRACK_CYCLES, max_step_s=25e-12):
     return figures, step_at
 
 
-def bench(setup, fitted=None, cycles=TRACK_CYCLES):
-    """The whole bench on a setup; fitted as in run."""
+def bench(setup, fitted=None, cycles=TRACK_CYCLES, save_tdc=False):
+    """The whole bench on a setup; fitted and save_tdc as in run."""
     setup.setdefault("tdc_netlist", ROOT / "spice/tdc.sp")
-    figures, step_at = run(setup, fitted, cycles)
+    figures, step_at = run(setup, fitted, cycles, save_tdc=save_tdc)
     failures = loop.report_figures(setup, step_at, figures, SETTLE_WINDOW)
     print_figure("cpu_minutes", loop.cpu_minutes())
     if failures:
@@ -282,8 +281,9 @@ def bench(setup, fitted=None, cycles=TRACK_CYCLES):
 def main():
     parser = argparse.ArgumentParser(description="Settling run on fitted stand-ins.")
     parser.add_argument("--cycles", type=int, default=TRACK_CYCLES)
+    parser.add_argument("--save-tdc", action="store_true", help="keep every TDC level of the closed run")
     args = parser.parse_args()
-    bench(loop.setup_from_environment(), cycles=args.cycles)
+    bench(loop.setup_from_environment(), cycles=args.cycles, save_tdc=args.save_tdc)
 
 
 if __name__ == "__main__":

@@ -63,6 +63,21 @@ def test_a_deck_with_every_tdc_level():
         assert "v(q0) " in line and "v(q87) " in line and "v(xtop.ckv)" in line
 
 
+def test_the_settling_deck_with_every_tdc_level():
+    ports = loop.subckt_ports(ROOT / "spice/knipl_top.sp", "knipl_top")
+    deck = loop.with_tdc_levels((ROOT / "benches/settle.sp").read_text(), ports, "settle.txt")
+    write = next(line for line in deck.split("\n") if line.startswith("wrdata settle.txt "))
+    assert "v(q0) " in write and "v(q87) " in write and write.endswith("v(ckr)")
+
+
+def test_a_deck_without_its_output_line_fails():
+    ports = loop.subckt_ports(ROOT / "spice/knipl_top.sp", "knipl_top")
+    with pytest.raises(LoopError):
+        loop.with_tdc_levels((ROOT / "benches/settle.sp").read_text(), ports, "loop.txt")
+    with pytest.raises(LoopError):
+        loop.with_tdc_levels((ROOT / "benches/loop.sp").read_text().replace("\nsave ", "\n* "), ports)
+
+
 def test_code_levels_and_their_limits():
     levels = loop.code_levels(11, 40, 3)
     assert [levels[f"pvt{bit}"] for bit in range(5)] == [1, 1, 0, 1, 0]
