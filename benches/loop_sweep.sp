@@ -72,9 +72,9 @@ xfref  fref_pad 0 0 vdd_code vdd_code fref  sky130_fd_sc_hd__buf_4
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(ckv) v(ckv2) v(clk1g) v(fref) v(cap_rise) v(cap_fall) v(count_rise0) v(count_rise1) v(count_fall0) v(xcnt.cnt0) v(ckr)
+save v(outp) v(outn) v(ckv) v(ckv2) v(clk1g) v(fref) v(cap_rise) v(cap_fall) v(count_rise0) v(count_rise1) v(count_rise2) v(count_fall0) v(count_fall2) v(xcnt.cnt0) v(ckr)
 tran $&max_step $&stop
-wrdata sweep.txt v(outp) v(outn) v(ckv) v(ckv2) v(clk1g) v(fref) v(cap_rise) v(cap_fall) v(count_rise0) v(count_rise1) v(count_fall0) v(xcnt.cnt0) v(ckr)
+wrdata sweep.txt v(outp) v(outn) v(ckv) v(ckv2) v(clk1g) v(fref) v(cap_rise) v(cap_fall) v(count_rise0) v(count_rise1) v(count_rise2) v(count_fall0) v(count_fall2) v(xcnt.cnt0) v(ckr)
 .endc
 
 .end

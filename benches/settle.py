@@ -23,6 +23,10 @@ STEP_S         = 50e-12
 PUSH_V         = 0.05
 STAND_INS      = ["dco_fit", "div_cml_fit", "div_out_fit", "counter_fit"]
 
+# A count of about 20 CKV edges a reference cycle leaves bits 0 and 1 still for most captures, so bit 2,
+# which toggles at nearly every capture, is read beside them.
+CAPTURED_BITS  = {"cap_rise": ["count_rise0", "count_rise1", "count_rise2"], "cap_fall": ["count_fall0", "count_fall2"]}
+
 
 # ----------------------------------------------------------------------------
 #  Fitting the stand-ins
@@ -74,7 +78,7 @@ def capture_delay(wave, vdd, period_s):
     """Strobe to captured word, over every bit that changed at a strobe."""
     time = wave["time"]
     delays = []
-    for strobe, bits in (("cap_rise", ["count_rise0", "count_rise1"]), ("cap_fall", ["count_fall0"])):
+    for strobe, bits in CAPTURED_BITS.items():
         edges = crossings(time, wave[f"v({strobe})"], vdd / 2, "rise")
         for bit in bits:
             delays.append(delays_after(edges, transitions(time, wave[f"v({bit})"], vdd), 2 * period_s))
@@ -107,8 +111,8 @@ def fit_dividers(wave, vdd, start_s, stop_s, period_s):
         "counter": {"count_s": mean_delay("counter bit", ckv2_rise, transitions(time, part["v(xcnt.cnt0)"], vdd),
                                           period_s),
                     "capture_s": capture_s,
-                    "edge_s": edge_time(wave["time"], [wave[f"v({bit})"] for bit in
-                                                       ("count_rise0", "count_rise1", "count_fall0")], vdd, 2)},
+                    "edge_s": edge_time(wave["time"], [wave[f"v({bit})"] for bits in CAPTURED_BITS.values()
+                                                       for bit in bits], vdd, 2)},
     }
 
 

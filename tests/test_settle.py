@@ -144,7 +144,9 @@ def divider_wave():
             "v(cap_fall)": logic_wave(time, strobes + 0.25e-9, strobes + 1.25e-9),
             "v(count_rise0)": logic_wave(time, strobes[::2] + 0.09e-9, strobes[1::2] + 0.09e-9),
             "v(count_rise1)": logic_wave(time, strobes[1:2] + 0.09e-9, strobes[2:3] + 0.09e-9),
-            "v(count_fall0)": logic_wave(time, strobes[::2] + 0.34e-9, strobes[1::2] + 0.34e-9)}
+            "v(count_fall0)": logic_wave(time, strobes[::2] + 0.34e-9, strobes[1::2] + 0.34e-9),
+            "v(count_rise2)": logic_wave(time, strobes[1::2] + 0.09e-9, strobes[2::2] + 0.09e-9),
+            "v(count_fall2)": logic_wave(time, strobes[1::2] + 0.34e-9, strobes[2::2] + 0.34e-9)}
     return wave
 
 
@@ -158,9 +160,18 @@ def test_divider_delays_of_a_known_waveform():
     assert fitted["counter"]["capture_s"] == pytest.approx(0.09e-9, abs=2e-12)
 
 
-def test_a_counter_that_never_captures_fails():
+def test_the_capture_is_read_from_bit_2_where_bits_0_and_1_stay():
     wave = divider_wave()
     for bit in ("v(count_rise0)", "v(count_rise1)", "v(count_fall0)"):
+        wave[bit] = np.zeros_like(wave["time"])
+    fitted = settle.fit_dividers(wave, VDD, 0.0, 12e-9, 0.5e-9)
+    assert fitted["counter"]["capture_s"] == pytest.approx(0.09e-9, abs=2e-12)
+    assert fitted["counter"]["edge_s"] == pytest.approx(16e-12, abs=1e-12)
+
+
+def test_a_counter_that_never_captures_fails():
+    wave = divider_wave()
+    for bit in ("v(count_rise0)", "v(count_rise1)", "v(count_fall0)", "v(count_rise2)", "v(count_fall2)"):
         wave[bit] = np.zeros_like(wave["time"])
     with pytest.raises(LoopError):
         settle.fit_dividers(wave, VDD, 0.0, 12e-9, 0.5e-9)
