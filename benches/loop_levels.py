@@ -16,6 +16,7 @@ import loop  # noqa: E402
 import loopwave  # noqa: E402
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from phase import edges as code_edges  # noqa: E402
+import tdc  # noqa: E402
 
 PHV_UNIT = 2 ** -16                       # periods, as the logic logs phv
 ROW_OFFSETS = range(-4, 5)
@@ -118,6 +119,44 @@ def aligned_fraction(eps, rows, rise):
 
 
 # ----------------------------------------------------------------------------
+#  Thresholds of the TDC bench
+# ----------------------------------------------------------------------------
+
+def ramp_thresholds(wave):
+    """Delay from FREF to the CKV rising edge at which each level turns high, from the TDC bench's ramp,
+    as in benches/tdc.py; a level without a threshold is NaN. Returns the delays and the CKV period."""
+    edges, period, phase = tdc.ramp_phases(wave)
+    latency = tdc.latencies(wave, edges[0])
+    bits = tdc.codes(wave, edges, latency)
+    keep = np.all(bits >= 0, axis=1)
+    keep[:tdc.SETTLE] = False
+    order = np.argsort(phase[keep], kind="stable")
+    found, _, _ = tdc.thresholds(phase[keep][order], bits[keep][order], period)
+    return np.mod(period - found["rise"], period), period
+
+
+def against_thresholds(delay, period, rise, threshold):
+    """Each delay's place against the thresholds of the levels either side of its code's rising edge: the
+    delay less the midpoint of the two thresholds, and half their distance. The common offset is the one
+    that keeps the largest excess over the half distance least, so a TDC whose closed-loop codes follow its
+    ramp keeps every delay within it."""
+    delay, period, rise = np.asarray(delay, float), np.asarray(period, float), np.asarray(rise, int)
+    threshold = np.asarray(threshold, float)
+    if np.any(rise < 1) or np.any(rise >= threshold.size):
+        raise LevelError("a code's rising edge lies outside the ramp's levels")
+    below, above = threshold[rise - 1], threshold[rise]
+    if not np.all(np.isfinite(below) & np.isfinite(above)):
+        raise LevelError("the ramp has no threshold for a level that the codes use")
+    width = np.mod(above - below, float(np.median(period)))
+    middle = below + width / 2
+    place = delay - middle
+    place = place - period * np.round((place - np.median(place)) / period)
+    half = width / 2
+    offset = (np.max(place - half) + np.min(place + half)) / 2
+    return place - offset, half
+
+
+# ----------------------------------------------------------------------------
 #  Word against waveform, cycle by cycle
 # ----------------------------------------------------------------------------
 
@@ -207,15 +246,38 @@ def report(result):
           f"{np.min(rest) * 1e12:+.2f} to {np.max(rest) * 1e12:+.2f} ps")
 
 
+def report_ramp(result, path):
+    """The closed run's delays against the thresholds of a TDC bench ramp at the same corner."""
+    threshold, ramp_period = ramp_thresholds(read_wrdata(path))
+    place, half = against_thresholds(result["delay"], result["period"], result["rise"], threshold)
+    levels = np.arange(threshold.size)
+    used = np.isfinite(threshold)
+    unwrapped = np.unwrap(threshold[used], period=ramp_period)
+    line = np.polyfit(levels[used], unwrapped, 1)
+    departure = np.full(threshold.size, np.nan)
+    departure[used] = unwrapped - np.polyval(line, levels[used])
+    print(f"ramp {path}: CKV period {ramp_period * 1e12:.1f} ps, step {line[0] * 1e12:.2f} ps")
+    print(f"{'edge':>4} {'rise':>4} {'place ps':>9} {'half ps':>8} {'ramp below ps':>13} {'ramp above ps':>13}")
+    for k in np.argsort(result["rise"], kind="stable"):
+        rise = result["rise"][k]
+        print(f"{result['edges'][k]:4d} {rise:4d} {place[k] * 1e12:9.2f} {half[k] * 1e12:8.2f} "
+              f"{departure[rise - 1] * 1e12:13.2f} {departure[rise] * 1e12:13.2f}")
+    print(f"largest excess over the ramp's levels {np.max(np.abs(place) - half) * 1e12:+.2f} ps")
+
+
 def main():
     parser = argparse.ArgumentParser(description="TDC codes of a closed run against its waveform.")
     parser.add_argument("folder", help="run folder with the waveform and cosim.log")
     parser.add_argument("--name", default="loop", help="waveform name, loop or settle")
     parser.add_argument("--cycles", type=int, default=loop.RUN_CYCLES)
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--ramp", help="ramp.txt of the TDC bench at the same corner")
     args = parser.parse_args()
     prefix = "xtop." if args.name == "loop" else ""
-    report(analyse(args.folder, args.name, prefix, args.cycles, args.vdd))
+    result = analyse(args.folder, args.name, prefix, args.cycles, args.vdd)
+    report(result)
+    if args.ramp:
+        report_ramp(result, args.ramp)
 
 
 if __name__ == "__main__":

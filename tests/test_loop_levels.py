@@ -147,3 +147,38 @@ def test_a_run_without_levels_fails(tmp_path):
     (tmp_path / "cosim.log").write_text("time_ps gear phase_error check_fail phv\n1 3 0 0 0\n2 3 0 0 0\n")
     with pytest.raises(LevelError):
         loop_levels.analyse(tmp_path, "loop", "xtop.", 10, 1.8)
+
+
+# ----------------------------------------------------------------------------
+#  Thresholds of the TDC bench
+# ----------------------------------------------------------------------------
+
+def test_delays_inside_their_levels_keep_within_half_a_step():
+    threshold = 20e-12 + STEP * np.arange(60)
+    threshold[31] += 5e-12
+    delay = np.array([100e-12, 200e-12, 262e-12, 265e-12, 300e-12]) + 30e-12
+    rise = np.searchsorted(threshold, delay - 30e-12)
+    place, half = loop_levels.against_thresholds(delay, np.full(5, PERIOD), rise, threshold)
+    assert np.all(np.abs(place) <= half + 0.5e-12)
+    assert half[rise == 31] == pytest.approx([6.5e-12, 6.5e-12])
+
+
+def test_a_delay_outside_its_levels_stands_out():
+    threshold = 20e-12 + STEP * np.arange(60)
+    delay = 20e-12 + STEP * (np.array([10, 22, 35, 47]) + 0.5)
+    rise = np.searchsorted(threshold, delay)
+    rise[2] += 2                                   # read two levels late
+    place, half = loop_levels.against_thresholds(delay, np.full(4, PERIOD), rise, threshold)
+    # the common offset shares the 16 ps misfit less one level's width between both sides
+    excess = np.abs(place) - half
+    assert np.max(excess) == pytest.approx(0.5 * STEP)
+    assert place[2] < 0 < np.min(np.delete(place, 2))
+
+
+def test_thresholds_must_cover_the_codes():
+    threshold = 20e-12 + STEP * np.arange(10)
+    with pytest.raises(LevelError):
+        loop_levels.against_thresholds([50e-12] * 4, [PERIOD] * 4, [12, 3, 4, 5], threshold)
+    threshold[3] = np.nan
+    with pytest.raises(LevelError):
+        loop_levels.against_thresholds([50e-12] * 4, [PERIOD] * 4, [3, 4, 5, 6], threshold)
