@@ -256,7 +256,10 @@ def report_ramp(result, path):
     line = np.polyfit(levels[used], unwrapped, 1)
     departure = np.full(threshold.size, np.nan)
     departure[used] = unwrapped - np.polyval(line, levels[used])
-    print(f"ramp {path}: CKV period {ramp_period * 1e12:.1f} ps, step {line[0] * 1e12:.2f} ps")
+    steps = np.diff(unwrapped)
+    print(f"ramp {path}: CKV period {ramp_period * 1e12:.1f} ps, step {line[0] * 1e12:.2f} ps, steps "
+          f"{np.min(steps) * 1e12:.0f} to {np.max(steps) * 1e12:.0f} ps, thresholds "
+          f"{np.nanmin(departure) * 1e12:+.1f} to {np.nanmax(departure) * 1e12:+.1f} ps from the line")
     print(f"{'edge':>4} {'rise':>4} {'place ps':>9} {'half ps':>8} {'ramp below ps':>13} {'ramp above ps':>13}")
     for k in np.argsort(result["rise"], kind="stable"):
         rise = result["rise"][k]
