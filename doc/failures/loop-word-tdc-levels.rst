@@ -67,7 +67,7 @@ delays lay within -2.8 to +3.1 ps of the line through its codes, inside the
 +-4.2 ps of quantisation, and each word was within -0.25 to +0.55 ps of what
 its code implies.
 
-Bench settle at tt passed this time, with its word within 7.5 ps of an 8.7 ps
+Bench settle at tt passed this time, with its word within 7.5 ps of an 8.6 ps
 step over 41 words (10.6 ps against 8.5 ps in the sign-off of 4f182c9). Its
 delays lay within -6.2 to +7.6 ps of the line through its codes, against
 +-4.3 ps of quantisation, and each word was within -0.9 to +1.5 ps of what

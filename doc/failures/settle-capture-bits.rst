@@ -21,5 +21,7 @@ Bit 2 toggles at nearly every capture of a count near 20, so the sweep deck
 now also writes count_rise2 and count_fall2, and the capture delay and edge
 time are read from all five bits.
 
-The rerun of settle at ff with the five bits is reported in
-loop-word-tdc-levels.rst.
+In the rerun at ff the divider fit passed (capture delay 39.3 ps, edge time
+19.2 ps) and so did the preset check (69.9 TDC steps a period). That run's
+closed loop was ended by a SIGTERM from outside the bench (ngspice exit -15)
+after 8.3 CPU minutes.
