@@ -65,25 +65,34 @@ thresholds), while the rising thresholds alone reach 20 ps.
 Bench loop at tt passed with its word within 3.5 ps of an 8.5 ps step. Its
 delays lay within -2.8 to +3.1 ps of the line through its codes, inside the
 +-4.2 ps of quantisation, and each word was within -0.25 to +0.55 ps of what
-its code implies.
+its code implies. The TDC bench ramp at tt gives steps of 4 to 16 ps and
+thresholds within -4.5 to +4.6 ps of a line, and the 11 readings fell inside
+their ramp levels to 1.6 ps.
 
 Bench settle at tt passed this time, with its word within 7.5 ps of an 8.6 ps
-step over 41 words (10.6 ps against 8.5 ps in the sign-off of 4f182c9). Its
-delays lay within -6.2 to +7.6 ps of the line through its codes, against
-+-4.3 ps of quantisation, and each word was within -0.9 to +1.5 ps of what
-its code implies. CKV's period moved from 494.5 to 498.8 ps as the loop
-settled, and its high time from 249.4 to 254.8 ps, which the codes follow.
-The largest readings are again at levels where the line and the levels part
-(level 30 at +7.6 ps, level 16 at -6.2 ps), so the settling run at tt is on
-the same margin as loop at ss and can fail on another sequence of CKV phases.
+step over 41 words (10.6 ps against 8.5 ps in the sign-off of 4f182c9). Each
+word was within -0.9 to +1.5 ps of what its code implies. CKV's period moved
+from 494.5 to 498.8 ps as the loop settled, and its high time from 249.4 to
+254.8 ps, which the codes follow. The delays lay within -6.2 to +7.6 ps of
+the line through the codes, against +-4.3 ps of quantisation, but here the
+ramp's thresholds do not hold every reading: the largest excess is 4.7 ps
+(level 30 late and level 9 early, by the same amount after the common
+offset). The settling deck runs at a 25 ps maximum time step where the loop
+deck and the TDC bench run at 10 ps, and at 25 ps the ckv_buf's timing
+already scatters by 1.6 ps (loop-settle-word.rst). The extra 4.7 ps is
+therefore likely the simulator's resolution of the TDC's races and of the
+waveform's edges at the coarser step, not the circuit, but no settling run
+at 10 ps was made to show it.
 
 3 Conclusion
 ------------
 
-In every run the logic decoded its code exactly, and CKV's duty and period at
-the TDC moved by far less than the scatter. The word's departures are the
-quantisation of a TDC whose thresholds depart from a line by up to about
-one step, in a sawtooth with the folded grid's rows. That is a circuit cause,
+In every run the logic decoded its code to within 1.5 ps, and CKV's duty and
+period at the TDC moved by far less than the scatter. The word's departures
+are the quantisation of a TDC whose thresholds depart from a line by up to
+about one step at ss, in a sawtooth with the folded grid's rows, and by half
+a step at tt. In the settling run at tt about 4.7 ps more come from a source
+that the ramp does not show, most likely the deck's 25 ps time step. That is a circuit cause,
 so it is reported and not patched in the bench, and the word check keeps its
 one-step limit. The TDC bench rates only the largest step of the mean of the
 rising and falling thresholds, so it does not see a row whose steps are each
