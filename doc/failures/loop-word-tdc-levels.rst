@@ -91,9 +91,10 @@ In every run the logic decoded its code to within 1.5 ps, and CKV's duty and
 period at the TDC moved by far less than the scatter. The word's departures
 are the quantisation of a TDC whose thresholds depart from a line by up to
 about one step at ss, in a sawtooth with the folded grid's rows, and by half
-a step at tt. In the settling run at tt about 4.7 ps more come from a source
-that the ramp does not show, most likely the deck's 25 ps time step. That is a circuit cause,
-so it is reported and not patched in the bench, and the word check keeps its
-one-step limit. The TDC bench rates only the largest step of the mean of the
-rising and falling thresholds, so it does not see a row whose steps are each
-within the limit while their sum runs ahead of the line by most of a step.
+a step at tt. That is a circuit cause, so it is reported and not patched in
+the bench, and the word check keeps its one-step limit. The TDC bench rates
+only the largest step of the mean of the rising and falling thresholds, so
+it does not see a row whose steps are each within the limit while their sum
+runs ahead of the line by most of a step. In the settling run at tt about
+4.7 ps more come from a source that the ramp does not show, most likely the
+deck's 25 ps time step. Loop at ff was not rerun with its levels kept.
