@@ -23,6 +23,10 @@ STEP_S         = 50e-12
 PUSH_V         = 0.05
 STAND_INS      = ["dco_fit", "div_cml_fit", "div_out_fit", "counter_fit"]
 
+# A count of about 20 CKV edges a reference cycle leaves bits 0 and 1 still for most captures, so bit 2,
+# which toggles at nearly every capture, is read beside them.
+CAPTURED_BITS  = {"cap_rise": ["count_rise0", "count_rise1", "count_rise2"], "cap_fall": ["count_fall0", "count_fall2"]}
+
 
 # ----------------------------------------------------------------------------
 #  Fitting the stand-ins
@@ -74,7 +78,7 @@ def capture_delay(wave, vdd, period_s):
     """Strobe to captured word, over every bit that changed at a strobe."""
     time = wave["time"]
     delays = []
-    for strobe, bits in (("cap_rise", ["count_rise0", "count_rise1"]), ("cap_fall", ["count_fall0"])):
+    for strobe, bits in CAPTURED_BITS.items():
         edges = crossings(time, wave[f"v({strobe})"], vdd / 2, "rise")
         for bit in bits:
             delays.append(delays_after(edges, transitions(time, wave[f"v({bit})"], vdd), 2 * period_s))
@@ -107,8 +111,8 @@ def fit_dividers(wave, vdd, start_s, stop_s, period_s):
         "counter": {"count_s": mean_delay("counter bit", ckv2_rise, transitions(time, part["v(xcnt.cnt0)"], vdd),
                                           period_s),
                     "capture_s": capture_s,
-                    "edge_s": edge_time(wave["time"], [wave[f"v({bit})"] for bit in
-                                                       ("count_rise0", "count_rise1", "count_fall0")], vdd, 2)},
+                    "edge_s": edge_time(wave["time"], [wave[f"v({bit})"] for bits in CAPTURED_BITS.values()
+                                                       for bit in bits], vdd, 2)},
     }
 
 
@@ -207,9 +211,7 @@ def check_tdc(setup, params, pvt, acq, cells):
     (folder / "settle_fref.sp").write_text(loop.fref_source(edges))
     loop.write_params(folder, "settle", params | {"stop": stop})
     levels = loop.levels_of(setup["top_ports"])
-    codes = " ".join(f"v(q{k})" for k in range(levels))
-    deck = (ROOT / "benches/settle.sp").read_text()
-    deck = deck.replace("wrdata settle.txt", f"wrdata settle.txt {codes}").replace("\nsave ", f"\nsave {codes} ")
+    deck = loop.with_tdc_levels((ROOT / "benches/settle.sp").read_text(), setup["top_ports"], "settle.txt")
     (folder / "settle_check.sp").write_text(deck)
     loop.ngspice(folder, folder / "settle_check.sp", "settle_check")
     wave = read_wrdata(folder / "settle.txt")
@@ -223,9 +225,10 @@ def check_tdc(setup, params, pvt, acq, cells):
 #  Main
 # ----------------------------------------------------------------------------
 
-def run(setup, fitted=None, cycles=TRACK_CYCLES, max_step_s=25e-12):
+def run(setup, fitted=None, cycles=TRACK_CYCLES, max_step_s=25e-12, save_tdc=False):
     """The settling run. fitted, where given, is the dict of stand-in parameters from another bench's
-    block measurements; else the blocks are measured here."""
+    block measurements; else the blocks are measured here. save_tdc keeps every TDC level of the closed
+    run."""
     started = time.time()
     target_hz = loop.FCW * loop.FREF_HZ
     alpha, rho = loop.design_coefficients()
@@ -261,7 +264,7 @@ def run(setup, fitted=None, cycles=TRACK_CYCLES, max_step_s=25e-12):
     print(f"settle: measurements and check, {(time.time() - started) / 60:.1f} minutes", file=sys.stderr)
 
     wave = loop.run_loop(setup, presets, edges, deck=ROOT / "benches/settle.sp", prefix="settle",
-                         params=params | {"max_step": max_step_s})
+                         params=params | {"max_step": max_step_s}, save_tdc=save_tdc)
     log = loop.read_cosim_log(setup["folder"] / "cosim.log")
     figures = loop.loop_figures(wave, log, setup["vdd"], step_at, cycles, alpha, rho, loop.CODE_LATENCY,
                                 tank_prefix="")
@@ -269,10 +272,10 @@ def run(setup, fitted=None, cycles=TRACK_CYCLES, max_step_s=25e-12):
     return figures, step_at
 
 
-def bench(setup, fitted=None, cycles=TRACK_CYCLES):
-    """The whole bench on a setup; fitted as in run."""
+def bench(setup, fitted=None, cycles=TRACK_CYCLES, save_tdc=False):
+    """The whole bench on a setup; fitted and save_tdc as in run."""
     setup.setdefault("tdc_netlist", ROOT / "spice/tdc.sp")
-    figures, step_at = run(setup, fitted, cycles)
+    figures, step_at = run(setup, fitted, cycles, save_tdc=save_tdc)
     failures = loop.report_figures(setup, step_at, figures, SETTLE_WINDOW)
     print_figure("cpu_minutes", loop.cpu_minutes())
     if failures:
@@ -282,8 +285,9 @@ def bench(setup, fitted=None, cycles=TRACK_CYCLES):
 def main():
     parser = argparse.ArgumentParser(description="Settling run on fitted stand-ins.")
     parser.add_argument("--cycles", type=int, default=TRACK_CYCLES)
+    parser.add_argument("--save-tdc", action="store_true", help="keep every TDC level of the closed run")
     args = parser.parse_args()
-    bench(loop.setup_from_environment(), cycles=args.cycles)
+    bench(loop.setup_from_environment(), cycles=args.cycles, save_tdc=args.save_tdc)
 
 
 if __name__ == "__main__":
