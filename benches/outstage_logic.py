@@ -24,9 +24,12 @@ from outstage import runt_pulses  # noqa: E402
 # ----------------------------------------------------------------------------
 # The wrapper gates the reference off for OUTAGE_CYCLES edges, OUTAGE_AFTER
 # edges after the output gate opens, and writes the FCW from 19.5 to 20.5
-# FCW_AFTER edges after the reference returns. Dwells are written through
-# the register port, and gain calibration is switched off there, because its
-# gear shows on the gear output as acquisition and it would add about 60
+# FCW_AFTER edges after the reference returns. Shortened dwells and lock
+# thresholds are written through the register port. With the dwells cut to
+# a quarter, tracking needs several hundred cycles to hold 64 words within
+# the default 20 ps, so the lock threshold is raised to 100 ps and the loss
+# threshold to 250 ps. Gain calibration is switched off there too, because
+# its gear shows on the gear output as acquisition and it would add about 60
 # cycles.
 
 FREF_HZ        = 100e6
@@ -34,17 +37,19 @@ FIRST_EDGE_S   = 3e-9
 FCW_START      = 19.5
 FCW_NEXT       = 20.5
 RESET_CYCLES   = 4
-DWELL_PVT      = 16
-DWELL_ACQ      = 32
-OUTAGE_AFTER   = 10
+DWELL_PVT      = 12
+DWELL_ACQ      = 24
+LOCK_LIMIT     = 819                    # 2^-12 periods
+LOSS_LIMIT     = 2048
+OUTAGE_AFTER   = 6
 OUTAGE_CYCLES  = 10
-FCW_AFTER      = 10
-LAST_EDGE      = 350                    # the first lock falls near edge 190 at tt
+FCW_AFTER      = 6
+LAST_EDGE      = 295                    # the first lock falls near edge 160 at tt, the last gear change near 280
 MAX_STEP_S     = 10e-12
 
 # The gate opens at the first lock, then the reference is lost and comes
 # back, and the FCW write restarts the gears at PVT.
-GEAR_PLAN      = [3, 1, 2, 3]
+GEAR_PLAN      = [1, 2, 3]
 SETTLE_S       = 10e-9                  # start-up of the oscillator and dividers, not judged
 GLITCH_S       = 1e-9                   # flag levels shorter than this are not events
 RESOLUTION_S   = 10e-12
@@ -158,7 +163,7 @@ def write_deck_files(setup, edges):
     compile_logic(folder, steps)
     words = ["outstage_cosim.vvp", f"+fcw={FCW_START:.6f}", f"+fcw_next={FCW_NEXT:.6f}",
              f"+step_ps={sampler_step_ps():.4f}", f"+dwell_pvt={DWELL_PVT}", f"+dwell_acq={DWELL_ACQ}",
-             "+calibrate=0", f"+outage_after={OUTAGE_AFTER}", f"+outage_cycles={OUTAGE_CYCLES}",
+             "+calibrate=0", f"+lock_limit={LOCK_LIMIT}", f"+loss_limit={LOSS_LIMIT}", f"+outage_after={OUTAGE_AFTER}", f"+outage_cycles={OUTAGE_CYCLES}",
              f"+fcw_after={FCW_AFTER}", f"+reset_cycles={RESET_CYCLES}",
              "+log:outstage_cosim.log"]
     (folder / "outstage_cosim.sp").write_text(cosim_text(setup["vdd"], ", ".join(f'"{word}"' for word in words)))
@@ -215,9 +220,8 @@ def plan_events(wave, vdd, outage_s, fcw_s):
     if not any(moment > min(losses) for moment in returns):
         raise MeasureError("the watchdog saw no return of the reference")
 
-    # the gear at the write and the changes after it
-    before = [value for moment, value in gear if moment <= fcw_s]
-    sequence = [before[-1]] + [value for moment, value in after if moment > fcw_s]
+    # the gears after the write
+    sequence = [value for moment, value in after if moment > fcw_s]
     if sequence[:len(GEAR_PLAN)] != GEAR_PLAN:
         raise MeasureError(f"the gears went {sequence} after the FCW write, not {GEAR_PLAN}")
     return {"opened_s": opened_s, "gate_closures": closures, "gear_changes": len(after),

@@ -36,6 +36,8 @@ module outstage_cosim #(
     int          dwell_pvt      = 24;      // reference cycles
     int          dwell_acq      = 48;
     int          calibrate      = 0;
+    int          lock_limit     = 160;     // 2^-12 periods
+    int          loss_limit     = 819;
     int          outage_after   = 10;      // reference edges from the gate's opening to the outage
     int          outage_cycles  = 10;      // reference edges left out
     int          fcw_after      = 10;      // FREF edges from the return to the FCW write
@@ -53,6 +55,8 @@ module outstage_cosim #(
         void'($value$plusargs("dwell_pvt=%d", dwell_pvt));
         void'($value$plusargs("dwell_acq=%d", dwell_acq));
         void'($value$plusargs("calibrate=%d", calibrate));
+        void'($value$plusargs("lock_limit=%d", lock_limit));
+        void'($value$plusargs("loss_limit=%d", loss_limit));
         void'($value$plusargs("outage_after=%d", outage_after));
         void'($value$plusargs("outage_cycles=%d", outage_cycles));
         void'($value$plusargs("fcw_after=%d", fcw_after));
@@ -150,7 +154,7 @@ module outstage_cosim #(
     // ------------------------------------------------------------------------
     // Writes change on the falling FREF edge and are taken on the rising one.
     // The strap FCW is loaded on the first FREF edge after the reset, the
-    // control and dwell writes follow on the next two.
+    // control, dwell and lock writes follow on the next three.
 
     int          fref_edges = 0;
     int          ckr_edges  = 0;
@@ -171,14 +175,18 @@ module outstage_cosim #(
         reg_write      <= 1'b0;
         reg_address    <= 4'h0;
         reg_write_data <= '0;
-        if (dut.fref_rst_n && fref_edges == reset_cycles + 2) begin
+        if (dut.fref_rst_n && fref_edges == reset_cycles + 3) begin
             reg_write      <= 1'b1;
             reg_address    <= 4'h0;
             reg_write_data <= 32'(calibrate != 0);
-        end else if (dut.fref_rst_n && fref_edges == reset_cycles + 3) begin
+        end else if (dut.fref_rst_n && fref_edges == reset_cycles + 4) begin
             reg_write      <= 1'b1;
             reg_address    <= 4'h2;
             reg_write_data <= {16'b0, 8'(dwell_acq), 8'(dwell_pvt)};
+        end else if (dut.fref_rst_n && fref_edges == reset_cycles + 5) begin
+            reg_write      <= 1'b1;
+            reg_address    <= 4'h4;
+            reg_write_data <= {4'b0, 12'(loss_limit), 4'b0, 12'(lock_limit)};
         end else if (fref_edges == fcw_edge - 1) begin
             reg_write      <= 1'b1;
             reg_address    <= 4'h1;
