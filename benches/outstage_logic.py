@@ -234,12 +234,25 @@ def plan_events(wave, vdd, outage_s, fcw_s):
 # ----------------------------------------------------------------------------
 
 def edge_resolution(time, value, level):
-    """Longest sample interval that holds a crossing of level."""
-    above = np.asarray(value) > level
+    """Largest sample interval that holds a crossing of level, and a bound on the error of the
+    straight-line crossing there: the interval squared, times the larger second difference at its ends,
+    over eight times the slope."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    above = value > level
     index = np.nonzero(above[:-1] != above[1:])[0]
+    index = index[(index >= 1) & (index + 2 < time.size)]
     if index.size == 0:
         raise MeasureError("the core clock never crosses half the supply")
-    return float(np.max(time[index + 1] - time[index]))
+    step = time[index + 1] - time[index]
+    slope = np.abs(value[index + 1] - value[index]) / step
+
+    def bend(row):
+        left = (value[row] - value[row - 1]) / (time[row] - time[row - 1])
+        right = (value[row + 1] - value[row]) / (time[row + 1] - time[row])
+        return np.abs(2 * (right - left) / (time[row + 1] - time[row - 1]))
+
+    curve = np.maximum(bend(index), bend(index + 1))
+    return float(step.max()), float(np.max(step ** 2 * curve / (8 * slope)))
 
 
 def clock_figures(wave, vdd, opened_s):
@@ -254,6 +267,7 @@ def clock_figures(wave, vdd, opened_s):
     if high.size < 2 or low.size < 2:
         raise MeasureError("clk_core has no complete pulses")
     rises = crossings(time, clock, level, "rise")
+    step, error = edge_resolution(time, clock, level)
     running = rises[rises > opened_s]
     if running.size < 2:
         raise MeasureError("clk_core did not run after the gate opened")
@@ -264,7 +278,8 @@ def clock_figures(wave, vdd, opened_s):
         "runt_pulses": runt_pulses(time, clock, vdd),
         "pulses_before_gate": int(np.count_nonzero(rises < opened_s)),
         "longest_gap_ns": 1e9 * float(np.max(np.diff(running))),
-        "edge_step_ps": 1e12 * edge_resolution(time, clock, level),
+        "edge_step_ps": 1e12 * step,
+        "edge_error_ps": 1e12 * error,
     }
 
 
@@ -304,8 +319,9 @@ def figures(wave, vdd, fcw_s):
         raise MeasureError("the waveform has no column v(fref)")
     events = plan_events(wave, vdd, outage_start(wave, vdd), fcw_s)
     clock = clock_figures(wave, vdd, events["opened_s"])
-    if clock["edge_step_ps"] >= RESOLUTION_S * 1e12:
-        raise MeasureError(f"a core-clock edge was sampled {clock['edge_step_ps']:.1f} ps apart")
+    if clock["edge_step_ps"] > MAX_STEP_S * 1e12 * 1.001 or clock["edge_error_ps"] >= RESOLUTION_S * 1e12:
+        raise MeasureError(f"a core-clock crossing is known only to {clock['edge_error_ps']:.1f} ps, "
+                           f"from samples up to {clock['edge_step_ps']:.1f} ps apart")
     return events | clock
 
 

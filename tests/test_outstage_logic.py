@@ -140,6 +140,7 @@ def test_whole_pulses():
     assert result["pulses_before_gate"] == 0
     assert result["longest_gap_ns"] == pytest.approx(1.0, abs=0.003)
     assert result["edge_step_ps"] == pytest.approx(2.0, abs=0.01)
+    assert result["edge_error_ps"] < 0.01
 
 
 @pytest.mark.parametrize("level", [1.0, 0.0])
@@ -168,9 +169,30 @@ def test_pulse_before_gate_counted():
     assert outstage_logic.figures(waves(core=core), VDD, WRITE)["pulses_before_gate"] == 1
 
 
-def test_coarse_samples_fail():
-    wave = {name: values[::10] for name, values in waves().items()}
-    with pytest.raises(MeasureError, match="sampled"):
+def smooth_clock(time, high=0.45e-9, period=1e-9, start=52e-9, edge=30e-12):
+    """clk_core with RC edges of the given time constant."""
+    phase = np.mod(time - start, period)
+    top = 1 - np.exp(-high / edge)
+    level = np.where(phase < high, 1 - np.exp(-phase / edge), top * np.exp(-(phase - high) / edge))
+    return np.where(time > start, level, 0.0) * VDD
+
+
+def test_smooth_edges_measured():
+    """RC edges cross half the supply after the same delay, so the widths are exact."""
+    result = outstage_logic.figures(waves() | {"v(clk_core)": smooth_clock(TIME)}, VDD, WRITE)
+    assert result["min_high_ns"] == pytest.approx(0.45, abs=0.001)
+    assert result["min_low_ns"] == pytest.approx(0.55, abs=0.001)
+    assert result["edge_error_ps"] < 0.1
+
+
+@pytest.mark.parametrize("sample", [20e-12, 80e-12])
+def test_coarse_samples_fail(sample):
+    """Samples further apart than the deck's largest step fail."""
+    coarse = np.arange(0.0, 200e-9, sample)
+    wave = {name: np.interp(coarse, TIME, values) for name, values in waves().items()}
+    wave["time"] = coarse
+    wave["v(clk_core)"] = smooth_clock(coarse + 13e-12)
+    with pytest.raises(MeasureError, match="known only"):
         outstage_logic.figures(wave, VDD, WRITE)
 
 

@@ -18,4 +18,5 @@ The bench now writes its control, dwell and lock registers on the three
 FREF edges after the strap load, with dwells of 12 and 24 cycles, a lock
 threshold of 819 (100 ps) and a loss threshold of 2048 (250 ps). The gate
 then opens 64 words after the tracking handoff, which is the event the bench
-needs, and the reset thresholds of the design are unchanged.
+needs, and the reset thresholds of the design are unchanged. At tt the loop
+entered tracking 0.88 us into the run and locked at 1.60 us.
