@@ -26,11 +26,11 @@ from outstage import runt_pulses  # noqa: E402
 # edges after the output gate opens, and writes the FCW from 19.5 to 20.5
 # FCW_AFTER edges after the reference returns. Shortened dwells and lock
 # thresholds are written through the register port. With the dwells cut to
-# a quarter, tracking needs several hundred cycles to hold 64 words within
-# the default 20 ps, so the lock threshold is raised to 100 ps and the loss
-# threshold to 250 ps. Gain calibration is switched off there too, because
-# its gear shows on the gear output as acquisition and it would add about 60
-# cycles.
+# about a fifth, tracking needs several hundred cycles to hold 64 words
+# within the default 20 ps, so the lock threshold is raised to 100 ps and the
+# loss threshold to 250 ps. Gain calibration is switched off there too,
+# because its gear shows on the gear output as acquisition and would only
+# lengthen the run.
 
 FREF_HZ        = 100e6
 FIRST_EDGE_S   = 3e-9
@@ -44,7 +44,7 @@ LOSS_LIMIT     = 2048
 OUTAGE_AFTER   = 6
 OUTAGE_CYCLES  = 10
 FCW_AFTER      = 6
-LAST_EDGE      = 295                    # the first lock falls near edge 160 at tt, the last gear change near 280
+LAST_EDGE      = 295                    # at tt the first lock falls on edge 160, the last gear change on 259
 MAX_STEP_S     = 10e-12
 
 # The gate opens at the first lock, then the reference is lost and comes
