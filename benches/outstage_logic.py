@@ -192,9 +192,9 @@ def changes(time, code):
     return found
 
 
-def plan_events(wave, vdd, outage_s, fcw_s):
+def plan_events(wave, vdd, outage, fcw_s):
     """Gate opening, gear changes and reference losses and returns from the probes; a missing planned
-    event fails."""
+    event fails. outage gives the time of the outage's first missing edge."""
     time = wave["time"]
     for name in ["v(en)", "v(gear1)", "v(gear0)", "v(missing)"]:
         if name not in wave:
@@ -207,12 +207,15 @@ def plan_events(wave, vdd, outage_s, fcw_s):
     if enable[0][1] != 0 or not opened:
         raise MeasureError("the output gate never opened")
     opened_s = opened[0]
+    outage_s = outage()
     closures = sum(1 for moment, value in enable[1:] if value == 0 and moment > opened_s)
     if opened_s >= outage_s:
         raise MeasureError(f"the gate opened at {opened_s * 1e9:.1f} ns, after the reference was removed "
                            f"at {outage_s * 1e9:.1f} ns")
 
     after = [(moment, value) for moment, value in gear[1:] if moment > opened_s]
+    if fcw_s is None:
+        raise MeasureError("the bench made no FCW write")
     losses = [moment for moment, value in missing[1:] if value == 1 and moment > opened_s]
     returns = [moment for moment, value in missing[1:] if value == 0 and moment > opened_s]
     if not any(outage_s < moment < fcw_s for moment in losses):
@@ -297,7 +300,8 @@ def outage_start(wave, vdd):
 
 
 def fcw_write_time(path):
-    """Time of the bench's FCW write, from the wrapper's log."""
+    """Time of the bench's FCW write, from the wrapper's log; None where the wrapper made none, as it
+    does when the gate never opens."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: the logic wrote no log")
@@ -309,15 +313,15 @@ def fcw_write_time(path):
                 found.append(int(words[0]) * 1e-12)
             except ValueError:
                 raise MeasureError(f"{path}: unreadable line {line!r}") from None
-    if len(found) != 1:
+    if len(found) > 1:
         raise MeasureError(f"{path}: {len(found)} FCW writes, the plan has one")
-    return found[0]
+    return found[0] if found else None
 
 
 def figures(wave, vdd, fcw_s):
     if "v(fref)" not in wave:
         raise MeasureError("the waveform has no column v(fref)")
-    events = plan_events(wave, vdd, outage_start(wave, vdd), fcw_s)
+    events = plan_events(wave, vdd, lambda: outage_start(wave, vdd), fcw_s)
     clock = clock_figures(wave, vdd, events["opened_s"])
     if clock["edge_step_ps"] > MAX_STEP_S * 1e12 * 1.001 or clock["edge_error_ps"] >= RESOLUTION_S * 1e12:
         raise MeasureError(f"a core-clock crossing is known only to {clock['edge_error_ps']:.1f} ps, "

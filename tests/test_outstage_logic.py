@@ -211,8 +211,15 @@ def test_fcw_write_time(tmp_path):
     assert outstage_logic.fcw_write_time(path) == pytest.approx(130e-9)
 
 
-@pytest.mark.parametrize("text", ["time_ps event value\n1000 gear 0\n",
-                                  "time_ps event value\n13x000 fcw_write 20.5\n",
+def test_no_write_fails(tmp_path):
+    path = tmp_path / "log"
+    path.write_text("time_ps event value\n1000 gear 0\n")
+    assert outstage_logic.fcw_write_time(path) is None
+    with pytest.raises(MeasureError, match="no FCW write"):
+        outstage_logic.figures(waves(), VDD, None)
+
+
+@pytest.mark.parametrize("text", ["time_ps event value\n13x000 fcw_write 20.5\n",
                                   "time_ps event value\n1 fcw_write 20.5\n2 fcw_write 20.5\n"])
 def test_bad_log_fails(tmp_path, text):
     path = tmp_path / "log"
