@@ -144,7 +144,7 @@ def test_word_departure_at_a_lag():
 
 def test_a_run_without_levels_fails(tmp_path):
     (tmp_path / "loop.txt").write_text("time v(fref)\n0 0\n1e-9 1.8\n")
-    (tmp_path / "cosim.log").write_text("time_ps gear phase_error check_fail phv\n1 3 0 0 0\n2 3 0 0 0\n")
+    (tmp_path / "cosim.log").write_text("time_ps gear phase_error check_fail held restart phv\n1 3 0 0 0 0 0\n2 3 0 0 0 0 0\n")
     with pytest.raises(LevelError):
         loop_levels.analyse(tmp_path, "loop", "xtop.", 10, 1.8)
 
