@@ -38,7 +38,9 @@ ss     14 / 6 (was 14 / 4)     954 (was 966)           0 (was 8)
 The seven bubbles at tt are steps under the ramp's 4 ps at the fold from
 row 7 back to row 0 (levels 6 and 7, 14 and 15, 22 and 23, 30 and 31), for
 both CKV edges. The fold adds the delays of 13 stages (tdc-mismatch-fold.rst),
-and the same fold gave the eight bubbles at ss before. The replica lies ahead
-of both lines and cannot move one level against the next, so the change
-comes from the new ramp timing, which lets each tap rest 0.75 ns between
-pulses instead of 0.3 ns. The runs took 18.0 (tt) and 16.4 (ss) CPU minutes.
+and the same fold gave the eight bubbles at ss before. The same new ramp at tt
+with the main line's TDC, without the replica, gave 10 bubbles (smallest step
+-4 ps, largest 12 ps, span 754 ps, 20.7 CPU minutes outside signoff), so the
+bubbles come from the ramp's timing, which lets each tap rest 0.75 ns between
+pulses instead of 0.3 ns, and not from the replica. The runs with the replica
+took 18.0 (tt) and 16.4 (ss) CPU minutes. ff was not run.
