@@ -197,7 +197,8 @@ ramp                largest error 15.7 ps
 27 of the 28 cases passed, and the reset test found no unknown output. The
 case cal_out_of_range is a listed miss
 (``doc/failures/logic-bench-window-low-gain.rst``). The bench took 140 s of
-one core, the reset test included.
+one core, the reset test included. A rerun with the calibration's bound on
+restarted settings gave the same figures (151 s).
 
 On the plant measured before the replica, with the stand-in shift, the ramp
 was the only miss (``doc/failures/logic-bench-ramp-range.rst``) and
