@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath $(BUILD))/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: all env rtl tb reset_test test loop model behavioural blocks phase timing loop_response crossings signoff clean
+.PHONY: all env rtl tb reset_test test loop model behavioural blocks phase outstage timing loop_response crossings signoff clean
 
 all: rtl
 
@@ -111,6 +111,16 @@ phase: env
 	    rm -rf $(BUILD)/phase/$$corner; \
 	    signoff sim benches/sweeps.toml phase --corner $$corner --out $(BUILD)/phase/$$corner \
 	        | tee $(BUILD)/phase/$$corner.txt; \
+	done
+
+# The output stage with the logic through every gear change, an outage and an
+# FCW relock, 29 to 40 minutes of one core a corner, so it stays out of CI.
+outstage: env rtl
+	mkdir -p $(BUILD)/outstage
+	@set -e; for corner in tt ss ff; do \
+	    rm -rf $(BUILD)/outstage/$$corner; \
+	    signoff sim benches/sweeps.toml outstage --corner $$corner --out $(BUILD)/outstage/$$corner \
+	        | tee $(BUILD)/outstage/$$corner.txt; \
 	done
 
 # Logic synthesis and timing at ss with the 5% derate, and power at tt with
