@@ -25,3 +25,6 @@ In the rerun at ff the divider fit passed (capture delay 39.3 ps, edge time
 19.2 ps) and so did the preset check (69.9 TDC steps a period). That run's
 closed loop was ended by a SIGTERM from outside the bench (ngspice exit -15)
 after 8.3 CPU minutes.
+A third run reached 30 of its 40 tracking cycles (gear 3, no count-check
+failure in the logic's log) after 32 CPU minutes of its closed loop, and was
+stopped at the session's deadline, so settle at ff has no figures yet.
