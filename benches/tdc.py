@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-#  tdc.py                 TDC step and span from the ramp codes
+#  tdc.py                 TDC thresholds, steps and span from the ramp
 # ============================================================================
 
 import os
@@ -12,9 +12,12 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import MeasureError, crossings, print_figure, read_wrdata  # noqa: E402
 
-LEVELS = 88
-SETTLE = 37         # the latency conversion and the CKV line start-up come first
-LATENCY_MAX_S = 4e-9
+LEVELS          = 88
+SETTLE_S        = 19e-9      # the latency conversion and the CKV line start-up come first
+LATENCY_MAX_S   = 4e-9
+RESOLUTION_MAX  = 1.0e-12    # largest phase gap between ramp conversions
+PERIOD_SPREAD   = 0.002      # CKV periods may differ by this share
+AGREE           = 20         # conversions on each side that a flip is judged by
 
 
 # ----------------------------------------------------------------------------
@@ -30,21 +33,21 @@ def wrap(value, period):
     return value - period * np.ceil(value / period - 0.5)
 
 
-def ramp_phases(wave):
-    """FREF edge times, CKV period and the FREF phase against CKV of each conversion, in [0, period)."""
+def source_edges(wave):
+    """Rising FREF source edges and the CKV period, with the first rising CKV source edge as phase zero."""
     time, level = wave["time"], half(wave)
-    edges = crossings(time, wave["v(fsrc)"], level, "rise")
+    fref = crossings(time, wave["v(fsrc)"], level, "rise")
     ckv = crossings(time, wave["v(csrc)"], level, "rise")
-    if edges.size < SETTLE + 8 or ckv.size < 8:
-        raise MeasureError(f"{edges.size} FREF and {ckv.size} CKV edges are too few for a ramp")
+    if fref.size < 16 or ckv.size < 8:
+        raise MeasureError(f"{fref.size} FREF and {ckv.size} CKV edges are too few for a ramp")
     period = float(np.median(np.diff(ckv)))
-    if np.ptp(np.diff(ckv)) > 0.01 * period:
+    if np.ptp(np.diff(ckv)) > PERIOD_SPREAD * period:
         raise MeasureError("the CKV source is not periodic")
-    return edges, period, np.mod(edges - ckv[0], period)
+    return fref, period, ckv[0]
 
 
 def latencies(wave, start):
-    """Time from the first FREF edge to each level's first rise; the deck starts every level low."""
+    """Time from the first FREF edge to each level's first rise; CKV is held high and every level starts low."""
     time, level = wave["time"], half(wave)
     result = np.empty(LEVELS)
     for k in range(LEVELS):
@@ -56,17 +59,20 @@ def latencies(wave, start):
     return result
 
 
-def codes(wave, edges, latency):
-    """Each level sampled half a conversion after its own latency, one row a conversion."""
+def codes(wave, fref, latency):
+    """Each level read half a FREF period after its own latency, one row a conversion.
+
+    A level's next decision comes a whole FREF period after this one, so the
+    reading sits in the middle of the time that the decision is held.
+    Conversions that the run ends before reading are dropped."""
     time, level = wave["time"], half(wave)
-    spacing = float(np.median(np.diff(edges)))
-    bits = np.zeros((edges.size, LEVELS), dtype=int)
+    spacing = float(np.median(np.diff(fref)))
+    when = fref[:, None] + latency[None, :] + 0.5 * spacing
+    keep = np.all(when <= time[-1], axis=1)
+    bits = np.empty((int(np.count_nonzero(keep)), LEVELS), dtype=int)
     for k in range(LEVELS):
-        when = edges + latency[k] + 0.5 * spacing
-        bits[:, k] = np.interp(when, time, wave[f"v(q{k})"], right=np.nan) > level
-        if when[-1] > time[-1]:
-            bits[when > time[-1], k] = -1
-    return bits
+        bits[:, k] = np.interp(when[keep, k], time, wave[f"v(q{k})"]) > level
+    return bits, keep
 
 
 # ----------------------------------------------------------------------------
@@ -74,27 +80,33 @@ def codes(wave, edges, latency):
 # ----------------------------------------------------------------------------
 
 def thresholds(phase, bits, period):
-    """Rising and falling CKV thresholds of every level, from codes in order of phase.
+    """Rising and falling CKV thresholds of every level from codes sorted by phase over one period.
 
-    A flip between two conversions is placed midway between their phases. A
-    level that flips more than once for one edge has bubbles; its threshold is
-    taken from the largest cluster of flips."""
-    found, extra, missing = {"rise": [], "fall": []}, 0, 0
-    step = float(np.median(np.diff(phase)))
-    for k in range(bits.shape[1]):
+    A level flips 0 to 1 as FREF passes its rising threshold. A flip is placed
+    midway between the two conversions around it. Where a level flips more
+    than once for one edge, each flip beyond the first counts as a bubble, and
+    the threshold is the flip that agrees best with the conversions on either
+    side of it, so that a lone wrong decision cannot move it."""
+    found = {"rise": np.full(LEVELS, np.nan), "fall": np.full(LEVELS, np.nan)}
+    extra, missing = 0, []
+    count = phase.size
+    closed = np.append(phase, phase[0] + period)
+    for k in range(LEVELS):
         column = bits[:, k]
+        following = np.roll(column, -1)
         for edge, (before, after) in (("rise", (0, 1)), ("fall", (1, 0))):
-            at = np.nonzero((column[:-1] == before) & (column[1:] == after))[0]
-            places = 0.5 * (phase[at] + phase[at + 1])
-            places = places[places < phase[0] + period]
-            if places.size == 0:
-                missing += 1
-                found[edge].append(np.nan)
+            at = np.nonzero((column == before) & (following == after))[0]
+            if at.size == 0:
+                missing.append(f"q{k} {edge}")
                 continue
-            extra += places.size - 1
-            groups = np.split(places, np.nonzero(np.diff(places) > 2.5 * step)[0] + 1)
-            found[edge].append(float(np.mean(max(groups, key=len))))
-    return {edge: np.array(values) for edge, values in found.items()}, extra, missing
+            extra += at.size - 1
+            score = [np.count_nonzero(column[(index - np.arange(AGREE)) % count] == before)
+                     + np.count_nonzero(column[(index + 1 + np.arange(AGREE)) % count] == after) for index in at]
+            best = at[np.asarray(score) == max(score)]
+            found[edge][k] = float(np.mean(0.5 * (closed[best] + closed[best + 1])))
+    if missing:
+        raise MeasureError(f"{len(missing)} thresholds are missing from the ramp: {', '.join(missing[:6])}")
+    return found, extra
 
 
 def steps(level_thresholds, period):
@@ -102,50 +114,58 @@ def steps(level_thresholds, period):
     return wrap(level_thresholds[:-1] - level_thresholds[1:], period)
 
 
+def within_period(edge_steps, period):
+    """Steps that start less than one CKV period after level 0."""
+    start = np.concatenate([[0.0], np.cumsum(edge_steps)[:-1]])
+    return start < period
+
+
 def summary(phase, bits, period):
-    found, extra, missing = thresholds(phase, bits, period)
-    if missing:
-        raise MeasureError(f"{missing} level thresholds are missing from the ramp")
+    found, extra = thresholds(phase, bits, period)
     rise, fall = steps(found["rise"], period), steps(found["fall"], period)
-    both = 0.5 * (rise + fall)
-    within = np.cumsum(both) <= period
-    if not within.any():
-        raise MeasureError("no step lies within one CKV period")
+    rise_in, fall_in = within_period(rise, period), within_period(fall, period)
+    reversed_levels = int(np.count_nonzero(rise < 0) + np.count_nonzero(fall < 0))
+    inner = np.concatenate([rise[rise_in], fall[fall_in]])
     return {
-        "step_max_ps": float(np.max(both[within])) * 1e12,
-        "step_min_ps": float(np.min(both[within])) * 1e12,
-        "step_mean_ps": float(np.sum(both)) / both.size * 1e12,
-        "span_ps": float(np.sum(both)) * 1e12,
-        "step_max_rise_ps": float(np.max(rise[within])) * 1e12,
-        "step_max_fall_ps": float(np.max(fall[within])) * 1e12,
-        "step_max_all_ps": float(np.max(both)) * 1e12,
-        "levels_in_period": int(np.count_nonzero(within)) + 1,
-        "bubbles": int(extra + np.count_nonzero(rise <= 0) + np.count_nonzero(fall <= 0)),
-        "missing_levels": int(missing),
-        "ramp_step_ps": float(np.median(np.diff(phase))) * 1e12,
+        "step_max_ps":      max(float(np.max(rise[rise_in])), float(np.max(fall[fall_in]))) * 1e12,
+        "step_max_rise_ps": float(np.max(rise[rise_in])) * 1e12,
+        "step_max_fall_ps": float(np.max(fall[fall_in])) * 1e12,
+        "step_min_ps":      float(np.min(inner)) * 1e12,
+        "step_mean_ps":     float(np.mean(np.concatenate([rise, fall]))) * 1e12,
+        "span_ps":          min(float(np.sum(rise)), float(np.sum(fall))) * 1e12,
+        "span_rise_ps":     float(np.sum(rise)) * 1e12,
+        "span_fall_ps":     float(np.sum(fall)) * 1e12,
+        "step_max_all_ps":  float(np.max(np.concatenate([rise, fall]))) * 1e12,
+        "levels_in_period": int(min(np.count_nonzero(rise_in), np.count_nonzero(fall_in))) + 1,
+        "bubbles":          int(extra + reversed_levels),
+        "ramp_step_ps":     float(np.max(np.diff(np.append(phase, phase[0] + period)))) * 1e12,
     }
 
 
 def analyse(wave):
-    edges, period, phase = ramp_phases(wave)
-    latency = latencies(wave, edges[0])
-    bits = codes(wave, edges, latency)
-    keep = np.all(bits >= 0, axis=1)
-    keep[:SETTLE] = False
-    order = np.argsort(phase[keep], kind="stable")
-    phase, bits = phase[keep][order], bits[keep][order]
+    for name in ("time", "v(fsrc)", "v(csrc)", *(f"v(q{k})" for k in range(LEVELS))):
+        if name not in wave:
+            raise MeasureError(f"the ramp file has no column {name}")
+    fref, period, zero = source_edges(wave)
+    latency = latencies(wave, fref[0])
+    bits, keep = codes(wave, fref, latency)
+    fref = fref[keep]
+    ramp = fref >= SETTLE_S
+    phase, bits = np.mod(fref[ramp] - zero, period), bits[ramp]
+    if phase.size < 16:
+        raise MeasureError(f"only {phase.size} ramp conversions")
+    order = np.argsort(phase, kind="stable")
+    phase, bits = phase[order], bits[order]
 
-    # a ramp a little over one period repeats its first phases; keep the first of each
-    spacing = float(np.median(np.diff(phase)))
-    fresh = np.append(True, np.diff(phase) > 0.25 * spacing)
-    fresh[-1] &= phase[-1] - phase[0] < period - 0.25 * spacing
+    # a phase seen twice keeps its first conversion
+    fresh = np.append(True, np.diff(phase) > 0.05e-12)
     phase, bits = phase[fresh], bits[fresh]
-    gaps = np.diff(np.append(phase, phase[0] + period))
-    if phase.size < 16 or np.max(gaps) > 3 * np.median(gaps):
-        raise MeasureError("the ramp does not cover one CKV period")
-    # the first conversion again, one period on, closes the circle
-    result = summary(np.append(phase, phase[0] + period), np.vstack([bits, bits[:1]]), period)
+    gap = float(np.max(np.diff(np.append(phase, phase[0] + period))))
+    if gap > RESOLUTION_MAX * 1.02:
+        raise MeasureError(f"the ramp leaves a gap of {gap * 1e12:.2f} ps, over {RESOLUTION_MAX * 1e12:.1f} ps")
+    result = summary(phase, bits, period)
     result["latency_ns"] = float(np.max(latency)) * 1e9
+    result["period_ps"] = period * 1e12
     return result
 
 
@@ -156,6 +176,10 @@ def main():
     result = analyse(read_wrdata(pathlib.Path(folder) / "ramp.txt"))
     for name, value in result.items():
         print_figure(name, value)
+
+    # a bubble is a failure of the TDC, so the run fails after its figures
+    if result["bubbles"]:
+        sys.exit(f"tdc.py: {result['bubbles']} bubbles in the code")
 
 
 if __name__ == "__main__":

@@ -13,44 +13,59 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import tdc  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-VDD = 1.8
-PERIOD = 500e-12
-HIGH_UNTIL = 3.0e-9
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+VDD        = 1.8
+PERIOD     = 500e-12
+CKV_START  = 3.0e-9
+CKV_EDGE   = 50e-12
+FREF_START = 0.5e-9
+FREF_EDGE  = 100e-12
+GRID       = 5e-12
 
 
 # ----------------------------------------------------------------------------
-#  A synthetic ramp with known sampling instants
+#  A synthetic ramp with known thresholds
 # ----------------------------------------------------------------------------
 
-def pulse(time, start, period, rise, width, high_first=False):
-    """A trapezoidal pulse train like ngspice's, for crossings at exact places."""
+def pulse(time, start, period, edge, width, high_first=False):
+    """A trapezoidal pulse train like ngspice's, 50% crossing at start + edge/2."""
     local = np.mod(time - start, period)
-    shape = np.clip(local / rise, 0, 1) * (local < rise + width) + np.clip(1 - (local - rise - width) / rise, 0, 1) * (local >= rise + width)
+    shape = np.clip(local / edge, 0, 1) * (local < edge + width) \
+        + np.clip(1 - (local - edge - width) / edge, 0, 1) * (local >= edge + width)
     shape = np.where(time < start, 0.0, shape)
     return VDD * (1 - shape if high_first else shape)
 
 
-def ckv_level(when):
-    """CKV is high until HIGH_UNTIL, then low for the first half of each period."""
-    return (when < HIGH_UNTIL) | (np.mod(when - HIGH_UNTIL, PERIOD) >= PERIOD / 2)
+def ckv_seen(when, rise_delay, fall_delay, high=PERIOD / 2):
+    """CKV as a level k sees it: each source edge moved earlier by that level's own delay for that edge.
+
+    The source is high until CKV_START, falls at CKV_START + CKV_EDGE/2 and
+    rises a low time later, so the level reads 1 where its last edge was a rise."""
+    first_fall = CKV_START + CKV_EDGE / 2
+    first_rise = first_fall + (PERIOD - high)
+    last_rise = first_rise + PERIOD * np.floor((when + rise_delay - first_rise) / PERIOD)
+    last_fall = first_fall + PERIOD * np.floor((when + fall_delay - first_fall) / PERIOD)
+    value = (last_rise - rise_delay) > (last_fall - fall_delay)
+    return np.where(when + fall_delay < first_fall, True, value)
 
 
-def ramp(sample_ps, step_ps=2.0, latency_ps=None, drop=None, thirds=False):
-    """Wave columns of a ramp where level k samples CKV at sample_ps[k] after FREF.
-
-    With thirds, FREF runs at two thirds of a CKV period, so three interleaved
-    ramps cover the period."""
-    fref_period = (2 * PERIOD + step_ps * 1e-12) / 3 if thirds else PERIOD + step_ps * 1e-12
-    count = tdc.SETTLE + math.ceil(PERIOD / (step_ps * 1e-12)) + 2
-    time = np.arange(0, 0.5e-9 + count * fref_period + 3e-9, 5e-12)
-    wave = {"time": time,
-            "v(fsrc)": pulse(time, 0.5e-9, fref_period, 100e-12, 100e-12),
-            "v(csrc)": pulse(time, HIGH_UNTIL, PERIOD, 50e-12, 200e-12, high_first=True)}
-    edges = 0.5e-9 + 50e-12 + fref_period * np.arange(count)
+def ramp(rise_ps, fall_ps=None, step_ps=1.0, latency_ps=None, drop=None, high=PERIOD / 2, glitch=None):
+    """Wave columns of a ramp in which level k samples CKV rise_ps[k] (fall_ps[k] for the falling edge) after FREF."""
+    fall_ps = rise_ps if fall_ps is None else fall_ps
+    fref_period = PERIOD + step_ps * 1e-12
+    count = math.ceil((tdc.SETTLE_S - FREF_START) / fref_period) + math.ceil(PERIOD / (step_ps * 1e-12)) + 2
     latency = np.full(tdc.LEVELS, 1.2e-9) if latency_ps is None else np.asarray(latency_ps) * 1e-12
+    stop = FREF_START + count * fref_period + float(np.max(latency)) + fref_period
+    time = np.arange(0, stop, GRID)
+    wave = {"time": time,
+            "v(fsrc)": pulse(time, FREF_START, fref_period, FREF_EDGE, 100e-12),
+            "v(csrc)": pulse(time, CKV_START, PERIOD, CKV_EDGE, high - CKV_EDGE, high_first=True)}
+    edges = FREF_START + FREF_EDGE / 2 + fref_period * np.arange(count)
     for k in range(tdc.LEVELS):
-        values = ckv_level(edges + sample_ps[k] * 1e-12).astype(float)
-        values[0] = 1.0
+        values = ckv_seen(edges, rise_ps[k] * 1e-12, fall_ps[k] * 1e-12, high).astype(float)
+        if glitch and glitch[0] == k:
+            values[glitch[1]] = 1.0 - values[glitch[1]]
         index = np.searchsorted(edges + latency[k], time, side="right") - 1
         wave[f"v(q{k})"] = np.where(index >= 0, VDD * values[np.maximum(index, 0)], 0.0)
     if drop:
@@ -58,8 +73,14 @@ def ramp(sample_ps, step_ps=2.0, latency_ps=None, drop=None, thirds=False):
     return wave
 
 
-def uniform(step_ps, offset_ps=60.37):
+def uniform(step_ps, offset_ps=20.37):
     return offset_ps + step_ps * np.arange(tdc.LEVELS)
+
+
+def write_wrdata(path, wave):
+    names = list(wave)
+    table = np.column_stack([wave[name] for name in names])
+    np.savetxt(path, table, fmt="%.9e", header=" ".join(names), comments="")
 
 
 # ----------------------------------------------------------------------------
@@ -67,69 +88,126 @@ def uniform(step_ps, offset_ps=60.37):
 # ----------------------------------------------------------------------------
 
 def test_uniform_steps():
-    result = tdc.analyse(ramp(uniform(10.0)))
-    assert result["step_max_ps"] == pytest.approx(10.0, abs=2.0)
-    assert result["step_mean_ps"] == pytest.approx(10.0, abs=0.1)
-    assert result["span_ps"] == pytest.approx(870.0, abs=2.0)
-    assert result["levels_in_period"] in (50, 51)
-    assert result["bubbles"] == 0 and result["missing_levels"] == 0
-    assert result["ramp_step_ps"] == pytest.approx(2.0, abs=0.01)
+    result = tdc.analyse(ramp(uniform(7.0)))
+    assert result["step_max_ps"] == pytest.approx(7.0, abs=1.0)
+    assert result["step_min_ps"] == pytest.approx(7.0, abs=1.0)
+    assert result["step_mean_ps"] == pytest.approx(7.0, abs=0.05)
+    assert result["span_ps"] == pytest.approx(609.0, abs=1.0)
+    assert result["levels_in_period"] in (72, 73)
+    assert result["bubbles"] == 0
+    assert result["ramp_step_ps"] == pytest.approx(1.0, abs=0.01)
+    assert result["period_ps"] == pytest.approx(500.0, abs=0.01)
 
 
-def test_interleaved_ramp():
-    result = tdc.analyse(ramp(uniform(10.0), thirds=True))
-    assert result["step_max_ps"] == pytest.approx(10.0, abs=2.0)
-    assert result["span_ps"] == pytest.approx(870.0, abs=2.0)
-    assert result["ramp_step_ps"] == pytest.approx(2.0, abs=0.01)
+def test_thresholds_resolved_to_one_ps():
+    # steps of 8.4 and 9.6 ps alternate, which a 4 ps ramp would read as 8 and 12
+    sample = 20.37 + np.cumsum(np.where(np.arange(tdc.LEVELS) % 2, 9.6, 8.4)) - 8.4
+    result = tdc.analyse(ramp(sample))
+    assert result["step_max_ps"] == pytest.approx(9.6, abs=1.0)
+    assert result["step_min_ps"] == pytest.approx(8.4, abs=1.0)
+
+
+def test_halved_and_doubled_step():
+    result = tdc.analyse(ramp(uniform(3.5)))
+    assert result["step_max_ps"] == pytest.approx(3.5, abs=1.0)
+    assert result["span_ps"] == pytest.approx(304.5, abs=1.0)
+    assert result["levels_in_period"] == tdc.LEVELS
+    result = tdc.analyse(ramp(uniform(14.0)))
+    assert result["step_max_ps"] == pytest.approx(14.0, abs=1.0)
+    assert result["span_ps"] == pytest.approx(1218.0, abs=1.0)
+    assert result["levels_in_period"] in (36, 37)
+
+
+@pytest.mark.parametrize("wide", [3, 50])
+def test_widest_step_found_wherever_it_is(wide):
+    sample = uniform(7.0)
+    sample[wide + 1:] += 6.0
+    result = tdc.analyse(ramp(sample))
+    assert result["step_max_ps"] == pytest.approx(13.0, abs=1.0)
+    assert result["step_min_ps"] == pytest.approx(7.0, abs=1.0)
+
+
+@pytest.mark.parametrize("wider", ["rise", "fall"])
+def test_larger_of_rising_and_falling_steps(wider):
+    wide = uniform(7.0)
+    wide[31:] += 5.0
+    narrow = uniform(7.0)
+    rise, fall = (wide, narrow) if wider == "rise" else (narrow, wide)
+    result = tdc.analyse(ramp(rise, fall))
+    assert result["step_max_ps"] == pytest.approx(12.0, abs=1.0)
+    assert result[f"step_max_{wider}_ps"] == pytest.approx(12.0, abs=1.0)
+    other = "fall" if wider == "rise" else "rise"
+    assert result[f"step_max_{other}_ps"] == pytest.approx(7.0, abs=1.0)
+    assert result[f"span_{wider}_ps"] == pytest.approx(614.0, abs=1.0)
+    assert result["span_ps"] == pytest.approx(609.0, abs=1.0)
+
+
+def test_duty_cycle_moves_no_step():
+    result = tdc.analyse(ramp(uniform(7.0), high=200e-12))
+    assert result["step_max_ps"] == pytest.approx(7.0, abs=1.0)
     assert result["bubbles"] == 0
 
 
-def test_doubled_step_is_seen():
-    result = tdc.analyse(ramp(uniform(5.0)))
-    assert result["step_max_ps"] == pytest.approx(5.0, abs=2.0)
-    assert result["span_ps"] == pytest.approx(435.0, abs=2.0)
-    result = tdc.analyse(ramp(uniform(6.5)))
-    assert result["span_ps"] == pytest.approx(565.5, abs=2.0)
-
-
-@pytest.mark.parametrize("wide", [3, 40])
-def test_widest_step_found_wherever_it_is(wide):
-    sample = uniform(8.0)
-    sample[wide + 1:] += 8.0
-    result = tdc.analyse(ramp(sample))
-    assert result["step_max_ps"] == pytest.approx(16.0, abs=2.0)
-    assert result["step_min_ps"] == pytest.approx(8.0, abs=2.0)
-
-
 def test_step_beyond_one_period_is_left_out():
-    sample = uniform(8.0)
-    sample[81:] += 12.0
+    sample = uniform(7.0)
+    sample[80:] += 9.0
     result = tdc.analyse(ramp(sample))
-    assert result["step_max_ps"] == pytest.approx(8.0, abs=2.0)
-    assert result["step_max_all_ps"] == pytest.approx(20.0, abs=2.0)
+    assert result["step_max_ps"] == pytest.approx(7.0, abs=1.0)
+    assert result["step_max_all_ps"] == pytest.approx(16.0, abs=1.0)
 
 
 def test_reversed_levels_are_bubbles():
-    sample = uniform(8.0)
+    sample = uniform(7.0)
     sample[20], sample[21] = sample[21], sample[20]
     result = tdc.analyse(ramp(sample))
-    assert result["bubbles"] >= 2
+    assert result["bubbles"] == 2
+    fall = uniform(7.0)
+    result = tdc.analyse(ramp(sample, fall))
+    assert result["bubbles"] == 1
+
+
+def test_lone_wrong_decision_is_a_bubble():
+    result = tdc.analyse(ramp(uniform(7.0), glitch=(40, 300)))
+    assert result["bubbles"] == 2
+    assert result["step_max_ps"] == pytest.approx(7.0, abs=1.0)
 
 
 def test_latency_per_level():
     latency = 900.0 + 10.0 * np.arange(tdc.LEVELS)
-    result = tdc.analyse(ramp(uniform(9.0), latency_ps=latency))
+    result = tdc.analyse(ramp(uniform(7.0), latency_ps=latency))
     assert result["latency_ns"] == pytest.approx(1.77, abs=0.02)
-    assert result["step_max_ps"] == pytest.approx(9.0, abs=2.0)
+    assert result["step_max_ps"] == pytest.approx(7.0, abs=1.0)
 
 
 # ----------------------------------------------------------------------------
-#  Inputs that must fail
+#  Runs that must fail
 # ----------------------------------------------------------------------------
+
+def test_clean_run_passes(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "ramp.txt", ramp(uniform(7.0)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    tdc.main()
+    assert "bubbles = 0" in capsys.readouterr().out
+
+
+def test_bubbles_fail_the_run(tmp_path, monkeypatch, capsys):
+    sample = uniform(7.0)
+    sample[20], sample[21] = sample[21], sample[20]
+    write_wrdata(tmp_path / "ramp.txt", ramp(sample))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="2 bubbles"):
+        tdc.main()
+    assert "step_max_ps" in capsys.readouterr().out
+
+
+def test_coarse_ramp_fails():
+    with pytest.raises(MeasureError, match="gap"):
+        tdc.analyse(ramp(uniform(7.0), step_ps=2.0))
+
 
 def test_missing_level_column_fails():
-    with pytest.raises((MeasureError, KeyError)):
-        tdc.analyse(ramp(uniform(9.0), drop="v(q30)"))
+    with pytest.raises(MeasureError, match="q30"):
+        tdc.analyse(ramp(uniform(7.0), drop="v(q30)"))
 
 
 def test_missing_file_fails(tmp_path, monkeypatch):
@@ -138,29 +216,38 @@ def test_missing_file_fails(tmp_path, monkeypatch):
         tdc.main()
 
 
-def test_garbled_file_fails(tmp_path, monkeypatch):
-    (tmp_path / "ramp.txt").write_text("time v(fsrc) v(csrc)\n0 0 oops\n")
+@pytest.mark.parametrize("case", ["tdc_garbled.txt", "tdc_truncated.txt"])
+def test_damaged_file_fails(tmp_path, monkeypatch, case):
+    (tmp_path / "ramp.txt").write_text((CASES / case).read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         tdc.main()
 
 
 def test_stuck_level_fails():
-    wave = ramp(uniform(9.0))
+    wave = ramp(uniform(7.0))
     wave["v(q12)"] = np.where(wave["time"] > 2e-9, VDD, 0.0)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="q12"):
         tdc.analyse(wave)
 
 
 def test_level_that_never_converts_fails():
-    wave = ramp(uniform(9.0))
+    wave = ramp(uniform(7.0))
     wave["v(q5)"] = np.zeros_like(wave["time"])
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="q5"):
         tdc.analyse(wave)
 
 
 def test_short_ramp_fails():
-    wave = ramp(uniform(9.0))
-    cut = wave["time"] < 30e-9
+    wave = ramp(uniform(7.0))
+    cut = wave["time"] < 200e-9
     with pytest.raises(MeasureError):
         tdc.analyse({name: values[cut] for name, values in wave.items()})
+
+
+def test_irregular_ckv_fails():
+    wave = ramp(uniform(7.0))
+    late = wave["time"] > 50e-9
+    wave["v(csrc)"] = np.where(late, np.roll(wave["v(csrc)"], 9), wave["v(csrc)"])
+    with pytest.raises(MeasureError, match="periodic"):
+        tdc.analyse(wave)
