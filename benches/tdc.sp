@@ -1,6 +1,6 @@
-TDC phase ramp: FREF swept across one CKV period
+TDC phase ramp: FREF swept across one CKV period in 1 ps steps
 * ============================================================================
-*  tdc.sp                 TDC step and span from a phase ramp
+*  tdc.sp                 TDC thresholds from a 1 ps phase ramp
 * ============================================================================
 
 .include ../spice/tdc.sp
@@ -9,19 +9,19 @@ TDC phase ramp: FREF swept across one CKV period
 * ----------------------------------------------------------------------------
 *  Stimulus through standard-cell drivers
 * ----------------------------------------------------------------------------
-* FREF runs at one CKV period plus the 4 ps ramp step, so each conversion
-* samples CKV 4 ps later and 125 conversions cover one CKV period. Conversions
+* FREF runs at one CKV period plus the 1 ps ramp step, so each conversion
+* samples CKV 1 ps later and 500 conversions cover one CKV period. Conversions
 * overlap in the FREF line, and each tap rests 300 ps between pulses. At
 * 100 MHz the codes show the same CKV edges one or two levels lower than the
 * ramp does at the same phase, a change of the TDC's offset that leaves the
 * steps alone. The 200 ps FREF pulses are too short for the CKV line stop, so
 * the line runs throughout. CKV is held high until 3 ns, so that the first
 * conversion sets every level and shows each level's latency. The TDC's
-* offset settles within about 15 ns of CKV starting at ss, so conversions 1
-* to 36 are not used.
+* offset settles within about 15 ns of CKV starting at ss, so the conversions
+* before 19 ns are not used.
 
 .param period      = 500p
-.param fref_period = {period + 4p}
+.param fref_period = {period + 1p}
 
 vdd   vdd   0     {vdd}
 varm  arm   0     {vdd}
@@ -139,14 +139,17 @@ cq87  q87  0  5f
 + v(q81)=0 v(q82)=0 v(q83)=0 v(q84)=0 v(q85)=0 v(q86)=0 v(q87)=0
 
 * ----------------------------------------------------------------------------
-*  Run: 163 conversions and the latency of the last
+*  Run: 540 conversions and the latency of the last
 * ----------------------------------------------------------------------------
+* The simulator's defaults and the 10 ps step ceiling are kept: a 50 ps
+* ceiling with RELTOL 1e-2 moved thresholds by up to 9 ps at tt. The file
+* keeps the simulator's own time points, which hold every corner of the
+* pulse sources.
 
 .control
 set num_threads=1
 save v(fsrc) v(csrc) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63) v(q64) v(q65) v(q66) v(q67) v(q68) v(q69) v(q70) v(q71) v(q72) v(q73) v(q74) v(q75) v(q76) v(q77) v(q78) v(q79) v(q80) v(q81) v(q82) v(q83) v(q84) v(q85) v(q86) v(q87)
-tran 10p 85n 0 10p
-linearize v(fsrc) v(csrc) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63) v(q64) v(q65) v(q66) v(q67) v(q68) v(q69) v(q70) v(q71) v(q72) v(q73) v(q74) v(q75) v(q76) v(q77) v(q78) v(q79) v(q80) v(q81) v(q82) v(q83) v(q84) v(q85) v(q86) v(q87)
+tran 10p 273.5n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(fsrc) v(csrc) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63) v(q64) v(q65) v(q66) v(q67) v(q68) v(q69) v(q70) v(q71) v(q72) v(q73) v(q74) v(q75) v(q76) v(q77) v(q78) v(q79) v(q80) v(q81) v(q82) v(q83) v(q84) v(q85) v(q86) v(q87)
