@@ -18,7 +18,9 @@ TDC phase ramp: FREF swept across one CKV period in 1 ps steps
 * the line runs throughout. CKV is held high until 3 ns, so that the first
 * conversion sets every level and shows each level's latency. The TDC's
 * offset settles within about 15 ns of CKV starting at ss, so the conversions
-* before 19 ns are not used.
+* before 19 ns are not used. CKV starts half a ramp step late, so that no
+* corner of one pulse source comes within 0.5 ps of a corner of the other;
+* coinciding corners stopped a run with a time step of 1e-23 s.
 
 .param period      = 500p
 .param fref_period = {period + 1p}
@@ -26,7 +28,7 @@ TDC phase ramp: FREF swept across one CKV period in 1 ps steps
 vdd   vdd   0     {vdd}
 varm  arm   0     {vdd}
 vfs   fsrc  0     pulse(0 {vdd} 0.5n 100p 100p 100p {fref_period})
-vcs   csrc  0     pulse({vdd} 0 3n 50p 50p 200p {period})
+vcs   csrc  0     pulse({vdd} 0 3.0005n 50p 50p 200p {period})
 xbf   fsrc  0 0 vdd vdd fref  sky130_fd_sc_hd__buf_4
 xbc   csrc  0 0 vdd vdd ckv   sky130_fd_sc_hd__buf_4
 
