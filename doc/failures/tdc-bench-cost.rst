@@ -41,9 +41,10 @@ conversions, and ngspice could not place the two breakpoints that rounding
 left apart. CKV now starts 0.5 ps later, so no two corners come within
 0.5 ps.
 
-The bench keeps the old numerics and runs 540 conversions in 273.5 ns. With
-mismatch sample 1 at tt it took 44.3 CPU minutes on a shared machine, about
-three times the 4 ps ramp, and more than the bench's 45-minute limit allows
-under load. A ramp step of 1 ps cannot meet the CI budget of 15 minutes a
+The bench keeps the old numerics and runs 540 conversions in 273.5 ns. It
+took 36.4 CPU minutes at tt and 44.3 with mismatch sample 1 on a shared
+machine, two to three times the 4 ps ramp, and close to the bench's limit of
+45 minutes. At tt its thresholds agree with those of a 0.25 ps ramp over
+20 ps within their 1 ps brackets, save two that lie 0.1 and 0.4 ps outside. A ramp step of 1 ps cannot meet the CI budget of 15 minutes a
 run, and even the 4 ps ramp does not reach 8 minutes, until the cost of a
 TDC conversion falls.
