@@ -18,6 +18,7 @@ LATENCY_MAX_S   = 4e-9
 RESOLUTION_MAX  = 1.0e-12    # largest phase gap between ramp conversions
 PERIOD_SPREAD   = 0.002      # CKV periods may differ by this share
 AGREE           = 20         # conversions on each side that a flip is judged by
+SEAM_MAX        = 2          # thresholds allowed at the first ramp conversion
 
 
 # ----------------------------------------------------------------------------
@@ -154,6 +155,7 @@ def analyse(wave):
     phase, bits = np.mod(fref[ramp] - zero, period), bits[ramp]
     if phase.size < 16:
         raise MeasureError(f"only {phase.size} ramp conversions")
+    seam = phase[0]
     order = np.argsort(phase, kind="stable")
     phase, bits = phase[order], bits[order]
 
@@ -163,6 +165,12 @@ def analyse(wave):
     gap = float(np.max(np.diff(np.append(phase, phase[0] + period))))
     if gap > RESOLUTION_MAX * 1.02:
         raise MeasureError(f"the ramp leaves a gap of {gap * 1e12:.2f} ps, over {RESOLUTION_MAX * 1e12:.1f} ps")
+    # levels still held from the start-up all flip at the seam of the ramp
+    found, _ = thresholds(phase, bits, period)
+    near = [np.abs(wrap(found[edge] - seam, period)) < 0.6 * gap for edge in found]
+    if np.count_nonzero(near) > SEAM_MAX:
+        raise MeasureError(f"{np.count_nonzero(near)} thresholds lie at the first ramp conversion, "
+                           f"so the TDC had not settled by {SETTLE_S * 1e9:g} ns")
     result = summary(phase, bits, period)
     result["latency_ns"] = float(np.max(latency)) * 1e9
     result["period_ps"] = period * 1e12

@@ -251,3 +251,22 @@ def test_irregular_ckv_fails():
     wave["v(csrc)"] = np.where(late, np.roll(wave["v(csrc)"], 9), wave["v(csrc)"])
     with pytest.raises(MeasureError, match="periodic"):
         tdc.analyse(wave)
+
+
+def test_levels_held_from_start_up_fail():
+    # levels that rise within the first 40 ramp conversions read high from the start instead
+    sample = uniform(7.0)
+    wave = ramp(sample)
+    fref_period = PERIOD + 1e-12
+    first = math.ceil((tdc.SETTLE_S - FREF_START) / fref_period)
+    edges = FREF_START + FREF_EDGE / 2 + fref_period * np.array([first, first + 39])
+    stop = edges[1] + 1.2e-9
+    held = 0
+    for k in range(tdc.LEVELS):
+        before, after = ckv_seen(edges, sample[k] * 1e-12, sample[k] * 1e-12)
+        if not before and after:
+            wave[f"v(q{k})"] = np.where((wave["time"] > 2e-9) & (wave["time"] < stop), VDD, wave[f"v(q{k})"])
+            held += 1
+    assert held >= 3
+    with pytest.raises(MeasureError, match="settled"):
+        tdc.analyse(wave)
