@@ -6,7 +6,7 @@ conversion from 19 ns, where the ramp starts, up to their own rising
 thresholds 6 to 58 conversions later (48 ns for level 24). Their rising
 thresholds therefore all fell on the ramp's first conversion, and the
 bench read rising steps of 67 and 45 ps. The 4 ps ramp at ss places the
-same thresholds 12 ps apart, because it crosses them only at 75 ns. Every
+same thresholds 12 to 16 ps apart, because it crosses them only after 65 ns. Every
 level settles in time at tt and with mismatch sample 1 at tt.
 
 The cause is not known. The 4 ps ramp shows the same levels falling at the
