@@ -24,12 +24,13 @@ the gain normaliser carries the frequency state into the next bank.
 
 The design is in its second round. Every analog block is a schematic on kit
 devices with estimated wire loads, and no block is drawn yet. The bank
-switches are NMOS devices held at a follower bias in both states. The loop
-logic on the main line is still the first RTL, whose pipeline does not close
-timing at ss (section 7). The figures below come from schematic simulations
-in ngspice or from the edge-by-edge model, each naming its bench and run.
-Rows that are not met, and parts that are not built, are listed in
-signoff/pending.
+switches are NMOS devices held at a follower bias in both states. FREF
+reaches the TDC through a replica of the retimer's input path, so that the
+TDC's zero lies on the retimer's decision. The loop logic is the pipelined
+RTL, which closes timing at ss in synthesis (section 7). The figures below
+come from schematic simulations in ngspice or from the edge-by-edge model,
+each naming its bench and run. Rows that are not met, and parts that are not
+built, are listed in signoff/pending.
 
 2 Ports
 -------
@@ -130,10 +131,10 @@ ef6bd0a).
 
 The table gives every row that the sign-off measures on the main line, the
 worst figure over the corners it ran at, and its run. Unless the row says
-otherwise, the run is the clean-clone CI sign-off of 4f182c9 and the figure
-comes from schematics. The model rows are in section 8. Rows without a bench
-yet (phase_monotonic, runt_free, runt_events, the logic bench and the flow)
-stand in signoff/pending.
+otherwise, the run is the clean-clone CI sign-off of 32116f0 and the figure
+comes from schematics. The model rows are in section 8. Rows whose bench
+runs outside CI (phase_monotonic, runt_free, runt_events, section 10) and the
+flow's rows stand in signoff/pending.
 
 .. list-table:: Measured rows
    :header-rows: 1
@@ -145,24 +146,24 @@ stand in signoff/pending.
      - Status
      - Run
    * - loop_lock_typical
-     - 5.3 ps from the waveform (tt), bench failed its word check
+     - 12.8 ps from the waveform (tt), bench failed its word check (10.6 ps against an 8.6 ps step)
      - at most 20 ps
      - not met
      - bench settle at tt
    * - loop_lock
-     - 10.4 ps (ss); tt failed its word check; ff stopped in the preset search
+     - 5.0 ps (ss) and 20.9 ps (ff), both failing the word check; tt as above
      - at most 20 ps
      - not met
      - bench settle at tt, ss, ff
    * - loop_count
-     - 0 cycles (tt); ss failed its word check; ff stopped in the preset search
+     - 0 cycles at every corner; ff failed its word check (7.2 ps against a 7.0 ps step)
      - 0
-     - not met
+     - not met at ff
      - bench loop at tt, ss, ff
    * - loop_correction
-     - 1.05 (tt), 1.32 (ss, before the word check failed)
+     - 1.18 (tt), 1.37 (ss), 0.68 (ff, bench failed)
      - at least 0.5
-     - not met
+     - not met at ff
      - bench loop at tt, ss, ff
    * - model_agreement
      - not printed
@@ -170,22 +171,37 @@ stand in signoff/pending.
      - not met
      - bench loop
    * - power
-     - 31.2 mW (tt): blocks 17.8 mW, FREF buffer 0.015 mW, code drivers 0.0001 mW, logic 13.4 mW
+     - 37.1 mW (tt): blocks 18.4 mW, FREF buffer 0.016 mW, code drivers under 0.001 mW, logic 18.64 mW
      - at most 50 mW
      - met
-     - bench loop at tt, logic from make timing
+     - bench loop at tt, logic from make timing inside it
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - met
+     - bench logic (Icarus reset test)
+   * - logic_cases, logic_bench
+     - 28 cases, 1 listed miss (cal_out_of_range)
+     - at least 6, 0 misses
+     - logic_bench not met
+     - bench logic (cocotb on Icarus around the model)
+   * - tdc_zero
+     - 32.4 ps (ss, falling pipeline), 20.4 ps (tt), 17.7 ps (ff)
+     - at most 50 ps
+     - met
+     - bench tdc_zero, tt, ss, ff
    * - tdc_step
-     - 14 ps (ss), measured on the first cut's 4 ps grid
+     - 14 ps (ss), the mean of the rising and falling steps on the 4 ps grid (rising and falling alone 16 ps)
      - at most 15 ps
      - met, bench not yet repaired
      - bench tdc, tt, ss, ff
    * - tdc_step_mismatch
-     - 20 ps (tt sample 1)
+     - 20 ps (tt samples 6 and 8), 8 samples from 16 to 20 ps
      - at most 15 ps
      - not met
      - bench tdc, 8 samples at tt
    * - tdc_span
-     - 620 ps (ff)
+     - 614 ps (ff)
      - at least 513 ps
      - met
      - bench tdc, tt, ss, ff
@@ -296,15 +312,16 @@ stand in signoff/pending.
 The edge-by-edge model (model/, bench model) times every oscillator and
 divider edge from the delays and supply sensitivities that its block runs
 measure at the corner, and drives the RTL through cocotb. The lock transient
-below is its run at tt (bench model in signoff sim after the TDC fit repair,
-schematic blocks). Its lock
-time from reset is at most 2.8 us at FCW 19.5 and 20.5 at every corner
-(section 8).
+below is its run at tt in the CI sign-off of 32116f0 (schematic blocks). The
+PVT and acquisition gears take about 1 us, and the gain calibration of the
+tracking step and of the acquisition-to-tracking ratio takes most of the
+time before tracking. Lock from reset takes at most 6.15 us at FCW 19.5 and
+20.5 at every corner (section 8).
 
 .. figure:: plots/lock_model.png
 
    Lock from reset at tt, edge-by-edge model with the RTL in cocotb (bench
-   model at tt after the TDC fit repair).
+   model at tt, CI sign-off of 32116f0).
 
 The loop was first closed on behavioural stand-ins of the analog blocks, with
 the logic co-simulated (make behavioural, tt, FCW 20.25, first cut). The run
@@ -322,7 +339,7 @@ figures come from the behavioural run, not from transistors.
 
 The device counts and the power of each block are listed below. Power is the
 supply power of each block's own domain in the closed transistor loop at tt
-(bench loop, CI sign-off of 4f182c9). The oscillator's count is of device
+(bench loop, CI sign-off of 32116f0). The oscillator's count is of device
 lines, since a bank cell's binary weight is its m factor.
 
 .. list-table:: Blocks
@@ -352,89 +369,103 @@ lines, since a bank cell's binary weight is its m factor.
      - CKV2 follows the CKV rising edge through a four-inverter delay
    * - counter, retimer
      - 225, 58
-     - 0.61 mW
+     - 0.62 mW
      - one supply domain
    * - tdc
-     - 2237
-     - 3.86 mW
-     - 88 levels, folded from CKV row 7 to row 0
+     - 2253
+     - 3.84 mW
+     - 88 levels, folded from CKV row 7 to row 0, FREF through a replica of
+       the retimer's input path
    * - div_out, outstage
      - 11, 54
-     - 2.44 mW
+     - 3.15 mW
      - core clock into 0.5 pF, gate open
    * - FREF buffer, code drivers
      - standard cells
-     - 0.015 mW, 0.0001 mW
+     - 0.016 mW, under 0.001 mW
      - the logic's code outputs held in lock
    * - logic
-     - 12045 cells
-     - 13.4 mW
-     - synthesis estimate at tt in the tracking gear (make timing)
+     - 26060 cells
+     - 18.64 mW
+     - synthesis estimate at tt in the tracking gear (make timing, run by
+       bench loop)
 
 7 Loop logic
 ------------
 
-The logic is synthesisable SystemVerilog in rtl/. The tracking gear uses
-alpha = 3 2^-6 and rho = 2^-11 after normalisation, on a pipeline fixed at
-two reference cycles. The PVT and acquisition gears use alpha = 2^-2 and
-2^-4. The count check allows five periods in the PVT gear and one in the
-later gears. The ΔΣ modulator keeps the tracking integer within 5 to 11 and
-moves the acquisition bank one step when it leaves that window.
+The logic is synthesisable SystemVerilog in rtl/. It runs on the falling CKR
+edge, half a reference period after FREF, where the TDC code and both count
+captures are stable. The pipeline was cut to about one adder a stage, with a
+proportional latency of four reference cycles and an integral latency of
+nine, and the tracking gear uses alpha = 11 2^-8 and rho = alpha 2^-8 after
+normalisation. Beside the gears and the normaliser it holds the lock and
+loss-of-lock detectors, the watchdog on CKV/32, the gain calibration of the
+tracking step and of the acquisition-to-tracking ratio, and the register
+file on FREF. The TDC decoder reads the 88 levels as four interleaved rows of
+22, and the count choice uses the quarter-period rule, which rests on the
+FREF replica at the TDC's input (section 4, row tdc_zero).
 
-make timing synthesises the logic with Yosys onto sky130_fd_sc_hd and times
-it with OpenSTA at ss with a 5 % derate (flow/README.rst). For the pipelined
-logic the script also places and sizes the netlist in OpenROAD before timing
-it. The table gives the estimate for the RTL on the main
-line and for the pipelined logic that replaces it. The pipelined logic adds
-the lock detectors, the watchdog, the gain calibration and the register file,
-and has a proportional latency of four cycles and an integral latency of
-nine (alpha = 11 2^-8, rho = alpha 2^-8). It is not yet in the transistor
-benches, because it decodes the 96-level TDC that is still being finished.
+make timing synthesises the logic with Yosys onto sky130_fd_sc_hd, places
+and sizes it in OpenROAD without routing, and times it with OpenSTA at ss
+with a 5 % derate (flow/README.rst). Bench loop runs the same script for the
+logic's share of the power row. The table gives the estimate of the RTL that
+the sign-off simulates, beside the first RTL that it replaced.
 
 .. list-table:: Logic timing and power estimate (make timing)
    :header-rows: 1
    :widths: 28 24 24 24
 
    * - Figure
-     - Main line RTL
+     - First RTL
      - Pipelined logic
      - Note
    * - setup slack at ss
      - -35.3 ns
-     - 0.001 ns
+     - 0.002 ns
      - 10 ns CKR period, 5 % derate
    * - hold slack at ss
      - 0.62 ns
-     - 0.277 ns
+     - 0.263 ns
      -
    * - cells, area
      - 12045, 89357 um2
-     - 26134, 220780 um2
+     - 26060, 220470 um2
      -
    * - power at tt, tracking
      - 13.4 mW
-     - 21.0 mW
+     - 18.64 mW
      - zero-delay activity of the tracking gear
    * - run
      - 5d89f75, 3.2 CPU min
-     - 3b17bdf, 4.0 CPU min
+     - branch int2 at 4c4e16c, 5.0 CPU min
      - synthesis estimate, not routed
+
+The self-checking logic bench (bench logic, doc/logic_bench.rst) closes the
+logic's loops around the edge-by-edge model at its tt plant in cocotb, and
+first runs the Icarus reset test. In the CI sign-off of 32116f0 the reset
+test left no output unknown and 27 of its 28 cases passed: cold starts at
+FCW 19.5, 20.0 and 20.5, the calibration at 0.8, 1.0 and 1.25 times the
+nominal tracking gain, missing references of 1, 5 and 100 periods and their
+return, loss of lock, FCW writes across the span, a supply step and a
+temperature ramp. Case cal_out_of_range is a listed miss: the calibration
+correctly refuses a tracking gain it cannot measure, but the nominal gains
+it falls back on put an acquisition step at about 11 tracking steps, and the
+loop loses lock twice (doc/failures/logic-bench-window-low-gain.rst).
 
 8 Model and noise estimate
 --------------------------
 
 Bench model measures every block at the corner through the sign-off's
-netlists, fits the edge-by-edge model, runs its cases with the RTL in cocotb
-and makes the jitter and spur estimate (doc/noise.rst). The figures below
-come from signoff sim of bench model at each corner on the commit that
-repaired its TDC fit (doc/failures/model-tdc-fit-one-code.rst), after the
-CI sign-off of 4f182c9, in which the model stopped at tt and ff. Jitter is an estimate from .noise and the impulse
-sensitivity function, not a transient measurement.
+netlists, fits the edge-by-edge model, runs its cases with the pipelined RTL
+in cocotb and makes the jitter and spur estimate (doc/noise.rst). The figures
+below come from the CI sign-off of 32116f0. Jitter is an estimate from .noise
+and the impulse sensitivity function, not a transient measurement.
 
 The table gives the model rows at each corner. Lock time is the worse of
-FCW 19.5 and 20.5 from reset. track_bandwidth misses at ss.
+FCW 19.5 and 20.5 from reset, and bandwidth and peaking follow the gain
+calibration. Every row is met.
 
-.. list-table:: Model rows (bench model, schematic blocks)
+.. list-table:: Model rows (bench model, schematic blocks, CI sign-off of 32116f0)
    :header-rows: 1
    :widths: 28 16 16 16 24
 
@@ -444,73 +475,75 @@ FCW 19.5 and 20.5 from reset. track_bandwidth misses at ss.
      - ff
      - Limit
    * - lock_time
-     - 2.73 us
-     - 0.70 us
-     - 2.80 us
+     - 6.08 us
+     - 6.15 us
+     - 6.00 us
      - at most 10 us
    * - track_bandwidth
-     - 1.12 MHz
-     - 1.31 MHz
-     - 0.81 MHz
+     - 0.957 MHz
+     - 0.983 MHz
+     - 0.950 MHz
      - 0.8 to 1.25 MHz
    * - track_peaking
-     - 1.20 dB
-     - 1.20 dB
-     - 1.58 dB
+     - 0.79 dB
+     - 0.93 dB
+     - 0.90 dB
      - at most 2 dB
    * - random_jitter (estimate)
-     - 0.58 ps
-     - 0.72 ps
-     - 0.41 ps
+     - 0.56 ps
+     - 0.64 ps
+     - 0.43 ps
      - at most 2 ps
    * - reference_spur
      - -67.9 dBc
-     - -70.9 dBc
+     - -71.1 dBc
      - -72.1 dBc
      - at most -40 dBc
    * - freeze_latency
-     - 0.09
-     - 0.10
-     - 0.10
+     - 0.58
+     - 0.62
+     - 0
      - at most 4 periods
    * - holdover
-     - 80.7 ppm
-     - 86.8 ppm
-     - 58.5 ppm
+     - 112.6 ppm
+     - 30.1 ppm
+     - 25.4 ppm
      - at most 500 ppm
    * - ripple_spur (stretch)
-     - -40.2 dBc
-     - -43.6 dBc
-     - -46.7 dBc
+     - -40.7 dBc
+     - -44.5 dBc
+     - -47.1 dBc
      - at most -40 dBc
    * - CPU minutes
-     - 12.0
-     - 13.0
-     - 18.4
+     - 11 (wall)
+     - 11 (wall)
+     - 14 (wall)
      - 
 
-The main-line logic has no gain calibration, so the tracking gain follows
-the oscillator's gain at the corner and the bandwidth at ss is too high
-(doc/failures/model-bandwidth-ss.rst). The temperature ramp from -40 to 125 C
-after lock at FCW 20.01 loses lock at ff, where the acquisition range is
-22.7 MHz against 31.3 MHz needed (doc/failures/model-temperature-ramp-ff.rst).
+With the calibration the bandwidth stays within 0.95 to 0.98 MHz over the
+corners, where the first RTL's fixed gains gave 0.81 to 1.31 MHz. The
+temperature ramp from -40 to 125 C after lock at FCW 20.01 keeps lock at
+every corner, with a largest error of 13.7 ps (tt), 25.9 ps (ss) and 22.3 ps
+(ff).
 
 .. figure:: plots/phase_noise.png
 
    Core-clock phase noise by source at tt, estimate on the model's fitted
-   loop (bench model at tt after the TDC fit repair, schematic).
+   loop (bench model at tt, CI sign-off of 32116f0, schematic).
 
 9 Power budget
 --------------
 
 The power row holds the supply power of the locked loop at tt with the
 reference and code drivers and the logic's estimate added. The total is
-31.2 mW against 50 mW (bench loop at tt, CI sign-off of 4f182c9). The
-logic's share comes from the synthesised netlist of the main-line RTL at tt
-with the tracking gear's activity (make timing). The pipelined logic is
-estimated at 21.0 mW, and the 96-level TDC drew 12.1 mW in the loop deck on
-branch integrate, so the next round's total would be near 48 mW, with little
-margin. Both blocks must come down before they replace the present ones.
+37.1 mW against 50 mW (bench loop at tt, CI sign-off of 32116f0): 18.4 mW
+in the analog blocks, 0.016 mW in the FREF buffer, under 0.001 mW in the
+code drivers and 18.64 mW in the logic. The logic's share comes from its
+synthesised, placed and sized netlist at tt with the tracking gear's
+activity, and it is half the total, against the 3 mW that the architecture
+planned for it. The register file, the calibration and the pipeline
+registers that closed timing account for most of it, and clock gating is
+applied where eight or more flip-flops share an enable (flow/README.rst).
 
 10 Runs outside CI
 ------------------
@@ -591,23 +624,58 @@ dco and tdc benches have not been run at the crossings.
      - 0
      - every crossing
 
-make loop, the 40-cycle transistor loop from 50 ps off, has not been run at
-every corner on the present design. make phase, the variable-phase sweep,
-was last run on the first cut at tt and ss (0 reversals under the half-period
-capture rule, which the review of the first loop found to hide the retimer's
-offset), and not at ff.
+make outstage runs bench outstage: the oscillator, ckv_buf, div_out, the
+retimer and the output stage on transistors with the logic co-simulated,
+shortened dwells written through the register port, and a bench-side sampler
+in place of the TDC, through first lock, every gear change, a missing
+reference of 10 periods, its return and an FCW write from 19.5 to 20.5. It
+takes 29 to 40 CPU minutes a corner, over the 15 planned, so it stays out of
+CI. Its runs on branch outlogic were made before the logic moved to 88 TDC
+levels (sampler of 96 levels at 7.04 ps) and have not been repeated on the
+main line.
+
+.. list-table:: Bench outstage on branch outlogic (schematic)
+   :header-rows: 1
+   :widths: 16 16 20 48
+
+   * - Corner
+     - Events
+     - Shortest pulse
+     - Note
+   * - tt
+     - 5
+     - 0.478 ns
+     - 39.8 CPU minutes; the FCW relock ends with the acquisition bank at 63
+   * - ss
+     - none
+     -
+     - 28.5 CPU minutes; the gate never opens, since the PVT gear overshoots to code 2 and acquisition runs to 63
+   * - ff
+     - 5
+     - 0.481 ns
+     - 29.4 CPU minutes
+
+The PVT gear takes six words that were measured before its first new code
+reached the oscillator, and runs several codes past its target
+(doc/failures/outstage-pvt-overshoot.rst). This is open on the pending list.
+
+make loop, the 40-cycle transistor loop from 50 ps off, has not been run on
+the present design. make phase, the variable-phase sweep, keeps its 4 ns
+position period and 1 to 2 hours a corner, and has not been run with the
+FREF replica and the quarter-period rule (doc/failures/phase-bench-short-period.rst).
 
 11 Bench times
 -------------
 
-Each run of the CI sign-off of 4f182c9 is single-threaded. The times are
+Each run of the CI sign-off of 32116f0 is single-threaded. The times are
 wall minutes of each run on the 8-core machine with the other runs beside it,
-which bounds its CPU time from above. The whole CI took 71 minutes of wall
-time and 458 CPU minutes, over the 60 minutes and 400 CPU minutes aimed at.
-The TDC bench with its mismatch samples is the largest share, and settle at
-tt is over its 25 minutes.
+which bounds its CPU time from above. The whole CI took 100 minutes of wall
+time and 754 CPU minutes, over the 60 minutes and 400 CPU minutes aimed at.
+The closed-loop benches with the pipelined logic take 53 to 77 minutes a
+corner against 25, and the TDC bench with its mismatch samples is the next
+largest share, with conversions now 1.004 ns apart for the FREF replica.
 
-.. list-table:: Bench times in the CI sign-off of 4f182c9
+.. list-table:: Bench times in the CI sign-off of 32116f0
    :header-rows: 1
    :widths: 18 38 12 32
 
@@ -616,55 +684,50 @@ tt is over its 25 minutes.
      - Total
      - Runs
    * - settle
-     - 47.0 (tt), 39.2 (ss), 4.0 (ff, stopped in the preset search)
-     - 90.3
+     - 53 (tt), 46 (ss), 77 (ff)
+     - 176
      - behavioural oscillator and dividers, 40 tracking cycles
    * - loop
-     - 37.7 (tt), 31.6 (ss), 3.3 (ff, stopped in the preset search)
-     - 72.6
-     - presets, whole-deck check, ten cycles on transistors
-   * - model
-     - 6.2 (tt, stopped at the TDC fit), 13.7 (ss), 7.5 (ff, stopped at the TDC fit); after the repair 12.0 (tt), 13.0 (ss), 18.4 (ff) CPU minutes in signoff sim
-     - 27.4
-     - block decks, cases with the RTL, noise estimate
+     - 62 (tt), 53 (ss), 60 (ff)
+     - 175
+     - presets, whole-deck check, ten cycles on transistors, logic synthesis for the power row
    * - tdc
-     - 15.2 to 18.0 a run
-     - 183.6
+     - 20 to 23 a run
+     - 234
      - three corners and 8 mismatch samples at tt
+   * - model
+     - 11 (tt), 11 (ss), 14 (ff)
+     - 36
+     - block decks, cases with the RTL, noise estimate
    * - dco
-     - 10.8 to 12.3 a run
-     - 70.5
+     - 7 to 8 a run
+     - 44
      - every corner at -40 and 125 C
    * - retimer
-     - 3.4 to 5.8 a run
-     - 27.2
+     - 2 to 4 a run
+     - 18
+     - as dco
+   * - tdc_zero
+     - 3 to 4 a run
+     - 10
+     - tt, ss, ff
+   * - enable_sweep
+     - 1 to 2 a run
+     - 10
      - as dco
    * - counter
-     - 2.8 to 3.0 a run
-     - 17.3
+     - 1 to 2 a run
+     - 9
      - as dco
-   * - enable_sweep
-     - 2.0 to 2.5 a run
-     - 13.5
+   * - logic
+     - 2
+     - 2
+     - reset test and 28 cases, once
+   * - div_cml, ckv_buf, div_out
+     - under 1.5 a run
+     - under 10
      - as dco
-   * - div_cml
-     - 1.4 to 1.5 a run
-     - 8.5
-     - as dco
-   * - ckv_buf
-     - 0.8 to 1.1 a run
-     - 5.8
-     - as dco
-   * - div_out
-     - 0.8 to 0.9 a run
-     - 4.9
-     - as dco
-   * - fault ckv_buf_pmos_copied
-     - 
-     - 1.2
-     - row ckv_buf_duty at every corner, patched copy
-
-The clean-clone CI run of e6da275 printed its own CPU minutes for the closed
-loop benches before this datasheet was committed: loop 28.7 (tt) and 23.6
-(ss, failed its word check), settle 34.7 (tt, failed its word check) and 28.7
-(ss). Its other runs had not ended, so the table above stays that of 4f182c9.
+   * - faults
+     -
+     - 2.6
+     - ckv_buf_duty at every corner and logic_reset, patched copies

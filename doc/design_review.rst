@@ -279,20 +279,28 @@ open, and its rows stay on the pending list.
    * - L2
      - The TDC step was measured on a 4 ps grid and as a mean of edges.
      - open
-     - The bench that resolves thresholds to 1 ps and reports the larger
-       edge is on branch tdc and does not yet pass. Bench tdc on the main
-       line still measures the old way, so its tdc_step figure is not the
-       repaired one.
+     - A bench that resolves thresholds to 1 ps and reports the larger edge
+       was built on branch tdccost. It costs 36 to 44 CPU minutes a run, so
+       eleven runs would take more than CI's whole budget, and it was not
+       merged (doc/failures/tdc-bench-cost.rst). Bench tdc on the main line
+       still measures on the 4 ps grid, so its tdc_step figure is not the
+       repaired one (pending part tdc_bench_resolution).
    * - L3
      - The TDC's fold step summed the errors of 13 stages.
      - open
-     - The 96-level grid of four rows is on branch tdc. Row
-       tdc_step_mismatch stays pending.
+     - The 96-level grid of branch tdc did not pass its bench at ss and was
+       dropped this round. Row tdc_step_mismatch stays pending, and the
+       closed loop's word scatter follows the same row sawtooth
+       (doc/failures/loop-word-tdc-levels.rst).
    * - L4
      - The retimer's offset against the TDC's zero was absorbed in the logic.
-     - open
-     - The FREF replica path is not built, and bench phase is not in the
-       sign-off. Row phase_monotonic stays pending.
+     - repaired in the circuit, sweep outside CI
+     - FREF reaches the TDC through a replica of the retimer's input path
+       (spice/tdc.sp), and the logic uses the quarter-period capture rule
+       again. Project row tdc_zero of bench tdc_zero holds the TDC zero
+       within 50 ps of both retimer decisions at every corner. Bench phase
+       keeps its 4 ns position period and 1 to 2 hours a corner, so row
+       phase_monotonic stays pending (doc/failures/phase-bench-short-period.rst).
    * - L5
      - The ff loop started off lock from open-loop presets.
      - repaired
@@ -319,10 +327,11 @@ open, and its rows stay on the pending list.
        both temperature ends.
    * - L9
      - The logic could not close timing.
-     - open on the main line
-     - make timing (flow/timing.py). The pipelined logic on branch logic
-       closes at ss with 0.001 ns of slack. The main line's RTL still gives
-       -35.3 ns.
+     - repaired (synthesis estimate)
+     - make timing (flow/timing.py) on the pipelined logic: +0.002 ns of
+       setup slack and 0.263 ns of hold slack at ss with the 5 % derate,
+       placed and sized but not routed. The loop bench synthesises the same
+       RTL for its power figure. The routed flow is the next issue.
    * - L10
      - The power figure left out the logic and the drivers.
      - repaired

@@ -164,7 +164,10 @@ def gate_on_lock(record, fcw):
     opened = first_open(record)
     error = error_s(record, 0, record["n"].size, fcw)
     before = error[max(0, opened - LOCK_COUNT):opened]
-    if before.size < LOCK_COUNT or np.max(np.abs(before)) >= LOSS_LIMIT_S:
+    if before.size < LOCK_COUNT:
+        raise Miss(f"the gate opened at cycle {opened}, fewer than the lock count of {LOCK_COUNT} cycles "
+                   f"after the start")
+    if np.max(np.abs(before)) >= LOSS_LIMIT_S:
         raise Miss(f"the gate opened at cycle {opened} with a phase error of up to "
                    f"{np.max(np.abs(before)) * 1e12:.0f} ps over the cycles before")
     gate_open(record, opened, record["n"].size)

@@ -93,6 +93,12 @@ def test_tracking_cells_at_a_rail_miss():
         cases.cold_start(run, None)
 
 
+def test_a_gate_open_from_the_start_misses():
+    run = record(settling(1400, 600), en_from=0)
+    with pytest.raises(cases.Miss, match="lock count"):
+        cases.cold_start(run, None)
+
+
 def test_a_garbled_record_fails():
     run = record(settling(1400, 600), en_from=700)
     run["phase_nominal"][50] = np.nan

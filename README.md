@@ -32,23 +32,26 @@ Every figure below comes from ngspice on schematics (no block is drawn yet)
 or from the edge-by-edge model, in the run named beside it. The datasheet
 (doc/datasheet.rst) has every row, and signoff/pending lists every row not
 met and every part not yet built. "CI" is the clean-clone CI sign-off of
-4f182c9.
+32116f0.
 
 | Row | Figure | Limit | Status | Run | Source |
 |---|---|---|---|---|---|
 | range_low, range_high | 1.924 GHz (ff -40 C), 2.069 GHz (ss 125 C) | at most 1.95, at least 2.05 GHz | met | bench dco, every corner at -40 and 125 C, CI | schematic |
 | dco_junction, dco_pushing | 0.00054 uA, 11.9 MHz/V | at most 1 uA, 15 MHz/V | met | bench dco, as above, CI | schematic |
-| tdc_step | 14 ps (ss), on the first cut's 4 ps grid | at most 15 ps | met, bench not yet repaired | bench tdc, CI | schematic |
-| tdc_step_mismatch | 20 ps (tt sample 1) | at most 15 ps | not met | bench tdc, 8 samples at tt, CI | schematic |
+| tdc_step | 14 ps (ss), mean of edges on the 4 ps grid | at most 15 ps | met, bench not yet repaired | bench tdc, CI | schematic |
+| tdc_zero | 32.4 ps (ss) | at most 50 ps | met | bench tdc_zero, CI | schematic |
+| tdc_step_mismatch | 20 ps (tt samples 6 and 8) | at most 15 ps | not met | bench tdc, 8 samples at tt, CI | schematic |
 | enable_pulse | 0.435 ns (ff -40 C) | at least 0.4 ns | met | bench enable_sweep, CI | schematic |
-| loop_lock | 10.4 ps (ss); tt and ff fail | at most 20 ps | not met | bench settle, CI | schematic and fitted stand-ins |
-| loop_count | 0 (tt); ss and ff fail | 0 | not met | bench loop, CI | schematic |
-| power | 31.2 mW (tt), logic 13.4 mW of it | at most 50 mW | met | bench loop at tt, CI, logic from make timing | schematic and synthesis estimate |
-| lock_time | 2.80 us (ff) | at most 10 us | met | bench model, tt, ss, ff, signoff sim after the TDC fit repair | model |
-| track_bandwidth | 1.31 MHz (ss), 0.81 MHz (ff) | 0.8 to 1.25 MHz | not met at ss | bench model, as above | model |
-| random_jitter | 0.72 ps (ss) | at most 2 ps | met | bench model, as above | model estimate |
-| reference_spur | -67.9 dBc (tt) | at most -40 dBc | met | bench model, as above | model |
-| holdover | 86.8 ppm (ss) | at most 500 ppm | met | bench model, as above | model |
+| loop_lock | 5.0 ps (ss), 12.8 ps (tt), 20.9 ps (ff), each failing the word check | at most 20 ps | not met | bench settle, CI | schematic and fitted stand-ins |
+| loop_count | 0 at tt and ss; ff fails its word check (7.2 ps against a 7.0 ps step) | 0 | not met at ff | bench loop, CI | schematic |
+| power | 37.1 mW (tt), logic 18.64 mW of it | at most 50 mW | met | bench loop at tt, CI, logic synthesised inside it | schematic and synthesis estimate |
+| lock_time | 6.15 us (ss) | at most 10 us | met | bench model, CI | model |
+| track_bandwidth | 0.950 MHz (ff) to 0.983 MHz (ss) | 0.8 to 1.25 MHz | met | bench model, CI | model |
+| random_jitter | 0.64 ps (ss) | at most 2 ps | met | bench model, CI | model estimate |
+| reference_spur | -67.9 dBc (tt) | at most -40 dBc | met | bench model, CI | model |
+| holdover | 112.6 ppm (tt) | at most 500 ppm | met | bench model, CI | model |
+| logic_reset, logic_cases | 0 unknown outputs, 28 cases | 0, at least 6 | met | bench logic, CI | RTL in Icarus and cocotb |
+| logic_bench | 1 listed miss (cal_out_of_range) | 0 | not met | bench logic, CI | RTL around the model |
 
 ## Tools
 
@@ -78,8 +81,9 @@ kept as make targets, with their results in the datasheet:
 |---|---|---|
 | `make loop` | the 40-cycle transistor loop from 50 ps off, at `CORNER` | over an hour of one core |
 | `make crossings` | the block benches at the crossings of the ranges | about 40 CPU minutes |
-| `make timing` | synthesis and timing of the logic at ss, power at tt | about 3 minutes |
+| `make timing` | synthesis and timing of the logic at ss, power at tt | about 5 minutes |
 | `make phase` | the variable-phase sweep at tt, ss and ff | one to two hours of one core each |
+| `make outstage` | the output stage with the logic through the gears, an outage and an FCW relock, at tt, ss and ff | 29 to 40 minutes of one core each |
 | `make behavioural` | the loop from reset on behavioural stand-ins | 20 to 40 minutes |
 
 ## Layout
@@ -92,7 +96,7 @@ kept as make targets, with their results in the datasheet:
 | rtl/ | the loop logic |
 | model/ | the edge-by-edge loop model, its fits and the noise estimate |
 | flow/ | synthesis and timing of the logic |
-| tb/ | Icarus benches of the logic |
+| tb/ | Icarus benches of the logic, and the cases of the cocotb logic bench |
 | doc/ | datasheet, review table, design failure notes, plots |
 | signoff/ | sign-off configuration, locked limits, open items |
 | tests/ | unit tests of the measurement code, their cases and the planted faults |
