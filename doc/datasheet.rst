@@ -372,7 +372,7 @@ lines, since a bank cell's binary weight is its m factor.
      - 0.62 mW
      - one supply domain
    * - tdc
-     - 2253
+     - 2253 (device lines: the first cut's 2237 and the replica's 16)
      - 3.84 mW
      - 88 levels, folded from CKV row 7 to row 0, FREF through a replica of
        the retimer's input path
@@ -684,11 +684,11 @@ largest share, with conversions now 1.004 ns apart for the FREF replica.
      - Total
      - Runs
    * - settle
-     - 53 (tt), 46 (ss), 77 (ff)
+     - 53 (tt), 46 (ss), 77 (ff); CPU minutes printed by the bench 52.9, 45.6, 76.1
      - 176
      - behavioural oscillator and dividers, 40 tracking cycles
    * - loop
-     - 62 (tt), 53 (ss), 60 (ff)
+     - 62 (tt), 53 (ss), 60 (ff); CPU minutes printed by the bench 61.7, 53.2, 59.3
      - 175
      - presets, whole-deck check, ten cycles on transistors, logic synthesis for the power row
    * - tdc
@@ -720,7 +720,7 @@ largest share, with conversions now 1.004 ns apart for the FREF replica.
      - 9
      - as dco
    * - logic
-     - 2
+     - 2 (2.9 CPU minutes printed by the bench)
      - 2
      - reset test and 28 cases, once
    * - div_cml, ckv_buf, div_out
