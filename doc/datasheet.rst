@@ -372,7 +372,7 @@ lines, since a bank cell's binary weight is its m factor.
      - 0.62 mW
      - one supply domain
    * - tdc
-     - 2253 (device lines: the first cut's 2237 and the replica's 16)
+     - 2253 (the first cut's 2237 and the replica's 16)
      - 3.84 mW
      - 88 levels, folded from CKV row 7 to row 0, FREF through a replica of
        the retimer's input path
