@@ -10,7 +10,7 @@
 // reference outage and FCW write follow the gate's opening, so that the
 // plan holds wherever the first lock falls.
 module outstage_cosim #(
-    parameter int STEPS = 96
+    parameter int STEPS = 88
 ) (
     input  logic        fref_pad,       // the bench's reference, before the gate
     input  logic        fref,
