@@ -44,7 +44,7 @@ LOSS_LIMIT     = 2048
 OUTAGE_AFTER   = 6
 OUTAGE_CYCLES  = 10
 FCW_AFTER      = 6
-LAST_EDGE      = 295                    # at tt the first lock falls on edge 160, the last gear change on 259
+LAST_EDGE      = 340                    # room for three more PVT steps of 17 edges at the slow corner
 MAX_STEP_S     = 10e-12
 
 # The gate opens at the first lock, then the reference is lost and comes

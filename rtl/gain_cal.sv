@@ -3,8 +3,10 @@
 // ============================================================================
 
 module gain_cal #(
-    parameter logic [15:0] N_TRK      = 16'd34944,    // nominal, 546.0 cells per reference frequency
-    parameter logic [15:0] STEP_RATIO = 16'd256,      // nominal, 4.0 tracking steps
+    // nominal gains, kept after a failed calibration, from the tracking cell
+    // and the mean acquisition step of the model bench's tt plant at 2.0 GHz
+    parameter logic [15:0] N_TRK      = 16'd33302,    // 520.3 cells per reference frequency, 192.2 kHz
+    parameter logic [15:0] STEP_RATIO = 16'd294,      // 4.60 tracking steps
     parameter logic [4:0]  CELLS_LOW  = 5'd4,
     parameter logic [4:0]  CELLS_HIGH = 5'd12
 ) (
@@ -45,8 +47,8 @@ module gain_cal #(
     localparam int SPAN   = 72;
 
     // 8 cells of a step that is 0.53 to 2 times nominal, 8 * 768 * 2^12 / N
-    localparam logic signed [23:0] DELTA_LOW  = 24'sd24600;    // N = 1023
-    localparam logic signed [23:0] DELTA_HIGH = 24'sd92187;    // N = 273
+    localparam logic signed [23:0] DELTA_LOW  = 24'sd25633;    // N = 981.8
+    localparam logic signed [23:0] DELTA_HIGH = 24'sd96728;    // N = 260.2
 
     localparam logic [2:0] STATE_IDLE    = 3'd0;
     localparam logic [2:0] STATE_MEASURE = 3'd1;

@@ -157,6 +157,7 @@ module knipl_logic #(
     logic [27:0]        restart_back, restart_forward;
     logic [2:0]         restart_wraps;
     logic [89:0]        check_bounds;
+    logic               step_settled, pvt_close;
 
     normaliser u_normaliser (
         .clk             (loop_clock),
@@ -212,6 +213,7 @@ module knipl_logic #(
         .handoff_pending (handoff_pending),
         .handoff_waiting (handoff_waiting),
         .gap             (gap),
+        .step_settled    (step_settled),
         .restart_taken   (restart_taken),
         .edge_gain       (edge_gain),
         .edge_gain_other (edge_gain_other),
@@ -251,6 +253,7 @@ module knipl_logic #(
         .preset_en       (preset_en),
         .ready           (ready),
         .restart_taken   (restart_taken),
+        .pvt_close       (pvt_close),
         .cal_done        (cal_done),
         .locked          (locked),
         .lost            (lost),
@@ -332,12 +335,15 @@ module knipl_logic #(
         .cal_cells       (cal_cells),
         .cal_acq_up      (cal_acq_up),
         .cal_ok          (cal_ok),
+        .cal_failed      (cal_failed),
         .cal_integrator  (cal_integrator),
         .pvt             (pvt_code),
         .acq             (acq_code),
         .dsm_value       (dsm_value),
         .dsm_run         (dsm_run),
-        .integrator      (integrator)
+        .integrator      (integrator),
+        .step_settled    (step_settled),
+        .pvt_close       (pvt_close)
     );
 
     // A preset start keeps the preset codes from reset on, until the

@@ -3,9 +3,10 @@
 // ============================================================================
 
 module loop_filter #(
-    // nominal gains, codes per reference frequency, 10.6, from the dco bench at tt
-    parameter logic [15:0] N_PVT = 16'd603,    //   9.42
-    parameter logic [15:0] N_ACQ = 16'd8678    // 135.6
+    // nominal gains, codes per reference frequency, 10.6, from the mean bank
+    // steps of the model bench's tt plant at 2.0 GHz (normaliser.sv)
+    parameter logic [15:0] N_PVT = 16'd614,    //   9.60, 10.42 MHz
+    parameter logic [15:0] N_ACQ = 16'd7246    // 113.2, 0.883 MHz
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -40,6 +41,7 @@ module loop_filter #(
     input  logic [4:0]         cal_cells,
     input  logic               cal_acq_up,
     input  logic               cal_ok,
+    input  logic               cal_failed,
     input  logic [20:0]        cal_integrator,
 
     // codes
@@ -47,7 +49,9 @@ module loop_filter #(
     output logic [5:0]         acq,
     output logic signed [26:0] dsm_value,       // 2^-16 cells, to the modulator
     output logic               dsm_run,
-    output logic [20:0]        integrator       // 5.16 cells
+    output logic [20:0]        integrator,      // 5.16 cells
+    output logic               step_settled,    // the last PVT step has reached the oscillator
+    output logic               pvt_close        // the last PVT step moved the code by at most one
 );
 
     // word modes
@@ -65,6 +69,10 @@ module loop_filter #(
     localparam int          PVT_CENTRE = 16;
     localparam int          ACQ_CENTRE = 32;
     localparam logic signed [26:0] HALF_CODE = 27'sh0008000;
+
+    // PVT steps, in words from the restart at stage 3
+    localparam logic [4:0]  PVT_STEP_WORD    = 5'd8;
+    localparam logic [4:0]  PVT_SETTLED_WORD = 5'd15;
 
     // PVT remainder in acquisition codes, 10.6
     localparam logic [15:0] PVT_TO_ACQ = 16'((32'(N_ACQ) * 64) / 32'(N_PVT));
@@ -255,6 +263,37 @@ module loop_filter #(
     end
 
     // ------------------------------------------------------------------------
+    //  PVT steps
+    // ------------------------------------------------------------------------
+    // The PVT gear steps once a restart, on the eighth word after it, whose
+    // phase error is eight cycles of the frequency error on a settled code.
+    // With alpha = 2^-3 that step is the whole error. Every word before it
+    // was measured before the code can have moved, and a proportional gear
+    // on them runs several codes past the target. step_settled restarts the
+    // reference on the ninth word after the step, the first whose cycle
+    // starts after the new code has settled in the oscillator, and the next
+    // step follows eight words later, so a step takes 17 words. The gear
+    // hands over once its dwell has passed and a step has moved the code by
+    // at most one (sequencer.sv), because one step at the nominal gain
+    // leaves up to a sixth of a large error where the PVT step is small.
+
+    logic [4:0] word_age;               // words since the last restart
+    logic       pvt_turn;
+    logic [4:0] pvt_new;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            word_age <= '0;
+        else if (index_s3 == 3'd0)
+            word_age <= 5'd1;
+        else if (word_age != 5'h1F)
+            word_age <= word_age + 5'd1;
+    end
+
+    assign pvt_turn     = word_age == PVT_STEP_WORD;
+    assign step_settled = mode_s3 == MODE_PVT && word_age == PVT_SETTLED_WORD;
+
+    // ------------------------------------------------------------------------
     //  PVT and acquisition raise, stages 4 and 5
     // ------------------------------------------------------------------------
     // raise is the filter's raise plus half a code, so that the code is its
@@ -273,12 +312,14 @@ module loop_filter #(
     logic [3:0]         window_delay [4];
     logic [1:0]         window_step;
 
+    assign pvt_new = 5'(code_of(11'(raise >>> 16), PVT_CENTRE, 31));
+
     always_ff @(posedge clk) begin
         logic [55:0] level;
         level = compress(whole_sum_s3, whole_carry_s3, 28'(x_s3));
-        if (valid_s3 && (mode_s3 == MODE_PVT || mode_s3 == MODE_ACQ) && !handoff_s3)
+        if (valid_s3 && ((mode_s3 == MODE_PVT && pvt_turn) || mode_s3 == MODE_ACQ) && !handoff_s3)
             raise <= 27'(level[55:28] + level[27:0]);
-        raise_new  <= valid_s3 && (mode_s3 == MODE_PVT || mode_s3 == MODE_ACQ) && !handoff_s3;
+        raise_new  <= valid_s3 && ((mode_s3 == MODE_PVT && pvt_turn) || mode_s3 == MODE_ACQ) && !handoff_s3;
         raise_mode <= mode_s3;
     end
 
@@ -318,6 +359,10 @@ module loop_filter #(
                         acq_start <= acq;
                     default: ;
                 endcase
+
+            // a restart inside the PVT gear keeps the present code
+            end else if (index_s3 == 3'd0 && mode_s3 == MODE_PVT) begin
+                offset <= (27'(PVT_CENTRE) - 27'(pvt)) <<< 16;
             end
         end
     end
@@ -328,14 +373,17 @@ module loop_filter #(
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
-            pvt <= preset_en ? preset_pvt : 5'(PVT_CENTRE);
-            acq <= preset_en ? preset_acq : 6'(ACQ_CENTRE);
+            pvt       <= preset_en ? preset_pvt : 5'(PVT_CENTRE);
+            acq       <= preset_en ? preset_acq : 6'(ACQ_CENTRE);
+            pvt_close <= 1'b0;
 
         // handoffs, stage 4
         end else if (handoff_s3) begin
             case (mode_s3)
-                MODE_PVT:
-                    acq <= 6'(ACQ_CENTRE);
+                MODE_PVT: begin
+                    acq       <= 6'(ACQ_CENTRE);
+                    pvt_close <= 1'b0;
+                end
                 MODE_ACQ:
                     if (last_mode == MODE_PVT)
                         acq <= code_of(11'((pvt_carry + HALF_CODE) >>> 16), ACQ_CENTRE, 63);
@@ -351,9 +399,10 @@ module loop_filter #(
 
         // codes, stage 5
         end else if (raise_new) begin
-            if (raise_mode == MODE_PVT)
-                pvt <= 5'(code_of(11'(raise >>> 16), PVT_CENTRE, 31));
-            else
+            if (raise_mode == MODE_PVT) begin
+                pvt       <= pvt_new;
+                pvt_close <= {1'b0, pvt_new} <= {1'b0, pvt} + 6'd1 && {1'b0, pvt} <= {1'b0, pvt_new} + 6'd1;
+            end else
                 acq <= code_of(11'(raise >>> 16), ACQ_CENTRE, 63);
 
         end else begin
@@ -387,6 +436,12 @@ module loop_filter #(
     // The window is decided a clock ahead from the registered integrator, so
     // that its compare stays off the integrator's adder. The decision is
     // skipped in the clock after one, whose integrator it has not yet seen.
+    //
+    // After a failed calibration the true step ratio is unknown, and a
+    // window step that drops the nominal ratio from the integrator can leave
+    // the oscillator several tracking steps off, enough to lose lock. The
+    // acquisition code is then held, and the integrator keeps the whole
+    // tracking bank.
 
     logic signed [22:0] integral_step, window_shift, integrator_next;
     logic               step_s4, tracking_s4;
@@ -410,7 +465,7 @@ module loop_filter #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             window_flag <= 2'b00;
-        else if (window_flag != 2'b00)
+        else if (window_flag != 2'b00 || cal_failed)
             window_flag <= 2'b00;
         else if (integrator >= WINDOW_TOP && acq != 6'd63)
             window_flag <= 2'b01;

@@ -4,9 +4,11 @@
 
 module normaliser #(
     // nominal gains of the PVT and acquisition gears, codes per reference
-    // frequency (10.6) from the dco bench at tt, 27 C, and their alphas (2^-8)
-    parameter logic [15:0] N_PVT     = 16'd603,    //   9.42
-    parameter logic [15:0] N_ACQ     = 16'd8678,   // 135.6
+    // frequency (10.6) from the mean bank steps of the model bench's tt plant
+    // at 2.0 GHz, and their alphas (2^-8). The PVT gear's dead-beat step
+    // rests on ALPHA_PVT (loop_filter.sv).
+    parameter logic [15:0] N_PVT     = 16'd614,    //   9.60, 10.42 MHz
+    parameter logic [15:0] N_ACQ     = 16'd7246,   // 113.2, 0.883 MHz
     parameter logic [7:0]  ALPHA_PVT = 8'd32,      // 2^-3
     parameter logic [7:0]  ALPHA_ACQ = 8'd16,      // 2^-4
     parameter int          SETTLE    = 8           // cycles the inputs stand before a commit

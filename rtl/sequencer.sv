@@ -13,6 +13,7 @@ module sequencer (
     input  logic       preset_en,        // the first load starts in tracking
     input  logic       ready,            // the gains of the target gear are formed, a cycle late
     input  logic       restart_taken,    // a word restarts with the pending handoff
+    input  logic       pvt_close,        // the last PVT step moved the code by at most one
     input  logic       cal_done,
     input  logic       locked,
     input  logic       lost,
@@ -105,7 +106,7 @@ module sequencer (
             end else if (!pending && !restart_taken) begin
                 case (mode_now)
                     MODE_PVT:
-                        if (dwell == dwell_pvt - 8'd1) begin
+                        if (dwell >= dwell_pvt - 8'd1 && (pvt_close || dwell == 8'hFF)) begin
                             mode_next <= MODE_ACQ;
                             pending   <= 1'b1;
                             requested <= 1'b1;

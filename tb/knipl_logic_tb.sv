@@ -315,7 +315,7 @@ module knipl_logic_tb;
         if (expect_ok && (n_measured / n_true > 1.02 || n_measured / n_true < 0.98
                           || ratio_measured / ratio_true > 1.03 || ratio_measured / ratio_true < 0.97))
             fail($sformatf("%s: calibration off the model", what));
-        if (!expect_ok && (results[15:0] != 16'd34944 || results[31:16] != 16'd256))
+        if (!expect_ok && (results[15:0] != dut.u_cal.N_TRK || results[31:16] != dut.u_cal.STEP_RATIO))
             fail($sformatf("%s: the nominal gains were not restored", what));
     endtask
 

@@ -19,7 +19,7 @@ module sequencer_tb;
     logic [7:0] dwell_pvt = 8'd64, dwell_acq = 8'd128;
     logic       preset_en = 1'b0, ready = 1'b1;
     logic       restart_taken;
-    logic       cal_done = 1'b0, locked = 1'b0, lost = 1'b0;
+    logic       cal_done = 1'b0, locked = 1'b0, lost = 1'b0, pvt_close = 1'b1;
     logic [2:0] mode_now, mode_next, mode_target;
     logic       handoff_pending, handoff_waiting;
     logic [1:0] gear;
@@ -111,6 +111,22 @@ module sequencer_tb;
         run_until(MODE_TRK, 400);
         check(words_in[MODE_CAL] == 0 && mode_now == MODE_TRK, $sformatf("calibration disabled, %0d words calibrating, mode %0d", words_in[MODE_CAL], mode_now));
         cal_enable = 1'b1;
+
+        // the PVT gear stays past its dwell until a step moves the code by at
+        // most one, and leaves at the latest when the dwell count saturates
+        pvt_close = 1'b0;
+        load_fcw();
+        run_until(MODE_ACQ, 100);
+        check(mode_now == MODE_PVT && !handoff_waiting, "PVT held past its dwell while steps are large");
+        @(negedge clk) pvt_close = 1'b1;
+        run_until(MODE_ACQ, 10);
+        check(mode_now == MODE_ACQ, "PVT hands over once a step is small");
+        pvt_close = 1'b0;
+        load_fcw();
+        run_until(MODE_ACQ, 300);
+        check(mode_now == MODE_ACQ && words_in[MODE_PVT] == 257, $sformatf("PVT left after %0d words without a small step", words_in[MODE_PVT]));
+        pvt_close = 1'b1;
+        run_until(MODE_TRK, 400);
 
         // manual codes, and back to PVT when released
         @(negedge clk) override = 1'b1;
