@@ -157,7 +157,11 @@ module knipl_logic #(
     logic [27:0]        restart_back, restart_forward;
     logic [2:0]         restart_wraps;
     logic [89:0]        check_bounds;
-    logic               step_settled, pvt_close;
+    logic               step_settled, pvt_close, restart_request;
+
+    // A PVT step that has reached the oscillator restarts the reference as
+    // a gap does, unless a handoff already waits to restart it.
+    assign restart_request = gap || (step_settled && !handoff_waiting);
 
     normaliser u_normaliser (
         .clk             (loop_clock),
@@ -212,8 +216,7 @@ module knipl_logic #(
         .mode_next       (mode_next),
         .handoff_pending (handoff_pending),
         .handoff_waiting (handoff_waiting),
-        .gap             (gap),
-        .step_settled    (step_settled),
+        .gap             (restart_request),
         .restart_taken   (restart_taken),
         .edge_gain       (edge_gain),
         .edge_gain_other (edge_gain_other),

@@ -32,7 +32,6 @@ module phase_detect #(
     input  logic               handoff_pending,
     input  logic               handoff_waiting, // a handoff waits for the normaliser
     input  logic               gap,             // the watchdog saw the reference stop
-    input  logic               step_settled,    // the PVT gear's last step has reached the oscillator
     output logic               restart_taken,
 
     // reference edge times the gain, at capture
@@ -288,9 +287,7 @@ module phase_detect #(
     // A handoff, a failed check or a gap that the watchdog flagged restarts
     // the reference on the first word with edges, outside the stale words of
     // the last restart. Words from a failed check up to the restart, and
-    // words while a handoff waits, are not valid. In the PVT gear a step of
-    // the code restarts the reference too, once the step has reached the
-    // oscillator, so that the next step is measured on the new code alone.
+    // words while a handoff waits, are not valid.
 
     logic       pending, gap_pending;
     logic [2:0] stale_left;
@@ -318,7 +315,7 @@ module phase_detect #(
             handoff_s3    <= 1'b0;
             check_fail_s3 <= 1'b0;
         end else begin
-            pending     <= (pending || !check_ok || (step_settled && !handoff_waiting)) && !restart_now;
+            pending     <= (pending || !check_ok) && !restart_now;
             gap_pending <= (gap_pending || gap) && !restart_now;
             if (restart_now)
                 stale_left <= 3'd5;

@@ -23,7 +23,7 @@ module phase_detect_tb;
     logic [6:0]         rise = 7'd10;
     logic [5:0]         count_rise = '0, count_fall = '0;
     logic [2:0]         mode_now = 3'd4, mode_next = 3'd4;
-    logic               handoff_pending = 1'b0, handoff_waiting = 1'b0, gap = 1'b0, step_settled = 1'b0;
+    logic               handoff_pending = 1'b0, handoff_waiting = 1'b0, gap = 1'b0;
     logic               restart_taken;
     logic signed [26:0] edge_gain, edge_gain_other;
     logic [11:0]        wrap_s1;
