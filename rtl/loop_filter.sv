@@ -278,7 +278,7 @@ module loop_filter #(
     // leaves up to a sixth of a large error where the PVT step is small.
 
     logic [4:0] word_age;               // words since the last restart
-    logic       pvt_turn;
+    logic       pvt_turn, step_due;
     logic [4:0] pvt_new;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -290,8 +290,17 @@ module loop_filter #(
             word_age <= word_age + 5'd1;
     end
 
-    assign pvt_turn     = word_age == PVT_STEP_WORD;
-    assign step_settled = mode_s3 == MODE_PVT && word_age == PVT_SETTLED_WORD;
+    assign pvt_turn = word_age == PVT_STEP_WORD;
+
+    // decided a clock ahead, and dropped on a handoff's word
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            step_due <= 1'b0;
+        else
+            step_due <= mode_now == MODE_PVT && word_age == PVT_SETTLED_WORD - 5'd1 && index_s3 != 3'd0;
+    end
+
+    assign step_settled = step_due && !handoff_s3;
 
     // ------------------------------------------------------------------------
     //  PVT and acquisition raise, stages 4 and 5
