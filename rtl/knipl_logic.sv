@@ -159,10 +159,6 @@ module knipl_logic #(
     logic [89:0]        check_bounds;
     logic               step_settled, pvt_close, restart_request;
 
-    // A PVT step that has reached the oscillator restarts the reference as
-    // a gap does, unless a handoff already waits to restart it.
-    assign restart_request = gap || (step_settled && !handoff_waiting);
-
     normaliser u_normaliser (
         .clk             (loop_clock),
         .rst_n           (loop_rst_n),
@@ -194,6 +190,10 @@ module knipl_logic #(
     logic signed [21:0] phe_s5;
     logic [15:0]        phase_error_s5;
     logic               valid_s5, handoff_s5, check_fail_s5;
+
+    // A PVT step that has reached the oscillator restarts the reference as
+    // a gap does, unless a handoff waits to restart it or has just done so.
+    assign restart_request = gap || (step_settled && !handoff_waiting && !handoff_s3);
 
     phase_detect #(.STEPS(STEPS)) u_phase (
         .clk             (loop_clock),

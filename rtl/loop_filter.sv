@@ -292,7 +292,7 @@ module loop_filter #(
 
     assign pvt_turn = word_age == PVT_STEP_WORD;
 
-    // decided a clock ahead, and dropped on a handoff's word
+    // decided a clock ahead, off the word age's compare
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             step_due <= 1'b0;
@@ -300,7 +300,7 @@ module loop_filter #(
             step_due <= mode_now == MODE_PVT && word_age == PVT_SETTLED_WORD - 5'd1 && index_s3 != 3'd0;
     end
 
-    assign step_settled = step_due && !handoff_s3;
+    assign step_settled = step_due;
 
     // ------------------------------------------------------------------------
     //  PVT and acquisition raise, stages 4 and 5
