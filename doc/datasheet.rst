@@ -405,52 +405,143 @@ file on FREF. The TDC decoder reads the 88 levels as four interleaved rows of
 22, and the count choice uses the quarter-period rule, which rests on the
 FREF replica at the TDC's input (section 4, row tdc_zero).
 
+The PVT gear steps on settled codes. A word reaches the PVT code register
+seven reference cycles after its FREF edge, so every word of the first
+cycles after a restart was measured on the code that the gear started from.
+The gear therefore takes one step a restart, from the eighth word after it,
+whose phase error is eight cycles of the frequency error. With the gear's
+alpha of 2^-3 that step is the whole error at the nominal gain. Once the
+step has reached the oscillator, the reference is restarted on the ninth
+word after the step word, so a step takes 17 reference cycles. After its
+dwell the gear hands over once a step has moved the code by at most one,
+or when the dwell count saturates at 255 cycles. The default dwell of 64
+cycles holds four steps. The first step is off by the ratio of the true PVT
+step to the nominal one, about a sixth at the slow start of the outstage
+bench, and the next steps take that up. A PVT dwell of at least nine cycles
+is needed for a step. The step restart takes the path of a reference
+gap in the phase detector.
+
+The nominal gains that the logic uses before and after a failed calibration
+are the mean bank steps of the model bench's tt plant at 2.0 GHz, listed
+below. After a failed calibration the tracking window does not move the
+acquisition code, because the true step ratio is then unknown, and the
+integrator keeps the whole tracking bank.
+
+.. list-table:: Nominal gains (model bench plant at tt, 2.0 GHz)
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Constant
+     - Value
+     - Step
+     - Module
+   * - N_PVT
+     - 614 (9.60 codes a FREF)
+     - 10.42 MHz
+     - normaliser, loop_filter
+   * - N_ACQ
+     - 7246 (113.2)
+     - 0.883 MHz
+     - normaliser, loop_filter
+   * - N_TRK
+     - 33302 (520.3)
+     - 192.2 kHz
+     - gain_cal
+   * - STEP_RATIO
+     - 294 (4.60)
+     - acquisition over tracking
+     - gain_cal
+
 make timing synthesises the logic with Yosys onto sky130_fd_sc_hd, places
 and sizes it in OpenROAD without routing, and times it with OpenSTA at ss
 with a 5 % derate (flow/README.rst). Bench loop runs the same script for the
-logic's share of the power row. The table gives the estimate of the RTL that
-the sign-off simulates, beside the first RTL that it replaced.
+logic's share of the power row. The table gives the estimate of the present
+RTL beside the two that it replaced.
 
 .. list-table:: Logic timing and power estimate (make timing)
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 22 19 19 19 21
 
    * - Figure
      - First RTL
      - Pipelined logic
+     - PVT steps
      - Note
    * - setup slack at ss
      - -35.3 ns
      - 0.002 ns
+     - 0.001 ns
      - 10 ns CKR period, 5 % derate
    * - hold slack at ss
      - 0.62 ns
      - 0.263 ns
+     - 0.293 ns
      -
    * - cells, area
      - 12045, 89357 um2
      - 26060, 220470 um2
+     - 26381, 222485 um2
      -
    * - power at tt, tracking
      - 13.4 mW
      - 18.64 mW
+     - 20.64 mW
      - zero-delay activity of the tracking gear
    * - run
      - 5d89f75, 3.2 CPU min
      - branch int2 at 4c4e16c, 5.0 CPU min
+     - branch gear at 1e79ef9, 3.4 CPU min
      - synthesis estimate, not routed
+
+The sizing lands within a few tenths of a nanosecond of zero slack, and
+which path is worst moves with any change of the netlist. With the PVT step
+restart as a combinational request the same logic gave -0.201 ns on a
+decoder path that the change does not touch, and with the request
+registered and masked inside the filter -0.101 ns on the window's
+step-ratio path. The request is therefore registered in the filter and
+masked on a handoff's word at the top level. The power estimate rose by
+2.0 mW against the pipelined logic, in the sequential and the combinational
+cells alike, with the record run's activity; its cause was not traced. The
+power row's total would rise from 37.1 to about 39.1 mW.
 
 The self-checking logic bench (bench logic, doc/logic_bench.rst) closes the
 logic's loops around the edge-by-edge model at its tt plant in cocotb, and
-first runs the Icarus reset test. In the CI sign-off of 32116f0 the reset
-test left no output unknown and 27 of its 28 cases passed: cold starts at
-FCW 19.5, 20.0 and 20.5, the calibration at 0.8, 1.0 and 1.25 times the
-nominal tracking gain, missing references of 1, 5 and 100 periods and their
+first runs the Icarus reset test. On branch gear the reset test left no
+output unknown and all 28 cases passed: cold starts at FCW 19.5, 20.0 and
+20.5, the calibration at 0.8, 1.0 and 1.25 times the nominal tracking gain,
+a tracking gain the calibration refuses (cal_out_of_range, lock at 9.32 us
+on the nominal gains), missing references of 1, 5 and 100 periods and their
 return, loss of lock, FCW writes across the span, a supply step and a
-temperature ramp. Case cal_out_of_range is a listed miss: the calibration
-correctly refuses a tracking gain it cannot measure, but the nominal gains
-it falls back on put an acquisition step at about 11 tracking steps, and the
-loop loses lock twice (doc/failures/logic-bench-window-low-gain.rst).
+temperature ramp. In the CI sign-off of 32116f0, before the nominal gains
+were set from the present oscillator and the window held, cal_out_of_range
+lost lock twice at the tracking window's handover
+(doc/failures/logic-bench-window-low-gain.rst).
+
+Bench outstage (make outstage) now runs to FREF edge 340, to leave room for
+the further PVT steps of a slow corner, and passed at ss and tt on branch
+gear, as given in the table below. At ss the FCW write to 20.5 took the PVT
+code to 0, the end of its bank, and acquisition ended at codes 9 to 11. ff
+was not run again.
+
+.. list-table:: Bench outstage with the PVT gear stepping on settled codes (schematic)
+   :header-rows: 1
+   :widths: 10 16 14 14 46
+
+   * - Corner
+     - Gate open
+     - Events
+     - Shortest pulse
+     - PVT codes, run
+   * - ss
+     - 1.730 us
+     - 5
+     - 0.482 ns
+     - 16, 5, 6 from reset, then 0; 589bfdb, 28.7 CPU minutes
+   * - tt
+     - 1.530 us
+     - 5
+     - 0.486 ns
+     - 16, 17 from reset, then 8, 7; 2b1c916, 30.0 CPU minutes
 
 8 Model and noise estimate
 --------------------------

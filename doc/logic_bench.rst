@@ -200,6 +200,16 @@ case cal_out_of_range is a listed miss
 one core, the reset test included. A rerun with the calibration's bound on
 restarted settings gave the same figures (151 s).
 
+With the nominal gains set from the present oscillator, the tracking window
+held after a failed calibration and the PVT gear stepping on settled codes
+(branch gear at 589bfdb, and again at 1e79ef9 with the same figures), all
+28 cases passed and the reset test found no
+unknown output. Case cal_out_of_range locked at 9.32 us on the nominal gains
+and opened the gate at 10.17 us, and cal_nominal calibrated 521.3 cells per
+reference frequency (plant 520.3) and a ratio of 4.61 (plant 4.60). The
+other figures moved by under 0.6 us of lock time and 1 ps of error from the
+table above. The bench took 117.5 and 104.5 s of one core.
+
 On the plant measured before the replica, with the stand-in shift, the ramp
 was the only miss (``doc/failures/logic-bench-ramp-range.rst``) and
 cal_out_of_range passed. The calibration's restart of a setting after a word

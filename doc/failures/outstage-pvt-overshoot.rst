@@ -61,3 +61,77 @@ handoff, which was not run (about 10 CPU minutes more a corner). The
 acquisition bank cannot take up an overshoot of several PVT codes, so the
 gear must be mended in the logic (rtl/sequencer.sv, rtl/loop_filter.sv and
 rtl/phase_detect.sv) and checked in the model before the bench can pass.
+
+Fix
+---
+
+The PVT gear now steps on settled codes. It takes one step a restart, from
+the eighth word after the restart, whose phase error is eight cycles of the
+frequency error on a code that had settled before the restart word. With the
+gear's alpha of 2^-3 that step is the whole error at the nominal gain. The
+words before it are not used. Once the step has reached the oscillator, the
+reference is restarted on the ninth word after the step word, which starts
+at least a reference period after the code lands, and the next step follows
+eight words later, so a step takes 17 words. The restart is asked for on the
+phase detector's gap input, so it follows the path of a reference gap. After
+its dwell the gear hands over once a step has moved the code by at most one,
+or when the dwell count saturates at 255 cycles. A dwell of at least nine
+cycles is needed for a step.
+
+A restart inside the PVT gear, from a step, a failed count check or a gap,
+now carries the present code into the gear's offset, as the handoff into the
+gear does, so that the code holds where the phase restarts.
+
+The edge-by-edge model with the RTL in cocotb reproduces the overshoot. The
+plant was the model bench's tt plant with its constant term moved so that
+the centre codes give 1.83 GHz (as at the ss start of the outstage bench),
+1.958 GHz and 2.06 GHz, with the outstage bench's dwells of 12 and 24 cycles,
+calibration off, and an FCW write from 19.5 to 20.5 at cycle 400. The PVT
+codes before and after the fix are given in the table below. Each step
+read the error of its code exactly, for example 2100 against 2101 from the
+plant (2^-10 periods over eight cycles) for code 5 at 1.83 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Before (commit 52cef3f)
+     - After
+   * - 1.83 GHz, reset, FCW 19.5
+     - 16 to 1 in six words (code 2 is nearest to the target), acquisition ran to 48
+     - 16 to 5, 3 and 2 in three steps, acquisition 36, locked
+   * - 1.958 GHz, FCW 19.5 to 20.5
+     - 17 to 5, acquisition ran to 60, no relock in 250 cycles
+     - 17 to 8, then 7, acquisition 34 and 35, locked
+   * - 2.06 GHz, reset, FCW 19.5
+     - 16 to 30, acquisition ran to 0, never locked
+     - 16 to 26, then a step of under one code, acquisition 38, locked
+
+The step is dead-beat only at the nominal gain. In the model the PVT step
+shrinks with the cube of the frequency, so a slow start at 1.83 GHz needs
+about 19 % more code than the nominal gain gives, and the second and third
+steps take that up.
+
+The cause of the overshoot was the gear's latency. A word reaches the PVT
+code seven reference cycles after its FREF edge, and the first valid word
+comes six words after a restart, so a proportional gear on every valid word
+acts on about a dozen words before the first of its codes shows in one.
+The lack of valid words after the sixth was the shortened dwell of 12
+cycles, after which the words wait for the handoff.
+Bench outstage at ss (schematic, branch gear at 589bfdb, whose PVT gear
+acts cycle for cycle as the final RTL's) then passed. From reset the gear
+stepped from 16 to 5 on an error of 9.29 periods over eight cycles. The ss
+PVT step is larger than the nominal one, so that step went 12 % past the
+target, and the second step went to 6. Acquisition held at 35, tracking
+locked and the gate opened at 1.730 us and never closed. After the FCW write
+to 20.5 the gear stepped from 6 to 0, the end of the bank, and acquisition
+took up the rest at codes 9 to 11 before tracking at 2.879 us. The shortest
+core-clock pulse was 0.482 ns, with no runt and 5 events, in 28.7 CPU
+minutes.
+At tt (branch gear at 2b1c916, the same PVT gear) the gear moved from 16 to
+17 in one step from reset, the gate opened at 1.530 us and never closed, and
+after the FCW write it stepped from 17 to 8 and then 7, with acquisition at
+33 and tracking at 2.709 us. The shortest pulse was 0.486 ns, with no runt
+and 5 events, in 30.0 CPU minutes. Both runs went to FREF edge 340, 45 edges
+more than before, to leave room for the further steps at ss. ff was not run
+again.
