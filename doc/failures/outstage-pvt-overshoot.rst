@@ -135,3 +135,8 @@ after the FCW write it stepped from 17 to 8 and then 7, with acquisition at
 and 5 events, in 30.0 CPU minutes. Both runs went to FREF edge 340, 45 edges
 more than before, to leave room for the further steps at ss. ff was not run
 again.
+
+With the design's dwells, bench model (branch gear at e31e0ed) met every row
+at ss and ff. Lock from reset took at most 6.11 us at ss and 6.02 us at ff,
+against 6.15 and 6.00 us in the CI sign-off of 32116f0, with a tracking
+bandwidth of 0.954 and 0.959 MHz and peaking of 1.22 and 0.69 dB.
