@@ -87,11 +87,11 @@ sits outside it and is co-simulated in the loop bench.
 ----------------
 
 The bank steps below were measured with the dco bench at tt and 27 C
-(schematic, signoff sim at d56fa5b). The logic constants in the last column
-were set from the first oscillator, whose PVT switches were PMOS devices held
-at vdd. The acquisition step is now 14 % larger and the step ratio 4.61, so
-the acquisition gear's gain and the handoff to tracking are off by that much
-until the gain calibration of the pipelined logic takes over.
+(schematic, signoff sim at d56fa5b). The logic's nominal constants in the
+last column, which the loop uses after a preset start and after a failed
+calibration, are set from the mean bank steps at 2.0 GHz of the model bench's
+tt plant (benches/logic_plant_tt.json), so they differ a little from the
+dco bench's steps at its base codes.
 
 .. list-table:: Bank steps at tt, 27 C (bench dco, schematic)
    :header-rows: 1
@@ -104,19 +104,19 @@ until the gain calibration of the pipelined logic takes over.
    * - PVT, 5 bits binary
      - 10.35 MHz
      - 9.66
-     - N_PVT = 603 (set for 10.61 MHz)
+     - N_PVT = 614 (set for 10.42 MHz)
    * - Acquisition, 6 bits
      - 0.837 MHz
      - 119.5
-     - N_ACQ = 8678 (set for 0.737 MHz)
+     - N_ACQ = 7246 (set for 0.883 MHz)
    * - Tracking, 16 unit cells
      - 181.4 kHz
      - 551
-     - N_TRK = 34944 (set for 183 kHz)
+     - N_TRK = 33302 (set for 192.2 kHz)
    * - Acquisition over tracking
      - 4.61
      -
-     - STEP_RATIO = 256 (set for 4.0)
+     - STEP_RATIO = 294 (set for 4.60)
 
 The tuning curves are in plots/dco_tuning.png (bench dco, schematic: ff at
 -40 C after the merge of d56fa5b, tt at -40 and 125 C and ss at 125 C on
