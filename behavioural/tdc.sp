@@ -20,7 +20,14 @@
 ain [fref ckv arm] [reference oscillator armed] tdc_input
 .model tdc_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 
-astart [reference armed] tap0 tdc_gate
+* FREF reaches the line through the retimer's input replica, so level 0 reads
+* CKV 61.0 ps after FREF, the rising-edge TDC zero of the transistor TDC in
+* the model bench at tt (the gate adds the last 1 ps). The falling-edge zero
+* there is 54.2 ps, and this line has one zero for both.
+areplica reference replica tdc_replica
+.model tdc_replica d_buffer rise_delay=60e-12 fall_delay=60e-12 input_load=0
+
+astart [replica armed] tap0 tdc_gate
 .model tdc_gate d_and rise_delay=1e-12 fall_delay=1e-12 input_load=0
 
 * ----------------------------------------------------------------------------
