@@ -93,7 +93,8 @@ model: env
 behavioural: env rtl
 	mkdir -p $(BUILD)/behavioural
 	ngspice -b behavioural/loop.sp > $(BUILD)/behavioural/loop.out
-	$(PYTHON) behavioural/plot_lock.py $(BUILD)/behavioural/lock_behavioural.log doc/plots/lock_behavioural.png
+	$(PYTHON) behavioural/plot_lock.py $(BUILD)/behavioural/lock_behavioural.log doc/plots/lock_behavioural.png \
+	    --fcw $$(sed -n 's/^knipl_cosim: FCW \([0-9.]*\),.*/\1/p' $(BUILD)/behavioural/loop.out)
 
 # Each block's own bench at one corner, as signoff sim runs it
 BLOCK_BENCHES := ckv_buf div_cml div_out counter retimer enable_sweep dco tdc

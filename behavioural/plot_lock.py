@@ -9,8 +9,8 @@ import sys
 
 import numpy as np
 
-COLUMNS = ["time_ps", "gear", "phase_error", "phv", "phr", "pvt", "acq",
-           "integrator", "trk", "check_fail"]
+COLUMNS = ["time_ps", "gear", "phase_error", "pvt", "acq", "integrator", "trk",
+           "check_fail", "held", "restart", "locked"]
 GEAR_NAMES = {1: "PVT", 2: "acquisition", 3: "tracking"}
 LOCK_PS = 20.0
 LOCK_CYCLES = 64
@@ -25,15 +25,20 @@ class LogError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def read_log(path):
-    """Columns of a knipl_cosim log as integer arrays."""
+    """Columns of a knipl_cosim log as integer arrays, without the rows that reset leaves unknown."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise LogError(f"{path}: no such log")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if not lines or lines[0].split() != COLUMNS:
         raise LogError(f"{path}: header must be '{' '.join(COLUMNS)}'")
+
+    # Icarus writes x for registers that reset has not reached yet
+    body = lines[1:]
+    while body and any(word in ("x", "z") for word in body[0].split()):
+        body = body[1:]
     try:
-        rows = np.array([[int(word) for word in line.split()] for line in lines[1:]], dtype=np.int64)
+        rows = np.array([[int(word) for word in line.split()] for line in body], dtype=np.int64)
     except ValueError as error:
         raise LogError(f"{path}: {error}") from None
     if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(COLUMNS):
@@ -46,18 +51,10 @@ def reference_period_ps(log):
     return float(np.median(np.diff(log["time_ps"])))
 
 
-def fcw_from_log(log):
-    """FCW from the reference phase steps of cycles that did not restart."""
-    steps = np.mod(np.diff(log["phr"]), 64 << 16)
-    steady = (log["check_fail"][1:] == 0) & (log["gear"][1:] == log["gear"][:-1]) & (log["gear"][1:] > 0)
-    if not np.any(steady):
-        raise LogError("no steady cycle to read the FCW from")
-    return float(np.median(steps[steady])) / 65536.0
-
-
 def phase_error_ps(log, fcw):
+    """The logic's phase word in ps, with no value where the word was held."""
     period_ps = reference_period_ps(log) / fcw
-    return log["phase_error"] / 1024.0 * period_ps
+    return np.where(log["held"] != 0, np.nan, log["phase_error"] / 1024.0 * period_ps)
 
 
 def lock_index(error_ps, gear):
@@ -112,11 +109,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Lock plot and lock time from a knipl_cosim log")
     parser.add_argument("log")
     parser.add_argument("output")
+    parser.add_argument("--fcw", type=float, required=True)
     parser.add_argument("--run", default="behavioural blocks, RTL in d_cosim, tt")
     arguments = parser.parse_args(argv)
 
     log = read_log(arguments.log)
-    fcw = fcw_from_log(log)
+    fcw = arguments.fcw
     error_ps = phase_error_ps(log, fcw)
     index = lock_index(error_ps, log["gear"])
     lock_at = None if index is None else int(log["time_ps"][index])
@@ -130,8 +128,10 @@ def main(argv=None):
     print(f"fcw = {fcw:.6f}")
     print(f"cycles = {len(log['time_ps'])}")
     print(f"lock_us = {lock_at * 1e-6:.4f}" if lock_at is not None else "lock_us = nan")
-    print(f"final_phase_error_rms_ps = {np.sqrt(np.mean(tail ** 2)):.2f}")
-    print(f"final_phase_error_max_ps = {np.max(np.abs(tail)):.2f}")
+    flagged = np.nonzero(log["locked"])[0]
+    print(f"locked_flag_us = {log['time_ps'][flagged[0]] * 1e-6:.4f}" if flagged.size else "locked_flag_us = nan")
+    print(f"final_phase_error_rms_ps = {np.sqrt(np.nanmean(tail ** 2)):.2f}")
+    print(f"final_phase_error_max_ps = {np.nanmax(np.abs(tail)):.2f}")
     return 0 if lock_at is not None else 1
 
 

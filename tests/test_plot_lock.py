@@ -17,32 +17,29 @@ FCW = 20.25
 PERIOD_PS = 1e12 / (FCW * 100e6)
 
 
-def write_log(path, errors_ps, gears, fails=None):
-    """A log with exact reference phase steps of the FCW and the given errors."""
+def write_log(path, errors_ps, gears, fails=None, unknown_rows=0):
+    """A log with the given errors, after rows that reset leaves unknown."""
     fails = fails or [0] * len(errors_ps)
-    phr = 0
-    lines = [HEADER]
-    for index, (error, gear, fail) in enumerate(zip(errors_ps, gears, fails)):
-        phr = (phr + int(FCW * 65536)) % (64 << 16)
+    lines = [HEADER] + [f"{10000 * index + 600} 0 0 x x 524288 0 0 1 x 0" for index in range(unknown_rows)]
+    for index, (error, gear, fail) in enumerate(zip(errors_ps, gears, fails), start=unknown_rows):
         code = int(round(error / PERIOD_PS * 1024))
-        lines.append(f"{10000 * index + 600} {gear} {code} 0 {phr} 16 32 524288 8 {fail}")
+        lines.append(f"{10000 * index + 600} {gear} {code} 16 32 524288 8 {fail} 0 0 0")
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def test_fcw_and_scale(tmp_path):
+def test_scale_and_reset_rows(tmp_path):
     errors = [100.0] * 30
-    log = plot_lock.read_log(write_log(tmp_path / "a.log", errors, [1] * 10 + [2] * 10 + [3] * 10))
-    fcw = plot_lock.fcw_from_log(log)
-    assert fcw == pytest.approx(FCW, abs=1e-4)
-    assert plot_lock.phase_error_ps(log, fcw)[0] == pytest.approx(100.0, abs=0.5)
+    log = plot_lock.read_log(write_log(tmp_path / "a.log", errors, [1] * 10 + [2] * 10 + [3] * 10, unknown_rows=2))
+    assert log["time_ps"].size == 30
+    assert plot_lock.phase_error_ps(log, FCW)[0] == pytest.approx(100.0, abs=0.5)
 
 
 def test_lock_index_needs_64_clean_tracking_cycles(tmp_path):
     gears = [1] * 20 + [2] * 20 + [3] * 150
     errors = [300.0] * 40 + [50.0] * 10 + [5.0] * 140
     log = plot_lock.read_log(write_log(tmp_path / "b.log", gears=gears, errors_ps=errors))
-    error_ps = plot_lock.phase_error_ps(log, plot_lock.fcw_from_log(log))
+    error_ps = plot_lock.phase_error_ps(log, FCW)
     assert plot_lock.lock_index(error_ps, log["gear"]) == 50 + 63
 
 
@@ -52,13 +49,13 @@ def test_lock_restarts_after_a_large_error_either_sign(tmp_path):
         errors = [5.0] * 200
         errors[40] = spike
         log = plot_lock.read_log(write_log(tmp_path / "c.log", errors, gears))
-        error_ps = plot_lock.phase_error_ps(log, plot_lock.fcw_from_log(log))
+        error_ps = plot_lock.phase_error_ps(log, FCW)
         assert plot_lock.lock_index(error_ps, log["gear"]) == 41 + 63
 
 
 def test_no_lock_outside_tracking(tmp_path):
     log = plot_lock.read_log(write_log(tmp_path / "d.log", [1.0] * 100, [2] * 100))
-    error_ps = plot_lock.phase_error_ps(log, plot_lock.fcw_from_log(log))
+    error_ps = plot_lock.phase_error_ps(log, FCW)
     assert plot_lock.lock_index(error_ps, log["gear"]) is None
 
 
@@ -78,7 +75,7 @@ def test_garbled_log_fails(tmp_path):
     with pytest.raises(plot_lock.LogError):
         plot_lock.read_log(wrong_header)
     not_numbers = tmp_path / "g.log"
-    not_numbers.write_text(HEADER + "\n" + "1 2 x 4 5 6 7 8 9 0\n" * 3)
+    not_numbers.write_text(HEADER + "\n" + "1 2 3 4 5 6 7 8 9 0 0\n" + "1 2 x 4 5 6 7 8 9 0 0\n" * 3)
     with pytest.raises(plot_lock.LogError):
         plot_lock.read_log(not_numbers)
     short_row = tmp_path / "h.log"
@@ -92,5 +89,5 @@ def test_plot_writes_a_small_png(tmp_path):
     errors = list(np.linspace(500.0, 30.0, 40)) + [5.0] * 100
     path = write_log(tmp_path / "i.log", errors, gears)
     output = tmp_path / "lock.png"
-    assert plot_lock.main([str(path), str(output)]) == 0
+    assert plot_lock.main([str(path), str(output), "--fcw", str(FCW)]) == 0
     assert output.is_file() and 0 < output.stat().st_size < 100_000
