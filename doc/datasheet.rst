@@ -548,28 +548,84 @@ applied where eight or more flip-flops share an enable (flow/README.rst).
 10 Runs outside CI
 ------------------
 
-make crossings runs each block's shortest bench at the crossings of the
-specification's ranges that the sign-off corners leave out: ss at 1.71 V and
--40 C with high passives, ff at 1.71 V and 125 C with low passives, and tt at
-1.8 V and 27 C with high and with low passives. Every row was met (commit
-5baf209, before the NMOS bank switches, schematic, 38.5 CPU minutes). The
-dco and tdc benches have not been run at the crossings.
+make crossings runs each block's shortest bench once at the crossings of
+the specification's ranges that the sign-off corners leave out: ss at 1.71 V
+and -40 C with high passives (slow and cold), ff at 1.71 V and 125 C with low
+passives (fast and hot), and tt at 1.8 V and 27 C with high and with low
+passives. Each bench runs at the crossing's own temperature and is judged on
+the block rows of the sign-off with their limits. tdc_step_mismatch is left
+out, since its mismatch samples belong to the typical corner of the sign-off.
 
-.. list-table:: Worst figure over the four crossings (make crossings at 5baf209)
+The last run was made at commit c228ca9 on schematics, with the NMOS bank
+switches and the TDC's FREF replica (SIGNOFF FAIL, 51 minutes of wall time
+with three runs at once, about 152 minutes of one core). 26 of 28 rows were
+met. The TDC bench gave no value at slow and cold, so tdc_step and tdc_span
+are open there. The table below gives the worst figure of each row over the
+crossings that gave one.
+
+.. list-table:: Worst figure over the four crossings (make crossings at c228ca9)
    :header-rows: 1
-   :widths: 24 24 20 32
+   :widths: 20 20 36 24
 
    * - Row
      - Limit
      - Worst
      - Where
+   * - range_low
+     - at most 1.95 GHz
+     - 1.921 GHz
+     - low passives
+   * - range_high
+     - at least 2.05 GHz
+     - 2.083 GHz
+     - high passives
+   * - pvt_overlap
+     - at least 1 %
+     - 412 %
+     - fast and hot
+   * - acq_overlap
+     - at least 1 %
+     - 219 %
+     - slow and cold
+   * - acq_step_window
+     - at most 6 steps
+     - 5.02 steps
+     - slow and cold
+   * - dco_stress
+     - at most 1.98 V
+     - 1.878 V
+     - low passives
+   * - dco_top
+     - at most 2.3 GHz
+     - 2.265 GHz
+     - low passives
+   * - dco_junction
+     - at most 1 uA
+     - 0.00024 uA
+     - fast and hot
+   * - dco_pushing
+     - at most 15 MHz/V
+     - 11.3 MHz/V
+     - slow and cold
+   * - dco_settle
+     - at most 10 ns
+     - 7.60 ns
+     - high passives
+   * - tdc_step
+     - at most 15 ps
+     - 14 ps (rising 12 ps, falling 16 ps, 22 bubbles); no value slow and cold
+     - fast and hot
+   * - tdc_span
+     - at least 513 ps
+     - 754 ps; no value slow and cold
+     - high and low passives
    * - ckv_buf_ratio
      - 1 edge
      - 1
      - every crossing
    * - ckv_buf_duty
      - 45 to 55 %
-     - 47.18 %
+     - 47.55 %
      - slow and cold
    * - div_cml_ratio
      - 2 edges
@@ -585,7 +641,7 @@ dco and tdc benches have not been run at the crossings.
      - every crossing
    * - div_out_duty
      - 45 to 55 %
-     - 49.31 %
+     - 49.33 %
      - slow and cold
    * - counter_errors
      - 0
@@ -597,8 +653,8 @@ dco and tdc benches have not been run at the crossings.
      - every crossing
    * - counter_setup
      - at least 20 ps
-     - 215.6 ps
-     - low passives
+     - 219.3 ps
+     - fast and hot
    * - counter_hold
      - at least 20 ps
      - 110.1 ps
@@ -609,20 +665,78 @@ dco and tdc benches have not been run at the crossings.
      - every crossing
    * - retimer_setup
      - at least 20 ps
-     - 137.6 ps
-     - slow and cold
+     - 151.9 ps
+     - low passives
    * - retimer_hold
      - at least 20 ps
-     - 51.0 ps
-     - high passives
+     - 51.1 ps
+     - fast and hot
+   * - retimer_ckr_glitch
+     - at most 0.17 V
+     - 0.0053 V
+     - fast and hot
    * - enable_pulse
      - at least 0.4 ns
-     - 0.439 ns
+     - 0.438 ns
      - low passives
    * - enable_runts
      - 0
      - 0
      - every crossing
+
+The TDC's runs are listed below. The two passive crossings give the same
+figures, because the TDC holds no kit resistor or capacitor.
+
+.. list-table:: Bench tdc at the crossings (make crossings at c228ca9)
+   :header-rows: 1
+   :widths: 18 14 14 14 12 28
+
+   * - Crossing
+     - Step (mean)
+     - Rising, falling
+     - Span
+     - Bubbles
+     - Note
+   * - slow and cold
+     -
+     -
+     -
+     -
+     - no value; 142 thresholds missing, 19.3 CPU minutes
+   * - fast and hot
+     - 14 ps
+     - 12 ps, 16 ps
+     - 760 ps
+     - 22
+     - smallest step -10 ps, 20.6 CPU minutes
+   * - high passives
+     - 12 ps
+     - 12 ps, 12 ps
+     - 754 ps
+     - 7
+     - 22.6 CPU minutes
+   * - low passives
+     - 12 ps
+     - 12 ps, 12 ps
+     - 754 ps
+     - 7
+     - 25.2 CPU minutes
+
+At slow and cold both delay lines of the TDC pass rising edges faster than
+falling ones. The FREF line lengthens each pulse by about 35 ps a stage, so
+the ramp's pulses, 1.004 ns apart, merge before tap 17 and the line stop
+holds the CKV line for the rest of the run. With FREF pulses 4.02 ns apart
+the CKV rows shorten the low pulses of the bench's buf_4 driver (182 ps at
+the TDC's input) until row 7 stops. No mend was made, since each moves the
+TDC's figures at the sign-off corners (doc/failures/tdc-slow-cold-lines.rst).
+
+The oscillator met every row at every crossing. Slow and cold gives the
+highest pushing and the largest acquisition step, and low passives the
+highest frequency with every bank off (2.265 GHz against 2.3 GHz). The
+previous run at 5baf209, before the NMOS bank switches, met the rows of the
+dividers, counter, retimer and output stage as this run does. Their worst
+figures moved by at most 14.3 ps (retimer_setup, from 137.6 ps) and 0.4 %
+of duty (ckv_buf_duty, from 47.18 %).
 
 make outstage runs bench outstage: the oscillator, ckv_buf, div_out, the
 retimer and the output stage on transistors with the logic co-simulated,
@@ -663,6 +777,17 @@ make loop, the 40-cycle transistor loop from 50 ps off, has not been run on
 the present design. make phase, the variable-phase sweep, keeps its 4 ns
 position period and 1 to 2 hours a corner, and has not been run with the
 FREF replica and the quarter-period rule (doc/failures/phase-bench-short-period.rst).
+
+make behavioural runs the loop from reset on the behavioural stand-ins with
+the logic co-simulated (tt, FCW 20.25). Its TDC and retimer now take the
+FREF replica's delays from the model bench at tt (61.0 ps to the TDC's zero,
+74.8 and 29.7 ps to the retimer's decisions). The run at commit 25af598 took
+23 minutes of one core. It entered the acquisition gear at 0.97 us and the
+tracking gear at 5.95 us, and by the logic's phase word it held 64 tracking
+cycles under 20 ps from 6.86 us, with no count-step failure after reset
+(doc/failures/logic-behavioural-tdc-zero.rst). The lock plot of section 5
+is now drawn from this run. Before the delays were added, the run never left
+the acquisition gear.
 
 11 Bench times
 -------------
