@@ -725,10 +725,13 @@ figures, because the TDC holds no kit resistor or capacitor.
 At slow and cold both delay lines of the TDC pass rising edges faster than
 falling ones. The FREF line lengthens each pulse by about 35 ps a stage, so
 the ramp's pulses, 1.004 ns apart, merge before tap 17 and the line stop
-holds the CKV line for the rest of the run. With FREF pulses 4.02 ns apart
-the CKV rows shorten the low pulses of the bench's buf_4 driver (182 ps at
-the TDC's input) until row 7 stops. No mend was made, since each moves the
-TDC's figures at the sign-off corners (doc/failures/tdc-slow-cold-lines.rst).
+holds the CKV line for the rest of the run. The CKV rows also shorten the
+low pulses of the bench's buf_4 driver (182 ps at the TDC's input) until row
+7 stops. With long FREF pulses 6.02 ns apart and an ideal CKV, short decks
+outside make crossings gave clean codes, but their transitions jumped about
+one CKV row at a time on a 20 ps ramp, so some steps span at least 40 ps at
+this crossing. No mend was made, since each moves the TDC's figures at the
+sign-off corners (doc/failures/tdc-slow-cold-lines.rst).
 
 The oscillator met every row at every crossing. Slow and cold gives the
 highest pushing and the largest acquisition step, and low passives the
