@@ -323,16 +323,17 @@ time before tracking. Lock from reset takes at most 6.15 us at FCW 19.5 and
    Lock from reset at tt, edge-by-edge model with the RTL in cocotb (bench
    model at tt, CI sign-off of 32116f0).
 
-The loop was first closed on behavioural stand-ins of the analog blocks, with
-the logic co-simulated (make behavioural, tt, FCW 20.25, first cut). The run
-passes the PVT gear, enters the acquisition gear at 0.69 us and the tracking
-gear at 1.97 us, and holds the phase error under 20 ps from 3.30 us. These
-figures come from the behavioural run, not from transistors.
+The loop was also closed on behavioural stand-ins of the analog blocks, with
+the logic co-simulated and the behavioural TDC and retimer carrying the FREF
+replica's delays (make behavioural at 25af598, tt, FCW 20.25). It enters the
+acquisition gear at 0.97 us and the tracking gear at 5.95 us, and holds the
+logic's phase word under 20 ps from 6.86 us. These figures come from the
+behavioural run and the logic's own word, not from transistors.
 
 .. figure:: plots/lock_behavioural.png
 
-   Lock from reset on behavioural blocks, gears marked (make behavioural,
-   first cut).
+   Lock from reset on behavioural blocks, gears marked (make behavioural at
+   25af598).
 
 6 Blocks
 --------
@@ -838,11 +839,12 @@ shortened dwells written through the register port, and a bench-side sampler
 in place of the TDC, through first lock, every gear change, a missing
 reference of 10 periods, its return and an FCW write from 19.5 to 20.5. It
 takes 29 to 40 CPU minutes a corner, over the 15 planned, so it stays out of
-CI. Its runs on branch outlogic were made before the logic moved to 88 TDC
-levels (sampler of 96 levels at 7.04 ps) and have not been repeated on the
-main line.
+CI. The runs at tt and ss below are of the stepping PVT gear (branch gear at
+2b1c916 and 589bfdb, the same logic cycle for cycle as the main line's, with
+the 88-level sampler); the run at ff is of the earlier PVT gear on branch
+outlogic (sampler of 96 levels at 7.04 ps).
 
-.. list-table:: Bench outstage on branch outlogic (schematic)
+.. list-table:: Bench outstage (schematic)
    :header-rows: 1
    :widths: 16 16 20 48
 
@@ -852,23 +854,73 @@ main line.
      - Note
    * - tt
      - 5
-     - 0.478 ns
-     - 39.8 CPU minutes; the FCW relock ends with the acquisition bank at 63
+     - 0.486 ns
+     - 30.0 CPU minutes; gate open at 1.530 us; PVT 16 to 17 from reset, 17 to 8 to 7 after the FCW write
    * - ss
-     - none
-     -
-     - 28.5 CPU minutes; the gate never opens, since the PVT gear overshoots to code 2 and acquisition runs to 63
+     - 5
+     - 0.482 ns
+     - 28.7 CPU minutes; gate open at 1.730 us; PVT 16 to 5 to 6 from reset, 6 to 0 after the FCW write, acquisition ending at 9 to 11
    * - ff
      - 5
      - 0.481 ns
-     - 29.4 CPU minutes
+     - 29.4 CPU minutes, earlier PVT gear (branch outlogic)
 
-The PVT gear takes six words that were measured before its first new code
-reached the oscillator, and runs several codes past its target
-(doc/failures/outstage-pvt-overshoot.rst). This is open on the pending list.
+The earlier PVT gear took six words that were measured before its first new
+code reached the oscillator, and ran several codes past its target, so at
+ss the gate never opened. The stepping gear acts once on the eighth word
+after each restart and waits for the code to settle
+(doc/failures/outstage-pvt-overshoot.rst). After the FCW write at ss the PVT
+code reaches the end of its bank, with the acquisition code near the bottom
+of its range.
 
-make loop, the 40-cycle transistor loop from 50 ps off, has not been run on
-the present design. make phase, the variable-phase sweep, keeps its 4 ns
+make loop runs the whole loop on transistors with the logic co-simulated,
+from preset codes in tracking, with a 50 ps reference step after two cycles
+and 42 cycles after the loop's first word (benches/loop_long.toml, schematic,
+at 52cef3f, the design of 1ffdda8). The loop settled at every corner with no
+count error. The phase error is the largest over the last ten cycles, read
+from the tank's edges.
+
+.. list-table:: make loop at 52cef3f (schematic, 50 ps step)
+   :header-rows: 1
+   :widths: 10 14 14 16 20 10 16
+
+   * - Corner
+     - Phase error
+     - Correction
+     - Count errors
+     - Word against waveform
+     - Result
+     - CPU minutes
+   * - tt
+     - 5.6 ps
+     - 1.17
+     - 0
+     - 8.9 ps, step 8.6 ps
+     - fail
+     - 77.0
+   * - ss
+     - 2.7 ps
+     - 1.28
+     - 0
+     - 9.9 ps, step 10.8 ps
+     - pass
+     - 68.6
+   * - ff
+     - 8.2 ps
+     - 0.82
+     - 0
+     - 6.5 ps, step 7.0 ps
+     - pass
+     - 78.3
+
+The error falls from 50 ps to under 20 ps within 18 to 20 cycles of the
+step, and under 10 ps within 24 to 29. The run at tt fails
+only its word check, by 0.3 ps, on the TDC's row sawtooth
+(doc/failures/loop-word-tdc-levels.rst). A 40-cycle run costs 69 to 78 CPU
+minutes, of which 8.5 to 9 are the preset search, which is about what the
+settling and ten-cycle benches cost together at one corner.
+
+make phase, the variable-phase sweep, keeps its 4 ns
 position period and 1 to 2 hours a corner, and has not been run with the
 FREF replica and the quarter-period rule (doc/failures/phase-bench-short-period.rst).
 
