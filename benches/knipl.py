@@ -79,7 +79,7 @@ def setting_starts(schedule):
     return [0.0] + [LEAD_S + (index - 1) * HOLD_S for index in range(1, len(schedule))]
 
 
-def measure_oscillator(runner):
+def measure_oscillator(runner, tank=True):
     schedule = fit.settings_schedule()
     starts = setting_starts(schedule)
     raised = [index for index, step in enumerate(schedule) if step[3]]
@@ -90,8 +90,9 @@ def measure_oscillator(runner):
     wave = read_wrdata(folder / "dco.txt")
     result = fit.oscillator(wave, schedule, LEAD_S, HOLD_S, MEASURE_S, DVDD, DRIVER_EDGE_S)
 
-    tank = noise_decks.analyse_oscillator(wave, LEAD_S, fit.cell_changes(schedule, starts))
-    return result, tank
+    if not tank:
+        return result, None
+    return result, noise_decks.analyse_oscillator(wave, LEAD_S, fit.cell_changes(schedule, starts))
 
 
 def other_temperature(temp):
@@ -161,19 +162,21 @@ def cell_step_hz(oscillator):
     return 0.5 * oscillator["frequency_base_hz"] ** 3 * oscillator["inverse_square_cell"]
 
 
-def measure(setup, runner):
-    """Every block measurement at the corner, fitted into the model's parameters, and the noise
-    estimate's own runs on the same oscillator."""
-    oscillator, tank = measure_oscillator(runner)
-    warm = measure_temperature(runner, setup["temp"])
+def measure_blocks(setup, runner, temperature=True, tank=True):
+    """The block runs at the corner fitted into the model's parameters, and the oscillator's tank and the
+    TDC's kickback for the noise estimate. Without temperature the run at the range's far end is left out,
+    and the temperature coefficient is None, which the model refuses once a case moves the temperature.
+    Without tank the tank is not analysed."""
+    oscillator, tank = measure_oscillator(runner, tank)
+    warm = measure_temperature(runner, setup["temp"]) if temperature else None
     tdc, kickback = measure_tdc(runner, setup, oscillator["frequency_base_hz"])
     retimer = measure_retimer(runner)
     counter = measure_counter(runner)
-    measured = noise.measure(runner.run, decks.held_codes(fit.BASE), tank, kickback, tdc["step_s"],
-                             cell_step_hz(oscillator), oscillator["pushing"], setup["vdd"])
 
-    temperature_per_c = (warm["frequency_base_hz"] / oscillator["frequency_base_hz"] - 1) \
-        / (warm["temp"] - setup["temp"])
+    temperature_per_c = None
+    if warm is not None:
+        temperature_per_c = (warm["frequency_base_hz"] / oscillator["frequency_base_hz"] - 1) \
+            / (warm["temp"] - setup["temp"])
     clocks = {key: value for key, value in oscillator.items() if key.startswith(("ckv", "clk1g"))}
     parameters = {
         "corner": setup["corner"],
@@ -193,6 +196,16 @@ def measure(setup, runner):
                      "pushing": oscillator["pushing"],
                      "code_delays_s": [oscillator[f"{bank}_code_delay_s"] for bank in ("pvt", "acq", "trk")]},
     }
+    return parameters, {"oscillator": oscillator, "tank": tank, "tdc": tdc, "kickback": kickback}
+
+
+def measure(setup, runner):
+    """Every block measurement at the corner, fitted into the model's parameters, and the noise
+    estimate's own runs on the same oscillator."""
+    parameters, blocks = measure_blocks(setup, runner)
+    oscillator = blocks["oscillator"]
+    measured = noise.measure(runner.run, decks.held_codes(fit.BASE), blocks["tank"], blocks["kickback"],
+                             blocks["tdc"]["step_s"], cell_step_hz(oscillator), oscillator["pushing"], setup["vdd"])
     return parameters, measured
 
 

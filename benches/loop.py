@@ -722,7 +722,8 @@ def setup_from_environment():
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         setup = {"folder": folder, "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                 "corner": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"])}
+                 "corner": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                 "temp": float(os.environ["SIGNOFF_TEMP"])}
     except KeyError as missing:
         raise LoopError(f"run under signoff: {missing} is not set") from None
     folder.mkdir(parents=True, exist_ok=True)
@@ -811,14 +812,20 @@ def report_figures(setup, step_at, figures, settle_cycles, model=None):
     return failures
 
 
-def bench(setup, cycles=RUN_CYCLES, step_ps=None, model=None, save_tdc=False):
-    """The whole bench on a setup: presets, the closed run, its figures and power. model, where given, is
-    the callable of report_figures; without it step_mismatch_pct is not printed, and its row fails."""
+def bench(setup, cycles=RUN_CYCLES, step_ps=None, save_tdc=False, model=True):
+    """The whole bench on a setup: presets, the closed run, its figures and power. With model, the
+    edge-by-edge model takes the same step at the corner from its own block runs, and step_mismatch_pct
+    compares the two; without it that figure is not printed, and its row fails."""
     presets, step_s, step_at, wave, figures = run(setup, cycles, step_ps=step_ps, save_tdc=save_tdc)
     setup["tdc_period_steps"] = presets["tdc_high"] + presets["tdc_low"]
-    failures = report_figures(setup, step_at, figures, 10, model)
-    if model is None:
-        print("loop: step_mismatch_pct is not printed, since no model response was given", file=sys.stderr)
+    response = None
+    if model:
+        # Imported here, since the benches that borrow this file's helpers need neither cocotb nor the model.
+        import loop_model
+        response = loop_model.step_model(setup, step_s)
+    failures = report_figures(setup, step_at, figures, 10, response)
+    if response is None:
+        print("loop: step_mismatch_pct is not printed, since the model was not run", file=sys.stderr)
 
     window = figures["window"]
     power = supply_power(wave, setup["vdd"], figures["fref"][window.start], figures["fref"][window.stop - 1])
@@ -841,8 +848,9 @@ def main():
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles from the loop's first word")
     parser.add_argument("--step-ps", type=float, help="phase step in ps, in place of the TDC steps")
     parser.add_argument("--save-tdc", action="store_true", help="keep every TDC level of the closed run")
+    parser.add_argument("--no-model", action="store_true", help="leave out the model's step and step_mismatch_pct")
     args = parser.parse_args()
-    bench(setup_from_environment(), args.cycles, args.step_ps, save_tdc=args.save_tdc)
+    bench(setup_from_environment(), args.cycles, args.step_ps, args.save_tdc, not args.no_model)
 
 
 if __name__ == "__main__":

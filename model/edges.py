@@ -56,8 +56,13 @@ class Oscillator:
         if inverse <= 0:
             raise ModelError(f"codes {codes} give no oscillator frequency")
         vdd, temp = self.environment(time)
-        return (1 + self.pushing * (vdd - self.vdd0) + self.temperature_coefficient * (temp - self.temp0)) \
-            / math.sqrt(inverse)
+        drift = 0.0
+        if temp != self.temp0:
+            if self.temperature_coefficient is None:
+                raise ModelError(f"the case moves the temperature to {temp:g} C, and no temperature coefficient "
+                                 "was measured")
+            drift = self.temperature_coefficient * (temp - self.temp0)
+        return (1 + self.pushing * (vdd - self.vdd0) + drift) / math.sqrt(inverse)
 
     def add(self, time, bank, value=None):
         """A bank code that takes effect at a time, or with bank 'env' a fresh environment."""
