@@ -531,6 +531,108 @@ every corner, with a largest error of 13.7 ps (tt), 25.9 ps (ss) and 22.3 ps
    Core-clock phase noise by source at tt, estimate on the model's fitted
    loop (bench model at tt, CI sign-off of 32116f0, schematic).
 
+Bench loop checks the model against the transistors on its own phase step
+(row model_agreement). In the same run it measures the oscillator, TDC,
+retimer and counter at the bench's corner with the model bench's decks. The
+noise decks and the oscillator run at the far temperature are left out,
+since a step at a held supply and temperature uses neither, and the model
+then refuses any case that moves the temperature. The model locks from reset
+at FCW 20 + 6554/65536 with the RTL in Verilator, and after 1000 cycles FREF
+steps later by the bench's step. Its phase error is read from the model's
+CKV edges at each FREF edge and placed on the bench's window of ten
+reference cycles by the step. step_mismatch_pct is the largest difference of
+the two changes since the edge before the step, as a share of the
+transistors' largest change.
+
+The table gives the figure at each corner run. Both responses first move on
+edge 8, six cycles after the step, so the latency agrees. The bench reads the
+transistors' correction at 1.18 (tt) and 1.37 (ss) times the designed one,
+since they start in tracking from preset codes without the gain calibration
+that the model runs from reset. At ss the transistors win back 11.8 ps over
+the last three cycles against the model's 8.3 ps, which gives the largest
+difference, on the window's last edge.
+
+.. list-table:: Model against transistors on the phase step (bench loop, schematic, branch agree at d75f0b3)
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Figure
+     - tt
+     - ss
+     - Note
+   * - phase step
+     - 52 ps
+     - 65 ps
+     - six TDC steps at the corner, FREF later
+   * - step_mismatch_pct
+     - 1.97 %
+     - 6.50 %
+     - at most 20 %
+   * - largest difference
+     - 1.03 ps, edge 8
+     - 4.23 ps, edge 10
+     - window edges 0 to 10, step on edge 2
+   * - TDC step, model and bench
+     - 8.50, 8.58 ps
+     - 10.68, 10.77 ps
+     - model's block run, bench's preset check
+   * - model CPU minutes
+     - 4.6
+     - 4.6
+     - 3.9 of ngspice decks, the rest the Verilator build and the case
+   * - bench CPU minutes
+     - 52.0
+     - 46.9
+     - the whole bench, the model included
+
+The next table gives both changes since the edge before the step at tt, in
+ps.
+
+.. list-table:: Step response at tt (bench loop, schematic, branch agree at d75f0b3)
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Edge
+     - Transistors
+     - Model
+     - Difference
+   * - 2
+     - -51.99
+     - -52.29
+     - -0.30
+   * - 3
+     - -51.58
+     - -52.21
+     - -0.63
+   * - 4
+     - -51.73
+     - -51.89
+     - -0.16
+   * - 5
+     - -51.37
+     - -51.80
+     - -0.43
+   * - 6
+     - -51.24
+     - -51.86
+     - -0.62
+   * - 7
+     - -51.63
+     - -51.61
+     - 0.02
+   * - 8
+     - -47.95
+     - -48.98
+     - -1.03
+   * - 9
+     - -45.87
+     - -46.35
+     - -0.48
+   * - 10
+     - -43.46
+     - -44.07
+     - -0.61
+
 9 Power budget
 --------------
 
