@@ -17,6 +17,7 @@ import loop_model  # noqa: E402
 from loopwave import oscillator_phase, phase_error  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model.cases import Reference  # noqa: E402
+from model.waveform import ModelError  # noqa: E402
 from test_loop import START, STEP_AT, figures_of, synthetic_run  # noqa: E402
 from test_loopwave import FCW, FREF_HZ, closed_loop  # noqa: E402
 
@@ -144,3 +145,24 @@ def test_a_model_not_settled_at_the_step_fails(short_case):
     with pytest.raises(MeasureError):
         loop_model.check_settled(record, error)
     loop_model.check_settled(record, loop_model.model_error(record))
+
+
+def stubbed_model(monkeypatch, results):
+    """step_model with the RTL build, the block runs and the cocotb run replaced, the last by results
+    (a dict of cases, or a ModelError to raise)."""
+    def simulate(folder, parameters, plan, runner):
+        if isinstance(results, ModelError):
+            raise results
+        return results
+
+    monkeypatch.setattr(loop_model.run, "build", lambda folder: None)
+    monkeypatch.setattr(loop_model.knipl, "measure_blocks", lambda *args, **kwargs: ({}, {}))
+    monkeypatch.setattr(loop_model.run, "simulate", simulate)
+
+
+@pytest.mark.parametrize("results", [{}, {"other": {}}, ModelError("the cocotb run failed (exit 1)")])
+def test_a_missing_model_result_fails_the_bench(tmp_path, monkeypatch, results):
+    stubbed_model(monkeypatch, results)
+    setup = {"folder": tmp_path, "header": "h.spice", "netlist": "n.spice", "vdd": 1.8, "temp": 27.0}
+    with pytest.raises(MeasureError):
+        loop_model.step_model(setup, 52e-12)

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from model.edges import Blocks, Oscillator
+from model.waveform import ModelError
 
 F0 = 2.0e9
 
@@ -42,6 +43,14 @@ def test_phase_follows_a_code_change():
     assert new < F0
     assert float(osc.phase(20e-9)) == pytest.approx(20.0 + new * 10e-9)
     assert float(osc.time_of(20.0 + new * 10e-9)) == pytest.approx(20e-9)
+
+
+def test_an_unmeasured_temperature_coefficient_holds_only_at_its_own_temperature():
+    unmeasured = oscillator_parameters() | {"temperature_per_c": None}
+    osc = Oscillator(unmeasured, flat, [16, 32, 8])
+    assert float(osc.phase(10e-9)) == pytest.approx(20.0)
+    with pytest.raises(ModelError):
+        Oscillator(unmeasured, lambda time: (1.8, 28.0), [16, 32, 8]).phase(10e-9)
 
 
 def test_events_out_of_order_give_one_history():
