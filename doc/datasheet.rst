@@ -544,45 +544,54 @@ reference cycles by the step. step_mismatch_pct is the largest difference of
 the two changes since the edge before the step, as a share of the
 transistors' largest change.
 
-The table gives the figure at each corner run. Both responses first move on
-edge 8, six cycles after the step, so the latency agrees. The bench reads the
-transistors' correction at 1.18 (tt) and 1.37 (ss) times the designed one,
-since they start in tracking from preset codes without the gain calibration
-that the model runs from reset. At ss the transistors win back 11.8 ps over
-the last three cycles against the model's 8.3 ps, which gives the largest
-difference, on the window's last edge.
+The table gives the figure at each corner run. At tt and ss both responses
+first move on edge 8, six cycles after the step, so the latency agrees. The
+bench reads the transistors' correction at 1.18 (tt) and 1.37 (ss) times the
+designed one, since they start in tracking from preset codes without the
+gain calibration that the model runs from reset. At ss the transistors win
+back 11.8 ps over the last three cycles against the model's 8.3 ps, which
+gives the largest difference, on the window's last edge. At ff the bench
+printed 5.55 % and then failed on the word check of row loop_count (7.2 ps
+against a 7.0 ps step), so sign-off takes no figure there.
 
 .. list-table:: Model against transistors on the phase step (bench loop, schematic, branch agree at d75f0b3)
    :header-rows: 1
-   :widths: 28 18 18 36
+   :widths: 24 16 16 16 28
 
    * - Figure
      - tt
      - ss
+     - ff
      - Note
    * - phase step
      - 52 ps
      - 65 ps
+     - 42 ps
      - six TDC steps at the corner, FREF later
    * - step_mismatch_pct
      - 1.97 %
      - 6.50 %
+     - 5.55 %
      - at most 20 %
    * - largest difference
      - 1.03 ps, edge 8
      - 4.23 ps, edge 10
-     - window edges 0 to 10, step on edge 2
+     - 2.32 ps, edge 7
+     - window edges 0 to 10, step on edge 2 (edge 3 at ff)
    * - TDC step, model and bench
      - 8.50, 8.58 ps
      - 10.68, 10.77 ps
+     - 6.94, 6.96 ps
      - model's block run, bench's preset check
    * - model CPU minutes
      - 4.6
      - 4.6
-     - 3.9 of ngspice decks, the rest the Verilator build and the case
+     - 4.6
+     - 3.9 to 4.1 of ngspice decks, the rest the Verilator build and the case
    * - bench CPU minutes
      - 52.0
      - 46.9
+     - 49.1
      - the whole bench, the model included
 
 The next table gives both changes since the edge before the step at tt, in
