@@ -950,10 +950,9 @@ shortened dwells written through the register port, and a bench-side sampler
 in place of the TDC, through first lock, every gear change, a missing
 reference of 10 periods, its return and an FCW write from 19.5 to 20.5. It
 takes 29 to 40 CPU minutes a corner, over the 15 planned, so it stays out of
-CI. The runs at tt and ss below are of the stepping PVT gear (branch gear at
-2b1c916 and 589bfdb, the same logic cycle for cycle as the main line's, with
-the 88-level sampler); the run at ff is of the earlier PVT gear on branch
-outlogic (sampler of 96 levels at 7.04 ps).
+CI. The runs below are of the stepping PVT gear with the 88-level sampler:
+ff on the main line's logic (4444845), tt and ss on branch gear (2b1c916 and
+589bfdb), whose logic behaves cycle for cycle as the main line's.
 
 .. list-table:: Bench outstage (schematic)
    :header-rows: 1
@@ -973,8 +972,8 @@ outlogic (sampler of 96 levels at 7.04 ps).
      - 28.7 CPU minutes; gate open at 1.730 us; PVT 16 to 5 to 6 from reset, 6 to 0 after the FCW write, acquisition ending at 9 to 11
    * - ff
      - 5
-     - 0.481 ns
-     - 29.4 CPU minutes, earlier PVT gear (branch outlogic)
+     - 0.486 ns
+     - 24.8 CPU minutes; gate open at 1.860 us, never closed
 
 The earlier PVT gear took six words that were measured before its first new
 code reached the oscillator, and ran several codes past its target, so at
