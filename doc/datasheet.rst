@@ -131,7 +131,7 @@ ef6bd0a).
 
 The table gives every row that the sign-off measures on the main line, the
 worst figure over the corners it ran at, and its run. Unless the row says
-otherwise, the run is the clean-clone CI sign-off of 32116f0 and the figure
+otherwise, the run is the clean-clone CI sign-off of 6800321 and the figure
 comes from schematics. The model rows are in section 8. Rows whose bench
 runs outside CI (phase_monotonic, runt_free, runt_events, section 10) and the
 flow's rows stand in signoff/pending.
@@ -146,32 +146,32 @@ flow's rows stand in signoff/pending.
      - Status
      - Run
    * - loop_lock_typical
-     - 12.8 ps from the waveform (tt), bench failed its word check (10.6 ps against an 8.6 ps step)
+     - 13.7 ps from the waveform (tt), bench failed its word check (10.2 ps against an 8.6 ps step)
      - at most 20 ps
      - not met
      - bench settle at tt
    * - loop_lock
-     - 5.0 ps (ss) and 20.9 ps (ff), both failing the word check; tt as above
+     - 7.2 ps (ss), failing the word check (12.7 ps against an 11.0 ps step); 21.6 ps (ff); tt as above
      - at most 20 ps
      - not met
      - bench settle at tt, ss, ff
    * - loop_count
-     - 0 cycles at every corner; ff failed its word check (7.2 ps against a 7.0 ps step)
+     - 0 cycles at every corner; ff failed its word check (6.98 ps against a 6.96 ps step)
      - 0
      - not met at ff
      - bench loop at tt, ss, ff
    * - loop_correction
-     - 1.18 (tt), 1.37 (ss), 0.68 (ff, bench failed)
+     - 1.07 (tt), 1.24 (ss), 0.82 (ff, bench failed)
      - at least 0.5
      - not met at ff
      - bench loop at tt, ss, ff
    * - model_agreement
-     - not printed
+     - 2.3 % (tt), 3.6 % (ss), 4.6 % printed at ff before the bench failed
      - at most 20 %
-     - not met
-     - bench loop
+     - not met at ff
+     - bench loop at tt, ss, ff, model on the same step
    * - power
-     - 37.1 mW (tt): blocks 18.4 mW, FREF buffer 0.016 mW, code drivers under 0.001 mW, logic 18.64 mW
+     - 39.1 mW (tt): blocks 18.4 mW, FREF buffer 0.016 mW, code drivers under 0.001 mW, logic 20.64 mW
      - at most 50 mW
      - met
      - bench loop at tt, logic from make timing inside it
@@ -181,9 +181,9 @@ flow's rows stand in signoff/pending.
      - met
      - bench logic (Icarus reset test)
    * - logic_cases, logic_bench
-     - 28 cases, 1 listed miss (cal_out_of_range)
+     - 28 cases, no miss
      - at least 6, 0 misses
-     - logic_bench not met
+     - met
      - bench logic (cocotb on Icarus around the model)
    * - tdc_zero
      - 32.4 ps (ss, falling pipeline), 20.4 ps (tt), 17.7 ps (ff)
@@ -312,16 +312,16 @@ flow's rows stand in signoff/pending.
 The edge-by-edge model (model/, bench model) times every oscillator and
 divider edge from the delays and supply sensitivities that its block runs
 measure at the corner, and drives the RTL through cocotb. The lock transient
-below is its run at tt in the CI sign-off of 32116f0 (schematic blocks). The
+below is its run at tt in the CI sign-off of 6800321 (schematic blocks). The
 PVT and acquisition gears take about 1 us, and the gain calibration of the
 tracking step and of the acquisition-to-tracking ratio takes most of the
-time before tracking. Lock from reset takes at most 6.15 us at FCW 19.5 and
+time before tracking. Lock from reset takes at most 6.11 us at FCW 19.5 and
 20.5 at every corner (section 8).
 
 .. figure:: plots/lock_model.png
 
    Lock from reset at tt, edge-by-edge model with the RTL in cocotb (bench
-   model at tt, CI sign-off of 32116f0).
+   model at tt, CI sign-off of 6800321).
 
 The loop was also closed on behavioural stand-ins of the analog blocks, with
 the logic co-simulated and the behavioural TDC and retimer carrying the FREF
@@ -550,14 +550,14 @@ was not run again.
 Bench model measures every block at the corner through the sign-off's
 netlists, fits the edge-by-edge model, runs its cases with the pipelined RTL
 in cocotb and makes the jitter and spur estimate (doc/noise.rst). The figures
-below come from the CI sign-off of 32116f0. Jitter is an estimate from .noise
+below come from the CI sign-off of 6800321. Jitter is an estimate from .noise
 and the impulse sensitivity function, not a transient measurement.
 
 The table gives the model rows at each corner. Lock time is the worse of
 FCW 19.5 and 20.5 from reset, and bandwidth and peaking follow the gain
 calibration. Every row is met.
 
-.. list-table:: Model rows (bench model, schematic blocks, CI sign-off of 32116f0)
+.. list-table:: Model rows (bench model, schematic blocks, CI sign-off of 6800321)
    :header-rows: 1
    :widths: 28 16 16 16 24
 
@@ -567,24 +567,24 @@ calibration. Every row is met.
      - ff
      - Limit
    * - lock_time
-     - 6.08 us
-     - 6.15 us
-     - 6.00 us
+     - 6.09 us
+     - 6.11 us
+     - 6.02 us
      - at most 10 us
    * - track_bandwidth
-     - 0.957 MHz
-     - 0.983 MHz
-     - 0.950 MHz
+     - 0.967 MHz
+     - 0.954 MHz
+     - 0.959 MHz
      - 0.8 to 1.25 MHz
    * - track_peaking
-     - 0.79 dB
-     - 0.93 dB
-     - 0.90 dB
+     - 0.73 dB
+     - 1.22 dB
+     - 0.69 dB
      - at most 2 dB
    * - random_jitter (estimate)
      - 0.56 ps
-     - 0.64 ps
-     - 0.43 ps
+     - 0.63 ps
+     - 0.42 ps
      - at most 2 ps
    * - reference_spur
      - -67.9 dBc
@@ -592,36 +592,36 @@ calibration. Every row is met.
      - -72.1 dBc
      - at most -40 dBc
    * - freeze_latency
-     - 0.58
      - 0.62
-     - 0
+     - 0.61
+     - 0.54
      - at most 4 periods
    * - holdover
-     - 112.6 ppm
-     - 30.1 ppm
-     - 25.4 ppm
+     - 112.5 ppm
+     - 29.3 ppm
+     - 58.8 ppm
      - at most 500 ppm
    * - ripple_spur (stretch)
-     - -40.7 dBc
-     - -44.5 dBc
-     - -47.1 dBc
+     - -40.9 dBc
+     - -44.1 dBc
+     - -47.3 dBc
      - at most -40 dBc
    * - CPU minutes
-     - 11 (wall)
-     - 11 (wall)
-     - 14 (wall)
+     - 7.0
+     - 7.1
+     - 8.8
      - 
 
-With the calibration the bandwidth stays within 0.95 to 0.98 MHz over the
+With the calibration the bandwidth stays within 0.95 to 0.97 MHz over the
 corners, where the first RTL's fixed gains gave 0.81 to 1.31 MHz. The
 temperature ramp from -40 to 125 C after lock at FCW 20.01 keeps lock at
-every corner, with a largest error of 13.7 ps (tt), 25.9 ps (ss) and 22.3 ps
+every corner, with a largest error of 13.0 ps (tt), 22.7 ps (ss) and 17.7 ps
 (ff).
 
 .. figure:: plots/phase_noise.png
 
    Core-clock phase noise by source at tt, estimate on the model's fitted
-   loop (bench model at tt, CI sign-off of 32116f0, schematic).
+   loop (bench model at tt, CI sign-off of 6800321, schematic).
 
 Bench loop checks the model against the transistors on its own phase step
 (row model_agreement). In the same run it measures the oscillator, TDC,
@@ -644,7 +644,12 @@ gain calibration that the model runs from reset. At ss the transistors win
 back 11.8 ps over the last three cycles against the model's 8.3 ps, which
 gives the largest difference, on the window's last edge. At ff the bench
 printed 5.55 % and then failed on the word check of row loop_count (7.2 ps
-against a 7.0 ps step), so sign-off takes no figure there.
+against a 7.0 ps step), so sign-off takes no figure there. The table's
+figures come from branch agree, before the stepping PVT gear and the new
+nominal gains. The CI sign-off of 6800321, with both, printed 2.32 % at tt,
+3.60 % at ss and 4.55 % at ff, with corrections of 1.07, 1.24 and 0.82, and
+its bench at ff again failed its word check (6.98 ps against a 6.96 ps
+step). The model took 3.7 to 4.8 CPU minutes a corner there.
 
 .. list-table:: Model against transistors on the phase step (bench loop, schematic, branch agree at d75f0b3)
    :header-rows: 1
@@ -739,9 +744,9 @@ ps.
 
 The power row holds the supply power of the locked loop at tt with the
 reference and code drivers and the logic's estimate added. The total is
-37.1 mW against 50 mW (bench loop at tt, CI sign-off of 32116f0): 18.4 mW
+39.1 mW against 50 mW (bench loop at tt, CI sign-off of 6800321): 18.4 mW
 in the analog blocks, 0.016 mW in the FREF buffer, under 0.001 mW in the
-code drivers and 18.64 mW in the logic. The logic's share comes from its
+code drivers and 20.64 mW in the logic. The logic's share comes from its
 synthesised, placed and sized netlist at tt with the tracking gear's
 activity, and it is half the total, against the 3 mW that the architecture
 planned for it. The register file, the calibration and the pipeline
@@ -1046,17 +1051,20 @@ is now drawn from this run. Before the delays were added, the run never left
 the acquisition gear.
 
 11 Bench times
--------------
+--------------
 
-Each run of the CI sign-off of 32116f0 is single-threaded. The times are
+Each run of the CI sign-off of 6800321 is single-threaded. The times are
 wall minutes of each run on the 8-core machine with the other runs beside it,
-which bounds its CPU time from above. The whole CI took 100 minutes of wall
-time and 754 CPU minutes, over the 60 minutes and 400 CPU minutes aimed at.
-The closed-loop benches with the pipelined logic take 53 to 77 minutes a
-corner against 25, and the TDC bench with its mismatch samples is the next
-largest share, with conversions now 1.004 ns apart for the FREF replica.
+which bounds its CPU time from above. The whole CI took 71 minutes of wall
+time (about 2 for the environment, build and unit tests, 69 for the two
+configurations) and about 540 minutes of runs, over the 60 minutes and 400
+CPU minutes aimed at. This machine ran the same benches about a third faster
+than the one of the sign-off of 32116f0 (100 minutes, 754 CPU minutes), so
+the margin to CI's 120-minute limit depends on the host. The closed-loop
+benches take 30 to 51 CPU minutes a corner against 25, and the TDC bench
+with its mismatch samples is the largest share.
 
-.. list-table:: Bench times in the CI sign-off of 32116f0
+.. list-table:: Bench times in the CI sign-off of 6800321
    :header-rows: 1
    :widths: 18 38 12 32
 
@@ -1065,50 +1073,50 @@ largest share, with conversions now 1.004 ns apart for the FREF replica.
      - Total
      - Runs
    * - settle
-     - 53 (tt), 46 (ss), 77 (ff); CPU minutes printed by the bench 52.9, 45.6, 76.1
-     - 176
+     - 38 (tt), 32 (ss), 54 (ff); CPU minutes printed by the bench 35.9, 30.0, 51.2
+     - 124
      - behavioural oscillator and dividers, 40 tracking cycles
    * - loop
-     - 62 (tt), 53 (ss), 60 (ff); CPU minutes printed by the bench 61.7, 53.2, 59.3
-     - 175
-     - presets, whole-deck check, ten cycles on transistors, logic synthesis for the power row
+     - 49 (tt), 43 (ss), 49 (ff); CPU minutes printed by the bench 46.8, 41.1, 46.8, of which the model's step 3.8, 3.7, 4.8
+     - 141
+     - presets, whole-deck check, ten cycles on transistors, the model on the same step, logic synthesis for the power row
    * - tdc
-     - 20 to 23 a run
-     - 234
+     - 15.5 to 18.1 a run
+     - 176
      - three corners and 8 mismatch samples at tt
    * - model
-     - 11 (tt), 11 (ss), 14 (ff)
-     - 36
+     - 6.8 (tt), 6.9 (ss), 8.5 (ff); CPU minutes printed by the bench 7.0, 7.1, 8.8
+     - 22
      - block decks, cases with the RTL, noise estimate
    * - dco
-     - 7 to 8 a run
-     - 44
+     - 5.0 to 5.3 a run
+     - 31
      - every corner at -40 and 125 C
    * - retimer
-     - 2 to 4 a run
-     - 18
-     - as dco
-   * - tdc_zero
-     - 3 to 4 a run
-     - 10
-     - tt, ss, ff
-   * - enable_sweep
-     - 1 to 2 a run
-     - 10
+     - 1.8 to 2.5 a run
+     - 13
      - as dco
    * - counter
-     - 1 to 2 a run
-     - 9
+     - 1.0 to 1.4 a run
+     - 7
+     - as dco
+   * - enable_sweep
+     - 1.0 to 1.2 a run
+     - 7
+     - as dco
+   * - tdc_zero
+     - 1.9 to 2.9 a run
+     - 7
+     - tt, ss, ff
+   * - div_cml, ckv_buf, div_out
+     - 0.3 to 0.7 a run
+     - 8
      - as dco
    * - logic
-     - 2 (2.9 CPU minutes printed by the bench)
+     - 1.6 (1.8 CPU minutes printed by the bench)
      - 2
      - reset test and 28 cases, once
-   * - div_cml, ckv_buf, div_out
-     - under 1.5 a run
-     - under 10
-     - as dco
    * - faults
      -
-     - 2.6
+     - 1.3
      - ckv_buf_duty at every corner and logic_reset, patched copies

@@ -32,7 +32,7 @@ Every figure below comes from ngspice on schematics (no block is drawn yet)
 or from the edge-by-edge model, in the run named beside it. The datasheet
 (doc/datasheet.rst) has every row, and signoff/pending lists every row not
 met and every part not yet built. "CI" is the clean-clone CI sign-off of
-32116f0.
+6800321.
 
 | Row | Figure | Limit | Status | Run | Source |
 |---|---|---|---|---|---|
@@ -42,16 +42,16 @@ met and every part not yet built. "CI" is the clean-clone CI sign-off of
 | tdc_zero | 32.4 ps (ss) | at most 50 ps | met | bench tdc_zero, CI | schematic |
 | tdc_step_mismatch | 20 ps (tt samples 6 and 8) | at most 15 ps | not met | bench tdc, 8 samples at tt, CI | schematic |
 | enable_pulse | 0.435 ns (ff -40 C) | at least 0.4 ns | met | bench enable_sweep, CI | schematic |
-| loop_lock | 5.0 ps (ss), 12.8 ps (tt), 20.9 ps (ff), each failing the word check | at most 20 ps | not met | bench settle, CI | schematic and fitted stand-ins |
-| loop_count | 0 at tt and ss; ff fails its word check (7.2 ps against a 7.0 ps step) | 0 | not met at ff | bench loop, CI | schematic |
-| power | 37.1 mW (tt), logic 18.64 mW of it | at most 50 mW | met | bench loop at tt, CI, logic synthesised inside it | schematic and synthesis estimate |
-| lock_time | 6.15 us (ss) | at most 10 us | met | bench model, CI | model |
-| track_bandwidth | 0.950 MHz (ff) to 0.983 MHz (ss) | 0.8 to 1.25 MHz | met | bench model, CI | model |
-| random_jitter | 0.64 ps (ss) | at most 2 ps | met | bench model, CI | model estimate |
+| loop_lock | 7.2 ps (ss) and 13.7 ps (tt), each failing the word check; 21.6 ps (ff) | at most 20 ps | not met | bench settle, CI | schematic and fitted stand-ins |
+| loop_count | 0 at tt and ss; ff fails its word check (6.98 ps against a 6.96 ps step) | 0 | not met at ff | bench loop, CI | schematic |
+| model_agreement | 2.3 % (tt), 3.6 % (ss); ff printed 4.6 % before its bench failed | at most 20 % | not met at ff | bench loop, CI | model against schematic |
+| power | 39.1 mW (tt), logic 20.64 mW of it | at most 50 mW | met | bench loop at tt, CI, logic synthesised inside it | schematic and synthesis estimate |
+| lock_time | 6.11 us (ss) | at most 10 us | met | bench model, CI | model |
+| track_bandwidth | 0.954 MHz (ss) to 0.967 MHz (tt) | 0.8 to 1.25 MHz | met | bench model, CI | model |
+| random_jitter | 0.63 ps (ss) | at most 2 ps | met | bench model, CI | model estimate |
 | reference_spur | -67.9 dBc (tt) | at most -40 dBc | met | bench model, CI | model |
-| holdover | 112.6 ppm (tt) | at most 500 ppm | met | bench model, CI | model |
-| logic_reset, logic_cases | 0 unknown outputs, 28 cases | 0, at least 6 | met | bench logic, CI | RTL in Icarus and cocotb |
-| logic_bench | 1 listed miss (cal_out_of_range) | 0 | not met | bench logic, CI | RTL around the model |
+| holdover | 112.5 ppm (tt) | at most 500 ppm | met | bench model, CI | model |
+| logic_reset, logic_cases, logic_bench | 0 unknown outputs, 28 cases, no miss | 0, at least 6, 0 | met | bench logic, CI | RTL in Icarus and cocotb around the model |
 
 ## Tools
 
@@ -83,7 +83,7 @@ kept as make targets, with their results in the datasheet:
 | `make crossings` | the block benches at the crossings of the ranges | about 40 CPU minutes |
 | `make timing` | synthesis and timing of the logic at ss, power at tt | about 5 minutes |
 | `make phase` | the variable-phase sweep at tt, ss and ff | one to two hours of one core each |
-| `make outstage` | the output stage with the logic through the gears, an outage and an FCW relock, at tt, ss and ff | 29 to 40 minutes of one core each |
+| `make outstage` | the output stage with the logic through the gears, an outage and an FCW relock, at tt, ss and ff | 25 to 40 minutes of one core each |
 | `make behavioural` | the loop from reset on behavioural stand-ins | 20 to 40 minutes |
 
 ## Layout
