@@ -328,8 +328,8 @@ open, and its rows stay on the pending list.
    * - L9
      - The logic could not close timing.
      - repaired (synthesis estimate)
-     - make timing (flow/timing.py) on the pipelined logic: +0.002 ns of
-       setup slack and 0.263 ns of hold slack at ss with the 5 % derate,
+     - make timing (flow/timing.py) on the pipelined logic: +0.001 ns of
+       setup slack and 0.293 ns of hold slack at ss with the 5 % derate,
        placed and sized but not routed. The loop bench synthesises the same
        RTL for its power figure. The routed flow is the next issue.
    * - L10
@@ -337,5 +337,5 @@ open, and its rows stay on the pending list.
      - repaired
      - Row power of bench loop at tt adds the FREF buffer's and the code
        drivers' supply and the logic's power from its synthesised netlist
-       (make timing) to the blocks' supply, each printed apart (31.2 mW in
-       the CI sign-off of 4f182c9).
+       (make timing) to the blocks' supply, each printed apart (39.1 mW in
+       the CI sign-off of 6800321).
