@@ -11,8 +11,8 @@ The bench's correction gain at ff was 0.75 of the designed proportional gain,
 against 1.03 at tt and 1.24 at ss. The settling and ten-cycle benches start
 from preset codes in tracking, and a preset start runs no gain calibration,
 so the normaliser uses the nominal tracking step (N_TRK, 192.2 kHz). The
-tracking step that the bench's own preset search measured at ff is 147 kHz,
-0.77 of it, so the loop runs at about three quarters of its designed
+tracking step that bench loop's preset search measured at ff in the same
+sign-off is 147 kHz, 0.77 of it (the model's block run read 156 kHz), so the loop runs at about three quarters of its designed
 bandwidth and its time constant grows by a third. The transistor loop of
 make loop at ff settled to 8.2 ps in the same number of cycles with a
 correction of 0.82, and bench model from reset, whose calibration runs,
