@@ -112,7 +112,7 @@ def summary(phase, bits, period):
     if not within.any():
         raise MeasureError("no step lies within one CKV period")
     return {
-        "step_max_ps": float(np.max(both[within])) * 1e12,
+        "step_max_ps": max(float(np.max(rise[within])), float(np.max(fall[within]))) * 1e12,
         "step_min_ps": float(np.min(both[within])) * 1e12,
         "step_mean_ps": float(np.sum(both)) / both.size * 1e12,
         "span_ps": float(np.sum(both)) * 1e12,

@@ -30,16 +30,17 @@ def pulse(time, start, period, rise, width, high_first=False):
     return VDD * (1 - shape if high_first else shape)
 
 
-def ckv_level(when):
-    """CKV is high until HIGH_UNTIL, then low for the first half of each period."""
-    return (when < HIGH_UNTIL) | (np.mod(when - HIGH_UNTIL, PERIOD) >= PERIOD / 2)
+def ckv_level(when, high=PERIOD / 2):
+    """CKV is high until HIGH_UNTIL, then low for the first part of each period."""
+    return (when < HIGH_UNTIL) | (np.mod(when - HIGH_UNTIL, PERIOD) >= PERIOD - high)
 
 
-def ramp(sample_ps, step_ps=2.0, latency_ps=None, drop=None, thirds=False):
+def ramp(sample_ps, step_ps=2.0, latency_ps=None, drop=None, thirds=False, high_ps=None):
     """Wave columns of a ramp where level k samples CKV at sample_ps[k] after FREF.
 
     With thirds, FREF runs at two thirds of a CKV period, so three interleaved
-    ramps cover the period."""
+    ramps cover the period. high_ps gives each level its own CKV high time,
+    which moves one edge's threshold and leaves the other's."""
     fref_period = (2 * PERIOD + step_ps * 1e-12) / 3 if thirds else PERIOD + step_ps * 1e-12
     count = tdc.SETTLE + math.ceil(PERIOD / (step_ps * 1e-12)) + 2
     time = np.arange(0, 0.5e-9 + count * fref_period + 3e-9, 5e-12)
@@ -49,7 +50,8 @@ def ramp(sample_ps, step_ps=2.0, latency_ps=None, drop=None, thirds=False):
     edges = 0.5e-9 + 50e-12 + fref_period * np.arange(count)
     latency = np.full(tdc.LEVELS, 1.2e-9) if latency_ps is None else np.asarray(latency_ps) * 1e-12
     for k in range(tdc.LEVELS):
-        values = ckv_level(edges + sample_ps[k] * 1e-12).astype(float)
+        high = PERIOD / 2 if high_ps is None else high_ps[k] * 1e-12
+        values = ckv_level(edges + sample_ps[k] * 1e-12, high).astype(float)
         values[0] = 1.0
         index = np.searchsorted(edges + latency[k], time, side="right") - 1
         wave[f"v(q{k})"] = np.where(index >= 0, VDD * values[np.maximum(index, 0)], 0.0)
@@ -99,6 +101,16 @@ def test_widest_step_found_wherever_it_is(wide):
     result = tdc.analyse(ramp(sample))
     assert result["step_max_ps"] == pytest.approx(16.0, abs=2.0)
     assert result["step_min_ps"] == pytest.approx(8.0, abs=2.0)
+
+
+def test_larger_edge_sets_the_step():
+    high = np.full(tdc.LEVELS, PERIOD / 2 * 1e12)
+    high[31:] += 8.0
+    result = tdc.analyse(ramp(uniform(8.0), high_ps=high))
+    edges = sorted([result["step_max_rise_ps"], result["step_max_fall_ps"]])
+    assert edges[0] == pytest.approx(8.0, abs=2.0)
+    assert edges[1] == pytest.approx(16.0, abs=2.0)
+    assert result["step_max_ps"] == pytest.approx(16.0, abs=2.0)
 
 
 def test_step_beyond_one_period_is_left_out():
