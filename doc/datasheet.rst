@@ -191,9 +191,9 @@ flow's rows stand in signoff/pending.
      - met
      - bench tdc_zero, tt, ss, ff
    * - tdc_step
-     - 14 ps (ss), the mean of the rising and falling steps on the 4 ps grid (rising and falling alone 16 ps)
+     - fails at ss: each edge alone reads 16 ps on the 4 ps grid, against 15 ps; the 1 ps measurement of the row is not yet built
      - at most 15 ps
-     - met, bench not yet repaired
+     - not met
      - bench tdc, tt, ss, ff
    * - tdc_step_mismatch
      - 20 ps (tt samples 6 and 8), 8 samples from 16 to 20 ps
@@ -767,9 +767,12 @@ out, since its mismatch samples belong to the typical corner of the sign-off.
 The last run was made at commit c228ca9 on schematics, with the NMOS bank
 switches and the TDC's FREF replica (SIGNOFF FAIL, 51 minutes of wall time
 with three runs at once, about 152 minutes of one core). 26 of 28 rows were
-met. The TDC bench gave no value at slow and cold, so tdc_step and tdc_span
-are open there. The table below gives the worst figure of each row over the
-crossings that gave one.
+met, and tdc_step and tdc_span were not. The TDC bench gave no value at slow
+and cold, and at fast and hot the falling step alone reads 16 ps against
+15 ps, so tdc_step fails there too. That run judged tdc_step on the mean of
+the two edges (14 ps), and its 16 ps is the same run's falling figure, which
+the bench now reports as the row. The table below gives the worst figure of
+each row over the crossings that gave one.
 
 .. list-table:: Worst figure over the four crossings (make crossings at c228ca9)
    :header-rows: 1
@@ -821,7 +824,7 @@ crossings that gave one.
      - high passives
    * - tdc_step
      - at most 15 ps
-     - 14 ps (rising 12 ps, falling 16 ps, 22 bubbles); no value slow and cold
+     - 16 ps falling, not met (rising 12 ps, 22 bubbles); no value slow and cold
      - fast and hot
    * - tdc_span
      - at least 513 ps

@@ -279,12 +279,10 @@ open, and its rows stay on the pending list.
    * - L2
      - The TDC step was measured on a 4 ps grid and as a mean of edges.
      - open
-     - A bench that resolves thresholds to 1 ps and reports the larger edge
-       was built on branch tdccost. It costs 36 to 44 CPU minutes a run, so
-       eleven runs would take more than CI's whole budget, and it was not
-       merged (doc/failures/tdc-bench-cost.rst). Bench tdc on the main line
-       still measures on the 4 ps grid, so its tdc_step figure is not the
-       repaired one (pending part tdc_bench_resolution).
+     - Bench tdc reports the larger of the rising and falling steps, and
+       tdc_step fails at ss (16 ps) and stands pending. It still ramps in
+       4 ps steps, since a 1 ps ramp costs 36 to 44 CPU minutes a run
+       (doc/failures/tdc-bench-cost.rst, pending part tdc_bench_resolution).
    * - L3
      - The TDC's fold step summed the errors of 13 stages.
      - open

@@ -55,9 +55,9 @@ row that starts after the fold between levels 22 and 23.
 
 The scatter of the word at ss is the TDC's own non-linearity: the grid's
 rows are wider than the mean step and each fold takes the surplus back.
-The measure is right and the bench is not changed. The tdc bench passes its
-15 ps largest-step row at ss (14 ps, the mean of the rising and falling
-thresholds), while the rising thresholds alone reach 20 ps.
+The measure is right and the bench is not changed. The tdc bench then read
+its 15 ps largest-step row at ss as 14 ps, the mean of the rising and
+falling thresholds, while the rising thresholds alone reached 20 ps.
 
 2 Loop and settle at tt
 -----------------------
@@ -93,8 +93,7 @@ are the quantisation of a TDC whose thresholds depart from a line by up to
 about one step at ss, in a sawtooth with the folded grid's rows, and by half
 a step at tt. That is a circuit cause, so it is reported and not patched in
 the bench, and the word check keeps its one-step limit. The TDC bench rates
-only the largest step of the mean of the rising and falling thresholds, so
-it does not see a row whose steps are each within the limit while their sum
-runs ahead of the line by most of a step. In the settling run at tt about
+only the largest single step, so it does not see a row whose steps are each
+within the limit while their sum runs ahead of the line by most of a step. In the settling run at tt about
 4.7 ps more come from a source that the ramp does not show, most likely the
 deck's 25 ps time step. Loop at ff was not rerun with its levels kept.

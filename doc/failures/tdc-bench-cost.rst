@@ -54,3 +54,10 @@ TDC conversion falls.
 The 1 ps deck was not merged. The main line's bench keeps the 4 ps ramp, with
 conversions 1.004 ns apart for the FREF replica, so its steps are known to
 4 ps only and finding L2 of the design review stays open.
+
+The main line's bench also reported the largest step of the mean of the
+rising and falling thresholds as the row's figure. At ss in the CI sign-off
+of 6800321 that mean read 14 ps, inside the 15 ps limit, while each edge
+alone read 16 ps, and the documents listed tdc_step as met. The row asks
+for each edge alone, so the bench now reports the larger of the two edges'
+largest steps, and tdc_step fails at ss on the 4 ps grid.

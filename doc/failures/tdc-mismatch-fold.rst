@@ -100,9 +100,10 @@ ss             14        16        16        10.85  944   46       1
 ff             16        16        16        6.76   588   74       2
 =============  ========  ========  ========  =====  ====  =======  =======
 
-The largest step is the row's figure, taken from the mean of the rising
-and falling thresholds. The rising and falling columns give each edge's own
-largest step.
+The largest step is the mean of the rising and falling thresholds, which
+the bench took as the row's figure at the time of these runs. The rising and
+falling columns give each edge's own largest step, and the larger of the two
+is what the bench now reports for the row.
 
 Attempt 2 fails. The mismatch samples read 16 to 20 ps against 16 to 20 ps
 for the original lines, so doubling the line devices bought nothing

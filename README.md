@@ -38,7 +38,7 @@ met and every part not yet built. "CI" is the clean-clone CI sign-off of
 |---|---|---|---|---|---|
 | range_low, range_high | 1.924 GHz (ff -40 C), 2.069 GHz (ss 125 C) | at most 1.95, at least 2.05 GHz | met | bench dco, every corner at -40 and 125 C, CI | schematic |
 | dco_junction, dco_pushing | 0.00054 uA, 11.9 MHz/V | at most 1 uA, 15 MHz/V | met | bench dco, as above, CI | schematic |
-| tdc_step | 14 ps (ss), mean of edges on the 4 ps grid | at most 15 ps | met, bench not yet repaired | bench tdc, CI | schematic |
+| tdc_step | fails at ss: each edge alone reads 16 ps on the 4 ps grid, against 15 ps; the 1 ps measurement of the row is not yet built | at most 15 ps | not met | bench tdc, CI | schematic |
 | tdc_zero | 32.4 ps (ss) | at most 50 ps | met | bench tdc_zero, CI | schematic |
 | tdc_step_mismatch | 20 ps (tt samples 6 and 8) | at most 15 ps | not met | bench tdc, 8 samples at tt, CI | schematic |
 | enable_pulse | 0.435 ns (ff -40 C) | at least 0.4 ns | met | bench enable_sweep, CI | schematic |
