@@ -131,10 +131,11 @@ ef6bd0a).
 
 The table gives every row that the sign-off measures on the main line, the
 worst figure over the corners it ran at, and its run. Unless the row says
-otherwise, the run is the clean-clone CI sign-off of 6800321 and the figure
-comes from schematics. The model rows are in section 8. Rows whose bench
-runs outside CI (phase_monotonic, runt_free, runt_events, section 10) and the
-flow's rows stand in signoff/pending.
+otherwise, the run is the clean-clone CI sign-off of 6800321, or of
+6cbbb6b for the two TDC step rows, and the figure comes from schematics.
+The model rows are in section 8. Rows whose bench runs outside CI
+(phase_monotonic, runt_free, runt_events, section 10) and the flow's rows
+stand in signoff/pending.
 
 .. list-table:: Measured rows
    :header-rows: 1
@@ -191,15 +192,15 @@ flow's rows stand in signoff/pending.
      - met
      - bench tdc_zero, tt, ss, ff
    * - tdc_step
-     - fails at ss: each edge alone reads 16 ps on the 4 ps grid, against 15 ps; the 1 ps measurement of the row is not yet built
+     - fails at ss: each edge alone reads 16 ps on the 4 ps grid, against 15 ps (12 ps at tt and ff); the 1 ps measurement of the row is not yet built
      - at most 15 ps
      - not met
-     - bench tdc, tt, ss, ff
+     - bench tdc, tt, ss, ff, CI sign-off of 6cbbb6b
    * - tdc_step_mismatch
-     - 20 ps (tt samples 6 and 8), 8 samples from 16 to 20 ps
+     - 24 ps (tt samples 2 to 7), 8 samples from 20 to 24 ps, the larger edge on the 4 ps grid
      - at most 15 ps
      - not met
-     - bench tdc, 8 samples at tt
+     - bench tdc, 8 samples at tt, CI sign-off of 6cbbb6b
    * - tdc_span
      - 614 ps (ff)
      - at least 513 ps
@@ -1056,18 +1057,19 @@ the acquisition gear.
 11 Bench times
 --------------
 
-Each run of the CI sign-off of 6800321 is single-threaded. The times are
+Each run of the CI sign-off of 6cbbb6b is single-threaded. The times are
 wall minutes of each run on the 8-core machine with the other runs beside it,
-which bounds its CPU time from above. The whole CI took 71 minutes of wall
-time (about 2 for the environment, build and unit tests, 69 for the two
-configurations) and about 540 minutes of runs, over the 60 minutes and 400
-CPU minutes aimed at. This machine ran the same benches about a third faster
-than the one of the sign-off of 32116f0 (100 minutes, 754 CPU minutes), so
-the margin to CI's 120-minute limit depends on the host. The closed-loop
-benches take 30 to 51 CPU minutes a corner against 25, and the TDC bench
-with its mismatch samples is the largest share.
+which bounds its CPU time from above. The whole CI took 51 minutes of wall
+time (under 2 for the environment, build, unit tests and the dco
+configuration, 50 for knipl) and about 385 minutes of runs, within the
+60 minutes and 400 CPU minutes aimed at. The sign-off of 6800321 ran the
+same benches in 71 minutes and about 540 minutes of runs, and the one of
+32116f0 in 100 minutes, so the margin to CI's 120-minute limit depends on
+the host. The closed-loop benches take 23 to 37 CPU
+minutes a corner against 25, and the TDC bench with its mismatch samples is
+the largest share.
 
-.. list-table:: Bench times in the CI sign-off of 6800321
+.. list-table:: Bench times in the CI sign-off of 6cbbb6b
    :header-rows: 1
    :widths: 18 38 12 32
 
@@ -1076,50 +1078,50 @@ with its mismatch samples is the largest share.
      - Total
      - Runs
    * - settle
-     - 38 (tt), 32 (ss), 54 (ff); CPU minutes printed by the bench 35.9, 30.0, 51.2
-     - 124
+     - 27.1 (tt), 22.6 (ss), 37.1 (ff); CPU minutes printed by the bench 27.0, 22.6, 36.9
+     - 87
      - behavioural oscillator and dividers, 40 tracking cycles
    * - loop
-     - 49 (tt), 43 (ss), 49 (ff); CPU minutes printed by the bench 46.8, 41.1, 46.8, of which the model's step 3.8, 3.7, 4.8
-     - 141
+     - 34.4 (tt), 31.0 (ss), 34.4 (ff); CPU minutes printed by the bench 34.5, 31.1, 34.4, of which the model's step 2.7, 2.7, 3.4
+     - 100
      - presets, whole-deck check, ten cycles on transistors, the model on the same step, logic synthesis for the power row
    * - tdc
-     - 15.5 to 18.1 a run
-     - 176
+     - 10.4 to 12.0 a run
+     - 124
      - three corners and 8 mismatch samples at tt
    * - model
-     - 6.8 (tt), 6.9 (ss), 8.5 (ff); CPU minutes printed by the bench 7.0, 7.1, 8.8
-     - 22
+     - 5.5 (tt), 5.1 (ss), 6.5 (ff); CPU seconds printed by the bench 335, 320, 401
+     - 17
      - block decks, cases with the RTL, noise estimate
    * - dco
-     - 5.0 to 5.3 a run
-     - 31
+     - 3.2 to 4.1 a run
+     - 22
      - every corner at -40 and 125 C
    * - retimer
-     - 1.8 to 2.5 a run
-     - 13
+     - 1.5 to 2.1 a run
+     - 10
      - as dco
    * - counter
-     - 1.0 to 1.4 a run
-     - 7
+     - 0.8 to 1.0 a run
+     - 6
      - as dco
    * - enable_sweep
-     - 1.0 to 1.2 a run
-     - 7
+     - 0.8 to 1.0 a run
+     - 5
      - as dco
    * - tdc_zero
-     - 1.9 to 2.9 a run
-     - 7
+     - 1.6 to 2.3 a run
+     - 6
      - tt, ss, ff
    * - div_cml, ckv_buf, div_out
-     - 0.3 to 0.7 a run
-     - 8
+     - 0.2 to 0.5 a run
+     - 6
      - as dco
    * - logic
-     - 1.6 (1.8 CPU minutes printed by the bench)
-     - 2
+     - 1.1 (1.4 CPU minutes printed by the bench)
+     - 1
      - reset test and 28 cases, once
    * - faults
      -
-     - 1.3
+     - 1.0
      - ckv_buf_duty at every corner and logic_reset, patched copies

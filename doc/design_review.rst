@@ -218,7 +218,7 @@ the table says.
      - The TDC's device count is cut, the benches without an LC tank run
        without the 10 ps step limit, and the phase sweep is fine only near
        the decision points. The CPU time of every bench is recorded.
-     - The datasheet's bench times from the CI sign-off of 4f182c9: 458 CPU minutes and 71 minutes of wall time, over the aim. The TDC's device count has not been cut on the main line.
+     - The datasheet's bench times from the CI sign-off of 6cbbb6b: about 385 CPU minutes and 51 minutes of wall time, within the aim on that host (6800321 took 540 and 71). The TDC's device count has not been cut on the main line.
    * - P4
      - NMOS switches whose nodes sit at ground when on and at vdd/2 when off
        forward-bias for 5 to 27 ns after every code change, until the bias

@@ -32,15 +32,16 @@ Every figure below comes from ngspice on schematics (no block is drawn yet)
 or from the edge-by-edge model, in the run named beside it. The datasheet
 (doc/datasheet.rst) has every row, and signoff/pending lists every row not
 met and every part not yet built. "CI" is the clean-clone CI sign-off of
-6800321.
+6800321, and for the two TDC step rows that of 6cbbb6b, whose bench tdc
+reports the larger of the rising and falling steps.
 
 | Row | Figure | Limit | Status | Run | Source |
 |---|---|---|---|---|---|
 | range_low, range_high | 1.924 GHz (ff -40 C), 2.069 GHz (ss 125 C) | at most 1.95, at least 2.05 GHz | met | bench dco, every corner at -40 and 125 C, CI | schematic |
 | dco_junction, dco_pushing | 0.00054 uA, 11.9 MHz/V | at most 1 uA, 15 MHz/V | met | bench dco, as above, CI | schematic |
-| tdc_step | fails at ss: each edge alone reads 16 ps on the 4 ps grid, against 15 ps; the 1 ps measurement of the row is not yet built | at most 15 ps | not met | bench tdc, CI | schematic |
+| tdc_step | fails at ss: each edge alone reads 16 ps on the 4 ps grid, against 15 ps; the 1 ps measurement of the row is not yet built | at most 15 ps | not met | bench tdc, tt, ss, ff, CI | schematic |
 | tdc_zero | 32.4 ps (ss) | at most 50 ps | met | bench tdc_zero, CI | schematic |
-| tdc_step_mismatch | 20 ps (tt samples 6 and 8) | at most 15 ps | not met | bench tdc, 8 samples at tt, CI | schematic |
+| tdc_step_mismatch | 24 ps (tt samples 2 to 7), the larger edge | at most 15 ps | not met | bench tdc, 8 samples at tt, CI | schematic |
 | enable_pulse | 0.435 ns (ff -40 C) | at least 0.4 ns | met | bench enable_sweep, CI | schematic |
 | loop_lock | 7.2 ps (ss) and 13.7 ps (tt), each failing the word check; 21.6 ps (ff) | at most 20 ps | not met | bench settle, CI | schematic and fitted stand-ins |
 | loop_count | 0 at tt and ss; ff fails its word check (6.98 ps against a 6.96 ps step) | 0 | not met at ff | bench loop, CI | schematic |
